@@ -1,0 +1,477 @@
+=============
+Design review
+=============
+
+This note keeps the findings of the review of the first architecture. Each
+row gives the case that failed, its severity, the fix made in the plan (or the
+reason for it) and the test or run that covers it. Only the first part of the
+design is built so far: the reference runner, the characterisation of
+clkbuf_8 and dfrtp_4 at tt with table refinement and the unseen-points gate,
+the Liberty and Verilog writers, and the sign-off configuration. Rows for the
+other parts name the part that will carry the test, and the item stands in
+signoff/pending until that part is built.
+
+Review of the first architecture
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 1
+     - OpenSTA ``write_path_spice`` on clkbuf_8 driving dfrtp_4 and
+       dlclkp_2 takes ``l=0.15`` on the extracted transistor lines for a
+       subcircuit name (Error 1605) and ties RESET_B and GATE to 0 V, so Q
+       and GCLK never switch.
+     - high
+     - Reference netlists of design nets come from our own Tcl SPEF
+       converter, whose totals per net are compared with OpenSTA
+       ``report_net``. Stage decks are our own templates with side inputs
+       held at non-controlling levels.
+     - Carried by the Tcl SPEF converter and the stage decks when built;
+       listed in signoff/pending.
+   * - 2
+     - On the dfrtp_4 RESET_B to Q path OpenSTA finds no path unless
+       ``sta_preset_clear_arcs_enabled`` is 1, ``write_path_spice`` crashes
+       on it, and no deck sets Q high before RESET_B falls.
+     - high
+     - Every OpenSTA script sets the variable, and the RESET_B templates
+       clock D = 1 before RESET_B falls.
+     - Partly. The RESET_B clear arc deck of dfrtp_4 clocks D = 1 before
+       RESET_B falls (characterisation). The OpenSTA and stage parts are
+       carried by the OpenSTA scripts and the stages bench when built;
+       listed in signoff/pending.
+   * - 3
+     - With the last row -e' and B = +1 the stamp forces v(driver) = -u. On
+       the 100 ohm, 20 fF, 200 ohm, 30 fF ladder this gives m(0) = -1 and an
+       Elmore delay of -11 ps. Setting B = -1 alone makes the source-current
+       column give a pi model with C_far = -44.8 fF.
+     - medium
+     - B = [0; -1], and the admittance uses L = B so that it reads the
+       current delivered into the net. Unit tests assert m(0) = 1,
+       m(1) < 0 and y1 > 0.
+     - Carried by the MNA and moments core when built (Elmore ladder hand
+       check of 11.0 ps, uniform-line pi check of C/6, 5C/6 and 12R/25 on
+       stamped matrices); listed in signoff/pending.
+   * - 4
+     - A 300 ohm, 50 fF net with 20 CLK pins gets AWE q = 1 when the order
+       is chosen on 30 ps and 300 ps ramps. Its slew then misses by 2.81 ps
+       at the 10 ps judging slew against a 2 ps bound.
+     - medium
+     - The order is chosen on the step response and one 300 ps ramp only.
+       The judging slews (10 to 1200 ps) take no part in the choice.
+     - Carried by the wires bench at the five judging slews when built;
+       listed in signoff/pending.
+   * - 5
+     - The odd-moment fault turns the q = 1 pole positive, so AWE writes no
+       model and the bench has nothing to compare. Under V != U the
+       passivity gate rejects the model, so nothing is played back.
+     - medium
+     - A sink with no admissible AWE order and a non-passive model are both
+       printed as failing figures. The playback bench plays back rejected
+       models as well.
+     - Carried by the AWE delay row, the playback delay row and their faults
+       when built; listed in signoff/pending.
+   * - 6
+     - A one-sink net with a 1 fF node held only by a coupling capacitor.
+       Grounding that capacitor makes G singular, Elmore is called undefined
+       although it is 2 ps, and the pi model about s0 gives C_far = 5.25 fF
+       instead of 20 fF. A SPEF cut inside ``*RES`` reads as a silent mesh,
+       and a net without ``*RES`` gives tau = 0.
+     - high
+     - A connectivity pass runs before stamping. A pin with no link and a
+       truncated file are errors, pinless islands are dropped with a note,
+       and a net without ``*RES`` is one lumped node. Same-net coupling
+       stamped between its nodes is the one case taken about s0, and there
+       Elmore and the pi model are reported undefined.
+     - Carried by the SPEF reader when built (unit tests on each of these
+       inputs and a synthetic mesh with a capacitively hung island); listed
+       in signoff/pending.
+   * - 7
+     - The odd-moment fault gives no AWE delay out of tolerance, and PRIMA
+       does not see it at all.
+     - high
+     - As for 5, with the Elmore ladder hand check added as a gated wires
+       row.
+     - Carried by the wires bench and the odd-moment fault when built;
+       listed in signoff/pending.
+   * - 8
+     - On a 500-node line with three 1.1 mohm resistors, PRIMA at q = 8
+       gives a smallest eigenvalue ratio of -1.8e-12 for sym(Gr), so a
+       passive model fails a -1e-12 gate. Under V != U, Cr is not
+       symmetric.
+     - medium
+     - sym(Gr) and Cr are formed as Gram matrices, the tolerance is q eps
+       times the norm of abs(V)'abs(G)abs(V), Cr is checked for symmetry and
+       the worst ratio is printed.
+     - Carried by the PRIMA part when built (unit tests on that line and on
+       a non-passive reduced pencil); listed in signoff/pending.
+   * - 9
+     - A slew index ends at 0.5 and 1.5 ns with a check point at 1.0 ns.
+       Inserting a point there turns an unseen point into a fitted one, and
+       inserting at 0.8 ns leaves [0.5, 0.8] unchecked.
+     - medium
+     - Refinement points (log-midpoints, renewed after every insertion,
+       every table of the template retested, at most four insertions) are
+       kept apart from the judging points at 30% and 70% of every final
+       interval, the last one included.
+     - GoogleTest ``Refinement.*`` (refinement loop), and the unseen-points
+       gate of the characterisation run (charz report, GoogleTest
+       ``CharzGate.*``).
+   * - 10
+     - A cache keyed on the path of the model library reuses stale runs
+       after a kit change. A ``meas`` that fails inside a ``foreach`` loop
+       prints an empty value while ngspice exits 0.
+     - medium
+     - The cache key hashes the contents of the model library and of
+       everything it includes. A run is accepted only when every expected
+       name is finite for every iteration and the log holds no failed or
+       Error line.
+     - GoogleTest ``RunnerTest.*``, in particular
+       ``RunnerTest.MeasFailingInLoopIsRejectedAndNotCached`` and
+       ``RunnerTest.ChangedIncludeMissesCache``.
+   * - 11
+     - Characterising the six cells on 7 by 7 constraint grids takes about
+       31,000 transients, 72 minutes or more on two cores against a
+       15 minute line. A bisection step run as its own deck pays the 5 s
+       model load every time.
+     - high
+     - Constraint grids are 3 by 3, whole bisections and tables run inside
+       one ngspice session with a stop time per table, and CI rebuilds a
+       fixed sample (clkbuf_8 and dfrtp_4 at tt).
+     - Characterisation decks loop whole tables in one ngspice session, and
+       the CI sample is clkbuf_8 and dfrtp_4 at tt. Constraints are not
+       built yet (3 by 3 grid decided). CI time is recorded in the
+       characterisation notes.
+   * - 12
+     - The ss and ff libraries were named as built files, which CI never
+       builds.
+     - high
+     - The configuration names the committed library of every corner, and
+       ``[[rebuilt]]`` covers the CI sample only.
+     - signoff run in CI. The configuration names the committed libraries
+       per corner, and ss and ff stand in signoff/pending until they are
+       built.
+   * - 13
+     - Benches at three corners and four fault reruns put the signoff step
+       at 55 to 85 minutes, and pure RC decks pay the 5 s model load.
+     - medium
+     - Wire rows run at tt only, with the reason given, and load no device
+       models. Stage and playback rows use two stages, each fault is aimed
+       at one small row, and the benches are not run again outside signoff.
+     - Carried by the wires, stages and playback benches when built (CI
+       time on two cores); listed in signoff/pending.
+   * - 14
+     - AWE moment reproduction is a residual near 1e-16 at every order, so
+       the 1e-9 test never trips on conditioning. A condition limit of 1e6
+       caps AWE at q = 3, an unstable pole at q = 2 was counted as
+       ill-conditioning, and the admittance m(0) of 7.8e-16 was compared
+       with 0.
+     - medium
+     - The three outcomes are recorded apart (condition number above 1e8,
+       unstable pole, moment mismatch). Pole accuracy is checked against
+       the full pencil, and the admittance is compared from y1 onward.
+     - Carried by the AWE part when built (unit tests on a 200-node tree at
+       these orders); listed in signoff/pending.
+
+Second review of the plan
+=========================
+
+A second review of the plan raised three cases (issue 6). For each we ran the
+shortest simulation that shows it. None of the parts concerned is built yet,
+so the rule is written into the part's description and the case is listed as
+pending. All three cases held in our runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 24 30 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule the part must follow
+     - Evidence run and figure
+     - Outcome
+   * - 1
+     - dlclkp_2 with GATE falling just too late before CLK rises. GCLK gives
+       a pulse and returns low, so its final value is the new one. A
+       bisection that checks only the final value (and a 10% push-out of an
+       output edge that does not occur here) accepts that offset.
+     - high
+     - Every check has its own pass rule. Where the output must stay still,
+       the check bounds the peak excursion of the output (10% of the supply)
+       as well as its final value. For dlxtp_1 the D to Q push-out is
+       bounded and Q must hold after GATE falls.
+     - ``dlclkp_2_glitch.sp`` at tt. GCLK ends low from an offset of
+       140.45 ps but peaks above 0.18 V up to 151 ps (1.21 V at 140.45 ps,
+       0.184 V at 151 ps, 0.150 V at 152 ps). A final-value bisection stops
+       between 140.40 and 140.45 ps, about 11 ps short of the peak bound.
+     - Not built yet. Rule written into the part's description and the case
+       listed as pending.
+   * - 2
+     - PRIMA on a short net with capacitance at the driver pin (40 fF at the
+       driver node, 1 kohm, 40 fF at the sink, T = 40 ps), with the driver
+       node inside the reduced MNA system.
+     - high
+     - The driver node stays unreduced. The congruence is diag(1, V) on the
+       nodal G and C, with V built on the other nodes, and the driver-node
+       capacitance is written as a real capacitor in the subcircuit.
+     - ``prima_driver_cap.py``. Order 1 gives Gr = 0 (6.7e-37) and Br = 0.
+       Order 2 gives a 50% step delay of 42.05 ps against 27.73 ps and loses
+       the s * 40 fF term. Order 3 is exact but Cr has rank 2 of 3. With the
+       driver node kept, order 1 gives 27.73 ps and keeps 40 fF.
+     - Not built yet. Rule written into the part's description and the case
+       listed as pending.
+   * - 3
+     - An open clock pin timed through a coupling capacitor. Sink B has lost
+       its resistor and hangs on the driver by a 10 fF same-net coupling
+       capacitor with 5 fF to ground, so a driver step puts 10/15 of the
+       supply on B at once.
+     - high
+     - A pin without a resistive path to the driver is a reading error.
+       Pinless parts hung by capacitance are replaced by their equivalent
+       capacitance before stamping, so that moments about s = 0 exist.
+     - ``open_pin_coupling.sp``. B follows the driver to 0.667 of the supply
+       and stays there. Its 50% delay is 0.25 ps for a 1 ps ramp and
+       12.5 ps (a quarter of the ramp) for a 50 ps ramp, against 5.08 ps and
+       6.95 ps at sink A.
+     - Not built yet. Rule written into the part's description and the case
+       listed as pending.
+
+Evidence runs
+=============
+
+The decks and the script are kept in tests/cases/review/. The folder holds a
+.spiceinit with ``set num_threads=1``, so the ngspice decks are run from
+inside it.
+
+Glitch on a gated clock
+-----------------------
+
+The deck needs the extracted netlist of dlclkp_2 (kit layout with its
+capacitance), which the first command writes. From the top of the tree::
+
+   signoff extract signoff/wuwiredelay.toml sky130_fd_sc_hd__dlclkp_2 --to build/extracted
+   cd tests/cases/review
+   ngspice -b dlclkp_2_glitch.sp
+
+The models are the combined tt section at 25 C with VPWR = VPB = 1.8 V.
+``.option scale=1e-6`` is set because the extracted lines give w and l in
+microns. GATE starts high and CLK low. CLK rises at 1.5 ns and GATE falls the
+offset before it, both as 50 ps ramps, and GCLK drives 5 fF. One session
+sweeps 17 offsets by ``alter`` of the GATE source and prints the GCLK peak
+from 1.2 ns to 3.5 ns and GCLK at 3.5 ns, 1.95 ns after the CLK rise. The
+offset is taken between the 50% points. The run takes 21 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset (ps)
+     - GCLK peak (V)
+     - Peak / VDD
+     - GCLK at 3.5 ns (V)
+     - GCLK at 0.9 V
+   * - 0
+     - 1.800
+     - 1.000
+     - 1.800
+     - rises 140.3 ps after CLK
+   * - 100
+     - 1.800
+     - 1.000
+     - 1.800
+     - rises 140.0 ps after CLK
+   * - 140
+     - 1.800
+     - 1.000
+     - 1.800
+     - rises 205.3 ps after CLK
+   * - 140.40
+     - 1.800
+     - 1.000
+     - 1.800
+     - rises 211.2 ps after CLK
+   * - 140.45
+     - 1.212
+     - 0.673
+     - 4.7e-9
+     - pulse 263 ps wide
+   * - 141
+     - 0.996
+     - 0.553
+     - 4.6e-9
+     - pulse 94 ps wide
+   * - 142
+     - 0.807
+     - 0.449
+     - 4.6e-9
+     -
+   * - 144
+     - 0.582
+     - 0.323
+     - 4.6e-9
+     -
+   * - 146
+     - 0.430
+     - 0.239
+     - 4.6e-9
+     -
+   * - 148
+     - 0.314
+     - 0.174
+     - 4.6e-9
+     -
+   * - 150
+     - 0.222
+     - 0.123
+     - 4.6e-9
+     -
+   * - 151
+     - 0.184
+     - 0.102
+     - 4.6e-9
+     -
+   * - 152
+     - 0.150
+     - 0.084
+     - 4.6e-9
+     -
+   * - 155
+     - 0.079
+     - 0.044
+     - 4.6e-9
+     -
+   * - 160
+     - 0.031
+     - 0.017
+     - 4.6e-9
+     -
+   * - 200
+     - 0.004
+     - 0.002
+     - 4.6e-9
+     -
+   * - 300
+     - 0.002
+     - 0.001
+     - 4.6e-9
+     -
+
+The glitch window, where GCLK ends low but peaks above 10% of the supply,
+runs from 140.45 ps to 151 ps. At the final-value boundary the pulse reaches
+67% of the supply and stays above 0.9 V for 263 ps, so a setup found by a
+final-value bisection lets a real clock pulse through. Near the boundary the
+enabled GCLK edge is pushed out by about 50% (205 to 211 ps against 140 ps),
+which a 10% push-out rule rejects, but that rule has no edge to judge on the
+disabled side. With the maximum step set to 0.25 ps on both ``tran`` lines
+the peaks moved by less than 1% and the boundary stayed between 140.40 and
+140.45 ps.
+
+PRIMA with capacitance at the driver pin
+----------------------------------------
+
+::
+
+   python3 tests/cases/review/prima_driver_cap.py
+
+The script stamps the net in the MNA form of the architecture's "Net model"
+section (G = [Gn e; -e' 0], C = [Cn 0; 0 0], B = [0; -1], L selecting the sink
+voltage) and runs Arnoldi on A = -G^-1 C and r = G^-1 B with two passes of
+modified Gram-Schmidt. The reduced models are Gr = V'GV and Cr = V'CV. Step
+responses come from backward Euler at a 0.01 ps step, which copes with a
+singular Cr, and from the pole-residue form where Cr is nonsingular. The
+scaling of time by tau is left out because it does not change the Krylov
+space. The exact 50% step delay is ln 2 * 40 ps = 27.73 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Gr and Br
+     - Cr rank
+     - Poles (per ns)
+     - 50% step delay (ps)
+     - s term of Y(s) (fF)
+   * - full MNA
+     - as stamped
+     - 2 of 3
+     - -25
+     - 27.73
+     - 40
+   * - PRIMA order 1
+     - Gr = -6.7e-37, Br = 0
+     - 1 of 1
+     - 0
+     - none (no response)
+     - 0
+   * - PRIMA order 2
+     - nonsingular
+     - 2 of 2
+     - -25 ± 43.3j
+     - 42.05 (both methods)
+     - 2e-9
+   * - PRIMA order 3
+     - nonsingular
+     - 2 of 3 (1.9e-34 against 4e-14)
+     - -25 and one infinite
+     - 27.73
+     - 40
+   * - driver node kept, V of order 1
+     - as stamped
+     - 2 of 3
+     - -25
+     - 27.73
+     - 40
+
+The first Arnoldi vector is the DC solution [1, 1, 0], on which G gives only
+the source row, so Gr and Br vanish at order 1. Order 2 matches m(0) = 1,
+m(1) = -40 ps and y1 = 80 fF, yet an RC net gets a complex pole pair and the
+step delay is 52% long. Its admittance is strictly proper, so the 40 fF at
+the driver pin is lost. Order 3 spans the whole space and is exact, but its Cr
+is singular, so the pole-residue form and the subcircuit with one capacitor
+per pole cannot hold it without an infinite eigenvalue. Note that on this net
+V covers the whole of the other nodes when the driver node is kept, so that
+row is exact by construction. It shows the form of the rule, not its accuracy
+on longer nets.
+
+Open pin hung by coupling
+-------------------------
+
+::
+
+   cd tests/cases/review
+   ngspice -b open_pin_coupling.sp
+
+The deck loads no device models. An ideal source ramps the driver node from
+0 to 1.8 V at 100 ps. Sink A is reached through 100 ohm to a node with 10 fF
+and 200 ohm to 20 fF. Sink B is joined to the driver node only by a 10 fF
+capacitor and has 5 fF to ground. The transient uses ``uic`` because B has no
+DC path, and one session runs a 50 ps and a 1 ps ramp by ``alter``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ramp (ps)
+     - 50% delay to A (ps)
+     - 50% delay to B (ps)
+     - B at ramp end / VDD
+     - B at 1 ns / VDD
+   * - 50
+     - 6.95
+     - 12.50
+     - 0.667
+     - 0.667
+   * - 1
+     - 5.08
+     - 0.25
+     - 0.667
+     - 0.667
+
+B moves with the driver through the 10/15 divider, so its delay is a quarter
+of the ramp and tends to 0 ps for a step, whatever the wire. It never rises
+above 67% of the supply, so its 80% slew threshold is never crossed.

@@ -1,0 +1,224 @@
+#include "charz/cells.hpp"
+
+#include <stdexcept>
+
+namespace wwd::charz {
+
+namespace {
+
+constexpr double ns = 1e-9;
+
+PinWave wave(const std::string& pin, bool initialHigh, std::vector<PinEdge> edges = {}) {
+  return PinWave{pin, initialHigh, std::move(edges)};
+}
+
+// CLKBUF_8
+Sequence bufferArc(const std::string& state, const Timing& timing) {
+  double ramp = timing.longestRamp;
+  double rise = 0.4 * ns + timing.fixedRamp + ramp;
+  double fall = rise + ramp + timing.settle;
+
+  Sequence sequence;
+  sequence.state = state;
+  sequence.relatedPin = "A";
+  sequence.waves = {wave("A", false, {{rise, true, true}, {fall, false, true}})};
+  sequence.events = {
+      {"X", 0, true, "cell_rise", "rise_transition", "rise_power", fall - ramp / 2},
+      {"X", 1, false, "cell_fall", "fall_transition", "fall_power", 0}};
+  sequence.stop = fall + ramp / 2 + timing.settle;
+  sequence.events[1].windowEnd = sequence.stop;
+  sequence.checks = {{"X", rise - ramp / 2 - 0.05 * ns, false},
+                     {"X", fall - ramp / 2, true},
+                     {"X", sequence.stop - 0.01 * ns, false}};
+  return sequence;
+}
+
+// DFRTP_4, CLK to Q: Q rises on the first clock edge and falls on the second
+Sequence flopClockArc(const std::string& state, const Timing& timing) {
+  double ramp = timing.longestRamp;
+  double fixed = timing.fixedRamp;
+  double release = 0.2 * ns + fixed;
+  double firstRise = release + 0.5 * ns + ramp;
+  double firstFall = firstRise + ramp + timing.settle;
+  double secondRise = firstFall + ramp + 1.0 * ns;
+  double dataFall = firstFall + ramp / 2 + 0.3 * ns;
+
+  Sequence sequence;
+  sequence.state = state;
+  sequence.relatedPin = "CLK";
+  sequence.waves = {
+      wave("CLK", false, {{firstRise, true, true}, {firstFall, false, true}, {secondRise, true, true}}),
+      wave("D", true, {{dataFall, false, false}}),
+      wave("RESET_B", false, {{release, true, false}})};
+  sequence.stop = secondRise + ramp / 2 + timing.settle;
+  sequence.events = {
+      {"Q", 0, true, "cell_rise", "rise_transition", "rise_power", firstFall - ramp / 2},
+      {"Q", 2, false, "cell_fall", "fall_transition", "fall_power", sequence.stop}};
+  sequence.checks = {{"Q", firstRise - ramp / 2 - 0.05 * ns, false},
+                     {"Q", firstFall - ramp / 2, true},
+                     {"Q", sequence.stop - 0.01 * ns, false}};
+  return sequence;
+}
+
+// DFRTP_4, RESET_B to Q: Q is set high by clocking D = 1, the side state is
+// applied, then RESET_B falls with the table's ramp
+Sequence flopClearArc(const std::string& state, const Timing& timing) {
+  bool clockHigh = state.rfind("CLK", 0) == 0;
+  bool dataHigh = state.find("&D") != std::string::npos;
+  double ramp = timing.longestRamp;
+  double fixed = timing.fixedRamp;
+  double release = 0.2 * ns + fixed;
+  double clockRise = release + 0.5 * ns;
+  // Q must finish rising into the heaviest load before the side state moves
+  double sideChange = clockRise + timing.settle;
+  double resetFall = sideChange + 1.0 * ns + ramp;
+
+  std::vector<PinEdge> clock = {{clockRise, true, false}};
+  if (!clockHigh) clock.push_back({sideChange, false, false});
+  std::vector<PinEdge> data;
+  if (!dataHigh) data.push_back({sideChange + 0.3 * ns, false, false});
+
+  Sequence sequence;
+  sequence.state = state;
+  sequence.relatedPin = "RESET_B";
+  sequence.waves = {wave("CLK", false, clock), wave("D", true, data),
+                    wave("RESET_B", false, {{release, true, false}, {resetFall, false, true}})};
+  sequence.stop = resetFall + ramp / 2 + timing.settle;
+  sequence.events = {{"Q", 1, false, "cell_fall", "fall_transition", "fall_power", sequence.stop}};
+  sequence.checks = {{"Q", resetFall - ramp / 2 - 0.05 * ns, true}, {"Q", sequence.stop - 0.01 * ns, false}};
+  return sequence;
+}
+
+std::vector<CellSpec> makeCells() {
+  CellSpec buffer;
+  buffer.name = "sky130_fd_sc_hd__clkbuf_8";
+  buffer.inputs = {"A"};
+  buffer.output = "X";
+  buffer.function = "A";
+  buffer.maxLoad = 0.5e-12;
+  buffer.driveResistance = 1000;
+  buffer.arcs = {{"A_X", "A", "X", "combinational", "positive_unate", {"default"},
+                  {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}, bufferArc}};
+  buffer.leakageStates = {"!A", "A"};
+
+  CellSpec flop;
+  flop.name = "sky130_fd_sc_hd__dfrtp_4";
+  flop.inputs = {"CLK", "D", "RESET_B"};
+  flop.clocks = {"CLK"};
+  flop.output = "Q";
+  flop.nextState = "D";
+  flop.clockedOn = "CLK";
+  flop.clear = "!RESET_B";
+  flop.maxLoad = 0.5e-12;
+  flop.driveResistance = 1500;
+  flop.arcs = {
+      {"CLK_Q", "CLK", "Q", "rising_edge", "non_unate", {"RESET_B"},
+       {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}, flopClockArc},
+      {"RESET_B_Q", "RESET_B", "Q", "clear", "positive_unate",
+       {"CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D"}, {"cell_fall", "fall_transition"}, flopClearArc}};
+  flop.leakageStates = {"!RESET_B&!CLK&!D&!Q", "!RESET_B&!CLK&D&!Q", "!RESET_B&CLK&!D&!Q",
+                        "!RESET_B&CLK&D&!Q",   "RESET_B&!CLK&!D&!Q", "RESET_B&!CLK&D&!Q",
+                        "RESET_B&CLK&!D&!Q",   "RESET_B&CLK&D&!Q",   "RESET_B&!CLK&!D&Q",
+                        "RESET_B&!CLK&D&Q",    "RESET_B&CLK&!D&Q",   "RESET_B&CLK&D&Q"};
+  return {buffer, flop};
+}
+
+const std::vector<CellSpec>& cells() {
+  static const std::vector<CellSpec> all = makeCells();
+  return all;
+}
+
+// level of a pin in a Liberty when term list such as RESET_B&!CLK&D&Q
+bool levelIn(const std::string& when, const std::string& pin) {
+  std::size_t start = 0;
+  while (start <= when.size()) {
+    std::size_t end = when.find('&', start);
+    std::string term = when.substr(start, end == std::string::npos ? std::string::npos : end - start);
+    if (term == pin) return true;
+    if (term == "!" + pin) return false;
+    if (end == std::string::npos) break;
+    start = end + 1;
+  }
+  throw std::invalid_argument("state " + when + " does not set " + pin);
+}
+
+}  // namespace
+
+const CellSpec& cellSpec(const std::string& name) {
+  for (const CellSpec& cell : cells())
+    if (cell.name == name) return cell;
+  std::string known;
+  for (const CellSpec& cell : cells()) known += " " + cell.name;
+  throw std::invalid_argument("no characterisation recipe for cell " + name + "; known:" + known);
+}
+
+std::vector<std::string> knownCells() {
+  std::vector<std::string> names;
+  for (const CellSpec& cell : cells()) names.push_back(cell.name);
+  return names;
+}
+
+Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Timing& timing) {
+  double fixed = timing.fixedRamp;
+  Sequence sequence;
+  sequence.state = when;
+  // internal nodes settle for hundreds of ns after the last edge
+  sequence.stop = 1000 * ns;
+
+  if (cell.clockedOn.empty()) {
+    bool high = levelIn(when, cell.inputs.front());
+    std::vector<PinEdge> edges;
+    if (high) edges.push_back({0.2 * ns + fixed, true, false});
+    sequence.waves = {wave(cell.inputs.front(), false, edges)};
+    sequence.checks = {{cell.output, 2.5 * ns, high}};
+    return sequence;
+  }
+
+  // flop: reset first, then clock D = 1 in when Q must end high
+  bool reset = levelIn(when, "RESET_B");
+  bool clock = levelIn(when, "CLK");
+  bool data = levelIn(when, "D");
+  bool q = levelIn(when, "Q");
+  if (q && !reset) throw std::invalid_argument("state " + when + " cannot hold Q high in reset");
+
+  std::vector<PinEdge> resetEdges, clockEdges, dataEdges;
+  if (reset) resetEdges.push_back({0.2 * ns + fixed, true, false});
+  if (q) {
+    clockEdges.push_back({0.6 * ns, true, false});
+    if (!clock) clockEdges.push_back({1.0 * ns, false, false});
+    if (!data) dataEdges.push_back({1.4 * ns, false, false});
+    sequence.waves = {wave("CLK", false, clockEdges), wave("D", true, dataEdges),
+                      wave("RESET_B", false, resetEdges)};
+  } else {
+    if (clock) clockEdges.push_back({1.0 * ns, true, false});
+    if (data) dataEdges.push_back({1.4 * ns, true, false});
+    sequence.waves = {wave("CLK", false, clockEdges), wave("D", false, dataEdges),
+                      wave("RESET_B", false, resetEdges)};
+  }
+  sequence.checks = {{"Q", 2.5 * ns, q}};
+  return sequence;
+}
+
+Sequence capacitanceSequence(const CellSpec& cell, const std::string& pin, const Timing& timing) {
+  double ramp = timing.longestRamp;
+  double rise = 0.8 * ns + timing.fixedRamp;
+  double fall = rise + ramp + 1.5 * ns;
+
+  Sequence sequence;
+  sequence.state = pin;
+  sequence.relatedPin = pin;
+  sequence.stop = fall + ramp / 2 + 1.0 * ns;
+  for (const std::string& input : cell.inputs) {
+    if (input == pin) {
+      sequence.waves.push_back(wave(pin, false, {{rise, true, true}, {fall, false, true}}));
+    } else if (input == "RESET_B") {
+      // out of reset early; D and CLK stay low so Q holds 0
+      sequence.waves.push_back(wave(input, false, {{0.2 * ns + timing.fixedRamp, true, false}}));
+    } else {
+      sequence.waves.push_back(wave(input, false));
+    }
+  }
+  return sequence;
+}
+
+}  // namespace wwd::charz

@@ -1,0 +1,96 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace wwd::charz {
+
+// One edge of an input source, placed by its 50% crossing. A table edge takes
+// the ramp of the slew being characterised; the others take the fixed ramp.
+struct PinEdge {
+  double time = 0;
+  bool high = false;     // level after the edge
+  bool tableRamp = false;
+};
+
+struct PinWave {
+  std::string pin;
+  bool initialHigh = false;
+  std::vector<PinEdge> edges;
+};
+
+// An output transition caused by one edge of the related pin.
+struct OutputEvent {
+  std::string output;
+  int relatedEdge = 0;       // index into the related pin's edges
+  bool rising = false;
+  std::string delayTable;    // cell_rise, cell_fall
+  std::string slewTable;     // rise_transition, fall_transition
+  std::string powerTable;    // rise_power, fall_power
+  double windowEnd = 0;      // energy window ends here
+};
+
+// A pin level the deck prints so that the run can be checked, for example Q
+// high before RESET_B falls.
+struct LevelCheck {
+  std::string pin;
+  double time = 0;
+  bool high = false;
+};
+
+struct Sequence {
+  std::string state;             // side state, as a Liberty when expression or a label
+  std::string relatedPin;
+  std::vector<PinWave> waves;    // every input pin
+  std::vector<OutputEvent> events;
+  std::vector<LevelCheck> checks;
+  double stop = 0;
+};
+
+// Edge times depend on the longest ramp of a deck and on the settling time
+// of the heaviest load, both in seconds.
+struct Timing {
+  double longestRamp = 0;
+  double fixedRamp = 0;
+  double settle = 0;
+};
+
+struct ArcSpec {
+  std::string name;              // file and report label, e.g. A_X
+  std::string relatedPin;
+  std::string output;
+  std::string timingType;
+  std::string timingSense;
+  std::vector<std::string> states;
+  std::vector<std::string> tables;   // delay and slew tables this arc writes
+  Sequence (*sequence)(const std::string& state, const Timing& timing) = nullptr;
+};
+
+struct LeakageState {
+  std::string when;
+  Sequence (*sequence)(const std::string& when, const Timing& timing) = nullptr;
+};
+
+struct CellSpec {
+  std::string name;
+  std::vector<std::string> ports;        // subcircuit port order
+  std::vector<std::string> inputs;
+  std::vector<std::string> clocks;
+  std::string output;
+  std::string function;                  // output function, empty for a flip-flop
+  std::string nextState, clockedOn, clear;
+  double maxLoad = 0;                    // farads, last load index
+  double driveResistance = 0;            // ohms, used only to size settling windows
+  std::vector<ArcSpec> arcs;
+  std::vector<std::string> leakageStates;
+};
+
+const CellSpec& cellSpec(const std::string& name);
+std::vector<std::string> knownCells();
+
+// sequences for leakage and capacitance, also from the cell's logic
+Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Timing& timing);
+Sequence capacitanceSequence(const CellSpec& cell, const std::string& pin, const Timing& timing);
+
+}  // namespace wwd::charz

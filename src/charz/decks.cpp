@@ -1,0 +1,258 @@
+#include "charz/decks.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.hpp"
+
+namespace wwd::charz {
+
+namespace {
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string lower(std::string text) {
+  for (char& c : text) c = char(std::tolower((unsigned char)c));
+  return text;
+}
+
+const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
+  for (const PinWave& wave : sequence.waves)
+    if (wave.pin == pin) return wave;
+  throw std::invalid_argument("sequence " + sequence.state + " has no wave for " + pin);
+}
+
+double edgeRamp(const DeckSetup& setup, const Block& block, const PinEdge& edge) {
+  return edge.tableRamp ? rampOf(setup, block.slew, edge.high)
+                        : rampOf(setup, 50e-12, edge.high);
+}
+
+std::string pwl(const DeckSetup& setup, const Block& block, const PinWave& wave) {
+  double high = setup.vdd;
+  double level = wave.initialHigh ? high : 0.0;
+  std::string points = "0 " + number(level);
+  double last = 0;
+  for (const PinEdge& edge : wave.edges) {
+    double ramp = edgeRamp(setup, block, edge);
+    double start = edge.time - ramp / 2;
+    if (start <= last)
+      throw std::invalid_argument("edges of " + wave.pin + " overlap in state " + block.sequence.state);
+    double next = edge.high ? high : 0.0;
+    points += " " + number(start) + " " + number(level) + " " + number(edge.time + ramp / 2) + " " +
+              number(next);
+    level = next;
+    last = edge.time + ramp / 2;
+  }
+  return points;
+}
+
+std::string deckFile(const DeckSetup& setup, const std::string& name) {
+  return spice::readTemplate(setup.deckDir + "/" + name);
+}
+
+std::string delayMeasures(const DeckSetup& setup, const Block& block, const std::string& linesTemplate) {
+  const Sequence& sequence = block.sequence;
+  const PinWave& related = waveOf(sequence, sequence.relatedPin);
+  const liberty::Header& header = setup.header;
+  std::string text;
+  for (std::size_t e = 0; e < sequence.events.size(); ++e) {
+    const OutputEvent& event = sequence.events[e];
+    const PinEdge& edge = related.edges.at(event.relatedEdge);
+    double start = edge.time - edgeRamp(setup, block, edge) / 2;
+    double first = event.rising ? header.slewLowerRise : header.slewUpperFall;
+    double second = event.rising ? header.slewUpperRise : header.slewLowerFall;
+    std::map<std::string, std::string> values = {
+        {"e", std::to_string(e)},
+        {"related", lower(sequence.relatedPin)},
+        {"output", lower(event.output)},
+        {"v_in", number((edge.high ? header.inputThresholdRise : header.inputThresholdFall) * setup.vdd)},
+        {"v_out", number((event.rising ? header.outputThresholdRise : header.outputThresholdFall) * setup.vdd)},
+        {"in_dir", edge.high ? "rise" : "fall"},
+        {"out_dir", event.rising ? "rise" : "fall"},
+        {"v_first", number(first * setup.vdd)},
+        {"v_second", number(second * setup.vdd)},
+        {"start", number(start)},
+        {"end", number(event.windowEnd)},
+        {"quiet_from", number(start - 0.25e-9)},
+        {"quiet_to", number(start - 0.05e-9)}};
+    text += spice::fillTemplate(linesTemplate, values, "delay.sp");
+  }
+  return text;
+}
+
+std::string capacitanceMeasures(const DeckSetup& setup, const Block& block, const std::string& linesTemplate) {
+  const Sequence& sequence = block.sequence;
+  const PinWave& wave = waveOf(sequence, sequence.relatedPin);
+  if (wave.edges.size() != 2 || !wave.edges[0].high || wave.edges[1].high)
+    throw std::invalid_argument("capacitance needs one rise and one fall of " + wave.pin);
+  double riseFrom = wave.edges[0].time - edgeRamp(setup, block, wave.edges[0]) / 2 - 20e-12;
+  double fallFrom = wave.edges[1].time - edgeRamp(setup, block, wave.edges[1]) / 2 - 20e-12;
+  return spice::fillTemplate(linesTemplate,
+                             {{"pin", lower(wave.pin)},
+                              {"rise_from", number(riseFrom)},
+                              {"rise_to", number(fallFrom)},
+                              {"fall_from", number(fallFrom)},
+                              {"fall_to", number(sequence.stop)}},
+                             "capacitance.sp");
+}
+
+}  // namespace
+
+double rampOf(const DeckSetup& setup, double slew, bool rising) {
+  return setup.header.rampTime(slew, rising);
+}
+
+std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell) {
+  std::ifstream in(netlist);
+  if (!in) throw std::runtime_error("cannot read netlist " + netlist);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    if (lower(keyword) != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    for (std::string port; words >> port;) {
+      if (port.find('=') != std::string::npos) break;
+      ports.push_back(port);
+    }
+    return ports;
+  }
+  throw std::runtime_error("netlist " + netlist + " has no subcircuit " + cell);
+}
+
+std::string printedName(const std::string& quantity, std::size_t block, std::size_t load) {
+  return quantity + "_b" + std::to_string(block) + "_" + std::to_string(load);
+}
+
+std::vector<std::string> blockQuantities(const Block& block) {
+  std::vector<std::string> names;
+  switch (block.kind) {
+    case BlockKind::Delay:
+      for (std::size_t e = 0; e < block.sequence.events.size(); ++e)
+        for (const char* quantity : {"delay", "slew", "qvdd", "qvpb", "ivdd", "ivpb"})
+          names.push_back(std::string(quantity) + "_e" + std::to_string(e));
+      break;
+    case BlockKind::Capacitance:
+      names = {"rise_charge", "fall_charge"};
+      break;
+    case BlockKind::Leakage:
+      names = {"ivdd", "ivpb"};
+      break;
+  }
+  for (std::size_t n = 0; n < block.sequence.checks.size(); ++n) names.push_back("level_" + std::to_string(n));
+  return names;
+}
+
+spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
+                            const std::vector<Block>& blocks) {
+  if (blocks.empty()) throw std::invalid_argument("deck " + runName + " has no blocks");
+  std::string blockTemplate = deckFile(setup, "block.sp");
+  std::string levelTemplate = deckFile(setup, "level.sp");
+  std::map<BlockKind, std::string> measureTemplates = {
+      {BlockKind::Delay, deckFile(setup, "delay.sp")},
+      {BlockKind::Capacitance, deckFile(setup, "capacitance.sp")},
+      {BlockKind::Leakage, deckFile(setup, "leakage.sp")}};
+
+  spice::RunRequest request;
+  request.name = runName;
+
+  // SOURCES
+  std::string sources;
+  for (const PinWave& wave : blocks.front().sequence.waves)
+    sources += "v" + wave.pin + " " + wave.pin + " 0 pwl(0 0)\n";
+
+  // Leakage decks hold each state for 1 us with long steps, and the trapezoidal
+  // rule rings on such steps, so they integrate with gear.
+  bool leakage = blocks.front().kind == BlockKind::Leakage;
+  for (const Block& block : blocks)
+    if ((block.kind == BlockKind::Leakage) != leakage)
+      throw std::invalid_argument("deck " + runName + " mixes leakage with other blocks");
+
+  std::string body;
+  for (std::size_t b = 0; b < blocks.size(); ++b) {
+    const Block& block = blocks[b];
+    if (block.loads.empty()) throw std::invalid_argument("block without loads in " + runName);
+
+    std::string alters;
+    for (const PinWave& wave : block.sequence.waves)
+      alters += "alter @v" + lower(wave.pin) + "[pwl] = [ " + pwl(setup, block, wave) + " ]\n";
+
+    std::string measures;
+    if (block.kind == BlockKind::Delay)
+      measures = delayMeasures(setup, block, measureTemplates[block.kind]);
+    else if (block.kind == BlockKind::Capacitance)
+      measures = capacitanceMeasures(setup, block, measureTemplates[block.kind]);
+    else
+      measures = spice::fillTemplate(measureTemplates[block.kind],
+                                     {{"from", number(0.9 * block.sequence.stop)},
+                                      {"to", number(block.sequence.stop)}},
+                                     "leakage.sp");
+    for (std::size_t n = 0; n < block.sequence.checks.size(); ++n) {
+      const LevelCheck& check = block.sequence.checks[n];
+      measures += spice::fillTemplate(levelTemplate,
+                                      {{"n", std::to_string(n)},
+                                       {"pin", lower(check.pin)},
+                                       {"time", number(check.time)}},
+                                      "level.sp");
+    }
+
+    std::string echoes;
+    for (const std::string& quantity : blockQuantities(block)) {
+      echoes += "  echo \"" + quantity + "_b" + std::to_string(b) + "_$j = $&" + quantity + "\"\n";
+      for (std::size_t j = 0; j < block.loads.size(); ++j)
+        request.expected.push_back(printedName(quantity, b, j));
+    }
+
+    std::string loads, indices;
+    for (std::size_t j = 0; j < block.loads.size(); ++j) {
+      loads += (j ? " " : "") + number(block.loads[j]);
+      indices += (j ? " " : "") + std::to_string(j);
+    }
+    if (!measures.empty() && measures.back() == '\n') measures.pop_back();
+    if (!echoes.empty() && echoes.back() == '\n') echoes.pop_back();
+
+    body += spice::fillTemplate(blockTemplate,
+                                {{"block", std::to_string(b)},
+                                 {"label", block.sequence.state + " slew " + number(block.slew)},
+                                 {"alters", alters},
+                                 {"loads", loads},
+                                 {"load_indices", indices},
+                                 // a one-value compose gives a scalar, which ngspice will not index
+                                 {"load_value", "loads_" + std::to_string(b) + (block.loads.size() > 1 ? "[$j]" : "")},
+                                 {"step", number(leakage ? 1e-10 : setup.timeStep)},
+                                 {"stop", number(block.sequence.stop)},
+                                 {"max_step", number(leakage ? 2e-8 : setup.maxStep)},
+                                 {"measures", measures},
+                                 {"echoes", echoes}},
+                                "block.sp");
+  }
+
+  std::string ports;
+  for (const std::string& port : setup.ports) ports += (ports.empty() ? "" : " ") + port;
+
+  request.deck = spice::fillTemplate(deckFile(setup, "cell.sp"),
+                                     {{"title", setup.cell + " " + runName},
+                                      {"models", setup.models},
+                                      {"section", setup.section},
+                                      {"netlist", setup.netlist},
+                                      {"temperature", number(setup.temperature)},
+                                      {"vdd", number(setup.vdd)},
+                                      {"options", leakage ? "method=gear" : ""},
+                                      {"sources", sources},
+                                      {"ports", ports},
+                                      {"cell", setup.cell},
+                                      {"load_node", setup.loadNode},
+                                      {"blocks", body}},
+                                     "cell.sp");
+  return request;
+}
+
+}  // namespace wwd::charz

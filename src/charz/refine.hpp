@@ -1,0 +1,48 @@
+#pragma once
+
+#include <optional>
+#include <vector>
+
+#include "charz/table.hpp"
+
+namespace wwd::charz {
+
+struct Grid {
+  std::vector<double> slews;
+  std::vector<double> loads;
+  int slewInsertions = 0;
+  int loadInsertions = 0;
+};
+
+// A point where bilinear interpolation is tested. An interval of -1 means the
+// point lies on a grid line of that axis.
+struct Probe {
+  double slew = 0;
+  double load = 0;
+  int slewInterval = -1;
+  int loadInterval = -1;
+};
+
+// log-midpoints of every interval, on the grid lines of the other axis and
+// at the cell centres
+std::vector<Probe> refinementPoints(const Grid& grid);
+
+struct Insertion {
+  std::optional<double> slew;
+  std::optional<double> load;
+  double worstRatio = 0;   // worst miss over half the arc bound, before insertion
+  bool any() const { return slew || load; }
+};
+
+// Picks at most one new index value per axis: the log-midpoint whose probes
+// miss by the largest share of half the arc bound, when that share exceeds 1.
+// measured[t][p] is table t simulated at probe p; every table shares the grid.
+Insertion chooseInsertion(const Grid& grid, const std::vector<Table2D>& tables,
+                          const std::vector<Probe>& probes,
+                          const std::vector<std::vector<double>>& measured,
+                          int maxPerIndex = 4, double fraction = 0.05,
+                          double absolute = 2e-12);
+
+void insert(Grid& grid, const Insertion& insertion);
+
+}  // namespace wwd::charz

@@ -1,0 +1,163 @@
+#include "check/gate.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+namespace wwd::check {
+
+namespace {
+
+using TableKey = std::tuple<std::string, std::string, std::string>;  // cell, arc, table
+
+std::ifstream openOrThrow(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  return in;
+}
+
+double parseNumber(const std::string& text, const std::string& where) {
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0') throw std::runtime_error(where + ": not a number: " + text);
+  return value;
+}
+
+struct Judged {
+  double worstRatio = 0;
+  double worstPs = 0;
+};
+
+std::map<TableKey, Judged> readReport(const std::string& path, std::string& library) {
+  std::ifstream in = openOrThrow(path);
+  std::map<TableKey, Judged> tables;
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string where = path + ":" + std::to_string(number);
+    std::istringstream words(line);
+    std::vector<std::string> fields;
+    for (std::string word; words >> word;) fields.push_back(word);
+    if (fields.empty()) continue;
+    if (fields[0] == "#") {
+      if (fields.size() > 2 && fields[1] == "library") library = fields[2];
+      continue;
+    }
+    if (fields.size() != 15) throw std::runtime_error(where + ": expected 15 fields");
+    for (std::size_t k = 3; k < 14; ++k) parseNumber(fields[k], where);
+    Judged judged;
+    judged.worstPs = parseNumber(fields[8], where);
+    judged.worstRatio = parseNumber(fields[9], where);
+    bool pass = judged.worstRatio <= 1.0;
+    if (fields[14] != "pass" && fields[14] != "miss") throw std::runtime_error(where + ": unknown verdict");
+    if ((fields[14] == "pass") != pass)
+      throw std::runtime_error(where + ": verdict disagrees with the worst ratio");
+    if (!tables.emplace(TableKey{fields[0], fields[1], fields[2]}, judged).second)
+      throw std::runtime_error(where + ": table listed twice");
+  }
+  if (library.empty()) throw std::runtime_error(path + ": no library line");
+  if (tables.empty()) throw std::runtime_error(path + ": no tables");
+  return tables;
+}
+
+// timing tables of the written library, keyed as RELATED_OUTPUT arcs
+std::set<TableKey> readLibertyTables(const std::string& path) {
+  std::ifstream in = openOrThrow(path);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  std::string text = std::regex_replace(buffer.str(), std::regex(R"(/\*[\s\S]*?\*/)"), " ");
+
+  static const std::regex token(R"re(([A-Za-z_][A-Za-z0-9_]*)\s*\(([^)]*)\)\s*\{|\}|([A-Za-z_][A-Za-z0-9_]*)\s*:\s*"?([^";]*)"?\s*;)re");
+  static const std::set<std::string> kinds = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+  struct Group {
+    std::string kind, name;
+  };
+  std::vector<Group> stack;
+  std::string cell, pin, related;
+  std::vector<std::string> pendingTables;
+  std::set<TableKey> tables;
+  int cellsSeen = 0;
+
+  for (auto match = std::sregex_iterator(text.begin(), text.end(), token); match != std::sregex_iterator(); ++match) {
+    const std::smatch& m = *match;
+    if (m[1].matched) {
+      std::string kind = m[1], name = std::regex_replace(m[2].str(), std::regex(R"re(^\s*"?|"?\s*$)re"), "");
+      stack.push_back({kind, name});
+      if (kind == "cell") cell = name, ++cellsSeen;
+      if (kind == "pin") pin = name;
+      if (kind == "timing") related.clear(), pendingTables.clear();
+      if (kinds.count(kind) && stack.size() >= 2 && stack[stack.size() - 2].kind == "timing")
+        pendingTables.push_back(kind);
+    } else if (m[3].matched) {
+      if (m[3] == "related_pin" && !stack.empty() && stack.back().kind == "timing") related = m[4];
+    } else {
+      if (stack.empty()) throw std::runtime_error(path + ": unbalanced braces");
+      if (stack.back().kind == "timing") {
+        if (related.empty()) throw std::runtime_error(path + ": timing group without related_pin in " + cell);
+        for (const std::string& table : pendingTables) tables.insert({cell, related + "_" + pin, table});
+      }
+      stack.pop_back();
+    }
+  }
+  if (!stack.empty()) throw std::runtime_error(path + ": file ends inside a group");
+  if (cellsSeen == 0) throw std::runtime_error(path + ": no cell");
+  return tables;
+}
+
+std::set<std::string> readPendingKeys(const std::string& path) {
+  std::ifstream in = openOrThrow(path);
+  std::set<std::string> keys;
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string key;
+    if (!(words >> key) || key[0] == '#') continue;
+    keys.insert(key);
+  }
+  return keys;
+}
+
+}  // namespace
+
+GateResult unseenGate(const std::string& reportPath, const std::string& libertyPath,
+                      const std::string& pendingPath) {
+  std::string library;
+  std::map<TableKey, Judged> judged = readReport(reportPath, library);
+  std::set<TableKey> written = readLibertyTables(libertyPath);
+  std::set<std::string> pending = readPendingKeys(pendingPath);
+
+  GateResult result;
+  result.passed = true;
+  char line[512];
+  for (const auto& [key, figure] : judged) {
+    const auto& [cell, arc, table] = key;
+    bool inLibrary = written.count(key) > 0;
+    std::string pendingKey = "wwd:charz:" + library + ":" + cell + "/" + arc + "/" + table;
+    bool meets = figure.worstRatio <= 1.0;
+    const char* verdict = "ok";
+    if (meets && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
+    if (!meets && inLibrary) verdict = "FAIL misses its bound but is written";
+    if (!meets && !inLibrary && !pending.count(pendingKey)) verdict = "FAIL left out but not listed as pending";
+    if (!meets && !inLibrary && pending.count(pendingKey)) verdict = "left out and listed";
+    if (verdict[0] == 'F') result.passed = false;
+    std::snprintf(line, sizeof line, "%s/%s/%s worst %.3f ps ratio %.3f: %s", cell.c_str(), arc.c_str(),
+                  table.c_str(), figure.worstPs, figure.worstRatio, verdict);
+    result.lines.push_back(line);
+  }
+  for (const TableKey& key : written)
+    if (!judged.count(key)) {
+      result.passed = false;
+      result.lines.push_back(std::get<0>(key) + "/" + std::get<1>(key) + "/" + std::get<2>(key) +
+                             ": FAIL written but not judged at unseen points");
+    }
+  return result;
+}
+
+}  // namespace wwd::check

@@ -1,0 +1,20 @@
+#pragma once
+
+#include <string>
+
+#include "liberty/model.hpp"
+
+namespace wwd::liberty {
+
+// Reads the library-level attributes ahead of the first cell group. Every unit,
+// threshold and nom_ attribute is required, slew_derate_from_library defaults to 1.
+Header readHeader(const std::string& libertyPath);
+
+// SI value of one library unit such as "1ns", "10ps" or "1kohm". base is the
+// SI symbol without prefix: s, V, A, W or ohm.
+double unitScale(const std::string& unit, const std::string& base);
+
+// farads per unit of capacitive_load_unit (value, name), name ff or pf
+double capacitanceUnitScale(double value, const std::string& name);
+
+}  // namespace wwd::liberty

@@ -1,0 +1,302 @@
+#include "liberty/verilog.hpp"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace wwd::liberty {
+
+namespace {
+
+const std::string stateReg = "iq";
+
+std::size_t nearest(const std::vector<double>& index, double target, const std::string& axis) {
+  if (index.empty()) throw std::runtime_error("specify point: empty " + axis + " index");
+  std::size_t best = 0;
+  double bestDistance = INFINITY;
+  for (std::size_t k = 0; k < index.size(); ++k) {
+    if (!(index[k] > 0) || !std::isfinite(index[k]))
+      throw std::runtime_error("specify point: " + axis + " index holds a value that is not positive");
+    double distance = std::fabs(std::log(index[k] / target));
+    if (distance < bestDistance) {
+      best = k;
+      bestDistance = distance;
+    }
+  }
+  return best;
+}
+
+bool isIdentifier(const std::string& name) {
+  static const std::regex identifier(R"([A-Za-z_][A-Za-z0-9_]*)");
+  return std::regex_match(name, identifier);
+}
+
+// Liberty boolean expression to Verilog. Liberty binds ! first, then ^, then &,
+// then |, which differs from Verilog, so every binary operation is parenthesised.
+class Expression {
+ public:
+  Expression(const std::string& text, std::function<std::string(const std::string&)> name)
+      : text_(text), name_(std::move(name)) {
+    for (std::size_t k = 0; k < text.size();) {
+      char c = text[k];
+      if (std::isspace(static_cast<unsigned char>(c))) {
+        ++k;
+      } else if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
+        std::size_t end = k;
+        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
+        tokens_.push_back(text.substr(k, end - k));
+        k = end;
+      } else if (std::string("!&|^()").find(c) != std::string::npos) {
+        tokens_.emplace_back(1, c);
+        ++k;
+      } else {
+        fail(std::string("unsupported character '") + c + "'");
+      }
+    }
+  }
+
+  std::string verilog() {
+    if (tokens_.empty()) fail("empty expression");
+    std::string result = parseBinary(0);
+    if (position_ < tokens_.size()) fail("unexpected '" + tokens_[position_] + "'");
+    return result;
+  }
+
+ private:
+  [[noreturn]] void fail(const std::string& message) const {
+    throw std::runtime_error("function \"" + text_ + "\": " + message);
+  }
+
+  std::string peek() const { return position_ < tokens_.size() ? tokens_[position_] : ""; }
+
+  // level 0 is |, 1 is &, 2 is ^
+  std::string parseBinary(int level) {
+    static const char* const operators[] = {"|", "&", "^"};
+    auto operand = [&] { return level == 2 ? parseUnary() : parseBinary(level + 1); };
+    std::string left = operand();
+    while (peek() == operators[level]) {
+      ++position_;
+      left = "(" + left + " " + operators[level] + " " + operand() + ")";
+    }
+    return left;
+  }
+
+  std::string parseUnary() {
+    if (peek() == "!") {
+      ++position_;
+      return "~" + parseUnary();
+    }
+    std::string token = peek();
+    if (token.empty()) fail("ends early");
+    ++position_;
+    if (token == "(") {
+      std::string inner = parseBinary(0);
+      if (peek() != ")") fail("missing ')'");
+      ++position_;
+      return inner;
+    }
+    if (!isIdentifier(token)) fail("unexpected '" + token + "'");
+    return name_(token);
+  }
+
+  std::string text_;
+  std::function<std::string(const std::string&)> name_;
+  std::vector<std::string> tokens_;
+  std::size_t position_ = 0;
+};
+
+struct Edge {
+  std::string pin;
+  bool rising = true;
+  std::string keyword() const { return rising ? "posedge" : "negedge"; }
+  std::string active() const { return rising ? pin : "!" + pin; }
+};
+
+std::string nanoseconds(double seconds) {
+  if (!std::isfinite(seconds)) throw std::runtime_error("specify delay is not a finite number");
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", seconds / 1e-9);
+  return text;
+}
+
+double entry(const std::optional<Table>& table, const std::string& what) {
+  if (!table) throw std::runtime_error(what + " is missing");
+  auto [i, j] = specifyPoint(*table);
+  if (table->values.size() != table->index1.size() * table->columns())
+    throw std::runtime_error(what + " has values that do not match its index");
+  return table->at(i, j);
+}
+
+class ModelWriter {
+ public:
+  explicit ModelWriter(const Cell& cell) : cell_(cell) {}
+
+  std::string write() {
+    if (!isIdentifier(cell_.name)) throw std::runtime_error("cell name '" + cell_.name + "' is not a Verilog name");
+    for (const Pin& pin : cell_.pins) {
+      if (!isIdentifier(pin.name) || pin.name == stateReg)
+        throw std::runtime_error(where() + "pin name '" + pin.name + "' cannot be a Verilog port");
+      if (pin.direction != "input" && pin.direction != "output")
+        throw std::runtime_error(where() + "pin " + pin.name + " has direction '" + pin.direction + "'");
+    }
+    if (cell_.flipFlop) readFlipFlop();
+
+    std::ostringstream out;
+    out << "`timescale 1ns / 1ps\n\n";
+    out << "module " << cell_.name << " (";
+    for (std::size_t k = 0; k < cell_.pins.size(); ++k) out << (k ? ", " : "") << cell_.pins[k].name;
+    out << ");\n";
+    for (const Pin& pin : cell_.pins) out << "  " << pin.direction << " " << pin.name << ";\n";
+
+    // STATE
+    if (cell_.flipFlop) {
+      out << "  reg " << stateReg << ";\n\n";
+      out << "  always @(" << clock_.keyword() << " " << clock_.pin;
+      if (reset_) out << " or " << reset_->keyword() << " " << reset_->pin;
+      out << ")\n";
+      if (reset_) {
+        out << "    if (" << reset_->active() << ") " << stateReg << " <= " << (resetIsClear_ ? "1'b0" : "1'b1")
+            << ";\n    else " << stateReg << " <= " << nextState_ << ";\n";
+      } else {
+        out << "    " << stateReg << " <= " << nextState_ << ";\n";
+      }
+    }
+
+    // OUTPUTS
+    out << "\n";
+    for (const Pin& pin : cell_.pins) {
+      if (pin.direction != "output") continue;
+      if (pin.function.empty()) throw std::runtime_error(where() + "output " + pin.name + " has no function");
+      std::string expression = translate(pin.function, true);
+      out << "  assign " << pin.name << " = " << expression << ";\n";
+    }
+
+    // SPECIFY
+    std::vector<std::string> paths;
+    for (const Pin& pin : cell_.pins)
+      for (const TimingArc& arc : pin.timing) paths.push_back(path(pin, arc));
+    if (!paths.empty()) {
+      out << "\n  specify\n";
+      out << "    // ns, at the index entries nearest on a log scale to 0.1 ns input slew and 0.01 pF load\n";
+      for (const std::string& line : paths) out << "    " << line << "\n";
+      out << "  endspecify\n";
+    }
+    out << "endmodule\n";
+    return out.str();
+  }
+
+ private:
+  std::string where() const { return "cell " + cell_.name + ": "; }
+
+  bool isInput(const std::string& name) const {
+    const Pin* pin = cell_.pin(name);
+    return pin && pin->direction == "input";
+  }
+
+  std::string translate(const std::string& function, bool stateAllowed) const {
+    auto name = [&](const std::string& token) -> std::string {
+      if (isInput(token)) return token;
+      if (stateAllowed && cell_.flipFlop) {
+        if (token == cell_.flipFlop->state) return stateReg;
+        if (token == cell_.flipFlop->stateInverted) return "(~" + stateReg + ")";
+      }
+      throw std::runtime_error(where() + "function \"" + function + "\" names '" + token +
+                               "', which is no input pin or ff state");
+    };
+    return Expression(function, name).verilog();
+  }
+
+  Edge edgeOf(const std::string& expression, const std::string& what) const {
+    static const std::regex form(R"(\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*)");
+    std::smatch match;
+    if (!std::regex_match(expression, match, form) || !isInput(match[2]))
+      throw std::runtime_error(where() + what + " \"" + expression + "\" is not an input pin or its inverse");
+    return {match[2], match[1].length() == 0};
+  }
+
+  void readFlipFlop() {
+    const FlipFlop& ff = *cell_.flipFlop;
+    clock_ = edgeOf(ff.clockedOn, "clocked_on");
+    if (ff.nextState.empty()) throw std::runtime_error(where() + "ff group has no next_state");
+    nextState_ = translate(ff.nextState, false);
+    if (!ff.clear.empty() && !ff.preset.empty())
+      throw std::runtime_error(where() + "ff groups with both clear and preset are not supported");
+    if (!ff.clear.empty()) reset_ = edgeOf(ff.clear, "clear");
+    if (!ff.preset.empty()) reset_ = edgeOf(ff.preset, "preset");
+    resetIsClear_ = !ff.clear.empty();
+  }
+
+  // whether the output follows the ff state (true) or its inverse (false)
+  bool followsState(const Pin& pin, const std::string& what) const {
+    if (!cell_.flipFlop) throw std::runtime_error(where() + what + " needs an ff group");
+    if (pin.function == cell_.flipFlop->state) return true;
+    if (pin.function == cell_.flipFlop->stateInverted) return false;
+    throw std::runtime_error(where() + what + " needs output " + pin.name + " to be the ff state or its inverse");
+  }
+
+  std::string path(const Pin& pin, const TimingArc& arc) const {
+    std::string what = "arc " + arc.relatedPin + " to " + pin.name + " (" + arc.timingType + ")";
+    if (!arc.when.empty()) throw std::runtime_error(where() + what + " has a when condition, which is not supported");
+    if (!isInput(arc.relatedPin)) throw std::runtime_error(where() + what + " starts at no input pin");
+
+    if (arc.timingType == "combinational" || arc.timingType.empty()) {
+      return "(" + arc.relatedPin + " => " + pin.name + ") = (" +
+             nanoseconds(entry(arc.cellRise, what + " cell_rise")) + ", " +
+             nanoseconds(entry(arc.cellFall, what + " cell_fall")) + ");";
+    }
+
+    if (arc.timingType == "rising_edge" || arc.timingType == "falling_edge") {
+      bool follows = followsState(pin, what);
+      Edge edge{arc.relatedPin, arc.timingType == "rising_edge"};
+      if (edge.pin != clock_.pin || edge.rising != clock_.rising)
+        throw std::runtime_error(where() + what + " does not match clocked_on \"" + cell_.flipFlop->clockedOn + "\"");
+      if (!isInput(cell_.flipFlop->nextState))
+        throw std::runtime_error(where() + what + ": next_state \"" + cell_.flipFlop->nextState +
+                                 "\" is not a single input pin");
+      return "(" + edge.keyword() + " " + edge.pin + " => (" + pin.name + (follows ? " +: " : " -: ") +
+             cell_.flipFlop->nextState + ")) = (" + nanoseconds(entry(arc.cellRise, what + " cell_rise")) + ", " +
+             nanoseconds(entry(arc.cellFall, what + " cell_fall")) + ");";
+    }
+
+    if (arc.timingType == "clear" || arc.timingType == "preset") {
+      bool follows = followsState(pin, what);
+      bool clear = arc.timingType == "clear";
+      if (!reset_ || resetIsClear_ != clear || reset_->pin != arc.relatedPin)
+        throw std::runtime_error(where() + what + " does not match the ff group");
+
+      // The output moves one way only, so both specify entries take that one table.
+      bool outputRises = clear != follows;
+      double delay = outputRises ? entry(arc.cellRise, what + " cell_rise") : entry(arc.cellFall, what + " cell_fall");
+      bool inverting = outputRises != reset_->rising;
+      return "(" + reset_->keyword() + " " + reset_->pin + " => (" + pin.name + (inverting ? " -: " : " +: ") +
+             reset_->pin + ")) = (" + nanoseconds(delay) + ", " + nanoseconds(delay) + ");";
+    }
+    throw std::runtime_error(where() + what + ": timing type not supported");
+  }
+
+  const Cell& cell_;
+  Edge clock_;
+  std::optional<Edge> reset_;
+  bool resetIsClear_ = true;
+  std::string nextState_;
+};
+
+}  // namespace
+
+std::pair<std::size_t, std::size_t> specifyPoint(const Table& table) {
+  std::size_t i = nearest(table.index1, specifySlew, "slew");
+  std::size_t j = table.oneDimensional() ? 0 : nearest(table.index2, specifyLoad, "load");
+  return {i, j};
+}
+
+void writeVerilog(const Cell& cell, std::ostream& out) {
+  out << ModelWriter(cell).write();
+}
+
+}  // namespace wwd::liberty

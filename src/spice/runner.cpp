@@ -1,0 +1,444 @@
+#include "spice/runner.hpp"
+
+#include <fcntl.h>
+#include <spawn.h>
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <atomic>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <cstring>
+#include <fstream>
+#include <optional>
+#include <sstream>
+#include <thread>
+
+#include "spice/cache.hpp"
+
+namespace wwd::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// PROCESSES
+
+class SpawnActions {
+ public:
+  SpawnActions() { posix_spawn_file_actions_init(&actions_); }
+  ~SpawnActions() { posix_spawn_file_actions_destroy(&actions_); }
+  SpawnActions(const SpawnActions&) = delete;
+  SpawnActions& operator=(const SpawnActions&) = delete;
+
+  posix_spawn_file_actions_t* get() { return &actions_; }
+
+ private:
+  posix_spawn_file_actions_t actions_;
+};
+
+struct ChildExit {
+  int status = 0;
+  double cpuSeconds = 0;
+};
+
+pid_t spawn(const std::vector<std::string>& words, SpawnActions& actions) {
+  std::vector<char*> argv;
+  for (const std::string& word : words) argv.push_back(const_cast<char*>(word.c_str()));
+  argv.push_back(nullptr);
+
+  pid_t pid = 0;
+  int error = posix_spawnp(&pid, argv[0], actions.get(), nullptr, argv.data(), environ);
+  if (error != 0) throw RunError("cannot start " + words[0] + ": " + std::strerror(error));
+  return pid;
+}
+
+ChildExit waitChild(pid_t pid) {
+  ChildExit exit;
+  struct rusage usage {};
+  while (wait4(pid, &exit.status, 0, &usage) < 0)
+    if (errno != EINTR) throw RunError(std::string("cannot wait for ngspice: ") + std::strerror(errno));
+  exit.cpuSeconds = double(usage.ru_utime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec) +
+                    double(usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_stime.tv_usec);
+  return exit;
+}
+
+bool exitedCleanly(int status) { return WIFEXITED(status) && WEXITSTATUS(status) == 0; }
+
+std::string describeExit(int status) {
+  if (WIFEXITED(status)) return "exit status " + std::to_string(WEXITSTATUS(status));
+  if (WIFSIGNALED(status)) return std::string("killed by ") + strsignal(WTERMSIG(status));
+  return "stopped with wait status " + std::to_string(status);
+}
+
+// The child runs in another folder, so a relative program path is made absolute first
+std::string executable(const std::string& word) {
+  if (word.find('/') == std::string::npos) return word;
+  return fs::absolute(word).string();
+}
+
+std::vector<std::string> splitWords(const std::string& text) {
+  std::istringstream in(text);
+  std::vector<std::string> words;
+  for (std::string word; in >> word;) words.push_back(word);
+  return words;
+}
+
+std::string readVersion(const std::string& ngspice) {
+  for (const char* flag : {"-v", "--version"}) {
+    int ends[2];
+    if (pipe2(ends, O_CLOEXEC) != 0)
+      throw RunError(std::string("cannot make a pipe: ") + std::strerror(errno));
+
+    SpawnActions actions;
+    posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_adddup2(actions.get(), ends[1], 1);
+    posix_spawn_file_actions_adddup2(actions.get(), ends[1], 2);
+    pid_t pid = 0;
+    try {
+      pid = spawn({executable(ngspice), flag}, actions);
+    } catch (...) {
+      close(ends[0]);
+      close(ends[1]);
+      throw;
+    }
+    close(ends[1]);
+
+    std::string output;
+    char buffer[4096];
+    for (ssize_t count; (count = read(ends[0], buffer, sizeof buffer)) != 0;) {
+      if (count < 0 && errno == EINTR) continue;
+      if (count < 0) break;
+      output.append(buffer, std::size_t(count));
+    }
+    close(ends[0]);
+    waitChild(pid);
+
+    std::istringstream lines(output);
+    for (std::string line; std::getline(lines, line);) {
+      if (line.find("ngspice") == std::string::npos) continue;
+      std::size_t start = line.find_first_not_of("* \t");
+      std::size_t end = line.find_last_not_of(" \t\r");
+      return line.substr(start, end - start + 1);
+    }
+  }
+  throw RunError("cannot read the version of " + ngspice + " from -v or --version");
+}
+
+// FILES
+
+void writeText(const fs::path& file, const std::string& text) {
+  std::ofstream out(file, std::ios::binary | std::ios::trunc);
+  out << text;
+  out.close();
+  if (!out) throw RunError("cannot write " + file.string());
+}
+
+std::string readText(const fs::path& file) {
+  std::ifstream in(file, std::ios::binary);
+  if (!in) throw RunError("cannot read " + file.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// OUTPUT CHECK
+
+std::string trim(const std::string& text) {
+  std::size_t start = text.find_first_not_of(" \t\r");
+  if (start == std::string::npos) return {};
+  std::size_t end = text.find_last_not_of(" \t\r");
+  return text.substr(start, end - start + 1);
+}
+
+RunResult checkOutput(const RunRequest& request, const std::string& output) {
+  if (request.expected.empty()) throw RunError("no expected names, so no output can be accepted");
+  if (request.iterations < 1)
+    throw RunError("iterations is " + std::to_string(request.iterations) + ", at least 1 is needed");
+
+  RunResult result;
+  result.name = request.name;
+  for (const std::string& name : request.expected) {
+    if (name.empty() || name.find_first_of(" \t=") != std::string::npos)
+      throw RunError("expected name '" + name + "' cannot be printed as name = value");
+    if (!result.values.emplace(name, std::vector<double>{}).second)
+      throw RunError("expected name " + name + " is listed twice");
+  }
+
+  std::istringstream lines(output);
+  std::string line;
+  for (int lineNumber = 1; std::getline(lines, line); ++lineNumber) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::string where = "line " + std::to_string(lineNumber) + " '" + line + "'";
+
+    if (line.find("failed") != std::string::npos || line.find("Error") != std::string::npos)
+      throw RunError(where);
+
+    // name = value
+    std::size_t start = line.find_first_not_of(" \t");
+    if (start == std::string::npos) continue;
+    std::size_t nameEnd = line.find_first_of(" \t=", start);
+    if (nameEnd == std::string::npos) continue;
+    std::size_t equals = line.find_first_not_of(" \t", nameEnd);
+    if (equals == std::string::npos || line[equals] != '=') continue;
+    auto slot = result.values.find(line.substr(start, nameEnd - start));
+    if (slot == result.values.end()) continue;
+
+    std::string value = trim(line.substr(equals + 1));
+    if (value.empty()) throw RunError(slot->first + " has no value at " + where);
+    char* stop = nullptr;
+    double number = std::strtod(value.c_str(), &stop);
+    if (stop != value.c_str() + value.size())
+      throw RunError(slot->first + " has a garbled value at " + where);
+    if (!std::isfinite(number)) throw RunError(slot->first + " is not finite at " + where);
+    slot->second.push_back(number);
+  }
+
+  for (const std::string& name : request.expected) {
+    std::size_t count = result.values[name].size();
+    if (count == 0) throw RunError(name + " is missing");
+    if (count != std::size_t(request.iterations))
+      throw RunError(name + " is printed " + std::to_string(count) + " times, " +
+                     std::to_string(request.iterations) + " expected");
+  }
+  return result;
+}
+
+// ONE RUN
+
+struct Slot {
+  std::string key;
+  fs::path folder;
+  std::optional<RunResult> result;
+  std::string reason;
+  bool started = false;
+  double cpuSeconds = 0;
+};
+
+void runOne(const RunRequest& request, const std::vector<std::string>& command,
+            const fs::path& cacheDir, const std::string& tag, Slot& slot) {
+  std::error_code error;
+  fs::remove_all(slot.folder, error);
+  if (!error) fs::create_directories(slot.folder, error);
+  if (error) throw RunError("cannot make run folder: " + error.message());
+
+  writeText(slot.folder / "deck.sp", request.deck);
+  writeText(slot.folder / ".spiceinit", "set num_threads=1\n");
+
+  SpawnActions actions;
+  posix_spawn_file_actions_addchdir_np(actions.get(), slot.folder.c_str());
+  posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
+  posix_spawn_file_actions_addopen(actions.get(), 1, "run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_adddup2(actions.get(), 1, 2);
+  posix_spawn_file_actions_addclosefrom_np(actions.get(), 3);
+
+  pid_t pid = spawn(command, actions);
+  slot.started = true;
+  ChildExit exit = waitChild(pid);
+  slot.cpuSeconds = exit.cpuSeconds;
+
+  std::string log = readText(slot.folder / "run.log");
+  std::optional<RunResult> result;
+  std::string reason;
+  try {
+    result = checkOutput(request, log);
+  } catch (const RunError& rejection) {
+    reason = rejection.what();
+  }
+  if (!exitedCleanly(exit.status))
+    reason = describeExit(exit.status) + (reason.empty() ? "" : ", and " + reason);
+  if (!reason.empty()) {
+    slot.reason = reason;
+    return;
+  }
+
+  writeCacheEntry(cacheDir, slot.key, log, tag);
+  slot.result = std::move(result);
+}
+
+// temporary cache names stay unique across concurrent run() calls
+std::atomic<unsigned long> entryTag{0};
+
+}  // namespace
+
+// RUNNER
+
+Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
+  if (options_.jobs < 0) throw RunError("jobs is " + std::to_string(options_.jobs) + ", must be 0 or more");
+  if (options_.ngspice.empty()) throw RunError("no ngspice program given");
+}
+
+void Runner::hashFile(const fs::path& file, std::vector<std::string>& order, std::set<std::string>& seen) {
+  std::string path = file.string();
+  if (!seen.insert(path).second) return;
+
+  // Stat before reading, so an edit during the read leaves a stale stamp and a second hash
+  std::error_code error;
+  FileStamp stamp{fs::last_write_time(file, error), 0};
+  if (!error) stamp.size = fs::file_size(file, error);
+  if (error) throw RunError("cannot stat " + path + ": " + error.message());
+
+  auto known = fileStamps_.find(path);
+  if (known == fileStamps_.end() || known->second.modified != stamp.modified ||
+      known->second.size != stamp.size) {
+    std::string text = readText(file);
+    std::vector<std::string> includes;
+    for (const fs::path& included : includedFiles(text, file.parent_path(), path))
+      includes.push_back(fs::canonical(included).string());
+    fileHashes_[path] = sha256Hex(text);
+    fileIncludes_[path] = includes;
+    fileStamps_[path] = stamp;
+  }
+
+  order.push_back(path);
+  std::vector<std::string> includes = fileIncludes_[path];
+  for (const std::string& included : includes) hashFile(included, order, seen);
+}
+
+int Runner::runsStarted() const {
+  std::lock_guard<std::recursive_mutex> lock(state_);
+  return runsStarted_;
+}
+
+double Runner::cpuSeconds() const {
+  std::lock_guard<std::recursive_mutex> lock(state_);
+  return cpuSeconds_;
+}
+
+std::size_t Runner::jobs() const {
+  return options_.jobs > 0 ? std::size_t(options_.jobs) : std::max(1u, std::thread::hardware_concurrency());
+}
+
+void Runner::acquireProcess() {
+  std::unique_lock<std::mutex> lock(processes_);
+  processFree_.wait(lock, [this] { return busy_ < jobs(); });
+  ++busy_;
+}
+
+void Runner::releaseProcess() {
+  {
+    std::lock_guard<std::mutex> lock(processes_);
+    --busy_;
+  }
+  processFree_.notify_one();
+}
+
+std::string Runner::cacheKey(const RunRequest& request) {
+  std::lock_guard<std::recursive_mutex> lock(state_);
+  if (version_.empty()) version_ = readVersion(options_.ngspice);
+
+  std::vector<std::string> order;
+  std::set<std::string> seen;
+  for (const fs::path& included : includedFiles(request.deck, fs::current_path(), "deck " + request.name))
+    hashFile(fs::canonical(included), order, seen);
+
+  // Length prefixes keep one field from running into the next
+  Sha256 hash;
+  auto field = [&hash](const std::string& text) { hash.add(std::to_string(text.size()) + ":" + text); };
+  field(request.deck);
+  field(version_);
+  for (const std::string& path : order) {
+    field(path);
+    field(fileHashes_[path]);
+  }
+  return hash.hex();
+}
+
+std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
+  std::set<std::string> names;
+  for (const RunRequest& request : requests) {
+    const std::string& name = request.name;
+    if (name.empty() || name == "." || name == ".." || name.find('/') != std::string::npos)
+      throw RunError("run name '" + name + "' cannot name a run folder");
+    if (!names.insert(name).second) throw RunError("run name " + name + " is used twice");
+  }
+  {
+    std::lock_guard<std::recursive_mutex> lock(state_);
+    if (version_.empty()) version_ = readVersion(options_.ngspice);
+  }
+
+  // Keys and cache hits
+  fs::path workDir = fs::absolute(options_.workDir);
+  std::vector<Slot> slots(requests.size());
+  std::vector<std::size_t> pending;
+  for (std::size_t i = 0; i < requests.size(); ++i) {
+    Slot& slot = slots[i];
+    slot.folder = workDir / requests[i].name;
+    try {
+      slot.key = cacheKey(requests[i]);
+    } catch (const std::exception& failure) {
+      slot.reason = failure.what();
+      continue;
+    }
+
+    // An entry written for other expected names or counts can fail here, and the deck is run again
+    if (std::optional<std::string> text = readCacheEntry(options_.cacheDir, slot.key)) {
+      try {
+        slot.result = checkOutput(requests[i], *text);
+        slot.result->fromCache = true;
+        continue;
+      } catch (const RunError&) {
+      }
+    }
+    pending.push_back(i);
+  }
+
+  // Worker pool
+  std::vector<std::string> command = splitWords(options_.launcher);
+  command.push_back(executable(options_.ngspice));
+  command.push_back("-b");
+  command.push_back("deck.sp");
+  command.front() = executable(command.front());
+
+  std::atomic<std::size_t> next{0};
+  auto work = [&] {
+    for (std::size_t p; (p = next++) < pending.size();) {
+      std::size_t i = pending[p];
+      acquireProcess();
+      try {
+        runOne(requests[i], command, options_.cacheDir, std::to_string(entryTag++), slots[i]);
+      } catch (const std::exception& failure) {
+        slots[i].reason = failure.what();
+      }
+      releaseProcess();
+    }
+  };
+  std::vector<std::thread> workers;
+  for (std::size_t w = 0; w < std::min(jobs(), pending.size()); ++w) workers.emplace_back(work);
+  for (std::thread& worker : workers) worker.join();
+
+  // Totals and rejections
+  std::lock_guard<std::recursive_mutex> lock(state_);
+  std::vector<RunResult> results;
+  std::string rejected;
+  int rejectedCount = 0;
+  for (std::size_t i = 0; i < slots.size(); ++i) {
+    Slot& slot = slots[i];
+    runsStarted_ += slot.started ? 1 : 0;
+    cpuSeconds_ += slot.cpuSeconds;
+    if (slot.result) {
+      results.push_back(std::move(*slot.result));
+      continue;
+    }
+    ++rejectedCount;
+    rejected += "\n  " + requests[i].name + " (" +
+                (slot.key.empty() ? std::string("not started") : slot.folder.string()) + "): " + slot.reason;
+  }
+  if (rejectedCount > 0)
+    throw RunError(std::to_string(rejectedCount) + " of " + std::to_string(requests.size()) +
+                   " runs rejected:" + rejected);
+  return results;
+}
+
+RunResult parseOutput(const RunRequest& request, const std::string& output) {
+  try {
+    return checkOutput(request, output);
+  } catch (const RunError& rejection) {
+    throw RunError("run " + request.name + ": " + rejection.what());
+  }
+}
+
+}  // namespace wwd::spice

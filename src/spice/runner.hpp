@@ -1,0 +1,88 @@
+#pragma once
+
+#include <condition_variable>
+#include <filesystem>
+#include <map>
+#include <mutex>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace wwd::spice {
+
+struct RunRequest {
+  std::string name;                    // run label and run folder name
+  std::string deck;                    // filled deck text
+  std::vector<std::string> expected;   // every name must be printed "name = value"
+  int iterations = 1;                  // times each expected name must appear
+};
+
+struct RunResult {
+  std::string name;
+  std::map<std::string, std::vector<double>> values;  // in print order, one per iteration
+  bool fromCache = false;
+};
+
+class RunError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+struct RunnerOptions {
+  int jobs = 0;                            // 0 takes the core count
+  std::string launcher;                    // command prefix for each run, split on spaces
+  std::string ngspice = "ngspice";
+  std::filesystem::path workDir = "build/runs";
+  std::filesystem::path cacheDir = "build/cache";
+};
+
+// run() may be called from several threads at once; together they start at
+// most options.jobs ngspice processes.
+class Runner {
+ public:
+  explicit Runner(RunnerOptions options);
+
+  // Runs every request, from the cache where the key matches. Throws RunError
+  // naming every rejected run after all have finished; a rejected run caches nothing.
+  std::vector<RunResult> run(const std::vector<RunRequest>& requests);
+
+  // SHA-256 of the deck, of every file it includes (followed recursively,
+  // hashed once per process) and of the ngspice version
+  std::string cacheKey(const RunRequest& request);
+
+  int runsStarted() const;
+  double cpuSeconds() const;
+
+ private:
+  struct FileStamp {
+    std::filesystem::file_time_type modified;
+    std::uintmax_t size = 0;
+  };
+
+  void hashFile(const std::filesystem::path& file, std::vector<std::string>& order,
+                std::set<std::string>& seen);
+  std::size_t jobs() const;
+  void acquireProcess();
+  void releaseProcess();
+
+  RunnerOptions options_;
+  std::string version_;
+  std::map<std::string, std::string> fileHashes_;
+  std::map<std::string, FileStamp> fileStamps_;                   // a changed file is hashed again
+  std::map<std::string, std::vector<std::string>> fileIncludes_;
+  int runsStarted_ = 0;
+  double cpuSeconds_ = 0;
+
+  mutable std::recursive_mutex state_;   // memo, version and totals
+  std::mutex processes_;
+  std::condition_variable processFree_;
+  std::size_t busy_ = 0;
+};
+
+// Parses ngspice output against a request. Throws RunError when a name is
+// missing, printed the wrong number of times, empty, not a finite number, or
+// when any line holds "failed" or "Error".
+RunResult parseOutput(const RunRequest& request, const std::string& output);
+
+}  // namespace wwd::spice

@@ -1,0 +1,1 @@
+set num_threads=1

@@ -1,0 +1,12 @@
+RC with an included load
+V1 in 0 PULSE(0 1 10p 1p 1p 1n 2n)
+R1 in out 1k
+.include "{{load}}"
+.tran 0.1p 1n 0 0.1p
+.control
+run
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo "d = $&delay"
+quit
+.endc
+.end

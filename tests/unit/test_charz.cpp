@@ -1,0 +1,117 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+
+#include "charz/charz.hpp"
+
+namespace fs = std::filesystem;
+using namespace wwd::charz;
+
+TEST(SideState, SlowestIsPickedInBothOrders) {
+  EXPECT_EQ(slowestState({120e-12, 135e-12}), 1u);
+  EXPECT_EQ(slowestState({135e-12, 120e-12}), 0u);
+  EXPECT_EQ(slowestState({100e-12, 90e-12, 101e-12, 99e-12}), 2u);
+}
+
+TEST(SideState, EmptyOrNonFiniteFails) {
+  EXPECT_THROW(slowestState({}), std::invalid_argument);
+  EXPECT_THROW(slowestState({1e-12, std::numeric_limits<double>::quiet_NaN()}), std::invalid_argument);
+}
+
+TEST(Characterise, UnknownKitOrCornerFailsClearly) {
+  CharzOptions options;
+  options.cells = {"sky130_fd_sc_hd__clkbuf_8"};
+  options.kit = "nokit";
+  try {
+    characterise(options);
+    FAIL() << "nokit was accepted";
+  } catch (const std::exception& error) {
+    EXPECT_NE(std::string(error.what()).find("nokit"), std::string::npos);
+  }
+  options.kit = "sky130hd";
+  options.corner = "xx";
+  try {
+    characterise(options);
+    FAIL() << "corner xx was accepted";
+  } catch (const std::exception& error) {
+    EXPECT_NE(std::string(error.what()).find("xx"), std::string::npos);
+  }
+}
+
+TEST(Characterise, UnknownCellFails) {
+  EXPECT_THROW(cellSpec("sky130_fd_sc_hd__inv_1"), std::invalid_argument);
+}
+
+// A stand-in cell with a 2 fF input capacitor, a follower output and a 1 Mohm
+// leak across the supply: 2 fF and 1.8 V * 1.8 uA = 3.24 uW by hand.
+class KnownCell : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    dir = fs::temp_directory_path() / ("wwd_charz_" + std::to_string(::getpid()));
+    fs::create_directories(dir);
+    std::ofstream(dir / "models.lib") << "* no devices\n.lib tt\n.endl tt\n";
+    std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                         "cin A VGND 2f\n"
+                                         "efollow X VGND A VGND 1\n"
+                                         "rleak VPWR VGND 1meg\n"
+                                         ".ends knowncell\n";
+    cell.name = "knowncell";
+    cell.inputs = {"A"};
+    cell.output = "X";
+    cell.function = "A";
+    cell.maxLoad = 10e-15;
+    cell.driveResistance = 1000;
+    cell.leakageStates = {"!A", "A"};
+
+    setup.cell = cell.name;
+    setup.netlist = (dir / "cell.spice").string();
+    setup.ports = subcircuitPorts(setup.netlist, cell.name);
+    setup.models = (dir / "models.lib").string();
+    setup.section = "tt";
+    setup.vdd = 1.8;
+    setup.temperature = 25;
+    setup.loadNode = "X";
+    setup.deckDir = std::string(WWD_SOURCE_DIR) + "/decks/charz";
+
+    wwd::spice::RunnerOptions runnerOptions;
+    runnerOptions.jobs = 2;
+    runnerOptions.workDir = dir / "runs";
+    runnerOptions.cacheDir = dir / "cache";
+    runner = std::make_unique<wwd::spice::Runner>(runnerOptions);
+  }
+  void TearDown() override { fs::remove_all(dir); }
+
+  fs::path dir;
+  CellSpec cell;
+  DeckSetup setup;
+  std::unique_ptr<wwd::spice::Runner> runner;
+};
+
+TEST_F(KnownCell, PinCapacitanceIsChargeOverSwing) {
+  auto pins = measureInputPins(cell, setup, *runner, 50e-12, 5e-15, 1.5e-9);
+  ASSERT_EQ(pins.size(), 1u);
+  EXPECT_EQ(pins[0].name, "A");
+  EXPECT_NEAR(pins[0].riseCapacitance, 2e-15, 0.02e-15);
+  EXPECT_NEAR(pins[0].fallCapacitance, 2e-15, 0.02e-15);
+}
+
+TEST_F(KnownCell, LeakageIsSupplyPowerPerState) {
+  auto states = measureLeakage(cell, setup, *runner);
+  ASSERT_EQ(states.size(), 2u);
+  EXPECT_EQ(states[0].when, "!A");
+  EXPECT_NEAR(states[0].watts, 3.24e-6, 0.01e-6);
+  EXPECT_NEAR(states[1].watts, 3.24e-6, 0.01e-6);
+}
+
+TEST_F(KnownCell, WrongLevelIsAnError) {
+  // the follower is replaced by an inverter, so the output check of state A fails
+  std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                       "cin A VGND 2f\n"
+                                       "einvert X VGND VPWR A 1\n"
+                                       "rleak VPWR VGND 1meg\n"
+                                       ".ends knowncell\n";
+  EXPECT_THROW(measureLeakage(cell, setup, *runner), std::runtime_error);
+}

@@ -1,0 +1,109 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "check/gate.hpp"
+
+namespace fs = std::filesystem;
+using wwd::check::unseenGate;
+
+namespace {
+
+fs::path scratch() {
+  fs::path dir = fs::temp_directory_path() / ("wwd_gate_" + std::to_string(::getpid()));
+  fs::create_directories(dir);
+  return dir;
+}
+
+void write(const fs::path& path, const std::string& text) { std::ofstream(path) << text; }
+
+const char* header =
+    "# library wuwiredelay_tt runs 1 cpu_s 1 wall_s 1\n"
+    "# cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio worst_slew_ns "
+    "worst_load_pf median_ps median_pct verdict\n";
+
+std::string row(const std::string& table, double ratio) {
+  char line[256];
+  std::snprintf(line, sizeof line, "cellx A_X %s 7 7 0 0 144 %.3f %.3f 0.1 0.01 0.5 0.4 %s\n", table.c_str(),
+                ratio * 2.0, ratio, ratio <= 1.0 ? "pass" : "miss");
+  return line;
+}
+
+std::string liberty(bool withFall) {
+  std::string text =
+      "library (wuwiredelay_tt) {\n  cell (\"cellx\") {\n    ff (\"IQ\",\"IQ_N\") { clocked_on : \"A\"; }\n"
+      "    pin (\"X\") {\n      timing () {\n        related_pin : \"A\";\n"
+      "        cell_rise (\"t\") { index_1 (\"1, 2\"); values (\"1, 2\"); }\n";
+  if (withFall) text += "        cell_fall (\"t\") { index_1 (\"1, 2\"); values (\"1, 2\"); }\n";
+  text += "      }\n    }\n  }\n}\n";
+  return text;
+}
+
+}  // namespace
+
+TEST(CharzGate, PassesWhenEveryWrittenTableMeetsItsBound) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.999) + row("cell_fall", 0.5));
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  auto result = unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string());
+  EXPECT_TRUE(result.passed);
+  EXPECT_EQ(result.lines.size(), 2u);
+}
+
+TEST(CharzGate, MissJustPastTheBoundMustBeLeftOutAndListed) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 1.001));
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+
+  write(dir / "x.lib", liberty(false));
+  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+
+  write(dir / "pending", "wwd:charz:wuwiredelay_tt:cellx/A_X/cell_fall  misses by 0.2 ps\n");
+  EXPECT_TRUE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+}
+
+TEST(CharzGate, PassingTableMissingFromTheLibraryFails) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
+  write(dir / "x.lib", liberty(false));
+  write(dir / "pending", "");
+  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+}
+
+TEST(CharzGate, WrittenTableWithoutJudgementFails) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5));
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+}
+
+TEST(CharzGate, GarbledOrMissingInputsFail) {
+  fs::path dir = scratch();
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+
+  write(dir / "r.txt", std::string(header) + "cellx A_X cell_rise 7 7 0 0 144 1.0 0.5x 0.1 0.01 0.5 0.4 pass\n");
+  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+               std::runtime_error);
+
+  // verdict that disagrees with the ratio
+  write(dir / "r.txt", std::string(header) + "cellx A_X cell_rise 7 7 0 0 144 3.0 1.5 0.1 0.01 0.5 0.4 pass\n");
+  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+               std::runtime_error);
+
+  write(dir / "r.txt", header);
+  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+               std::runtime_error);
+
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
+  EXPECT_THROW(unseenGate((dir / "missing.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+               std::runtime_error);
+  write(dir / "bad.lib", "library (x) {\n cell (\"cellx\") {\n");
+  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "bad.lib").string(), (dir / "pending").string()),
+               std::runtime_error);
+}

@@ -1,0 +1,85 @@
+#include <gtest/gtest.h>
+
+#include "charz/table.hpp"
+
+using wwd::charz::Table2D;
+
+namespace {
+
+// corners 10, 20 / 40, 80 on a 3 by 3 table whose entries all differ
+Table2D sampleTable() {
+  Table2D table({1.0, 2.0, 4.0}, {10.0, 20.0, 40.0});
+  double values[3][3] = {{10, 20, 35}, {40, 80, 150}, {90, 170, 400}};
+  for (int i = 0; i < 3; ++i)
+    for (int j = 0; j < 3; ++j) table.at(i, j) = values[i][j];
+  return table;
+}
+
+}  // namespace
+
+TEST(Interpolation, OnGridReturnsEntries) {
+  Table2D table = sampleTable();
+  EXPECT_DOUBLE_EQ(table.interpolate(2.0, 20.0), 80.0);
+  EXPECT_DOUBLE_EQ(table.interpolate(4.0, 40.0), 400.0);
+}
+
+TEST(Interpolation, OffGridInBothAxesFirstInterval) {
+  Table2D table = sampleTable();
+  // x = 1.5 (half way), y = 12.5 (quarter way): by hand
+  // low row 10 + 0.25 * 10 = 12.5, high row 40 + 0.25 * 40 = 50, then 31.25
+  EXPECT_NEAR(table.interpolate(1.5, 12.5), 31.25, 1e-12);
+}
+
+TEST(Interpolation, OffGridInTheLastIntervalOfBothAxes) {
+  Table2D table = sampleTable();
+  // x = 3 (half of [2, 4]), y = 30 (half of [20, 40])
+  // row 2: 80 + 0.5 * 70 = 115, row 4: 170 + 0.5 * 230 = 285, then 200
+  EXPECT_NEAR(table.interpolate(3.0, 30.0), 200.0, 1e-12);
+  // x = 3.5 (three quarters), y = 25 (quarter): row 2 97.5, row 4 227.5, then 195
+  EXPECT_NEAR(table.interpolate(3.5, 25.0), 195.0, 1e-12);
+}
+
+TEST(Interpolation, ExtrapolatesFromTheEndIntervals) {
+  Table2D table = sampleTable();
+  // x = 5 continues the [2, 4] slope: at y = 40, 150 + 1.5 * 250 = 525
+  EXPECT_NEAR(table.interpolate(5.0, 40.0), 525.0, 1e-12);
+  // x = 0.5 below the first point: at y = 10, 10 - 0.5 * 30 = -5
+  EXPECT_NEAR(table.interpolate(0.5, 10.0), -5.0, 1e-12);
+}
+
+TEST(Interpolation, OneDimensionalTable) {
+  Table2D table({1.0, 3.0}, {});
+  table.at(0, 0) = 2.0;
+  table.at(1, 0) = 6.0;
+  EXPECT_NEAR(table.interpolate(2.5, 0.0), 5.0, 1e-12);
+}
+
+TEST(Interpolation, MismatchedValuesFail) {
+  Table2D table = sampleTable();
+  table.values.pop_back();
+  EXPECT_THROW(table.interpolate(1.5, 15.0), std::logic_error);
+}
+
+TEST(Index, UnseenPositionsIncludeTheLastInterval) {
+  std::vector<double> positions = wwd::charz::unseenPositions({1.0, 2.0, 4.0});
+  ASSERT_EQ(positions.size(), 4u);
+  EXPECT_DOUBLE_EQ(positions[0], 1.3);
+  EXPECT_DOUBLE_EQ(positions[1], 1.7);
+  EXPECT_DOUBLE_EQ(positions[2], 2.6);
+  EXPECT_DOUBLE_EQ(positions[3], 3.4);
+}
+
+TEST(Index, LogSpacingHitsBothEnds) {
+  std::vector<double> index = wwd::charz::logSpaced(10e-12, 1.5e-9, 7);
+  ASSERT_EQ(index.size(), 7u);
+  EXPECT_DOUBLE_EQ(index.front(), 10e-12);
+  EXPECT_DOUBLE_EQ(index.back(), 1.5e-9);
+  EXPECT_NEAR(index[1] / index[0], index[6] / index[5], 1e-9);
+  EXPECT_THROW(wwd::charz::logSpaced(1.0, 0.5, 3), std::invalid_argument);
+}
+
+TEST(Bound, LargerOfPercentAndAbsolute) {
+  EXPECT_DOUBLE_EQ(wwd::charz::arcBound(10e-12), 2e-12);
+  EXPECT_DOUBLE_EQ(wwd::charz::arcBound(100e-12), 5e-12);
+  EXPECT_DOUBLE_EQ(wwd::charz::arcBound(-100e-12), 5e-12);
+}
