@@ -24,6 +24,7 @@ sample: build extract
 
 gate:
 	$(SHELL_BIN) tcl/gate.tcl $(CORNER)
+	tests/map/map_dfrtp.sh $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib
 
 # full library of a corner, copied to the committed lib/ and verilog/
 lib: build extract

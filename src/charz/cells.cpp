@@ -162,8 +162,9 @@ Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Ti
   double fixed = timing.fixedRamp;
   Sequence sequence;
   sequence.state = when;
-  // internal nodes settle for hundreds of ns after the last edge
-  sequence.stop = 1000 * ns;
+  // Floating internal nodes of dfrtp_4 take tens of us to settle; the supply
+  // current at 1 us was still 60% above its value at 100 us.
+  sequence.stop = 100000 * ns;
 
   if (cell.clockedOn.empty()) {
     bool high = levelIn(when, cell.inputs.front());

@@ -9,6 +9,7 @@
 #include <future>
 #include <optional>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <tuple>
 
@@ -72,9 +73,9 @@ class ArcData {
       : cell_(cell), arc_(arc), setup_(setup), runner_(runner), options_(options) {
     Sequence sample = arc.sequence(arc.states.front(), blockTiming(setup, cell, options.minSlew, options.minLoad));
     for (const OutputEvent& event : sample.events) {
-      delayOf_[event.delayTable] = event.delayTable;
-      delayOf_[event.slewTable] = event.delayTable;
-      delayOf_[event.powerTable] = event.delayTable;
+      tables_.insert(event.delayTable);
+      tables_.insert(event.slewTable);
+      tables_.insert(event.powerTable);
     }
   }
 
@@ -128,13 +129,15 @@ class ArcData {
       }
   }
 
-  // value of a table at a point, from the side state whose paired delay is slowest
+  // Each table takes its own worst side state. Taking the transition of the
+  // slowest-delay state instead makes the table jump wherever two states'
+  // delays cross (dfrtp_4 RESET_B with CLK high and low: delays within 1 ps,
+  // transitions 66 ps against 95 ps), and no index can follow that.
   double value(const std::string& table, const Point& point) const {
-    auto pair = delayOf_.find(table);
-    if (pair == delayOf_.end()) throw std::invalid_argument("arc " + arc_.name + " has no table " + table);
-    std::vector<double> delays;
-    for (std::size_t s = 0; s < arc_.states.size(); ++s) delays.push_back(at(s, point).at(pair->second));
-    return at(slowestState(delays), point).at(table);
+    if (!tables_.count(table)) throw std::invalid_argument("arc " + arc_.name + " has no table " + table);
+    std::vector<double> values;
+    for (std::size_t s = 0; s < arc_.states.size(); ++s) values.push_back(at(s, point).at(table));
+    return values[slowestState(values)];
   }
 
  private:
@@ -183,7 +186,7 @@ class ArcData {
   const DeckSetup& setup_;
   spice::Runner& runner_;
   const CharzOptions& options_;
-  std::map<std::string, std::string> delayOf_;
+  std::set<std::string> tables_;
   std::map<std::tuple<std::size_t, double, double>, Values> data_;
   int counter_ = 0;
 };
@@ -283,13 +286,17 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
     result.medianPercent = median(percents);
     result.passed = result.worstRatio <= 1.0;
     outcome.results.push_back(result);
-    if (!result.passed) continue;
 
     if (name == "cell_rise") outcome.timing.cellRise = table;
     if (name == "cell_fall") outcome.timing.cellFall = table;
     if (name == "rise_transition") outcome.timing.riseTransition = table;
     if (name == "fall_transition") outcome.timing.fallTransition = table;
   }
+
+  // a timer warns on a timing group with a table missing, so an arc with any
+  // table past its bound is left out whole
+  for (const TableResult& result : outcome.results)
+    if (!result.passed) outcome.timing = liberty::TimingArc{};
 
   // INTERNAL ENERGY on the final grid
   bool rises = std::find(arc.tables.begin(), arc.tables.end(), "cell_rise") != arc.tables.end();

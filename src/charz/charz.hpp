@@ -53,7 +53,8 @@ struct CharzResult {
   double wallSeconds = 0;
 };
 
-// index of the largest delay; the side state a table takes
+// index of the largest value: the side state a delay, transition or energy
+// table takes at one point
 std::size_t slowestState(const std::vector<double>& delays);
 
 // rise and fall capacitance of every input, charge over swing from its source

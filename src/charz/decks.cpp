@@ -169,7 +169,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   for (const PinWave& wave : blocks.front().sequence.waves)
     sources += "v" + wave.pin + " " + wave.pin + " 0 pwl(0 0)\n";
 
-  // Leakage decks hold each state for 1 us with long steps, and the trapezoidal
+  // Leakage decks hold each state for 100 us with long steps, and the trapezoidal
   // rule rings on such steps, so they integrate with gear.
   bool leakage = blocks.front().kind == BlockKind::Leakage;
   for (const Block& block : blocks)
@@ -229,7 +229,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                                  {"load_value", "loads_" + std::to_string(b) + (block.loads.size() > 1 ? "[$j]" : "")},
                                  {"step", number(leakage ? 1e-10 : setup.timeStep)},
                                  {"stop", number(block.sequence.stop)},
-                                 {"max_step", number(leakage ? 2e-8 : setup.maxStep)},
+                                 {"max_step", number(leakage ? 1e-6 : setup.maxStep)},
                                  {"measures", measures},
                                  {"echoes", echoes}},
                                 "block.sp");

@@ -133,16 +133,24 @@ GateResult unseenGate(const std::string& reportPath, const std::string& libertyP
   std::set<TableKey> written = readLibertyTables(libertyPath);
   std::set<std::string> pending = readPendingKeys(pendingPath);
 
+  // arcs with any table past its bound
+  std::set<std::pair<std::string, std::string>> missedArcs;
+  for (const auto& [key, figure] : judged)
+    if (figure.worstRatio > 1.0) missedArcs.insert({std::get<0>(key), std::get<1>(key)});
+
   GateResult result;
   result.passed = true;
   char line[512];
   for (const auto& [key, figure] : judged) {
     const auto& [cell, arc, table] = key;
     bool inLibrary = written.count(key) > 0;
+    bool arcMissed = missedArcs.count({cell, arc}) > 0;
     std::string pendingKey = "wwd:charz:" + library + ":" + cell + "/" + arc + "/" + table;
     bool meets = figure.worstRatio <= 1.0;
     const char* verdict = "ok";
-    if (meets && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
+    if (meets && !arcMissed && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
+    if (meets && arcMissed && inLibrary) verdict = "FAIL written although its arc misses";
+    if (meets && arcMissed && !inLibrary) verdict = "left out with its arc";
     if (!meets && inLibrary) verdict = "FAIL misses its bound but is written";
     if (!meets && !inLibrary && !pending.count(pendingKey)) verdict = "FAIL left out but not listed as pending";
     if (!meets && !inLibrary && pending.count(pendingKey)) verdict = "left out and listed";

@@ -10,9 +10,9 @@ struct GateResult {
   std::vector<std::string> lines;
 };
 
-// The unseen-points gate. Every table of the characterisation report must
-// either meet its bound and stand in the written Liberty, or miss it, be left
-// out of the Liberty and be listed in the pending file under
+// The unseen-points gate. An arc whose tables all meet their bound must stand
+// in the written Liberty with every table. An arc with a table past its bound
+// must be left out whole, and each such table listed in the pending file under
 // wwd:charz:LIBRARY:CELL/ARC/TABLE. A table of the Liberty that the report
 // does not judge fails too. A garbled or missing input is an error.
 GateResult unseenGate(const std::string& reportPath, const std::string& libertyPath,

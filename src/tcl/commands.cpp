@@ -116,11 +116,13 @@ int writeLiberty(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]
   }
 }
 
-// write_verilog_models DIR: one CELL.v each
+// write_verilog_models [-comment TEXT] DIR: one CELL.v each
 int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    if (objc != 2) throw std::invalid_argument("usage: write_verilog_models DIR");
-    std::filesystem::path dir = Tcl_GetString(objv[1]);
+    std::vector<std::string> positional;
+    auto given = options(interp, objc, objv, {"-comment"}, positional);
+    if (positional.size() != 1) throw std::invalid_argument("usage: write_verilog_models [-comment TEXT] DIR");
+    std::filesystem::path dir = positional[0];
     std::filesystem::create_directories(dir);
     for (const liberty::Cell& cell : characterised().library.cells) {
       std::filesystem::path path = dir / (cell.name + ".v");
@@ -129,6 +131,7 @@ int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const 
       {
         std::ofstream out(temporary);
         if (!out) throw std::runtime_error("cannot write " + path.string());
+        if (given.count("-comment")) out << "// " << given["-comment"] << "\n";
         liberty::writeVerilog(cell, out);
       }
       std::filesystem::rename(temporary, path);

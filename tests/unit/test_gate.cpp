@@ -40,6 +40,11 @@ std::string liberty(bool withFall) {
   return text;
 }
 
+std::string withoutArc() {
+  return "library (wuwiredelay_tt) {\n  cell (\"cellx\") {\n    pin (\"X\") {\n      direction : output;\n"
+         "    }\n  }\n}\n";
+}
+
 }  // namespace
 
 TEST(CharzGate, PassesWhenEveryWrittenTableMeetsItsBound) {
@@ -55,11 +60,18 @@ TEST(CharzGate, PassesWhenEveryWrittenTableMeetsItsBound) {
 TEST(CharzGate, MissJustPastTheBoundMustBeLeftOutAndListed) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 1.001));
-  write(dir / "x.lib", liberty(true));
   write(dir / "pending", "");
+  write(dir / "x.lib", liberty(true));
   EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
 
+  // the missed table alone left out: its arc is still written
   write(dir / "x.lib", liberty(false));
+  write(dir / "pending", "wwd:charz:wuwiredelay_tt:cellx/A_X/cell_fall  misses by 0.2 ps\n");
+  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+
+  // the whole arc left out but not listed
+  write(dir / "x.lib", withoutArc());
+  write(dir / "pending", "");
   EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
 
   write(dir / "pending", "wwd:charz:wuwiredelay_tt:cellx/A_X/cell_fall  misses by 0.2 ps\n");
