@@ -243,6 +243,62 @@ pending. All three cases held in our runs.
      - Not built yet. Rule written into the part's description and the case
        listed as pending.
 
+Changes to the architecture
+===========================
+
+Building the characterisation moved the design in four places. Each row gives
+the case that showed the need, the change and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Change
+     - Covering test or run
+   * - C1
+     - The plan drew a Liberty slew S as a ramp of S / (upper - lower) /
+       derate. Liberty reads the threshold-to-threshold time as S times the
+       derate, so with a derate of 0.5 the plan's ramp is four times too long.
+       The kit's derate is 1, so no sky130 figure changed.
+     - low
+     - The full swing of the ramp is S * derate / (upper - lower).
+     - GoogleTest ``LibertyHeader.SmallHeaderUnitsAndDefaults`` (80 ps with
+       derate 0.5 and 10% to 90% thresholds gives a 50 ps ramp).
+   * - C2
+     - dfrtp_4 RESET_B to Q with CLK high and low: the delays lie within 1 ps
+       of each other while the transitions are 66 ps and 95 ps (1.48 ns input
+       slew). Taking the transition of the slowest-delay state made the
+       fall_transition table jump where the delays cross, and after four
+       insertions per index it still missed its unseen points by 14.9 ps
+       (ratio 4.47).
+     - medium
+     - Each table takes its own worst side state, so a written delay and
+       transition may come from different states. Both are bounds for a
+       timer.
+     - Unseen-points gate of ``make sample``: fall_transition of RESET_B to Q
+       now passes with ratio 0.27. GoogleTest ``SideState.*``.
+   * - C3
+     - Leakage as the supply current 0.5 ns after the state is set gave
+       13.6 nA for dfrtp_4 with RESET_B low and CLK high, against 84 pA once
+       settled. Floating internal nodes settle for tens of microseconds, and
+       the trapezoidal rule rings on the long steps needed to get there.
+     - medium
+     - Each state is held for 100 us with gear integration, and the current
+       is averaged over the last 10 us. At 20 us and 100 us the state
+       RESET_B&CLK&D&Q gave 84.3 pW and 83.0 pW; sign-off simulated 82.9 pW.
+     - Sign-off arcs leakage items; GoogleTest
+       ``KnownCell.LeakageIsSupplyPowerPerState`` (3.24 uW by hand).
+   * - C4
+     - A timing group with a table left out makes OpenSTA warn (Warning 1210,
+       missing fall_transition), which fails sign-off's liberty check.
+     - medium
+     - An arc with any table past its bound is left out whole, and the gate
+       accepts the arc's passing tables as left out with it.
+     - GoogleTest ``CharzGate.MissJustPastTheBoundMustBeLeftOutAndListed``.
+
 Evidence runs
 =============
 

@@ -1,0 +1,271 @@
+=====================
+Cell characterisation
+=====================
+
+We characterise the netlists that sign-off simulates. ``signoff extract``
+writes each cell's kit layout with its capacitance (``parasitics = "c"``) to
+build/extracted, and the decks load the combined sky130 models at the
+corner's section, temperature and supply. Units, delay thresholds, slew
+thresholds and the slew derate come from the header of the kit's Liberty of
+the same corner. No table value is read from any kit Liberty.
+
+The CI sample is sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt
+(1.80 V, 25 C). The other corners and cells are listed in signoff/pending.
+
+Decks
+=====
+
+Every deck is filled from the templates in decks/charz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template
+     - Contents
+   * - cell.sp
+     - models, the extracted cell, supplies, one PWL source per input and the load
+   * - block.sp
+     - one stimulus sequence, run once per load by ``foreach`` and ``alter``
+   * - delay.sp
+     - delay, transition, supply charge and quiet current per output edge
+   * - capacitance.sp
+     - input charge over the rising and the falling edge
+   * - leakage.sp
+     - mean supply current of a held state
+   * - level.sp
+     - output levels that show each expected edge occurred
+
+A deck holds one side state of one arc. The slews of a batch are separate
+blocks with their own PWL vectors, and the loads of a block are stepped in a
+loop, so the model library is loaded once for a whole table of that state.
+The runner checks every printed name for every load, and a level check that
+fails (Q not high before RESET_B falls, say) is an error for the whole run.
+
+Edges are straight ramps of S * derate / (upper - lower) full swing for a
+Liberty slew S. The delay is from the input's 50% crossing to the output's,
+the transition is the 20% to 80% time divided by the derate, and the transient
+runs with a 1 ps step and a 5 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Sequence
+     - Side states
+   * - clkbuf_8 A to X
+     - A rises, X settles, A falls
+     - none
+   * - dfrtp_4 CLK to Q (rising_edge)
+     - reset released, D = 1, CLK rises (Q rises), D falls while CLK is low,
+       CLK rises again (Q falls)
+     - RESET_B high
+   * - dfrtp_4 RESET_B to Q (clear)
+     - reset released, CLK rises with D = 1 so Q is high, CLK and D move to
+       the side state once Q has settled into the heaviest load, then RESET_B
+       falls with the table's slew
+     - CLK high or low, D high or low
+
+Each table takes its own worst side state, so a delay and its transition can
+come from different states. On the clear arc the delays with CLK high and low
+lie within 1 ps while the transitions differ by up to 30 ps, and a transition
+taken from the slowest-delay state jumps wherever the delays cross.
+
+Tables and refinement
+=====================
+
+Delay and transition tables start at 7 by 7: input slews from 10 ps to
+1.5 ns and loads from 0.5 fF to 0.5 pF, both log spaced. Bilinear
+interpolation on linear axes, as a timer reads the table, is tested at
+refinement points, the log-midpoints of every interval on the grid lines and
+at the cell centres. Where a point misses by more than half the arc bound
+(half of the larger of 5% and 2 ps), the log-midpoint of the worst interval is
+added to that index, at most one per index a round and four per index in all.
+Every table of the arc is tested again after each round.
+
+The unseen points are the cross product of the 30% and 70% positions of every
+final interval in both axes, the last included. They are simulated after the
+grid is final and take no part in any decision of the fit. A table passes when
+its worst unseen error is within the larger of 5% and 2 ps. An arc with any
+table past that bound is left out of the written library whole, and each
+missed table is listed in signoff/pending as
+``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The gate (``make gate``, run by
+``make sample``) fails when a passing arc is missing from the library, a
+missed table is written or not listed, or a written table has no unseen
+verdict.
+
+Other figures
+=============
+
+- Pin capacitance is the charge from the input source over one edge divided
+  by the swing, at a 50 ps slew into a 5 fF load, rise and fall apart.
+- Leakage is the mean supply current (VPWR and VPB) times the supply, over the
+  last 10 us of a state held for 100 us with gear integration. Floating
+  internal nodes of dfrtp_4 settle for tens of microseconds.
+- Internal energy on each grid point is the supply charge times the supply
+  over the window of the output edge, less the quiet current before the edge
+  over that window, less C V^2 of the load on a rising output.
+- Area is the LEF SIZE of the cell.
+- The Verilog specify delays are the table entries whose index values lie
+  nearest, on a log scale, to 0.1 ns input slew and 0.01 pF load.
+
+A second simulation checks the measurement code at one point each. The
+GoogleTest case ``KnownCell.PinCapacitanceIsChargeOverSwing`` runs the
+capacitance deck on a stand-in cell with a 2 fF input capacitor and reads
+2 fF within 1%, and ``KnownCell.LeakageIsSupplyPowerPerState`` reads the
+3.24 uW of a 1 Mohm resistor across 1.8 V.
+
+Results at tt
+=============
+
+The tables below are from build/charz/tt/report.txt of ``make lib CORNER=tt``
+at the commit that added this note, on the eight-core development machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Table
+     - Grid
+     - Insertions (slew, load)
+     - Unseen points
+     - Worst (ps)
+     - Worst / bound
+     - Median (ps)
+     - Median (%)
+   * - clkbuf_8
+     - A_X
+     - cell_rise
+     - 9 x 9
+     - 2, 2
+     - 256
+     - 2.71
+     - 0.38
+     - 1.26
+     - 0.52
+   * - clkbuf_8
+     - A_X
+     - rise_transition
+     - 9 x 9
+     - 2, 2
+     - 256
+     - 3.41
+     - 0.48
+     - 0.16
+     - 0.28
+   * - clkbuf_8
+     - A_X
+     - cell_fall
+     - 9 x 9
+     - 2, 2
+     - 256
+     - 5.78
+     - 0.20
+     - 1.15
+     - 0.40
+   * - clkbuf_8
+     - A_X
+     - fall_transition
+     - 9 x 9
+     - 2, 2
+     - 256
+     - 0.96
+     - 0.48
+     - 0.20
+     - 0.39
+   * - dfrtp_4
+     - CLK_Q
+     - cell_rise
+     - 7 x 7
+     - 0, 0
+     - 144
+     - 9.04
+     - 0.29
+     - 2.25
+     - 0.38
+   * - dfrtp_4
+     - CLK_Q
+     - rise_transition
+     - 7 x 7
+     - 0, 0
+     - 144
+     - 1.90
+     - 0.16
+     - 0.27
+     - 0.26
+   * - dfrtp_4
+     - CLK_Q
+     - cell_fall
+     - 7 x 7
+     - 0, 0
+     - 144
+     - 12.04
+     - 0.31
+     - 4.09
+     - 0.62
+   * - dfrtp_4
+     - CLK_Q
+     - fall_transition
+     - 7 x 7
+     - 0, 0
+     - 144
+     - 1.26
+     - 0.27
+     - 0.65
+     - 0.58
+   * - dfrtp_4
+     - RESET_B_Q
+     - cell_fall
+     - 10 x 10
+     - 3, 3
+     - 324
+     - 6.48
+     - 0.16
+     - 1.06
+     - 0.19
+   * - dfrtp_4
+     - RESET_B_Q
+     - fall_transition
+     - 10 x 10
+     - 3, 3
+     - 324
+     - 1.00
+     - 0.27
+     - 0.54
+     - 0.42
+
+Every table passed, so no arc is left out at tt.
+
+Sign-off (``signoff run signoff/wuwiredelay.toml`` on the same library) gave
+a kit median error of 3.52% over 720 entries at tt (report.json figure
+``kit_median_error_tt_extracted_pct``, bound 10%), with clkbuf_8 furthest at
+4.78%. Its arcs check passed all 33 items.
+
+Cost
+====
+
+The figures below are from one run of ``.ci/run`` on a fresh clone of the
+commit that added this note, on the eight-core development machine with an
+empty cache. The library it built equals the committed one byte for byte.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ngspice runs of the sample (decks, each looping a whole table of one
+       side state)
+     - 36
+   * - CPU time of those runs
+     - 4132 s (69 min)
+   * - wall time of the characterisation, 8 workers
+     - 881 s
+   * - wall time of ``.ci/run`` (packages, build, unit tests, sample, gate,
+       sign-off)
+     - 15 min 36 s
+
+About 90% of the CPU time is transients (1.1 s each for dfrtp_4 at the
+5 ps maximum step, 0.6 s for clkbuf_8), and the rest is the 10 s model load
+of each deck. The unseen points are the largest share: 4 by 324 for the
+clear arc alone. On two cores the sample alone would take about 35 minutes,
+which is over the planned 6 minutes; the item stands in signoff/pending.
