@@ -23,12 +23,12 @@
 
 namespace wwd::charz {
 
-std::size_t slowestState(const std::vector<double>& delays) {
-  if (delays.empty()) throw std::invalid_argument("no side state to pick from");
+std::size_t slowestState(const std::vector<double>& values) {
+  if (values.empty()) throw std::invalid_argument("no side state to pick from");
   std::size_t slowest = 0;
-  for (std::size_t k = 0; k < delays.size(); ++k) {
-    if (!std::isfinite(delays[k])) throw std::invalid_argument("side state delay is not finite");
-    if (delays[k] > delays[slowest]) slowest = k;
+  for (std::size_t k = 0; k < values.size(); ++k) {
+    if (!std::isfinite(values[k])) throw std::invalid_argument("side state value is not finite");
+    if (values[k] > values[slowest]) slowest = k;
   }
   return slowest;
 }
@@ -65,7 +65,7 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
   }
 }
 
-// Simulated points of one arc, every side state, with the slowest-state merge.
+// Simulated points of one arc, every side state, merged to the worst state per table.
 class ArcData {
  public:
   ArcData(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup, spice::Runner& runner,

@@ -55,7 +55,7 @@ struct CharzResult {
 
 // index of the largest value: the side state a delay, transition or energy
 // table takes at one point
-std::size_t slowestState(const std::vector<double>& delays);
+std::size_t slowestState(const std::vector<double>& values);
 
 // rise and fall capacitance of every input, charge over swing from its source
 std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, spice::Runner& runner,
