@@ -163,8 +163,11 @@ Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Ti
   Sequence sequence;
   sequence.state = when;
   // Floating internal nodes of dfrtp_4 take tens of us to settle; the supply
-  // current at 1 us was still 60% above its value at 100 us.
+  // current at 1 us was still 60% above its value at 100 us. The long steps
+  // this needs are why leakage decks integrate with gear.
   sequence.stop = 100000 * ns;
+  sequence.timeStep = 0.1 * ns;
+  sequence.maxStep = 1000 * ns;
 
   if (cell.clockedOn.empty()) {
     bool high = levelIn(when, cell.inputs.front());

@@ -46,6 +46,8 @@ struct Sequence {
   std::vector<OutputEvent> events;
   std::vector<LevelCheck> checks;
   double stop = 0;
+  double timeStep = 0;           // 0 takes the deck's
+  double maxStep = 0;
 };
 
 // Edge times depend on the longest ramp of a deck and on the settling time

@@ -169,8 +169,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   for (const PinWave& wave : blocks.front().sequence.waves)
     sources += "v" + wave.pin + " " + wave.pin + " 0 pwl(0 0)\n";
 
-  // Leakage decks hold each state for 100 us with long steps, and the trapezoidal
-  // rule rings on such steps, so they integrate with gear.
+  // the trapezoidal rule rings on the long steps of held leakage states
   bool leakage = blocks.front().kind == BlockKind::Leakage;
   for (const Block& block : blocks)
     if ((block.kind == BlockKind::Leakage) != leakage)
@@ -227,9 +226,9 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                                  {"load_indices", indices},
                                  // a one-value compose gives a scalar, which ngspice will not index
                                  {"load_value", "loads_" + std::to_string(b) + (block.loads.size() > 1 ? "[$j]" : "")},
-                                 {"step", number(leakage ? 1e-10 : setup.timeStep)},
+                                 {"step", number(block.sequence.timeStep > 0 ? block.sequence.timeStep : setup.timeStep)},
                                  {"stop", number(block.sequence.stop)},
-                                 {"max_step", number(leakage ? 1e-6 : setup.maxStep)},
+                                 {"max_step", number(block.sequence.maxStep > 0 ? block.sequence.maxStep : setup.maxStep)},
                                  {"measures", measures},
                                  {"echoes", echoes}},
                                 "block.sp");
