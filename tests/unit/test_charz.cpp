@@ -115,3 +115,18 @@ TEST_F(KnownCell, WrongLevelIsAnError) {
                                        ".ends knowncell\n";
   EXPECT_THROW(measureLeakage(cell, setup, *runner), std::runtime_error);
 }
+
+TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
+  auto follower = [&](const char* gain) {
+    std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                         "cin A VGND 2f\n"
+                                         "efollow X VGND A VGND " << gain << "\n"
+                                         "rleak VPWR VGND 1meg\n"
+                                         ".ends knowncell\n";
+  };
+  // state A wants X above 90% of the supply
+  follower("0.91");
+  EXPECT_EQ(measureLeakage(cell, setup, *runner).size(), 2u);
+  follower("0.89");
+  EXPECT_THROW(measureLeakage(cell, setup, *runner), std::runtime_error);
+}
