@@ -3,9 +3,12 @@ CMAKE_DIR := $(BUILD)/cmake
 SHELL_BIN := $(CMAKE_DIR)/wuwiredelay
 JOBS      ?= $(shell nproc)
 CORNER    ?= tt
-CELLS     := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4
+# every cell with a recipe, and the CI sample
+CELLS        := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4
+SAMPLE_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4
+SAMPLE       := $(BUILD)/sample/wuwiredelay_sample_tt.lib
 
-.PHONY: all build extract sample lib gate unit check signoff clean
+.PHONY: all build extract sample lib libcheck unit check signoff clean
 
 all: build
 
@@ -17,30 +20,38 @@ build:
 extract:
 	signoff extract signoff/wuwiredelay.toml $(CELLS) --to $(BUILD)/extracted
 
-# main job: the CI sample at tt into build/
+# main job: the CI sample at tt, its unseen-points gate and the mapping test
 sample: build extract
-	$(SHELL_BIN) tcl/charz.tcl tt $(JOBS)
-	$(MAKE) gate CORNER=tt
+	$(SHELL_BIN) tcl/charz.tcl -corner tt -cells "$(SAMPLE_CELLS)" -library wuwiredelay_sample_tt \
+	  -out $(BUILD)/sample -verilog $(BUILD)/verilog -jobs $(JOBS) -command "make sample"
+	$(SHELL_BIN) tcl/gate.tcl -report $(BUILD)/sample/report.txt -liberty $(SAMPLE)
+	tests/map/map_dfrtp.sh $(SAMPLE)
 
-gate:
-	$(SHELL_BIN) tcl/gate.tcl $(CORNER)
-	tests/map/map_dfrtp.sh $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib
-
-# full library of a corner, copied to the committed lib/ and verilog/
+# full library of a corner with its report, copied to the committed lib/ and
+# verilog/; at tt the committed sample too
 lib: build extract
-	$(SHELL_BIN) tcl/charz.tcl $(CORNER) $(JOBS)
-	$(MAKE) gate CORNER=$(CORNER)
+	$(SHELL_BIN) tcl/charz.tcl -corner $(CORNER) -cells "$(CELLS)" -library wuwiredelay_$(CORNER) \
+	  -out $(BUILD)/lib/$(CORNER) -verilog $(BUILD)/lib/$(CORNER)/verilog -jobs $(JOBS) \
+	  -command "make lib CORNER=$(CORNER)"
+	$(SHELL_BIN) tcl/gate.tcl -report $(BUILD)/lib/$(CORNER)/report.txt \
+	  -liberty $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib
 	mkdir -p lib/$(CORNER)
-	cp $(BUILD)/lib/$(CORNER)/*.lib lib/$(CORNER)/
-	if [ "$(CORNER)" = tt ]; then mkdir -p verilog && cp $(BUILD)/verilog/*.v verilog/; fi
+	cp $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib $(BUILD)/lib/$(CORNER)/report.txt lib/$(CORNER)/
+	if [ "$(CORNER)" = tt ]; then mkdir -p verilog && cp $(BUILD)/lib/tt/verilog/*.v verilog/; fi
+	# the sample is made from the same cached runs at tt
+	if [ "$(CORNER)" = tt ]; then $(MAKE) sample && mkdir -p lib/sample && cp $(SAMPLE) lib/sample/; fi
 
-unit: build
+# every committed full library against its report, without simulating
+libcheck: build extract
+	$(SHELL_BIN) tcl/check_library.tcl
+
+unit: build extract
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 
 signoff:
 	signoff run signoff/wuwiredelay.toml -j $(JOBS)
 
-check: unit sample
+check: unit sample libcheck
 	$(MAKE) signoff
 
 clean:

@@ -1,6 +1,6 @@
-lassign $argv corner
-if {[catch {check_unseen_gate -report build/charz/$corner/report.txt \
-              -liberty build/lib/$corner/wuwiredelay_$corner.lib -pending signoff/pending} verdict]} {
+# wuwiredelay tcl/gate.tcl -report FILE -liberty FILE
+array set option $argv
+if {[catch {check_unseen_gate -report $option(-report) -liberty $option(-liberty) -pending signoff/pending} verdict]} {
   puts $verdict
   puts "unseen-points gate: FAIL"
   exit 1

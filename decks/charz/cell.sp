@@ -1,5 +1,5 @@
 * {{title}}
-.lib "{{models}}" {{section}}
+{{models}}
 .include "{{netlist}}"
 .option scale=1e-6 {{options}}
 .temp {{temperature}}

@@ -1,2 +1,2 @@
-  meas tran ivdd avg i(vvpwr) from={{from}} to={{to}}
-  meas tran ivpb avg i(vvpb) from={{from}} to={{to}}
+meas tran ivdd avg i(vvpwr) from={{from}} to={{to}}
+meas tran ivpb avg i(vvpb) from={{from}} to={{to}}

@@ -1,1 +1,1 @@
-  meas tran level_{{n}} find v({{pin}}) at={{time}}
+meas tran level_{{n}} find v({{pin}}) at={{time}}

@@ -8,6 +8,12 @@ namespace {
 
 constexpr double ns = 1e-9;
 
+// A side input moves this long before a measured edge, so that the quiet
+// current taken just before the edge is the cell's leakage. D falling 0.7 ns
+// before CLK left dfrtp_4 drawing 1.8 uA there, against 26 nA settled, and
+// RESET_B rising 0.5 ns before it made the rise energy grow with the window.
+constexpr double quietGap = 2.0 * ns;
+
 PinWave wave(const std::string& pin, bool initialHigh, std::vector<PinEdge> edges = {}) {
   return PinWave{pin, initialHigh, std::move(edges)};
 }
@@ -38,10 +44,10 @@ Sequence flopClockArc(const std::string& state, const Timing& timing) {
   double ramp = timing.longestRamp;
   double fixed = timing.fixedRamp;
   double release = 0.2 * ns + fixed;
-  double firstRise = release + 0.5 * ns + ramp;
+  double firstRise = release + fixed / 2 + quietGap + ramp / 2;
   double firstFall = firstRise + ramp + timing.settle;
-  double secondRise = firstFall + ramp + 1.0 * ns;
   double dataFall = firstFall + ramp / 2 + 0.3 * ns;
+  double secondRise = dataFall + fixed / 2 + quietGap + ramp / 2;
 
   Sequence sequence;
   sequence.state = state;
@@ -71,7 +77,7 @@ Sequence flopClearArc(const std::string& state, const Timing& timing) {
   double clockRise = release + 0.5 * ns;
   // Q must finish rising into the heaviest load before the side state moves
   double sideChange = clockRise + timing.settle;
-  double resetFall = sideChange + 1.0 * ns + ramp;
+  double resetFall = sideChange + 0.3 * ns + fixed / 2 + quietGap + ramp / 2;
 
   std::vector<PinEdge> clock = {{clockRise, true, false}};
   if (!clockHigh) clock.push_back({sideChange, false, false});
@@ -111,6 +117,8 @@ std::vector<CellSpec> makeCells() {
   flop.clear = "!RESET_B";
   flop.maxLoad = 0.5e-12;
   flop.driveResistance = 1500;
+  // the supply current of dfrtp_4 still stood at 1.6% of its peak 1 ns after a light-load Q fall
+  flop.internalSettle = 2e-9;
   flop.arcs = {
       {"CLK_Q", "CLK", "Q", "rising_edge", "non_unate", {"RESET_B"},
        {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}, flopClockArc},

@@ -83,7 +83,8 @@ struct CellSpec {
   std::string function;                  // output function, empty for a flip-flop
   std::string nextState, clockedOn, clear;
   double maxLoad = 0;                    // farads, last load index
-  double driveResistance = 0;            // ohms, used only to size settling windows
+  double driveResistance = 0;            // ohms, the weaker edge's; sizes settling windows and steps
+  double internalSettle = 1e-9;          // seconds the cell's own nodes need after an edge
   std::vector<ArcSpec> arcs;
   std::vector<std::string> leakageStates;
 };

@@ -7,8 +7,9 @@
 #include <filesystem>
 #include <fstream>
 #include <future>
-#include <optional>
 #include <map>
+#include <optional>
+#include <sstream>
 #include <set>
 #include <stdexcept>
 #include <tuple>
@@ -20,6 +21,8 @@
 #include "liberty/header.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/lef.hpp"
+#include "spice/cache.hpp"
+#include "spice/models.hpp"
 
 namespace wwd::charz {
 
@@ -42,18 +45,11 @@ struct Point {
 
 using Values = std::map<std::string, double>;
 
-Timing blockTiming(const DeckSetup& setup, const CellSpec& cell, double slew, double maxLoad) {
-  Timing timing;
-  timing.longestRamp = std::max(rampOf(setup, slew, true), rampOf(setup, slew, false));
-  timing.fixedRamp = std::max(rampOf(setup, 50e-12, true), rampOf(setup, 50e-12, false));
-  timing.settle = 1e-9 + timing.longestRamp + 6 * cell.driveResistance * maxLoad;
-  return timing;
-}
-
 void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunResult& result,
                  std::size_t b, std::size_t j, const std::string& where) {
-  for (std::size_t n = 0; n < block.sequence.checks.size(); ++n) {
-    const LevelCheck& check = block.sequence.checks[n];
+  const Sequence& sequence = block.sequences.at(j);
+  for (std::size_t n = 0; n < sequence.checks.size(); ++n) {
+    const LevelCheck& check = sequence.checks[n];
     double level = result.values.at(printedName("level_" + std::to_string(n), b, j)).front();
     bool good = check.high ? level > 0.9 * setup.vdd : level < 0.1 * setup.vdd;
     if (!good) {
@@ -68,10 +64,10 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
 // Simulated points of one arc, every side state, merged to the worst state per table.
 class ArcData {
  public:
-  ArcData(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup, spice::Runner& runner,
-          const CharzOptions& options)
-      : cell_(cell), arc_(arc), setup_(setup), runner_(runner), options_(options) {
-    Sequence sample = arc.sequence(arc.states.front(), blockTiming(setup, cell, options.minSlew, options.minLoad));
+  ArcData(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup, DeckRunner& runner,
+          std::size_t pointsPerDeck)
+      : cell_(cell), arc_(arc), setup_(setup), runner_(runner), pointsPerDeck_(pointsPerDeck) {
+    Sequence sample = arc.sequence(arc.states.front(), pointTiming(setup, cell, 10e-12, 1e-15));
     for (const OutputEvent& event : sample.events) {
       tables_.insert(event.delayTable);
       tables_.insert(event.slewTable);
@@ -95,13 +91,10 @@ class ArcData {
     std::size_t lastState = arc_.states.size();
     for (auto& [key, loads] : missing) {
       std::sort(loads.begin(), loads.end());
-      Block block;
-      block.kind = BlockKind::Delay;
-      block.slew = key.second;
-      block.loads = loads;
-      block.sequence = arc_.sequence(arc_.states[key.first],
-                                     blockTiming(setup_, cell_, key.second, loads.back()));
-      bool full = options_.pointsPerDeck > 0 && inDeck >= options_.pointsPerDeck;
+      const std::string& state = arc_.states[key.first];
+      Block block = makeBlock(setup_, cell_, BlockKind::Delay, key.second, loads,
+                              [&](const Timing& timing) { return arc_.sequence(state, timing); });
+      bool full = pointsPerDeck_ > 0 && inDeck >= pointsPerDeck_;
       if (decks.empty() || key.first != lastState || full) {
         decks.emplace_back();
         inDeck = 0;
@@ -118,6 +111,7 @@ class ArcData {
       char name[160];
       std::snprintf(name, sizeof name, "%s_%s_%03d", cell_.name.c_str(), arc_.name.c_str(), counter_++);
       requests.push_back(buildDeck(setup_, name, blocks));
+      requests.back().label = cell_.name + " " + arc_.name + " " + arc_.states[deck.front().first];
     }
     std::vector<spice::RunResult> results = runner_.run(requests);
 
@@ -125,7 +119,8 @@ class ArcData {
       for (std::size_t b = 0; b < decks[d].size(); ++b) {
         const auto& [state, block] = decks[d][b];
         for (std::size_t j = 0; j < block.loads.size(); ++j)
-          data_[{state, block.slew, block.loads[j]}] = decode(block, results[d], b, j, state);
+          data_[{state, block.slew, block.loads[j]}] =
+              runner_.replaying() ? Values{} : decode(block, results[d], b, j, state);
       }
   }
 
@@ -158,14 +153,15 @@ class ArcData {
     auto get = [&](const std::string& quantity, std::size_t e) {
       return result.values.at(printedName(quantity + "_e" + std::to_string(e), b, j)).front();
     };
+    const Sequence& sequence = block.sequences.at(j);
     const PinWave* related = nullptr;
-    for (const PinWave& wave : block.sequence.waves)
-      if (wave.pin == block.sequence.relatedPin) related = &wave;
+    for (const PinWave& wave : sequence.waves)
+      if (wave.pin == sequence.relatedPin) related = &wave;
 
     Values values;
     double vdd = setup_.vdd;
-    for (std::size_t e = 0; e < block.sequence.events.size(); ++e) {
-      const OutputEvent& event = block.sequence.events[e];
+    for (std::size_t e = 0; e < sequence.events.size(); ++e) {
+      const OutputEvent& event = sequence.events[e];
       const PinEdge& edge = related->edges.at(event.relatedEdge);
       double start = edge.time - rampOf(setup_, block.slew, edge.high) / 2;
       double window = event.windowEnd - start;
@@ -174,6 +170,18 @@ class ArcData {
       double energy = vdd * supplyCharge - vdd * quietCurrent * window;
       if (event.rising) energy -= block.loads[j] * vdd * vdd;
 
+      // the energy window must start quiet and outlast the edge
+      double peak = std::fabs(get("ipeak", e));
+      for (const auto& [what, current] : {std::pair<const char*, double>{"start", get("ivdd", e)},
+                                          std::pair<const char*, double>{"end", get("iend", e)}})
+        if (!(std::fabs(current) <= settledShare * peak)) {
+          char text[256];
+          std::snprintf(text, sizeof text, ": supply current at the %s of the %s energy window is %.3g A, "
+                        "%.2f%% of its peak %.3g A", what, event.powerTable.c_str(), std::fabs(current),
+                        100 * std::fabs(current) / peak, peak);
+          throw std::runtime_error(where + std::string(text));
+        }
+
       values[event.delayTable] = get("delay", e);
       values[event.slewTable] = get("slew", e) / setup_.header.slewDerate;
       values[event.powerTable] = energy;
@@ -181,11 +189,13 @@ class ArcData {
     return values;
   }
 
+  static constexpr double settledShare = 0.01;
+
   const CellSpec& cell_;
   const ArcSpec& arc_;
   const DeckSetup& setup_;
-  spice::Runner& runner_;
-  const CharzOptions& options_;
+  DeckRunner& runner_;
+  std::size_t pointsPerDeck_;
   std::set<std::string> tables_;
   std::map<std::tuple<std::size_t, double, double>, Values> data_;
   int counter_ = 0;
@@ -217,41 +227,70 @@ struct ArcOutcome {
   liberty::TimingArc timing;
   liberty::InternalPower power;
   std::vector<TableResult> results;
+  std::vector<InsertionRecord> insertions;
 };
 
-ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup,
-                           spice::Runner& runner, const CharzOptions& options) {
-  ArcData data(cell, arc, setup, runner, options);
+// the insertion that a recorded round made
+Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const CellSpec& cell, const ArcSpec& arc,
+                            int round) {
+  Insertion insertion;
+  for (const InsertionRecord& record : records) {
+    if (record.cell != cell.name || record.arc != arc.name || record.round != round) continue;
+    std::optional<double>& slot = record.axis == "slew" ? insertion.slew : insertion.load;
+    if (slot) throw std::runtime_error(cell.name + " " + arc.name + " round " + std::to_string(round) +
+                                       " inserts twice on the " + record.axis + " axis");
+    slot = record.value;
+  }
+  return insertion;
+}
+
+ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup, DeckRunner& runner,
+                           const CharzOptions& options) {
+  ArcData data(cell, arc, setup, runner, options.pointsPerDeck);
   Grid grid{logSpaced(options.minSlew, options.maxSlew, options.initialPoints),
             logSpaced(options.minLoad, cell.maxLoad, options.initialPoints)};
   data.ensure(cross(grid.slews, grid.loads));
+  ArcOutcome outcome;
 
   // REFINEMENT
-  for (;;) {
+  int round = 1;
+  for (;; ++round) {
     std::vector<Probe> probes = refinementPoints(grid);
     std::vector<Point> probePoints;
     for (const Probe& probe : probes) probePoints.push_back({probe.slew, probe.load});
     data.ensure(probePoints);
 
-    std::vector<Table2D> tables;
-    std::vector<std::vector<double>> measured;
-    for (const std::string& table : arc.tables) {
-      tables.push_back(assemble(data, table, grid));
-      std::vector<double> row;
-      for (const Point& point : probePoints) row.push_back(data.value(table, point));
-      measured.push_back(row);
+    Insertion insertion;
+    if (runner.replaying()) {
+      insertion = recordedInsertion(options.replayInsertions, cell, arc, round);
+    } else {
+      std::vector<Table2D> tables;
+      std::vector<std::vector<double>> measured;
+      for (const std::string& table : arc.tables) {
+        tables.push_back(assemble(data, table, grid));
+        std::vector<double> row;
+        for (const Point& point : probePoints) row.push_back(data.value(table, point));
+        measured.push_back(row);
+      }
+      insertion = chooseInsertion(grid, tables, probes, measured, options.maxInsertions);
     }
-    Insertion insertion = chooseInsertion(grid, tables, probes, measured, options.maxInsertions);
     if (!insertion.any()) break;
+    if (insertion.slew) outcome.insertions.push_back({cell.name, arc.name, round, "slew", *insertion.slew});
+    if (insertion.load) outcome.insertions.push_back({cell.name, arc.name, round, "load", *insertion.load});
     insert(grid, insertion);
     data.ensure(cross(grid.slews, grid.loads));
   }
+  if (runner.replaying())
+    for (const InsertionRecord& record : options.replayInsertions)
+      if (record.cell == cell.name && record.arc == arc.name && record.round >= round)
+        throw std::runtime_error(cell.name + " " + arc.name + ": recorded round " + std::to_string(record.round) +
+                                 " follows a round without insertions");
 
   // UNSEEN POINTS
   std::vector<Point> unseen = cross(unseenPositions(grid.slews), unseenPositions(grid.loads));
   data.ensure(unseen);
+  if (runner.replaying()) return outcome;
 
-  ArcOutcome outcome;
   outcome.timing.relatedPin = arc.relatedPin;
   outcome.timing.timingType = arc.timingType;
   outcome.timing.timingSense = arc.timingSense;
@@ -306,21 +345,70 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
   return outcome;
 }
 
+std::set<std::string> subcircuitNames(const std::string& text) {
+  std::set<std::string> names;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string keyword, name;
+    words >> keyword >> name;
+    for (char& c : keyword) c = char(std::tolower((unsigned char)c));
+    for (char& c : name) c = char(std::tolower((unsigned char)c));
+    if (keyword == ".subckt" && !name.empty()) names.insert(name);
+  }
+  return names;
+}
+
+std::string fileText(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) return {};
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
 }  // namespace
 
-std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, spice::Runner& runner,
+// DECK RUNNER
+
+std::vector<spice::RunResult> DeckRunner::run(const std::vector<spice::RunRequest>& requests) {
+  std::vector<spice::RunResult> results;
+  if (replay_) {
+    for (const spice::RunRequest& request : requests) {
+      spice::RunResult result;
+      result.name = request.name;
+      result.key = runner_.cacheKey(request);
+      results.push_back(result);
+    }
+  } else {
+    results = runner_.run(requests);
+  }
+  std::lock_guard<std::mutex> lock(mutex_);
+  for (const spice::RunResult& result : results) decks_.push_back({result.name, result.key});
+  return results;
+}
+
+std::vector<DeckRecord> DeckRunner::decks() const {
+  std::lock_guard<std::mutex> lock(mutex_);
+  std::vector<DeckRecord> sorted = decks_;
+  std::sort(sorted.begin(), sorted.end(),
+            [](const DeckRecord& a, const DeckRecord& b) { return a.name < b.name; });
+  return sorted;
+}
+
+// MEASUREMENTS
+
+std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner,
                                           double slew, double load, double maxTransition) {
   std::vector<liberty::Pin> pins;
   std::vector<Block> blocks;
-  for (const std::string& pin : cell.inputs) {
-    Block block;
-    block.kind = BlockKind::Capacitance;
-    block.slew = slew;
-    block.loads = {load};
-    block.sequence = capacitanceSequence(cell, pin, blockTiming(setup, cell, block.slew, block.loads.front()));
-    blocks.push_back(block);
-  }
-  spice::RunResult result = runner.run({buildDeck(setup, cell.name + "_capacitance", blocks)}).front();
+  for (const std::string& pin : cell.inputs)
+    blocks.push_back(makeBlock(setup, cell, BlockKind::Capacitance, slew, {load},
+                               [&](const Timing& timing) { return capacitanceSequence(cell, pin, timing); }));
+  spice::RunRequest request = buildDeck(setup, cell.name + "_capacitance", blocks);
+  request.label = cell.name + " pin capacitance";
+  spice::RunResult result = runner.run({request}).front();
+  if (runner.replaying()) return pins;
 
   for (std::size_t b = 0; b < blocks.size(); ++b) {
     checkLevels(setup, blocks[b], result, b, 0, cell.name + " capacitance");
@@ -340,19 +428,16 @@ std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup
   return pins;
 }
 
-std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, spice::Runner& runner) {
+std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner) {
   std::vector<liberty::Leakage> states;
   std::vector<Block> blocks;
-  Timing timing = blockTiming(setup, cell, 50e-12, 1e-15);
-  for (const std::string& when : cell.leakageStates) {
-    Block block;
-    block.kind = BlockKind::Leakage;
-    block.slew = 50e-12;
-    block.loads = {1e-15};
-    block.sequence = leakageSequence(cell, when, timing);
-    blocks.push_back(block);
-  }
-  spice::RunResult result = runner.run({buildDeck(setup, cell.name + "_leakage", blocks)}).front();
+  for (const std::string& when : cell.leakageStates)
+    blocks.push_back(makeBlock(setup, cell, BlockKind::Leakage, 50e-12, {1e-15},
+                               [&](const Timing& timing) { return leakageSequence(cell, when, timing); }));
+  spice::RunRequest request = buildDeck(setup, cell.name + "_leakage", blocks);
+  request.label = cell.name + " leakage";
+  spice::RunResult result = runner.run({request}).front();
+  if (runner.replaying()) return states;
 
   for (std::size_t b = 0; b < blocks.size(); ++b) {
     checkLevels(setup, blocks[b], result, b, 0, cell.name + " leakage " + cell.leakageStates[b]);
@@ -366,6 +451,77 @@ std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSet
   return states;
 }
 
+std::vector<PointFigures> measureArcPoints(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup,
+                                           DeckRunner& runner, const std::vector<std::pair<double, double>>& points) {
+  ArcData data(cell, arc, setup, runner, 0);
+  std::vector<Point> wanted;
+  for (const auto& [slew, load] : points) wanted.push_back({slew, load});
+  data.ensure(wanted);
+
+  std::vector<std::string> tables = arc.tables;
+  if (std::find(tables.begin(), tables.end(), "cell_rise") != tables.end()) tables.push_back("rise_power");
+  if (std::find(tables.begin(), tables.end(), "cell_fall") != tables.end()) tables.push_back("fall_power");
+  std::vector<PointFigures> figures;
+  if (runner.replaying()) return figures;
+  for (const Point& point : wanted)
+    for (const std::string& table : tables) figures.push_back({table, point.slew, point.load, data.value(table, point)});
+  return figures;
+}
+
+// SETUP
+
+std::string prepareModels(const CharzOptions& options) {
+  liberty::Kit kit = liberty::openKit(options.kit);
+  const liberty::KitCorner& corner = kit.corner(options.corner);
+  std::set<std::string> devices;
+  for (const std::string& name : options.cells) {
+    std::string netlist = options.netlistDir + "/" + cellSpec(name).name + ".spice";
+    if (!std::filesystem::exists(netlist))
+      throw std::runtime_error("no extracted netlist " + netlist +
+                               "; make it with signoff extract signoff/wuwiredelay.toml " + name);
+    for (const std::string& device : spice::netlistDevices(netlist)) devices.insert(device);
+  }
+  std::string path = std::filesystem::absolute(options.modelDir + "/" + corner.name + ".spice").string();
+  spice::writeReducedModels(kit.modelLibrary, corner.section, devices, path);
+  return path;
+}
+
+DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell) {
+  liberty::Kit kit = liberty::openKit(options.kit);
+  const liberty::KitCorner& corner = kit.corner(options.corner);
+  DeckSetup setup;
+  setup.cell = cell.name;
+  setup.netlist = std::filesystem::absolute(options.netlistDir + "/" + cell.name + ".spice").string();
+  if (!std::filesystem::exists(setup.netlist))
+    throw std::runtime_error("no extracted netlist " + setup.netlist +
+                             "; make it with signoff extract signoff/wuwiredelay.toml " + cell.name);
+  setup.ports = subcircuitPorts(setup.netlist, cell.name);
+  if (options.fullModels) {
+    setup.models = kit.modelLibrary;
+    setup.section = corner.section;
+  } else {
+    setup.models = std::filesystem::absolute(options.modelDir + "/" + corner.name + ".spice").string();
+    if (!std::filesystem::exists(setup.models))
+      throw std::runtime_error("no reduced model include " + setup.models + " for corner " + corner.name);
+    // a device the include lacks would only show as an ngspice error deep in a run
+    std::set<std::string> defined = subcircuitNames(fileText(setup.models));
+    for (const std::string& device : spice::netlistDevices(setup.netlist))
+      if (!defined.count(device))
+        throw std::runtime_error("cell " + cell.name + " uses device " + device + ", which " + setup.models +
+                                 " does not define");
+  }
+  setup.vdd = corner.vdd;
+  setup.temperature = corner.temperature;
+  setup.loadNode = cell.output;
+  setup.header = liberty::readHeader(corner.kitLiberty);
+  setup.deckDir = options.deckDir.empty() ? std::string(WWD_SOURCE_DIR) + "/decks/charz" : options.deckDir;
+  setup.settleLoad = options.settleLoad;
+  setup.fixedMaxStep = options.fixedMaxStep;
+  return setup;
+}
+
+// CHARACTERISATION
+
 CharzResult characterise(const CharzOptions& options) {
   auto started = std::chrono::steady_clock::now();
   liberty::Kit kit = liberty::openKit(options.kit);
@@ -374,12 +530,13 @@ CharzResult characterise(const CharzOptions& options) {
 
   CharzResult result;
   liberty::Library& library = result.library;
-  library.name = "wuwiredelay_" + corner.name;
+  library.name = options.libraryName.empty() ? "wuwiredelay_" + corner.name : options.libraryName;
   library.header = liberty::readHeader(corner.kitLiberty);
   library.corner = {corner.name, corner.process, corner.vdd, corner.temperature};
 
   spice::Runner runner(options.runner);
-  std::string deckDir = options.deckDir.empty() ? std::string(WWD_SOURCE_DIR) + "/decks/charz" : options.deckDir;
+  DeckRunner decks(runner, options.replay);
+  if (!options.fullModels) prepareModels(options);
 
   // every cell's pin, leakage and arc decks go to the runner at once
   struct CellWork {
@@ -393,33 +550,19 @@ CharzResult characterise(const CharzOptions& options) {
   work.reserve(options.cells.size());
   for (const std::string& name : options.cells) {
     const CellSpec& cell = cellSpec(name);
-    DeckSetup setup;
-    setup.cell = cell.name;
-    setup.netlist = std::filesystem::absolute(options.netlistDir + "/" + cell.name + ".spice").string();
-    if (!std::filesystem::exists(setup.netlist))
-      throw std::runtime_error("no extracted netlist " + setup.netlist +
-                               "; make it with signoff extract signoff/wuwiredelay.toml " + cell.name);
-    setup.ports = subcircuitPorts(setup.netlist, cell.name);
-    setup.models = kit.modelLibrary;
-    setup.section = corner.section;
-    setup.vdd = corner.vdd;
-    setup.temperature = corner.temperature;
-    setup.loadNode = cell.output;
-    setup.header = library.header;
-    setup.deckDir = deckDir;
-    work.push_back({&cell, setup, {}, {}, {}});
+    work.push_back({&cell, deckSetup(options, cell), {}, {}, {}});
   }
   for (CellWork& item : work) {
     const CellSpec& cell = *item.cell;
     const DeckSetup& setup = item.setup;
     item.pins = std::async(std::launch::async, [&] {
-      return measureInputPins(cell, setup, runner, options.capacitanceSlew, options.capacitanceLoad,
+      return measureInputPins(cell, setup, decks, options.capacitanceSlew, options.capacitanceLoad,
                               options.maxSlew);
     });
-    item.leakage = std::async(std::launch::async, [&] { return measureLeakage(cell, setup, runner); });
+    item.leakage = std::async(std::launch::async, [&] { return measureLeakage(cell, setup, decks); });
     for (const ArcSpec& arc : cell.arcs)
-      item.arcs.push_back(std::async(std::launch::async, [&cell, &arc, &setup, &runner, &options] {
-        return characteriseArc(cell, arc, setup, runner, options);
+      item.arcs.push_back(std::async(std::launch::async, [&cell, &arc, &setup, &decks, &options] {
+        return characteriseArc(cell, arc, setup, decks, options);
       }));
   }
 
@@ -459,6 +602,7 @@ CharzResult characterise(const CharzOptions& options) {
       auto outcome = collect(future);
       if (!outcome) continue;
       result.tables.insert(result.tables.end(), outcome->results.begin(), outcome->results.end());
+      result.insertions.insert(result.insertions.end(), outcome->insertions.begin(), outcome->insertions.end());
       const liberty::TimingArc& timing = outcome->timing;
       if (timing.cellRise || timing.cellFall || timing.riseTransition || timing.fallTransition)
         output.timing.push_back(timing);
@@ -469,6 +613,7 @@ CharzResult characterise(const CharzOptions& options) {
   }
   if (!firstError.empty()) throw std::runtime_error(firstError);
 
+  result.decks = decks.decks();
   result.runs = runner.runsStarted();
   result.cpuSeconds = runner.cpuSeconds();
   result.wallSeconds =
@@ -476,27 +621,27 @@ CharzResult characterise(const CharzOptions& options) {
   return result;
 }
 
-void writeReport(const CharzResult& result, const std::string& path) {
-  std::filesystem::create_directories(std::filesystem::path(path).parent_path());
-  std::string temporary = path + ".tmp";
-  {
-    std::ofstream out(temporary);
-    if (!out) throw std::runtime_error("cannot write " + path);
-    out << "# library " << result.library.name << " runs " << result.runs << " cpu_s " << result.cpuSeconds
-        << " wall_s " << result.wallSeconds << "\n";
-    out << "# cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio "
-           "worst_slew_ns worst_load_pf median_ps median_pct verdict\n";
-    for (const TableResult& table : result.tables) {
-      char line[512];
-      std::snprintf(line, sizeof line, "%s %s %s %zu %zu %d %d %zu %.3f %.3f %.4g %.4g %.3f %.2f %s\n",
-                    table.cell.c_str(), table.arc.c_str(), table.table.c_str(), table.slews, table.loads,
-                    table.slewInsertions, table.loadInsertions, table.unseenPoints, table.worstError * 1e12,
-                    table.worstRatio, table.worstSlew * 1e9, table.worstLoad * 1e12,
-                    table.medianError * 1e12, table.medianPercent, table.passed ? "pass" : "miss");
-      out << line;
-    }
-  }
-  std::filesystem::rename(temporary, path);
+Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
+                  const std::string& command, const std::string& commit) {
+  std::ifstream in(libertyPath, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + libertyPath + " to hash it");
+  std::ostringstream text;
+  text << in.rdbuf();
+
+  Report report;
+  report.library = result.library.name;
+  report.corner = options.corner;
+  report.cells = options.cells;
+  report.command = command;
+  report.commit = commit;
+  report.libertySha256 = spice::sha256Hex(text.str());
+  report.runs = result.runs;
+  report.cpuSeconds = result.cpuSeconds;
+  report.wallSeconds = result.wallSeconds;
+  report.tables = result.tables;
+  report.insertions = result.insertions;
+  report.decks = result.decks;
+  return report;
 }
 
 }  // namespace wwd::charz

@@ -1,10 +1,12 @@
 #pragma once
 
+#include <mutex>
 #include <string>
 #include <vector>
 
 #include "charz/cells.hpp"
 #include "charz/decks.hpp"
+#include "charz/report.hpp"
 #include "liberty/model.hpp"
 #include "spice/runner.hpp"
 
@@ -13,9 +15,14 @@ namespace wwd::charz {
 struct CharzOptions {
   std::string kit = "sky130hd";
   std::string corner = "tt";
+  std::string libraryName;             // empty: wuwiredelay_CORNER
   std::vector<std::string> cells;
   std::string netlistDir = "build/extracted";
   std::string deckDir;                 // empty: the source tree's decks/charz
+  std::string modelDir = "build/models";
+  bool fullModels = false;             // load the kit's whole model library instead of the reduced include
+  double settleLoad = 0;               // 0: each point settles for its own load
+  double fixedMaxStep = 0;             // 0: max(5 ps, R C / 25)
   spice::RunnerOptions runner;
   std::size_t initialPoints = 7;
   double minSlew = 10e-12;
@@ -25,32 +32,38 @@ struct CharzOptions {
   std::size_t pointsPerDeck = 0;       // 0: one deck per side state and batch
   double capacitanceSlew = 50e-12;
   double capacitanceLoad = 5e-15;
-};
-
-struct TableResult {
-  std::string cell;
-  std::string arc;
-  std::string table;
-  std::size_t slews = 0;
-  std::size_t loads = 0;
-  int slewInsertions = 0;
-  int loadInsertions = 0;
-  std::size_t unseenPoints = 0;
-  double worstError = 0;      // seconds
-  double worstRatio = 0;      // worst error over its bound
-  double worstSlew = 0;
-  double worstLoad = 0;
-  double medianError = 0;     // seconds
-  double medianPercent = 0;
-  bool passed = false;
+  // Replay: every deck is filled and keyed but none is run, and the grid
+  // takes these insertions instead of choosing its own
+  bool replay = false;
+  std::vector<InsertionRecord> replayInsertions;
 };
 
 struct CharzResult {
   liberty::Library library;
   std::vector<TableResult> tables;
+  std::vector<InsertionRecord> insertions;
+  std::vector<DeckRecord> decks;       // sorted by name
   int runs = 0;
   double cpuSeconds = 0;
   double wallSeconds = 0;
+};
+
+// Sends decks to the runner, or in a replay only keys them, and keeps the
+// cache key of every deck.
+class DeckRunner {
+ public:
+  explicit DeckRunner(spice::Runner& runner, bool replay = false) : runner_(runner), replay_(replay) {}
+
+  // in a replay the results hold no values
+  std::vector<spice::RunResult> run(const std::vector<spice::RunRequest>& requests);
+  bool replaying() const { return replay_; }
+  std::vector<DeckRecord> decks() const;
+
+ private:
+  spice::Runner& runner_;
+  bool replay_;
+  mutable std::mutex mutex_;
+  std::vector<DeckRecord> decks_;
 };
 
 // index of the largest value: the side state a delay, transition or energy
@@ -58,15 +71,35 @@ struct CharzResult {
 std::size_t slowestState(const std::vector<double>& values);
 
 // rise and fall capacitance of every input, charge over swing from its source
-std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, spice::Runner& runner,
+std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner,
                                           double slew, double load, double maxTransition);
 
 // supply power of every leakage state
-std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, spice::Runner& runner);
+std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner);
+
+// Delay, transition and internal energy of one arc at single points, each
+// taken from the arc's slowest side state; the study of deck settings uses it
+struct PointFigures {
+  std::string table;
+  double slew = 0;
+  double load = 0;
+  double value = 0;
+};
+std::vector<PointFigures> measureArcPoints(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup,
+                                           DeckRunner& runner, const std::vector<std::pair<double, double>>& points);
+
+// The deck setup of one cell at one corner. The reduced model include must
+// exist unless options.fullModels is set.
+DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell);
+
+// Writes the reduced model include of the corner for every device the cells'
+// netlists use, and returns its path. The file is rewritten only when its text changes.
+std::string prepareModels(const CharzOptions& options);
 
 CharzResult characterise(const CharzOptions& options);
 
-// plain-text table report, one line per table
-void writeReport(const CharzResult& result, const std::string& path);
+// report of a result, with the SHA-256 of the library file it judges
+Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
+                  const std::string& command, const std::string& commit);
 
 }  // namespace wwd::charz

@@ -1,5 +1,6 @@
 #include "charz/decks.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -29,21 +30,20 @@ const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
   throw std::invalid_argument("sequence " + sequence.state + " has no wave for " + pin);
 }
 
-double edgeRamp(const DeckSetup& setup, const Block& block, const PinEdge& edge) {
-  return edge.tableRamp ? rampOf(setup, block.slew, edge.high)
-                        : rampOf(setup, 50e-12, edge.high);
+double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
+  return edge.tableRamp ? rampOf(setup, slew, edge.high) : rampOf(setup, 50e-12, edge.high);
 }
 
-std::string pwl(const DeckSetup& setup, const Block& block, const PinWave& wave) {
+std::string pwl(const DeckSetup& setup, double slew, const Sequence& sequence, const PinWave& wave) {
   double high = setup.vdd;
   double level = wave.initialHigh ? high : 0.0;
   std::string points = "0 " + number(level);
   double last = 0;
   for (const PinEdge& edge : wave.edges) {
-    double ramp = edgeRamp(setup, block, edge);
+    double ramp = edgeRamp(setup, slew, edge);
     double start = edge.time - ramp / 2;
     if (start <= last)
-      throw std::invalid_argument("edges of " + wave.pin + " overlap in state " + block.sequence.state);
+      throw std::invalid_argument("edges of " + wave.pin + " overlap in state " + sequence.state);
     double next = edge.high ? high : 0.0;
     points += " " + number(start) + " " + number(level) + " " + number(edge.time + ramp / 2) + " " +
               number(next);
@@ -57,15 +57,15 @@ std::string deckFile(const DeckSetup& setup, const std::string& name) {
   return spice::readTemplate(setup.deckDir + "/" + name);
 }
 
-std::string delayMeasures(const DeckSetup& setup, const Block& block, const std::string& linesTemplate) {
-  const Sequence& sequence = block.sequence;
+std::string delayMeasures(const DeckSetup& setup, double slew, const Sequence& sequence,
+                          const std::string& linesTemplate) {
   const PinWave& related = waveOf(sequence, sequence.relatedPin);
   const liberty::Header& header = setup.header;
   std::string text;
   for (std::size_t e = 0; e < sequence.events.size(); ++e) {
     const OutputEvent& event = sequence.events[e];
     const PinEdge& edge = related.edges.at(event.relatedEdge);
-    double start = edge.time - edgeRamp(setup, block, edge) / 2;
+    double start = edge.time - edgeRamp(setup, slew, edge) / 2;
     double first = event.rising ? header.slewLowerRise : header.slewUpperFall;
     double second = event.rising ? header.slewUpperRise : header.slewLowerFall;
     std::map<std::string, std::string> values = {
@@ -80,6 +80,8 @@ std::string delayMeasures(const DeckSetup& setup, const Block& block, const std:
         {"v_second", number(second * setup.vdd)},
         {"start", number(start)},
         {"end", number(event.windowEnd)},
+        // find at the very stop time of a transient is out of its interval
+        {"settled_at", number(event.windowEnd - 1e-12)},
         {"quiet_from", number(start - 0.25e-9)},
         {"quiet_to", number(start - 0.05e-9)}};
     text += spice::fillTemplate(linesTemplate, values, "delay.sp");
@@ -87,13 +89,13 @@ std::string delayMeasures(const DeckSetup& setup, const Block& block, const std:
   return text;
 }
 
-std::string capacitanceMeasures(const DeckSetup& setup, const Block& block, const std::string& linesTemplate) {
-  const Sequence& sequence = block.sequence;
+std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Sequence& sequence,
+                                const std::string& linesTemplate) {
   const PinWave& wave = waveOf(sequence, sequence.relatedPin);
   if (wave.edges.size() != 2 || !wave.edges[0].high || wave.edges[1].high)
     throw std::invalid_argument("capacitance needs one rise and one fall of " + wave.pin);
-  double riseFrom = wave.edges[0].time - edgeRamp(setup, block, wave.edges[0]) / 2 - 20e-12;
-  double fallFrom = wave.edges[1].time - edgeRamp(setup, block, wave.edges[1]) / 2 - 20e-12;
+  double riseFrom = wave.edges[0].time - edgeRamp(setup, slew, wave.edges[0]) / 2 - 20e-12;
+  double fallFrom = wave.edges[1].time - edgeRamp(setup, slew, wave.edges[1]) / 2 - 20e-12;
   return spice::fillTemplate(linesTemplate,
                              {{"pin", lower(wave.pin)},
                               {"rise_from", number(riseFrom)},
@@ -132,12 +134,12 @@ std::string printedName(const std::string& quantity, std::size_t block, std::siz
   return quantity + "_b" + std::to_string(block) + "_" + std::to_string(load);
 }
 
-std::vector<std::string> blockQuantities(const Block& block) {
+std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequence) {
   std::vector<std::string> names;
-  switch (block.kind) {
+  switch (kind) {
     case BlockKind::Delay:
-      for (std::size_t e = 0; e < block.sequence.events.size(); ++e)
-        for (const char* quantity : {"delay", "slew", "qvdd", "qvpb", "ivdd", "ivpb"})
+      for (std::size_t e = 0; e < sequence.events.size(); ++e)
+        for (const char* quantity : {"delay", "slew", "qvdd", "qvpb", "ivdd", "ivpb", "ipeak", "iend"})
           names.push_back(std::string(quantity) + "_e" + std::to_string(e));
       break;
     case BlockKind::Capacitance:
@@ -147,8 +149,41 @@ std::vector<std::string> blockQuantities(const Block& block) {
       names = {"ivdd", "ivpb"};
       break;
   }
-  for (std::size_t n = 0; n < block.sequence.checks.size(); ++n) names.push_back("level_" + std::to_string(n));
+  for (std::size_t n = 0; n < sequence.checks.size(); ++n) names.push_back("level_" + std::to_string(n));
   return names;
+}
+
+Timing pointTiming(const DeckSetup& setup, const CellSpec& cell, double slew, double load) {
+  Timing timing;
+  timing.longestRamp = std::max(rampOf(setup, slew, true), rampOf(setup, slew, false));
+  timing.fixedRamp = std::max(rampOf(setup, 50e-12, true), rampOf(setup, 50e-12, false));
+  double settleLoad = setup.settleLoad > 0 ? setup.settleLoad : load;
+  timing.settle = cell.internalSettle + timing.longestRamp + 6 * cell.driveResistance * settleLoad;
+  return timing;
+}
+
+double pointMaxStep(const DeckSetup& setup, const CellSpec& cell, double load) {
+  if (setup.fixedMaxStep > 0) return setup.fixedMaxStep;
+  return std::max(setup.minMaxStep, cell.driveResistance * load / 25);
+}
+
+Block makeBlock(const DeckSetup& setup, const CellSpec& cell, BlockKind kind, double slew,
+                const std::vector<double>& loads, const std::function<Sequence(const Timing&)>& sequence) {
+  Block block;
+  block.kind = kind;
+  block.slew = slew;
+  block.loads = loads;
+  for (double load : loads) {
+    Sequence point = sequence(pointTiming(setup, cell, slew, load));
+    if (point.maxStep <= 0) point.maxStep = pointMaxStep(setup, cell, load);
+    block.sequences.push_back(point);
+  }
+  return block;
+}
+
+std::string modelLine(const DeckSetup& setup) {
+  if (setup.section.empty()) return ".include \"" + setup.models + "\"";
+  return ".lib \"" + setup.models + "\" " + setup.section;
 }
 
 spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
@@ -166,7 +201,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
 
   // SOURCES
   std::string sources;
-  for (const PinWave& wave : blocks.front().sequence.waves)
+  for (const PinWave& wave : blocks.front().sequences.at(0).waves)
     sources += "v" + wave.pin + " " + wave.pin + " 0 pwl(0 0)\n";
 
   // the trapezoidal rule rings on the long steps of held leakage states
@@ -179,59 +214,59 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   for (std::size_t b = 0; b < blocks.size(); ++b) {
     const Block& block = blocks[b];
     if (block.loads.empty()) throw std::invalid_argument("block without loads in " + runName);
+    if (block.sequences.size() != block.loads.size())
+      throw std::invalid_argument("block " + std::to_string(b) + " of " + runName + " has " +
+                                  std::to_string(block.sequences.size()) + " sequences for " +
+                                  std::to_string(block.loads.size()) + " loads");
 
-    std::string alters;
-    for (const PinWave& wave : block.sequence.waves)
-      alters += "alter @v" + lower(wave.pin) + "[pwl] = [ " + pwl(setup, block, wave) + " ]\n";
-
-    std::string measures;
-    if (block.kind == BlockKind::Delay)
-      measures = delayMeasures(setup, block, measureTemplates[block.kind]);
-    else if (block.kind == BlockKind::Capacitance)
-      measures = capacitanceMeasures(setup, block, measureTemplates[block.kind]);
-    else
-      measures = spice::fillTemplate(measureTemplates[block.kind],
-                                     {{"from", number(0.9 * block.sequence.stop)},
-                                      {"to", number(block.sequence.stop)}},
-                                     "leakage.sp");
-    for (std::size_t n = 0; n < block.sequence.checks.size(); ++n) {
-      const LevelCheck& check = block.sequence.checks[n];
-      measures += spice::fillTemplate(levelTemplate,
-                                      {{"n", std::to_string(n)},
-                                       {"pin", lower(check.pin)},
-                                       {"time", number(check.time)}},
-                                      "level.sp");
-    }
-
-    std::string echoes;
-    for (const std::string& quantity : blockQuantities(block)) {
-      echoes += "  echo \"" + quantity + "_b" + std::to_string(b) + "_$j = $&" + quantity + "\"\n";
-      for (std::size_t j = 0; j < block.loads.size(); ++j)
-        request.expected.push_back(printedName(quantity, b, j));
-    }
-
-    std::string loads, indices;
     for (std::size_t j = 0; j < block.loads.size(); ++j) {
-      loads += (j ? " " : "") + number(block.loads[j]);
-      indices += (j ? " " : "") + std::to_string(j);
-    }
-    if (!measures.empty() && measures.back() == '\n') measures.pop_back();
-    if (!echoes.empty() && echoes.back() == '\n') echoes.pop_back();
+      const Sequence& sequence = block.sequences[j];
+      std::string alters;
+      for (const PinWave& wave : sequence.waves)
+        alters += "alter @v" + lower(wave.pin) + "[pwl] = [ " + pwl(setup, block.slew, sequence, wave) + " ]\n";
 
-    body += spice::fillTemplate(blockTemplate,
-                                {{"block", std::to_string(b)},
-                                 {"label", block.sequence.state + " slew " + number(block.slew)},
-                                 {"alters", alters},
-                                 {"loads", loads},
-                                 {"load_indices", indices},
-                                 // a one-value compose gives a scalar, which ngspice will not index
-                                 {"load_value", "loads_" + std::to_string(b) + (block.loads.size() > 1 ? "[$j]" : "")},
-                                 {"step", number(block.sequence.timeStep > 0 ? block.sequence.timeStep : setup.timeStep)},
-                                 {"stop", number(block.sequence.stop)},
-                                 {"max_step", number(block.sequence.maxStep > 0 ? block.sequence.maxStep : setup.maxStep)},
-                                 {"measures", measures},
-                                 {"echoes", echoes}},
-                                "block.sp");
+      std::string measures;
+      if (block.kind == BlockKind::Delay)
+        measures = delayMeasures(setup, block.slew, sequence, measureTemplates[block.kind]);
+      else if (block.kind == BlockKind::Capacitance)
+        measures = capacitanceMeasures(setup, block.slew, sequence, measureTemplates[block.kind]);
+      else
+        measures = spice::fillTemplate(measureTemplates[block.kind],
+                                       {{"from", number(0.9 * sequence.stop)}, {"to", number(sequence.stop)}},
+                                       "leakage.sp");
+      for (std::size_t n = 0; n < sequence.checks.size(); ++n) {
+        const LevelCheck& check = sequence.checks[n];
+        measures += spice::fillTemplate(levelTemplate,
+                                        {{"n", std::to_string(n)},
+                                         {"pin", lower(check.pin)},
+                                         {"time", number(check.time)}},
+                                        "level.sp");
+      }
+
+      std::string echoes;
+      for (const std::string& quantity : pointQuantities(block.kind, sequence)) {
+        std::string printed = printedName(quantity, b, j);
+        echoes += "echo \"" + printed + " = $&" + quantity + "\"\n";
+        request.expected.push_back(printed);
+      }
+      if (!alters.empty() && alters.back() == '\n') alters.pop_back();
+      if (!measures.empty() && measures.back() == '\n') measures.pop_back();
+      if (!echoes.empty() && echoes.back() == '\n') echoes.pop_back();
+
+      body += spice::fillTemplate(blockTemplate,
+                                  {{"block", std::to_string(b)},
+                                   {"point", std::to_string(j)},
+                                   {"label", sequence.state + " slew " + number(block.slew) + " load " +
+                                                 number(block.loads[j])},
+                                   {"alters", alters},
+                                   {"load", number(block.loads[j])},
+                                   {"step", number(sequence.timeStep > 0 ? sequence.timeStep : setup.timeStep)},
+                                   {"stop", number(sequence.stop)},
+                                   {"max_step", number(sequence.maxStep)},
+                                   {"measures", measures},
+                                   {"echoes", echoes}},
+                                  "block.sp");
+    }
   }
 
   std::string ports;
@@ -239,8 +274,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
 
   request.deck = spice::fillTemplate(deckFile(setup, "cell.sp"),
                                      {{"title", setup.cell + " " + runName},
-                                      {"models", setup.models},
-                                      {"section", setup.section},
+                                       {"models", modelLine(setup)},
                                       {"netlist", setup.netlist},
                                       {"temperature", number(setup.temperature)},
                                       {"vdd", number(setup.vdd)},

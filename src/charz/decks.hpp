@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -14,25 +15,28 @@ struct DeckSetup {
   std::string cell;
   std::string netlist;          // extracted subcircuit
   std::vector<std::string> ports;
-  std::string models;           // model library and its section
-  std::string section;
+  std::string models;           // reduced model include, or a model library with its section
+  std::string section;          // empty: models is included whole
   double vdd = 0;
   double temperature = 0;
   std::string loadNode;
   liberty::Header header;
   std::string deckDir;          // decks/charz
   double timeStep = 1e-12;
-  double maxStep = 5e-12;
+  double minMaxStep = 5e-12;    // floor of the maximum step
+  double settleLoad = 0;        // 0: each point settles for its own load
+  double fixedMaxStep = 0;      // 0: max(minMaxStep, R C / 25) with the point's load
 };
 
 enum class BlockKind { Delay, Capacitance, Leakage };
 
-// One transient sequence run once per load.
+// One stimulus at one slew, run once per load. Each load has its own
+// sequence, timed for the settling of that load.
 struct Block {
   BlockKind kind = BlockKind::Delay;
-  Sequence sequence;
   double slew = 0;              // Liberty slew of the table edges
   std::vector<double> loads;
+  std::vector<Sequence> sequences;
 };
 
 // Ports of the subcircuit named cell, in order, from its .subckt line.
@@ -41,15 +45,30 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
 // Name under which a block prints quantity at load index j.
 std::string printedName(const std::string& quantity, std::size_t block, std::size_t load);
 
-// Quantities each block prints: per event the delay and slew tables, and
-// qvdd_eN, qvpb_eN, ivdd_eN, ivpb_eN for the energy; level_N for every check;
-// rise_charge and fall_charge for capacitance; ivdd and ivpb for leakage.
-std::vector<std::string> blockQuantities(const Block& block);
+// Quantities one point prints: per event the delay and slew tables,
+// qvdd_eN, qvpb_eN, ivdd_eN, ivpb_eN for the energy and ipeak_eN, iend_eN for
+// the settling of the supply current; level_N for every check; rise_charge and
+// fall_charge for capacitance; ivdd and ivpb for leakage.
+std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequence);
 
 spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                             const std::vector<Block>& blocks);
 
 // full ramp of an edge of the given Liberty slew
 double rampOf(const DeckSetup& setup, double slew, bool rising);
+
+// Edge spacing of one point: the cell's internal settling time, the longest
+// ramp and 6 R C of the load the point settles for, with R the cell's weaker drive
+Timing pointTiming(const DeckSetup& setup, const CellSpec& cell, double slew, double load);
+
+// max(minMaxStep, R C / 25) with the point's own load, unless fixed
+double pointMaxStep(const DeckSetup& setup, const CellSpec& cell, double load);
+
+// A block whose every load gets its own sequence, timed and stepped for it
+Block makeBlock(const DeckSetup& setup, const CellSpec& cell, BlockKind kind, double slew,
+                const std::vector<double>& loads, const std::function<Sequence(const Timing&)>& sequence);
+
+// .lib line of a model library section, or .include of a reduced model file
+std::string modelLine(const DeckSetup& setup);
 
 }  // namespace wwd::charz

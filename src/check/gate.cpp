@@ -1,6 +1,5 @@
 #include "check/gate.hpp"
 
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <regex>
@@ -21,50 +20,10 @@ std::ifstream openOrThrow(const std::string& path) {
   return in;
 }
 
-double parseNumber(const std::string& text, const std::string& where) {
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0') throw std::runtime_error(where + ": not a number: " + text);
-  return value;
-}
-
 struct Judged {
   double worstRatio = 0;
   double worstPs = 0;
 };
-
-std::map<TableKey, Judged> readReport(const std::string& path, std::string& library) {
-  std::ifstream in = openOrThrow(path);
-  std::map<TableKey, Judged> tables;
-  std::string line;
-  int number = 0;
-  while (std::getline(in, line)) {
-    ++number;
-    std::string where = path + ":" + std::to_string(number);
-    std::istringstream words(line);
-    std::vector<std::string> fields;
-    for (std::string word; words >> word;) fields.push_back(word);
-    if (fields.empty()) continue;
-    if (fields[0] == "#") {
-      if (fields.size() > 2 && fields[1] == "library") library = fields[2];
-      continue;
-    }
-    if (fields.size() != 15) throw std::runtime_error(where + ": expected 15 fields");
-    for (std::size_t k = 3; k < 14; ++k) parseNumber(fields[k], where);
-    Judged judged;
-    judged.worstPs = parseNumber(fields[8], where);
-    judged.worstRatio = parseNumber(fields[9], where);
-    bool pass = judged.worstRatio <= 1.0;
-    if (fields[14] != "pass" && fields[14] != "miss") throw std::runtime_error(where + ": unknown verdict");
-    if ((fields[14] == "pass") != pass)
-      throw std::runtime_error(where + ": verdict disagrees with the worst ratio");
-    if (!tables.emplace(TableKey{fields[0], fields[1], fields[2]}, judged).second)
-      throw std::runtime_error(where + ": table listed twice");
-  }
-  if (library.empty()) throw std::runtime_error(path + ": no library line");
-  if (tables.empty()) throw std::runtime_error(path + ": no tables");
-  return tables;
-}
 
 // timing tables of the written library, keyed as RELATED_OUTPUT arcs
 std::set<TableKey> readLibertyTables(const std::string& path) {
@@ -128,8 +87,14 @@ std::set<std::string> readPendingKeys(const std::string& path) {
 
 GateResult unseenGate(const std::string& reportPath, const std::string& libertyPath,
                       const std::string& pendingPath) {
-  std::string library;
-  std::map<TableKey, Judged> judged = readReport(reportPath, library);
+  return unseenGate(charz::readReport(reportPath), libertyPath, pendingPath);
+}
+
+GateResult unseenGate(const charz::Report& report, const std::string& libertyPath, const std::string& pendingPath) {
+  const std::string& library = report.library;
+  std::map<TableKey, Judged> judged;
+  for (const charz::TableResult& table : report.tables)
+    judged[{table.cell, table.arc, table.table}] = {table.worstRatio, table.worstError * 1e12};
   std::set<TableKey> written = readLibertyTables(libertyPath);
   std::set<std::string> pending = readPendingKeys(pendingPath);
 

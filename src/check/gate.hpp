@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include "charz/report.hpp"
+
 namespace wwd::check {
 
 struct GateResult {
@@ -17,5 +19,6 @@ struct GateResult {
 // does not judge fails too. A garbled or missing input is an error.
 GateResult unseenGate(const std::string& reportPath, const std::string& libertyPath,
                       const std::string& pendingPath);
+GateResult unseenGate(const charz::Report& report, const std::string& libertyPath, const std::string& pendingPath);
 
 }  // namespace wwd::check

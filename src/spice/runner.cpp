@@ -9,6 +9,8 @@
 #include <algorithm>
 #include <atomic>
 #include <cerrno>
+#include <chrono>
+#include <cstdio>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
@@ -269,6 +271,28 @@ std::atomic<unsigned long> entryTag{0};
 Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
   if (options_.jobs < 0) throw RunError("jobs is " + std::to_string(options_.jobs) + ", must be 0 or more");
   if (options_.ngspice.empty()) throw RunError("no ngspice program given");
+  if (options_.rootDir.empty()) options_.rootDir = fs::current_path();
+  options_.rootDir = fs::absolute(options_.rootDir).lexically_normal();
+}
+
+std::string Runner::portable(const std::string& text) const {
+  std::string root = options_.rootDir.string();
+  if (root.empty() || root == "/") return text;
+  if (root.back() != '/') root += '/';
+  std::string result;
+  std::size_t position = 0;
+  for (std::size_t found; (found = text.find(root, position)) != std::string::npos; position = found + root.size())
+    result.append(text, position, found - position).append("<root>/");
+  return result.append(text, position, std::string::npos);
+}
+
+void Runner::reportProgress(const RunRequest& request, const std::string& outcome) {
+  std::lock_guard<std::recursive_mutex> lock(state_);
+  ++finished_;
+  if (!options_.progress) return;
+  std::fprintf(stderr, "[%zu of %zu] %s: %s\n", finished_, submitted_,
+               (request.label.empty() ? request.name : request.label).c_str(), outcome.c_str());
+  std::fflush(stderr);
 }
 
 void Runner::hashFile(const fs::path& file, std::vector<std::string>& order, std::set<std::string>& seen) {
@@ -338,10 +362,10 @@ std::string Runner::cacheKey(const RunRequest& request) {
   // Length prefixes keep one field from running into the next
   Sha256 hash;
   auto field = [&hash](const std::string& text) { hash.add(std::to_string(text.size()) + ":" + text); };
-  field(request.deck);
+  field(portable(request.deck));
   field(version_);
   for (const std::string& path : order) {
-    field(path);
+    field(portable(path));
     field(fileHashes_[path]);
   }
   return hash.hex();
@@ -358,6 +382,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
   {
     std::lock_guard<std::recursive_mutex> lock(state_);
     if (version_.empty()) version_ = readVersion(options_.ngspice);
+    submitted_ += requests.size();
   }
 
   // Keys and cache hits
@@ -379,6 +404,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
       try {
         slot.result = checkOutput(requests[i], *text);
         slot.result->fromCache = true;
+        reportProgress(requests[i], "from the cache");
         continue;
       } catch (const RunError&) {
       }
@@ -398,12 +424,17 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
     for (std::size_t p; (p = next++) < pending.size();) {
       std::size_t i = pending[p];
       acquireProcess();
+      auto started = std::chrono::steady_clock::now();
       try {
         runOne(requests[i], command, options_.cacheDir, std::to_string(entryTag++), slots[i]);
       } catch (const std::exception& failure) {
         slots[i].reason = failure.what();
       }
       releaseProcess();
+      char outcome[96];
+      std::snprintf(outcome, sizeof outcome, "%s in %.1f s", slots[i].result ? "ran" : "REJECTED",
+                    std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count());
+      reportProgress(requests[i], outcome);
     }
   };
   std::vector<std::thread> workers;
@@ -420,6 +451,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
     runsStarted_ += slot.started ? 1 : 0;
     cpuSeconds_ += slot.cpuSeconds;
     if (slot.result) {
+      slot.result->key = slot.key;
       results.push_back(std::move(*slot.result));
       continue;
     }

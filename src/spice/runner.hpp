@@ -16,12 +16,14 @@ struct RunRequest {
   std::string deck;                    // filled deck text
   std::vector<std::string> expected;   // every name must be printed "name = value"
   int iterations = 1;                  // times each expected name must appear
+  std::string label{};                 // progress line text, for example cell, arc and side state
 };
 
 struct RunResult {
   std::string name;
   std::map<std::string, std::vector<double>> values;  // in print order, one per iteration
   bool fromCache = false;
+  std::string key;
 };
 
 class RunError : public std::runtime_error {
@@ -35,6 +37,8 @@ struct RunnerOptions {
   std::string ngspice = "ngspice";
   std::filesystem::path workDir = "build/runs";
   std::filesystem::path cacheDir = "build/cache";
+  bool progress = false;                   // a line on stderr for every finished run
+  std::filesystem::path rootDir;           // paths below it are keyed relative to it; empty: the working folder
 };
 
 // run() may be called from several threads at once; together they start at
@@ -48,7 +52,9 @@ class Runner {
   std::vector<RunResult> run(const std::vector<RunRequest>& requests);
 
   // SHA-256 of the deck, of every file it includes (followed recursively,
-  // hashed once per process) and of the ngspice version
+  // hashed again only when its time stamp or size changes) and of the ngspice
+  // version. Paths below rootDir enter the key relative to it, so a checkout
+  // in another folder gets the same keys.
   std::string cacheKey(const RunRequest& request);
 
   int runsStarted() const;
@@ -65,6 +71,8 @@ class Runner {
   std::size_t jobs() const;
   void acquireProcess();
   void releaseProcess();
+  std::string portable(const std::string& text) const;
+  void reportProgress(const RunRequest& request, const std::string& outcome);
 
   RunnerOptions options_;
   std::string version_;
@@ -73,6 +81,8 @@ class Runner {
   std::map<std::string, std::vector<std::string>> fileIncludes_;
   int runsStarted_ = 0;
   double cpuSeconds_ = 0;
+  std::size_t submitted_ = 0;
+  std::size_t finished_ = 0;
 
   mutable std::recursive_mutex state_;   // memo, version and totals
   std::mutex processes_;

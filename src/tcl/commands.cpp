@@ -1,6 +1,7 @@
 #include "tcl/commands.hpp"
 
 #include <filesystem>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <memory>
@@ -11,6 +12,7 @@
 
 #include "charz/charz.hpp"
 #include "check/gate.hpp"
+#include "check/library.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
 
@@ -20,6 +22,7 @@ namespace {
 
 struct Session {
   std::unique_ptr<charz::CharzResult> characterised;
+  charz::CharzOptions options;
 };
 
 Session& session() {
@@ -67,33 +70,126 @@ const charz::CharzResult& characterised() {
   return *session().characterised;
 }
 
+double positiveNumber(const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !(value > 0))
+    throw std::invalid_argument(option + " needs a positive number, not '" + text + "'");
+  return value;
+}
+
+int positiveCount(const std::string& option, const std::string& text) {
+  double value = positiveNumber(option, text);
+  if (value != double(int(value))) throw std::invalid_argument(option + " needs a whole number, not '" + text + "'");
+  return int(value);
+}
+
+const std::set<std::string> charzKeys = {"-cells", "-kit", "-corner", "-netlists", "-jobs", "-launcher", "-runs",
+                                         "-cache", "-points", "-models", "-progress", "-library"};
+
+// options shared by the commands that fill characterisation decks
+charz::CharzOptions charzOptions(Tcl_Interp* interp, std::map<std::string, std::string>& given) {
+  charz::CharzOptions options;
+  if (given.count("-cells")) options.cells = listOf(interp, given["-cells"]);
+  if (given.count("-kit")) options.kit = given["-kit"];
+  if (given.count("-corner")) options.corner = given["-corner"];
+  if (given.count("-library")) options.libraryName = given["-library"];
+  if (given.count("-netlists")) options.netlistDir = given["-netlists"];
+  if (given.count("-jobs")) options.runner.jobs = positiveCount("-jobs", given["-jobs"]);
+  if (given.count("-launcher")) options.runner.launcher = given["-launcher"];
+  if (given.count("-runs")) options.runner.workDir = given["-runs"];
+  if (given.count("-cache")) options.runner.cacheDir = given["-cache"];
+  if (given.count("-points")) options.initialPoints = std::size_t(positiveCount("-points", given["-points"]));
+  if (given.count("-models")) options.modelDir = given["-models"];
+  if (given.count("-progress")) {
+    const std::string& flag = given["-progress"];
+    if (flag != "0" && flag != "1") throw std::invalid_argument("-progress takes 0 or 1, not '" + flag + "'");
+    options.runner.progress = flag == "1";
+  }
+  return options;
+}
+
 // characterise_cells -cells LIST [-kit sky130hd] [-corner tt] [-netlists DIR] [-jobs N]
-//   [-launcher PREFIX] [-runs DIR] [-cache DIR] [-points N]
+//   [-launcher PREFIX] [-runs DIR] [-cache DIR] [-points N] [-models DIR] [-progress 0|1]
+//   [-library NAME]
 int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
     std::vector<std::string> positional;
-    auto given = options(interp, objc, objv,
-                         {"-cells", "-kit", "-corner", "-netlists", "-jobs", "-launcher", "-runs",
-                          "-cache", "-points"},
-                         positional);
+    auto given = options(interp, objc, objv, charzKeys, positional);
     if (!positional.empty()) throw std::invalid_argument("characterise_cells: stray argument " + positional[0]);
     if (!given.count("-cells")) throw std::invalid_argument("characterise_cells: -cells is required");
 
-    charz::CharzOptions charzOptions;
-    charzOptions.cells = listOf(interp, given["-cells"]);
-    if (given.count("-kit")) charzOptions.kit = given["-kit"];
-    if (given.count("-corner")) charzOptions.corner = given["-corner"];
-    if (given.count("-netlists")) charzOptions.netlistDir = given["-netlists"];
-    if (given.count("-jobs")) charzOptions.runner.jobs = std::stoi(given["-jobs"]);
-    if (given.count("-launcher")) charzOptions.runner.launcher = given["-launcher"];
-    if (given.count("-runs")) charzOptions.runner.workDir = given["-runs"];
-    if (given.count("-cache")) charzOptions.runner.cacheDir = given["-cache"];
-    if (given.count("-points")) charzOptions.initialPoints = std::stoul(given["-points"]);
-
-    session().characterised = std::make_unique<charz::CharzResult>(charz::characterise(charzOptions));
+    charz::CharzOptions charzSettings = charzOptions(interp, given);
+    session().options = charzSettings;
+    session().characterised = std::make_unique<charz::CharzResult>(charz::characterise(charzSettings));
     const charz::CharzResult& result = characterised();
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("%d runs, %.0f cpu s, %.0f wall s", result.runs,
                                            result.cpuSeconds, result.wallSeconds));
+    return TCL_OK;
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
+}
+
+// measure_arc_points -cells LIST -points {{SLEW LOAD} ...} [-settings new|old] and the
+// options of characterise_cells. Old settings are the kit's whole model library,
+// settling for the heaviest load and a 5 ps maximum step. Returns one list
+// {cell arc table slew load value} per figure, with the pin capacitances as
+// {cell pin rise_capacitance|fall_capacitance 50e-12 5e-15 value}.
+int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  try {
+    std::vector<std::string> positional;
+    std::set<std::string> keys = charzKeys;
+    keys.insert({"-points", "-settings"});
+    auto given = options(interp, objc, objv, keys, positional);
+    if (!positional.empty()) throw std::invalid_argument("measure_arc_points: stray argument " + positional[0]);
+    if (!given.count("-cells") || !given.count("-points"))
+      throw std::invalid_argument("measure_arc_points: -cells and -points are required");
+    std::string pointsText = given["-points"];
+    given.erase("-points");
+    charz::CharzOptions settings = charzOptions(interp, given);
+    std::string kind = given.count("-settings") ? given["-settings"] : "new";
+    if (kind == "old") {
+      settings.fullModels = true;
+      settings.fixedMaxStep = 5e-12;
+    } else if (kind != "new") {
+      throw std::invalid_argument("measure_arc_points: -settings takes new or old, not '" + kind + "'");
+    }
+
+    std::vector<std::pair<double, double>> points;
+    for (const std::string& item : listOf(interp, pointsText)) {
+      std::vector<std::string> pair = listOf(interp, item);
+      if (pair.size() != 2) throw std::invalid_argument("measure_arc_points: a point is {SLEW LOAD}, not " + item);
+      points.push_back({positiveNumber("slew", pair[0]), positiveNumber("load", pair[1])});
+    }
+
+    if (!settings.fullModels) charz::prepareModels(settings);
+    spice::Runner runner(settings.runner);
+    charz::DeckRunner decks(runner);
+    Tcl_Obj* rows = Tcl_NewListObj(0, nullptr);
+    auto add = [&](const std::string& cell, const std::string& arc, const std::string& table, double slew,
+                   double load, double value) {
+      Tcl_Obj* row = Tcl_NewListObj(0, nullptr);
+      for (const std::string& word : {cell, arc, table}) Tcl_ListObjAppendElement(interp, row, Tcl_NewStringObj(word.c_str(), -1));
+      for (double number : {slew, load, value}) Tcl_ListObjAppendElement(interp, row, Tcl_NewDoubleObj(number));
+      Tcl_ListObjAppendElement(interp, rows, row);
+    };
+    for (const std::string& name : settings.cells) {
+      const charz::CellSpec& cell = charz::cellSpec(name);
+      charz::DeckSetup setup = charz::deckSetup(settings, cell);
+      if (kind == "old") setup.settleLoad = cell.maxLoad;
+      for (const charz::ArcSpec& arc : cell.arcs)
+        for (const charz::PointFigures& figure : charz::measureArcPoints(cell, arc, setup, decks, points))
+          add(cell.name, arc.name, figure.table, figure.slew, figure.load, figure.value);
+      for (const liberty::Pin& pin : charz::measureInputPins(cell, setup, decks, settings.capacitanceSlew,
+                                                            settings.capacitanceLoad, settings.maxSlew)) {
+        add(cell.name, pin.name, "rise_capacitance", settings.capacitanceSlew, settings.capacitanceLoad,
+            pin.riseCapacitance);
+        add(cell.name, pin.name, "fall_capacitance", settings.capacitanceSlew, settings.capacitanceLoad,
+            pin.fallCapacitance);
+      }
+    }
+    Tcl_SetObjResult(interp, rows);
     return TCL_OK;
   } catch (const std::exception& error) {
     return fail(interp, error);
@@ -142,12 +238,44 @@ int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const 
   }
 }
 
-// write_charz_report FILE
+// write_charz_report -liberty FILE -command TEXT -commit TEXT FILE: the report
+// of the last characterisation, with the SHA-256 of the library it judges
 int writeCharzReport(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    if (objc != 2) throw std::invalid_argument("usage: write_charz_report FILE");
-    charz::writeReport(characterised(), Tcl_GetString(objv[1]));
+    std::vector<std::string> positional;
+    auto given = options(interp, objc, objv, {"-liberty", "-command", "-commit"}, positional);
+    if (positional.size() != 1 || !given.count("-liberty") || !given.count("-command") || !given.count("-commit"))
+      throw std::invalid_argument("usage: write_charz_report -liberty FILE -command TEXT -commit TEXT FILE");
+    charz::writeReport(charz::makeReport(characterised(), session().options, given["-liberty"], given["-command"],
+                                         given["-commit"]),
+                       positional[0]);
     return TCL_OK;
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
+}
+
+// check_library -liberty FILE -report FILE -pending FILE [-sample FILE] and the
+// deck options of characterise_cells: returns the verdict lines; an error when
+// the check fails
+int checkLibrary(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  try {
+    std::vector<std::string> positional;
+    std::set<std::string> keys = charzKeys;
+    keys.insert({"-liberty", "-report", "-pending", "-sample", "-decks"});
+    auto given = options(interp, objc, objv, keys, positional);
+    if (!positional.empty()) throw std::invalid_argument("check_library: stray argument " + positional[0]);
+    for (const char* key : {"-liberty", "-report", "-pending"})
+      if (!given.count(key)) throw std::invalid_argument(std::string("check_library: ") + key + " is required");
+    check::LibraryFiles files{given["-liberty"], given["-report"], given["-pending"],
+                              given.count("-sample") ? given["-sample"] : ""};
+    charz::CharzOptions settings = charzOptions(interp, given);
+    if (given.count("-decks")) settings.deckDir = given["-decks"];
+    check::GateResult result = check::checkLibrary(files, settings);
+    std::string text;
+    for (const std::string& line : result.lines) text += line + "\n";
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return result.passed ? TCL_OK : TCL_ERROR;
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
@@ -179,6 +307,8 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "write_verilog_models", writeVerilogModels, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "write_charz_report", writeCharzReport, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_unseen_gate", checkUnseenGate, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "check_library", checkLibrary, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "measure_arc_points", measureArcPoints, nullptr, nullptr);
   return TCL_OK;
 }
 

@@ -81,6 +81,7 @@ class KnownCell : public ::testing::Test {
     runnerOptions.workDir = dir / "runs";
     runnerOptions.cacheDir = dir / "cache";
     runner = std::make_unique<wwd::spice::Runner>(runnerOptions);
+    decks = std::make_unique<DeckRunner>(*runner);
   }
   void TearDown() override { fs::remove_all(dir); }
 
@@ -88,10 +89,11 @@ class KnownCell : public ::testing::Test {
   CellSpec cell;
   DeckSetup setup;
   std::unique_ptr<wwd::spice::Runner> runner;
+  std::unique_ptr<DeckRunner> decks;
 };
 
 TEST_F(KnownCell, PinCapacitanceIsChargeOverSwing) {
-  auto pins = measureInputPins(cell, setup, *runner, 50e-12, 5e-15, 1.5e-9);
+  auto pins = measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9);
   ASSERT_EQ(pins.size(), 1u);
   EXPECT_EQ(pins[0].name, "A");
   EXPECT_NEAR(pins[0].riseCapacitance, 2e-15, 0.02e-15);
@@ -99,7 +101,7 @@ TEST_F(KnownCell, PinCapacitanceIsChargeOverSwing) {
 }
 
 TEST_F(KnownCell, LeakageIsSupplyPowerPerState) {
-  auto states = measureLeakage(cell, setup, *runner);
+  auto states = measureLeakage(cell, setup, *decks);
   ASSERT_EQ(states.size(), 2u);
   EXPECT_EQ(states[0].when, "!A");
   EXPECT_NEAR(states[0].watts, 3.24e-6, 0.01e-6);
@@ -113,7 +115,7 @@ TEST_F(KnownCell, WrongLevelIsAnError) {
                                        "einvert X VGND VPWR A 1\n"
                                        "rleak VPWR VGND 1meg\n"
                                        ".ends knowncell\n";
-  EXPECT_THROW(measureLeakage(cell, setup, *runner), std::runtime_error);
+  EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
 }
 
 TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
@@ -126,7 +128,7 @@ TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
   };
   // state A wants X above 90% of the supply
   follower("0.91");
-  EXPECT_EQ(measureLeakage(cell, setup, *runner).size(), 2u);
+  EXPECT_EQ(measureLeakage(cell, setup, *decks).size(), 2u);
   follower("0.89");
-  EXPECT_THROW(measureLeakage(cell, setup, *runner), std::runtime_error);
+  EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
 }

@@ -19,13 +19,14 @@ fs::path scratch() {
 void write(const fs::path& path, const std::string& text) { std::ofstream(path) << text; }
 
 const char* header =
-    "# library wuwiredelay_tt runs 1 cpu_s 1 wall_s 1\n"
-    "# cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio worst_slew_ns "
-    "worst_load_pf median_ps median_pct verdict\n";
+    "library wuwiredelay_tt\ncorner tt\ncells cellx\ncommand make lib CORNER=tt\ncommit 0123abc\n"
+    "liberty_sha256 0000000000000000000000000000000000000000000000000000000000000000\n"
+    "runs 1\ncpu_s 1\nwall_s 1\n"
+    "deck cellx_A_X_000 1111111111111111111111111111111111111111111111111111111111111111\n";
 
 std::string row(const std::string& table, double ratio) {
   char line[256];
-  std::snprintf(line, sizeof line, "cellx A_X %s 7 7 0 0 144 %.3f %.3f 0.1 0.01 0.5 0.4 %s\n", table.c_str(),
+  std::snprintf(line, sizeof line, "table cellx A_X %s 7 7 0 0 144 %.3f %.3f 0.1 0.01 0.5 0.4 %s\n", table.c_str(),
                 ratio * 2.0, ratio, ratio <= 1.0 ? "pass" : "miss");
   return line;
 }
@@ -99,12 +100,12 @@ TEST(CharzGate, GarbledOrMissingInputsFail) {
   write(dir / "x.lib", liberty(true));
   write(dir / "pending", "");
 
-  write(dir / "r.txt", std::string(header) + "cellx A_X cell_rise 7 7 0 0 144 1.0 0.5x 0.1 0.01 0.5 0.4 pass\n");
+  write(dir / "r.txt", std::string(header) + "table cellx A_X cell_rise 7 7 0 0 144 1.0 0.5x 0.1 0.01 0.5 0.4 pass\n");
   EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
                std::runtime_error);
 
   // verdict that disagrees with the ratio
-  write(dir / "r.txt", std::string(header) + "cellx A_X cell_rise 7 7 0 0 144 3.0 1.5 0.1 0.01 0.5 0.4 pass\n");
+  write(dir / "r.txt", std::string(header) + "table cellx A_X cell_rise 7 7 0 0 144 3.0 1.5 0.1 0.01 0.5 0.4 pass\n");
   EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
                std::runtime_error);
 

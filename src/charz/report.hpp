@@ -1,0 +1,67 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace wwd::charz {
+
+struct TableResult {
+  std::string cell;
+  std::string arc;
+  std::string table;
+  std::size_t slews = 0;
+  std::size_t loads = 0;
+  int slewInsertions = 0;
+  int loadInsertions = 0;
+  std::size_t unseenPoints = 0;
+  double worstError = 0;      // seconds
+  double worstRatio = 0;      // worst error over its bound
+  double worstSlew = 0;
+  double worstLoad = 0;
+  double medianError = 0;     // seconds
+  double medianPercent = 0;
+  bool passed = false;
+};
+
+// One index value added by one refinement round of an arc
+struct InsertionRecord {
+  std::string cell;
+  std::string arc;
+  int round = 0;              // from 1
+  std::string axis;           // slew or load
+  double value = 0;           // seconds or farads
+};
+
+// One deck of the run and the cache key of its filled text
+struct DeckRecord {
+  std::string name;
+  std::string key;
+};
+
+// The characterisation report that is committed beside each full library.
+struct Report {
+  std::string library;
+  std::string corner;
+  std::vector<std::string> cells;
+  std::string command;
+  std::string commit;
+  std::string libertySha256;
+  int runs = 0;
+  double cpuSeconds = 0;
+  double wallSeconds = 0;
+  std::vector<TableResult> tables;
+  std::vector<InsertionRecord> insertions;
+  std::vector<DeckRecord> decks;
+};
+
+// worst_ratio as written: rounded up to 1e-4, so that a miss never reads as 1.0000
+double writtenRatio(double ratio);
+
+void writeReport(const Report& report, const std::string& path);
+
+// Every line must parse. A missing header line, an unknown keyword, a verdict
+// that disagrees with its ratio, or a table or deck listed twice is an error
+// naming the file and line.
+Report readReport(const std::string& path);
+
+}  // namespace wwd::charz

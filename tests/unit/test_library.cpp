@@ -1,0 +1,160 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <regex>
+#include <sstream>
+#include <string>
+
+#include "check/library.hpp"
+
+namespace fs = std::filesystem;
+using wwd::check::checkLibrary;
+using wwd::check::GateResult;
+using wwd::check::LibraryFiles;
+
+namespace {
+
+std::string readFile(const fs::path& path) {
+  std::ifstream in(path, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+void writeFile(const fs::path& path, const std::string& text) {
+  fs::create_directories(path.parent_path());
+  std::ofstream(path, std::ios::binary) << text;
+}
+
+std::string replaceOnce(const std::string& text, const std::string& from, const std::string& to) {
+  std::size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("no '" + from + "' to replace");
+  return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+bool mentions(const GateResult& result, const std::string& part) {
+  for (const std::string& line : result.lines)
+    if (line.find(part) != std::string::npos) return true;
+  return false;
+}
+
+// The committed tt library, its report and the sample, copied to a scratch
+// folder so that each test can damage one of them.
+class CommittedLibrary : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    source = WWD_SOURCE_DIR;
+    dir = fs::temp_directory_path() / ("wwd_library_" + std::to_string(::getpid()));
+    fs::remove_all(dir);
+    fs::create_directories(dir);
+    fs::copy_file(source / "lib/tt/wuwiredelay_tt.lib", dir / "wuwiredelay_tt.lib");
+    fs::copy_file(source / "lib/tt/report.txt", dir / "report.txt");
+    fs::copy_file(source / "lib/sample/wuwiredelay_sample_tt.lib", dir / "sample.lib");
+    fs::copy_file(source / "signoff/pending", dir / "pending");
+    fs::copy(source / "decks/charz", dir / "decks");
+
+    files = {(dir / "wuwiredelay_tt.lib").string(), (dir / "report.txt").string(), (dir / "pending").string(),
+             (dir / "sample.lib").string()};
+    options.netlistDir = (source / "build/extracted").string();
+    options.modelDir = (dir / "models").string();
+    options.deckDir = (dir / "decks").string();
+    options.runner.workDir = dir / "runs";
+    options.runner.cacheDir = dir / "cache";
+    options.runner.rootDir = source;
+  }
+  void TearDown() override { fs::remove_all(dir); }
+
+  GateResult check() { return checkLibrary(files, options); }
+
+  fs::path source;
+  fs::path dir;
+  LibraryFiles files;
+  wwd::charz::CharzOptions options;
+};
+
+}  // namespace
+
+TEST_F(CommittedLibrary, PassesAsCommitted) {
+  GateResult result = check();
+  for (const std::string& line : result.lines) SCOPED_TRACE(line);
+  EXPECT_TRUE(result.passed);
+  EXPECT_TRUE(mentions(result, "decks filled again with their recorded keys"));
+  EXPECT_FALSE(fs::exists(dir / "runs")) << "the check must not simulate";
+}
+
+TEST_F(CommittedLibrary, StaleHashFails) {
+  std::string library = readFile(files.liberty);
+  writeFile(files.liberty, replaceOnce(library, "cell_rise", "cell_rise ") );
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "has SHA-256"));
+}
+
+TEST_F(CommittedLibrary, TableWithoutVerdictFails) {
+  std::string report = readFile(files.report);
+  std::smatch line;
+  ASSERT_TRUE(std::regex_search(report, line, std::regex("table [^\n]* cell_rise [^\n]*\n")));
+  writeFile(files.report, replaceOnce(report, line.str(), ""));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "written but not judged"));
+}
+
+TEST_F(CommittedLibrary, VerdictPastItsBoundFails) {
+  std::string report = readFile(files.report);
+  std::smatch line;
+  ASSERT_TRUE(std::regex_search(report, line, std::regex("(table [^\n]* cell_rise( [^ \n]+){6}) [0-9.]+ ([^\n]*) pass\n")));
+  std::string damaged = line[1].str() + " 1.0001 " + line[3].str() + " miss\n";
+  writeFile(files.report, replaceOnce(report, line.str(), damaged));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "misses its bound but is written"));
+}
+
+TEST_F(CommittedLibrary, ChangedDeckTemplateFails) {
+  fs::path delay = dir / "decks/delay.sp";
+  writeFile(delay, replaceOnce(readFile(delay), "rise=1", "rise=1 "));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "now has key"));
+}
+
+TEST_F(CommittedLibrary, ChangedGminOptionFails) {
+  fs::path cell = dir / "decks/cell.sp";
+  writeFile(cell, replaceOnce(readFile(cell), ".option scale=1e-6", ".option scale=1e-6 gmin=1e-15"));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "_leakage now has key"));
+}
+
+TEST_F(CommittedLibrary, GarbledReportLineFails) {
+  std::string report = readFile(files.report);
+  writeFile(files.report, replaceOnce(report, "\ntable ", "\ntable garbled\ntable "));
+  EXPECT_THROW(check(), std::runtime_error);
+}
+
+TEST_F(CommittedLibrary, MissingReportFails) {
+  fs::remove(files.report);
+  EXPECT_THROW(check(), std::runtime_error);
+}
+
+TEST_F(CommittedLibrary, SampleCellThatDiffersFails) {
+  std::string sample = readFile(files.sample);
+  writeFile(files.sample, replaceOnce(sample, "area : ", "area : 1"));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "differs from its entry"));
+}
+
+TEST_F(CommittedLibrary, RecordedInsertionThatIsNotReplayedFails) {
+  std::string report = readFile(files.report);
+  std::smatch line;
+  ASSERT_TRUE(std::regex_search(report, line, std::regex("insertion ([^ ]+) ([^ ]+) [0-9]+ ([a-z]+) ([^\n]+)\n")));
+  std::string extra = "insertion " + line[1].str() + " " + line[2].str() + " 9 " + line[3].str() + " " +
+                      line[4].str() + "\n";
+  writeFile(files.report, report + extra);
+  EXPECT_THROW(check(), std::runtime_error);
+}

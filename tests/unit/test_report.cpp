@@ -1,0 +1,300 @@
+#include <gtest/gtest.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "charz/report.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+using namespace wwd::charz;
+
+const std::string kKeyA = "3f9a1c0b7e2d4f6a8b0c1d2e3f4a5b6c7d8e9f0a1b2c3d4e5f60718293a4b5c6";
+const std::string kKeyB = "00112233445566778899aabbccddeeff00112233445566778899aabbccddeeff";
+
+std::string messageOf(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return "no error";
+}
+
+bool contains(const std::string& text, const std::string& part) {
+  return text.find(part) != std::string::npos;
+}
+
+Report sampleReport() {
+  Report report;
+  report.library = "wuwiredelay_tt";
+  report.corner = "tt";
+  report.cells = {"sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_4"};
+  report.command = "wuwiredelay charz --corner tt --cells all";
+  report.commit = "4d2c9e1 with local changes";
+  report.libertySha256 = kKeyB;
+  report.runs = 412;
+  report.cpuSeconds = 1234.5;
+  report.wallSeconds = 98.7;
+
+  TableResult pass;
+  pass.cell = "sky130_fd_sc_hd__clkbuf_8";
+  pass.arc = "A_X";
+  pass.table = "cell_rise";
+  pass.slews = 8;
+  pass.loads = 9;
+  pass.slewInsertions = 1;
+  pass.loadInsertions = 2;
+  pass.unseenPoints = 56;
+  pass.worstError = 1.234e-12;
+  pass.worstRatio = 0.8123;
+  pass.worstSlew = 0.3162e-9;
+  pass.worstLoad = 0.1265e-12;
+  pass.medianError = 0.457e-12;
+  pass.medianPercent = 0.83;
+  pass.passed = true;
+
+  // just past the bound, so the written ratio must round up to stay a miss
+  TableResult miss;
+  miss.cell = "sky130_fd_sc_hd__dfrtp_4";
+  miss.arc = "CLK_Q";
+  miss.table = "fall_transition";
+  miss.slews = 7;
+  miss.loads = 7;
+  miss.slewInsertions = 0;
+  miss.loadInsertions = 0;
+  miss.unseenPoints = 36;
+  miss.worstError = 3.002e-12;
+  miss.worstRatio = 1.00004;
+  miss.worstSlew = 1.225e-9;
+  miss.worstLoad = 0.3536e-12;
+  miss.medianError = 0.912e-12;
+  miss.medianPercent = 1.27;
+  miss.passed = false;
+  report.tables = {pass, miss};
+
+  report.insertions = {{"sky130_fd_sc_hd__clkbuf_8", "A_X", 1, "slew", 0.31622776601683794e-9},
+                       {"sky130_fd_sc_hd__dfrtp_4", "CLK_Q", 2, "load", 1.2345678901234567e-13}};
+  report.decks = {{"sky130_fd_sc_hd__clkbuf_8_A_X_000", kKeyA}, {"sky130_fd_sc_hd__dfrtp_4_CLK_Q_001", kKeyB}};
+  return report;
+}
+
+class CharzReport : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    folder = fs::temp_directory_path() / ("wwd_report." + std::to_string(getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    std::string path = (folder / "good.report").string();
+    writeReport(sampleReport(), path);
+    std::ifstream in(path);
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    ASSERT_FALSE(lines.empty()) << path;
+  }
+  void TearDown() override { fs::remove_all(folder); }
+
+  // index of the first line that starts with prefix
+  std::size_t lineOf(const std::string& prefix) const {
+    for (std::size_t i = 0; i < lines.size(); ++i)
+      if (lines[i].rfind(prefix, 0) == 0) return i;
+    throw std::logic_error("written report has no line " + prefix);
+  }
+
+  std::string writeLines(const std::vector<std::string>& text, const std::string& name) const {
+    std::string path = (folder / (name + ".report")).string();
+    std::ofstream out(path);
+    for (const std::string& line : text) out << line << "\n";
+    out.close();
+    if (!out) throw std::runtime_error("cannot write " + path);
+    return path;
+  }
+
+  // the report must be refused with file:line of the bad line, index from 0
+  void expectRefusedAt(const std::vector<std::string>& text, std::size_t index, const std::string& name) const {
+    std::string path = writeLines(text, name);
+    std::string message = messageOf([&] { readReport(path); });
+    std::string place = path + ":" + std::to_string(index + 1);
+    EXPECT_TRUE(contains(message, place)) << name << ": expected " << place << " in: " << message;
+  }
+
+  fs::path folder;
+  std::vector<std::string> lines;
+};
+
+// ROUND TRIP
+
+TEST_F(CharzReport, RoundTripKeepsEveryField) {
+  Report written = sampleReport();
+  Report read = readReport((folder / "good.report").string());
+
+  EXPECT_EQ(read.library, written.library);
+  EXPECT_EQ(read.corner, written.corner);
+  EXPECT_EQ(read.cells, written.cells);
+  EXPECT_EQ(read.command, written.command);
+  EXPECT_EQ(read.commit, written.commit);
+  EXPECT_EQ(read.libertySha256, written.libertySha256);
+  EXPECT_EQ(read.runs, written.runs);
+  EXPECT_NEAR(read.cpuSeconds, written.cpuSeconds, 0.05);
+  EXPECT_NEAR(read.wallSeconds, written.wallSeconds, 0.05);
+
+  ASSERT_EQ(read.tables.size(), 2u);
+  for (std::size_t t = 0; t < 2; ++t) {
+    const TableResult& in = written.tables[t];
+    const TableResult& out = read.tables[t];
+    SCOPED_TRACE(in.cell + " " + in.arc + " " + in.table);
+    EXPECT_EQ(out.cell, in.cell);
+    EXPECT_EQ(out.arc, in.arc);
+    EXPECT_EQ(out.table, in.table);
+    EXPECT_EQ(out.slews, in.slews);
+    EXPECT_EQ(out.loads, in.loads);
+    EXPECT_EQ(out.slewInsertions, in.slewInsertions);
+    EXPECT_EQ(out.loadInsertions, in.loadInsertions);
+    EXPECT_EQ(out.unseenPoints, in.unseenPoints);
+    // %.3f ps, %.4f, %.4g ns, %.4g pF, %.3f ps, %.2f
+    EXPECT_NEAR(out.worstError, in.worstError, 0.0005e-12);
+    EXPECT_DOUBLE_EQ(out.worstRatio, writtenRatio(in.worstRatio));
+    EXPECT_NEAR(out.worstSlew, in.worstSlew, 5e-5 * in.worstSlew);
+    EXPECT_NEAR(out.worstLoad, in.worstLoad, 5e-5 * in.worstLoad);
+    EXPECT_NEAR(out.medianError, in.medianError, 0.0005e-12);
+    EXPECT_NEAR(out.medianPercent, in.medianPercent, 0.005);
+    EXPECT_EQ(out.passed, in.passed);
+  }
+  EXPECT_TRUE(read.tables[0].passed);
+  EXPECT_FALSE(read.tables[1].passed);
+  EXPECT_GT(read.tables[1].worstRatio, 1.0);
+  EXPECT_DOUBLE_EQ(read.tables[1].worstRatio, 1.0001);
+
+  ASSERT_EQ(read.insertions.size(), 2u);
+  for (std::size_t k = 0; k < 2; ++k) {
+    EXPECT_EQ(read.insertions[k].cell, written.insertions[k].cell);
+    EXPECT_EQ(read.insertions[k].arc, written.insertions[k].arc);
+    EXPECT_EQ(read.insertions[k].round, written.insertions[k].round);
+    EXPECT_EQ(read.insertions[k].axis, written.insertions[k].axis);
+    EXPECT_EQ(read.insertions[k].value, written.insertions[k].value);
+  }
+
+  ASSERT_EQ(read.decks.size(), 2u);
+  for (std::size_t k = 0; k < 2; ++k) {
+    EXPECT_EQ(read.decks[k].name, written.decks[k].name);
+    EXPECT_EQ(read.decks[k].key, written.decks[k].key);
+  }
+}
+
+TEST_F(CharzReport, WrittenRatioStaysOnItsSideOfOne) {
+  EXPECT_GT(writtenRatio(1.00001), 1.0);
+  EXPECT_LE(writtenRatio(0.99999), 1.0);
+  EXPECT_EQ(writtenRatio(1.0), 1.0);
+  EXPECT_GT(writtenRatio(1.00004), 1.0);
+}
+
+// REFUSED LINES
+
+TEST_F(CharzReport, GarbledNumberInTableIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t index = lineOf("table ");
+  std::size_t at = text[index].find(" 1.234 ");
+  ASSERT_NE(at, std::string::npos) << text[index];
+  text[index].replace(at, 7, " 1.2x4 ");
+  expectRefusedAt(text, index, "garbled_number");
+}
+
+TEST_F(CharzReport, TableLineWithFifteenFieldsIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t index = lineOf("table ");
+  text[index] = text[index].substr(0, text[index].rfind(' '));
+  expectRefusedAt(text, index, "fifteen_fields");
+}
+
+TEST_F(CharzReport, VerdictThatDisagreesWithRatioIsRefused) {
+  // the 1.0001 miss relabelled a pass, and the 0.8123 pass relabelled a miss
+  std::vector<std::string> text = lines;
+  std::size_t index = lineOf("table sky130_fd_sc_hd__dfrtp_4");
+  ASSERT_EQ(text[index].substr(text[index].size() - 4), "miss") << text[index];
+  ASSERT_TRUE(contains(text[index], " 1.0001 ")) << text[index];
+  text[index].replace(text[index].size() - 4, 4, "pass");
+  expectRefusedAt(text, index, "miss_as_pass");
+
+  text = lines;
+  index = lineOf("table sky130_fd_sc_hd__clkbuf_8");
+  ASSERT_EQ(text[index].substr(text[index].size() - 4), "pass") << text[index];
+  text[index].replace(text[index].size() - 4, 4, "miss");
+  expectRefusedAt(text, index, "pass_as_miss");
+}
+
+TEST_F(CharzReport, UnknownKeywordIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t index = lineOf("runs ") + 1;
+  text.insert(text.begin() + long(index), "slews 7");
+  expectRefusedAt(text, index, "unknown_keyword");
+}
+
+TEST_F(CharzReport, DeckKeyThatIsNotSha256IsRefused) {
+  std::size_t index = lineOf("deck ");
+  std::string line = lines[index];
+  std::string head = line.substr(0, line.size() - 64);
+  ASSERT_EQ(line.substr(line.size() - 64), kKeyA) << line;
+
+  std::vector<std::string> text = lines;
+  text[index] = head + "3F9A" + kKeyA.substr(4);
+  expectRefusedAt(text, index, "upper_case_key");
+
+  text[index] = head + kKeyA.substr(1);
+  expectRefusedAt(text, index, "short_key");
+
+  text[index] = head + kKeyA + "0";
+  expectRefusedAt(text, index, "long_key");
+
+  text[index] = head + "g" + kKeyA.substr(1);
+  expectRefusedAt(text, index, "non_hex_key");
+}
+
+TEST_F(CharzReport, TableListedTwiceIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t first = lineOf("table ");
+  text.insert(text.begin() + long(first) + 2, lines[first]);
+  expectRefusedAt(text, first + 2, "table_twice");
+}
+
+TEST_F(CharzReport, DeckListedTwiceIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t first = lineOf("deck ");
+  text.push_back(lines[first]);
+  expectRefusedAt(text, text.size() - 1, "deck_twice");
+}
+
+// MISSING PARTS
+// These errors concern the whole file, so the message names the file and what it lacks.
+
+TEST_F(CharzReport, MissingLibertyShaLineIsRefused) {
+  std::vector<std::string> text = lines;
+  text.erase(text.begin() + long(lineOf("liberty_sha256 ")));
+  std::string path = writeLines(text, "no_sha");
+  std::string message = messageOf([&] { readReport(path); });
+  EXPECT_TRUE(contains(message, path)) << message;
+  EXPECT_TRUE(contains(message, "liberty_sha256")) << message;
+}
+
+TEST_F(CharzReport, ReportWithoutTablesIsRefused) {
+  std::vector<std::string> text;
+  for (const std::string& line : lines)
+    if (line.rfind("table ", 0) != 0) text.push_back(line);
+  ASSERT_EQ(text.size(), lines.size() - 2);
+  std::string path = writeLines(text, "no_tables");
+  std::string message = messageOf([&] { readReport(path); });
+  EXPECT_TRUE(contains(message, path)) << message;
+  EXPECT_TRUE(contains(message, "no tables")) << message;
+}
+
+TEST_F(CharzReport, MissingFileIsRefused) {
+  std::string path = (folder / "nokit.report").string();
+  std::string message = messageOf([&] { readReport(path); });
+  EXPECT_TRUE(contains(message, path)) << message;
+}
+
+}  // namespace
