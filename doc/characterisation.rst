@@ -25,9 +25,10 @@ Every deck is filled from the templates in decks/charz:
    * - cell.sp
      - models, the extracted cell, supplies, one PWL source per input and the load
    * - block.sp
-     - one stimulus sequence, run once per load by ``foreach`` and ``alter``
+     - one point: the PWL vectors, the load, the transient and its measurements
    * - delay.sp
-     - delay, transition, supply charge and quiet current per output edge
+     - delay, transition, supply charge, quiet current, peak and final
+       supply current per output edge
    * - capacitance.sp
      - input charge over the rising and the falling edge
    * - leakage.sp
@@ -35,16 +36,56 @@ Every deck is filled from the templates in decks/charz:
    * - level.sp
      - output levels that show each expected edge occurred
 
-A deck holds one side state of one arc. The slews of a batch are separate
-blocks with their own PWL vectors, and the loads of a block are stepped in a
-loop, so the model library is loaded once for a whole table of that state.
-The runner checks every printed name for every load, and a level check that
-fails (Q not high before RESET_B falls, say) is an error for the whole run.
+A deck holds one side state of one arc and runs a whole batch of points in
+one ngspice session, so the models are loaded once. Each point has its own
+PWL vectors, stop time and maximum step, because its edges are spaced for the
+settling of its own load. The runner checks every printed name for every
+point, and a level check that fails (Q not high before RESET_B falls, say) is
+an error for the whole run. Each run prints one line on stderr when it ends,
+with the count of runs finished and submitted, the cell, arc and side state,
+and the time it took.
+
+The decks include a reduced model file of the corner, build/models/tt.spice,
+instead of the kit's whole library. It is written before every run from the
+corner's section of libs.tech/combined/sky130.lib.spice and holds every
+parameter, option and function statement of that section, and only the
+subcircuits of the devices that the extracted netlists instantiate
+(sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and
+sky130_fd_pr__special_nfet_01v8), with what they call. The file is 0.69 MB, where continuous/models_fet.spice
+alone is 2.0 MB. In the runs of ``tcl/study_settings.tcl`` a deck of clkbuf_8
+A to X at four points took 5.7 s with the whole library and 0.6 s with the
+reduced file, and the dfrtp_4 decks 7.7 s to 8.6 s against 1.5 s to 1.9 s.
+The GoogleTest ``DeckSettings.FullAndReducedModelsPrintTheSameValues`` runs
+one point of each arc with both and requires identical printed values. A
+netlist that names a device the file lacks is an error naming the device.
 
 Edges are straight ramps of S * derate / (upper - lower) full swing for a
 Liberty slew S. The delay is from the input's 50% crossing to the output's,
-the transition is the 20% to 80% time divided by the derate, and the transient
-runs with a 1 ps step and a 5 ps maximum step.
+and the transition is the 20% to 80% time divided by the derate. The edges of
+a point are spaced by its settling time, which is the cell's internal
+settling time, the longest ramp and 6 R C of the point's load, with R the
+drive resistance of the cell's weaker edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - R (ohm)
+     - Internal settling (ns)
+   * - clkbuf_8
+     - 1000
+     - 1
+   * - dfrtp_4
+     - 1500
+     - 2
+
+The transient uses a 1 ps step and a maximum step of max(5 ps, R C / 25).
+dfrtp_4 needs the longer internal settling because its supply current stood
+at 1.6% of its peak 1 ns after a Q fall into 0.5 fF. A side input moves at
+least 2 ns before a measured edge, so that the quiet current taken just
+before the edge is the cell's leakage. Each delay point checks that the
+supply current at the start and at the end of its energy window lies within
+1% of its peak in the window, and a point that fails stops the run.
 
 .. list-table::
    :header-rows: 1
@@ -61,14 +102,31 @@ runs with a 1 ps step and a 5 ps maximum step.
      - RESET_B high
    * - dfrtp_4 RESET_B to Q (clear)
      - reset released, CLK rises with D = 1 so Q is high, CLK and D move to
-       the side state once Q has settled into the heaviest load, then RESET_B
-       falls with the table's slew
+       the side state once Q has settled, then RESET_B falls with the
+       table's slew
      - CLK high or low, D high or low
 
 Each table takes its own worst side state, so a delay and its transition can
 come from different states. On the clear arc the delays with CLK high and low
 lie within 1 ps while the transitions differ by up to 30 ps, and a transition
 taken from the slowest-delay state jumps wherever the delays cross.
+
+Deck settings
+-------------
+
+The reduced model file, the stop time per point and the maximum step were
+compared with the settings they replace (the kit's whole library, settling
+for the heaviest load of 0.5 pF, and a fixed 5 ps maximum step) on every arc
+of the sample, at 10 ps and 0.5 fF, at the middle of the first grid
+(122 ps and 15.8 fF), at 1.5 ns and 0.5 pF, and at 1.5 ns and 0.5 fF. Both
+columns use the stimulus sequences above. Every delay and transition agreed
+within 0.5% or 0.3 ps. The largest change was 1.45 ps (0.12%) on the CLK to Q
+cell_fall at 1.5 ns and 0.5 pF, where the new maximum step is 30 ps. Energy
+moved by at most 0.27% and pin capacitance not at all. The table is made by
+``wuwiredelay tcl/study_settings.tcl``, which fails when a delay or
+transition moves by more than that.
+
+.. include:: settings_study.rst
 
 Tables and refinement
 =====================
@@ -88,8 +146,8 @@ grid is final and take no part in any decision of the fit. A table passes when
 its worst unseen error is within the larger of 5% and 2 ps. An arc with any
 table past that bound is left out of the written library whole, and each
 missed table is listed in signoff/pending as
-``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The gate (``make gate``, run by
-``make sample``) fails when a passing arc is missing from the library, a
+``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The gate (``tcl/gate.tcl``, run by
+``make sample`` and ``make lib``) fails when a passing arc is missing from the library, a
 missed table is written or not listed, or a written table has no unseen
 verdict.
 
@@ -113,6 +171,54 @@ GoogleTest case ``KnownCell.PinCapacitanceIsChargeOverSwing`` runs the
 capacitance deck on a stand-in cell with a 2 fF input capacitor and reads
 2 fF within 1%, and ``KnownCell.LeakageIsSupplyPowerPerState`` reads the
 3.24 uW of a 1 Mohm resistor across 1.8 V.
+
+Libraries and reports
+=====================
+
+The CI sample is its own library. ``make sample`` characterises clkbuf_8 and
+dfrtp_4 at tt into build/sample/wuwiredelay_sample_tt.lib, with its report
+beside it and the Verilog models in build/verilog. Sign-off's ``[[rebuilt]]``
+entries hold it and the models to the committed lib/sample/ and verilog/.
+
+A full library is made by ``make lib CORNER=tt`` and committed as
+lib/tt/wuwiredelay_tt.lib with lib/tt/report.txt. At tt the same command
+refreshes the committed sample and Verilog models from the same cached runs.
+The report gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Contents
+   * - library, corner, cells
+     - what was characterised
+   * - command, commit
+     - the make command and the commit it ran on, marked when the tree
+       differed from it
+   * - liberty_sha256
+     - SHA-256 of the library file the report judges
+   * - runs, cpu_s, wall_s
+     - ngspice runs started (cached runs are not counted) and their time
+   * - table
+     - per table its grid, insertions, unseen points, worst and median
+       unseen error and verdict
+   * - insertion
+     - each index value added by each refinement round of each arc
+   * - deck
+     - the name and cache key of every deck
+
+``make libcheck`` (``tcl/check_library.tcl``) holds every committed full
+library to its report without simulating. It fails when the library's
+SHA-256 differs from the recorded one, when a written table has no passing
+verdict, when a deck filled again from the recorded cells and insertions has
+another key or is missing, or when a cell of lib/sample differs from its
+entry in lib/tt. A library built by older decks, pass rules or options
+therefore cannot stay committed. The cache key holds the filled deck, the
+ngspice version and the contents of every included file. Paths below the
+checkout enter it relative to the checkout, so a clone in another folder
+gets the same keys. The GoogleTest cases ``CommittedLibrary.*`` damage a copy
+of the committed files (a changed deck template, a gmin option added to the
+deck, the library, a report line, a verdict, the sample) and each must fail.
 
 Results at tt
 =============

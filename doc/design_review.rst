@@ -243,10 +243,59 @@ pending. All three cases held in our runs.
      - Not built yet. Rule written into the part's description and the case
        listed as pending.
 
+Cases found after the first landing
+===================================
+
+These rows come from the first characterisation run and from a second
+reading of the plan. Only the rows whose part is built are entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 18
+     - The two-cell CI sample took 4132 CPU s (881 s on eight cores). Every
+       point ran for the settling time of the heaviest load of its deck at a
+       5 ps maximum step, and every deck loaded the whole FET model file.
+     - high
+     - Each deck includes a reduced model file of the corner that holds
+       only the devices the extracted netlists use, written under
+       build/models. Each point has its own transient, whose stop time
+       allows the cell's internal settling time, the ramp and 6 R C of that
+       point's load, with a maximum step of max(5 ps, R C / 25). The sample
+       is its own library under lib/sample, and the full libraries carry a
+       committed report.
+     - GoogleTest ``DeckSettings.FullAndReducedModelsPrintTheSameValues``
+       (identical printed values, one point of each arc) and
+       ``DeckSettings.EnergyOfAHeavyLoadPointKeepsItsValue``. The settings
+       study in doc/characterisation.rst. CI time on two cores in the same
+       note.
+   * - 23
+     - A committed library built by older decks keeps its hash and its
+       passing verdicts, and sign-off simulates again only delays and
+       slews closely, so stale leakage, energy or constraint values could
+       stay committed.
+     - high
+     - The report of each full library records the cache key of every deck
+       that was run. ``make libcheck`` fills every deck again from the
+       library's cells and recorded insertions, without simulating, and
+       fails on a key that differs or is missing. The check keys paths
+       below the checkout relative to it, so a clone in another folder gets
+       the same keys.
+     - GoogleTest ``CommittedLibrary.*``: a changed deck template, a changed
+       gmin option, a stale hash, a table without a verdict, a verdict past
+       its bound, a garbled report line, a missing report and a sample cell
+       that differs each fail.
+
 Changes to the architecture
 ===========================
 
-Building the characterisation moved the design in four places. Each row gives
+Building the characterisation moved the design in five places. Each row gives
 the case that showed the need, the change and the test or run that covers it.
 
 .. list-table::
@@ -298,6 +347,24 @@ the case that showed the need, the change and the test or run that covers it.
      - An arc with any table past its bound is left out whole, and the gate
        accepts the arc's passing tables as left out with it.
      - GoogleTest ``CharzGate.MissJustPastTheBoundMustBeLeftOutAndListed``.
+   * - C5
+     - With the stop time taken from each point's own load, the supply
+       current of dfrtp_4 still stood at 1.38 uA, 1.6% of its 84 uA peak,
+       1 ns after a Q fall into 0.5 fF. The quiet current taken before each
+       measured edge was not quiet either: D fell 0.7 ns before the second
+       CLK edge and left 1.76 uA flowing (26 nA once settled), and RESET_B
+       rose 0.5 ns before the first CLK edge, so the CLK to Q rise energy
+       grew by 0.13 fJ for every nanosecond of window.
+     - medium
+     - Each delay point checks that the supply current at the start and at
+       the end of its energy window is within 1% of its peak, and fails the
+       run otherwise. A side input moves at least 2 ns before a measured
+       edge. The fixed part of the stop time is the cell's own internal
+       settling time, 1 ns for clkbuf_8 and 2 ns for dfrtp_4.
+     - GoogleTest ``DeckSettings.EnergyOfAHeavyLoadPointKeepsItsValue``
+       (CLK to Q rise energy at 150 ps and 158 fF within 0.5% of a run that
+       settles for 500 fF); the window check runs on every point of
+       ``make sample``.
 
 Evidence runs
 =============

@@ -170,17 +170,7 @@ class ArcData {
       double energy = vdd * supplyCharge - vdd * quietCurrent * window;
       if (event.rising) energy -= block.loads[j] * vdd * vdd;
 
-      // the energy window must start quiet and outlast the edge
-      double peak = std::fabs(get("ipeak", e));
-      for (const auto& [what, current] : {std::pair<const char*, double>{"start", get("ivdd", e)},
-                                          std::pair<const char*, double>{"end", get("iend", e)}})
-        if (!(std::fabs(current) <= settledShare * peak)) {
-          char text[256];
-          std::snprintf(text, sizeof text, ": supply current at the %s of the %s energy window is %.3g A, "
-                        "%.2f%% of its peak %.3g A", what, event.powerTable.c_str(), std::fabs(current),
-                        100 * std::fabs(current) / peak, peak);
-          throw std::runtime_error(where + std::string(text));
-        }
+      checkEnergyWindow(get("ipeak", e), get("ivdd", e), get("iend", e), std::string(where) + ", " + event.powerTable);
 
       values[event.delayTable] = get("delay", e);
       values[event.slewTable] = get("slew", e) / setup_.header.slewDerate;
@@ -188,8 +178,6 @@ class ArcData {
     }
     return values;
   }
-
-  static constexpr double settledShare = 0.01;
 
   const CellSpec& cell_;
   const ArcSpec& arc_;
@@ -368,6 +356,20 @@ std::string fileText(const std::string& path) {
 }
 
 }  // namespace
+
+// ENERGY WINDOW
+
+void checkEnergyWindow(double peak, double start, double end, const std::string& where) {
+  constexpr double settledShare = 0.01;
+  if (!std::isfinite(peak) || peak == 0) throw std::runtime_error(where + ": no supply current peak in the energy window");
+  for (const auto& [what, current] : {std::pair<const char*, double>{"start", start}, {"end", end}})
+    if (!(std::fabs(current) <= settledShare * std::fabs(peak))) {
+      char text[256];
+      std::snprintf(text, sizeof text, ": supply current at the %s of the energy window is %.3g A, %.2f%% of its peak %.3g A",
+                    what, std::fabs(current), 100 * std::fabs(current) / std::fabs(peak), std::fabs(peak));
+      throw std::runtime_error(where + text);
+    }
+}
 
 // DECK RUNNER
 

@@ -66,6 +66,10 @@ class DeckRunner {
   std::vector<DeckRecord> decks_;
 };
 
+// The supply current at the start and at the end of an energy window must lie
+// within 1% of its peak in the window, or the window missed part of the edge
+void checkEnergyWindow(double peak, double start, double end, const std::string& where);
+
 // index of the largest value: the side state a delay, transition or energy
 // table takes at one point
 std::size_t slowestState(const std::vector<double>& values);

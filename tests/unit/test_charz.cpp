@@ -21,6 +21,27 @@ TEST(SideState, EmptyOrNonFiniteFails) {
   EXPECT_THROW(slowestState({1e-12, std::numeric_limits<double>::quiet_NaN()}), std::invalid_argument);
 }
 
+TEST(EnergyWindow, CurrentJustPastOnePercentOfThePeakFails) {
+  EXPECT_NO_THROW(checkEnergyWindow(-100e-6, -0.99e-6, 0.99e-6, "window"));
+  EXPECT_THROW(checkEnergyWindow(-100e-6, -1.01e-6, 0.0, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, 1.01e-6, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, -1.01e-6, "window"), std::runtime_error);
+}
+
+TEST(EnergyWindow, MissingOrGarbledCurrentFails) {
+  EXPECT_THROW(checkEnergyWindow(0.0, 0.0, 0.0, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(std::numeric_limits<double>::quiet_NaN(), 0.0, 0.0, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, std::numeric_limits<double>::quiet_NaN(), 0.0, "window"),
+               std::runtime_error);
+  try {
+    checkEnergyWindow(-100e-6, 0.0, 2e-6, "dfrtp_4 CLK_Q, fall_power");
+    FAIL() << "an unsettled end was accepted";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("end of the energy window"), std::string::npos) << error.what();
+    EXPECT_NE(std::string(error.what()).find("fall_power"), std::string::npos) << error.what();
+  }
+}
+
 TEST(Characterise, UnknownKitOrCornerFailsClearly) {
   CharzOptions options;
   options.cells = {"sky130_fd_sc_hd__clkbuf_8"};

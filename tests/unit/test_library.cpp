@@ -49,21 +49,24 @@ class CommittedLibrary : public ::testing::Test {
     source = WWD_SOURCE_DIR;
     dir = fs::temp_directory_path() / ("wwd_library_" + std::to_string(::getpid()));
     fs::remove_all(dir);
-    fs::create_directories(dir);
+    fs::create_directories(dir / "build");
     fs::copy_file(source / "lib/tt/wuwiredelay_tt.lib", dir / "wuwiredelay_tt.lib");
     fs::copy_file(source / "lib/tt/report.txt", dir / "report.txt");
     fs::copy_file(source / "lib/sample/wuwiredelay_sample_tt.lib", dir / "sample.lib");
     fs::copy_file(source / "signoff/pending", dir / "pending");
     fs::copy(source / "decks/charz", dir / "decks");
+    fs::copy(source / "build/extracted", dir / "build/extracted");
 
     files = {(dir / "wuwiredelay_tt.lib").string(), (dir / "report.txt").string(), (dir / "pending").string(),
              (dir / "sample.lib").string()};
-    options.netlistDir = (source / "build/extracted").string();
-    options.modelDir = (dir / "models").string();
+    // the scratch folder stands in for the checkout, so the decks name their
+    // netlists and models at the same places below it
+    options.netlistDir = (dir / "build/extracted").string();
+    options.modelDir = (dir / "build/models").string();
     options.deckDir = (dir / "decks").string();
-    options.runner.workDir = dir / "runs";
-    options.runner.cacheDir = dir / "cache";
-    options.runner.rootDir = source;
+    options.runner.workDir = dir / "build/runs";
+    options.runner.cacheDir = dir / "build/cache";
+    options.runner.rootDir = dir;
   }
   void TearDown() override { fs::remove_all(dir); }
 
@@ -79,10 +82,11 @@ class CommittedLibrary : public ::testing::Test {
 
 TEST_F(CommittedLibrary, PassesAsCommitted) {
   GateResult result = check();
-  for (const std::string& line : result.lines) SCOPED_TRACE(line);
-  EXPECT_TRUE(result.passed);
-  EXPECT_TRUE(mentions(result, "decks filled again with their recorded keys"));
-  EXPECT_FALSE(fs::exists(dir / "runs")) << "the check must not simulate";
+  std::string lines;
+  for (const std::string& line : result.lines) lines += line + "\n";
+  EXPECT_TRUE(result.passed) << lines;
+  EXPECT_TRUE(mentions(result, "decks filled again with their recorded keys")) << lines;
+  EXPECT_FALSE(fs::exists(dir / "build/runs")) << "the check must not simulate";
 }
 
 TEST_F(CommittedLibrary, StaleHashFails) {
@@ -116,7 +120,7 @@ TEST_F(CommittedLibrary, VerdictPastItsBoundFails) {
 
 TEST_F(CommittedLibrary, ChangedDeckTemplateFails) {
   fs::path delay = dir / "decks/delay.sp";
-  writeFile(delay, replaceOnce(readFile(delay), "rise=1", "rise=1 "));
+  writeFile(delay, replaceOnce(readFile(delay), "integ i(vvpwr) from={{start}}", "integ i(vvpwr) from={{quiet_from}}"));
   GateResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "now has key"));
