@@ -223,8 +223,9 @@ deck, the library, a report line, a verdict, the sample) and each must fail.
 Results at tt
 =============
 
-The tables below are from build/charz/tt/report.txt of ``make lib CORNER=tt``
-at the commit that added this note, on the eight-core development machine.
+The tables below are from lib/tt/report.txt, made by ``make lib CORNER=tt``
+on commit d4f7506 with an empty cache on the eight-core development machine
+(37 ngspice runs, 1212 CPU s, 261 s wall).
 
 .. list-table::
    :header-rows: 1
@@ -242,43 +243,43 @@ at the commit that added this note, on the eight-core development machine.
    * - clkbuf_8
      - A_X
      - cell_rise
-     - 9 x 9
-     - 2, 2
-     - 256
+     - 9 x 10
+     - 2, 3
+     - 288
      - 2.71
      - 0.38
-     - 1.26
-     - 0.52
+     - 1.20
+     - 0.46
    * - clkbuf_8
      - A_X
      - rise_transition
-     - 9 x 9
-     - 2, 2
-     - 256
-     - 3.41
-     - 0.48
+     - 9 x 10
+     - 2, 3
+     - 288
+     - 0.70
+     - 0.35
      - 0.16
-     - 0.28
+     - 0.23
    * - clkbuf_8
      - A_X
      - cell_fall
-     - 9 x 9
-     - 2, 2
-     - 256
-     - 5.78
-     - 0.20
-     - 1.15
-     - 0.40
+     - 9 x 10
+     - 2, 3
+     - 288
+     - 3.15
+     - 0.12
+     - 1.00
+     - 0.33
    * - clkbuf_8
      - A_X
      - fall_transition
-     - 9 x 9
-     - 2, 2
-     - 256
+     - 9 x 10
+     - 2, 3
+     - 288
      - 0.96
      - 0.48
-     - 0.20
-     - 0.39
+     - 0.18
+     - 0.28
    * - dfrtp_4
      - CLK_Q
      - cell_rise
@@ -287,8 +288,8 @@ at the commit that added this note, on the eight-core development machine.
      - 144
      - 9.04
      - 0.29
-     - 2.25
-     - 0.38
+     - 2.26
+     - 0.37
    * - dfrtp_4
      - CLK_Q
      - rise_transition
@@ -305,10 +306,10 @@ at the commit that added this note, on the eight-core development machine.
      - 7 x 7
      - 0, 0
      - 144
-     - 12.04
-     - 0.31
+     - 12.00
+     - 0.30
      - 4.09
-     - 0.62
+     - 0.61
    * - dfrtp_4
      - CLK_Q
      - fall_transition
@@ -318,34 +319,38 @@ at the commit that added this note, on the eight-core development machine.
      - 1.26
      - 0.27
      - 0.65
-     - 0.58
+     - 0.57
    * - dfrtp_4
      - RESET_B_Q
      - cell_fall
      - 10 x 10
      - 3, 3
      - 324
-     - 6.48
+     - 6.49
      - 0.16
-     - 1.06
-     - 0.19
+     - 1.07
+     - 0.20
    * - dfrtp_4
      - RESET_B_Q
      - fall_transition
      - 10 x 10
      - 3, 3
      - 324
-     - 1.00
+     - 1.12
      - 0.27
-     - 0.54
-     - 0.42
+     - 0.56
+     - 0.43
 
-Every table passed, so no arc is left out at tt.
+Every table passed, so no arc is left out at tt. Against the library of
+commit 7845d1b the delays and transitions at shared index points moved by at
+most 0.29%. The CLK to Q fall energy rose by a median of 28% (64% at most),
+because that library took its quiet current 0.7 ns after D fell, while the
+flop's internal nodes still drew 1.8 uA (change C5 of doc/design_review.rst).
 
-Sign-off (``signoff run signoff/wuwiredelay.toml`` on the same library) gave
-a kit median error of 3.52% over 720 entries at tt (report.json figure
-``kit_median_error_tt_extracted_pct``, bound 10%), with clkbuf_8 furthest at
-4.78%. Its arcs check passed all 33 items.
+Sign-off (``signoff run signoff/wuwiredelay.toml`` on this library and the
+sample built with it) gave a kit median error of 3.63% at tt (report.json
+figure ``kit_median_error_tt_extracted_pct``, bound 10%). Its arcs check
+passed all 33 items and its rebuilt check all 3.
 
 Cost
 ====
