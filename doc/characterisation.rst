@@ -76,10 +76,16 @@ drive resistance of the cell's weaker edge:
      - 1000
      - 1
    * - dfrtp_4
-     - 1500
+     - 2000
      - 2
 
-The transient uses a 1 ps step and a maximum step of max(5 ps, R C / 25).
+R bounds the weaker output edge. The 20% to 80% transition of the committed
+tt library grows over its last load interval at the fastest slew as an R of
+945 ohm for the clkbuf_8 rise and 1886 ohm for the dfrtp_4 Q rise (slope
+divided by ln 4), and the GoogleTest
+``DriveResistance.RecipeBoundsTheWeakerEdgeOfTheCommittedLibrary`` holds each
+recipe's R between 1 and 1.25 times that figure. The transient uses a 1 ps
+step and a maximum step of max(5 ps, R C / 25).
 dfrtp_4 needs the longer internal settling because its supply current stood
 at 1.6% of its peak 1 ns after a Q fall into 0.5 fF. A side input moves at
 least 2 ns before a measured edge, so that the quiet current taken just

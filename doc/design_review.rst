@@ -360,11 +360,14 @@ the case that showed the need, the change and the test or run that covers it.
        the end of its energy window is within 1% of its peak, and fails the
        run otherwise. A side input moves at least 2 ns before a measured
        edge. The fixed part of the stop time is the cell's own internal
-       settling time, 1 ns for clkbuf_8 and 2 ns for dfrtp_4.
+       settling time, 1 ns for clkbuf_8 and 2 ns for dfrtp_4. R of dfrtp_4
+       is 2000 ohm rather than the plan's 1500 ohm, because the slope of its
+       own Q rise transition over the last load interval gives 1886 ohm.
      - GoogleTest ``DeckSettings.EnergyOfAHeavyLoadPointKeepsItsValue``
        (CLK to Q rise energy at 150 ps and 158 fF within 0.5% of a run that
-       settles for 500 fF); the window check runs on every point of
-       ``make sample``.
+       settles for 500 fF), ``EnergyWindow.*`` for the 1% limit, and
+       ``DriveResistance.RecipeBoundsTheWeakerEdgeOfTheCommittedLibrary``;
+       the window check runs on every point of ``make sample``.
 
 Evidence runs
 =============

@@ -116,7 +116,7 @@ std::vector<CellSpec> makeCells() {
   flop.clockedOn = "CLK";
   flop.clear = "!RESET_B";
   flop.maxLoad = 0.5e-12;
-  flop.driveResistance = 1500;
+  flop.driveResistance = 2000;
   // the supply current of dfrtp_4 still stood at 1.6% of its peak 1 ns after a light-load Q fall
   flop.internalSettle = 2e-9;
   flop.arcs = {

@@ -65,6 +65,14 @@ int fail(Tcl_Interp* interp, const std::exception& error) {
   return TCL_ERROR;
 }
 
+// the verdict lines as the result; an error when the check failed
+int verdict(Tcl_Interp* interp, const check::GateResult& result) {
+  std::string text;
+  for (const std::string& line : result.lines) text += line + "\n";
+  Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+  return result.passed ? TCL_OK : TCL_ERROR;
+}
+
 const charz::CharzResult& characterised() {
   if (!session().characterised) throw std::runtime_error("no characterisation yet; run characterise_cells first");
   return *session().characterised;
@@ -272,10 +280,7 @@ int checkLibrary(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]
     charz::CharzOptions settings = charzOptions(interp, given);
     if (given.count("-decks")) settings.deckDir = given["-decks"];
     check::GateResult result = check::checkLibrary(files, settings);
-    std::string text;
-    for (const std::string& line : result.lines) text += line + "\n";
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
-    return result.passed ? TCL_OK : TCL_ERROR;
+    return verdict(interp, result);
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
@@ -290,10 +295,7 @@ int checkUnseenGate(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const obj
     for (const char* key : {"-report", "-liberty", "-pending"})
       if (!given.count(key)) throw std::invalid_argument(std::string("check_unseen_gate: ") + key + " is required");
     check::GateResult result = check::unseenGate(given["-report"], given["-liberty"], given["-pending"]);
-    std::string text;
-    for (const std::string& line : result.lines) text += line + "\n";
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
-    return result.passed ? TCL_OK : TCL_ERROR;
+    return verdict(interp, result);
   } catch (const std::exception& error) {
     return fail(interp, error);
   }

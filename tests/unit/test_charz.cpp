@@ -4,6 +4,8 @@
 #include <filesystem>
 #include <fstream>
 #include <limits>
+#include <regex>
+#include <sstream>
 
 #include "charz/charz.hpp"
 
@@ -152,4 +154,54 @@ TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
   EXPECT_EQ(measureLeakage(cell, setup, *decks).size(), 2u);
   follower("0.89");
   EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
+}
+
+// The settling window and the maximum step take R from the recipe. It must be
+// at least the R of the weaker output edge, which the committed tt library
+// gives as the slope of the 20% to 80% transition over the last load
+// interval at the fastest slew, divided by ln 4.
+TEST(DriveResistance, RecipeBoundsTheWeakerEdgeOfTheCommittedLibrary) {
+  std::ifstream in(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
+  ASSERT_TRUE(in) << "lib/tt/wuwiredelay_tt.lib";
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  std::string text = buffer.str();
+
+  auto numbers = [](const std::string& list) {
+    std::vector<double> values;
+    std::stringstream words(list);
+    for (std::string word; std::getline(words, word, ',');) values.push_back(std::stod(word));
+    return values;
+  };
+  static const std::regex cellGroup(R"re(cell \("([^"]+)"\))re");
+  static const std::regex transition(
+      R"re((rise|fall)_transition \("[^"]*"\) \{\s*index_1\("[^"]+"\);\s*index_2\("([^"]+)"\);\s*values\("([^"]+)")re");
+
+  std::vector<std::pair<std::size_t, std::string>> cells;
+  for (auto match = std::sregex_iterator(text.begin(), text.end(), cellGroup); match != std::sregex_iterator();
+       ++match)
+    cells.push_back({std::size_t(match->position(0)), (*match)[1].str()});
+  ASSERT_EQ(cells.size(), 2u);
+
+  int tables = 0;
+  for (std::size_t c = 0; c < cells.size(); ++c) {
+    std::size_t end = c + 1 < cells.size() ? cells[c + 1].first : text.size();
+    std::string group = text.substr(cells[c].first, end - cells[c].first);
+    double weaker = 0;
+    for (auto match = std::sregex_iterator(group.begin(), group.end(), transition); match != std::sregex_iterator();
+         ++match) {
+      std::vector<double> loads = numbers((*match)[2].str());
+      std::vector<double> fastest = numbers((*match)[3].str());
+      ASSERT_EQ(loads.size(), fastest.size());
+      std::size_t last = loads.size() - 1;
+      // library units: ns and pF
+      double resistance = (fastest[last] - fastest[last - 1]) * 1e-9 / (std::log(4.0) * (loads[last] - loads[last - 1]) * 1e-12);
+      weaker = std::max(weaker, resistance);
+      ++tables;
+    }
+    const CellSpec& cell = cellSpec(cells[c].second);
+    EXPECT_GE(cell.driveResistance, weaker) << cell.name << " weaker edge " << weaker << " ohm";
+    EXPECT_LE(cell.driveResistance, 1.25 * weaker) << cell.name << " weaker edge " << weaker << " ohm";
+  }
+  EXPECT_EQ(tables, 5);
 }

@@ -15,6 +15,7 @@
 #include <string>
 
 #include "spice/models.hpp"
+#include "support.hpp"
 
 namespace {
 
@@ -26,18 +27,6 @@ using wwd::spice::writeReducedModels;
 const std::set<std::string> kCellDevices{"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
                                          "sky130_fd_pr__special_nfet_01v8"};
 
-std::string messageOf(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
-}
 
 fs::path freshFolder(const std::string& name) {
   fs::path folder = fs::temp_directory_path() / ("wwd_" + name + "." + std::to_string(getpid()));

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "charz/report.hpp"
+#include "support.hpp"
 
 namespace {
 
@@ -18,18 +19,6 @@ using namespace wwd::charz;
 const std::string kKeyA = "3f9a1c0b7e2d4f6a8b0c1d2e3f4a5b6c7d8e9f0a1b2c3d4e5f60718293a4b5c6";
 const std::string kKeyB = "00112233445566778899aabbccddeeff00112233445566778899aabbccddeeff";
 
-std::string messageOf(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part) {
-  return text.find(part) != std::string::npos;
-}
 
 Report sampleReport() {
   Report report;
