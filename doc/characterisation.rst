@@ -53,8 +53,8 @@ subcircuits of the devices that the extracted netlists instantiate
 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and
 sky130_fd_pr__special_nfet_01v8), with what they call. The file is 0.69 MB, where continuous/models_fet.spice
 alone is 2.0 MB. In the runs of ``tcl/study_settings.tcl`` a deck of clkbuf_8
-A to X at four points took 5.7 s with the whole library and 0.6 s with the
-reduced file, and the dfrtp_4 decks 7.7 s to 8.6 s against 1.5 s to 1.9 s.
+A to X at four points took 7.4 s with the old settings and 0.7 s with the
+new, and the dfrtp_4 decks 7.6 s to 10.4 s against 1.5 s to 2.0 s.
 The GoogleTest ``DeckSettings.FullAndReducedModelsPrintTheSameValues`` runs
 one point of each arc with both and requires identical printed values. A
 netlist that names a device the file lacks is an error naming the device.
@@ -126,9 +126,10 @@ for the heaviest load of 0.5 pF, and a fixed 5 ps maximum step) on every arc
 of the sample, at 10 ps and 0.5 fF, at the middle of the first grid
 (122 ps and 15.8 fF), at 1.5 ns and 0.5 pF, and at 1.5 ns and 0.5 fF. Both
 columns use the stimulus sequences above. Every delay and transition agreed
-within 0.5% or 0.3 ps. The largest change was 1.45 ps (0.12%) on the CLK to Q
-cell_fall at 1.5 ns and 0.5 pF, where the new maximum step is 30 ps. Energy
-moved by at most 0.27% and pin capacitance not at all. The table is made by
+within 0.5% or 0.3 ps. The largest change was 3.67 ps (0.31%) on the CLK to Q
+cell_fall at 1.5 ns and 0.5 pF, where the new maximum step is 40 ps. Energy
+moved by at most 0.69% (CLK to Q rise_power at the same point) and pin
+capacitance not at all. The table is made by
 ``wuwiredelay tcl/study_settings.tcl``, which fails when a delay or
 transition moves by more than that.
 
@@ -230,8 +231,8 @@ Results at tt
 =============
 
 The tables below are from lib/tt/report.txt, made by ``make lib CORNER=tt``
-on commit d4f7506 with an empty cache on the eight-core development machine
-(37 ngspice runs, 1212 CPU s, 261 s wall).
+on commit 021bb39 with an empty cache on the eight-core development machine
+(37 ngspice runs, 1328 CPU s, 285 s wall).
 
 .. list-table::
    :header-rows: 1
@@ -294,15 +295,15 @@ on commit d4f7506 with an empty cache on the eight-core development machine
      - 144
      - 9.04
      - 0.29
-     - 2.26
-     - 0.37
+     - 2.25
+     - 0.38
    * - dfrtp_4
      - CLK_Q
      - rise_transition
      - 7 x 7
      - 0, 0
      - 144
-     - 1.90
+     - 1.92
      - 0.16
      - 0.27
      - 0.26
@@ -314,8 +315,8 @@ on commit d4f7506 with an empty cache on the eight-core development machine
      - 144
      - 12.00
      - 0.30
-     - 4.09
-     - 0.61
+     - 4.10
+     - 0.62
    * - dfrtp_4
      - CLK_Q
      - fall_transition
@@ -325,17 +326,17 @@ on commit d4f7506 with an empty cache on the eight-core development machine
      - 1.26
      - 0.27
      - 0.65
-     - 0.57
+     - 0.58
    * - dfrtp_4
      - RESET_B_Q
      - cell_fall
      - 10 x 10
      - 3, 3
      - 324
-     - 6.49
-     - 0.16
-     - 1.07
-     - 0.20
+     - 4.96
+     - 0.14
+     - 1.09
+     - 0.18
    * - dfrtp_4
      - RESET_B_Q
      - fall_transition
@@ -344,17 +345,19 @@ on commit d4f7506 with an empty cache on the eight-core development machine
      - 324
      - 1.12
      - 0.27
-     - 0.56
-     - 0.43
+     - 0.57
+     - 0.45
 
 Every table passed, so no arc is left out at tt. Against the library of
 commit 7845d1b the delays and transitions at shared index points moved by at
-most 0.29%. The CLK to Q fall energy rose by a median of 28% (64% at most),
+most 0.34%. The CLK to Q fall energy rose by a median of 28% (64% at most),
 because that library took its quiet current 0.7 ns after D fell, while the
-flop's internal nodes still drew 1.8 uA (change C5 of doc/design_review.rst).
+flop's internal nodes still drew 1.8 uA, and the CLK to Q rise energy fell
+by a median of 1.8% for the same reason after RESET_B rose (change C5 of
+doc/design_review.rst). Other energies moved by at most 2.6%.
 
 Sign-off (``signoff run signoff/wuwiredelay.toml`` on this library and the
-sample built with it) gave a kit median error of 3.63% at tt (report.json
+sample built with it) gave a kit median error of 3.62% at tt (report.json
 figure ``kit_median_error_tt_extracted_pct``, bound 10%). Its arcs check
 passed all 33 items and its rebuilt check all 3.
 

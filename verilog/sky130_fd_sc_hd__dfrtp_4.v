@@ -16,7 +16,7 @@ module sky130_fd_sc_hd__dfrtp_4 (CLK, D, RESET_B, Q);
 
   specify
     // ns, at the index entries nearest on a log scale to 0.1 ns input slew and 0.01 pF load
-    (posedge CLK => (Q +: D)) = (0.463541, 0.555689);
+    (posedge CLK => (Q +: D)) = (0.463541, 0.555687);
     (negedge RESET_B => (Q +: RESET_B)) = (0.377879, 0.377879);
   endspecify
 endmodule
