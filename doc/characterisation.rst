@@ -364,28 +364,35 @@ passed all 33 items and its rebuilt check all 3.
 Cost
 ====
 
-The figures below are from one run of ``.ci/run`` on a fresh clone of the
-commit that added this note, on the eight-core development machine with an
-empty cache. The library it built equals the committed one byte for byte.
+The figures below are from two runs of ``.ci/run`` on fresh clones of commit
+9abc288 with an empty cache, on the eight-core development machine with the
+Debian packages already installed. The first run used every core. The second
+was pinned to two cores with ``taskset -c 0,1`` and ``JOBS=2``. In both, the
+sample and the Verilog models were built byte for byte equal to the
+committed ones, the library check passed and the sign-off run ended
+SIGNOFF OPEN with only the ss and ff libraries open.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - ngspice runs of the sample (decks, each looping a whole table of one
-       side state)
-     - 36
+     - Every core (8)
+     - Two cores
+   * - ngspice runs of the sample
+     - 37
+     - 37
    * - CPU time of those runs
-     - 4132 s (69 min)
-   * - wall time of the characterisation, 8 workers
-     - 881 s
-   * - wall time of ``.ci/run`` (packages, build, unit tests, sample, gate,
-       sign-off)
-     - 15 min 36 s
+     - 1227 s
+     - 1323 s
+   * - wall time of the sample
+     - 261 s
+     - 677 s
+   * - wall time of ``.ci/run``
+     - 294 s
+     - 757 s
 
-About 90% of the CPU time is transients (1.1 s each for dfrtp_4 at the
-5 ps maximum step, 0.6 s for clkbuf_8), and the rest is the 10 s model load
-of each deck. The unseen points are the largest share: 4 by 324 for the
-clear arc alone. On two cores the sample alone would take about 35 minutes,
-which is over the planned 6 minutes; the item stands in signoff/pending.
+The sample of the first landing took 4132 CPU s in 36 runs. The four decks
+of unseen points of the clear arc (324 points each) are now the longest, at
+about 100 s each, and on eight cores they set the wall time of the sample.
+On two cores the sample takes 11 min 17 s, within the 15 minutes planned for
+it.

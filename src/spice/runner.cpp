@@ -272,7 +272,8 @@ Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
   if (options_.jobs < 0) throw RunError("jobs is " + std::to_string(options_.jobs) + ", must be 0 or more");
   if (options_.ngspice.empty()) throw RunError("no ngspice program given");
   if (options_.rootDir.empty()) options_.rootDir = fs::current_path();
-  options_.rootDir = fs::absolute(options_.rootDir).lexically_normal();
+  // included files are keyed by their canonical paths, so the root is canonical too
+  options_.rootDir = fs::weakly_canonical(fs::absolute(options_.rootDir));
 }
 
 std::string Runner::portable(const std::string& text) const {

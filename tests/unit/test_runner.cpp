@@ -470,4 +470,25 @@ TEST_F(RunnerTest, CacheKeyFollowsKitModelLibrary) {
   EXPECT_EQ(key.size(), 64u);
 }
 
+TEST_F(RunnerTest, CacheKeyIsTheSameForACheckoutInAnotherFolder) {
+  auto keyIn = [&](const std::string& checkout, const std::string& load) {
+    fs::path folder = root_ / checkout;
+    writeFile(folder / "build" / "load.spice", load);
+    RunnerOptions settings = options();
+    settings.rootDir = folder;
+    RunRequest request{"key", ".include \"" + (folder / "build" / "load.spice").string() + "\"\n", {"d"}, 1};
+    return Runner(settings).cacheKey(request);
+  };
+  std::string first = keyIn("one", "C1 out 0 100f\n");
+  EXPECT_EQ(keyIn("two", "C1 out 0 100f\n"), first);
+  EXPECT_NE(keyIn("three", "C1 out 0 101f\n"), first);
+
+  // outside the root the path itself is part of the key
+  RunnerOptions settings = options();
+  settings.rootDir = root_ / "one";
+  writeFile(root_ / "two" / "build" / "load.spice", "C1 out 0 100f\n");
+  RunRequest request{"key", ".include \"" + (root_ / "two" / "build" / "load.spice").string() + "\"\n", {"d"}, 1};
+  EXPECT_NE(Runner(settings).cacheKey(request), first);
+}
+
 }  // namespace
