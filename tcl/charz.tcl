@@ -1,5 +1,5 @@
 # wuwiredelay tcl/charz.tcl -corner tt -cells LIST -library NAME -out DIR [-verilog DIR] [-jobs N] -command TEXT
-array set option {-corner tt -jobs 0 -verilog "" -command ""}
+array set option {-corner tt -verilog "" -command ""}
 array set option $argv
 foreach key {-cells -library -out -command} {
   if {![info exists option($key)] || $option($key) eq ""} {
@@ -9,14 +9,17 @@ foreach key {-cells -library -out -command} {
 }
 set corner $option(-corner)
 set out $option(-out)
+set jobs {}
+if {[info exists option(-jobs)]} { set jobs [list -jobs $option(-jobs)] }
 
 puts [characterise_cells -cells $option(-cells) -kit sky130hd -corner $corner -library $option(-library) \
-        -netlists build/extracted -models build/models -jobs $option(-jobs) -runs build/runs/$corner \
+        -netlists build/extracted -models build/models {*}$jobs -runs build/runs/$corner \
         -cache build/cache -progress 1]
 
 # the commit the library is built from, and whether the tree differed from it
-set commit [exec git rev-parse HEAD]
-if {[exec git status --porcelain --untracked-files=no -- src decks tcl CMakeLists.txt Makefile] ne ""} {
+if {[catch {exec git rev-parse HEAD} commit]} {
+  set commit "unknown, not a git checkout"
+} elseif {[exec git status --porcelain --untracked-files=no -- src decks tcl CMakeLists.txt Makefile] ne ""} {
   append commit " with uncommitted changes"
 }
 

@@ -1,12 +1,13 @@
 # wuwiredelay tcl/study_settings.tcl [-jobs N]: every arc of the sample cells at
 # four points with the old deck settings and the new, as an RST table on stdout
-array set option {-jobs 0}
 array set option $argv
+set jobs {}
+if {[info exists option(-jobs)]} { set jobs [list -jobs $option(-jobs)] }
 set cells {sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4}
 set points {{1e-11 5e-16} {1.2247e-10 1.5811e-14} {1.5e-9 5e-13} {1.5e-9 5e-16}}
 
 foreach settings {old new} {
-  foreach row [measure_arc_points -cells $cells -points $points -settings $settings -jobs $option(-jobs) \
+  foreach row [measure_arc_points -cells $cells -at $points -settings $settings {*}$jobs \
                  -netlists build/extracted -models build/models -runs build/runs/study_$settings \
                  -cache build/cache -progress 1] {
     lassign $row cell arc table slew load value

@@ -88,7 +88,7 @@ double positiveNumber(const std::string& option, const std::string& text) {
 
 int positiveCount(const std::string& option, const std::string& text) {
   double value = positiveNumber(option, text);
-  if (value != double(int(value))) throw std::invalid_argument(option + " needs a whole number, not '" + text + "'");
+  if (value > 1e6 || value != double(int(value))) throw std::invalid_argument(option + " needs a whole number, not '" + text + "'");
   return int(value);
 }
 
@@ -139,7 +139,7 @@ int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const o
   }
 }
 
-// measure_arc_points -cells LIST -points {{SLEW LOAD} ...} [-settings new|old] and the
+// measure_arc_points -cells LIST -at {{SLEW LOAD} ...} [-settings new|old] and the
 // options of characterise_cells. Old settings are the kit's whole model library,
 // settling for the heaviest load and a 5 ps maximum step. Returns one list
 // {cell arc table slew load value} per figure, with the pin capacitances as
@@ -148,13 +148,12 @@ int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
   try {
     std::vector<std::string> positional;
     std::set<std::string> keys = charzKeys;
-    keys.insert({"-points", "-settings"});
+    keys.insert({"-at", "-settings"});
     auto given = options(interp, objc, objv, keys, positional);
     if (!positional.empty()) throw std::invalid_argument("measure_arc_points: stray argument " + positional[0]);
-    if (!given.count("-cells") || !given.count("-points"))
-      throw std::invalid_argument("measure_arc_points: -cells and -points are required");
-    std::string pointsText = given["-points"];
-    given.erase("-points");
+    if (!given.count("-cells") || !given.count("-at"))
+      throw std::invalid_argument("measure_arc_points: -cells and -at are required");
+    std::string pointsText = given["-at"];
     charz::CharzOptions settings = charzOptions(interp, given);
     std::string kind = given.count("-settings") ? given["-settings"] : "new";
     if (kind == "old") {
