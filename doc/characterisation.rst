@@ -4,8 +4,8 @@ Cell characterisation
 
 We characterise the netlists that sign-off simulates. ``signoff extract``
 writes each cell's kit layout with its capacitance (``parasitics = "c"``) to
-build/extracted, and the decks load the combined sky130 models at the
-corner's section, temperature and supply. Units, delay thresholds, slew
+build/extracted, and the decks load the devices of the combined sky130
+models at the corner's section, temperature and supply. Units, delay thresholds, slew
 thresholds and the slew derate come from the header of the kit's Liberty of
 the same corner. No table value is read from any kit Liberty.
 
@@ -51,8 +51,8 @@ corner's section of libs.tech/combined/sky130.lib.spice and holds every
 parameter, option and function statement of that section, and only the
 subcircuits of the devices that the extracted netlists instantiate
 (sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8_hvt and
-sky130_fd_pr__special_nfet_01v8), with what they call. The file is 0.69 MB, where continuous/models_fet.spice
-alone is 2.0 MB. In the runs of ``tcl/study_settings.tcl`` a deck of clkbuf_8
+sky130_fd_pr__special_nfet_01v8), with what they call. The file is
+0.69 MB, where continuous/models_fet.spice alone is 2.0 MB. In the runs of ``tcl/study_settings.tcl`` a deck of clkbuf_8
 A to X at four points took 7.4 s with the old settings and 0.7 s with the
 new, and the dfrtp_4 decks 7.6 s to 10.4 s against 1.5 s to 2.0 s.
 The GoogleTest ``DeckSettings.FullAndReducedModelsPrintTheSameValues`` runs
@@ -154,9 +154,9 @@ its worst unseen error is within the larger of 5% and 2 ps. An arc with any
 table past that bound is left out of the written library whole, and each
 missed table is listed in signoff/pending as
 ``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The gate (``tcl/gate.tcl``, run by
-``make sample`` and ``make lib``) fails when a passing arc is missing from the library, a
-missed table is written or not listed, or a written table has no unseen
-verdict.
+``make sample`` and ``make lib``) fails when a passing arc is missing from
+the library, a missed table is written or not listed, or a written table has
+no unseen verdict.
 
 Other figures
 =============
