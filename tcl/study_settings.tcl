@@ -1,5 +1,6 @@
 # wuwiredelay tcl/study_settings.tcl [-jobs N]: every arc of the sample cells at
 # four points with the old deck settings and the new, as an RST table on stdout
+source [file join [file dirname [info script]] settings_verdict.tcl]
 array set option $argv
 set jobs {}
 if {[info exists option(-jobs)]} { set jobs [list -jobs $option(-jobs)] }
@@ -34,11 +35,8 @@ foreach key [lsort [array names order]] {
   }
   set verdict "shown"
   if {$unit eq "ps"} {
-    set verdict "ok"
-    if {abs($change) > 0.3e-12 && abs($percent) > 0.5} {
-      set verdict "MISS"
-      incr misses
-    }
+    set verdict [settings_verdict $old $new]
+    if {$verdict eq "MISS"} { incr misses }
   }
   puts [format "   * - %s\n     - %s\n     - %s\n     - %.4g\n     - %.4g\n     - %.4f %s\n     - %.4f %s\n     - %+.4f %s (%+.3f%%)\n     - %s" \
           [string map {sky130_fd_sc_hd__ ""} $cell] $arc $table [expr {$slew * 1e12}] [expr {$load * 1e15}] \
