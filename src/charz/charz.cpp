@@ -333,28 +333,6 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
   return outcome;
 }
 
-std::set<std::string> subcircuitNames(const std::string& text) {
-  std::set<std::string> names;
-  std::istringstream lines(text);
-  for (std::string line; std::getline(lines, line);) {
-    std::istringstream words(line);
-    std::string keyword, name;
-    words >> keyword >> name;
-    for (char& c : keyword) c = char(std::tolower((unsigned char)c));
-    for (char& c : name) c = char(std::tolower((unsigned char)c));
-    if (keyword == ".subckt" && !name.empty()) names.insert(name);
-  }
-  return names;
-}
-
-std::string fileText(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) return {};
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
 }  // namespace
 
 // ENERGY WINDOW
@@ -506,7 +484,7 @@ DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell) {
     if (!std::filesystem::exists(setup.models))
       throw std::runtime_error("no reduced model include " + setup.models + " for corner " + corner.name);
     // a device the include lacks would only show as an ngspice error deep in a run
-    std::set<std::string> defined = subcircuitNames(fileText(setup.models));
+    std::set<std::string> defined = spice::definedSubcircuits(setup.models);
     for (const std::string& device : spice::netlistDevices(setup.netlist))
       if (!defined.count(device))
         throw std::runtime_error("cell " + cell.name + " uses device " + device + ", which " + setup.models +
@@ -517,7 +495,7 @@ DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell) {
   setup.loadNode = cell.output;
   setup.header = liberty::readHeader(corner.kitLiberty);
   setup.deckDir = options.deckDir.empty() ? std::string(WWD_SOURCE_DIR) + "/decks/charz" : options.deckDir;
-  setup.settleLoad = options.settleLoad;
+  setup.settleLoad = options.settleForHeaviestLoad ? cell.maxLoad : 0;
   setup.fixedMaxStep = options.fixedMaxStep;
   return setup;
 }

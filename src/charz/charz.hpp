@@ -21,7 +21,7 @@ struct CharzOptions {
   std::string deckDir;                 // empty: the source tree's decks/charz
   std::string modelDir = "build/models";
   bool fullModels = false;             // load the kit's whole model library instead of the reduced include
-  double settleLoad = 0;               // 0: each point settles for its own load
+  bool settleForHeaviestLoad = false;  // every point settles for the cell's heaviest load
   double fixedMaxStep = 0;             // 0: max(5 ps, R C / 25)
   spice::RunnerOptions runner;
   std::size_t initialPoints = 7;

@@ -109,6 +109,34 @@ std::vector<fs::path> includedFiles(const std::string& text, const fs::path& bas
   return files;
 }
 
+// FILES
+
+void writeFileAtomically(const fs::path& path, const std::string& text) {
+  std::error_code error;
+  if (path.has_parent_path()) {
+    fs::create_directories(path.parent_path(), error);
+    if (error) throw std::runtime_error("cannot make folder " + path.parent_path().string() + ": " + error.message());
+  }
+
+  fs::path temporary = path.string() + ".tmp." + std::to_string(getpid());
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.close();
+    if (!out) {
+      fs::remove(temporary, error);
+      throw std::runtime_error("cannot write " + temporary.string());
+    }
+  }
+
+  fs::rename(temporary, path, error);
+  if (error) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    throw std::runtime_error("cannot rename " + temporary.string() + " to " + path.string() + ": " + error.message());
+  }
+}
+
 // CACHE ENTRIES
 
 std::optional<std::string> readCacheEntry(const fs::path& cacheDir, const std::string& key) {

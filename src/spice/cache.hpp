@@ -31,6 +31,10 @@ std::vector<std::filesystem::path> includedFiles(const std::string& text,
                                                  const std::filesystem::path& baseDir,
                                                  const std::string& source);
 
+// Writes through a temporary name unique to this process and a rename, making
+// the folder first, so a reader never sees a partial file
+void writeFileAtomically(const std::filesystem::path& path, const std::string& text);
+
 std::optional<std::string> readCacheEntry(const std::filesystem::path& cacheDir,
                                           const std::string& key);
 

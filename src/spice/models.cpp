@@ -1,6 +1,6 @@
 #include "spice/models.hpp"
 
-#include <unistd.h>
+#include "spice/cache.hpp"
 
 #include <cctype>
 #include <deque>
@@ -347,6 +347,11 @@ std::set<std::string> netlistDevices(const std::string& netlistPath) {
   return scanCalls(lines, netlistPath, 0).instantiated;
 }
 
+std::set<std::string> definedSubcircuits(const std::string& path) {
+  std::vector<std::string> lines = readLines(path, "model file");
+  return scanCalls(lines, path, 0).defined;
+}
+
 // REDUCED MODELS
 
 std::string reducedModels(const std::string& modelLibrary, const std::string& section,
@@ -413,32 +418,7 @@ void writeReducedModels(const std::string& modelLibrary, const std::string& sect
                      "* Do not edit, generate it again instead\n" +
                      reducedModels(modelLibrary, section, devices);
 
-  fs::path final = output;
-  std::error_code error;
-  if (final.has_parent_path()) {
-    fs::create_directories(final.parent_path(), error);
-    if (error)
-      throw std::runtime_error("cannot make folder " + final.parent_path().string() + ": " + error.message());
-  }
-
-  fs::path temporary = final.string() + ".tmp." + std::to_string(getpid());
-  {
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
-      fs::remove(temporary, error);
-      throw std::runtime_error("cannot write " + temporary.string());
-    }
-  }
-
-  fs::rename(temporary, final, error);
-  if (error) {
-    std::error_code ignored;
-    fs::remove(temporary, ignored);
-    throw std::runtime_error("cannot rename " + temporary.string() + " to " + final.string() + ": " +
-                             error.message());
-  }
+  writeFileAtomically(output, text);
 }
 
 }  // namespace wwd::spice

@@ -10,6 +10,10 @@ namespace wwd::spice {
 // are left out. A missing file or a .subckt without its .ends is an error.
 std::set<std::string> netlistDevices(const std::string& netlistPath);
 
+// Subcircuit names, in lower case, that a SPICE file defines. A .subckt
+// without its .ends is an error.
+std::set<std::string> definedSubcircuits(const std::string& path);
+
 // One section of a model library, with every .include and .lib FILE SECTION followed and
 // flattened. The text holds every .param, .option and .func statement, the .subckt blocks of
 // the devices and of every subcircuit a kept block instantiates, and the top-level .model

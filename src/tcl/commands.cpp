@@ -158,6 +158,7 @@ int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
     std::string kind = given.count("-settings") ? given["-settings"] : "new";
     if (kind == "old") {
       settings.fullModels = true;
+      settings.settleForHeaviestLoad = true;
       settings.fixedMaxStep = 5e-12;
     } else if (kind != "new") {
       throw std::invalid_argument("measure_arc_points: -settings takes new or old, not '" + kind + "'");
@@ -184,7 +185,6 @@ int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
     for (const std::string& name : settings.cells) {
       const charz::CellSpec& cell = charz::cellSpec(name);
       charz::DeckSetup setup = charz::deckSetup(settings, cell);
-      if (kind == "old") setup.settleLoad = cell.maxLoad;
       for (const charz::ArcSpec& arc : cell.arcs)
         for (const charz::PointFigures& figure : charz::measureArcPoints(cell, arc, setup, decks, points))
           add(cell.name, arc.name, figure.table, figure.slew, figure.load, figure.value);

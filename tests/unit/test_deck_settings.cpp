@@ -138,8 +138,7 @@ TEST_F(DeckSettings, FullAndReducedModelsPrintTheSameValues) {
 TEST_F(DeckSettings, EnergyOfAHeavyLoadPointKeepsItsValue) {
   prepareModels(options);
   CharzOptions old = options;
-  old.settleLoad = cellSpec(kFlop).maxLoad;
-  ASSERT_EQ(cellSpec(kBuffer).maxLoad, old.settleLoad);
+  old.settleForHeaviestLoad = true;
 
   // old and new decks share names, so each setting runs in its own folder
   auto newRunner = makeRunner("new", 3);

@@ -91,7 +91,7 @@ TEST_F(CommittedLibrary, PassesAsCommitted) {
 
 TEST_F(CommittedLibrary, StaleHashFails) {
   std::string library = readFile(files.liberty);
-  writeFile(files.liberty, replaceOnce(library, "cell_rise", "cell_rise ") );
+  writeFile(files.liberty, replaceOnce(library, "cell_rise", "cell_rise "));
   GateResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "has SHA-256"));
@@ -161,4 +161,29 @@ TEST_F(CommittedLibrary, RecordedInsertionThatIsNotReplayedFails) {
                       line[4].str() + "\n";
   writeFile(files.report, report + extra);
   EXPECT_THROW(check(), std::runtime_error);
+}
+
+TEST_F(CommittedLibrary, DeckMissingFromTheReportFails) {
+  std::string report = readFile(files.report);
+  std::smatch line;
+  ASSERT_TRUE(std::regex_search(report, line, std::regex("deck [^\n]+_leakage [0-9a-f]+\n")));
+  writeFile(files.report, replaceOnce(report, line.str(), ""));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "_leakage is made by the current decks but missing from the report"));
+}
+
+TEST_F(CommittedLibrary, DeckOnlyTheReportHasFails) {
+  writeFile(files.report, readFile(files.report) + "deck sky130_fd_sc_hd__dfrtp_4_CLK_Q_999 " + std::string(64, 'a') + "\n");
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "CLK_Q_999 of the report is not made by the current decks"));
+}
+
+TEST_F(CommittedLibrary, SampleCellMissingFromTheLibraryFails) {
+  std::string sample = readFile(files.sample);
+  writeFile(files.sample, replaceOnce(sample, "cell (\"sky130_fd_sc_hd__clkbuf_8\")", "cell (\"sky130_fd_sc_hd__clkbuf_16\")"));
+  GateResult result = check();
+  EXPECT_FALSE(result.passed);
+  EXPECT_TRUE(mentions(result, "sample cell sky130_fd_sc_hd__clkbuf_16 is not in"));
 }
