@@ -27,10 +27,13 @@ Every deck is filled from the templates in decks/charz:
    * - block.sp
      - one point: the PWL vectors, the load, the transient and its measurements
    * - delay.sp
-     - delay, transition, supply charge, quiet current, peak and final
-       supply current per output edge
+     - delay and transition per output edge
+   * - energy.sp
+     - supply charge over an edge's window, the quiet current before it, and
+       the least, greatest and final supply current in the window
    * - capacitance.sp
-     - input charge over the rising and the falling edge
+     - input charge over the ramp and tail of the rising and of the falling
+       edge
    * - leakage.sp
      - mean supply current of a held state
    * - level.sp
@@ -161,23 +164,116 @@ no unseen verdict.
 Other figures
 =============
 
-- Pin capacitance is the charge from the input source over one edge divided
-  by the swing, at a 50 ps slew into a 5 fF load, rise and fall apart.
+- Pin capacitance is the charge from the input source over the edge's ramp
+  and a fixed 50 ps tail, divided by the swing, at a 50 ps slew into a 5 fF
+  load, rise and fall apart. Charge integrated up to the next edge would make
+  rise and fall equal by charge conservation. The tail takes in the Miller
+  charge of the first stage, which is still moving when the ramp ends. The
+  dfrtp_4 CLK pin reads 2.01 fF rising and 1.77 fF falling in lib/tt.
 - Leakage is the mean supply current (VPWR and VPB) times the supply, over the
-  last 10 us of a state held for 100 us with gear integration. Floating
-  internal nodes of dfrtp_4 settle for tens of microseconds.
-- Internal energy on each grid point is the supply charge times the supply
-  over the window of the output edge, less the quiet current before the edge
-  over that window, less C V^2 of the load on a rising output.
-- Area is the LEF SIZE of the cell.
-- The Verilog specify delays are the table entries whose index values lie
-  nearest, on a log scale, to 0.1 ns input slew and 0.01 pF load.
+  last 10 us of a state held for 100 us with gear integration and gmin at
+  1e-16 S. Floating internal nodes of dfrtp_4 settle for tens of
+  microseconds. ngspice's default gmin of 1e-12 S across each reverse-biased
+  junction would add 1.8 pA per junction, more than the cells' own leakage.
+  Every state of both cells moves by at most 0.05% when gmin falls to
+  1e-17 S.
+- The own energy of an input is measured with the output held, on its rise
+  and on its fall, 1-D on slew. CLK and D are taken with RESET_B high (Q at
+  either level, and D with CLK high and low), and RESET_B with Q low and
+  every level of CLK and D. Each slew takes the worst of these side states,
+  as the delay tables do. Its slews are those of the arcs the pin starts
+  (CLK to Q for CLK, RESET_B to Q for RESET_B) or the first 7 log-spaced
+  slews where it starts none (D). clkbuf_8 A has none, because X always
+  follows it.
+- Internal energy of an output arc on each grid point is the supply charge
+  times the supply over the window of the output edge, less the quiet
+  current before the edge over that window, less C V^2 of the load on a
+  rising output, less the related pin's own energy for the same edge at the
+  same slew. A timer adds the pin's own energy on every edge, so the arc
+  keeps only what the output transition adds. An arc left out of the library
+  takes its power tables with it.
+- Area is the LEF SIZE of the cell, and cell_footprint and the name of the
+  operating conditions (tt_025C_1v80) are read from the kit's Liberty of the
+  corner.
+- Every pin has max_transition and the header has default_max_transition,
+  all 1.5 ns, the end of the characterised slew range. OpenSTA then reports
+  an input slew of 3 ns as a violation instead of reading the tables beyond
+  their range (``tests/sta/input_slew_limit.tcl``, run on the sample by
+  ``make sample`` and on lib/tt by ctest).
 
-A second simulation checks the measurement code at one point each. The
-GoogleTest case ``KnownCell.PinCapacitanceIsChargeOverSwing`` runs the
-capacitance deck on a stand-in cell with a 2 fF input capacitor and reads
-2 fF within 1%, and ``KnownCell.LeakageIsSupplyPowerPerState`` reads the
-3.24 uW of a 1 Mohm resistor across 1.8 V.
+In reset with D high, each CLK edge drives the master latch's 1 against the
+cleared slave and costs about twice the normal figure (38.3 fJ rising and 37.7
+fJ falling at 122 ps slew, against the 17.8 fJ and 25.9 fJ written out of
+reset, in the GoogleTest
+``DeckSettings.ClockEdgesInResetWithDataHighCostMore``, which runs the CLK
+energy deck in the state !RESET_B&D&!Q and in the two states kept). A table
+without a when condition cannot carry both, and the library keeps the states
+out of reset, so a power analysis that holds RESET_B low with the clock
+running reads CLK energy low by about half.
+
+Verilog models
+--------------
+
+Each cell has a behavioural model with a specify block, under
+`timescale 1ps / 1ps. Its ports are in the order of the kit's Verilog model
+(output first), so positional instances connect the same pins, and VPWR,
+VGND, VPB and VNB follow under `ifdef USE_POWER_PINS. The specify delays are
+the table entries whose index values lie nearest, on a log scale, to 0.1 ns
+input slew and 0.01 pF load, rounded to whole picoseconds. Fractional
+nanoseconds were read by Yosys as strings. RESET_B at X or Z makes Q unknown
+unless it is 0 already, and a clock edge with RESET_B at X gives 0 only when
+D is 0. ``make sample`` reads the models with ``read_verilog -specify`` and
+times clkbuf_8 into dfrtp_4 with Yosys ``sta`` (``tests/map/sta_models.sh``,
+which requires the arrival to equal the sum of the two specify entries and
+fails on any Yosys warning), and simulates the RESET_B cases in Icarus
+(``tests/cases/verilog/reset_x.sh``).
+
+Checks of the measurement code
+------------------------------
+
+A second simulation or a hand figure checks each kind of figure at one
+point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Check
+     - Result
+   * - pin capacitance
+     - ``KnownCell.PinCapacitanceIsChargeOverSwing``: a 2 fF input capacitor
+     - 2 fF within 1%
+   * - rise and fall capacitance apart
+     - ``KnownCell.RiseAndFallCapacitanceDifferByTheMillerCharge``: 2 fF to
+       ground and 1 fF to a node that follows the rise at once and the fall
+       400 ps late
+     - 4 fF and 3 fF within 1%
+   * - leakage
+     - ``KnownCell.LeakageIsSupplyPowerPerState``: 1 Mohm across 1.8 V
+     - 3.24 uW
+   * - leakage of a junction
+     - ``KnownCell.LeakageOfAReverseBiasedDiodeIsItsSaturationCurrent``: a
+       10 fA diode reverse-biased across the supply
+     - 18 fW within 10%
+   * - own energy of an input
+     - ``KnownCell.PinEnergyIsTheSupplyEnergyOfEachEdge``: 10 fF from VPWR
+       to a node that follows the input
+     - -32.4 fJ rising and 32.4 fJ falling within 1%
+   * - every energy of dfrtp_4 together
+     - ``tcl/cycle_energy.tcl``: two clock periods in one run (CLK rises and
+       Q rises, CLK falls, D falls, CLK rises and Q falls, CLK falls, D
+       rises) at the CLK to Q power entry nearest 0.1 ns and 0.01 pF, its
+       supply energy less leakage and the load's C V^2 against the sum of
+       the written Q rise and fall energies and the own energies of CLK
+       (twice) and D
+     - within 5% of the simulated energy
+
+The cycle check runs in ``make sample`` on the sample and as the ctest
+``cycle_energy_tt`` on lib/tt. On the sample it read 191.9 fJ written against
+193.7 fJ simulated (-0.94%) at 122 ps and 15.8 fF. The 5% bound allows for
+the side states: the written own energies are each the worst state, while
+the cycle passes through one state each (CLK falls once with D and Q low,
+25.4 fJ against the written 25.9 fJ).
 
 Libraries and reports
 =====================

@@ -275,6 +275,48 @@ reading of the plan. Only the rows whose part is built are entered here.
        ``DeckSettings.EnergyOfAHeavyLoadPointKeepsItsValue``. The settings
        study in doc/characterisation.rst. CI time on two cores in the same
        note.
+   * - 19
+     - clkbuf_8 leakage read 46 pW against the kit's 7 pW. ngspice's default
+       gmin of 1e-12 S sits across every reverse-biased junction and adds
+       1.8 pA each at 1.8 V.
+     - high
+     - Leakage decks set gmin to 1e-16 S. ``gmin_clkbuf_8.sp`` gives the
+       supply current of clkbuf_8 with A high as 21.25 pA at 1e-12 S,
+       3.269 pA at 1e-15 S, 3.252 pA at 1e-16 S and 3.251 pA at 1e-17 S, so
+       1e-15 S still sits 0.5% above the settled value. clkbuf_8 now reads
+       21.8 pW and 5.9 pW in its two states.
+     - GoogleTest ``DeckSettings.LeakageMovesLessThanOnePercentWhenGminFallsTenfold``
+       (every state of both cells at 1e-16 and 1e-17 S, at most 0.05%
+       apart) and ``KnownCell.LeakageOfAReverseBiasedDiodeIsItsSaturationCurrent``
+       (a 10 fA diode reads 18 fW within 10%, and over a hundred times that
+       at 1e-12 S).
+   * - 20
+     - Pin capacitance integrated from one edge to the next is equal for
+       rise and fall by charge conservation, where the kit shows 5% to 13%
+       asymmetry.
+     - medium
+     - The input charge of each edge is integrated over its ramp and a fixed
+       50 ps tail, rise and fall apart. At 50 ps slew the dfrtp_4 CLK pin
+       now reads 2.01 fF rising and 1.77 fF falling, where the old window
+       gave 2.07 fF for both.
+     - GoogleTest ``KnownCell.RiseAndFallCapacitanceDifferByTheMillerCharge``:
+       a node coupled to the input by 1 fF follows its rise at once and its
+       fall only 400 ps later, and the deck reads 4 fF and 3 fF (4 fF for
+       both with a tail past the delay).
+   * - 21
+     - A clock edge that does not move Q cost nothing, because CLK had no
+       internal_power, and adding it would have counted the clock edge
+       twice in the CLK to Q tables.
+     - medium
+     - CLK, D and RESET_B have rise and fall energy of their own, measured
+       with Q held, 1-D on slew. The output arc tables carry the supply
+       energy of the event less the related pin's own edge energy at the
+       same slew. Power tables of an arc that is left out are left out too.
+     - The energy of two dfrtp_4 clock periods simulated as one run against
+       the sum of the written energies, within 5% (``tcl/cycle_energy.tcl``
+       in ``make sample`` and the ctest ``cycle_energy_tt``; -0.94% at
+       122 ps and 15.8 fF). GoogleTest ``KnownCell.PinEnergyIsTheSupplyEnergyOfEachEdge``
+       and ``PinEnergy.*``.
    * - 23
      - A committed library built by older decks keeps its hash and its
        passing verdicts, and sign-off simulates again only delays and
@@ -375,6 +417,35 @@ Evidence runs
 The decks and the script are kept in tests/cases/review/. The folder holds a
 .spiceinit with ``set num_threads=1``, so the ngspice decks are run from
 inside it.
+
+Leakage against gmin
+--------------------
+
+``gmin_clkbuf_8.sp`` holds clkbuf_8 with A low and with A high for 100 us
+with gear integration at each gmin from 1e-12 S to 1e-18 S and prints the
+mean supply current (VPWR and VPB) of the last 10 us. It takes 9 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gmin (S)
+     - A low (pA)
+     - A high (pA)
+   * - 1e-12
+     - 30.09
+     - 21.25
+   * - 1e-15
+     - 12.11
+     - 3.269
+   * - 1e-16
+     - 12.09
+     - 3.252
+   * - 1e-17
+     - 12.09
+     - 3.251
+   * - 1e-18
+     - 12.09
+     - 3.251
 
 Glitch on a gated clock
 -----------------------

@@ -18,6 +18,8 @@ PinWave wave(const std::string& pin, bool initialHigh, std::vector<PinEdge> edge
   return PinWave{pin, initialHigh, std::move(edges)};
 }
 
+bool levelIn(const std::string& when, const std::string& pin);
+
 // CLKBUF_8
 Sequence bufferArc(const std::string& state, const Timing& timing) {
   double ramp = timing.longestRamp;
@@ -95,6 +97,47 @@ Sequence flopClearArc(const std::string& state, const Timing& timing) {
   return sequence;
 }
 
+// DFRTP_4, energy of one input's own edges with Q held. Q is loaded first,
+// the side pins are set, then the pin rises and falls with the table's ramp.
+Sequence flopPinEnergy(const std::string& pin, const std::string& state, const Timing& timing) {
+  auto level = [&](const std::string& name) { return name == pin ? false : levelIn(state, name); };
+  bool q = levelIn(state, "Q");
+  bool reset = pin == "RESET_B" || level("RESET_B");
+  if (pin == "RESET_B" && q) throw std::invalid_argument("RESET_B edges cannot hold Q high");
+  if (q && !reset) throw std::invalid_argument("state " + state + " cannot hold Q high in reset");
+  double ramp = timing.longestRamp;
+  double fixed = timing.fixedRamp;
+  double clockSide = 1.4 * ns;
+  double dataSide = 1.8 * ns;
+
+  std::vector<PinEdge> resetEdges, clockEdges, dataEdges;
+  bool dataStart = q || level("D");
+  if (reset && pin != "RESET_B") resetEdges.push_back({0.2 * ns + fixed, true, false});
+  if (q) clockEdges = {{0.6 * ns, true, false}, {1.0 * ns, false, false}};
+  if (pin != "CLK" && level("CLK")) clockEdges.push_back({clockSide, true, false});
+  if (pin != "D" && dataStart && !level("D")) dataEdges.push_back({dataSide, false, false});
+  if (pin == "D" && dataStart) dataEdges.push_back({dataSide, false, false});
+
+  double rise = dataSide + fixed / 2 + quietGap + ramp / 2;
+  double fall = rise + ramp + timing.settle;
+  std::vector<PinEdge>& own = pin == "CLK" ? clockEdges : pin == "D" ? dataEdges : resetEdges;
+  int riseEdge = int(own.size());
+  own.push_back({rise, true, true});
+  own.push_back({fall, false, true});
+
+  Sequence sequence;
+  sequence.state = state;
+  sequence.relatedPin = pin;
+  sequence.waves = {wave("CLK", false, clockEdges), wave("D", dataStart, dataEdges),
+                    wave("RESET_B", false, resetEdges)};
+  sequence.stop = fall + ramp / 2 + timing.settle;
+  sequence.events = {{"Q", riseEdge, true, "", "", "rise_power", fall - ramp / 2},
+                     {"Q", riseEdge + 1, false, "", "", "fall_power", sequence.stop}};
+  sequence.checks = {{"Q", rise - ramp / 2 - 0.05 * ns, q}, {"Q", fall - ramp / 2, q},
+                     {"Q", sequence.stop - 0.01 * ns, q}};
+  return sequence;
+}
+
 std::vector<CellSpec> makeCells() {
   CellSpec buffer;
   buffer.name = "sky130_fd_sc_hd__clkbuf_8";
@@ -124,6 +167,13 @@ std::vector<CellSpec> makeCells() {
        {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}, flopClockArc},
       {"RESET_B_Q", "RESET_B", "Q", "clear", "positive_unate",
        {"CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D"}, {"cell_fall", "fall_transition"}, flopClearArc}};
+  // CLK and D edges are taken out of reset. In reset with D high each CLK
+  // edge drives the master's 1 against the cleared slave and costs about
+  // twice as much, which a single table without a when condition cannot carry.
+  flop.pinEnergy = {
+      {"CLK", {"RESET_B&!D&!Q", "RESET_B&D&Q"}, flopPinEnergy},
+      {"D", {"RESET_B&!CLK&!Q", "RESET_B&!CLK&Q", "RESET_B&CLK&!Q", "RESET_B&CLK&Q"}, flopPinEnergy},
+      {"RESET_B", {"!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"}, flopPinEnergy}};
   flop.leakageStates = {"!RESET_B&!CLK&!D&!Q", "!RESET_B&!CLK&D&!Q", "!RESET_B&CLK&!D&!Q",
                         "!RESET_B&CLK&D&!Q",   "RESET_B&!CLK&!D&!Q", "RESET_B&!CLK&D&!Q",
                         "RESET_B&CLK&!D&!Q",   "RESET_B&CLK&D&!Q",   "RESET_B&!CLK&!D&Q",

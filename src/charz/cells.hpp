@@ -69,6 +69,14 @@ struct ArcSpec {
   Sequence (*sequence)(const std::string& state, const Timing& timing) = nullptr;
 };
 
+// An input whose edges can leave the output still: its own rise and fall
+// energy is taken in each side state with the output held.
+struct PinEnergySpec {
+  std::string pin;
+  std::vector<std::string> states;   // Liberty when terms, the held output included
+  Sequence (*sequence)(const std::string& pin, const std::string& state, const Timing& timing) = nullptr;
+};
+
 struct LeakageState {
   std::string when;
   Sequence (*sequence)(const std::string& when, const Timing& timing) = nullptr;
@@ -86,6 +94,7 @@ struct CellSpec {
   double driveResistance = 0;            // ohms, the weaker edge's; sizes settling windows and steps
   double internalSettle = 1e-9;          // seconds the cell's own nodes need after an edge
   std::vector<ArcSpec> arcs;
+  std::vector<PinEnergySpec> pinEnergy;
   std::vector<std::string> leakageStates;
 };
 

@@ -36,6 +36,12 @@ std::size_t slowestState(const std::vector<double>& values) {
   return slowest;
 }
 
+// the supply current's peak in an energy window, drawn or given back
+double largerMagnitude(double least, double greatest) {
+  if (!std::isfinite(least) || !std::isfinite(greatest)) throw std::runtime_error("supply current peak is not finite");
+  return std::fabs(least) >= std::fabs(greatest) ? least : greatest;
+}
+
 namespace {
 
 struct Point {
@@ -72,7 +78,16 @@ class ArcData {
       tables_.insert(event.delayTable);
       tables_.insert(event.slewTable);
       tables_.insert(event.powerTable);
+      for (const PinWave& wave : sample.waves)
+        if (wave.pin == sample.relatedPin) powerEdgeRises_[event.powerTable] = wave.edges.at(event.relatedEdge).high;
     }
+  }
+
+  // whether the related pin's edge that causes the events of a power table rises
+  bool powerEdgeRises(const std::string& table) const {
+    auto found = powerEdgeRises_.find(table);
+    if (found == powerEdgeRises_.end()) throw std::invalid_argument("arc " + arc_.name + " has no table " + table);
+    return found->second;
   }
 
   void ensure(const std::vector<Point>& points) {
@@ -170,7 +185,8 @@ class ArcData {
       double energy = vdd * supplyCharge - vdd * quietCurrent * window;
       if (event.rising) energy -= block.loads[j] * vdd * vdd;
 
-      checkEnergyWindow(get("ipeak", e), get("ivdd", e), get("iend", e), std::string(where) + ", " + event.powerTable);
+      checkEnergyWindow(largerMagnitude(get("ipeak", e), get("imax", e)), get("ivdd", e), get("iend", e),
+                        std::string(where) + ", " + event.powerTable);
 
       values[event.delayTable] = get("delay", e);
       values[event.slewTable] = get("slew", e) / setup_.header.slewDerate;
@@ -185,6 +201,7 @@ class ArcData {
   DeckRunner& runner_;
   std::size_t pointsPerDeck_;
   std::set<std::string> tables_;
+  std::map<std::string, bool> powerEdgeRises_;
   std::map<std::tuple<std::size_t, double, double>, Values> data_;
   int counter_ = 0;
 };
@@ -213,7 +230,10 @@ double median(std::vector<double> values) {
 
 struct ArcOutcome {
   liberty::TimingArc timing;
-  liberty::InternalPower power;
+  liberty::InternalPower power;      // with the related pin's own edge energy still in
+  bool riseEdgeRises = true;         // related pin edge behind rise_power, and behind fall_power
+  bool fallEdgeRises = true;
+  std::vector<double> slews;         // final slew index
   std::vector<TableResult> results;
   std::vector<InsertionRecord> insertions;
 };
@@ -277,6 +297,7 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
   // UNSEEN POINTS
   std::vector<Point> unseen = cross(unseenPositions(grid.slews), unseenPositions(grid.loads));
   data.ensure(unseen);
+  outcome.slews = grid.slews;
   if (runner.replaying()) return outcome;
 
   outcome.timing.relatedPin = arc.relatedPin;
@@ -320,17 +341,35 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
     if (name == "fall_transition") outcome.timing.fallTransition = table;
   }
 
-  // a timer warns on a timing group with a table missing, so an arc with any
-  // table past its bound is left out whole
+  // A timer warns on a timing group with a table missing, so an arc with any
+  // table past its bound is left out whole, and its energy with it.
   for (const TableResult& result : outcome.results)
     if (!result.passed) outcome.timing = liberty::TimingArc{};
+  if (!outcome.timing.cellRise && !outcome.timing.cellFall) return outcome;
 
   // INTERNAL ENERGY on the final grid
   bool rises = std::find(arc.tables.begin(), arc.tables.end(), "cell_rise") != arc.tables.end();
   bool falls = std::find(arc.tables.begin(), arc.tables.end(), "cell_fall") != arc.tables.end();
-  if (rises) outcome.power.risePower = assemble(data, "rise_power", grid);
-  if (falls) outcome.power.fallPower = assemble(data, "fall_power", grid);
+  if (rises) {
+    outcome.power.risePower = assemble(data, "rise_power", grid);
+    outcome.riseEdgeRises = data.powerEdgeRises("rise_power");
+  }
+  if (falls) {
+    outcome.power.fallPower = assemble(data, "fall_power", grid);
+    outcome.fallEdgeRises = data.powerEdgeRises("fall_power");
+  }
   return outcome;
+}
+
+// slews of the arcs whose related pin is pin, or the initial grid where none is
+std::vector<double> pinEnergySlews(const CellSpec& cell, const std::string& pin,
+                                   const std::vector<std::optional<ArcOutcome>>& outcomes,
+                                   const CharzOptions& options) {
+  std::set<double> slews;
+  for (std::size_t a = 0; a < cell.arcs.size(); ++a)
+    if (cell.arcs[a].relatedPin == pin && outcomes.at(a)) slews.insert(outcomes[a]->slews.begin(), outcomes[a]->slews.end());
+  if (slews.empty()) return logSpaced(options.minSlew, options.maxSlew, options.initialPoints);
+  return {slews.begin(), slews.end()};
 }
 
 }  // namespace
@@ -406,6 +445,74 @@ std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup
     pins.push_back(pin);
   }
   return pins;
+}
+
+liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpec& spec, const DeckSetup& setup,
+                                        DeckRunner& runner, const std::vector<double>& slews, double load) {
+  if (spec.states.empty() || slews.empty())
+    throw std::invalid_argument(cell.name + " pin " + spec.pin + ": no states or slews for its own energy");
+  std::vector<Block> blocks;
+  for (const std::string& state : spec.states)
+    for (double slew : slews)
+      blocks.push_back(makeBlock(setup, cell, BlockKind::PinEnergy, slew, {load}, [&](const Timing& timing) {
+        return spec.sequence(spec.pin, state, timing);
+      }));
+  spice::RunRequest request = buildDeck(setup, cell.name + "_" + spec.pin + "_energy", blocks);
+  request.label = cell.name + " " + spec.pin + " own energy";
+  spice::RunResult result = runner.run({request}).front();
+
+  liberty::InternalPower power;
+  if (runner.replaying()) return power;
+  power.risePower = liberty::Table(slews, {});
+  power.fallPower = liberty::Table(slews, {});
+  double vdd = setup.vdd;
+  for (std::size_t k = 0; k < slews.size(); ++k) {
+    std::vector<double> rise, fall;
+    for (std::size_t s = 0; s < spec.states.size(); ++s) {
+      std::size_t b = s * slews.size() + k;
+      const Sequence& sequence = blocks[b].sequences.front();
+      char where[256];
+      std::snprintf(where, sizeof where, "%s pin %s own energy, state %s slew %.4g (run %s)", cell.name.c_str(),
+                    spec.pin.c_str(), spec.states[s].c_str(), slews[k], result.name.c_str());
+      checkLevels(setup, blocks[b], result, b, 0, where);
+      const PinWave* wave = nullptr;
+      for (const PinWave& candidate : sequence.waves)
+        if (candidate.pin == spec.pin) wave = &candidate;
+      for (std::size_t e = 0; e < sequence.events.size(); ++e) {
+        auto get = [&](const std::string& quantity) {
+          return result.values.at(printedName(quantity + "_e" + std::to_string(e), b, 0)).front();
+        };
+        const OutputEvent& event = sequence.events[e];
+        const PinEdge& edge = wave->edges.at(event.relatedEdge);
+        double start = edge.time - rampOf(setup, slews[k], edge.high) / 2;
+        double window = event.windowEnd - start;
+        checkEnergyWindow(largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
+                          std::string(where) + ", " + event.powerTable);
+        double energy = -vdd * (get("qvdd") + get("qvpb")) + vdd * (get("ivdd") + get("ivpb")) * window;
+        (edge.high ? rise : fall).push_back(energy);
+      }
+    }
+    if (rise.size() != spec.states.size() || fall.size() != spec.states.size())
+      throw std::logic_error(cell.name + " pin " + spec.pin + ": a state lacks its rise or fall edge");
+    power.risePower->at(k, 0) = rise[slowestState(rise)];
+    power.fallPower->at(k, 0) = fall[slowestState(fall)];
+  }
+  return power;
+}
+
+void subtractPinEnergy(liberty::Table& arcTable, const liberty::Table& pinTable, const std::string& where) {
+  if (!pinTable.oneDimensional() || pinTable.values.size() != pinTable.index1.size())
+    throw std::invalid_argument(where + ": the pin's own energy is not a 1-D table");
+  for (std::size_t i = 0; i < arcTable.index1.size(); ++i) {
+    auto found = std::find(pinTable.index1.begin(), pinTable.index1.end(), arcTable.index1[i]);
+    if (found == pinTable.index1.end()) {
+      char text[64];
+      std::snprintf(text, sizeof text, "%.6g", arcTable.index1[i]);
+      throw std::invalid_argument(where + ": the pin's own energy has no entry at slew " + text);
+    }
+    double own = pinTable.values[std::size_t(found - pinTable.index1.begin())];
+    for (std::size_t j = 0; j < arcTable.columns(); ++j) arcTable.at(i, j) -= own;
+  }
 }
 
 std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner) {
@@ -512,7 +619,13 @@ CharzResult characterise(const CharzOptions& options) {
   liberty::Library& library = result.library;
   library.name = options.libraryName.empty() ? "wuwiredelay_" + corner.name : options.libraryName;
   library.header = liberty::readHeader(corner.kitLiberty);
-  library.corner = {corner.name, corner.process, corner.vdd, corner.temperature};
+  library.corner.name = corner.name;
+  library.corner.process = corner.process;
+  library.corner.voltage = corner.vdd;
+  library.corner.temperature = corner.temperature;
+  library.corner.conditions = corner.conditions;
+  // the characterised slew range, which no input may exceed
+  library.defaultMaxTransition = options.maxSlew;
 
   spice::Runner runner(options.runner);
   DeckRunner decks(runner, options.replay);
@@ -557,13 +670,38 @@ CharzResult characterise(const CharzOptions& options) {
       return std::optional<Value>();
     }
   };
-  for (CellWork& item : work) {
+
+  // an input's own edge energy is taken on the slews of the arcs it starts,
+  // so it starts once those arcs have their final grids
+  std::vector<std::vector<std::optional<ArcOutcome>>> outcomes(work.size());
+  std::vector<std::vector<std::future<liberty::InternalPower>>> energies(work.size());
+  for (std::size_t c = 0; c < work.size(); ++c) {
+    for (auto& future : work[c].arcs) outcomes[c].push_back(collect(future));
+    const CellSpec& cell = *work[c].cell;
+    const DeckSetup& setup = work[c].setup;
+    for (const PinEnergySpec& spec : cell.pinEnergy) {
+      std::vector<double> slews = pinEnergySlews(cell, spec.pin, outcomes[c], options);
+      energies[c].push_back(std::async(std::launch::async, [&cell, &spec, &setup, &decks, &options, slews] {
+        return measurePinEnergy(cell, spec, setup, decks, slews, options.capacitanceLoad);
+      }));
+    }
+  }
+
+  for (std::size_t c = 0; c < work.size(); ++c) {
+    CellWork& item = work[c];
     const CellSpec& cell = *item.cell;
     liberty::Cell model;
     model.name = cell.name;
     model.area = liberty::cellArea(kit.lef, cell.name);
+    model.footprint = liberty::kitFootprint(corner.kitLiberty, cell.name);
+    model.ports = liberty::kitVerilogPorts(kit, cell.name);
     if (auto pins = collect(item.pins)) model.pins = *pins;
     if (auto states = collect(item.leakage)) model.leakage = *states;
+    std::map<std::string, liberty::InternalPower> own;
+    for (std::size_t k = 0; k < cell.pinEnergy.size(); ++k)
+      if (auto power = collect(energies[c][k])) own[cell.pinEnergy[k].pin] = *power;
+    for (liberty::Pin& pin : model.pins)
+      if (own.count(pin.name)) pin.power.push_back(own[pin.name]);
 
     liberty::Pin output;
     output.name = cell.output;
@@ -578,15 +716,30 @@ CharzResult characterise(const CharzOptions& options) {
       flop.clear = cell.clear;
       model.flipFlop = flop;
     }
-    for (auto& future : item.arcs) {
-      auto outcome = collect(future);
+    for (std::optional<ArcOutcome>& outcome : outcomes[c]) {
       if (!outcome) continue;
       result.tables.insert(result.tables.end(), outcome->results.begin(), outcome->results.end());
       result.insertions.insert(result.insertions.end(), outcome->insertions.begin(), outcome->insertions.end());
       const liberty::TimingArc& timing = outcome->timing;
       if (timing.cellRise || timing.cellFall || timing.riseTransition || timing.fallTransition)
         output.timing.push_back(timing);
-      output.power.push_back(outcome->power);
+      liberty::InternalPower& power = outcome->power;
+      if (!power.risePower && !power.fallPower) continue;
+
+      // the timer adds the related pin's own edge energy on every edge, so the
+      // arc keeps only what the output transition adds to it
+      auto found = own.find(power.relatedPin);
+      if (found != own.end()) {
+        std::string where = cell.name + " " + power.relatedPin + " to " + cell.output;
+        const liberty::InternalPower& edge = found->second;
+        if (power.risePower)
+          subtractPinEnergy(*power.risePower, outcome->riseEdgeRises ? *edge.risePower : *edge.fallPower,
+                            where + " rise_power");
+        if (power.fallPower)
+          subtractPinEnergy(*power.fallPower, outcome->fallEdgeRises ? *edge.risePower : *edge.fallPower,
+                            where + " fall_power");
+      }
+      output.power.push_back(power);
     }
     model.pins.push_back(output);
     library.cells.push_back(model);

@@ -70,6 +70,9 @@ class DeckRunner {
 // within 1% of its peak in the window, or the window missed part of the edge
 void checkEnergyWindow(double peak, double start, double end, const std::string& where);
 
+// the one of the least and the greatest supply current with the larger magnitude
+double largerMagnitude(double least, double greatest);
+
 // index of the largest value: the side state a delay, transition or energy
 // table takes at one point
 std::size_t slowestState(const std::vector<double>& values);
@@ -77,6 +80,15 @@ std::size_t slowestState(const std::vector<double>& values);
 // rise and fall capacitance of every input, charge over swing from its source
 std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner,
                                           double slew, double load, double maxTransition);
+
+// Rise and fall energy of one input's own edges with the output held, on the
+// given slews as 1-D tables, each entry from the worst side state
+liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpec& spec, const DeckSetup& setup,
+                                        DeckRunner& runner, const std::vector<double>& slews, double load);
+
+// Takes the related pin's own edge energy out of an output arc's power table,
+// row by row; the pin's table must hold every slew of the arc's exactly
+void subtractPinEnergy(liberty::Table& arcTable, const liberty::Table& pinTable, const std::string& where);
 
 // supply power of every leakage state
 std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSetup& setup, DeckRunner& runner);

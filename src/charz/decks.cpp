@@ -57,8 +57,9 @@ std::string deckFile(const DeckSetup& setup, const std::string& name) {
   return spice::readTemplate(setup.deckDir + "/" + name);
 }
 
-std::string delayMeasures(const DeckSetup& setup, double slew, const Sequence& sequence,
-                          const std::string& linesTemplate) {
+// delay and slew lines (delay blocks only) and energy lines of every event
+std::string eventMeasures(const DeckSetup& setup, double slew, const Sequence& sequence, bool timed,
+                          const std::string& delayTemplate, const std::string& energyTemplate) {
   const PinWave& related = waveOf(sequence, sequence.relatedPin);
   const liberty::Header& header = setup.header;
   std::string text;
@@ -84,7 +85,8 @@ std::string delayMeasures(const DeckSetup& setup, double slew, const Sequence& s
         {"settled_at", number(event.windowEnd - 1e-12)},
         {"quiet_from", number(start - 0.25e-9)},
         {"quiet_to", number(start - 0.05e-9)}};
-    text += spice::fillTemplate(linesTemplate, values, "delay.sp");
+    if (timed) text += spice::fillTemplate(delayTemplate, values, "delay.sp");
+    text += spice::fillTemplate(energyTemplate, values, "energy.sp");
   }
   return text;
 }
@@ -94,14 +96,20 @@ std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Seque
   const PinWave& wave = waveOf(sequence, sequence.relatedPin);
   if (wave.edges.size() != 2 || !wave.edges[0].high || wave.edges[1].high)
     throw std::invalid_argument("capacitance needs one rise and one fall of " + wave.pin);
-  double riseFrom = wave.edges[0].time - edgeRamp(setup, slew, wave.edges[0]) / 2 - 20e-12;
-  double fallFrom = wave.edges[1].time - edgeRamp(setup, slew, wave.edges[1]) / 2 - 20e-12;
+  // Charge integrated up to the next edge would make rise and fall equal by
+  // charge conservation, so each edge takes its ramp and a fixed tail only
+  double riseRamp = edgeRamp(setup, slew, wave.edges[0]);
+  double fallRamp = edgeRamp(setup, slew, wave.edges[1]);
+  double riseTo = wave.edges[0].time + riseRamp / 2 + setup.capacitanceTail;
+  double fallTo = wave.edges[1].time + fallRamp / 2 + setup.capacitanceTail;
+  if (riseTo >= wave.edges[1].time - fallRamp / 2 - 20e-12 || fallTo >= sequence.stop)
+    throw std::invalid_argument("capacitance window of " + wave.pin + " runs into the next edge or the stop");
   return spice::fillTemplate(linesTemplate,
                              {{"pin", lower(wave.pin)},
-                              {"rise_from", number(riseFrom)},
-                              {"rise_to", number(fallFrom)},
-                              {"fall_from", number(fallFrom)},
-                              {"fall_to", number(sequence.stop)}},
+                              {"rise_from", number(wave.edges[0].time - riseRamp / 2 - 20e-12)},
+                              {"rise_to", number(riseTo)},
+                              {"fall_from", number(wave.edges[1].time - fallRamp / 2 - 20e-12)},
+                              {"fall_to", number(fallTo)}},
                              "capacitance.sp");
 }
 
@@ -139,7 +147,12 @@ std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequenc
   switch (kind) {
     case BlockKind::Delay:
       for (std::size_t e = 0; e < sequence.events.size(); ++e)
-        for (const char* quantity : {"delay", "slew", "qvdd", "qvpb", "ivdd", "ivpb", "ipeak", "iend"})
+        for (const char* quantity : {"delay", "slew", "qvdd", "qvpb", "ivdd", "ivpb", "ipeak", "imax", "iend"})
+          names.push_back(std::string(quantity) + "_e" + std::to_string(e));
+      break;
+    case BlockKind::PinEnergy:
+      for (std::size_t e = 0; e < sequence.events.size(); ++e)
+        for (const char* quantity : {"qvdd", "qvpb", "ivdd", "ivpb", "ipeak", "imax", "iend"})
           names.push_back(std::string(quantity) + "_e" + std::to_string(e));
       break;
     case BlockKind::Capacitance:
@@ -193,6 +206,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   std::string levelTemplate = deckFile(setup, "level.sp");
   std::map<BlockKind, std::string> measureTemplates = {
       {BlockKind::Delay, deckFile(setup, "delay.sp")},
+      {BlockKind::PinEnergy, deckFile(setup, "energy.sp")},
       {BlockKind::Capacitance, deckFile(setup, "capacitance.sp")},
       {BlockKind::Leakage, deckFile(setup, "leakage.sp")}};
 
@@ -204,7 +218,9 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   for (const PinWave& wave : blocks.front().sequences.at(0).waves)
     sources += "v" + wave.pin + " " + wave.pin + " 0 pwl(0 0)\n";
 
-  // the trapezoidal rule rings on the long steps of held leakage states
+  // The trapezoidal rule rings on the long steps of held leakage states.
+  // ngspice's default gmin of 1e-12 S across every reverse-biased junction
+  // would add 1.8 pA each at 1.8 V, more than the cell's own leakage.
   bool leakage = blocks.front().kind == BlockKind::Leakage;
   for (const Block& block : blocks)
     if ((block.kind == BlockKind::Leakage) != leakage)
@@ -226,8 +242,9 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
         alters += "alter @v" + lower(wave.pin) + "[pwl] = [ " + pwl(setup, block.slew, sequence, wave) + " ]\n";
 
       std::string measures;
-      if (block.kind == BlockKind::Delay)
-        measures = delayMeasures(setup, block.slew, sequence, measureTemplates[block.kind]);
+      if (block.kind == BlockKind::Delay || block.kind == BlockKind::PinEnergy)
+        measures = eventMeasures(setup, block.slew, sequence, block.kind == BlockKind::Delay,
+                                 measureTemplates[BlockKind::Delay], measureTemplates[BlockKind::PinEnergy]);
       else if (block.kind == BlockKind::Capacitance)
         measures = capacitanceMeasures(setup, block.slew, sequence, measureTemplates[block.kind]);
       else
@@ -278,7 +295,7 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                                       {"netlist", setup.netlist},
                                       {"temperature", number(setup.temperature)},
                                       {"vdd", number(setup.vdd)},
-                                      {"options", leakage ? "method=gear" : ""},
+                                      {"options", leakage ? "method=gear gmin=" + number(setup.leakageGmin) : ""},
                                       {"sources", sources},
                                       {"ports", ports},
                                       {"cell", setup.cell},

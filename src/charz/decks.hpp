@@ -26,9 +26,11 @@ struct DeckSetup {
   double minMaxStep = 5e-12;    // floor of the maximum step
   double settleLoad = 0;        // 0: each point settles for its own load
   double fixedMaxStep = 0;      // 0: max(minMaxStep, R C / 25) with the point's load
+  double leakageGmin = 1e-16;   // siemens, leakage decks only
+  double capacitanceTail = 50e-12;  // input charge is integrated over the ramp and this tail
 };
 
-enum class BlockKind { Delay, Capacitance, Leakage };
+enum class BlockKind { Delay, Capacitance, Leakage, PinEnergy };
 
 // One stimulus at one slew, run once per load. Each load has its own
 // sequence, timed for the settling of that load.
@@ -45,10 +47,10 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
 // Name under which a block prints quantity at load index j.
 std::string printedName(const std::string& quantity, std::size_t block, std::size_t load);
 
-// Quantities one point prints: per event the delay and slew tables,
-// qvdd_eN, qvpb_eN, ivdd_eN, ivpb_eN for the energy and ipeak_eN, iend_eN for
-// the settling of the supply current; level_N for every check; rise_charge and
-// fall_charge for capacitance; ivdd and ivpb for leakage.
+// Quantities one point prints: per event the delay and slew tables (delay
+// blocks only), qvdd_eN, qvpb_eN, ivdd_eN, ivpb_eN for the energy and ipeak_eN,
+// imax_eN, iend_eN for the settling of the supply current; level_N for every check;
+// rise_charge and fall_charge for capacitance; ivdd and ivpb for leakage.
 std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequence);
 
 spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,

@@ -88,6 +88,97 @@ int braceBalance(const std::string& text) {
   return balance;
 }
 
+// True when text starts with the given word, followed by a space, a tab or stop.
+bool startsWithWord(const std::string& text, const std::string& word, char stop) {
+  if (text.compare(0, word.size(), word) != 0) return false;
+  if (text.size() == word.size()) return true;
+  char next = text[word.size()];
+  return next == ' ' || next == '\t' || next == stop;
+}
+
+// Name of a group opened on this line, such as cell ("x") {, or empty.
+std::string groupName(const std::string& text, const std::string& group) {
+  std::string line = trim(text);
+  if (!startsWithWord(line, group, '(')) return "";
+  std::size_t open = line.find('(');
+  std::size_t close = line.find(')', open);
+  if (open == std::string::npos || close == std::string::npos) return "";
+  return unquote(line.substr(open + 1, close - open - 1));
+}
+
+// Value of name : value ; on this line. Returns false for any other statement.
+bool simpleValue(const std::string& text, const std::string& name, std::string& value,
+                 const std::string& where) {
+  std::string line = trim(text);
+  if (!startsWithWord(line, name, ':')) return false;
+  std::string rest = trim(line.substr(name.size()));
+  if (rest.empty() || rest.front() != ':') throw std::runtime_error(where + ": cannot parse " + name);
+  rest = trim(rest.substr(1));
+  if (!rest.empty() && rest.back() == ';') rest.pop_back();
+  value = unquote(rest);
+  if (value.empty() || value.find('"') != std::string::npos || value.find(';') != std::string::npos)
+    throw std::runtime_error(where + ": cannot parse " + name);
+  return true;
+}
+
+// Streams the file for one attribute of the library group (cell empty) or of one cell group.
+std::string groupAttribute(const std::string& libertyPath, const std::string& cell, const std::string& name) {
+  std::ifstream in(libertyPath);
+  if (!in) throw std::runtime_error("cannot open Liberty file " + libertyPath);
+
+  std::string owner = cell.empty() ? "library group" : "cell " + cell;
+  int scope = cell.empty() ? 1 : 2;
+  std::string line;
+  std::string value;
+  int lineNumber = 0;
+  int foundLine = 0;
+  int depth = 0;
+  bool inComment = false;
+  bool sawLibrary = false;
+  bool inScope = cell.empty();
+  bool entered = false;
+  bool closed = false;
+  while (std::getline(in, line)) {
+    ++lineNumber;
+    std::string text = stripComments(line, inComment);
+    std::string where = libertyPath + ":" + std::to_string(lineNumber);
+
+    if (depth == 0 && !groupName(text, "library").empty()) {
+      if (sawLibrary) throw std::runtime_error(where + ": a second library group");
+      sawLibrary = true;
+    }
+    if (depth == 1 && !groupName(text, "cell").empty()) {
+      if (cell.empty()) break;
+      if (groupName(text, "cell") == cell) inScope = true;
+    }
+    if (inScope && depth == scope && sawLibrary) {
+      std::string candidate;
+      if (simpleValue(text, name, candidate, where)) {
+        if (foundLine)
+          throw std::runtime_error(where + ": " + name + " given a second time, first at line " +
+                                   std::to_string(foundLine));
+        value = candidate;
+        foundLine = lineNumber;
+      }
+    }
+
+    depth += braceBalance(text);
+    if (depth < 0) throw std::runtime_error(where + ": unbalanced '}'");
+    if (!cell.empty() && inScope) {
+      if (depth >= scope) entered = true;
+      else if (entered) {
+        closed = true;
+        break;
+      }
+    }
+  }
+  if (!sawLibrary) throw std::runtime_error(libertyPath + ": no library group");
+  if (!inScope) throw std::runtime_error(libertyPath + ": no cell group " + cell);
+  if (!cell.empty() && !closed) throw std::runtime_error(libertyPath + ": file ends inside cell " + cell);
+  if (!foundLine) throw std::runtime_error(libertyPath + ": " + owner + " has no " + name);
+  return value;
+}
+
 }  // namespace
 
 double unitScale(const std::string& unit, const std::string& base) {
@@ -246,6 +337,15 @@ Header readHeader(const std::string& libertyPath) {
   header.nomTemperature = number("nom_temperature");
   header.nomProcess = number("nom_process");
   return header;
+}
+
+std::string libraryAttribute(const std::string& libertyPath, const std::string& name) {
+  return groupAttribute(libertyPath, "", name);
+}
+
+std::string cellAttribute(const std::string& libertyPath, const std::string& cell, const std::string& name) {
+  if (cell.empty()) throw std::runtime_error("no cell name for " + name + " in " + libertyPath);
+  return groupAttribute(libertyPath, cell, name);
 }
 
 }  // namespace wwd::liberty

@@ -10,6 +10,14 @@ namespace wwd::liberty {
 // threshold and nom_ attribute is required, slew_derate_from_library defaults to 1.
 Header readHeader(const std::string& libertyPath);
 
+// Unquoted value of one simple attribute of the library group, ahead of the
+// first cell. A missing, repeated or unparsed attribute is an error.
+std::string libraryAttribute(const std::string& libertyPath, const std::string& name);
+
+// Unquoted value of one simple attribute of a cell group. The file is streamed
+// and reading stops at the end of that cell.
+std::string cellAttribute(const std::string& libertyPath, const std::string& cell, const std::string& name);
+
 // SI value of one library unit such as "1ns", "10ps" or "1kohm". base is the
 // SI symbol without prefix: s, V, A, W or ohm.
 double unitScale(const std::string& unit, const std::string& base);

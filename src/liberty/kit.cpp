@@ -1,8 +1,14 @@
 #include "liberty/kit.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
+
+#include "liberty/header.hpp"
 
 namespace wwd::liberty {
 
@@ -17,6 +23,35 @@ std::string cornerNames(const std::vector<KitCorner>& corners) {
   std::string names;
   for (const KitCorner& corner : corners) names += (names.empty() ? "" : ", ") + corner.name;
   return names;
+}
+
+bool identifierCharacter(char c) {
+  return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '$';
+}
+
+// the text with comments blanked out, so that offsets stay those of the file
+std::string withoutComments(std::string text) {
+  for (std::size_t k = 0; k + 1 < text.size(); ++k) {
+    if (text[k] == '"') {
+      for (++k; k < text.size() && text[k] != '"' && text[k] != '\n'; ++k)
+        if (text[k] == '\\') ++k;
+    } else if (text[k] == '/' && text[k + 1] == '/') {
+      for (; k < text.size() && text[k] != '\n'; ++k) text[k] = ' ';
+    } else if (text[k] == '/' && text[k + 1] == '*') {
+      std::size_t end = text.find("*/", k + 2);
+      end = end == std::string::npos ? text.size() : end + 2;
+      for (; k < end; ++k)
+        if (text[k] != '\n') text[k] = ' ';
+      --k;
+    }
+  }
+  return text;
+}
+
+std::string trimmed(const std::string& text) {
+  std::size_t first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
 }
 
 }  // namespace
@@ -44,21 +79,70 @@ Kit openKit(const std::string& name) {
   std::string library = kit.pdkRoot + "/sky130A/libs.ref/sky130_fd_sc_hd";
   kit.modelLibrary = kit.pdkRoot + "/sky130A/libs.tech/combined/sky130.lib.spice";
   kit.lef = library + "/lef/sky130_fd_sc_hd.lef";
+  kit.verilog = library + "/verilog/sky130_fd_sc_hd.v";
   kit.cellNetlistDir = library + "/spice";
   requirePath(kit.modelLibrary, "model library");
   requirePath(kit.lef, "LEF");
+  requirePath(kit.verilog, "kit Verilog");
   requirePath(kit.cellNetlistDir, "cell netlist folder");
 
   // CORNERS
+  // The operating_conditions names are read from each kit Liberty below.
   std::string lib = library + "/lib/";
   kit.corners = {
-      {"tt", "tt", "tt", 1.80, 25, lib + "sky130_fd_sc_hd__tt_025C_1v80.lib"},
-      {"ss", "ss", "ss", 1.60, 100, lib + "sky130_fd_sc_hd__ss_100C_1v60.lib"},
-      {"ff", "ff", "ff", 1.95, -40, lib + "sky130_fd_sc_hd__ff_n40C_1v95.lib"},
+      {"tt", "tt", "tt", 1.80, 25, lib + "sky130_fd_sc_hd__tt_025C_1v80.lib", ""},
+      {"ss", "ss", "ss", 1.60, 100, lib + "sky130_fd_sc_hd__ss_100C_1v60.lib", ""},
+      {"ff", "ff", "ff", 1.95, -40, lib + "sky130_fd_sc_hd__ff_n40C_1v95.lib", ""},
   };
-  for (const KitCorner& corner : kit.corners)
+  for (KitCorner& corner : kit.corners) {
     requirePath(corner.kitLiberty, "kit Liberty of corner " + corner.name);
+    corner.conditions = libraryAttribute(corner.kitLiberty, "default_operating_conditions");
+  }
   return kit;
+}
+
+std::vector<std::string> kitVerilogPorts(const Kit& kit, const std::string& cell) {
+  if (cell.empty()) throw std::runtime_error("kit Verilog: no cell name given");
+  std::ifstream in(kit.verilog);
+  if (!in) throw std::runtime_error("kit Verilog not found: " + kit.verilog);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  const std::string text = withoutComments(buffer.str());
+
+  // first module header of that name
+  const std::string keyword = "module";
+  for (std::size_t at = text.find(keyword); at != std::string::npos; at = text.find(keyword, at + 1)) {
+    if (at > 0 && identifierCharacter(text[at - 1])) continue;
+    std::size_t k = at + keyword.size();
+    if (k >= text.size() || !std::isspace(static_cast<unsigned char>(text[k]))) continue;
+    while (k < text.size() && std::isspace(static_cast<unsigned char>(text[k]))) ++k;
+    std::size_t nameEnd = k;
+    while (nameEnd < text.size() && identifierCharacter(text[nameEnd])) ++nameEnd;
+    if (text.compare(k, nameEnd - k, cell) != 0) continue;
+
+    std::string where = "kit Verilog " + kit.verilog + ", module " + cell + ": ";
+    std::size_t open = text.find_first_not_of(" \t\r\n", nameEnd);
+    if (open == std::string::npos || text[open] != '(') throw std::runtime_error(where + "no port list");
+    std::size_t close = text.find(')', open);
+    if (close == std::string::npos) throw std::runtime_error(where + "port list is not closed");
+
+    std::vector<std::string> ports;
+    for (std::size_t start = open + 1; start <= close;) {
+      std::size_t end = std::min(text.find(',', start), close);
+      std::string port = trimmed(text.substr(start, end - start));
+      bool plain = !port.empty() && !std::isdigit(static_cast<unsigned char>(port[0])) && port[0] != '$';
+      for (char c : port) plain = plain && identifierCharacter(c);
+      if (!plain) throw std::runtime_error(where + "port list entry '" + port + "' is not a plain name");
+      ports.push_back(port);
+      start = end + 1;
+    }
+    return ports;
+  }
+  throw std::runtime_error("kit Verilog " + kit.verilog + " has no module " + cell);
+}
+
+std::string kitFootprint(const std::string& kitLiberty, const std::string& cell) {
+  return cellAttribute(kitLiberty, cell, "cell_footprint");
 }
 
 }  // namespace wwd::liberty

@@ -89,6 +89,7 @@ struct Cell {
   std::vector<Leakage> leakage;
   std::optional<FlipFlop> flipFlop;
   std::vector<Pin> pins;
+  std::vector<std::string> ports;  // kit's port order, power pins included
 
   const Pin* pin(const std::string& name) const;
 };
@@ -98,12 +99,14 @@ struct Corner {
   std::string process;  // tt
   double voltage = 0;
   double temperature = 0;
+  std::string conditions;  // operating_conditions name, as the kit's
 };
 
 struct Library {
   std::string name;
   Header header;
   Corner corner;
+  double defaultMaxTransition = 0;  // seconds
   std::vector<std::string> comments;  // written at the top, for example the generator line
   std::vector<Cell> cells;
 };

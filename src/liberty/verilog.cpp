@@ -2,9 +2,9 @@
 
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <functional>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -15,6 +15,7 @@ namespace wwd::liberty {
 namespace {
 
 const std::string stateReg = "iq";
+const std::set<std::string> supplies = {"VPWR", "VGND", "VPB", "VNB"};
 
 std::size_t nearest(const std::vector<double>& index, double target, const std::string& axis) {
   if (index.empty()) throw std::runtime_error("specify point: empty " + axis + " index");
@@ -115,22 +116,27 @@ struct Edge {
   std::string pin;
   bool rising = true;
   std::string keyword() const { return rising ? "posedge" : "negedge"; }
-  std::string active() const { return rising ? pin : "!" + pin; }
+  std::string level(bool asserted) const { return asserted == rising ? "1'b1" : "1'b0"; }
 };
 
-std::string nanoseconds(double seconds) {
-  if (!std::isfinite(seconds)) throw std::runtime_error("specify delay is not a finite number");
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", seconds / 1e-9);
-  return text;
+// Delays above 1 s are refused because they cannot come from a cell and would
+// overflow the rounding.
+std::string picoseconds(double seconds, const std::string& what) {
+  if (!std::isfinite(seconds)) throw std::runtime_error(what + " at the specify point is not a finite number");
+  if (std::fabs(seconds) > 1) throw std::runtime_error(what + " at the specify point is longer than 1 s");
+  long long rounded = std::llround(seconds / 1e-12);
+  if (rounded < 1)
+    throw std::runtime_error(what + " at the specify point rounds to " + std::to_string(rounded) +
+                             " ps, and a specify delay must be at least 1 ps");
+  return std::to_string(rounded);
 }
 
-double entry(const std::optional<Table>& table, const std::string& what) {
+std::string delay(const std::optional<Table>& table, const std::string& what) {
   if (!table) throw std::runtime_error(what + " is missing");
   auto [i, j] = specifyPoint(*table);
   if (table->values.size() != table->index1.size() * table->columns())
     throw std::runtime_error(what + " has values that do not match its index");
-  return table->at(i, j);
+  return picoseconds(table->at(i, j), what);
 }
 
 class ModelWriter {
@@ -145,26 +151,50 @@ class ModelWriter {
       if (pin.direction != "input" && pin.direction != "output")
         throw std::runtime_error(where() + "pin " + pin.name + " has direction '" + pin.direction + "'");
     }
+    readPorts();
     if (cell_.flipFlop) readFlipFlop();
 
+    // PORTS
     std::ostringstream out;
-    out << "`timescale 1ns / 1ps\n\n";
+    out << "`timescale 1ps / 1ps\n\n";
     out << "module " << cell_.name << " (";
-    for (std::size_t k = 0; k < cell_.pins.size(); ++k) out << (k ? ", " : "") << cell_.pins[k].name;
+    for (std::size_t k = 0; k < signalPorts_.size(); ++k) out << (k ? ", " : "") << signalPorts_[k];
+    if (!powerPorts_.empty()) {
+      out << "\n`ifdef USE_POWER_PINS\n  ";
+      for (const std::string& port : powerPorts_) out << ", " << port;
+      out << "\n`endif\n  ";
+    }
     out << ");\n";
-    for (const Pin& pin : cell_.pins) out << "  " << pin.direction << " " << pin.name << ";\n";
+    for (const std::string& port : signalPorts_) out << "  " << cell_.pin(port)->direction << " " << port << ";\n";
+    if (!powerPorts_.empty()) {
+      out << "`ifdef USE_POWER_PINS\n";
+      for (const std::string& port : powerPorts_) out << "  input " << port << ";\n";
+      out << "`endif\n";
+    }
 
     // STATE
     if (cell_.flipFlop) {
-      out << "  reg " << stateReg << ";\n\n";
-      out << "  always @(" << clock_.keyword() << " " << clock_.pin;
-      if (reset_) out << " or " << reset_->keyword() << " " << reset_->pin;
-      out << ")\n";
-      if (reset_) {
-        out << "    if (" << reset_->active() << ") " << stateReg << " <= " << (resetIsClear_ ? "1'b0" : "1'b1")
-            << ";\n    else " << stateReg << " <= " << nextState_ << ";\n";
+      const std::string clockEvent = "  always @(" + clock_.keyword() + " " + clock_.pin + ")\n";
+      out << "\n  reg " << stateReg << ";\n\n";
+      if (!reset_) {
+        out << clockEvent << "    " << stateReg << " <= " << nextState_ << ";\n";
       } else {
-        out << "    " << stateReg << " <= " << nextState_ << ";\n";
+        const std::string& pin = reset_->pin;
+        std::string asserted = reset_->level(true);
+        std::string released = reset_->level(false);
+        std::string value = resetIsClear_ ? "1'b0" : "1'b1";
+        out << clockEvent;
+        out << "    if (" << pin << " === " << released << ") " << stateReg << " <= " << nextState_ << ";\n";
+        // with the reset at X the edge gives either the reset value or the next state
+        out << "    else if (" << pin << " === " << asserted << " || " << nextState_ << " === " << value << ") "
+            << stateReg << " <= " << value << ";\n";
+        out << "    else " << stateReg << " <= 1'bx;\n\n";
+        out << "  // " << pin << " at X or Z leaves the state unknown unless it is " << (resetIsClear_ ? "0" : "1")
+            << " already\n";
+        out << "  always @(" << pin << ")\n";
+        out << "    if (" << pin << " === " << asserted << ") " << stateReg << " <= " << value << ";\n";
+        out << "    else if (" << pin << " !== " << released << " && " << stateReg << " !== " << value << ") "
+            << stateReg << " <= 1'bx;\n";
       }
     }
 
@@ -183,7 +213,7 @@ class ModelWriter {
       for (const TimingArc& arc : pin.timing) paths.push_back(path(pin, arc));
     if (!paths.empty()) {
       out << "\n  specify\n";
-      out << "    // ns, at the index entries nearest on a log scale to 0.1 ns input slew and 0.01 pF load\n";
+      out << "    // whole ps, at the index entries nearest on a log scale to 100 ps input slew and 0.01 pF load\n";
       for (const std::string& line : paths) out << "    " << line << "\n";
       out << "  endspecify\n";
     }
@@ -193,6 +223,28 @@ class ModelWriter {
 
  private:
   std::string where() const { return "cell " + cell_.name + ": "; }
+
+  // Power pins go last, so a positional instance matches the kit's model only
+  // when the kit lists them after every signal pin too.
+  void readPorts() {
+    if (cell_.ports.empty()) throw std::runtime_error(where() + "no port order");
+    std::set<std::string> listed;
+    for (const std::string& port : cell_.ports) {
+      if (!listed.insert(port).second) throw std::runtime_error(where() + "port " + port + " is listed twice");
+      if (cell_.pin(port)) {
+        if (!powerPorts_.empty())
+          throw std::runtime_error(where() + "pin " + port + " follows power pin " + powerPorts_.front() +
+                                   " in the port order");
+        signalPorts_.push_back(port);
+      } else if (supplies.count(port)) {
+        powerPorts_.push_back(port);
+      } else {
+        throw std::runtime_error(where() + "port " + port + " is neither a pin of the cell nor a supply (VPWR VGND VPB VNB)");
+      }
+    }
+    for (const Pin& pin : cell_.pins)
+      if (!listed.count(pin.name)) throw std::runtime_error(where() + "pin " + pin.name + " is missing from the port order");
+  }
 
   bool isInput(const std::string& name) const {
     const Pin* pin = cell_.pin(name);
@@ -246,9 +298,8 @@ class ModelWriter {
     if (!isInput(arc.relatedPin)) throw std::runtime_error(where() + what + " starts at no input pin");
 
     if (arc.timingType == "combinational" || arc.timingType.empty()) {
-      return "(" + arc.relatedPin + " => " + pin.name + ") = (" +
-             nanoseconds(entry(arc.cellRise, what + " cell_rise")) + ", " +
-             nanoseconds(entry(arc.cellFall, what + " cell_fall")) + ");";
+      return "(" + arc.relatedPin + " => " + pin.name + ") = (" + delay(arc.cellRise, what + " cell_rise") + ", " +
+             delay(arc.cellFall, what + " cell_fall") + ");";
     }
 
     if (arc.timingType == "rising_edge" || arc.timingType == "falling_edge") {
@@ -260,8 +311,8 @@ class ModelWriter {
         throw std::runtime_error(where() + what + ": next_state \"" + cell_.flipFlop->nextState +
                                  "\" is not a single input pin");
       return "(" + edge.keyword() + " " + edge.pin + " => (" + pin.name + (follows ? " +: " : " -: ") +
-             cell_.flipFlop->nextState + ")) = (" + nanoseconds(entry(arc.cellRise, what + " cell_rise")) + ", " +
-             nanoseconds(entry(arc.cellFall, what + " cell_fall")) + ");";
+             cell_.flipFlop->nextState + ")) = (" + delay(arc.cellRise, what + " cell_rise") + ", " +
+             delay(arc.cellFall, what + " cell_fall") + ");";
     }
 
     if (arc.timingType == "clear" || arc.timingType == "preset") {
@@ -272,10 +323,10 @@ class ModelWriter {
 
       // The output moves one way only, so both specify entries take that one table.
       bool outputRises = clear != follows;
-      double delay = outputRises ? entry(arc.cellRise, what + " cell_rise") : entry(arc.cellFall, what + " cell_fall");
+      std::string value = outputRises ? delay(arc.cellRise, what + " cell_rise") : delay(arc.cellFall, what + " cell_fall");
       bool inverting = outputRises != reset_->rising;
       return "(" + reset_->keyword() + " " + reset_->pin + " => (" + pin.name + (inverting ? " -: " : " +: ") +
-             reset_->pin + ")) = (" + nanoseconds(delay) + ", " + nanoseconds(delay) + ");";
+             reset_->pin + ")) = (" + value + ", " + value + ");";
     }
     throw std::runtime_error(where() + what + ": timing type not supported");
   }
@@ -285,6 +336,8 @@ class ModelWriter {
   std::optional<Edge> reset_;
   bool resetIsClear_ = true;
   std::string nextState_;
+  std::vector<std::string> signalPorts_;
+  std::vector<std::string> powerPorts_;
 };
 
 }  // namespace

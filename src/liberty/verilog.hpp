@@ -16,8 +16,10 @@ constexpr double specifyLoad = 0.01e-12; // farads
 // specifyLoad. j is 0 for a 1-D table, and a tie goes to the lower entry.
 std::pair<std::size_t, std::size_t> specifyPoint(const Table& table);
 
-// Behavioural model with a specify block, for combinational cells and cells
-// with one ff group. Any other form is an error.
+// Behavioural model with a specify block in whole picoseconds, for
+// combinational cells and cells with one ff group. Ports follow cell.ports,
+// and the supplies in it (VPWR VGND VPB VNB) go last under USE_POWER_PINS.
+// Any other form is an error.
 void writeVerilog(const Cell& cell, std::ostream& out);
 
 }  // namespace wwd::liberty

@@ -78,6 +78,10 @@ class Writer {
     if (library_.corner.name.empty()) throw std::runtime_error("library " + library_.name + " has no corner");
     if (!(library_.corner.voltage > 0))
       throw std::runtime_error("corner " + library_.corner.name + " has no supply voltage");
+    if (library_.corner.conditions.empty())
+      throw std::runtime_error("corner " + library_.corner.name + " has no operating_conditions name");
+    if (!(library_.defaultMaxTransition > 0))
+      throw std::runtime_error("library " + library_.name + " has no default_max_transition");
     collectTemplates();
 
     for (const std::string& comment : library_.comments) {
@@ -147,18 +151,20 @@ class Writer {
     attribute(1, "slew_upper_threshold_pct_rise", percent(header.slewUpperRise));
     attribute(1, "slew_upper_threshold_pct_fall", percent(header.slewUpperFall));
     attribute(1, "slew_derate_from_library", number(header.slewDerate, "slew_derate_from_library"));
+    attribute(1, "default_max_transition",
+              number(library_.defaultMaxTransition / scales_.time, "default_max_transition"));
 
     // OPERATING POINT
     // Process 1 is the nominal factor. The corner's process shows in its name only.
     attribute(1, "nom_process", "1");
     attribute(1, "nom_voltage", voltage);
     attribute(1, "nom_temperature", temperature);
-    out_ << pad(1) << "operating_conditions (" << quoted(corner.name, "corner name") << ") {\n";
+    out_ << pad(1) << "operating_conditions (" << quoted(corner.conditions, "operating_conditions") << ") {\n";
     attribute(2, "process", "1");
     attribute(2, "voltage", voltage);
     attribute(2, "temperature", temperature);
     out_ << pad(1) << "}\n";
-    attribute(1, "default_operating_conditions", quoted(corner.name, "corner name"));
+    attribute(1, "default_operating_conditions", quoted(corner.conditions, "operating_conditions"));
     out_ << pad(1) << "voltage_map (\"VPWR\", " << voltage << ");\n"
          << pad(1) << "voltage_map (\"VGND\", 0);\n"
          << pad(1) << "voltage_map (\"VPB\", " << voltage << ");\n"
@@ -213,9 +219,10 @@ class Writer {
   void writeCell(const Cell& cell) {
     if (cell.name.empty()) throw std::runtime_error("library " + library_.name + " has a cell without a name");
     if (!(cell.area > 0)) throw std::runtime_error("cell " + cell.name + " has no area");
+    if (cell.footprint.empty()) throw std::runtime_error("cell " + cell.name + " has no cell_footprint");
     out_ << "\n" << pad(1) << "cell (" << quoted(cell.name, "cell name") << ") {\n";
     attribute(2, "area", number(cell.area, cell.name + " area"));
-    if (!cell.footprint.empty()) attribute(2, "cell_footprint", quoted(cell.footprint, "cell_footprint"));
+    attribute(2, "cell_footprint", quoted(cell.footprint, "cell_footprint"));
 
     // LEAKAGE
     if (!cell.leakage.empty()) {
@@ -279,11 +286,11 @@ class Writer {
     attribute(3, "related_ground_pin", "\"VGND\"");
     if (!pin.function.empty()) attribute(3, "function", quoted(pin.function, where + " function"));
     if (output) {
-      if (!(pin.maxCapacitance > 0) || !(pin.maxTransition > 0))
-        throw std::runtime_error(where + " has no max_capacitance or max_transition");
+      if (!(pin.maxCapacitance > 0)) throw std::runtime_error(where + " has no max_capacitance");
       attribute(3, "max_capacitance", number(pin.maxCapacitance / scales_.capacitance, where));
-      attribute(3, "max_transition", number(pin.maxTransition / scales_.time, where));
     }
+    if (!(pin.maxTransition > 0)) throw std::runtime_error(where + " has no max_transition");
+    attribute(3, "max_transition", number(pin.maxTransition / scales_.time, where));
 
     // TIMING
     if (!output && !pin.timing.empty())

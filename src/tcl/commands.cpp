@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "charz/charz.hpp"
+#include "check/cycle.hpp"
 #include "check/gate.hpp"
 #include "check/library.hpp"
 #include "liberty/verilog.hpp"
@@ -300,6 +301,25 @@ int checkUnseenGate(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const obj
   }
 }
 
+// check_cycle_energy -liberty FILE and the deck options of characterise_cells:
+// the written energies of two dfrtp_4 clock periods against their own
+// simulation; returns the lines, an error when they disagree
+int checkCycleEnergy(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  try {
+    std::vector<std::string> positional;
+    std::set<std::string> keys = charzKeys;
+    keys.insert("-liberty");
+    auto given = options(interp, objc, objv, keys, positional);
+    if (!positional.empty()) throw std::invalid_argument("check_cycle_energy: stray argument " + positional[0]);
+    if (!given.count("-liberty")) throw std::invalid_argument("check_cycle_energy: -liberty is required");
+    charz::CharzOptions settings = charzOptions(interp, given);
+    if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
+    return verdict(interp, check::checkCycleEnergy(given["-liberty"], settings));
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
+}
+
 }  // namespace
 
 int registerCommands(Tcl_Interp* interp) {
@@ -309,6 +329,7 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "write_charz_report", writeCharzReport, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_unseen_gate", checkUnseenGate, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_library", checkLibrary, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "check_cycle_energy", checkCycleEnergy, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "measure_arc_points", measureArcPoints, nullptr, nullptr);
   return TCL_OK;
 }

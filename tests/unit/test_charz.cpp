@@ -30,6 +30,12 @@ TEST(EnergyWindow, CurrentJustPastOnePercentOfThePeakFails) {
   EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, -1.01e-6, "window"), std::runtime_error);
 }
 
+TEST(EnergyWindow, PeakIsTheLargerMagnitudeInBothOrders) {
+  EXPECT_EQ(largerMagnitude(-100e-6, 20e-6), -100e-6);
+  EXPECT_EQ(largerMagnitude(-20e-6, 100e-6), 100e-6);
+  EXPECT_THROW(largerMagnitude(std::numeric_limits<double>::quiet_NaN(), 1e-6), std::runtime_error);
+}
+
 TEST(EnergyWindow, MissingOrGarbledCurrentFails) {
   EXPECT_THROW(checkEnergyWindow(0.0, 0.0, 0.0, "window"), std::runtime_error);
   EXPECT_THROW(checkEnergyWindow(std::numeric_limits<double>::quiet_NaN(), 0.0, 0.0, "window"), std::runtime_error);
@@ -154,6 +160,113 @@ TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
   EXPECT_EQ(measureLeakage(cell, setup, *decks).size(), 2u);
   follower("0.89");
   EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
+}
+
+// A reverse-biased diode of 10 fA saturation current across the supply leaks
+// 1.8 V * 10 fA = 18 fW. Its model is given at 25 C, the deck's temperature,
+// because at the default 27 C it would read 26% less. ngspice's default gmin of 1e-12 S across the junction
+// would add 1.8 pA, a hundred and eighty times as much.
+TEST_F(KnownCell, LeakageOfAReverseBiasedDiodeIsItsSaturationCurrent) {
+  std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                       "cin A VGND 2f\n"
+                                       "efollow X VGND A VGND 1\n"
+                                       "dleak VGND VPWR reverse\n"
+                                       ".model reverse d is=1e-14 tnom=25\n"
+                                       ".ends knowncell\n";
+  auto states = measureLeakage(cell, setup, *decks);
+  ASSERT_EQ(states.size(), 2u);
+  for (const auto& state : states) EXPECT_NEAR(state.watts, 1.8e-14, 0.1 * 1.8e-14) << state.when;
+
+  setup.leakageGmin = 1e-12;
+  auto withDefault = measureLeakage(cell, setup, *decks);
+  EXPECT_GT(withDefault[0].watts, 100 * 1.8e-14);
+}
+
+// Node N follows A down at once when A rises, and comes back up only 400 ps
+// after A falls, through a delay line. Over the ramp and the 50 ps tail the
+// rise therefore moves 2 fF + 2 * 1 fF of charge per volt and the fall 2 fF +
+// 1 fF; integrated to the next edge both would read 4 fF.
+TEST_F(KnownCell, RiseAndFallCapacitanceDifferByTheMillerCharge) {
+  std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                       "cin A VGND 2f\n"
+                                       "cmiller A N 1f\n"
+                                       "ebuffer AB VGND A VGND 1\n"
+                                       "tdelay AB VGND AD VGND z0=50 td=400p\n"
+                                       "rterm AD VGND 50\n"
+                                       "bnode N VGND v = v(VPWR) - max(v(A), v(AD))\n"
+                                       "efollow X VGND A VGND 1\n"
+                                       ".ends knowncell\n";
+  auto pins = measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9);
+  ASSERT_EQ(pins.size(), 1u);
+  EXPECT_NEAR(pins[0].riseCapacitance, 4e-15, 0.04e-15);
+  EXPECT_NEAR(pins[0].fallCapacitance, 3e-15, 0.03e-15);
+
+  // a tail past the delay takes in the late charge, and the two agree again
+  setup.capacitanceTail = 500e-12;
+  pins = measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9);
+  EXPECT_NEAR(pins[0].fallCapacitance, 4e-15, 0.04e-15);
+}
+
+// A 10 fF capacitor from VPWR to a node that follows A gives back C V^2 to the
+// supply on the rise of A and takes it on the fall: -32.4 fJ and 32.4 fJ. The
+// node follows through 1 kohm so that the supply current has no step at the
+// window's edges, as in a real cell.
+namespace {
+Sequence followerEdges(const std::string& pin, const std::string& state, const Timing& timing) {
+  double ramp = timing.longestRamp;
+  double rise = 1e-9 + ramp / 2;
+  double fall = rise + ramp + timing.settle;
+  Sequence sequence;
+  sequence.state = state;
+  sequence.relatedPin = pin;
+  sequence.waves = {{pin, false, {{rise, true, true}, {fall, false, true}}}};
+  sequence.stop = fall + ramp / 2 + timing.settle;
+  sequence.events = {{"X", 0, true, "", "", "rise_power", fall - ramp / 2},
+                     {"X", 1, false, "", "", "fall_power", sequence.stop}};
+  sequence.checks = {{"X", rise - ramp / 2 - 0.05e-9, false}, {"X", fall - ramp / 2, true},
+                     {"X", sequence.stop - 0.01e-9, false}};
+  return sequence;
+}
+}  // namespace
+
+TEST_F(KnownCell, PinEnergyIsTheSupplyEnergyOfEachEdge) {
+  std::ofstream(dir / "cell.spice") << ".subckt knowncell A VGND VNB VPB VPWR X\n"
+                                       "cin A VGND 2f\n"
+                                       "efollow F VGND A VGND 1\n"
+                                       "rfollow F X 1k\n"
+                                       "cswing VPWR X 10f\n"
+                                       ".ends knowncell\n";
+  PinEnergySpec spec{"A", {"default"}, followerEdges};
+  auto power = measurePinEnergy(cell, spec, setup, *decks, {20e-12, 200e-12}, 5e-15);
+  ASSERT_TRUE(power.risePower && power.fallPower);
+  ASSERT_EQ(power.risePower->values.size(), 2u);
+  for (std::size_t k = 0; k < 2; ++k) {
+    EXPECT_NEAR(power.risePower->values[k], -32.4e-15, 0.01 * 32.4e-15);
+    EXPECT_NEAR(power.fallPower->values[k], 32.4e-15, 0.01 * 32.4e-15);
+  }
+}
+
+TEST(PinEnergy, SubtractedRowByRowOnTheArcSlews) {
+  wwd::liberty::Table arc({10e-12, 100e-12}, {1e-15, 10e-15, 100e-15});
+  arc.values = {10, 11, 12, 20, 21, 22};
+  wwd::liberty::Table own({10e-12, 50e-12, 100e-12}, {});
+  own.values = {1, 100, 3};
+  subtractPinEnergy(arc, own, "test");
+  EXPECT_EQ(arc.values, (std::vector<double>{9, 10, 11, 17, 18, 19}));
+}
+
+TEST(PinEnergy, MissingSlewOrTwoAxesFails) {
+  wwd::liberty::Table arc({10e-12, 100e-12}, {1e-15});
+  arc.values = {10, 20};
+  wwd::liberty::Table own({10e-12, 99e-12}, {});
+  own.values = {1, 2};
+  EXPECT_THROW(subtractPinEnergy(arc, own, "test"), std::invalid_argument);
+  wwd::liberty::Table twoAxes({10e-12, 100e-12}, {1e-15});
+  twoAxes.values = {1, 2};
+  EXPECT_THROW(subtractPinEnergy(arc, twoAxes, "test"), std::invalid_argument);
+  wwd::liberty::Table short_({10e-12, 100e-12}, {});
+  short_.values = {1};
+  EXPECT_THROW(subtractPinEnergy(arc, short_, "test"), std::invalid_argument);
 }
 
 // The settling window and the maximum step take R from the recipe. It must be

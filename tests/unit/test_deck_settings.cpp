@@ -62,6 +62,60 @@ class DeckSettings : public ::testing::Test {
   CharzOptions options;
 };
 
+// LEAKAGE GMIN
+
+// Every leakage state of both cells at the deck's gmin and at a tenth of it.
+// Each must move by less than 1%, or gmin still sits in the figure.
+TEST_F(DeckSettings, LeakageMovesLessThanOnePercentWhenGminFallsTenfold) {
+  prepareModels(options);
+  auto runner = makeRunner("gmin", 4);
+  DeckRunner decks(*runner);
+  for (const std::string& name : {kBuffer, kFlop}) {
+    const CellSpec& cell = cellSpec(name);
+    DeckSetup setup = deckSetup(options, cell);
+    DeckSetup lower = setup;
+    lower.leakageGmin = setup.leakageGmin / 10;
+    // both decks have one name, and so one run folder
+    auto first = measureLeakage(cell, setup, decks);
+    auto second = measureLeakage(cell, lower, decks);
+    ASSERT_EQ(first.size(), second.size());
+    for (std::size_t k = 0; k < first.size(); ++k) {
+      double change = std::fabs(first[k].watts - second[k].watts) / second[k].watts;
+      std::printf("%s %-22s %.5g W at gmin %g, %.5g W at %g: %.3f%%\n", name.c_str(), first[k].when.c_str(),
+                  first[k].watts, setup.leakageGmin, second[k].watts, lower.leakageGmin, 100 * change);
+      EXPECT_LT(change, 0.01) << name << " " << first[k].when;
+    }
+  }
+}
+
+// CLK edges in reset with D high drive the master's 1 against the cleared
+// slave. The library leaves that state out of the CLK energy, which holds
+// only while it costs clearly more than the states it keeps.
+TEST_F(DeckSettings, ClockEdgesInResetWithDataHighCostMore) {
+  prepareModels(options);
+  auto runner = makeRunner("reset_clock", 2);
+  DeckRunner decks(*runner);
+  const CellSpec& cell = cellSpec(kFlop);
+  DeckSetup setup = deckSetup(options, cell);
+  const PinEnergySpec* clock = nullptr;
+  for (const PinEnergySpec& spec : cell.pinEnergy)
+    if (spec.pin == "CLK") clock = &spec;
+  ASSERT_NE(clock, nullptr);
+  ASSERT_EQ(std::count(clock->states.begin(), clock->states.end(), "!RESET_B&D&!Q"), 0);
+
+  PinEnergySpec reset{"CLK", {"!RESET_B&D&!Q"}, clock->sequence};
+  PinEnergySpec kept = *clock;
+  auto inReset = measurePinEnergy(cell, reset, setup, decks, {122.4745e-12}, 5e-15);
+  auto outOfReset = measurePinEnergy(cell, kept, setup, decks, {122.4745e-12}, 5e-15);
+  double resetSum = inReset.risePower->values[0] + inReset.fallPower->values[0];
+  double keptSum = outOfReset.risePower->values[0] + outOfReset.fallPower->values[0];
+  std::printf("CLK own energy at 122 ps: in reset with D high %.2f fJ rising, %.2f fJ falling; "
+              "out of reset (worst) %.2f fJ, %.2f fJ\n",
+              inReset.risePower->values[0] * 1e15, inReset.fallPower->values[0] * 1e15,
+              outOfReset.risePower->values[0] * 1e15, outOfReset.fallPower->values[0] * 1e15);
+  EXPECT_GT(resetSum, 1.5 * keptSum);
+}
+
 // MODEL INCLUDE
 
 TEST_F(DeckSettings, FullAndReducedModelsPrintTheSameValues) {

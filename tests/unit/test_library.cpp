@@ -119,8 +119,8 @@ TEST_F(CommittedLibrary, VerdictPastItsBoundFails) {
 }
 
 TEST_F(CommittedLibrary, ChangedDeckTemplateFails) {
-  fs::path delay = dir / "decks/delay.sp";
-  writeFile(delay, replaceOnce(readFile(delay), "integ i(vvpwr) from={{start}}", "integ i(vvpwr) from={{quiet_from}}"));
+  fs::path energy = dir / "decks/energy.sp";
+  writeFile(energy, replaceOnce(readFile(energy), "integ i(vvpwr) from={{start}}", "integ i(vvpwr) from={{quiet_from}}"));
   GateResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "now has key"));

@@ -1,0 +1,153 @@
+#include "check/cycle.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+
+#include "charz/decks.hpp"
+#include "liberty/header.hpp"
+#include "liberty/reader.hpp"
+#include "liberty/verilog.hpp"
+
+namespace wwd::check {
+
+namespace {
+
+const std::string flopName = "sky130_fd_sc_hd__dfrtp_4";
+
+const liberty::Group& powerGroup(const liberty::Group& pin, const std::string& relatedPin) {
+  const liberty::Group* found = nullptr;
+  for (const liberty::Group* power : pin.children("internal_power")) {
+    std::string related = power->has("related_pin") ? power->attribute("related_pin") : "";
+    if (related != relatedPin) continue;
+    if (found) throw std::runtime_error("pin " + pin.arguments.at(0) + " has two internal_power groups from '" +
+                                        relatedPin + "'");
+    found = power;
+  }
+  if (!found)
+    throw std::runtime_error("pin " + pin.arguments.at(0) + " has no internal_power" +
+                             (relatedPin.empty() ? std::string(" of its own") : " from " + relatedPin));
+  return *found;
+}
+
+charz::Sequence cycleSequence(const charz::Timing& timing) {
+  constexpr double ns = 1e-9;
+  double ramp = timing.longestRamp;
+  double fixed = timing.fixedRamp;
+  double step = ramp + timing.settle;
+  double release = 0.2 * ns + fixed;
+  double clockRise = release + fixed / 2 + 2.0 * ns + ramp / 2;
+  double clockFall = clockRise + step;
+  double dataFall = clockFall + step;
+  double secondRise = dataFall + step;
+  double secondFall = secondRise + step;
+  double dataRise = secondFall + step;
+
+  charz::Sequence sequence;
+  sequence.state = "two clock periods";
+  sequence.relatedPin = "CLK";
+  sequence.waves = {
+      {"CLK", false, {{clockRise, true, true}, {clockFall, false, true}, {secondRise, true, true}, {secondFall, false, true}}},
+      {"D", true, {{dataFall, false, true}, {dataRise, true, true}}},
+      {"RESET_B", false, {{release, true, false}}}};
+  sequence.stop = dataRise + ramp / 2 + timing.settle;
+  sequence.events = {{"Q", 0, true, "", "", "cycle", sequence.stop}};
+  sequence.checks = {{"Q", clockRise - ramp / 2 - 0.05 * ns, false},
+                     {"Q", clockFall - ramp / 2, true},
+                     {"Q", secondRise - ramp / 2, true},
+                     {"Q", secondFall - ramp / 2, false},
+                     {"Q", sequence.stop - 0.01 * ns, false}};
+  return sequence;
+}
+
+}  // namespace
+
+bool cycleAgrees(double simulated, double written, double bound) {
+  if (!std::isfinite(simulated) || !std::isfinite(written) || simulated == 0) return false;
+  return std::fabs(written - simulated) <= bound * std::fabs(simulated);
+}
+
+CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options) {
+  // WRITTEN ENERGIES
+  liberty::Header header = liberty::readHeader(libertyPath);
+  double energyScale = header.capacitanceScale * std::pow(liberty::unitScale(header.voltageUnit, "V"), 2);
+  liberty::Group library = liberty::readLiberty(libertyPath);
+  const liberty::Group& cell = library.child("cell", flopName);
+  const liberty::Group& arcPower = powerGroup(cell.child("pin", "Q"), "CLK");
+  liberty::Table rise = liberty::readTable(arcPower.child("rise_power"), header.timeScale, header.capacitanceScale,
+                                           energyScale);
+  liberty::Table fall = liberty::readTable(arcPower.child("fall_power"), header.timeScale, header.capacitanceScale,
+                                           energyScale);
+  if (rise.oneDimensional()) throw std::runtime_error(libertyPath + ": Q rise_power from CLK is not a 2-D table");
+  auto [i, j] = liberty::specifyPoint(rise);
+
+  CycleEnergy result;
+  result.slew = rise.index1.at(i);
+  result.load = rise.index2.at(j);
+  result.terms.push_back({"Q rise_power from CLK", rise.interpolate(result.slew, result.load)});
+  result.terms.push_back({"Q fall_power from CLK", fall.interpolate(result.slew, result.load)});
+  for (const auto& [pin, edges] : std::vector<std::pair<std::string, int>>{{"CLK", 2}, {"D", 1}}) {
+    const liberty::Group& own = powerGroup(cell.child("pin", pin), "");
+    for (const char* table : {"rise_power", "fall_power"}) {
+      liberty::Table values =
+          liberty::readTable(own.child(table), header.timeScale, header.capacitanceScale, energyScale);
+      if (!values.oneDimensional()) throw std::runtime_error(libertyPath + ": " + pin + " " + table + " is not 1-D");
+      for (int k = 0; k < edges; ++k) result.terms.push_back({pin + " " + table, values.interpolate(result.slew, 0)});
+    }
+  }
+  for (const CycleTerm& term : result.terms) result.written += term.joules;
+
+  // SIMULATED
+  const charz::CellSpec& flop = charz::cellSpec(flopName);
+  if (!options.fullModels) charz::prepareModels(options);
+  charz::DeckSetup setup = charz::deckSetup(options, flop);
+  spice::Runner runner(options.runner);
+  charz::DeckRunner decks(runner);
+  charz::Block block = charz::makeBlock(setup, flop, charz::BlockKind::PinEnergy, result.slew, {result.load},
+                                        cycleSequence);
+  spice::RunRequest request = charz::buildDeck(setup, flopName + "_cycle_energy", {block});
+  request.label = flopName + " two clock periods";
+  spice::RunResult run = decks.run({request}).front();
+
+  const charz::Sequence& sequence = block.sequences.front();
+  for (std::size_t n = 0; n < sequence.checks.size(); ++n) {
+    double level = run.values.at(charz::printedName("level_" + std::to_string(n), 0, 0)).front();
+    const charz::LevelCheck& check = sequence.checks[n];
+    if (check.high ? !(level > 0.9 * setup.vdd) : !(level < 0.1 * setup.vdd)) {
+      char text[160];
+      std::snprintf(text, sizeof text, "cycle energy run: Q is %.3f V at %.4g s, expected %s", level, check.time,
+                    check.high ? "high" : "low");
+      throw std::runtime_error(text);
+    }
+  }
+  auto get = [&](const std::string& quantity) { return run.values.at(charz::printedName(quantity + "_e0", 0, 0)).front(); };
+  charz::checkEnergyWindow(charz::largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
+                           "cycle energy run");
+  double start = sequence.waves[0].edges[0].time - charz::rampOf(setup, result.slew, true) / 2;
+  double window = sequence.stop - start;
+  double vdd = setup.vdd;
+  result.simulated = -vdd * (get("qvdd") + get("qvpb")) + vdd * (get("ivdd") + get("ivpb")) * window -
+                     result.load * vdd * vdd;
+  return result;
+}
+
+GateResult checkCycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options) {
+  CycleEnergy energy = cycleEnergy(libertyPath, options);
+  GateResult result;
+  char line[200];
+  std::snprintf(line, sizeof line, "two clock periods of %s at %.4g ns and %.4g pF, %s:", flopName.c_str(),
+                energy.slew * 1e9, energy.load * 1e12, libertyPath.c_str());
+  result.lines.push_back(line);
+  for (const CycleTerm& term : energy.terms) {
+    std::snprintf(line, sizeof line, "  %-24s %10.3f fJ", term.what.c_str(), term.joules * 1e15);
+    result.lines.push_back(line);
+  }
+  double share = energy.simulated != 0 ? (energy.written - energy.simulated) / std::fabs(energy.simulated) : NAN;
+  std::snprintf(line, sizeof line, "  written sum %.3f fJ, simulated %.3f fJ (less leakage and C V^2): %+.2f%%, bound %.0f%%",
+                energy.written * 1e15, energy.simulated * 1e15, 100 * share, 100 * cycleEnergyBound);
+  result.lines.push_back(line);
+  result.passed = cycleAgrees(energy.simulated, energy.written, cycleEnergyBound);
+  return result;
+}
+
+}  // namespace wwd::check
