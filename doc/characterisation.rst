@@ -327,8 +327,10 @@ Results at tt
 =============
 
 The tables below are from lib/tt/report.txt, made by ``make lib CORNER=tt``
-on commit 021bb39 with an empty cache on the eight-core development machine
-(37 ngspice runs, 1328 CPU s, 285 s wall).
+on commit fd11289 with an empty cache on the eight-core development machine
+(40 ngspice runs, 2187 CPU s, 483 s wall). The same decks took 1328 CPU s on
+the machine of the previous build (commit 021bb39, 37 runs), and the three
+decks of input pin energy took 64 s of the difference.
 
 .. list-table::
    :header-rows: 1
@@ -445,17 +447,19 @@ on commit 021bb39 with an empty cache on the eight-core development machine
      - 0.45
 
 Every table passed, so no arc is left out at tt. Against the library of
-commit 7845d1b the delays and transitions at shared index points moved by at
-most 0.34%. The CLK to Q fall energy rose by a median of 28% (64% at most),
-because that library took its quiet current 0.7 ns after D fell, while the
-flop's internal nodes still drew 1.8 uA, and the CLK to Q rise energy fell
-by a median of 1.8% for the same reason after RESET_B rose (change C5 of
-doc/design_review.rst). Other energies moved by at most 2.6%.
+commit d10f86b every delay and transition is unchanged to the last written
+digit. Leakage fell to 14 pW for clkbuf_8 and 23 pW for dfrtp_4 (46 pW and
+78 pW at ngspice's default gmin), the rise and fall capacitances now differ
+by up to 14% (CLK of dfrtp_4), and the CLK to Q and RESET_B to Q energies no
+longer hold the own energy of the CLK or RESET_B edge.
 
 Sign-off (``signoff run signoff/wuwiredelay.toml`` on this library and the
 sample built with it) gave a kit median error of 3.62% at tt (report.json
 figure ``kit_median_error_tt_extracted_pct``, bound 10%). Its arcs check
-passed all 33 items and its rebuilt check all 3.
+passed all 36 items, with leakage, capacitance and the rise plus fall energy
+of every pin, and its rebuilt check all 3. Its leakage items read, for
+example, 5.88 pW at a gmin of 1e-15 S for clkbuf_8 with A high, where the
+library gives 5.85 pW.
 
 Cost
 ====

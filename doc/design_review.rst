@@ -337,7 +337,7 @@ reading of the plan. Only the rows whose part is built are entered here.
 Changes to the architecture
 ===========================
 
-Building the characterisation moved the design in five places. Each row gives
+Building the characterisation moved the design in six places. Each row gives
 the case that showed the need, the change and the test or run that covers it.
 
 .. list-table::
@@ -410,6 +410,21 @@ the case that showed the need, the change and the test or run that covers it.
        settles for 500 fF), ``EnergyWindow.*`` for the 1% limit, and
        ``DriveResistance.RecipeBoundsTheWeakerEdgeOfTheCommittedLibrary``;
        the window check runs on every point of ``make sample``.
+
+   * - C6
+     - The own energy of CLK taken as the worst of every side state with Q
+       held came from reset with D high, where each clock edge drives the
+       master's 1 against the cleared slave: 38.3 fJ rising against 17.8 fJ
+       out of reset at 122 ps. The written energies of two clock periods
+       then exceeded their own simulation by 11.3%.
+     - medium
+     - The own energies of CLK and D are taken out of reset, each slew from
+       the worst of those states. The reset case is described in
+       doc/characterisation.rst and not written, because one table without
+       a when condition cannot carry both.
+     - GoogleTest ``DeckSettings.ClockEdgesInResetWithDataHighCostMore``
+       and the cycle energy check of ``make sample`` (-0.94% after the
+       change).
 
 Evidence runs
 =============

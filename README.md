@@ -6,7 +6,7 @@ This release holds the first part of the chain: the ngspice reference runner wit
 
 ## Commands
 
-Main job, the built-in sample (clkbuf_8 and dfrtp_4 at tt, written to build/sample/wuwiredelay_sample_tt.lib with its report, and build/verilog):
+Main job, the built-in sample (clkbuf_8 and dfrtp_4 at tt, written to build/sample/wuwiredelay_sample_tt.lib with its report, and build/verilog), with its unseen-points gate, the energy of two dfrtp_4 clock periods against their own run, and the reads of the library and models by OpenSTA, Yosys and Icarus:
 
     make sample
 
@@ -23,7 +23,7 @@ A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to
 | cmake, ninja, g++ (C++17) | build |
 | Eigen 3.4, Tcl 8.6, OpenSSL libcrypto, GoogleTest | libraries (libeigen3-dev, tcl-dev, libssl-dev, libgtest-dev) |
 | ngspice 45 | every simulation |
-| yosys | mapping test of the written Liberty |
+| yosys, sta (OpenSTA), iverilog | reads of the written Liberty and Verilog models |
 | sky130A in $PDK_ROOT | models, extracted cells, kit Liberty headers and LEF |
 | `signoff` | extraction of the cell netlists and the project's sign-off |
 
