@@ -17,41 +17,12 @@
 #include "liberty/lef.hpp"
 #include "liberty/writer.hpp"
 
+#include "support.hpp"
+
 using namespace wwd::liberty;
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string errorOf(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
-
-// empty folder per test, removed at the end
-class TempFolder {
- public:
-  TempFolder() {
-    const auto* info = testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("wwd_" + std::string(info->test_suite_name()) + "_" + info->name() + "_" + std::to_string(getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~TempFolder() { fs::remove_all(path_); }
-  std::string file(const std::string& name, const std::string& text) const {
-    std::string target = (path_ / name).string();
-    std::ofstream(target) << text;
-    return target;
-  }
-  fs::path path() const { return path_; }
-
- private:
-  fs::path path_;
-};
 
 const std::vector<std::pair<std::string, std::string>> headerLines = {
     {"time_unit", "  time_unit : \"10ps\";"},
@@ -208,18 +179,18 @@ TEST(LibertyHeader, SmallHeaderUnitsAndDefaults) {
 TEST(LibertyHeader, GarbledUnitFails) {
   TempFolder folder;
   std::string path = folder.file("garbled.lib", headerText("time_unit", "  time_unit : \"1furlong\";"));
-  std::string message = errorOf([&] { readHeader(path); });
+  std::string message = messageOf([&] { readHeader(path); });
   EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
   EXPECT_NE(message.find("furlong"), std::string::npos) << message;
 
   std::string load = folder.file("load.lib", headerText("capacitive_load_unit", "  capacitive_load_unit (1, \"nf\");"));
-  EXPECT_NE(errorOf([&] { readHeader(load); }).find("capacitive_load_unit"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(load); }).find("capacitive_load_unit"), std::string::npos);
 }
 
 TEST(LibertyHeader, MissingAttributeFails) {
   TempFolder folder;
   std::string path = folder.file("missing.lib", headerText("slew_upper_threshold_pct_rise"));
-  std::string message = errorOf([&] { readHeader(path); });
+  std::string message = messageOf([&] { readHeader(path); });
   EXPECT_NE(message.find("slew_upper_threshold_pct_rise"), std::string::npos) << message;
   EXPECT_NE(message.find(path), std::string::npos) << message;
 }
@@ -230,21 +201,21 @@ TEST(LibertyHeader, ValuesJustPastLimitsFail) {
                                                                 "  input_threshold_pct_rise : 100;"))));
   std::string over = folder.file("over.lib", headerText("input_threshold_pct_rise",
                                                         "  input_threshold_pct_rise : 100.001;"));
-  EXPECT_NE(errorOf([&] { readHeader(over); }).find(over + ":10:"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(over); }).find(over + ":10:"), std::string::npos);
 
   std::string flat = folder.file("flat.lib", headerText("slew_upper_threshold_pct_fall",
                                                         "  slew_upper_threshold_pct_fall : 30;"));
-  EXPECT_NE(errorOf([&] { readHeader(flat); }).find("slew_upper_threshold_pct_fall"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(flat); }).find("slew_upper_threshold_pct_fall"), std::string::npos);
 
   std::string text = folder.file("text.lib", headerText("nom_voltage", "  nom_voltage : 1.6V;"));
-  EXPECT_NE(errorOf([&] { readHeader(text); }).find("nom_voltage"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(text); }).find("nom_voltage"), std::string::npos);
 
   std::string twice = folder.file("twice.lib", headerText("nom_process", "  nom_process : 1;\n  nom_process : 1;"));
-  EXPECT_NE(errorOf([&] { readHeader(twice); }).find("second time"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(twice); }).find("second time"), std::string::npos);
 }
 
 TEST(LibertyHeader, MissingFileFails) {
-  EXPECT_NE(errorOf([] { readHeader("/nonexistent/kit.lib"); }).find("/nonexistent/kit.lib"), std::string::npos);
+  EXPECT_NE(messageOf([] { readHeader("/nonexistent/kit.lib"); }).find("/nonexistent/kit.lib"), std::string::npos);
 }
 
 // LEF
@@ -269,16 +240,16 @@ TEST(LefArea, Dfrtp4MatchesSize) {
 
 TEST(LefArea, MissingMacroOrFileFails) {
   std::string lef = openKit("sky130hd").lef;
-  EXPECT_NE(errorOf([&] { cellArea(lef, "sky130_fd_sc_hd__nocell_1"); }).find("nocell"), std::string::npos);
-  EXPECT_NE(errorOf([&] { cellArea(lef, "sky130_fd_sc_hd__dfrtp"); }).find("no MACRO"), std::string::npos);
-  EXPECT_NE(errorOf([] { cellArea("/nonexistent/cells.lef", "x"); }).find("/nonexistent"), std::string::npos);
+  EXPECT_NE(messageOf([&] { cellArea(lef, "sky130_fd_sc_hd__nocell_1"); }).find("nocell"), std::string::npos);
+  EXPECT_NE(messageOf([&] { cellArea(lef, "sky130_fd_sc_hd__dfrtp"); }).find("no MACRO"), std::string::npos);
+  EXPECT_NE(messageOf([] { cellArea("/nonexistent/cells.lef", "x"); }).find("/nonexistent"), std::string::npos);
 
   TempFolder folder;
   std::string bare = folder.file("bare.lef", "MACRO c1\n  CLASS CORE ;\nEND c1\nMACRO c2\n  SIZE 1.0 BY 2.0 ;\nEND c2\n");
-  EXPECT_NE(errorOf([&] { cellArea(bare, "c1"); }).find("no SIZE"), std::string::npos);
+  EXPECT_NE(messageOf([&] { cellArea(bare, "c1"); }).find("no SIZE"), std::string::npos);
   EXPECT_DOUBLE_EQ(cellArea(bare, "c2"), 2.0);
   std::string garbled = folder.file("garbled.lef", "MACRO c1\n  SIZE 1.0 x 2.0 ;\nEND c1\n");
-  EXPECT_NE(errorOf([&] { cellArea(garbled, "c1"); }).find("SIZE"), std::string::npos);
+  EXPECT_NE(messageOf([&] { cellArea(garbled, "c1"); }).find("SIZE"), std::string::npos);
 }
 
 // WRITER
@@ -339,19 +310,19 @@ TEST(LibertyWriter, WritesFileByRename) {
 TEST(LibertyWriter, BadInputFails) {
   Library library = smallLibrary();
   library.cells[0].pins[1].timing[0].cellRise->values.pop_back();
-  EXPECT_NE(errorOf([&] { written(library); }).find("values for its index"), std::string::npos);
+  EXPECT_NE(messageOf([&] { written(library); }).find("values for its index"), std::string::npos);
 
   library = smallLibrary();
   library.cells[0].pins[1].timing[0].cellFall->values[2] = NAN;
-  EXPECT_NE(errorOf([&] { written(library); }).find("not a finite number"), std::string::npos);
+  EXPECT_NE(messageOf([&] { written(library); }).find("not a finite number"), std::string::npos);
 
   library = smallLibrary();
   library.cells[0].pins[1].timing[0].relatedPin = "B";
-  EXPECT_NE(errorOf([&] { written(library); }).find("unknown pin 'B'"), std::string::npos);
+  EXPECT_NE(messageOf([&] { written(library); }).find("unknown pin 'B'"), std::string::npos);
 
   library = smallLibrary();
   library.cells[0].pins[0].riseCapacitance = 0;
-  EXPECT_NE(errorOf([&] { written(library); }).find("no input capacitance"), std::string::npos);
+  EXPECT_NE(messageOf([&] { written(library); }).find("no input capacitance"), std::string::npos);
 
   TempFolder folder;
   std::string path = (folder.path() / "bad.lib").string();

@@ -89,27 +89,6 @@ std::string readText(const std::string& path) {
   return buffer.str();
 }
 
-class ScratchFolder {
- public:
-  ScratchFolder() {
-    const auto* info = testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("wwd_" + std::string(info->test_suite_name()) + "_" + info->name() + "_" + std::to_string(getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~ScratchFolder() { fs::remove_all(path_); }
-  std::string file(const std::string& name, const std::string& text) const {
-    std::string target = (path_ / name).string();
-    std::ofstream(target) << text;
-    return target;
-  }
-  fs::path path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
 }  // namespace
 
 // GROUPS AND ATTRIBUTES
@@ -251,7 +230,7 @@ TEST(LibertyReader, CommentsContinuationsAndLines) {
 }
 
 TEST(LibertyReader, ReadLibertyFromFile) {
-  ScratchFolder folder;
+  TempFolder folder;
   std::string path = folder.file("small.lib", smallText);
   Group library = readLiberty(path);
   EXPECT_EQ(library.source, path);

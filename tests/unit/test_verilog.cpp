@@ -15,40 +15,12 @@
 #include "liberty/kit.hpp"
 #include "liberty/verilog.hpp"
 
+#include "support.hpp"
+
 using namespace wwd::liberty;
 namespace fs = std::filesystem;
 
 namespace {
-
-std::string errorOf(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
-
-// empty folder per test, removed at the end
-class TempFolder {
- public:
-  TempFolder() {
-    const auto* info = testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("wwd_" + std::string(info->test_suite_name()) + "_" + info->name() + "_" + std::to_string(getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~TempFolder() { fs::remove_all(path_); }
-  std::string file(const std::string& name, const std::string& text) const {
-    std::string target = (path_ / name).string();
-    std::ofstream(target) << text;
-    return target;
-  }
-
- private:
-  fs::path path_;
-};
 
 const std::vector<std::string> flopPorts = {"Q", "CLK", "D", "RESET_B", "VPWR", "VGND", "VPB", "VNB"};
 
@@ -123,8 +95,6 @@ std::string verilogOf(const Cell& cell) {
   writeVerilog(cell, out);
   return out.str();
 }
-
-bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 
@@ -236,18 +206,18 @@ TEST(VerilogModel, IntegerPicosecondsRoundBothWays) {
 }
 
 TEST(VerilogModel, DelayPastLimitsFails) {
-  EXPECT_TRUE(contains(errorOf([] { verilogOf(bufferCell(0.4e-12, 0.15e-9)); }), "cell_rise at the specify point rounds to 0 ps"));
-  EXPECT_TRUE(contains(errorOf([] { verilogOf(bufferCell(0.15e-9, 0.4e-12)); }), "cell_fall at the specify point rounds to 0 ps"));
-  EXPECT_TRUE(contains(errorOf([] { verilogOf(bufferCell(-0.6e-12, 0.15e-9)); }), "rounds to -1 ps"));
-  EXPECT_TRUE(contains(errorOf([] { verilogOf(bufferCell(1.001, 0.15e-9)); }), "longer than 1 s"));
+  EXPECT_TRUE(contains(messageOf([] { verilogOf(bufferCell(0.4e-12, 0.15e-9)); }), "cell_rise at the specify point rounds to 0 ps"));
+  EXPECT_TRUE(contains(messageOf([] { verilogOf(bufferCell(0.15e-9, 0.4e-12)); }), "cell_fall at the specify point rounds to 0 ps"));
+  EXPECT_TRUE(contains(messageOf([] { verilogOf(bufferCell(-0.6e-12, 0.15e-9)); }), "rounds to -1 ps"));
+  EXPECT_TRUE(contains(messageOf([] { verilogOf(bufferCell(1.001, 0.15e-9)); }), "longer than 1 s"));
   double nan = std::numeric_limits<double>::quiet_NaN();
   double infinity = std::numeric_limits<double>::infinity();
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(bufferCell(0.15e-9, nan)); }), "cell_fall at the specify point is not a finite"));
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(bufferCell(infinity, 0.15e-9)); }), "not a finite"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(bufferCell(0.15e-9, nan)); }), "cell_fall at the specify point is not a finite"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(bufferCell(infinity, 0.15e-9)); }), "not a finite"));
 
   Cell clear = flopCell();
   clear.pins[3].timing[1].cellFall = delayTable(0.3e-12, 9e-9);
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(clear); }), "clear) cell_fall at the specify point rounds to 0 ps"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(clear); }), "clear) cell_fall at the specify point rounds to 0 ps"));
 }
 
 TEST(VerilogModel, PortOrderAsGiven) {
@@ -279,7 +249,7 @@ TEST(VerilogModel, PortOrderFaultsFail) {
   Cell cell = flopCell();
   auto errorWith = [&](std::vector<std::string> ports) {
     cell.ports = std::move(ports);
-    return errorOf([&] { verilogOf(cell); });
+    return messageOf([&] { verilogOf(cell); });
   };
   EXPECT_TRUE(contains(errorWith({}), "no port order"));
   EXPECT_TRUE(contains(errorWith({"Q", "CLK", "D", "VPWR"}), "pin RESET_B is missing from the port order"));
@@ -298,24 +268,24 @@ TEST(VerilogModel, UnsupportedFormsFail) {
   cell.pins.back().name = "Y";
   cell.pins.back().function = "CLK+D";
   cell.ports = {"Q", "Y", "CLK", "D", "RESET_B"};
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(cell); }), "unsupported character '+'"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(cell); }), "unsupported character '+'"));
 
   cell.pins.back().function = "CLK D";
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(cell); }), "unexpected 'D'"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(cell); }), "unexpected 'D'"));
 
   // a latch cell reaches the writer as an IQ output without an ff group
   Cell latch = flopCell();
   latch.flipFlop.reset();
   latch.pins[3].timing.clear();
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(latch); }), "'IQ'"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(latch); }), "'IQ'"));
 
   Cell both = flopCell();
   both.flipFlop->preset = "!D";
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(both); }), "both clear and preset"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(both); }), "both clear and preset"));
 
   Cell clearWithoutTable = flopCell();
   clearWithoutTable.pins[3].timing[1].cellFall.reset();
-  EXPECT_TRUE(contains(errorOf([&] { verilogOf(clearWithoutTable); }), "cell_fall is missing"));
+  EXPECT_TRUE(contains(messageOf([&] { verilogOf(clearWithoutTable); }), "cell_fall is missing"));
 }
 
 // KIT PORT ORDER
@@ -330,11 +300,11 @@ TEST(KitVerilogPorts, BothCellsFromKit) {
 
 TEST(KitVerilogPorts, MissingCellFails) {
   Kit kit = openKit("sky130hd");
-  EXPECT_TRUE(contains(errorOf([&] { kitVerilogPorts(kit, "sky130_fd_sc_hd__nocell_1"); }),
+  EXPECT_TRUE(contains(messageOf([&] { kitVerilogPorts(kit, "sky130_fd_sc_hd__nocell_1"); }),
                        "has no module sky130_fd_sc_hd__nocell_1"));
   // a prefix of a module name is no match
-  EXPECT_TRUE(contains(errorOf([&] { kitVerilogPorts(kit, "sky130_fd_sc_hd__dfrtp"); }), "has no module"));
-  EXPECT_TRUE(contains(errorOf([&] { kitVerilogPorts(kit, ""); }), "no cell name"));
+  EXPECT_TRUE(contains(messageOf([&] { kitVerilogPorts(kit, "sky130_fd_sc_hd__dfrtp"); }), "has no module"));
+  EXPECT_TRUE(contains(messageOf([&] { kitVerilogPorts(kit, ""); }), "no cell name"));
 }
 
 TEST(KitVerilogPorts, FirstModuleOutsideComments) {
@@ -354,11 +324,11 @@ TEST(KitVerilogPorts, MissingOrGarbledFileFails) {
   TempFolder folder;
   Kit kit;
   kit.verilog = folder.file("gone.v", "") + ".missing";
-  EXPECT_TRUE(contains(errorOf([&] { kitVerilogPorts(kit, "cell_a"); }), "kit Verilog not found"));
+  EXPECT_TRUE(contains(messageOf([&] { kitVerilogPorts(kit, "cell_a"); }), "kit Verilog not found"));
 
   auto errorFor = [&](const std::string& text) {
     kit.verilog = folder.file("cells.v", text);
-    return errorOf([&] { kitVerilogPorts(kit, "cell_a"); });
+    return messageOf([&] { kitVerilogPorts(kit, "cell_a"); });
   };
   EXPECT_TRUE(contains(errorFor("module cell_a (output X, input A);\n"), "entry 'output X' is not a plain name"));
   EXPECT_TRUE(contains(errorFor("module cell_a (X, A,);\n"), "entry '' is not a plain name"));

@@ -20,29 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// empty folder per test, removed at the end
-class ScratchFolder {
- public:
-  ScratchFolder() {
-    const auto* info = testing::UnitTest::GetInstance()->current_test_info();
-    path_ = fs::temp_directory_path() /
-            ("wwd_" + std::string(info->test_suite_name()) + "_" + info->name() + "_" + std::to_string(getpid()));
-    fs::remove_all(path_);
-    fs::create_directories(path_);
-  }
-  ~ScratchFolder() { fs::remove_all(path_); }
-  std::string file(const std::string& name, const std::string& text) const {
-    fs::path target = path_ / name;
-    fs::create_directories(target.parent_path());
-    std::ofstream(target) << text;
-    return target.string();
-  }
-  fs::path path() const { return path_; }
-
- private:
-  fs::path path_;
-};
-
 // restores PDK_ROOT when the test ends
 class PdkRootGuard {
  public:
@@ -257,7 +234,7 @@ TEST(LibertyLimits, FootprintRequired) {
   library.cells[0].footprint = "";
   EXPECT_TRUE(contains(messageOf([&] { written(library); }), "cell test_buf_2 has no cell_footprint"));
 
-  ScratchFolder folder;
+  TempFolder folder;
   std::string path = (folder.path() / "no_footprint.lib").string();
   EXPECT_THROW(writeLiberty(library, path), std::runtime_error);
   EXPECT_TRUE(fs::is_empty(folder.path()));
@@ -289,7 +266,7 @@ TEST(KitFootprint, MissingCellFails) {
 }
 
 TEST(KitFootprint, SmallLibertyCellsInBothOrders) {
-  ScratchFolder folder;
+  TempFolder folder;
   std::string path = folder.file("cells.lib", cellsText);
   EXPECT_EQ(kitFootprint(path, "ab"), "fab");
   EXPECT_EQ(kitFootprint(path, "a"), "fa");
@@ -300,7 +277,7 @@ TEST(KitFootprint, SmallLibertyCellsInBothOrders) {
 }
 
 TEST(KitFootprint, GarbledSmallLibertyFails) {
-  ScratchFolder folder;
+  TempFolder folder;
   std::string colon = folder.file("colon.lib", cellsWith("cell_footprint : \"fa\";", "cell_footprint \"fa\";"));
   std::string message = messageOf([&] { kitFootprint(colon, "a"); });
   EXPECT_TRUE(contains(message, colon + ":16: cannot parse cell_footprint")) << message;
@@ -351,7 +328,7 @@ TEST(KitConditions, ReadFromTheKitFilesAtRunTime) {
   Kit installed = openKit("sky130hd");
 
   // a kit tree of links to the installed one, with small Liberty files of our own
-  ScratchFolder folder;
+  TempFolder folder;
   fs::path top = fs::canonical(root);
   fs::path realLibrary = fs::canonical(fs::path(installed.corners[0].kitLiberty).parent_path());
   fs::path fakeLibrary = folder.path() / realLibrary.lexically_relative(top);
@@ -390,7 +367,7 @@ TEST(KitConditions, ReadFromTheKitFilesAtRunTime) {
 }
 
 TEST(KitConditions, LibraryAttributeOfSmallLiberty) {
-  ScratchFolder folder;
+  TempFolder folder;
   std::string path = folder.file("cells.lib", cellsText);
   EXPECT_EQ(libraryAttribute(path, "default_operating_conditions"), "small_typical");
   // cell_footprint in the comment is not an attribute, and the cells' own are past the first cell
