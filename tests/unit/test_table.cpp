@@ -54,6 +54,15 @@ TEST(Interpolation, OneDimensionalTable) {
   EXPECT_NEAR(table.interpolate(2.5, 0.0), 5.0, 1e-12);
 }
 
+// the 1-D own energy of an input pin is read off its grid by the cycle check
+TEST(Interpolation, OneDimensionalOffGridInFirstAndLastInterval) {
+  Table2D table({10e-12, 100e-12, 1500e-12}, {});
+  table.values = {17.0, 19.0, 25.0};
+  EXPECT_NEAR(table.interpolate(55e-12, 0.0), 18.0, 1e-12);
+  EXPECT_NEAR(table.interpolate(1150e-12, 0.0), 19.0 + 6.0 * 1050.0 / 1400.0, 1e-12);
+  EXPECT_NEAR(table.interpolate(100e-12, 0.0), 19.0, 1e-12);
+}
+
 TEST(Interpolation, MismatchedValuesFail) {
   Table2D table = sampleTable();
   table.values.pop_back();
