@@ -464,13 +464,14 @@ library gives 5.85 pW.
 Cost
 ====
 
-The figures below are from two runs of ``.ci/run`` on fresh clones of commit
-9abc288 with an empty cache, on the eight-core development machine with the
-Debian packages already installed. The first run used every core. The second
-was pinned to two cores with ``taskset -c 0,1`` and ``JOBS=2``. In both, the
-sample and the Verilog models were built byte for byte equal to the
-committed ones, the library check passed and the sign-off run ended
-SIGNOFF OPEN with only the ss and ff libraries open.
+The figures below are from two runs of ``.ci/run`` on fresh clones with an
+empty cache, on the eight-core development machine with the Debian packages
+already installed. The first run (commit 11285d5) used every core. The second
+(commit 5d6adf4, the same decks) was pinned to two cores with
+``taskset -c 0,1``. In both, the sample and the Verilog models were built
+byte for byte equal to the committed ones, the cycle energy check, the
+library check and every read by OpenSTA, Yosys and Icarus passed, and the
+sign-off run ended SIGNOFF OPEN with only the ss and ff libraries open.
 
 .. list-table::
    :header-rows: 1
@@ -479,20 +480,25 @@ SIGNOFF OPEN with only the ss and ff libraries open.
      - Every core (8)
      - Two cores
    * - ngspice runs of the sample
-     - 37
-     - 37
+     - 40
+     - 40
    * - CPU time of those runs
-     - 1227 s
-     - 1323 s
+     - 2605 s
+     - 2422 s
    * - wall time of the sample
-     - 261 s
-     - 677 s
+     - 575 s
+     - 1231 s
    * - wall time of ``.ci/run``
-     - 294 s
-     - 757 s
+     - 689 s
+     - 1425 s
 
-The sample of the first landing took 4132 CPU s in 36 runs. The four decks
-of unseen points of the clear arc (324 points each) are now the longest, at
-about 100 s each, and on eight cores they set the wall time of the sample.
-On two cores the sample takes 11 min 17 s, within the 15 minutes planned for
-it.
+The three decks of input pin energy are 3 of the 40 runs and took 64 s of
+CPU time in the build of lib/tt. The rest of the rise against the previous
+build (37 runs, 1227 CPU s on eight cores and 1323 s on two) comes with the
+machine: the other 37 decks, which differ from the previous ones by one
+more measurement line, took 1.6 times the CPU time in the build of lib/tt
+here (2123 s against 1328 s). On two cores the sample takes 20 min 31 s, past the 15 minutes
+planned for it, and stands in signoff/pending as ``wwd:budget:sample``. The
+whole of ``.ci/run`` took 23 min 45 s of its 60. The four decks of unseen
+points of the clear arc (324 points each) are the longest, and on eight cores
+they set the wall time of the sample.
