@@ -42,15 +42,6 @@ double largerMagnitude(double least, double greatest) {
   return std::fabs(least) >= std::fabs(greatest) ? least : greatest;
 }
 
-namespace {
-
-struct Point {
-  double slew = 0;
-  double load = 0;
-};
-
-using Values = std::map<std::string, double>;
-
 void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunResult& result,
                  std::size_t b, std::size_t j, const std::string& where) {
   const Sequence& sequence = block.sequences.at(j);
@@ -66,6 +57,37 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
     }
   }
 }
+
+double eventEnergy(const DeckSetup& setup, const Block& block, const spice::RunResult& result, std::size_t b,
+                   std::size_t j, std::size_t e, const std::string& where) {
+  auto get = [&](const std::string& quantity) {
+    return result.values.at(printedName(quantity + "_e" + std::to_string(e), b, j)).front();
+  };
+  const Sequence& sequence = block.sequences.at(j);
+  const OutputEvent& event = sequence.events.at(e);
+  const PinWave* related = nullptr;
+  for (const PinWave& wave : sequence.waves)
+    if (wave.pin == sequence.relatedPin) related = &wave;
+  if (!related) throw std::logic_error(where + ": no wave for the related pin " + sequence.relatedPin);
+  const PinEdge& edge = related->edges.at(event.relatedEdge);
+
+  checkEnergyWindow(largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
+                    where + ", " + event.powerTable);
+  double start = edge.time - rampOf(setup, block.slew, edge.high) / 2;
+  double window = event.windowEnd - start;
+  double supplyCharge = -(get("qvdd") + get("qvpb"));
+  double quietCurrent = -(get("ivdd") + get("ivpb"));
+  return setup.vdd * supplyCharge - setup.vdd * quietCurrent * window;
+}
+
+namespace {
+
+struct Point {
+  double slew = 0;
+  double load = 0;
+};
+
+using Values = std::map<std::string, double>;
 
 // Simulated points of one arc, every side state, merged to the worst state per table.
 class ArcData {
@@ -169,24 +191,12 @@ class ArcData {
       return result.values.at(printedName(quantity + "_e" + std::to_string(e), b, j)).front();
     };
     const Sequence& sequence = block.sequences.at(j);
-    const PinWave* related = nullptr;
-    for (const PinWave& wave : sequence.waves)
-      if (wave.pin == sequence.relatedPin) related = &wave;
-
     Values values;
     double vdd = setup_.vdd;
     for (std::size_t e = 0; e < sequence.events.size(); ++e) {
       const OutputEvent& event = sequence.events[e];
-      const PinEdge& edge = related->edges.at(event.relatedEdge);
-      double start = edge.time - rampOf(setup_, block.slew, edge.high) / 2;
-      double window = event.windowEnd - start;
-      double supplyCharge = -(get("qvdd", e) + get("qvpb", e));
-      double quietCurrent = -(get("ivdd", e) + get("ivpb", e));
-      double energy = vdd * supplyCharge - vdd * quietCurrent * window;
+      double energy = eventEnergy(setup_, block, result, b, j, e, where);
       if (event.rising) energy -= block.loads[j] * vdd * vdd;
-
-      checkEnergyWindow(largerMagnitude(get("ipeak", e), get("imax", e)), get("ivdd", e), get("iend", e),
-                        std::string(where) + ", " + event.powerTable);
 
       values[event.delayTable] = get("delay", e);
       values[event.slewTable] = get("slew", e) / setup_.header.slewDerate;
@@ -465,7 +475,6 @@ liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpe
   if (runner.replaying()) return power;
   power.risePower = liberty::Table(slews, {});
   power.fallPower = liberty::Table(slews, {});
-  double vdd = setup.vdd;
   for (std::size_t k = 0; k < slews.size(); ++k) {
     std::vector<double> rise, fall;
     for (std::size_t s = 0; s < spec.states.size(); ++s) {
@@ -479,17 +488,8 @@ liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpe
       for (const PinWave& candidate : sequence.waves)
         if (candidate.pin == spec.pin) wave = &candidate;
       for (std::size_t e = 0; e < sequence.events.size(); ++e) {
-        auto get = [&](const std::string& quantity) {
-          return result.values.at(printedName(quantity + "_e" + std::to_string(e), b, 0)).front();
-        };
-        const OutputEvent& event = sequence.events[e];
-        const PinEdge& edge = wave->edges.at(event.relatedEdge);
-        double start = edge.time - rampOf(setup, slews[k], edge.high) / 2;
-        double window = event.windowEnd - start;
-        checkEnergyWindow(largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
-                          std::string(where) + ", " + event.powerTable);
-        double energy = -vdd * (get("qvdd") + get("qvpb")) + vdd * (get("ivdd") + get("ivpb")) * window;
-        (edge.high ? rise : fall).push_back(energy);
+        bool rising = wave->edges.at(sequence.events[e].relatedEdge).high;
+        (rising ? rise : fall).push_back(eventEnergy(setup, blocks[b], result, b, 0, e, where));
       }
     }
     if (rise.size() != spec.states.size() || fall.size() != spec.states.size())

@@ -73,6 +73,18 @@ void checkEnergyWindow(double peak, double start, double end, const std::string&
 // the one of the least and the greatest supply current with the larger magnitude
 double largerMagnitude(double least, double greatest);
 
+// Every level check of point j of block b; a level on the wrong side of 10% or
+// 90% of the supply is an error naming where
+void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunResult& result, std::size_t b,
+                 std::size_t j, const std::string& where);
+
+// Supply energy of event e of point j of block b above leakage: the charge
+// over the event's window times the supply, less the quiet current before it
+// over the window, once the window has passed checkEnergyWindow. The load's
+// C V^2 is left to the caller.
+double eventEnergy(const DeckSetup& setup, const Block& block, const spice::RunResult& result, std::size_t b,
+                   std::size_t j, std::size_t e, const std::string& where);
+
 // index of the largest value: the side state a delay, transition or energy
 // table takes at one point
 std::size_t slowestState(const std::vector<double>& values);

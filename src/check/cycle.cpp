@@ -109,25 +109,9 @@ CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOption
   request.label = flopName + " two clock periods";
   spice::RunResult run = decks.run({request}).front();
 
-  const charz::Sequence& sequence = block.sequences.front();
-  for (std::size_t n = 0; n < sequence.checks.size(); ++n) {
-    double level = run.values.at(charz::printedName("level_" + std::to_string(n), 0, 0)).front();
-    const charz::LevelCheck& check = sequence.checks[n];
-    if (check.high ? !(level > 0.9 * setup.vdd) : !(level < 0.1 * setup.vdd)) {
-      char text[160];
-      std::snprintf(text, sizeof text, "cycle energy run: Q is %.3f V at %.4g s, expected %s", level, check.time,
-                    check.high ? "high" : "low");
-      throw std::runtime_error(text);
-    }
-  }
-  auto get = [&](const std::string& quantity) { return run.values.at(charz::printedName(quantity + "_e0", 0, 0)).front(); };
-  charz::checkEnergyWindow(charz::largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
-                           "cycle energy run");
-  double start = sequence.waves[0].edges[0].time - charz::rampOf(setup, result.slew, true) / 2;
-  double window = sequence.stop - start;
+  charz::checkLevels(setup, block, run, 0, 0, "cycle energy run");
   double vdd = setup.vdd;
-  result.simulated = -vdd * (get("qvdd") + get("qvpb")) + vdd * (get("ivdd") + get("ivpb")) * window -
-                     result.load * vdd * vdd;
+  result.simulated = charz::eventEnergy(setup, block, run, 0, 0, 0, "cycle energy run") - result.load * vdd * vdd;
   return result;
 }
 

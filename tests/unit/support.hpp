@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -48,4 +49,24 @@ class TempFolder {
 
  private:
   std::filesystem::path path_;
+};
+
+// restores PDK_ROOT when the test ends
+class PdkRootGuard {
+ public:
+  PdkRootGuard() {
+    const char* value = std::getenv("PDK_ROOT");
+    if (value) saved_ = value;
+    hadValue_ = value != nullptr;
+  }
+  ~PdkRootGuard() {
+    if (hadValue_) setenv("PDK_ROOT", saved_.c_str(), 1);
+    else unsetenv("PDK_ROOT");
+  }
+  PdkRootGuard(const PdkRootGuard&) = delete;
+  PdkRootGuard& operator=(const PdkRootGuard&) = delete;
+
+ private:
+  std::string saved_;
+  bool hadValue_ = false;
 };

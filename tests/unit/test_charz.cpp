@@ -207,6 +207,15 @@ TEST_F(KnownCell, RiseAndFallCapacitanceDifferByTheMillerCharge) {
   EXPECT_NEAR(pins[0].fallCapacitance, 4e-15, 0.04e-15);
 }
 
+// The fall window ends 1 ns before the stop of the capacitance sequence less
+// its tail, so a tail of 1 ns or more would integrate past the transient.
+TEST_F(KnownCell, CapacitanceTailPastTheStopFails) {
+  setup.capacitanceTail = 0.99e-9;
+  EXPECT_EQ(measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9).size(), 1u);
+  setup.capacitanceTail = 1.01e-9;
+  EXPECT_THROW(measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9), std::invalid_argument);
+}
+
 // A 10 fF capacitor from VPWR to a node that follows A gives back C V^2 to the
 // supply on the rise of A and takes it on the fall: -32.4 fJ and 32.4 fJ. The
 // node follows through 1 kohm so that the supply current has no step at the

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "liberty/kit.hpp"
+#include "support.hpp"
 
 using namespace wwd::liberty;
 
@@ -19,24 +20,6 @@ std::string errorOf(void (*action)()) {
   }
   return "";
 }
-
-// restores PDK_ROOT when the test ends
-class PdkRootGuard {
- public:
-  PdkRootGuard() {
-    const char* value = std::getenv("PDK_ROOT");
-    if (value) saved_ = value;
-    hadValue_ = value != nullptr;
-  }
-  ~PdkRootGuard() {
-    if (hadValue_) setenv("PDK_ROOT", saved_.c_str(), 1);
-    else unsetenv("PDK_ROOT");
-  }
-
- private:
-  std::string saved_;
-  bool hadValue_ = false;
-};
 
 }  // namespace
 

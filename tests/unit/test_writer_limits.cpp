@@ -20,24 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// restores PDK_ROOT when the test ends
-class PdkRootGuard {
- public:
-  PdkRootGuard() {
-    const char* value = std::getenv("PDK_ROOT");
-    if (value) saved_ = value;
-    hadValue_ = value != nullptr;
-  }
-  ~PdkRootGuard() {
-    if (hadValue_) setenv("PDK_ROOT", saved_.c_str(), 1);
-    else unsetenv("PDK_ROOT");
-  }
-
- private:
-  std::string saved_;
-  bool hadValue_ = false;
-};
-
 Library bufferLibrary(const std::string& timeUnit, double timeScale) {
   Library library;
   library.name = "wwd_limits_tt";
