@@ -224,8 +224,8 @@ std::vector<Point> cross(const std::vector<double>& slews, const std::vector<dou
   return points;
 }
 
-Table2D assemble(const ArcData& data, const std::string& table, const Grid& grid) {
-  Table2D result(grid.slews, grid.loads);
+liberty::Table assemble(const ArcData& data, const std::string& table, const Grid& grid) {
+  liberty::Table result(grid.slews, grid.loads);
   for (std::size_t i = 0; i < grid.slews.size(); ++i)
     for (std::size_t j = 0; j < grid.loads.size(); ++j)
       result.at(i, j) = data.value(table, {grid.slews[i], grid.loads[j]});
@@ -283,7 +283,7 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
     if (runner.replaying()) {
       insertion = recordedInsertion(options.replayInsertions, cell, arc, round);
     } else {
-      std::vector<Table2D> tables;
+      std::vector<liberty::Table> tables;
       std::vector<std::vector<double>> measured;
       for (const std::string& table : arc.tables) {
         tables.push_back(assemble(data, table, grid));
@@ -317,7 +317,7 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
   outcome.power.relatedPin = arc.relatedPin;
 
   for (const std::string& name : arc.tables) {
-    Table2D table = assemble(data, name, grid);
+    liberty::Table table = assemble(data, name, grid);
     TableResult result;
     result.cell = cell.name;
     result.arc = arc.name;

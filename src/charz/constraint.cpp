@@ -398,7 +398,7 @@ ConstraintTable measureConstraint(const CellSpec& cell, const ConstraintSpec& sp
   spice::RunResult result = runner.run({request}).front();
 
   ConstraintTable table;
-  table.table = Table2D(relatedSlews, pulse ? std::vector<double>{} : constrainedSlews);
+  table.table = liberty::Table(relatedSlews, pulse ? std::vector<double>{} : constrainedSlews);
   table.rule = constraintRule(cell, spec, spec.sequence(spec, constraintTiming(setup, cell, points.front(), load)));
   if (runner.replaying()) return table;
   for (std::size_t p = 0; p < points.size(); ++p) {

@@ -63,7 +63,7 @@ BisectionOutcome decodeBisection(const DeckSetup& setup, const ConstraintSequenc
                                  const spice::RunResult& result, std::size_t p, const std::string& where);
 
 struct ConstraintTable {
-  Table2D table;             // index1 related slews, index2 constrained slews (empty for a pulse width)
+  liberty::Table table;             // index1 related slews, index2 constrained slews (empty for a pulse width)
   ConstraintRule rule = ConstraintRule::PushOut;
   int floorPoints = 0;
 };

@@ -21,7 +21,7 @@ std::vector<Probe> refinementPoints(const Grid& grid) {
   return probes;
 }
 
-Insertion chooseInsertion(const Grid& grid, const std::vector<Table2D>& tables,
+Insertion chooseInsertion(const Grid& grid, const std::vector<liberty::Table>& tables,
                           const std::vector<Probe>& probes,
                           const std::vector<std::vector<double>>& measured, int maxPerIndex,
                           double fraction, double absolute) {

@@ -37,7 +37,7 @@ struct Insertion {
 // Picks at most one new index value per axis: the log-midpoint whose probes
 // miss by the largest share of half the arc bound, when that share exceeds 1.
 // measured[t][p] is table t simulated at probe p; every table shares the grid.
-Insertion chooseInsertion(const Grid& grid, const std::vector<Table2D>& tables,
+Insertion chooseInsertion(const Grid& grid, const std::vector<liberty::Table>& tables,
                           const std::vector<Probe>& probes,
                           const std::vector<std::vector<double>>& measured,
                           int maxPerIndex = 4, double fraction = 0.05,

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "charz/table.hpp"
+#include "liberty/table.hpp"
 
 namespace wwd::liberty {
 
@@ -39,7 +39,6 @@ struct Header {
 };
 
 // Tables hold SI values: seconds, farads, joules. index2 is empty for 1-D tables.
-using Table = charz::Table2D;
 
 struct TimingArc {
   std::string relatedPin;

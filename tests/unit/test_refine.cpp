@@ -11,8 +11,8 @@ namespace {
 // a flat 100 ps table on a 3 by 3 grid; half the bound there is 2.5 ps
 Grid flatGrid() { return Grid{{10e-12, 100e-12, 1000e-12}, {1e-15, 10e-15, 100e-15}}; }
 
-Table2D flatTable(const Grid& grid) {
-  Table2D table(grid.slews, grid.loads);
+wwd::liberty::Table flatTable(const Grid& grid) {
+  wwd::liberty::Table table(grid.slews, grid.loads);
   for (double& value : table.values) value = 100e-12;
   return table;
 }

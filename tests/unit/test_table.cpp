@@ -2,13 +2,13 @@
 
 #include "charz/table.hpp"
 
-using wwd::charz::Table2D;
+using wwd::liberty::Table;
 
 namespace {
 
 // corners 10, 20 / 40, 80 on a 3 by 3 table whose entries all differ
-Table2D sampleTable() {
-  Table2D table({1.0, 2.0, 4.0}, {10.0, 20.0, 40.0});
+Table sampleTable() {
+  Table table({1.0, 2.0, 4.0}, {10.0, 20.0, 40.0});
   double values[3][3] = {{10, 20, 35}, {40, 80, 150}, {90, 170, 400}};
   for (int i = 0; i < 3; ++i)
     for (int j = 0; j < 3; ++j) table.at(i, j) = values[i][j];
@@ -18,20 +18,20 @@ Table2D sampleTable() {
 }  // namespace
 
 TEST(Interpolation, OnGridReturnsEntries) {
-  Table2D table = sampleTable();
+  Table table = sampleTable();
   EXPECT_DOUBLE_EQ(table.interpolate(2.0, 20.0), 80.0);
   EXPECT_DOUBLE_EQ(table.interpolate(4.0, 40.0), 400.0);
 }
 
 TEST(Interpolation, OffGridInBothAxesFirstInterval) {
-  Table2D table = sampleTable();
+  Table table = sampleTable();
   // x = 1.5 (half way), y = 12.5 (quarter way): by hand
   // low row 10 + 0.25 * 10 = 12.5, high row 40 + 0.25 * 40 = 50, then 31.25
   EXPECT_NEAR(table.interpolate(1.5, 12.5), 31.25, 1e-12);
 }
 
 TEST(Interpolation, OffGridInTheLastIntervalOfBothAxes) {
-  Table2D table = sampleTable();
+  Table table = sampleTable();
   // x = 3 (half of [2, 4]), y = 30 (half of [20, 40])
   // row 2: 80 + 0.5 * 70 = 115, row 4: 170 + 0.5 * 230 = 285, then 200
   EXPECT_NEAR(table.interpolate(3.0, 30.0), 200.0, 1e-12);
@@ -40,7 +40,7 @@ TEST(Interpolation, OffGridInTheLastIntervalOfBothAxes) {
 }
 
 TEST(Interpolation, ExtrapolatesFromTheEndIntervals) {
-  Table2D table = sampleTable();
+  Table table = sampleTable();
   // x = 5 continues the [2, 4] slope: at y = 40, 150 + 1.5 * 250 = 525
   EXPECT_NEAR(table.interpolate(5.0, 40.0), 525.0, 1e-12);
   // x = 0.5 below the first point: at y = 10, 10 - 0.5 * 30 = -5
@@ -48,7 +48,7 @@ TEST(Interpolation, ExtrapolatesFromTheEndIntervals) {
 }
 
 TEST(Interpolation, OneDimensionalTable) {
-  Table2D table({1.0, 3.0}, {});
+  Table table({1.0, 3.0}, {});
   table.at(0, 0) = 2.0;
   table.at(1, 0) = 6.0;
   EXPECT_NEAR(table.interpolate(2.5, 0.0), 5.0, 1e-12);
@@ -56,7 +56,7 @@ TEST(Interpolation, OneDimensionalTable) {
 
 // the 1-D own energy of an input pin is read off its grid by the cycle check
 TEST(Interpolation, OneDimensionalOffGridInFirstAndLastInterval) {
-  Table2D table({10e-12, 100e-12, 1500e-12}, {});
+  Table table({10e-12, 100e-12, 1500e-12}, {});
   table.values = {17.0, 19.0, 25.0};
   EXPECT_NEAR(table.interpolate(55e-12, 0.0), 18.0, 1e-12);
   EXPECT_NEAR(table.interpolate(1150e-12, 0.0), 19.0 + 6.0 * 1050.0 / 1400.0, 1e-12);
@@ -64,7 +64,7 @@ TEST(Interpolation, OneDimensionalOffGridInFirstAndLastInterval) {
 }
 
 TEST(Interpolation, MismatchedValuesFail) {
-  Table2D table = sampleTable();
+  Table table = sampleTable();
   table.values.pop_back();
   EXPECT_THROW(table.interpolate(1.5, 15.0), std::logic_error);
 }
