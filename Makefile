@@ -20,13 +20,13 @@ build:
 extract:
 	signoff extract signoff/wuwiredelay.toml $(CELLS) --to $(BUILD)/extracted
 
-# main job: the CI sample at tt, its unseen-points gate, the energy of two
+# main job: the CI sample at tt, its interpolation check, the energy of two
 # clock periods against their own run, the timing checks against a second
 # bisection, and the reads of OpenSTA, Yosys and Icarus
 sample: build extract
 	$(SHELL_BIN) tcl/charz.tcl -corner tt -cells "$(SAMPLE_CELLS)" -library wuwiredelay_sample_tt \
 	  -out $(BUILD)/sample -verilog $(BUILD)/verilog -jobs $(JOBS) -command "make sample"
-	$(SHELL_BIN) tcl/gate.tcl -report $(BUILD)/sample/report.txt -liberty $(SAMPLE)
+	$(SHELL_BIN) tcl/interpolation.tcl -report $(BUILD)/sample/report.txt -liberty $(SAMPLE)
 	$(SHELL_BIN) tcl/cycle_energy.tcl -liberty $(SAMPLE)
 	$(SHELL_BIN) tcl/second_bisection.tcl -liberty $(SAMPLE) -jobs $(JOBS)
 	tests/map/map_dfrtp.sh $(SAMPLE)
@@ -41,7 +41,7 @@ lib: build extract
 	$(SHELL_BIN) tcl/charz.tcl -corner $(CORNER) -cells "$(CELLS)" -library wuwiredelay_$(CORNER) \
 	  -out $(BUILD)/lib/$(CORNER) -verilog $(BUILD)/lib/$(CORNER)/verilog -jobs $(JOBS) \
 	  -command "make lib CORNER=$(CORNER)"
-	$(SHELL_BIN) tcl/gate.tcl -report $(BUILD)/lib/$(CORNER)/report.txt \
+	$(SHELL_BIN) tcl/interpolation.tcl -report $(BUILD)/lib/$(CORNER)/report.txt \
 	  -liberty $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib
 	mkdir -p lib/$(CORNER)
 	cp $(BUILD)/lib/$(CORNER)/wuwiredelay_$(CORNER).lib $(BUILD)/lib/$(CORNER)/report.txt lib/$(CORNER)/

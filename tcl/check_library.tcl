@@ -1,4 +1,8 @@
 # wuwiredelay tcl/check_library.tcl: every committed full library against its report
+if {[catch {flow_options tcl/check_library.tcl $argv {}} option]} {
+  puts stderr $option
+  exit 2
+}
 set failed 0
 set libraries [lsort [glob -nocomplain lib/*/*.lib]]
 if {[llength $libraries] == 0} {

@@ -1,12 +1,13 @@
-# wuwiredelay tcl/cycle_energy.tcl -liberty FILE [-jobs N]: written energies of two dfrtp_4 clock periods against their own run
-array set option {-jobs 1}
-array set option $argv
-if {![info exists option(-liberty)]} {
-  puts "usage: tcl/cycle_energy.tcl -liberty FILE \[-jobs N\]"
-  exit 1
+# wuwiredelay tcl/cycle_energy.tcl -help lists the options
+if {[catch {flow_options tcl/cycle_energy.tcl $argv {
+  {-liberty file  required {} "written library; its energies of two dfrtp_4 clock periods against their own run"}
+  {-jobs    count optional 1  "ngspice runs at once"}
+}} option]} {
+  puts stderr $option
+  exit 2
 }
-if {[catch {check_cycle_energy -liberty $option(-liberty) -netlists build/extracted -models build/models \
-              -cache build/cache -runs build/runs/cycle -jobs $option(-jobs)} verdict]} {
+if {[catch {check_cycle_energy -liberty [dict get $option -liberty] -netlists build/extracted -models build/models \
+              -cache build/cache -runs build/runs/cycle -jobs [dict get $option -jobs]} verdict]} {
   puts $verdict
   puts "cycle energy: FAIL"
   exit 1

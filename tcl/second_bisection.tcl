@@ -1,12 +1,13 @@
-# wuwiredelay tcl/second_bisection.tcl -liberty FILE [-jobs N]: every dfrtp_4 timing check of the library at one point against an 18-step bisection
-array set option {-jobs 1}
-array set option $argv
-if {![info exists option(-liberty)]} {
-  puts "usage: tcl/second_bisection.tcl -liberty FILE \[-jobs N\]"
-  exit 1
+# wuwiredelay tcl/second_bisection.tcl -help lists the options
+if {[catch {flow_options tcl/second_bisection.tcl $argv {
+  {-liberty file  required {} "written library; every dfrtp_4 timing check at one point against an 18-step bisection"}
+  {-jobs    count optional 1  "ngspice runs at once"}
+}} option]} {
+  puts stderr $option
+  exit 2
 }
-if {[catch {check_second_bisection -liberty $option(-liberty) -steps 18 -netlists build/extracted \
-              -models build/models -cache build/cache -runs build/runs/bisection -jobs $option(-jobs)} verdict]} {
+if {[catch {check_second_bisection -liberty [dict get $option -liberty] -steps 18 -netlists build/extracted \
+              -models build/models -cache build/cache -runs build/runs/bisection -jobs [dict get $option -jobs]} verdict]} {
   puts $verdict
   puts "second bisection: FAIL"
   exit 1

@@ -1,9 +1,14 @@
 # wuwiredelay tcl/study_settings.tcl [-jobs N]: every arc of the sample cells at
 # four points with the old deck settings and the new, as an RST table on stdout
 source [file join [file dirname [info script]] settings_verdict.tcl]
-array set option $argv
+if {[catch {flow_options tcl/study_settings.tcl $argv {
+  {-jobs count optional {} "ngspice runs at once"}
+}} option]} {
+  puts stderr $option
+  exit 2
+}
 set jobs {}
-if {[info exists option(-jobs)]} { set jobs [list -jobs $option(-jobs)] }
+if {[dict exists $option -jobs]} { set jobs [list -jobs [dict get $option -jobs]] }
 set cells {sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4}
 set points {{1e-11 5e-16} {1.2247e-10 1.5811e-14} {1.5e-9 5e-13} {1.5e-9 5e-16}}
 

@@ -1,12 +1,9 @@
 #include "tcl/commands.hpp"
 
 #include <filesystem>
-#include <cstdlib>
-#include <fstream>
+#include <sstream>
 #include <map>
 #include <memory>
-#include <set>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -17,6 +14,9 @@
 #include "check/library.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
+#include "tcl/arguments.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::tcl {
 
@@ -32,31 +32,104 @@ Session& session() {
   return state;
 }
 
-// -key value pairs and bare flags; anything else is an error naming the command
-std::map<std::string, std::string> options(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[],
-                                           const std::set<std::string>& keys,
-                                           std::vector<std::string>& positional) {
-  std::map<std::string, std::string> found;
-  std::string command = Tcl_GetString(objv[0]);
-  for (int k = 1; k < objc; ++k) {
-    std::string word = Tcl_GetString(objv[k]);
-    if (!word.empty() && word[0] == '-' && word.size() > 1 && !std::isdigit((unsigned char)word[1])) {
-      if (!keys.count(word)) throw std::invalid_argument(command + ": unknown option " + word);
-      if (k + 1 >= objc) throw std::invalid_argument(command + ": " + word + " needs a value");
-      found[word] = Tcl_GetString(objv[++k]);
-    } else {
-      positional.push_back(word);
-    }
-  }
-  (void)interp;
-  return found;
+// COMMAND TABLE
+
+std::vector<OptionSpec> deckOptions() {
+  return {
+      {"-kit", Kind::Kit, "process kit", "sky130hd"},
+      {"-corner", Kind::Corner, "corner of the kit", "tt"},
+      {"-netlists", Kind::Folder, "folder of the extracted cell netlists", "build/extracted"},
+      {"-models", Kind::Path, "folder of the reduced model includes", "build/models"},
+      {"-runs", Kind::Path, "run folders, one a worker", "build/runs"},
+      {"-cache", Kind::Path, "cache of ngspice results", "build/cache"},
+      {"-jobs", Kind::Count, "ngspice runs at once", "the core count"},
+      {"-launcher", Kind::Text, "command prefix of every ngspice run"},
+      {"-progress", Kind::Flag, "a line on stderr for every finished run", "0"},
+  };
+}
+
+CommandSpec withDeckOptions(CommandSpec spec, const std::string& left = "") {
+  for (const OptionSpec& option : deckOptions())
+    if (option.name != left) spec.options.push_back(option);
+  return spec;
+}
+
+const std::vector<CommandSpec>& commandSpecs() {
+  static const std::vector<CommandSpec> specs = {
+      withDeckOptions({"characterise_cells",
+                       "Characterises cells in ngspice and keeps the result for the write commands.",
+                       {{"-cells", Kind::Cells, "cells with a characterisation recipe", "", true},
+                        {"-library", Kind::Text, "library name", "wuwiredelay_CORNER"},
+                        {"-points", Kind::Count, "points on each axis before refinement", "7"},
+                        {"-min_slew", Kind::Time, "least input slew of the tables", "10ps"},
+                        {"-max_slew", Kind::Time, "greatest input slew of the tables", "1.5ns"},
+                        {"-min_load", Kind::Capacitance, "least output load of the tables", "0.5fF"}}}),
+      withDeckOptions({"measure_arc_points",
+                       "Measures every arc of the cells at single points, from the slowest side state.",
+                       {{"-cells", Kind::Cells, "cells with a characterisation recipe", "", true},
+                        {"-at", Kind::Points, "points as {SLEW LOAD} in seconds and farads", "", true},
+                        {"-settings", Kind::Choice, "deck settings", "new", false, {"new", "old"}}}}),
+      {"write_liberty",
+       "Writes the Liberty of the last characterisation.",
+       {{"-comment", Kind::Text, "comment line at the top"}},
+       {{"FILE", Kind::Path, "Liberty file to write"}}},
+      {"write_verilog_models",
+       "Writes one Verilog model per cell of the last characterisation.",
+       {{"-comment", Kind::Text, "comment line at the top of each model"}},
+       {{"DIR", Kind::Path, "folder to write CELL.v into"}}},
+      {"write_charz_report",
+       "Writes the report of the last characterisation with the SHA-256 of the library it judges.",
+       {{"-liberty", Kind::File, "written library", "", true},
+        {"-command", Kind::Text, "command that built the library", "", true},
+        {"-commit", Kind::Text, "commit of the sources", "", true}},
+       {{"FILE", Kind::Path, "report to write"}}},
+      {"check_interpolation",
+       "Holds each written table to its error at the unseen points of the report.",
+       {{"-report", Kind::File, "characterisation report", "", true},
+        {"-liberty", Kind::File, "written library", "", true},
+        {"-pending", Kind::File, "list of unmet figures", "", true}}},
+      withDeckOptions({"check_library",
+                       "Holds a committed library to its report and replays its deck keys without simulating.",
+                       {{"-liberty", Kind::File, "committed library", "", true},
+                        {"-report", Kind::File, "its report", "", true},
+                        {"-pending", Kind::File, "list of unmet figures", "", true},
+                        {"-sample", Kind::File, "committed sample library cut from it"},
+                        {"-decks", Kind::Folder, "deck templates", "decks/charz of the source tree"}}},
+                      "-corner"),
+      withDeckOptions({"check_cycle_energy",
+                       "Simulates two dfrtp_4 clock periods and compares their energy with the written tables.",
+                       {{"-liberty", Kind::File, "written library", "", true},
+                        {"-cells", Kind::Cells, "cells to check", "sky130_fd_sc_hd__dfrtp_4"}}}),
+      withDeckOptions({"check_second_bisection",
+                       "Bisects every timing check table again at one point with another step count.",
+                       {{"-liberty", Kind::File, "written library", "", true},
+                        {"-steps", Kind::Count, "bisection steps, not the library's", "18"},
+                        {"-cells", Kind::Cells, "cells to check", "sky130_fd_sc_hd__dfrtp_4"}}}),
+      {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
+      {"flow_options",
+       "Checks the options of a flow script by a table of {OPTION KIND required|optional DEFAULT HELP} rows and "
+       "returns them as a dict.",
+       {},
+       {{"SCRIPT", Kind::Text, "flow name for messages"},
+        {"ARGV", Kind::List, "options given to the flow"},
+        {"TABLE", Kind::List, "option table"}}},
+  };
+  return specs;
+}
+
+const CommandSpec& commandSpec(const std::string& name) {
+  for (const CommandSpec& spec : commandSpecs())
+    if (spec.name == name) return spec;
+  report::error(2140, "no command {}", name);
 }
 
 std::vector<std::string> listOf(Tcl_Interp* interp, const std::string& text) {
   int count = 0;
   const char** items = nullptr;
-  if (Tcl_SplitList(interp, text.c_str(), &count, &items) != TCL_OK)
-    throw std::invalid_argument("not a Tcl list: " + text);
+  if (Tcl_SplitList(interp, text.c_str(), &count, &items) != TCL_OK) {
+    Tcl_ResetResult(interp);
+    report::error(2147, "not a Tcl list: '{}'", text);
+  }
   std::vector<std::string> result(items, items + count);
   Tcl_Free((char*)items);
   return result;
@@ -64,6 +137,10 @@ std::vector<std::string> listOf(Tcl_Interp* interp, const std::string& text) {
 
 int fail(Tcl_Interp* interp, const std::exception& error) {
   Tcl_SetObjResult(interp, Tcl_NewStringObj(error.what(), -1));
+  if (const auto* numbered = dynamic_cast<const report::Error*>(&error)) {
+    std::string id = std::to_string(numbered->id());
+    Tcl_SetErrorCode(interp, "WWD", id.c_str(), (char*)nullptr);
+  }
   return TCL_ERROR;
 }
 
@@ -76,60 +153,50 @@ int verdict(Tcl_Interp* interp, const check::GateResult& result) {
 }
 
 const charz::CharzResult& characterised() {
-  if (!session().characterised) throw std::runtime_error("no characterisation yet; run characterise_cells first");
+  if (!session().characterised) report::error(2141, "no characterisation yet; run characterise_cells first");
   return *session().characterised;
 }
 
-double positiveNumber(const std::string& option, const std::string& text) {
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !(value > 0))
-    throw std::invalid_argument(option + " needs a positive number, not '" + text + "'");
-  return value;
+// Parses objv by the command's table; with -help the usage is the result and
+// the command does nothing else.
+bool parsed(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[], Arguments& arguments) {
+  const CommandSpec& spec = commandSpec(Tcl_GetString(objv[0]));
+  arguments = parseArguments(interp, spec, objc, objv);
+  if (arguments.help) Tcl_SetObjResult(interp, Tcl_NewStringObj(helpText(spec).c_str(), -1));
+  return !arguments.help;
 }
-
-int positiveCount(const std::string& option, const std::string& text) {
-  double value = positiveNumber(option, text);
-  if (value > 1e6 || value != double(int(value))) throw std::invalid_argument(option + " needs a whole number, not '" + text + "'");
-  return int(value);
-}
-
-const std::set<std::string> charzKeys = {"-cells", "-kit", "-corner", "-netlists", "-jobs", "-launcher", "-runs",
-                                         "-cache", "-points", "-models", "-progress", "-library"};
 
 // options shared by the commands that fill characterisation decks
-charz::CharzOptions charzOptions(Tcl_Interp* interp, std::map<std::string, std::string>& given) {
+charz::CharzOptions charzOptions(const Arguments& given) {
   charz::CharzOptions options;
-  if (given.count("-cells")) options.cells = listOf(interp, given["-cells"]);
-  if (given.count("-kit")) options.kit = given["-kit"];
-  if (given.count("-corner")) options.corner = given["-corner"];
-  if (given.count("-library")) options.libraryName = given["-library"];
-  if (given.count("-netlists")) options.netlistDir = given["-netlists"];
-  if (given.count("-jobs")) options.runner.jobs = positiveCount("-jobs", given["-jobs"]);
-  if (given.count("-launcher")) options.runner.launcher = given["-launcher"];
-  if (given.count("-runs")) options.runner.workDir = given["-runs"];
-  if (given.count("-cache")) options.runner.cacheDir = given["-cache"];
-  if (given.count("-points")) options.initialPoints = std::size_t(positiveCount("-points", given["-points"]));
-  if (given.count("-models")) options.modelDir = given["-models"];
-  if (given.count("-progress")) {
-    const std::string& flag = given["-progress"];
-    if (flag != "0" && flag != "1") throw std::invalid_argument("-progress takes 0 or 1, not '" + flag + "'");
-    options.runner.progress = flag == "1";
-  }
+  if (given.has("-cells")) options.cells = given.list("-cells");
+  if (given.has("-kit")) options.kit = given.text("-kit");
+  if (given.has("-corner")) options.corner = given.text("-corner");
+  if (given.has("-library")) options.libraryName = given.text("-library");
+  if (given.has("-netlists")) options.netlistDir = given.text("-netlists");
+  if (given.has("-jobs")) options.runner.jobs = given.count("-jobs");
+  if (given.has("-launcher")) options.runner.launcher = given.text("-launcher");
+  if (given.has("-runs")) options.runner.workDir = given.text("-runs");
+  if (given.has("-cache")) options.runner.cacheDir = given.text("-cache");
+  if (given.has("-points")) options.initialPoints = std::size_t(given.count("-points"));
+  if (given.has("-models")) options.modelDir = given.text("-models");
+  if (given.has("-progress")) options.runner.progress = given.flag("-progress");
+  if (given.has("-min_slew")) options.minSlew = given.number("-min_slew");
+  if (given.has("-max_slew")) options.maxSlew = given.number("-max_slew");
+  if (given.has("-min_load")) options.minLoad = given.number("-min_load");
+  if (options.minSlew >= options.maxSlew)
+    report::error(2142, "{}: -min_slew ({} s) must be below -max_slew ({} s)", given.command(), options.minSlew,
+                  options.maxSlew);
   return options;
 }
 
-// characterise_cells -cells LIST [-kit sky130hd] [-corner tt] [-netlists DIR] [-jobs N]
-//   [-launcher PREFIX] [-runs DIR] [-cache DIR] [-points N] [-models DIR] [-progress 0|1]
-//   [-library NAME]
+// COMMANDS
+
 int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    auto given = options(interp, objc, objv, charzKeys, positional);
-    if (!positional.empty()) throw std::invalid_argument("characterise_cells: stray argument " + positional[0]);
-    if (!given.count("-cells")) throw std::invalid_argument("characterise_cells: -cells is required");
-
-    charz::CharzOptions charzSettings = charzOptions(interp, given);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    charz::CharzOptions charzSettings = charzOptions(given);
     session().options = charzSettings;
     session().characterised = std::make_unique<charz::CharzResult>(charz::characterise(charzSettings));
     const charz::CharzResult& result = characterised();
@@ -141,37 +208,21 @@ int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const o
   }
 }
 
-// measure_arc_points -cells LIST -at {{SLEW LOAD} ...} [-settings new|old] and the
-// options of characterise_cells. Old settings are the kit's whole model library,
-// settling for the heaviest load and a 5 ps maximum step. Returns one list
-// {cell arc table slew load value} per figure, with the pin capacitances as
-// {cell pin rise_capacitance|fall_capacitance 50e-12 5e-15 value}.
+// Old settings are the kit's whole model library, settling for the heaviest
+// load and a 5 ps maximum step. Returns one list {cell arc table slew load
+// value} per figure, with the pin capacitances as
+// {cell pin rise_capacitance|fall_capacitance SLEW LOAD value}.
 int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    std::set<std::string> keys = charzKeys;
-    keys.insert({"-at", "-settings"});
-    auto given = options(interp, objc, objv, keys, positional);
-    if (!positional.empty()) throw std::invalid_argument("measure_arc_points: stray argument " + positional[0]);
-    if (!given.count("-cells") || !given.count("-at"))
-      throw std::invalid_argument("measure_arc_points: -cells and -at are required");
-    std::string pointsText = given["-at"];
-    charz::CharzOptions settings = charzOptions(interp, given);
-    std::string kind = given.count("-settings") ? given["-settings"] : "new";
-    if (kind == "old") {
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    charz::CharzOptions settings = charzOptions(given);
+    if (given.has("-settings") && given.text("-settings") == "old") {
       settings.fullModels = true;
       settings.settleForHeaviestLoad = true;
       settings.fixedMaxStep = 5e-12;
-    } else if (kind != "new") {
-      throw std::invalid_argument("measure_arc_points: -settings takes new or old, not '" + kind + "'");
     }
-
-    std::vector<std::pair<double, double>> points;
-    for (const std::string& item : listOf(interp, pointsText)) {
-      std::vector<std::string> pair = listOf(interp, item);
-      if (pair.size() != 2) throw std::invalid_argument("measure_arc_points: a point is {SLEW LOAD}, not " + item);
-      points.push_back({positiveNumber("slew", pair[0]), positiveNumber("load", pair[1])});
-    }
+    std::vector<std::pair<double, double>> points = given.points("-at");
 
     if (!settings.fullModels) charz::prepareModels(settings);
     spice::Runner runner(settings.runner);
@@ -205,41 +256,29 @@ int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
   }
 }
 
-// write_liberty [-comment TEXT] FILE
 int writeLiberty(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    auto given = options(interp, objc, objv, {"-comment"}, positional);
-    if (positional.size() != 1) throw std::invalid_argument("usage: write_liberty [-comment TEXT] FILE");
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
     liberty::Library library = characterised().library;
-    if (given.count("-comment")) library.comments.push_back(given["-comment"]);
-    std::filesystem::create_directories(std::filesystem::path(positional[0]).parent_path());
-    liberty::writeLiberty(library, positional[0]);
+    if (given.has("-comment")) library.comments.push_back(given.text("-comment"));
+    liberty::writeLiberty(library, given.positional()[0]);
     return TCL_OK;
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
 }
 
-// write_verilog_models [-comment TEXT] DIR: one CELL.v each
 int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    auto given = options(interp, objc, objv, {"-comment"}, positional);
-    if (positional.size() != 1) throw std::invalid_argument("usage: write_verilog_models [-comment TEXT] DIR");
-    std::filesystem::path dir = positional[0];
-    std::filesystem::create_directories(dir);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    std::filesystem::path dir = given.positional()[0];
     for (const liberty::Cell& cell : characterised().library.cells) {
-      std::filesystem::path path = dir / (cell.name + ".v");
-      std::filesystem::path temporary = path;
-      temporary += ".tmp";
-      {
-        std::ofstream out(temporary);
-        if (!out) throw std::runtime_error("cannot write " + path.string());
-        if (given.count("-comment")) out << "// " << given["-comment"] << "\n";
-        liberty::writeVerilog(cell, out);
-      }
-      std::filesystem::rename(temporary, path);
+      std::ostringstream text;
+      if (given.has("-comment")) text << "// " << given.text("-comment") << "\n";
+      liberty::writeVerilog(cell, text);
+      util::writeFileAtomically((dir / (cell.name + ".v")).string(), text.str());
     }
     return TCL_OK;
   } catch (const std::exception& error) {
@@ -247,100 +286,137 @@ int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const 
   }
 }
 
-// write_charz_report -liberty FILE -command TEXT -commit TEXT FILE: the report
-// of the last characterisation, with the SHA-256 of the library it judges
 int writeCharzReport(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    auto given = options(interp, objc, objv, {"-liberty", "-command", "-commit"}, positional);
-    if (positional.size() != 1 || !given.count("-liberty") || !given.count("-command") || !given.count("-commit"))
-      throw std::invalid_argument("usage: write_charz_report -liberty FILE -command TEXT -commit TEXT FILE");
-    charz::writeReport(charz::makeReport(characterised(), session().options, given["-liberty"], given["-command"],
-                                         given["-commit"]),
-                       positional[0]);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    charz::writeReport(charz::makeReport(characterised(), session().options, given.text("-liberty"),
+                                         given.text("-command"), given.text("-commit")),
+                       given.positional()[0]);
     return TCL_OK;
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
 }
 
-// check_library -liberty FILE -report FILE -pending FILE [-sample FILE] and the
-// deck options of characterise_cells: returns the verdict lines; an error when
-// the check fails
+// the verdict lines as the result; an error when the check fails
 int checkLibrary(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    std::set<std::string> keys = charzKeys;
-    keys.insert({"-liberty", "-report", "-pending", "-sample", "-decks"});
-    auto given = options(interp, objc, objv, keys, positional);
-    if (!positional.empty()) throw std::invalid_argument("check_library: stray argument " + positional[0]);
-    for (const char* key : {"-liberty", "-report", "-pending"})
-      if (!given.count(key)) throw std::invalid_argument(std::string("check_library: ") + key + " is required");
-    check::LibraryFiles files{given["-liberty"], given["-report"], given["-pending"],
-                              given.count("-sample") ? given["-sample"] : ""};
-    charz::CharzOptions settings = charzOptions(interp, given);
-    if (given.count("-decks")) settings.deckDir = given["-decks"];
-    check::GateResult result = check::checkLibrary(files, settings);
-    return verdict(interp, result);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    check::LibraryFiles files{given.text("-liberty"), given.text("-report"), given.text("-pending"),
+                              given.has("-sample") ? given.text("-sample") : ""};
+    charz::CharzOptions settings = charzOptions(given);
+    if (given.has("-decks")) settings.deckDir = given.text("-decks");
+    return verdict(interp, check::checkLibrary(files, settings));
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
 }
 
-// check_unseen_gate -report FILE -liberty FILE -pending FILE: returns the
-// verdict lines; an error when the gate fails
-int checkUnseenGate(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+int checkInterpolation(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    auto given = options(interp, objc, objv, {"-report", "-liberty", "-pending"}, positional);
-    for (const char* key : {"-report", "-liberty", "-pending"})
-      if (!given.count(key)) throw std::invalid_argument(std::string("check_unseen_gate: ") + key + " is required");
-    check::GateResult result = check::unseenGate(given["-report"], given["-liberty"], given["-pending"]);
-    return verdict(interp, result);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    return verdict(interp, check::unseenGate(given.text("-report"), given.text("-liberty"), given.text("-pending")));
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
 }
 
-// check_cycle_energy -liberty FILE and the deck options of characterise_cells:
-// the written energies of two dfrtp_4 clock periods against their own
-// simulation; returns the lines, an error when they disagree
 int checkCycleEnergy(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    std::set<std::string> keys = charzKeys;
-    keys.insert("-liberty");
-    auto given = options(interp, objc, objv, keys, positional);
-    if (!positional.empty()) throw std::invalid_argument("check_cycle_energy: stray argument " + positional[0]);
-    if (!given.count("-liberty")) throw std::invalid_argument("check_cycle_energy: -liberty is required");
-    charz::CharzOptions settings = charzOptions(interp, given);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    charz::CharzOptions settings = charzOptions(given);
     if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
-    return verdict(interp, check::checkCycleEnergy(given["-liberty"], settings));
+    return verdict(interp, check::checkCycleEnergy(given.text("-liberty"), settings));
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
 }
 
-// check_second_bisection -liberty FILE [-steps N] and the deck options of
-// characterise_cells: every timing check table of the library at one point
-// against a bisection of another step count; returns the lines, an error when
-// one disagrees
 int checkSecondBisection(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
-    std::vector<std::string> positional;
-    std::set<std::string> keys = charzKeys;
-    keys.insert("-liberty");
-    keys.insert("-steps");
-    auto given = options(interp, objc, objv, keys, positional);
-    if (!positional.empty()) throw std::invalid_argument("check_second_bisection: stray argument " + positional[0]);
-    if (!given.count("-liberty")) throw std::invalid_argument("check_second_bisection: -liberty is required");
-    int steps = given.count("-steps") ? positiveCount("-steps", given["-steps"]) : 18;
-    charz::CharzOptions settings = charzOptions(interp, given);
+    Arguments given;
+    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+    int steps = given.has("-steps") ? given.count("-steps") : 18;
+    charz::CharzOptions settings = charzOptions(given);
     if (steps == settings.bisectionSteps)
-      throw std::invalid_argument("check_second_bisection: -steps must differ from the library's " +
-                                  std::to_string(settings.bisectionSteps));
+      report::error(2143, "check_second_bisection: -steps {} is the library's own step count", steps);
     if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
-    return verdict(interp, check::checkSecondBisection(given["-liberty"], settings, steps));
+    return verdict(interp, check::checkSecondBisection(given.text("-liberty"), settings, steps));
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
+}
+
+int help(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  try {
+    if (objc > 2) report::error(2144, "usage: {}", usageLine(commandSpec("help")));
+    std::string text;
+    if (objc == 2) {
+      text = helpText(commandSpec(Tcl_GetString(objv[1])));
+    } else {
+      for (const CommandSpec& spec : commandSpecs()) text += usageLine(spec) + "\n";
+    }
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
+}
+
+Kind kindNamed(const std::string& script, const std::string& name) {
+  static const std::map<std::string, Kind> kinds = {
+      {"count", Kind::Count}, {"number", Kind::Number}, {"time", Kind::Time},     {"capacitance", Kind::Capacitance},
+      {"file", Kind::File},   {"folder", Kind::Folder}, {"path", Kind::Path},     {"text", Kind::Text},
+      {"list", Kind::List},   {"kit", Kind::Kit},       {"corner", Kind::Corner}, {"cells", Kind::Cells},
+      {"flag", Kind::Flag}};
+  auto found = kinds.find(name);
+  if (found == kinds.end()) report::error(2145, "{}: option table names an unknown kind '{}'", script, name);
+  return found->second;
+}
+
+// The flow's table is {OPTION KIND required|optional DEFAULT HELP} per row.
+// Returns a dict of every given option and every default; with -help it puts
+// the usage on stdout and leaves the interpreter.
+int flowOptions(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  try {
+    // the flow's own words may start with a dash, so none is read as an option here
+    if (objc != 4) report::error(2148, "usage: {}", usageLine(commandSpec("flow_options")));
+    std::vector<std::string> words = {Tcl_GetString(objv[1]), Tcl_GetString(objv[2]), Tcl_GetString(objv[3])};
+    CommandSpec spec;
+    spec.name = words[0];
+    spec.summary = "Flow script; its options:";
+    std::map<std::string, std::string> defaults;
+    for (const std::string& row : listOf(interp, words[2])) {
+      std::vector<std::string> fields = listOf(interp, row);
+      if (fields.size() != 5 || (fields[2] != "required" && fields[2] != "optional") || fields[0].empty() ||
+          fields[0][0] != '-')
+        report::error(2146, "{}: option table row '{}' is not {OPTION KIND required|optional DEFAULT HELP}",
+                      spec.name, row);
+      OptionSpec option{fields[0], kindNamed(spec.name, fields[1]), fields[4], fields[3], fields[2] == "required"};
+      if (!fields[3].empty()) defaults[fields[0]] = fields[3];
+      spec.options.push_back(option);
+    }
+
+    Arguments flow = parseArguments(interp, spec, listOf(interp, words[1]));
+    if (flow.help) {
+      Tcl_Channel out = Tcl_GetStdChannel(TCL_STDOUT);
+      std::string text = helpText(spec);
+      Tcl_WriteChars(out, text.c_str(), -1);
+      Tcl_Flush(out);
+      Tcl_Exit(0);
+    }
+    Tcl_Obj* result = Tcl_NewDictObj();
+    for (const OptionSpec& option : spec.options) {
+      if (!flow.has(option.name) && !defaults.count(option.name)) continue;
+      std::string value = flow.has(option.name) ? flow.text(option.name) : defaults.at(option.name);
+      Tcl_DictObjPut(interp, result, Tcl_NewStringObj(option.name.c_str(), -1), Tcl_NewStringObj(value.c_str(), -1));
+    }
+    Tcl_SetObjResult(interp, result);
+    return TCL_OK;
   } catch (const std::exception& error) {
     return fail(interp, error);
   }
@@ -350,14 +426,16 @@ int checkSecondBisection(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* cons
 
 int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "characterise_cells", characteriseCells, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "measure_arc_points", measureArcPoints, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "write_liberty", writeLiberty, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "write_verilog_models", writeVerilogModels, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "write_charz_report", writeCharzReport, nullptr, nullptr);
-  Tcl_CreateObjCommand(interp, "check_unseen_gate", checkUnseenGate, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "check_interpolation", checkInterpolation, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_library", checkLibrary, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_cycle_energy", checkCycleEnergy, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_second_bisection", checkSecondBisection, nullptr, nullptr);
-  Tcl_CreateObjCommand(interp, "measure_arc_points", measureArcPoints, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
   return TCL_OK;
 }
 

@@ -29,14 +29,15 @@ class Commands : public ::testing::Test {
 }  // namespace
 
 TEST_F(Commands, JobsMustBeAWholePositiveCount) {
-  const std::string command = "characterise_cells -cells sky130_fd_sc_hd__clkbuf_8 -netlists /nonexistent -jobs ";
+  const std::string command = "characterise_cells -cells sky130_fd_sc_hd__clkbuf_8 -jobs ";
+  const std::string rest = " -netlists /nonexistent";
   for (const char* jobs : {"0", "-3", "abc", "4x", "2.5", "1000001"}) {
-    std::string text = errorOf(command + jobs);
+    std::string text = errorOf(command + jobs + rest);
     EXPECT_NE(text.find("-jobs"), std::string::npos) << text;
     EXPECT_NE(text.find(jobs), std::string::npos) << text;
   }
   // one past the checks the command goes on and stops at the missing netlist
-  std::string text = errorOf(command + "1000000");
+  std::string text = errorOf(command + "1000000" + rest);
   EXPECT_NE(text.find("/nonexistent"), std::string::npos) << text;
 }
 
@@ -56,6 +57,6 @@ TEST_F(Commands, MeasureArcPointsNeedsItsPoints) {
 
 TEST_F(Commands, CheckLibraryNeedsItsFiles) {
   EXPECT_NE(errorOf("check_library -report r.txt -pending p").find("-liberty"), std::string::npos);
-  std::string text = errorOf("check_library -liberty x.lib -report /nonexistent/report.txt -pending p");
+  std::string text = errorOf("check_library -liberty " WWD_SOURCE_DIR "/lib/tt/wuwiredelay_tt.lib -report /nonexistent/report.txt -pending p");
   EXPECT_NE(text.find("/nonexistent/report.txt"), std::string::npos) << text;
 }
