@@ -166,8 +166,8 @@ grid is final and take no part in any decision of the fit. A table passes when
 its worst unseen error is within the larger of 5% and 2 ps. An arc with any
 table past that bound is left out of the written library whole, and each
 missed table is listed in signoff/pending as
-``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The gate (``tcl/gate.tcl``, run by
-``make sample`` and ``make lib``) fails when a passing arc is missing from
+``wwd:charz:LIBRARY:CELL/ARC/TABLE``. The interpolation check
+(``tcl/interpolation.tcl``, run by ``make sample`` and ``make lib``) fails when a passing arc is missing from
 the library, a missed table is written or not listed, or a written table has
 no unseen verdict.
 
@@ -310,8 +310,8 @@ the rule is push-out; where it must hold, the peak rule.
   this is the case for every pulse of dfrtp_4.
 
 The report names each table with its rule, its step count and the count of
-points taken at the narrowest pulse (``constraint`` lines), and the gate
-fails on a written timing check that the report does not name, or the other
+points taken at the narrowest pulse (``constraint`` lines), and the
+interpolation check fails on a written timing check that the report does not name, or the other
 way round.
 
 Removal on dfrtp_4 fails cleanly. At 122 ps slews, released 335.6146181 ps

@@ -6,10 +6,9 @@ This note keeps the findings of the review of the first architecture. Each
 row gives the case that failed, its severity, the fix made in the plan (or the
 reason for it) and the test or run that covers it. Only the first part of the
 design is built so far: the reference runner, the characterisation of
-clkbuf_8 and dfrtp_4 at tt with table refinement, the unseen-points gate and
-the timing checks of dfrtp_4, the Liberty and Verilog writers, and the
-sign-off configuration. Rows for the
-other parts name the part that will carry the test, and the item stands in
+clkbuf_8 and dfrtp_4 at tt with table refinement, the interpolation check at
+the unseen points and the timing checks of dfrtp_4, the Liberty and Verilog
+writers, and the sign-off configuration. Rows for the other parts name the part that will carry the test, and the item stands in
 signoff/pending until that part is built.
 
 Review of the first architecture
@@ -121,8 +120,8 @@ Review of the first architecture
        every table of the template retested, at most four insertions) are
        kept apart from the judging points at 30% and 70% of every final
        interval, the last one included.
-     - GoogleTest ``Refinement.*`` (refinement loop), and the unseen-points
-       gate of the characterisation run (charz report, GoogleTest
+     - GoogleTest ``Refinement.*`` (refinement loop), and the interpolation
+       check of the characterisation run (charz report, GoogleTest
        ``CharzGate.*``).
    * - 10
      - A cache keyed on the path of the model library reuses stale runs
@@ -421,7 +420,7 @@ the case that showed the need, the change and the test or run that covers it.
      - Each table takes its own worst side state, so a written delay and
        transition may come from different states. Both are bounds for a
        timer.
-     - Unseen-points gate of ``make sample``: fall_transition of RESET_B to Q
+     - Interpolation check of ``make sample``: fall_transition of RESET_B to Q
        now passes with ratio 0.27. GoogleTest ``SideState.*``.
    * - C3
      - Leakage as the supply current 0.5 ns after the state is set gave
@@ -438,8 +437,9 @@ the case that showed the need, the change and the test or run that covers it.
      - A timing group with a table left out makes OpenSTA warn (Warning 1210,
        missing fall_transition), which fails sign-off's liberty check.
      - medium
-     - An arc with any table past its bound is left out whole, and the gate
-       accepts the arc's passing tables as left out with it.
+     - An arc with any table past its bound is left out whole, and the
+       interpolation check accepts the arc's passing tables as left out
+       with it.
      - GoogleTest ``CharzGate.MissJustPastTheBoundMustBeLeftOutAndListed``.
    * - C5
      - With the stop time taken from each point's own load, the supply
