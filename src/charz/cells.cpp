@@ -363,12 +363,6 @@ const CellSpec& cellSpec(const std::string& name) {
   throw std::invalid_argument("no characterisation recipe for cell " + name + "; known:" + known);
 }
 
-std::vector<std::string> knownCells() {
-  std::vector<std::string> names;
-  for (const CellSpec& cell : cells()) names.push_back(cell.name);
-  return names;
-}
-
 Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Timing& timing) {
   double fixed = timing.fixedRamp;
   Sequence sequence;

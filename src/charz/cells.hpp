@@ -135,7 +135,6 @@ struct CellSpec {
 };
 
 const CellSpec& cellSpec(const std::string& name);
-std::vector<std::string> knownCells();
 
 // sequences for leakage and capacitance, also from the cell's logic
 Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Timing& timing);
