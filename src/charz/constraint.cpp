@@ -52,7 +52,7 @@ double edgeSlew(const ConstraintSequence& sequence, const std::string& pin, cons
 
 double edgeRamp(const DeckSetup& setup, const ConstraintSequence& sequence, const std::string& pin,
                 const PinEdge& edge, const ConstraintPoint& point) {
-  return rampOf(setup, edge.tableRamp ? edgeSlew(sequence, pin, point) : 50e-12, edge.high);
+  return rampOf(setup, edge.tableRamp ? edgeSlew(sequence, pin, point) : setup.fixedEdgeSlew, edge.high);
 }
 
 // Every wave must keep its edges apart, inside the run, at both bounds
@@ -155,7 +155,7 @@ ConstraintTiming constraintTiming(const DeckSetup& setup, const CellSpec& cell, 
   timing.relatedRamp = std::max(rampOf(setup, point.relatedSlew, true), rampOf(setup, point.relatedSlew, false));
   timing.constrainedRamp =
       std::max(rampOf(setup, point.constrainedSlew, true), rampOf(setup, point.constrainedSlew, false));
-  timing.fixedRamp = std::max(rampOf(setup, 50e-12, true), rampOf(setup, 50e-12, false));
+  timing.fixedRamp = std::max(rampOf(setup, setup.fixedEdgeSlew, true), rampOf(setup, setup.fixedEdgeSlew, false));
   timing.settle = cell.internalSettle + std::max(timing.relatedRamp, timing.constrainedRamp) +
                   6 * cell.driveResistance * load;
   return timing;

@@ -27,7 +27,7 @@ const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
 }
 
 double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
-  return edge.tableRamp ? rampOf(setup, slew, edge.high) : rampOf(setup, 50e-12, edge.high);
+  return edge.tableRamp ? rampOf(setup, slew, edge.high) : rampOf(setup, setup.fixedEdgeSlew, edge.high);
 }
 
 std::string pwl(const DeckSetup& setup, double slew, const Sequence& sequence, const PinWave& wave) {
@@ -171,7 +171,7 @@ std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequenc
 Timing pointTiming(const DeckSetup& setup, const CellSpec& cell, double slew, double load) {
   Timing timing;
   timing.longestRamp = std::max(rampOf(setup, slew, true), rampOf(setup, slew, false));
-  timing.fixedRamp = std::max(rampOf(setup, 50e-12, true), rampOf(setup, 50e-12, false));
+  timing.fixedRamp = std::max(rampOf(setup, setup.fixedEdgeSlew, true), rampOf(setup, setup.fixedEdgeSlew, false));
   double settleLoad = setup.settleLoad > 0 ? setup.settleLoad : load;
   timing.settle = cell.internalSettle + timing.longestRamp + 6 * cell.driveResistance * settleLoad;
   return timing;

@@ -28,6 +28,7 @@ struct DeckSetup {
   double fixedMaxStep = 0;      // 0: max(minMaxStep, R C / 25) with the point's load
   double leakageGmin = 1e-16;   // siemens, leakage decks only
   double capacitanceTail = 50e-12;  // input charge is integrated over the ramp and this tail
+  double fixedEdgeSlew = 50e-12;    // Liberty slew of every edge that does not take the table slew
 };
 
 enum class BlockKind { Delay, Capacitance, Leakage, PinEnergy };

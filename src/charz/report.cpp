@@ -11,6 +11,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "charz/charz.hpp"
 #include "spice/cache.hpp"
 
 namespace wwd::charz {
@@ -103,6 +104,30 @@ void writeReport(const Report& report, const std::string& path) {
   out << "# deck name cache_key\n";
   for (const DeckRecord& deck : report.decks) out << "deck " << deck.name << " " << deck.key << "\n";
   spice::writeFileAtomically(path, out.str());
+}
+
+Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
+                  const std::string& command, const std::string& commit) {
+  std::ifstream in(libertyPath, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + libertyPath + " to hash it");
+  std::ostringstream text;
+  text << in.rdbuf();
+
+  Report report;
+  report.library = result.library.name;
+  report.corner = options.corner;
+  report.cells = options.cells;
+  report.command = command;
+  report.commit = commit;
+  report.libertySha256 = spice::sha256Hex(text.str());
+  report.runs = result.runs;
+  report.cpuSeconds = result.cpuSeconds;
+  report.wallSeconds = result.wallSeconds;
+  report.tables = result.tables;
+  report.insertions = result.insertions;
+  report.constraints = result.constraints;
+  report.decks = result.decks;
+  return report;
 }
 
 Report readReport(const std::string& path) {

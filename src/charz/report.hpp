@@ -74,6 +74,13 @@ double writtenRatio(double ratio);
 
 void writeReport(const Report& report, const std::string& path);
 
+struct CharzOptions;
+struct CharzResult;
+
+// report of a result, with the SHA-256 of the library file it judges
+Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
+                  const std::string& command, const std::string& commit);
+
 // Every line must parse. A missing header line, an unknown keyword, a verdict
 // that disagrees with its ratio, or a table or deck listed twice is an error
 // naming the file and line.
