@@ -6,13 +6,13 @@
 #include <map>
 #include <optional>
 #include <set>
-#include <stdexcept>
 #include <tuple>
 
 #include "charz/charz.hpp"
 #include "charz/energy.hpp"
 #include "charz/refine.hpp"
 #include "charz/table.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -44,7 +44,7 @@ class ArcData {
   // whether the related pin's edge that causes the events of a power table rises
   bool powerEdgeRises(const std::string& table) const {
     auto found = powerEdgeRises_.find(table);
-    if (found == powerEdgeRises_.end()) throw std::invalid_argument("arc " + arc_.name + " has no table " + table);
+    if (found == powerEdgeRises_.end()) report::error(1400, "arc {} has no table {}", arc_.name, table);
     return found->second;
   }
 
@@ -102,7 +102,7 @@ class ArcData {
   // delays cross (dfrtp_4 RESET_B with CLK high and low: delays within 1 ps,
   // transitions 66 ps against 95 ps), and no index can follow that.
   double value(const std::string& table, const Point& point) const {
-    if (!tables_.count(table)) throw std::invalid_argument("arc " + arc_.name + " has no table " + table);
+    if (!tables_.count(table)) report::error(1401, "arc {} has no table {}", arc_.name, table);
     std::vector<double> values;
     for (std::size_t s = 0; s < arc_.states.size(); ++s) values.push_back(at(s, point).at(table));
     return values[slowestState(values)];
@@ -111,7 +111,7 @@ class ArcData {
  private:
   const Values& at(std::size_t state, const Point& point) const {
     auto found = data_.find({state, point.slew, point.load});
-    if (found == data_.end()) throw std::logic_error("point was not simulated");
+    if (found == data_.end()) report::error(1402, "point was not simulated");
     return found->second;
   }
 
@@ -181,8 +181,8 @@ Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const C
   for (const InsertionRecord& record : records) {
     if (record.cell != cell.name || record.arc != arc.name || record.round != round) continue;
     std::optional<double>& slot = record.axis == "slew" ? insertion.slew : insertion.load;
-    if (slot) throw std::runtime_error(cell.name + " " + arc.name + " round " + std::to_string(round) +
-                                       " inserts twice on the " + record.axis + " axis");
+    if (slot)
+      report::error(1403, "{} {} round {} inserts twice on the {} axis", cell.name, arc.name, round, record.axis);
     slot = record.value;
   }
   return insertion;
@@ -229,8 +229,8 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
   if (runner.replaying())
     for (const InsertionRecord& record : options.replayInsertions)
       if (record.cell == cell.name && record.arc == arc.name && record.round >= round)
-        throw std::runtime_error(cell.name + " " + arc.name + ": recorded round " + std::to_string(record.round) +
-                                 " follows a round without insertions");
+        report::error(1404, "{} {}: recorded round {} follows a round without insertions", cell.name, arc.name,
+                      record.round);
 
   // UNSEEN POINTS
   std::vector<Point> unseen = cross(unseenPositions(grid.slews), unseenPositions(grid.loads));

@@ -1,7 +1,8 @@
 #include "charz/capacitance.hpp"
 
 #include <algorithm>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -22,7 +23,7 @@ std::vector<liberty::Pin> measureInputPins(const CellSpec& cell, const DeckSetup
     double rise = -result.values.at(printedName("rise_charge", b, 0)).front() / setup.vdd;
     double fall = result.values.at(printedName("fall_charge", b, 0)).front() / setup.vdd;
     if (rise <= 0 || fall <= 0)
-      throw std::runtime_error(cell.name + " pin " + cell.inputs[b] + ": input charge has the wrong sign");
+      report::error(1420, "{} pin {}: input charge has the wrong sign", cell.name, cell.inputs[b]);
     liberty::Pin pin;
     pin.name = cell.inputs[b];
     pin.direction = "input";

@@ -1,7 +1,8 @@
 #include "charz/cells.hpp"
 
 #include <algorithm>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -104,8 +105,8 @@ Sequence flopPinEnergy(const std::string& pin, const std::string& state, const T
   auto level = [&](const std::string& name) { return name == pin ? false : levelIn(state, name); };
   bool q = levelIn(state, "Q");
   bool reset = pin == "RESET_B" || level("RESET_B");
-  if (pin == "RESET_B" && q) throw std::invalid_argument("RESET_B edges cannot hold Q high");
-  if (q && !reset) throw std::invalid_argument("state " + state + " cannot hold Q high in reset");
+  if (pin == "RESET_B" && q) report::error(1300, "RESET_B edges cannot hold Q high");
+  if (q && !reset) report::error(1301, "state {} cannot hold Q high in reset", state);
   double ramp = timing.longestRamp;
   double fixed = timing.fixedRamp;
   double clockSide = 1.4 * ns;
@@ -157,7 +158,7 @@ std::vector<PinEdge> loadingPulse() { return {{0.6 * ns, true, false}, {1.0 * ns
 // on the edge, so Q changes to the old level.
 ConstraintSequence flopDataCheck(const ConstraintSpec& spec, const ConstraintTiming& timing) {
   bool setup = spec.timingType == "setup_rising";
-  if (!setup && spec.timingType != "hold_rising") throw std::invalid_argument("no D recipe for " + spec.timingType);
+  if (!setup && spec.timingType != "hold_rising") report::error(1302, "no D recipe for {}", spec.timingType);
   double rc = timing.constrainedRamp;
   double rr = timing.relatedRamp;
   double fixed = timing.fixedRamp;
@@ -203,8 +204,8 @@ ConstraintSequence flopDataCheck(const ConstraintSpec& spec, const ConstraintTim
 ConstraintSequence flopReleaseCheck(const ConstraintSpec& spec, const ConstraintTiming& timing) {
   bool recovery = spec.timingType == "recovery_rising";
   if (!recovery && spec.timingType != "removal_rising")
-    throw std::invalid_argument("no RESET_B recipe for " + spec.timingType);
-  if (!spec.rise) throw std::invalid_argument("RESET_B release checks are rise constraints");
+    report::error(1303, "no RESET_B recipe for {}", spec.timingType);
+  if (!spec.rise) report::error(1304, "RESET_B release checks are rise constraints");
   double rc = timing.constrainedRamp;
   double rr = timing.relatedRamp;
 
@@ -236,7 +237,7 @@ ConstraintSequence flopReleaseCheck(const ConstraintSpec& spec, const Constraint
 // D = 1 while CLK is low and Q changes on the closing edge. RESET_B low:
 // Q falls from 1 on the opening edge and stays low.
 ConstraintSequence flopPulseCheck(const ConstraintSpec& spec, const ConstraintTiming& timing) {
-  if (spec.timingType != "min_pulse_width") throw std::invalid_argument("no pulse recipe for " + spec.timingType);
+  if (spec.timingType != "min_pulse_width") report::error(1305, "no pulse recipe for {}", spec.timingType);
   double rr = timing.relatedRamp;
   double fixed = timing.fixedRamp;
   ConstraintSequence result;
@@ -263,7 +264,7 @@ ConstraintSequence flopPulseCheck(const ConstraintSpec& spec, const ConstraintTi
     qBefore = true;
     pulsed = &reset;
   } else {
-    throw std::invalid_argument("no pulse recipe for " + spec.pin + (spec.rise ? " high" : " low"));
+    report::error(1306, "no pulse recipe for {} {}", spec.pin, spec.rise ? "high" : "low");
   }
   double opening = ready + fixed / 2 + 1.0 * ns + rr / 2;
   pulsed->push_back({opening, spec.rise, true});
@@ -350,7 +351,7 @@ bool levelIn(const std::string& when, const std::string& pin) {
     if (end == std::string::npos) break;
     start = end + 1;
   }
-  throw std::invalid_argument("state " + when + " does not set " + pin);
+  report::error(1307, "state {} does not set {}", when, pin);
 }
 
 }  // namespace
@@ -360,7 +361,7 @@ const CellSpec& cellSpec(const std::string& name) {
     if (cell.name == name) return cell;
   std::string known;
   for (const CellSpec& cell : cells()) known += " " + cell.name;
-  throw std::invalid_argument("no characterisation recipe for cell " + name + "; known:" + known);
+  report::error(1308, "no characterisation recipe for cell {}; known:{}", name, known);
 }
 
 Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Timing& timing) {
@@ -388,7 +389,7 @@ Sequence leakageSequence(const CellSpec& cell, const std::string& when, const Ti
   bool clock = levelIn(when, "CLK");
   bool data = levelIn(when, "D");
   bool q = levelIn(when, "Q");
-  if (q && !reset) throw std::invalid_argument("state " + when + " cannot hold Q high in reset");
+  if (q && !reset) report::error(1309, "state {} cannot hold Q high in reset", when);
 
   std::vector<PinEdge> resetEdges, clockEdges, dataEdges;
   if (reset) resetEdges.push_back({0.2 * ns + fixed, true, false});

@@ -1,12 +1,12 @@
 #include "charz/charz.hpp"
 
 #include <chrono>
+#include <exception>
 #include <filesystem>
 #include <future>
 #include <map>
 #include <optional>
 #include <set>
-#include <stdexcept>
 
 #include "charz/constraint.hpp"
 #include "charz/table.hpp"
@@ -14,6 +14,7 @@
 #include "liberty/kit.hpp"
 #include "liberty/lef.hpp"
 #include "spice/models.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -26,8 +27,8 @@ std::string prepareModels(const CharzOptions& options) {
   for (const std::string& name : options.cells) {
     std::string netlist = options.netlistDir + "/" + cellSpec(name).name + ".spice";
     if (!std::filesystem::exists(netlist))
-      throw std::runtime_error("no extracted netlist " + netlist +
-                               "; make it with signoff extract signoff/wuwiredelay.toml " + name);
+      report::error(1460, "no extracted netlist {}; make it with signoff extract signoff/wuwiredelay.toml {}", netlist,
+                    name);
     for (const std::string& device : spice::netlistDevices(netlist)) devices.insert(device);
   }
   std::string path = std::filesystem::absolute(options.modelDir + "/" + corner.name + ".spice").string();
@@ -42,8 +43,8 @@ DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell) {
   setup.cell = cell.name;
   setup.netlist = std::filesystem::absolute(options.netlistDir + "/" + cell.name + ".spice").string();
   if (!std::filesystem::exists(setup.netlist))
-    throw std::runtime_error("no extracted netlist " + setup.netlist +
-                             "; make it with signoff extract signoff/wuwiredelay.toml " + cell.name);
+    report::error(1461, "no extracted netlist {}; make it with signoff extract signoff/wuwiredelay.toml {}",
+                  setup.netlist, cell.name);
   setup.ports = subcircuitPorts(setup.netlist, cell.name);
   if (options.fullModels) {
     setup.models = kit.modelLibrary;
@@ -51,13 +52,12 @@ DeckSetup deckSetup(const CharzOptions& options, const CellSpec& cell) {
   } else {
     setup.models = std::filesystem::absolute(options.modelDir + "/" + corner.name + ".spice").string();
     if (!std::filesystem::exists(setup.models))
-      throw std::runtime_error("no reduced model include " + setup.models + " for corner " + corner.name);
+      report::error(1462, "no reduced model include {} for corner {}", setup.models, corner.name);
     // a device the include lacks would only show as an ngspice error deep in a run
     std::set<std::string> defined = spice::definedSubcircuits(setup.models);
     for (const std::string& device : spice::netlistDevices(setup.netlist))
       if (!defined.count(device))
-        throw std::runtime_error("cell " + cell.name + " uses device " + device + ", which " + setup.models +
-                                 " does not define");
+        report::error(1463, "cell {} uses device {}, which {} does not define", cell.name, device, setup.models);
   }
   setup.vdd = corner.vdd;
   setup.temperature = corner.temperature;
@@ -76,7 +76,7 @@ CharzResult characterise(const CharzOptions& options) {
   auto started = std::chrono::steady_clock::now();
   liberty::Kit kit = liberty::openKit(options.kit);
   const liberty::KitCorner& corner = kit.corner(options.corner);
-  if (options.cells.empty()) throw std::invalid_argument("no cells to characterise");
+  if (options.cells.empty()) report::error(1464, "no cells to characterise");
 
   CharzResult result;
   liberty::Library& library = result.library;
@@ -130,13 +130,13 @@ CharzResult characterise(const CharzOptions& options) {
   }
 
   // every task is waited for before the first error is raised
-  std::string firstError;
+  std::exception_ptr firstError;
   auto collect = [&firstError](auto& future) {
     using Value = decltype(future.get());
     try {
       return std::optional<Value>(future.get());
-    } catch (const std::exception& error) {
-      if (firstError.empty()) firstError = error.what();
+    } catch (...) {
+      if (!firstError) firstError = std::current_exception();
       return std::optional<Value>();
     }
   };
@@ -186,13 +186,13 @@ CharzResult characterise(const CharzOptions& options) {
       liberty::Pin* pin = nullptr;
       for (liberty::Pin& candidate : model.pins)
         if (candidate.name == spec.pin) pin = &candidate;
-      if (!pin) throw std::logic_error(cell.name + " has no input pin " + spec.pin + " for " + spec.name);
+      if (!pin) report::error(1465, "{} has no input pin {} for {}", cell.name, spec.pin, spec.name);
       liberty::ConstraintArc* arc = nullptr;
       for (liberty::ConstraintArc& candidate : pin->constraints)
         if (candidate.relatedPin == spec.relatedPin && candidate.timingType == spec.timingType) arc = &candidate;
       if (!arc) arc = &pin->constraints.emplace_back(liberty::ConstraintArc{spec.relatedPin, spec.timingType, {}, {}});
       std::optional<liberty::Table>& slot = spec.rise ? arc->riseConstraint : arc->fallConstraint;
-      if (slot) throw std::logic_error(cell.name + " " + spec.name + " fills a table twice");
+      if (slot) report::error(1466, "{} {} fills a table twice", cell.name, spec.name);
       slot = measured->table;
     }
 
@@ -237,7 +237,7 @@ CharzResult characterise(const CharzOptions& options) {
     model.pins.push_back(output);
     library.cells.push_back(model);
   }
-  if (!firstError.empty()) throw std::runtime_error(firstError);
+  if (firstError) std::rethrow_exception(firstError);
 
   result.decks = decks.decks();
   result.runs = runner.runsStarted();

@@ -4,11 +4,11 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
-#include <stdexcept>
 
 #include "charz/charz.hpp"
 #include "charz/logic.hpp"
 #include "spice/deck.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -23,7 +23,7 @@ std::string number(double value) {
 const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
   for (const PinWave& wave : sequence.waves)
     if (wave.pin == pin) return wave;
-  throw std::invalid_argument("sequence " + sequence.state + " has no wave for " + pin);
+  report::error(1340, "sequence {} has no wave for {}", sequence.state, pin);
 }
 
 double edgeTime(const PinEdge& edge, double offset) { return edge.time + edge.shift * offset; }
@@ -46,8 +46,8 @@ bool levelBefore(const PinWave& wave, double time, double offset) {
 double edgeSlew(const ConstraintSequence& sequence, const std::string& pin, const ConstraintPoint& point) {
   if (pin == sequence.sequence.relatedPin) return point.relatedSlew;
   if (pin == sequence.constrainedPin) return point.constrainedSlew;
-  throw std::invalid_argument("sequence " + sequence.sequence.state + " has a table edge on " + pin +
-                              ", which is neither the related nor the constrained pin");
+  report::error(1341, "sequence {} has a table edge on {}, which is neither the related nor the constrained pin",
+                sequence.sequence.state, pin);
 }
 
 double edgeRamp(const DeckSetup& setup, const ConstraintSequence& sequence, const std::string& pin,
@@ -64,12 +64,12 @@ void checkSpacing(const DeckSetup& setup, const ConstraintSequence& sequence, co
         double ramp = edgeRamp(setup, sequence, wave.pin, edge, point);
         double start = edgeTime(edge, offset) - ramp / 2;
         if (start <= last)
-          throw std::invalid_argument("edges of " + wave.pin + " overlap in " + sequence.sequence.state +
-                                      " at offset " + number(offset));
+          report::error(1342, "edges of {} overlap in {} at offset {}", wave.pin, sequence.sequence.state,
+                        number(offset));
         last = start + ramp;
       }
       if (last >= sequence.sequence.stop)
-        throw std::invalid_argument("edges of " + wave.pin + " run past the stop in " + sequence.sequence.state);
+        report::error(1343, "edges of {} run past the stop in {}", wave.pin, sequence.sequence.state);
     }
 }
 
@@ -114,12 +114,12 @@ std::string ruleName(ConstraintRule rule) {
     case ConstraintRule::ChangeThenHold:
       return "change-then-hold";
   }
-  throw std::logic_error("unknown rule");
+  report::error(1344, "unknown constraint rule {}", int(rule));
 }
 
 ConstraintRule constraintRule(const CellSpec& cell, const ConstraintSpec& spec, const ConstraintSequence& sequence) {
   if (cell.clockedOn.empty() || cell.nextState.empty())
-    throw std::invalid_argument(cell.name + " " + spec.name + ": constraint rules need a clocked cell");
+    report::error(1345, "{} {}: constraint rules need a clocked cell", cell.name, spec.name);
   const Sequence& stimulus = sequence.sequence;
   const PinWave& related = waveOf(stimulus, stimulus.relatedPin);
   bool pulse = spec.timingType == "min_pulse_width";
@@ -142,8 +142,8 @@ ConstraintRule constraintRule(const CellSpec& cell, const ConstraintSpec& spec, 
 
   if (pulse) {
     if (!changes)
-      throw std::invalid_argument(cell.name + " " + spec.name + ": the pulse leaves " + cell.output +
-                                  " unchanged, so its width has no rule");
+      report::error(1346, "{} {}: the pulse leaves {} unchanged, so its width has no rule", cell.name, spec.name,
+                    cell.output);
     return ConstraintRule::ChangeThenHold;
   }
   return changes ? ConstraintRule::PushOut : ConstraintRule::Peak;
@@ -165,7 +165,7 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
                       const ConstraintSequence& sequence, ConstraintRule rule) {
   const Sequence& stimulus = sequence.sequence;
   if (stimulus.checks.empty() || stimulus.checks.front().high != sequence.outputBefore)
-    throw std::invalid_argument(cell.name + " " + spec.name + ": the first level check must be the output before");
+    report::error(1347, "{} {}: the first level check must be the output before", cell.name, spec.name);
   const liberty::Header& header = setup.header;
   double vdd = setup.vdd;
   bool newHigh = !sequence.outputBefore;
@@ -198,7 +198,7 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
       break;
     case ConstraintRule::Peak:
       if (!(sequence.windowFrom > 0 && sequence.windowFrom < stimulus.stop))
-        throw std::invalid_argument(cell.name + " " + spec.name + ": the peak window starts outside the run");
+        report::error(1348, "{} {}: the peak window starts outside the run", cell.name, spec.name);
       lines.measure = spice::fillTemplate(deckTemplate(setup, "peak.sp"), values, "peak.sp");
       lines.decide = spice::fillTemplate(deckTemplate(setup, "peak_decide.sp"), values, "peak_decide.sp");
       break;
@@ -215,13 +215,13 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
 spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& cell, const ConstraintSpec& spec,
                                       const std::string& runName, const std::vector<ConstraintPoint>& points,
                                       double load, int steps) {
-  if (points.empty()) throw std::invalid_argument("constraint deck " + runName + " has no points");
-  if (steps < 1) throw std::invalid_argument("constraint deck " + runName + " needs at least one bisection step");
+  if (points.empty()) report::error(1349, "constraint deck {} has no points", runName);
+  if (steps < 1) report::error(1350, "constraint deck {} needs at least one bisection step", runName);
   const liberty::Header& header = setup.header;
   // the offset is taken between the ramps' midpoints
   for (double threshold : {header.inputThresholdRise, header.inputThresholdFall})
     if (std::fabs(threshold - 0.5) > 1e-9)
-      throw std::invalid_argument("constraint decks need 50% input thresholds, the library has " + number(threshold));
+      report::error(1351, "constraint decks need 50% input thresholds, the library has {}", number(threshold));
 
   std::string pointTemplate = deckTemplate(setup, "bisection.sp");
   std::string levelTemplate = deckTemplate(setup, "level.sp");
@@ -236,11 +236,11 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
     const ConstraintPoint& point = points[p];
     ConstraintSequence sequence = spec.sequence(spec, constraintTiming(setup, cell, point, load));
     if (shape(sequence.sequence) != shape(first.sequence))
-      throw std::invalid_argument(cell.name + " " + spec.name + ": the points of one table differ in their edges");
+      report::error(1352, "{} {}: the points of one table differ in their edges", cell.name, spec.name);
     if (constraintRule(cell, spec, sequence) != rule)
-      throw std::invalid_argument(cell.name + " " + spec.name + ": the points of one table differ in their rule");
+      report::error(1353, "{} {}: the points of one table differ in their rule", cell.name, spec.name);
     if (!(sequence.passOffset != sequence.failOffset))
-      throw std::invalid_argument(cell.name + " " + spec.name + ": the bracket is empty");
+      report::error(1354, "{} {}: the bracket is empty", cell.name, spec.name);
     checkSpacing(setup, sequence, point);
 
     // PWL corners of this point
@@ -337,9 +337,9 @@ BisectionOutcome decodeBisection(const DeckSetup& setup, const ConstraintSequenc
   auto get = [&](const char* quantity) {
     auto found = result.values.find(printedName(quantity, p, 0));
     if (found == result.values.end() || found->second.size() != 1)
-      throw std::runtime_error(where + ": run " + result.name + " printed no single " + quantity);
+      report::error(1355, "{}: run {} printed no single {}", where, result.name, quantity);
     double value = found->second.front();
-    if (!std::isfinite(value)) throw std::runtime_error(where + ": " + quantity + " is not finite");
+    if (!std::isfinite(value)) report::error(1356, "{}: {} is not finite", where, quantity);
     return value;
   };
   Block levels;
@@ -351,25 +351,20 @@ BisectionOutcome decodeBisection(const DeckSetup& setup, const ConstraintSequenc
   double failOk = get("fail_ok");
   double value = get("value") * 1e-12;
   for (double flag : {passOk, failOk})
-    if (flag != 0 && flag != 1) throw std::runtime_error(where + ": a pass flag is neither 0 nor 1");
-  char text[256];
-  if (passOk != 1) {
-    std::snprintf(text, sizeof text, ": the passing bound at %.1f ps fails its own rule", sequence.passOffset * 1e12);
-    throw std::runtime_error(where + text);
-  }
-  if (failOk == 1 && !sequence.floorPasses) {
-    std::snprintf(text, sizeof text, ": the failing bound at %.1f ps passes, so the bracket holds no threshold",
-                  sequence.failOffset * 1e12);
-    throw std::runtime_error(where + text);
-  }
+    if (flag != 0 && flag != 1) report::error(1357, "{}: a pass flag is neither 0 nor 1", where);
+  if (passOk != 1)
+    report::error(1358, "{}: the passing bound at {} ps fails its own rule", where,
+                  formatted("%.1f", sequence.passOffset * 1e12));
+  if (failOk == 1 && !sequence.floorPasses)
+    report::error(1359, "{}: the failing bound at {} ps passes, so the bracket holds no threshold", where,
+                  formatted("%.1f", sequence.failOffset * 1e12));
   // ngspice echoes six significant digits
   double low = std::min(sequence.passOffset, sequence.failOffset);
   double high = std::max(sequence.passOffset, sequence.failOffset);
   double rounding = 1e-5 * std::max(std::fabs(low), std::fabs(high));
-  if (value < low - rounding || value > high + rounding) {
-    std::snprintf(text, sizeof text, ": the bisection ended at %.3f ps, outside its bracket", value * 1e12);
-    throw std::runtime_error(where + text);
-  }
+  if (value < low - rounding || value > high + rounding)
+    report::error(1360, "{}: the bisection ended at {} ps, outside its bracket", where,
+                  formatted("%.3f", value * 1e12));
 
   BisectionOutcome outcome;
   outcome.value = std::clamp(value, low, high);
@@ -383,7 +378,7 @@ ConstraintTable measureConstraint(const CellSpec& cell, const ConstraintSpec& sp
                                   const std::vector<double>& constrainedSlews, double load, int steps) {
   bool pulse = spec.timingType == "min_pulse_width";
   if (relatedSlews.empty() || (!pulse && constrainedSlews.empty()))
-    throw std::invalid_argument(cell.name + " " + spec.name + ": no slews");
+    report::error(1361, "{} {}: no slews", cell.name, spec.name);
   std::vector<ConstraintPoint> points;
   for (double related : relatedSlews) {
     if (pulse) points.push_back({related, related});

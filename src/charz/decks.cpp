@@ -5,9 +5,9 @@
 #include <fstream>
 #include <map>
 #include <sstream>
-#include <stdexcept>
 
 #include "spice/deck.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -23,7 +23,7 @@ std::string number(double value) {
 const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
   for (const PinWave& wave : sequence.waves)
     if (wave.pin == pin) return wave;
-  throw std::invalid_argument("sequence " + sequence.state + " has no wave for " + pin);
+  report::error(1320, "sequence {} has no wave for {}", sequence.state, pin);
 }
 
 double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
@@ -39,7 +39,7 @@ std::string pwl(const DeckSetup& setup, double slew, const Sequence& sequence, c
     double ramp = edgeRamp(setup, slew, edge);
     double start = edge.time - ramp / 2;
     if (start <= last)
-      throw std::invalid_argument("edges of " + wave.pin + " overlap in state " + sequence.state);
+      report::error(1321, "edges of {} overlap in state {}", wave.pin, sequence.state);
     double next = edge.high ? high : 0.0;
     points += " " + number(start) + " " + number(level) + " " + number(edge.time + ramp / 2) + " " +
               number(next);
@@ -88,7 +88,7 @@ std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Seque
                                 const std::string& linesTemplate) {
   const PinWave& wave = waveOf(sequence, sequence.relatedPin);
   if (wave.edges.size() != 2 || !wave.edges[0].high || wave.edges[1].high)
-    throw std::invalid_argument("capacitance needs one rise and one fall of " + wave.pin);
+    report::error(1322, "capacitance needs one rise and one fall of {}", wave.pin);
   // Charge integrated up to the next edge would make rise and fall equal by
   // charge conservation, so each edge takes its ramp and a fixed tail only
   double riseRamp = edgeRamp(setup, slew, wave.edges[0]);
@@ -96,7 +96,7 @@ std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Seque
   double riseTo = wave.edges[0].time + riseRamp / 2 + setup.capacitanceTail;
   double fallTo = wave.edges[1].time + fallRamp / 2 + setup.capacitanceTail;
   if (riseTo >= wave.edges[1].time - fallRamp / 2 - 20e-12 || fallTo >= sequence.stop)
-    throw std::invalid_argument("capacitance window of " + wave.pin + " runs into the next edge or the stop");
+    report::error(1323, "capacitance window of {} runs into the next edge or the stop", wave.pin);
   return spice::fillTemplate(linesTemplate,
                              {{"pin", lowerCase(wave.pin)},
                               {"rise_from", number(wave.edges[0].time - riseRamp / 2 - 20e-12)},
@@ -123,7 +123,7 @@ double rampOf(const DeckSetup& setup, double slew, bool rising) {
 
 std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell) {
   std::ifstream in(netlist);
-  if (!in) throw std::runtime_error("cannot read netlist " + netlist);
+  if (!in) report::error(1324, "cannot read netlist {}", netlist);
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream words(line);
@@ -137,7 +137,7 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
     }
     return ports;
   }
-  throw std::runtime_error("netlist " + netlist + " has no subcircuit " + cell);
+  report::error(1325, "netlist {} has no subcircuit {}", netlist, cell);
 }
 
 std::string printedName(const std::string& quantity, std::size_t block, std::size_t load) {
@@ -203,7 +203,7 @@ std::string modelLine(const DeckSetup& setup) {
 
 spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                             const std::vector<Block>& blocks) {
-  if (blocks.empty()) throw std::invalid_argument("deck " + runName + " has no blocks");
+  if (blocks.empty()) report::error(1326, "deck {} has no blocks", runName);
   std::string blockTemplate = deckTemplate(setup, "block.sp");
   std::string levelTemplate = deckTemplate(setup, "level.sp");
   std::map<BlockKind, std::string> measureTemplates = {
@@ -226,16 +226,15 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
   bool leakage = blocks.front().kind == BlockKind::Leakage;
   for (const Block& block : blocks)
     if ((block.kind == BlockKind::Leakage) != leakage)
-      throw std::invalid_argument("deck " + runName + " mixes leakage with other blocks");
+      report::error(1327, "deck {} mixes leakage with other blocks", runName);
 
   std::string body;
   for (std::size_t b = 0; b < blocks.size(); ++b) {
     const Block& block = blocks[b];
-    if (block.loads.empty()) throw std::invalid_argument("block without loads in " + runName);
+    if (block.loads.empty()) report::error(1328, "block without loads in {}", runName);
     if (block.sequences.size() != block.loads.size())
-      throw std::invalid_argument("block " + std::to_string(b) + " of " + runName + " has " +
-                                  std::to_string(block.sequences.size()) + " sequences for " +
-                                  std::to_string(block.loads.size()) + " loads");
+      report::error(1329, "block {} of {} has {} sequences for {} loads", b, runName, block.sequences.size(),
+                    block.loads.size());
 
     for (std::size_t j = 0; j < block.loads.size(); ++j) {
       const Sequence& sequence = block.sequences[j];

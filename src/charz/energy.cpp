@@ -3,13 +3,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
 // the supply current's peak in an energy window, drawn or given back
 double largerMagnitude(double least, double greatest) {
-  if (!std::isfinite(least) || !std::isfinite(greatest)) throw std::runtime_error("supply current peak is not finite");
+  if (!std::isfinite(least) || !std::isfinite(greatest)) report::error(1440, "supply current peak is not finite");
   return std::fabs(least) >= std::fabs(greatest) ? least : greatest;
 }
 
@@ -23,7 +24,7 @@ double eventEnergy(const DeckSetup& setup, const Block& block, const spice::RunR
   const PinWave* related = nullptr;
   for (const PinWave& wave : sequence.waves)
     if (wave.pin == sequence.relatedPin) related = &wave;
-  if (!related) throw std::logic_error(where + ": no wave for the related pin " + sequence.relatedPin);
+  if (!related) report::error(1441, "{}: no wave for the related pin {}", where, sequence.relatedPin);
   const PinEdge& edge = related->edges.at(event.relatedEdge);
 
   checkEnergyWindow(largerMagnitude(get("ipeak"), get("imax")), get("ivdd"), get("iend"),
@@ -39,14 +40,13 @@ double eventEnergy(const DeckSetup& setup, const Block& block, const spice::RunR
 
 void checkEnergyWindow(double peak, double start, double end, const std::string& where) {
   constexpr double settledShare = 0.01;
-  if (!std::isfinite(peak) || peak == 0) throw std::runtime_error(where + ": no supply current peak in the energy window");
+  if (!std::isfinite(peak) || peak == 0)
+    report::error(1442, "{}: no supply current peak in the energy window", where);
   for (const auto& [what, current] : {std::pair<const char*, double>{"start", start}, {"end", end}})
-    if (!(std::fabs(current) <= settledShare * std::fabs(peak))) {
-      char text[256];
-      std::snprintf(text, sizeof text, ": supply current at the %s of the energy window is %.3g A, %.2f%% of its peak %.3g A",
-                    what, std::fabs(current), 100 * std::fabs(current) / std::fabs(peak), std::fabs(peak));
-      throw std::runtime_error(where + text);
-    }
+    if (!(std::fabs(current) <= settledShare * std::fabs(peak)))
+      report::error(1443, "{}: supply current at the {} of the energy window is {} A, {}% of its peak {} A", where,
+                    what, formatted("%.3g", std::fabs(current)),
+                    formatted("%.2f", 100 * std::fabs(current) / std::fabs(peak)), formatted("%.3g", std::fabs(peak)));
 }
 
 // PIN ENERGY
@@ -54,7 +54,7 @@ void checkEnergyWindow(double peak, double start, double end, const std::string&
 liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpec& spec, const DeckSetup& setup,
                                         DeckRunner& runner, const std::vector<double>& slews, double load) {
   if (spec.states.empty() || slews.empty())
-    throw std::invalid_argument(cell.name + " pin " + spec.pin + ": no states or slews for its own energy");
+    report::error(1444, "{} pin {}: no states or slews for its own energy", cell.name, spec.pin);
   std::vector<Block> blocks;
   for (const std::string& state : spec.states)
     for (double slew : slews)
@@ -87,7 +87,7 @@ liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpe
       }
     }
     if (rise.size() != spec.states.size() || fall.size() != spec.states.size())
-      throw std::logic_error(cell.name + " pin " + spec.pin + ": a state lacks its rise or fall edge");
+      report::error(1445, "{} pin {}: a state lacks its rise or fall edge", cell.name, spec.pin);
     power.risePower->at(k, 0) = rise[slowestState(rise)];
     power.fallPower->at(k, 0) = fall[slowestState(fall)];
   }
@@ -96,14 +96,12 @@ liberty::InternalPower measurePinEnergy(const CellSpec& cell, const PinEnergySpe
 
 void subtractPinEnergy(liberty::Table& arcTable, const liberty::Table& pinTable, const std::string& where) {
   if (!pinTable.oneDimensional() || pinTable.values.size() != pinTable.index1.size())
-    throw std::invalid_argument(where + ": the pin's own energy is not a 1-D table");
+    report::error(1446, "{}: the pin's own energy is not a 1-D table", where);
   for (std::size_t i = 0; i < arcTable.index1.size(); ++i) {
     auto found = std::find(pinTable.index1.begin(), pinTable.index1.end(), arcTable.index1[i]);
-    if (found == pinTable.index1.end()) {
-      char text[64];
-      std::snprintf(text, sizeof text, "%.6g", arcTable.index1[i]);
-      throw std::invalid_argument(where + ": the pin's own energy has no entry at slew " + text);
-    }
+    if (found == pinTable.index1.end())
+      report::error(1447, "{}: the pin's own energy has no entry at slew {}", where,
+                    formatted("%.6g", arcTable.index1[i]));
     double own = pinTable.values[std::size_t(found - pinTable.index1.begin())];
     for (std::size_t j = 0; j < arcTable.columns(); ++j) arcTable.at(i, j) -= own;
   }

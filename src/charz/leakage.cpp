@@ -1,6 +1,7 @@
 #include "charz/leakage.hpp"
 
-#include <stdexcept>
+#include "util/reporter.hpp"
+
 
 namespace wwd::charz {
 
@@ -20,8 +21,7 @@ std::vector<liberty::Leakage> measureLeakage(const CellSpec& cell, const DeckSet
     double current = -(result.values.at(printedName("ivdd", b, 0)).front() +
                        result.values.at(printedName("ivpb", b, 0)).front());
     if (current <= 0)
-      throw std::runtime_error(cell.name + " leakage state " + cell.leakageStates[b] +
-                               ": supply current is not positive");
+      report::error(1430, "{} leakage state {}: supply current is not positive", cell.name, cell.leakageStates[b]);
     states.push_back({cell.leakageStates[b], current * setup.vdd});
   }
   return states;

@@ -3,15 +3,16 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
 std::size_t slowestState(const std::vector<double>& values) {
-  if (values.empty()) throw std::invalid_argument("no side state to pick from");
+  if (values.empty()) report::error(1390, "no side state to pick from");
   std::size_t slowest = 0;
   for (std::size_t k = 0; k < values.size(); ++k) {
-    if (!std::isfinite(values[k])) throw std::invalid_argument("side state value is not finite");
+    if (!std::isfinite(values[k])) report::error(1391, "side state value is not finite");
     if (values[k] > values[slowest]) slowest = k;
   }
   return slowest;
@@ -24,13 +25,16 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
     const LevelCheck& check = sequence.checks[n];
     double level = result.values.at(printedName("level_" + std::to_string(n), b, j)).front();
     bool good = check.high ? level > 0.9 * setup.vdd : level < 0.1 * setup.vdd;
-    if (!good) {
-      char text[256];
-      std::snprintf(text, sizeof text, "%s: %s is %.3f V at %.4g s, expected %s", where.c_str(),
-                    check.pin.c_str(), level, check.time, check.high ? "high" : "low");
-      throw std::runtime_error(text);
-    }
+    if (!good)
+      report::error(1392, "{}: {} is {} V at {} s, expected {}", where, check.pin, formatted("%.3f", level),
+                    formatted("%.4g", check.time), check.high ? "high" : "low");
   }
+}
+
+std::string formatted(const char* format, double value) {
+  char text[64];
+  std::snprintf(text, sizeof text, format, value);
+  return text;
 }
 
 // DECK RUNNER

@@ -37,4 +37,7 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
 // table takes at one point
 std::size_t slowestState(const std::vector<double>& values);
 
+// one number as printf writes it with format, for a message
+std::string formatted(const char* format, double value);
+
 }  // namespace wwd::charz

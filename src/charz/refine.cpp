@@ -2,7 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -26,7 +27,7 @@ Insertion chooseInsertion(const Grid& grid, const std::vector<liberty::Table>& t
                           const std::vector<std::vector<double>>& measured, int maxPerIndex,
                           double fraction, double absolute) {
   if (measured.size() != tables.size())
-    throw std::invalid_argument("refinement needs one row of measurements per table");
+    report::error(1385, "refinement needs one row of measurements per table");
 
   std::vector<double> slewScore(grid.slews.size(), 0.0);
   std::vector<double> loadScore(grid.loads.size(), 0.0);
@@ -34,11 +35,11 @@ Insertion chooseInsertion(const Grid& grid, const std::vector<liberty::Table>& t
 
   for (std::size_t t = 0; t < tables.size(); ++t) {
     if (measured[t].size() != probes.size())
-      throw std::invalid_argument("refinement needs one measurement per probe");
+      report::error(1386, "refinement needs one measurement per probe");
     for (std::size_t p = 0; p < probes.size(); ++p) {
       const Probe& probe = probes[p];
       double value = measured[t][p];
-      if (!std::isfinite(value)) throw std::invalid_argument("refinement got a non-finite measurement");
+      if (!std::isfinite(value)) report::error(1387, "refinement got a non-finite measurement");
       double miss = std::fabs(tables[t].interpolate(probe.slew, probe.load) - value);
       double ratio = miss / (0.5 * arcBound(value, fraction, absolute));
       result.worstRatio = std::max(result.worstRatio, ratio);

@@ -1,7 +1,8 @@
 #include "charz/table.hpp"
 
 #include <cmath>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -11,7 +12,7 @@ double arcBound(double value, double fraction, double absolute) {
 
 std::vector<double> logSpaced(double first, double last, std::size_t count) {
   if (count < 2 || first <= 0 || last <= first)
-    throw std::invalid_argument("log spacing needs two or more points on a rising positive range");
+    report::error(1380, "log spacing needs two or more points on a rising positive range");
   std::vector<double> index(count);
   double ratio = std::log(last / first) / double(count - 1);
   for (std::size_t k = 0; k < count; ++k) index[k] = first * std::exp(ratio * double(k));

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "charz/charz.hpp"
+#include "util/reporter.hpp"
 
 namespace fs = std::filesystem;
 using namespace wwd::charz;
@@ -19,32 +20,33 @@ TEST(SideState, SlowestIsPickedInBothOrders) {
 }
 
 TEST(SideState, EmptyOrNonFiniteFails) {
-  EXPECT_THROW(slowestState({}), std::invalid_argument);
-  EXPECT_THROW(slowestState({1e-12, std::numeric_limits<double>::quiet_NaN()}), std::invalid_argument);
+  EXPECT_THROW(slowestState({}), wwd::report::Error);
+  EXPECT_THROW(slowestState({1e-12, std::numeric_limits<double>::quiet_NaN()}), wwd::report::Error);
 }
 
 TEST(EnergyWindow, CurrentJustPastOnePercentOfThePeakFails) {
   EXPECT_NO_THROW(checkEnergyWindow(-100e-6, -0.99e-6, 0.99e-6, "window"));
-  EXPECT_THROW(checkEnergyWindow(-100e-6, -1.01e-6, 0.0, "window"), std::runtime_error);
-  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, 1.01e-6, "window"), std::runtime_error);
-  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, -1.01e-6, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, -1.01e-6, 0.0, "window"), wwd::report::Error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, 1.01e-6, "window"), wwd::report::Error);
+  EXPECT_THROW(checkEnergyWindow(-100e-6, 0.0, -1.01e-6, "window"), wwd::report::Error);
 }
 
 TEST(EnergyWindow, PeakIsTheLargerMagnitudeInBothOrders) {
   EXPECT_EQ(largerMagnitude(-100e-6, 20e-6), -100e-6);
   EXPECT_EQ(largerMagnitude(-20e-6, 100e-6), 100e-6);
-  EXPECT_THROW(largerMagnitude(std::numeric_limits<double>::quiet_NaN(), 1e-6), std::runtime_error);
+  EXPECT_THROW(largerMagnitude(std::numeric_limits<double>::quiet_NaN(), 1e-6), wwd::report::Error);
 }
 
 TEST(EnergyWindow, MissingOrGarbledCurrentFails) {
-  EXPECT_THROW(checkEnergyWindow(0.0, 0.0, 0.0, "window"), std::runtime_error);
-  EXPECT_THROW(checkEnergyWindow(std::numeric_limits<double>::quiet_NaN(), 0.0, 0.0, "window"), std::runtime_error);
+  EXPECT_THROW(checkEnergyWindow(0.0, 0.0, 0.0, "window"), wwd::report::Error);
+  EXPECT_THROW(checkEnergyWindow(std::numeric_limits<double>::quiet_NaN(), 0.0, 0.0, "window"), wwd::report::Error);
   EXPECT_THROW(checkEnergyWindow(-100e-6, std::numeric_limits<double>::quiet_NaN(), 0.0, "window"),
-               std::runtime_error);
+               wwd::report::Error);
   try {
     checkEnergyWindow(-100e-6, 0.0, 2e-6, "dfrtp_4 CLK_Q, fall_power");
     FAIL() << "an unsettled end was accepted";
-  } catch (const std::runtime_error& error) {
+  } catch (const wwd::report::Error& error) {
+    EXPECT_EQ(error.id(), 1443);
     EXPECT_NE(std::string(error.what()).find("end of the energy window"), std::string::npos) << error.what();
     EXPECT_NE(std::string(error.what()).find("fall_power"), std::string::npos) << error.what();
   }
@@ -71,7 +73,7 @@ TEST(Characterise, UnknownKitOrCornerFailsClearly) {
 }
 
 TEST(Characterise, UnknownCellFails) {
-  EXPECT_THROW(cellSpec("sky130_fd_sc_hd__inv_1"), std::invalid_argument);
+  EXPECT_THROW(cellSpec("sky130_fd_sc_hd__inv_1"), wwd::report::Error);
 }
 
 // A stand-in cell with a 2 fF input capacitor, a follower output and a 1 Mohm
@@ -144,7 +146,7 @@ TEST_F(KnownCell, WrongLevelIsAnError) {
                                        "einvert X VGND VPWR A 1\n"
                                        "rleak VPWR VGND 1meg\n"
                                        ".ends knowncell\n";
-  EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
+  EXPECT_THROW(measureLeakage(cell, setup, *decks), wwd::report::Error);
 }
 
 TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
@@ -159,7 +161,7 @@ TEST_F(KnownCell, OutputLevelJustPastNinetyPercentFails) {
   follower("0.91");
   EXPECT_EQ(measureLeakage(cell, setup, *decks).size(), 2u);
   follower("0.89");
-  EXPECT_THROW(measureLeakage(cell, setup, *decks), std::runtime_error);
+  EXPECT_THROW(measureLeakage(cell, setup, *decks), wwd::report::Error);
 }
 
 // A reverse-biased diode of 10 fA saturation current across the supply leaks
@@ -213,7 +215,7 @@ TEST_F(KnownCell, CapacitanceTailPastTheStopFails) {
   setup.capacitanceTail = 0.99e-9;
   EXPECT_EQ(measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9).size(), 1u);
   setup.capacitanceTail = 1.01e-9;
-  EXPECT_THROW(measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9), std::invalid_argument);
+  EXPECT_THROW(measureInputPins(cell, setup, *decks, 50e-12, 5e-15, 1.5e-9), wwd::report::Error);
 }
 
 // A 10 fF capacitor from VPWR to a node that follows A gives back C V^2 to the
@@ -269,13 +271,13 @@ TEST(PinEnergy, MissingSlewOrTwoAxesFails) {
   arc.values = {10, 20};
   wwd::liberty::Table own({10e-12, 99e-12}, {});
   own.values = {1, 2};
-  EXPECT_THROW(subtractPinEnergy(arc, own, "test"), std::invalid_argument);
+  EXPECT_THROW(subtractPinEnergy(arc, own, "test"), wwd::report::Error);
   wwd::liberty::Table twoAxes({10e-12, 100e-12}, {1e-15});
   twoAxes.values = {1, 2};
-  EXPECT_THROW(subtractPinEnergy(arc, twoAxes, "test"), std::invalid_argument);
+  EXPECT_THROW(subtractPinEnergy(arc, twoAxes, "test"), wwd::report::Error);
   wwd::liberty::Table short_({10e-12, 100e-12}, {});
   short_.values = {1};
-  EXPECT_THROW(subtractPinEnergy(arc, short_, "test"), std::invalid_argument);
+  EXPECT_THROW(subtractPinEnergy(arc, short_, "test"), wwd::report::Error);
 }
 
 // The settling window and the maximum step take R from the recipe. It must be

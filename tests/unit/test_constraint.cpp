@@ -80,14 +80,7 @@ TEST(ConstraintRules, PulseThatChangesNothingFails) {
   ConstraintSequence sequence = spec.sequence(spec, someTiming());
   for (PinWave& wave : sequence.sequence.waves)
     if (wave.pin == "D") wave.initialHigh = false;
-  EXPECT_TRUE(contains(messageOf([&] {
-                         try {
-                           constraintRule(cell, spec, sequence);
-                         } catch (const std::invalid_argument& error) {
-                           throw std::runtime_error(error.what());
-                         }
-                       }),
-                       "unchanged"));
+  EXPECT_TRUE(contains(messageOf([&] { constraintRule(cell, spec, sequence); }), "unchanged"));
 }
 
 // DECIDE LINES IN NGSPICE

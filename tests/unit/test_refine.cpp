@@ -3,6 +3,7 @@
 #include <cmath>
 
 #include "charz/refine.hpp"
+#include "util/reporter.hpp"
 
 using namespace wwd::charz;
 
@@ -101,8 +102,8 @@ TEST(Refinement, GarbledMeasurementsFail) {
   std::vector<Probe> probes = refinementPoints(grid);
   std::vector<double> row(probes.size(), 100e-12);
   row[3] = std::nan("");
-  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {row}), std::invalid_argument);
+  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {row}), wwd::report::Error);
   row.pop_back();
-  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {row}), std::invalid_argument);
-  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {}), std::invalid_argument);
+  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {row}), wwd::report::Error);
+  EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {}), wwd::report::Error);
 }

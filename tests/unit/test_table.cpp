@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "charz/table.hpp"
+#include "util/reporter.hpp"
 
 using wwd::liberty::Table;
 
@@ -84,7 +85,7 @@ TEST(Index, LogSpacingHitsBothEnds) {
   EXPECT_DOUBLE_EQ(index.front(), 10e-12);
   EXPECT_DOUBLE_EQ(index.back(), 1.5e-9);
   EXPECT_NEAR(index[1] / index[0], index[6] / index[5], 1e-9);
-  EXPECT_THROW(wwd::charz::logSpaced(1.0, 0.5, 3), std::invalid_argument);
+  EXPECT_THROW(wwd::charz::logSpaced(1.0, 0.5, 3), wwd::report::Error);
 }
 
 TEST(Bound, LargerOfPercentAndAbsolute) {
