@@ -1,18 +1,19 @@
 #include "charz/report.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
-#include <filesystem>
-#include <fstream>
+#include <functional>
 #include <map>
 #include <set>
 #include <sstream>
-#include <stdexcept>
 #include <tuple>
 
 #include "charz/charz.hpp"
 #include "spice/cache.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
@@ -33,21 +34,6 @@ std::string restAfter(const std::string& line, const std::string& keyword) {
   return line.substr(start, end - start + 1);
 }
 
-double number(const std::string& text, const std::string& where) {
-  char* end = nullptr;
-  double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value))
-    throw std::runtime_error(where + ": not a number: " + text);
-  return value;
-}
-
-long count(const std::string& text, const std::string& where) {
-  char* end = nullptr;
-  long value = std::strtol(text.c_str(), &end, 10);
-  if (text.empty() || *end != '\0' || value < 0) throw std::runtime_error(where + ": not a count: " + text);
-  return value;
-}
-
 bool isHex(const std::string& text, std::size_t length) {
   if (text.size() != length) return false;
   for (char c : text)
@@ -55,13 +41,268 @@ bool isHex(const std::string& text, std::size_t length) {
   return true;
 }
 
+// line of the report being read
+struct Place {
+  const std::string& file;
+  int line;
+};
+
+double numberIn(const std::string& text, const std::string& column, const Place& place) {
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value))
+    report::fileError(1500, place.file, place.line, "{}: not a number: {}", column, text);
+  return value;
+}
+
+long countIn(const std::string& text, const std::string& column, const Place& place) {
+  char* end = nullptr;
+  long value = std::strtol(text.c_str(), &end, 10);
+  if (text.empty() || *end != '\0' || value < 0)
+    report::fileError(1501, place.file, place.line, "{}: not a count: {}", column, text);
+  return value;
+}
+
+// SCHEMA
+// Every record kind has a "# kind column ..." line and then one row per
+// record. The schema gives the columns in written order and how each field is
+// written and read. A reader takes the order from the file's own column line.
+
+template <typename Record>
+struct Column {
+  std::string name;
+  std::string note;  // written after the name in the column line, e.g. (s or F)
+  std::function<std::string(const Record&)> write;
+  std::function<void(Record&, const std::string&, const Place&)> read;
+};
+
+template <typename Record>
+struct Schema {
+  std::string kind;
+  std::vector<Record> Report::*rows;
+  std::vector<Column<Record>> columns;
+
+  std::string columnLine() const {
+    std::string line = "# " + kind;
+    for (const Column<Record>& column : columns)
+      line += " " + column.name + (column.note.empty() ? "" : " " + column.note);
+    return line + "\n";
+  }
+
+  std::string row(const Record& record) const {
+    std::string line = kind;
+    for (const Column<Record>& column : columns) line += " " + column.write(record);
+    return line + "\n";
+  }
+
+  // Schema index of every column of a column line, in the file's order. Every
+  // column must be named once, each with its own note.
+  std::vector<std::size_t> order(const std::vector<std::string>& fields, const Place& place) const {
+    std::vector<std::size_t> indices;
+    std::vector<std::string> notes;
+    for (std::size_t k = 2; k < fields.size(); ++k) {
+      if (fields[k][0] == '(') {
+        if (indices.empty())
+          report::fileError(1502, place.file, place.line, "{} column line opens with a note", kind);
+        std::string note = fields[k];
+        while (note.back() != ')' && k + 1 < fields.size()) note += " " + fields[++k];
+        notes.back() += notes.back().empty() ? note : " " + note;
+        continue;
+      }
+      std::size_t index = 0;
+      while (index < columns.size() && columns[index].name != fields[k]) ++index;
+      if (index == columns.size())
+        report::fileError(1503, place.file, place.line, "{} has no column {}", kind, fields[k]);
+      if (std::find(indices.begin(), indices.end(), index) != indices.end())
+        report::fileError(1504, place.file, place.line, "{} column {} given twice", kind, fields[k]);
+      indices.push_back(index);
+      notes.emplace_back();
+    }
+    for (std::size_t k = 0; k < indices.size(); ++k)
+      if (notes[k] != columns[indices[k]].note)
+        report::fileError(1505, place.file, place.line, "{} column {} takes the note '{}', not '{}'", kind,
+                          columns[indices[k]].name, columns[indices[k]].note, notes[k]);
+    for (std::size_t index = 0; index < columns.size(); ++index)
+      if (std::find(indices.begin(), indices.end(), index) == indices.end())
+        report::fileError(1506, place.file, place.line, "{} column line lacks the column {}", kind,
+                          columns[index].name);
+    return indices;
+  }
+
+  Record read(const std::vector<std::string>& fields, const std::vector<std::size_t>& order,
+              const Place& place) const {
+    if (fields.size() != order.size() + 1)
+      report::fileError(1507, place.file, place.line, "{} row has {} fields for {} columns", kind, fields.size() - 1,
+                        order.size());
+    Record record;
+    for (std::size_t k = 0; k < order.size(); ++k) columns[order[k]].read(record, fields[k + 1], place);
+    return record;
+  }
+};
+
+// seconds written in picoseconds, and so on
+struct Unit {
+  double written;
+  double read;
+};
+constexpr Unit plain{1, 1};
+constexpr Unit picoseconds{1e12, 1e-12};
+constexpr Unit nanoseconds{1e9, 1e-9};
+constexpr Unit picofarads{1e12, 1e-12};
+
+template <typename Record>
+Column<Record> text(const std::string& name, std::string Record::*member) {
+  return {name, "", [member](const Record& record) { return record.*member; },
+          [member](Record& record, const std::string& field, const Place&) { record.*member = field; }};
+}
+
+// text from a fixed set of words
+template <typename Record>
+Column<Record> choice(const std::string& name, std::string Record::*member, std::vector<std::string> allowed) {
+  return {name, "", [member](const Record& record) { return record.*member; },
+          [name, member, allowed](Record& record, const std::string& field, const Place& place) {
+            if (std::find(allowed.begin(), allowed.end(), field) == allowed.end()) {
+              std::string words;
+              for (const std::string& word : allowed) words += (words.empty() ? "" : ", ") + word;
+              report::fileError(1508, place.file, place.line, "{} must be one of {}, not {}", name, words, field);
+            }
+            record.*member = field;
+          }};
+}
+
+template <typename Record, typename Integer>
+Column<Record> count(const std::string& name, Integer Record::*member) {
+  return {name, "", [member](const Record& record) { return std::to_string(record.*member); },
+          [name, member](Record& record, const std::string& field, const Place& place) {
+            record.*member = Integer(countIn(field, name, place));
+          }};
+}
+
+template <typename Record>
+Column<Record> number(const std::string& name, double Record::*member, const char* format, Unit unit,
+                      const std::string& note = "") {
+  return {name, note,
+          [member, format, unit](const Record& record) { return formatted(format, record.*member * unit.written); },
+          [name, member, unit](Record& record, const std::string& field, const Place& place) {
+            record.*member = numberIn(field, name, place) * unit.read;
+          }};
+}
+
+template <typename Record>
+Column<Record> sha256(const std::string& name, std::string Record::*member) {
+  return {name, "", [member](const Record& record) { return record.*member; },
+          [name, member](Record& record, const std::string& field, const Place& place) {
+            if (!isHex(field, 64))
+              report::fileError(1509, place.file, place.line, "{} is not a SHA-256: {}", name, field);
+            record.*member = field;
+          }};
+}
+
+const Schema<TableResult>& tableSchema() {
+  using R = TableResult;
+  static const Schema<R> schema{
+      "table",
+      &Report::tables,
+      {text("cell", &R::cell), text("arc", &R::arc), text("table", &R::table), count("slews", &R::slews),
+       count("loads", &R::loads), count("slew_insertions", &R::slewInsertions),
+       count("load_insertions", &R::loadInsertions), count("unseen", &R::unseenPoints),
+       number("worst_ps", &R::worstError, "%.3f", picoseconds),
+       {"worst_ratio", "", [](const R& record) { return formatted("%.4f", writtenRatio(record.worstRatio)); },
+        [](R& record, const std::string& field, const Place& place) {
+          record.worstRatio = numberIn(field, "worst_ratio", place);
+        }},
+       number("worst_slew_ns", &R::worstSlew, "%.4g", nanoseconds),
+       number("worst_load_pf", &R::worstLoad, "%.4g", picofarads),
+       number("median_ps", &R::medianError, "%.3f", picoseconds),
+       number("median_pct", &R::medianPercent, "%.2f", plain),
+       {"verdict", "", [](const R& record) { return std::string(record.passed ? "pass" : "miss"); },
+        [](R& record, const std::string& field, const Place& place) {
+          if (field != "pass" && field != "miss")
+            report::fileError(1510, place.file, place.line, "verdict must be pass or miss, not {}", field);
+          record.passed = field == "pass";
+        }}}};
+  return schema;
+}
+
+const Schema<InsertionRecord>& insertionSchema() {
+  using R = InsertionRecord;
+  static const Schema<R> schema{"insertion",
+                                &Report::insertions,
+                                {text("cell", &R::cell), text("arc", &R::arc), count("round", &R::round),
+                                 choice("axis", &R::axis, {"slew", "load"}),
+                                 number("value", &R::value, "%.17g", plain, "(s or F)")}};
+  return schema;
+}
+
+const Schema<ConstraintRecord>& constraintSchema() {
+  using R = ConstraintRecord;
+  static const Schema<R> schema{
+      "constraint",
+      &Report::constraints,
+      {text("cell", &R::cell), text("name", &R::name), text("pin", &R::pin), text("related_pin", &R::relatedPin),
+       text("timing_type", &R::timingType), choice("table", &R::table, {"rise_constraint", "fall_constraint"}),
+       choice("rule", &R::rule, {"push-out", "peak", "change-then-hold"}), count("steps", &R::steps),
+       count("points", &R::points), count("floor_points", &R::floorPoints)}};
+  return schema;
+}
+
+const Schema<DeckRecord>& deckSchema() {
+  using R = DeckRecord;
+  static const Schema<R> schema{"deck", &Report::decks, {text("name", &R::name), sha256("cache_key", &R::key)}};
+  return schema;
+}
+
+// calls visit with the schema of kind; false when there is none
+template <typename Visit>
+bool withSchema(const std::string& kind, Visit&& visit) {
+  if (kind == tableSchema().kind) visit(tableSchema());
+  else if (kind == insertionSchema().kind) visit(insertionSchema());
+  else if (kind == constraintSchema().kind) visit(constraintSchema());
+  else if (kind == deckSchema().kind) visit(deckSchema());
+  else return false;
+  return true;
+}
+
+// RECORD CHECKS, across the fields of a row and against earlier rows
+
+struct Seen {
+  std::set<std::tuple<std::string, std::string, std::string>> tables;
+  std::set<std::tuple<std::string, std::string, std::string>> constraints;
+  std::set<std::string> decks;
+};
+
+void checkRecord(const TableResult& table, Seen& seen, const Place& place) {
+  if (table.passed != (table.worstRatio <= 1.0))
+    report::fileError(1511, place.file, place.line, "verdict disagrees with the worst ratio");
+  if (table.unseenPoints == 0) report::fileError(1512, place.file, place.line, "no unseen points");
+  if (!seen.tables.insert({table.cell, table.arc, table.table}).second)
+    report::fileError(1513, place.file, place.line, "table listed twice");
+}
+
+void checkRecord(const InsertionRecord& insertion, Seen&, const Place& place) {
+  if (insertion.round < 1 || insertion.value <= 0)
+    report::fileError(1514, place.file, place.line, "bad insertion: round {}, value {}", insertion.round,
+                      insertion.value);
+}
+
+void checkRecord(const ConstraintRecord& record, Seen& seen, const Place& place) {
+  if (record.steps < 1 || record.points < 1 || record.floorPoints > record.points)
+    report::fileError(1515, place.file, place.line, "bad constraint counts");
+  std::string check = record.relatedPin + "/" + record.timingType + "/" + record.table;
+  if (!seen.constraints.insert({record.cell, record.pin, check}).second)
+    report::fileError(1516, place.file, place.line, "constraint listed twice");
+}
+
+void checkRecord(const DeckRecord& deck, Seen& seen, const Place& place) {
+  if (!seen.decks.insert(deck.name).second) report::fileError(1517, place.file, place.line, "deck listed twice");
+}
+
 }  // namespace
 
 double writtenRatio(double ratio) { return std::ceil(ratio * 1e4) / 1e4; }
 
-void writeReport(const Report& report, const std::string& path) {
+std::string reportText(const Report& report) {
   std::ostringstream out;
-  char line[1024];
   out << "# Generated by wuwiredelay with the library it judges; do not edit.\n";
   out << "library " << report.library << "\n";
   out << "corner " << report.corner << "\n";
@@ -71,55 +312,32 @@ void writeReport(const Report& report, const std::string& path) {
   out << "command " << report.command << "\n";
   out << "commit " << report.commit << "\n";
   out << "liberty_sha256 " << report.libertySha256 << "\n";
-  std::snprintf(line, sizeof line, "runs %d\ncpu_s %.1f\nwall_s %.1f\n", report.runs, report.cpuSeconds,
-                report.wallSeconds);
-  out << line;
+  out << "runs " << report.runs << "\n";
+  out << "cpu_s " << formatted("%.1f", report.cpuSeconds) << "\n";
+  out << "wall_s " << formatted("%.1f", report.wallSeconds) << "\n";
 
-  out << "# table cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio "
-         "worst_slew_ns worst_load_pf median_ps median_pct verdict\n";
-  for (const TableResult& table : report.tables) {
-    std::snprintf(line, sizeof line, "table %s %s %s %zu %zu %d %d %zu %.3f %.4f %.4g %.4g %.3f %.2f %s\n",
-                  table.cell.c_str(), table.arc.c_str(), table.table.c_str(), table.slews, table.loads,
-                  table.slewInsertions, table.loadInsertions, table.unseenPoints, table.worstError * 1e12,
-                  writtenRatio(table.worstRatio), table.worstSlew * 1e9, table.worstLoad * 1e12,
-                  table.medianError * 1e12, table.medianPercent, table.passed ? "pass" : "miss");
-    out << line;
-  }
-
-  out << "# insertion cell arc round axis value (s or F)\n";
-  for (const InsertionRecord& insertion : report.insertions) {
-    std::snprintf(line, sizeof line, "insertion %s %s %d %s %.17g\n", insertion.cell.c_str(),
-                  insertion.arc.c_str(), insertion.round, insertion.axis.c_str(), insertion.value);
-    out << line;
-  }
-
-  out << "# constraint cell name pin related_pin timing_type table rule steps points floor_points\n";
-  for (const ConstraintRecord& record : report.constraints) {
-    std::snprintf(line, sizeof line, "constraint %s %s %s %s %s %s %s %d %zu %zu\n", record.cell.c_str(),
-                  record.name.c_str(), record.pin.c_str(), record.relatedPin.c_str(), record.timingType.c_str(),
-                  record.table.c_str(), record.rule.c_str(), record.steps, record.points, record.floorPoints);
-    out << line;
-  }
-
-  out << "# deck name cache_key\n";
-  for (const DeckRecord& deck : report.decks) out << "deck " << deck.name << " " << deck.key << "\n";
-  spice::writeFileAtomically(path, out.str());
+  auto records = [&](const auto& schema) {
+    out << schema.columnLine();
+    for (const auto& record : report.*schema.rows) out << schema.row(record);
+  };
+  records(tableSchema());
+  records(insertionSchema());
+  records(constraintSchema());
+  records(deckSchema());
+  return out.str();
 }
+
+void writeReport(const Report& report, const std::string& path) { util::writeFileAtomically(path, reportText(report)); }
 
 Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
                   const std::string& command, const std::string& commit) {
-  std::ifstream in(libertyPath, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + libertyPath + " to hash it");
-  std::ostringstream text;
-  text << in.rdbuf();
-
   Report report;
   report.library = result.library.name;
   report.corner = options.corner;
   report.cells = options.cells;
   report.command = command;
   report.commit = commit;
-  report.libertySha256 = spice::sha256Hex(text.str());
+  report.libertySha256 = spice::sha256Hex(util::readFile(libertyPath, "library"));
   report.runs = result.runs;
   report.cpuSeconds = result.cpuSeconds;
   report.wallSeconds = result.wallSeconds;
@@ -130,31 +348,48 @@ Report makeReport(const CharzResult& result, const CharzOptions& options, const 
   return report;
 }
 
-Report readReport(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read report " + path);
-
+Report parseReport(const std::string& text, const std::string& path) {
   Report report;
-  std::set<std::string> seen;
-  std::set<std::tuple<std::string, std::string, std::string>> tables;
-  std::set<std::string> decks;
-  std::set<std::tuple<std::string, std::string, std::string>> constraints;
+  std::set<std::string> given;
+  std::map<std::string, std::vector<std::size_t>> orders;  // file column order of each kind
+  Seen seen;
+  std::istringstream in(text);
   std::string line;
   for (int lineNumber = 1; std::getline(in, line); ++lineNumber) {
-    std::string where = path + ":" + std::to_string(lineNumber);
+    Place place{path, lineNumber};
     std::vector<std::string> fields = words(line);
-    if (fields.empty() || fields[0][0] == '#') continue;
+    if (fields.empty()) continue;
     const std::string& keyword = fields[0];
 
+    // COLUMN LINES AND ROWS
+    if (keyword[0] == '#') {
+      if (keyword != "#" || fields.size() < 2) continue;
+      withSchema(fields[1], [&](const auto& schema) {
+        if (orders.count(schema.kind))
+          report::fileError(1518, path, lineNumber, "second column line of {}", schema.kind);
+        orders[schema.kind] = schema.order(fields, place);
+      });
+      continue;
+    }
+    bool row = withSchema(keyword, [&](const auto& schema) {
+      auto order = orders.find(schema.kind);
+      if (order == orders.end())
+        report::fileError(1519, path, lineNumber, "{} row before the {} column line", schema.kind, schema.kind);
+      auto record = schema.read(fields, order->second, place);
+      checkRecord(record, seen, place);
+      (report.*schema.rows).push_back(record);
+    });
+    if (row) continue;
+
+    // HEADER
     auto once = [&] {
-      if (!seen.insert(keyword).second) throw std::runtime_error(where + ": " + keyword + " given twice");
+      if (!given.insert(keyword).second) report::fileError(1520, path, lineNumber, "{} given twice", keyword);
     };
     auto single = [&] {
-      if (fields.size() != 2) throw std::runtime_error(where + ": " + keyword + " takes one value");
+      if (fields.size() != 2) report::fileError(1521, path, lineNumber, "{} takes one value", keyword);
       once();
       return fields[1];
     };
-
     if (keyword == "library") {
       report.library = single();
     } else if (keyword == "corner") {
@@ -162,88 +397,37 @@ Report readReport(const std::string& path) {
     } else if (keyword == "cells") {
       once();
       report.cells.assign(fields.begin() + 1, fields.end());
-      if (report.cells.empty()) throw std::runtime_error(where + ": no cells");
+      if (report.cells.empty()) report::fileError(1522, path, lineNumber, "no cells");
     } else if (keyword == "command") {
       once();
       report.command = restAfter(line, "command");
-      if (report.command.empty()) throw std::runtime_error(where + ": no command");
+      if (report.command.empty()) report::fileError(1523, path, lineNumber, "no command");
     } else if (keyword == "commit") {
       once();
       report.commit = restAfter(line, "commit");
-      if (report.commit.empty()) throw std::runtime_error(where + ": no commit");
+      if (report.commit.empty()) report::fileError(1524, path, lineNumber, "no commit");
     } else if (keyword == "liberty_sha256") {
       report.libertySha256 = single();
-      if (!isHex(report.libertySha256, 64)) throw std::runtime_error(where + ": not a SHA-256");
+      if (!isHex(report.libertySha256, 64)) report::fileError(1525, path, lineNumber, "not a SHA-256");
     } else if (keyword == "runs") {
-      report.runs = int(count(single(), where));
+      report.runs = int(countIn(single(), keyword, place));
     } else if (keyword == "cpu_s") {
-      report.cpuSeconds = number(single(), where);
+      report.cpuSeconds = numberIn(single(), keyword, place);
     } else if (keyword == "wall_s") {
-      report.wallSeconds = number(single(), where);
-    } else if (keyword == "table") {
-      if (fields.size() != 16) throw std::runtime_error(where + ": table line needs 16 fields");
-      TableResult table;
-      table.cell = fields[1];
-      table.arc = fields[2];
-      table.table = fields[3];
-      table.slews = std::size_t(count(fields[4], where));
-      table.loads = std::size_t(count(fields[5], where));
-      table.slewInsertions = int(count(fields[6], where));
-      table.loadInsertions = int(count(fields[7], where));
-      table.unseenPoints = std::size_t(count(fields[8], where));
-      table.worstError = number(fields[9], where) * 1e-12;
-      table.worstRatio = number(fields[10], where);
-      table.worstSlew = number(fields[11], where) * 1e-9;
-      table.worstLoad = number(fields[12], where) * 1e-12;
-      table.medianError = number(fields[13], where) * 1e-12;
-      table.medianPercent = number(fields[14], where);
-      if (fields[15] != "pass" && fields[15] != "miss") throw std::runtime_error(where + ": unknown verdict");
-      table.passed = fields[15] == "pass";
-      if (table.passed != (table.worstRatio <= 1.0))
-        throw std::runtime_error(where + ": verdict disagrees with the worst ratio");
-      if (table.unseenPoints == 0) throw std::runtime_error(where + ": no unseen points");
-      if (!tables.insert({table.cell, table.arc, table.table}).second)
-        throw std::runtime_error(where + ": table listed twice");
-      report.tables.push_back(table);
-    } else if (keyword == "insertion") {
-      if (fields.size() != 6) throw std::runtime_error(where + ": insertion line needs 6 fields");
-      InsertionRecord insertion{fields[1], fields[2], int(count(fields[3], where)), fields[4],
-                                number(fields[5], where)};
-      if (insertion.axis != "slew" && insertion.axis != "load")
-        throw std::runtime_error(where + ": insertion axis must be slew or load");
-      if (insertion.round < 1 || insertion.value <= 0) throw std::runtime_error(where + ": bad insertion");
-      report.insertions.push_back(insertion);
-    } else if (keyword == "constraint") {
-      if (fields.size() != 11) throw std::runtime_error(where + ": constraint line needs 11 fields");
-      ConstraintRecord record{fields[1], fields[2], fields[3], fields[4], fields[5], fields[6], fields[7],
-                              int(count(fields[8], where)), std::size_t(count(fields[9], where)),
-                              std::size_t(count(fields[10], where))};
-      if (record.table != "rise_constraint" && record.table != "fall_constraint")
-        throw std::runtime_error(where + ": constraint table must be rise_constraint or fall_constraint");
-      if (record.rule != "push-out" && record.rule != "peak" && record.rule != "change-then-hold")
-        throw std::runtime_error(where + ": unknown pass rule " + record.rule);
-      if (record.steps < 1 || record.points < 1 || record.floorPoints > record.points)
-        throw std::runtime_error(where + ": bad constraint counts");
-      if (!constraints.insert({record.cell, record.pin, record.relatedPin + "/" + record.timingType + "/" + record.table}).second)
-        throw std::runtime_error(where + ": constraint listed twice");
-      report.constraints.push_back(record);
-    } else if (keyword == "deck") {
-      if (fields.size() != 3) throw std::runtime_error(where + ": deck line needs a name and a key");
-      if (!isHex(fields[2], 64)) throw std::runtime_error(where + ": deck key is not a SHA-256");
-      if (!decks.insert(fields[1]).second) throw std::runtime_error(where + ": deck listed twice");
-      report.decks.push_back({fields[1], fields[2]});
+      report.wallSeconds = numberIn(single(), keyword, place);
     } else {
-      throw std::runtime_error(where + ": unknown line '" + keyword + "'");
+      report::fileError(1526, path, lineNumber, "unknown record kind '{}'", keyword);
     }
   }
 
   for (const char* required : {"library", "corner", "cells", "command", "commit", "liberty_sha256", "runs",
                                "cpu_s", "wall_s"})
-    if (!seen.count(required))
-      throw std::runtime_error(path + ": no " + required + " line");
-  if (report.tables.empty()) throw std::runtime_error(path + ": no tables");
-  if (report.decks.empty()) throw std::runtime_error(path + ": no decks");
+    if (!given.count(required)) report::error(1527, "{}: no {} line", path, required);
+  if (report.tables.empty()) report::error(1528, "{}: no tables", path);
+  if (report.decks.empty()) report::error(1529, "{}: no decks", path);
   return report;
 }
+
+Report readReport(const std::string& path) { return parseReport(util::readFile(path, "report"), path); }
 
 }  // namespace wwd::charz

@@ -72,6 +72,9 @@ struct Report {
 // worst_ratio as written: rounded up to 1e-4, so that a miss never reads as 1.0000
 double writtenRatio(double ratio);
 
+// The text of a report: header lines, then for each record kind (table,
+// insertion, constraint, deck) its "# kind column ..." line and its rows
+std::string reportText(const Report& report);
 void writeReport(const Report& report, const std::string& path);
 
 struct CharzOptions;
@@ -81,9 +84,13 @@ struct CharzResult;
 Report makeReport(const CharzResult& result, const CharzOptions& options, const std::string& libertyPath,
                   const std::string& command, const std::string& commit);
 
-// Every line must parse. A missing header line, an unknown keyword, a verdict
-// that disagrees with its ratio, or a table or deck listed twice is an error
-// naming the file and line.
+// Every line must parse, and rows are read by the column names of their
+// kind's column line, in whatever order that line gives. A missing header
+// line, an unknown keyword, a row before its column line, a column missing or
+// unknown, a wrong field count, a garbled number, a verdict that disagrees
+// with its ratio, or a table or deck listed twice is an error naming the file
+// and line.
+Report parseReport(const std::string& text, const std::string& path);
 Report readReport(const std::string& path);
 
 }  // namespace wwd::charz

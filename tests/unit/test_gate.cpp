@@ -22,6 +22,10 @@ const char* header =
     "library wuwiredelay_tt\ncorner tt\ncells cellx\ncommand make lib CORNER=tt\ncommit 0123abc\n"
     "liberty_sha256 0000000000000000000000000000000000000000000000000000000000000000\n"
     "runs 1\ncpu_s 1\nwall_s 1\n"
+    "# table cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio "
+    "worst_slew_ns worst_load_pf median_ps median_pct verdict\n"
+    "# constraint cell name pin related_pin timing_type table rule steps points floor_points\n"
+    "# deck name cache_key\n"
     "deck cellx_A_X_000 1111111111111111111111111111111111111111111111111111111111111111\n";
 
 std::string row(const std::string& table, double ratio) {

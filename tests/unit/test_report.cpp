@@ -1,15 +1,19 @@
 #include <gtest/gtest.h>
 #include <unistd.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <sstream>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "charz/report.hpp"
 #include "support.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -108,12 +112,64 @@ class CharzReport : public ::testing::Test {
     return path;
   }
 
-  // the report must be refused with file:line of the bad line, index from 0
-  void expectRefusedAt(const std::vector<std::string>& text, std::size_t index, const std::string& name) const {
+  // the report must be refused with message id and the file and line of the bad line, index from 0
+  void expectRefusedAt(const std::vector<std::string>& text, std::size_t index, const std::string& name,
+                       int id) const {
     std::string path = writeLines(text, name);
-    std::string message = messageOf([&] { readReport(path); });
-    std::string place = path + ":" + std::to_string(index + 1);
-    EXPECT_TRUE(contains(message, place)) << name << ": expected " << place << " in: " << message;
+    try {
+      readReport(path);
+      ADD_FAILURE() << name << ": accepted";
+    } catch (const wwd::report::Error& error) {
+      EXPECT_EQ(error.id(), id) << name << ": " << error.what();
+      EXPECT_EQ(error.file(), path) << name << ": " << error.what();
+      EXPECT_EQ(error.line(), int(index + 1)) << name << ": " << error.what();
+    }
+  }
+
+  // text with two columns of a kind swapped, in its column line and in every row of that kind
+  static std::vector<std::string> swapped(std::vector<std::string> text, const std::string& kind,
+                                          const std::string& first, const std::string& second) {
+    for (std::string& line : text) {
+      if (line.rfind("# " + kind + " ", 0) != 0) continue;
+      std::vector<std::string> names = wordsOf(line);
+      auto a = std::find(names.begin(), names.end(), first);
+      auto b = std::find(names.begin(), names.end(), second);
+      if (a == names.end() || b == names.end()) throw std::logic_error(line + " lacks " + first + " or " + second);
+      std::size_t firstField = std::size_t(a - names.begin()) - 1;
+      std::size_t secondField = std::size_t(b - names.begin()) - 1;
+      std::iter_swap(a, b);
+      line = joined(names);
+      for (std::string& row : text) {
+        if (row.rfind(kind + " ", 0) != 0) continue;
+        std::vector<std::string> fields = wordsOf(row);
+        std::swap(fields.at(firstField), fields.at(secondField));
+        row = joined(fields);
+      }
+      return text;
+    }
+    throw std::logic_error("no column line of " + kind);
+  }
+
+  // text with the first occurrence of from in line index replaced by to
+  std::vector<std::string> edited(std::size_t index, const std::string& from, const std::string& to) const {
+    std::vector<std::string> text = lines;
+    std::size_t at = text.at(index).find(from);
+    if (at == std::string::npos) throw std::logic_error(text[index] + " lacks " + from);
+    text[index].replace(at, from.size(), to);
+    return text;
+  }
+
+  static std::vector<std::string> wordsOf(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> fields;
+    for (std::string word; in >> word;) fields.push_back(word);
+    return fields;
+  }
+
+  static std::string joined(const std::vector<std::string>& fields) {
+    std::string line;
+    for (const std::string& field : fields) line += (line.empty() ? "" : " ") + field;
+    return line;
   }
 
   fs::path folder;
@@ -195,6 +251,118 @@ TEST_F(CharzReport, RoundTripKeepsEveryField) {
   }
 }
 
+void expectSameReport(const Report& a, const Report& b) {
+  EXPECT_EQ(a.library, b.library);
+  EXPECT_EQ(a.corner, b.corner);
+  EXPECT_EQ(a.cells, b.cells);
+  EXPECT_EQ(a.command, b.command);
+  EXPECT_EQ(a.commit, b.commit);
+  EXPECT_EQ(a.libertySha256, b.libertySha256);
+  EXPECT_EQ(a.runs, b.runs);
+  EXPECT_EQ(a.cpuSeconds, b.cpuSeconds);
+  EXPECT_EQ(a.wallSeconds, b.wallSeconds);
+  ASSERT_EQ(a.tables.size(), b.tables.size());
+  for (std::size_t k = 0; k < a.tables.size(); ++k) {
+    const TableResult& x = a.tables[k];
+    const TableResult& y = b.tables[k];
+    EXPECT_EQ(std::tie(x.cell, x.arc, x.table, x.slews, x.loads, x.slewInsertions, x.loadInsertions, x.unseenPoints),
+              std::tie(y.cell, y.arc, y.table, y.slews, y.loads, y.slewInsertions, y.loadInsertions, y.unseenPoints));
+    EXPECT_EQ(std::tie(x.worstError, x.worstRatio, x.worstSlew, x.worstLoad, x.medianError, x.medianPercent, x.passed),
+              std::tie(y.worstError, y.worstRatio, y.worstSlew, y.worstLoad, y.medianError, y.medianPercent, y.passed));
+  }
+  ASSERT_EQ(a.insertions.size(), b.insertions.size());
+  for (std::size_t k = 0; k < a.insertions.size(); ++k) {
+    const InsertionRecord& x = a.insertions[k];
+    const InsertionRecord& y = b.insertions[k];
+    EXPECT_EQ(std::tie(x.cell, x.arc, x.round, x.axis, x.value), std::tie(y.cell, y.arc, y.round, y.axis, y.value));
+  }
+  ASSERT_EQ(a.constraints.size(), b.constraints.size());
+  for (std::size_t k = 0; k < a.constraints.size(); ++k) {
+    const ConstraintRecord& x = a.constraints[k];
+    const ConstraintRecord& y = b.constraints[k];
+    EXPECT_EQ(std::tie(x.cell, x.name, x.pin, x.relatedPin, x.timingType, x.table, x.rule, x.steps, x.points,
+                       x.floorPoints),
+              std::tie(y.cell, y.name, y.pin, y.relatedPin, y.timingType, y.table, y.rule, y.steps, y.points,
+                       y.floorPoints));
+  }
+  ASSERT_EQ(a.decks.size(), b.decks.size());
+  for (std::size_t k = 0; k < a.decks.size(); ++k)
+    EXPECT_EQ(std::tie(a.decks[k].name, a.decks[k].key), std::tie(b.decks[k].name, b.decks[k].key));
+}
+
+// SCHEMA
+
+TEST_F(CharzReport, CommittedReportWritesBackByteForByte) {
+  std::string committed = std::string(WWD_SOURCE_DIR) + "/lib/tt/report.txt";
+  std::ifstream in(committed, std::ios::binary);
+  ASSERT_TRUE(in) << committed;
+  std::ostringstream text;
+  text << in.rdbuf();
+  Report report = readReport(committed);
+  ASSERT_FALSE(report.tables.empty());
+  ASSERT_FALSE(report.insertions.empty());
+  ASSERT_FALSE(report.constraints.empty());
+  ASSERT_FALSE(report.decks.empty());
+
+  std::string copy = (folder / "copy.txt").string();
+  writeReport(report, copy);
+  std::ifstream written(copy, std::ios::binary);
+  std::ostringstream back;
+  back << written.rdbuf();
+  EXPECT_EQ(back.str(), text.str());
+  EXPECT_EQ(reportText(report), text.str());
+}
+
+TEST_F(CharzReport, SwappedColumnsReadToTheSameReport) {
+  Report plain = readReport((folder / "good.report").string());
+  std::vector<std::string> text = swapped(lines, "table", "cell", "verdict");
+  text = swapped(text, "table", "worst_ps", "median_pct");
+  text = swapped(text, "insertion", "round", "axis");
+  text = swapped(text, "constraint", "steps", "floor_points");
+  text = swapped(text, "deck", "name", "cache_key");
+  ASSERT_NE(text, lines);
+  Report read = readReport(writeLines(text, "swapped"));
+  expectSameReport(read, plain);
+
+  // and the schema writes its own order again
+  EXPECT_EQ(reportText(read), reportText(plain));
+}
+
+TEST_F(CharzReport, ColumnLineErrorsAreRefused) {
+  std::size_t table = lineOf("# table ");
+  expectRefusedAt(edited(table, " median_pct", ""), table, "missing_column", 1506);
+  expectRefusedAt(edited(table, " median_pct", " median_percent"), table, "unknown_column", 1503);
+  expectRefusedAt(edited(table, " median_pct", " median_ps"), table, "column_twice", 1504);
+
+  std::size_t insertion = lineOf("# insertion ");
+  ASSERT_TRUE(contains(lines[insertion], " axis value (s or F)")) << lines[insertion];
+  expectRefusedAt(edited(insertion, " axis value (s or F)", " value axis (s or F)"), insertion, "note_moved", 1505);
+  expectRefusedAt(edited(insertion, " (s or F)", ""), insertion, "note_dropped", 1505);
+  std::size_t deck = lineOf("# deck ");
+  expectRefusedAt(edited(deck, "# deck name", "# deck (x) name"), deck, "note_first", 1502);
+
+  std::vector<std::string> twice = lines;
+  twice.insert(twice.begin() + long(deck) + 1, lines[deck]);
+  expectRefusedAt(twice, deck + 1, "column_line_twice", 1518);
+}
+
+TEST_F(CharzReport, RowBeforeItsColumnLineIsRefused) {
+  std::vector<std::string> text = lines;
+  std::size_t header = lineOf("# insertion ");
+  text.erase(text.begin() + long(header));
+  ASSERT_EQ(text[header].rfind("insertion ", 0), 0u) << text[header];
+  expectRefusedAt(text, header, "no_column_line", 1519);
+
+  // the column line after its rows is too late
+  text.insert(text.begin() + long(header) + 2, lines[header]);
+  expectRefusedAt(text, header, "column_line_late", 1519);
+}
+
+TEST_F(CharzReport, InsertionAxisOutsideItsWordsIsRefused) {
+  std::size_t index = lineOf("insertion ");
+  expectRefusedAt(edited(index, " slew ", " index "), index, "unknown_axis", 1508);
+}
+
 TEST_F(CharzReport, GarbledConstraintLinesAreRefused) {
   std::size_t index = lineOf("constraint ");
   auto replaced = [&](const std::string& from, const std::string& to) {
@@ -204,14 +372,14 @@ TEST_F(CharzReport, GarbledConstraintLinesAreRefused) {
     text[index].replace(at, from.size(), to);
     return text;
   };
-  expectRefusedAt(replaced(" push-out ", " final-value "), index, "unknown_rule");
-  expectRefusedAt(replaced(" rise_constraint ", " cell_rise "), index, "not_a_constraint_table");
-  expectRefusedAt(replaced(" 14 9 0", " 14 9"), index, "ten_fields");
-  expectRefusedAt(replaced(" 14 9 0", " 14 9 10"), index, "more_floors_than_points");
-  expectRefusedAt(replaced(" 14 9 0", " 1x 9 0"), index, "garbled_steps");
+  expectRefusedAt(replaced(" push-out ", " final-value "), index, "unknown_rule", 1508);
+  expectRefusedAt(replaced(" rise_constraint ", " cell_rise "), index, "not_a_constraint_table", 1508);
+  expectRefusedAt(replaced(" 14 9 0", " 14 9"), index, "ten_fields", 1507);
+  expectRefusedAt(replaced(" 14 9 0", " 14 9 10"), index, "more_floors_than_points", 1515);
+  expectRefusedAt(replaced(" 14 9 0", " 1x 9 0"), index, "garbled_steps", 1501);
   std::vector<std::string> twice = lines;
   twice.insert(twice.begin() + long(index) + 1, lines[index]);
-  expectRefusedAt(twice, index + 1, "constraint_twice");
+  expectRefusedAt(twice, index + 1, "constraint_twice", 1516);
 }
 
 TEST_F(CharzReport, WrittenRatioStaysOnItsSideOfOne) {
@@ -229,14 +397,14 @@ TEST_F(CharzReport, GarbledNumberInTableIsRefused) {
   std::size_t at = text[index].find(" 1.234 ");
   ASSERT_NE(at, std::string::npos) << text[index];
   text[index].replace(at, 7, " 1.2x4 ");
-  expectRefusedAt(text, index, "garbled_number");
+  expectRefusedAt(text, index, "garbled_number", 1500);
 }
 
 TEST_F(CharzReport, TableLineWithFifteenFieldsIsRefused) {
   std::vector<std::string> text = lines;
   std::size_t index = lineOf("table ");
   text[index] = text[index].substr(0, text[index].rfind(' '));
-  expectRefusedAt(text, index, "fifteen_fields");
+  expectRefusedAt(text, index, "fifteen_fields", 1507);
 }
 
 TEST_F(CharzReport, VerdictThatDisagreesWithRatioIsRefused) {
@@ -246,20 +414,20 @@ TEST_F(CharzReport, VerdictThatDisagreesWithRatioIsRefused) {
   ASSERT_EQ(text[index].substr(text[index].size() - 4), "miss") << text[index];
   ASSERT_TRUE(contains(text[index], " 1.0001 ")) << text[index];
   text[index].replace(text[index].size() - 4, 4, "pass");
-  expectRefusedAt(text, index, "miss_as_pass");
+  expectRefusedAt(text, index, "miss_as_pass", 1511);
 
   text = lines;
   index = lineOf("table sky130_fd_sc_hd__clkbuf_8");
   ASSERT_EQ(text[index].substr(text[index].size() - 4), "pass") << text[index];
   text[index].replace(text[index].size() - 4, 4, "miss");
-  expectRefusedAt(text, index, "pass_as_miss");
+  expectRefusedAt(text, index, "pass_as_miss", 1511);
 }
 
 TEST_F(CharzReport, UnknownKeywordIsRefused) {
   std::vector<std::string> text = lines;
   std::size_t index = lineOf("runs ") + 1;
   text.insert(text.begin() + long(index), "slews 7");
-  expectRefusedAt(text, index, "unknown_keyword");
+  expectRefusedAt(text, index, "unknown_keyword", 1526);
 }
 
 TEST_F(CharzReport, DeckKeyThatIsNotSha256IsRefused) {
@@ -270,30 +438,30 @@ TEST_F(CharzReport, DeckKeyThatIsNotSha256IsRefused) {
 
   std::vector<std::string> text = lines;
   text[index] = head + "3F9A" + kKeyA.substr(4);
-  expectRefusedAt(text, index, "upper_case_key");
+  expectRefusedAt(text, index, "upper_case_key", 1509);
 
   text[index] = head + kKeyA.substr(1);
-  expectRefusedAt(text, index, "short_key");
+  expectRefusedAt(text, index, "short_key", 1509);
 
   text[index] = head + kKeyA + "0";
-  expectRefusedAt(text, index, "long_key");
+  expectRefusedAt(text, index, "long_key", 1509);
 
   text[index] = head + "g" + kKeyA.substr(1);
-  expectRefusedAt(text, index, "non_hex_key");
+  expectRefusedAt(text, index, "non_hex_key", 1509);
 }
 
 TEST_F(CharzReport, TableListedTwiceIsRefused) {
   std::vector<std::string> text = lines;
   std::size_t first = lineOf("table ");
   text.insert(text.begin() + long(first) + 2, lines[first]);
-  expectRefusedAt(text, first + 2, "table_twice");
+  expectRefusedAt(text, first + 2, "table_twice", 1513);
 }
 
 TEST_F(CharzReport, DeckListedTwiceIsRefused) {
   std::vector<std::string> text = lines;
   std::size_t first = lineOf("deck ");
   text.push_back(lines[first]);
-  expectRefusedAt(text, text.size() - 1, "deck_twice");
+  expectRefusedAt(text, text.size() - 1, "deck_twice", 1517);
 }
 
 // MISSING PARTS
