@@ -37,7 +37,7 @@ void checkLevels(const DeckSetup& setup, const Block& block, const spice::RunRes
 // table takes at one point
 std::size_t slowestState(const std::vector<double>& values);
 
-// one number as printf writes it with format, for a message
+// one number as printf writes it with format
 std::string formatted(const char* format, double value);
 
 }  // namespace wwd::charz

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "charz/constraint.hpp"
 #include "charz/decks.hpp"
 
 namespace {
@@ -124,6 +125,30 @@ TEST(PointTiming, SettleUsesThePointsOwnLoad) {
   Timing heavy = pointTiming(setup, cell, 1 * ns, 500 * fF);
   EXPECT_NEAR(heavy.longestRamp, 4 * ns, 1e-6 * ps);
   EXPECT_NEAR(heavy.settle, 11.5 * ns, 1e-6 * ps);
+}
+
+// Edges that do not take the table slew ramp at the setup's fixed edge slew
+TEST(PointTiming, FixedEdgesTakeTheFixedEdgeSlew) {
+  DeckSetup setup = handSetup();
+  CellSpec cell = handCell();
+  EXPECT_NEAR(pointTiming(setup, cell, 100 * ps, 20 * fF).fixedRamp, 200 * ps, 1e-6 * ps);
+  setup.fixedEdgeSlew = 80 * ps;
+  EXPECT_NEAR(pointTiming(setup, cell, 100 * ps, 20 * fF).fixedRamp, 320 * ps, 1e-6 * ps);
+  EXPECT_NEAR(constraintTiming(setup, cell, {100 * ps, 100 * ps}, 5 * fF).fixedRamp, 320 * ps, 1e-6 * ps);
+
+  // a fixed rise at 1 ns ramps over 160 ps, the table fall at 3 ns over 400 ps
+  auto sequence = [](const Timing&) {
+    Sequence fixed;
+    fixed.state = "fixed";
+    fixed.relatedPin = "A";
+    fixed.waves = {{"A", false, {{1 * ns, true, false}, {3 * ns, false, true}}}};
+    fixed.stop = 5 * ns;
+    return fixed;
+  };
+  Block block = makeBlock(setup, cell, BlockKind::Leakage, 100 * ps, {1 * fF}, sequence);
+  std::string deck = buildDeck(setup, "handcell_fixed", {block}).deck;
+  EXPECT_NE(deck.find("alter @va[pwl] = [ 0 0 9.2e-10 0 1.08e-09 1.8 2.8e-09 1.8 3.2e-09 0 ]"), std::string::npos)
+      << deck;
 }
 
 TEST(PointTiming, SettleLoadOverridesThePointsLoad) {
