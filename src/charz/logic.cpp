@@ -1,118 +1,34 @@
 #include "charz/logic.hpp"
 
-#include <cctype>
-#include <stdexcept>
-#include <vector>
+#include "liberty/expression.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::charz {
 
 namespace {
 
-// Liberty binds ! and the postfix ' first, then ^, then &, then |
-class Evaluator {
- public:
-  Evaluator(const std::string& text, const std::map<std::string, bool>& levels) : text_(text), levels_(levels) {
-    for (std::size_t k = 0; k < text.size();) {
-      char c = text[k];
-      if (std::isspace(static_cast<unsigned char>(c))) {
-        ++k;
-      } else if (std::isalnum(static_cast<unsigned char>(c)) || c == '_') {
-        std::size_t end = k;
-        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
-        tokens_.push_back(text.substr(k, end - k));
-        k = end;
-      } else if (std::string("!'&*|+^()").find(c) != std::string::npos) {
-        tokens_.emplace_back(1, c == '*' ? '&' : c == '+' ? '|' : c);
-        ++k;
-      } else {
-        fail(std::string("unexpected character '") + c + "'");
-      }
-    }
-  }
-
-  bool value() {
-    if (tokens_.empty()) fail("empty expression");
-    bool result = parseOr();
-    if (position_ < tokens_.size()) fail("unexpected '" + tokens_[position_] + "'");
-    return result;
-  }
-
- private:
-  [[noreturn]] void fail(const std::string& message) const {
-    throw std::invalid_argument("expression \"" + text_ + "\": " + message);
-  }
-
-  std::string peek() const { return position_ < tokens_.size() ? tokens_[position_] : ""; }
-
-  bool parseOr() {
-    bool left = parseAnd();
-    while (peek() == "|") {
-      ++position_;
-      bool right = parseAnd();
-      left = left || right;
-    }
-    return left;
-  }
-
-  bool parseAnd() {
-    bool left = parseXor();
-    while (peek() == "&") {
-      ++position_;
-      bool right = parseXor();
-      left = left && right;
-    }
-    return left;
-  }
-
-  bool parseXor() {
-    bool left = parseUnary();
-    while (peek() == "^") {
-      ++position_;
-      left = left != parseUnary();
-    }
-    return left;
-  }
-
-  bool parseUnary() {
-    if (peek() == "!") {
-      ++position_;
-      return !parseUnary();
-    }
-    bool result = parsePrimary();
-    while (peek() == "'") {
-      ++position_;
-      result = !result;
-    }
-    return result;
-  }
-
-  bool parsePrimary() {
-    std::string token = peek();
-    if (token.empty()) fail("ends early");
-    ++position_;
-    if (token == "(") {
-      bool inner = parseOr();
-      if (peek() != ")") fail("missing ')'");
-      ++position_;
-      return inner;
-    }
-    if (token == "0" || token == "1") return token == "1";
-    if (!(std::isalpha(static_cast<unsigned char>(token[0])) || token[0] == '_')) fail("unexpected '" + token + "'");
-    auto found = levels_.find(token);
-    if (found == levels_.end()) fail("no level for '" + token + "'");
+// Both operands are evaluated, so an unknown name fails wherever it stands.
+bool evaluate(const liberty::Expression& node, const std::string& text, const std::map<std::string, bool>& levels) {
+  using Kind = liberty::Expression::Kind;
+  if (node.kind == Kind::constant) return node.value;
+  if (node.kind == Kind::name) {
+    auto found = levels.find(node.name);
+    if (found == levels.end()) report::error(1580, "expression \"{}\": no level for '{}'", text, node.name);
     return found->second;
   }
+  if (node.kind == Kind::invert) return !evaluate(node.operands[0], text, levels);
 
-  std::string text_;
-  const std::map<std::string, bool>& levels_;
-  std::vector<std::string> tokens_;
-  std::size_t position_ = 0;
-};
+  bool left = evaluate(node.operands[0], text, levels);
+  bool right = evaluate(node.operands[1], text, levels);
+  if (node.kind == Kind::exclusiveOr) return left != right;
+  if (node.kind == Kind::conjunction) return left && right;
+  return left || right;
+}
 
 }  // namespace
 
 bool evaluateLogic(const std::string& expression, const std::map<std::string, bool>& levels) {
-  return Evaluator(expression, levels).value();
+  return evaluate(liberty::parseExpression(expression), expression, levels);
 }
 
 }  // namespace wwd::charz

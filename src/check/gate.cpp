@@ -1,12 +1,14 @@
 #include "check/gate.hpp"
 
 #include <fstream>
+#include <functional>
 #include <map>
-#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
+
+#include "liberty/reader.hpp"
 
 namespace wwd::check {
 
@@ -32,56 +34,33 @@ struct WrittenTables {
 
 // timing tables of the written library
 WrittenTables readLibertyTables(const std::string& path) {
-  std::ifstream in = openOrThrow(path);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  std::string text = std::regex_replace(buffer.str(), std::regex(R"(/\*[\s\S]*?\*/)"), " ");
-
-  static const std::regex token(R"re(([A-Za-z_][A-Za-z0-9_]*)\s*\(([^)]*)\)\s*\{|\}|([A-Za-z_][A-Za-z0-9_]*)\s*:\s*"?([^";]*)"?\s*;)re");
   static const std::set<std::string> kinds = {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                               "rise_constraint", "fall_constraint"};
-
-  struct Group {
-    std::string kind, name;
-  };
-  std::vector<Group> stack;
-  std::string cell, pin, related, timingType;
-  std::vector<std::string> pendingTables;
   WrittenTables tables;
-  int cellsSeen = 0;
-
-  for (auto match = std::sregex_iterator(text.begin(), text.end(), token); match != std::sregex_iterator(); ++match) {
-    const std::smatch& m = *match;
-    if (m[1].matched) {
-      std::string kind = m[1], name = std::regex_replace(m[2].str(), std::regex(R"re(^\s*"?|"?\s*$)re"), "");
-      stack.push_back({kind, name});
-      if (kind == "cell") cell = name, ++cellsSeen;
-      if (kind == "pin") pin = name;
-      if (kind == "timing") related.clear(), timingType.clear(), pendingTables.clear();
-      if (kinds.count(kind) && stack.size() >= 2 && stack[stack.size() - 2].kind == "timing")
-        pendingTables.push_back(kind);
-    } else if (m[3].matched) {
-      if (m[3] == "related_pin" && !stack.empty() && stack.back().kind == "timing") related = m[4];
-      if (m[3] == "timing_type" && !stack.empty() && stack.back().kind == "timing") timingType = m[4];
-    } else {
-      if (stack.empty()) throw std::runtime_error(path + ": unbalanced braces");
-      if (stack.back().kind == "timing") {
-        if (related.empty()) throw std::runtime_error(path + ": timing group without related_pin in " + cell);
-        for (const std::string& table : pendingTables) {
-          bool check = table == "rise_constraint" || table == "fall_constraint";
-          if (check && timingType.empty())
-            throw std::runtime_error(path + ": timing check without timing_type on " + cell + " pin " + pin);
-          if (check)
-            tables.constraints.insert({cell, pin, related + "/" + timingType + "/" + table});
-          else
-            tables.delays.insert({cell, related + "_" + pin, table});
+  std::function<void(const liberty::Group&, const std::string&, const std::string&)> collect =
+      [&](const liberty::Group& group, const std::string& cell, const std::string& pin) {
+        for (const liberty::Group& child : group.groups) {
+          if (child.type == "pin") {
+            collect(child, cell, child.firstArgument());
+            continue;
+          }
+          if (child.type != "timing") {
+            collect(child, cell, pin);
+            continue;
+          }
+          const std::string& related = child.attribute("related_pin");
+          for (const liberty::Group& table : child.groups) {
+            if (!kinds.count(table.type)) continue;
+            if (table.type == "rise_constraint" || table.type == "fall_constraint")
+              tables.constraints.insert({cell, pin, related + "/" + child.attribute("timing_type") + "/" + table.type});
+            else
+              tables.delays.insert({cell, related + "_" + pin, table.type});
+          }
         }
-      }
-      stack.pop_back();
-    }
-  }
-  if (!stack.empty()) throw std::runtime_error(path + ": file ends inside a group");
-  if (cellsSeen == 0) throw std::runtime_error(path + ": no cell");
+      };
+
+  liberty::Group library = liberty::readLiberty(path);
+  for (const liberty::Group* cell : library.requiredChildren("cell")) collect(*cell, cell->firstArgument(), "");
   return tables;
 }
 

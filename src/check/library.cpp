@@ -1,12 +1,13 @@
 #include "check/library.hpp"
 
 #include <fstream>
-#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/reader.hpp"
 #include "spice/cache.hpp"
+#include "util/files.hpp"
 
 namespace wwd::check {
 
@@ -23,23 +24,14 @@ std::string readFile(const std::string& path) {
 }  // namespace
 
 std::map<std::string, std::string> libertyCells(const std::string& path) {
-  std::string text = readFile(path);
-  static const std::regex opening(R"re(\bcell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)\s*\{)re");
+  std::string text = util::readFile(path, "Liberty file");
+  liberty::Group library = liberty::parseLiberty(text, path);
   std::map<std::string, std::string> cells;
-  for (auto match = std::sregex_iterator(text.begin(), text.end(), opening); match != std::sregex_iterator();
-       ++match) {
-    std::size_t start = std::size_t(match->position(0));
-    std::size_t position = start + std::size_t(match->length(0));
-    int depth = 1;
-    for (; position < text.size() && depth > 0; ++position) {
-      if (text[position] == '{') ++depth;
-      if (text[position] == '}') --depth;
-    }
-    if (depth != 0) throw std::runtime_error(path + ": cell " + (*match)[1].str() + " is not closed");
-    if (!cells.emplace((*match)[1].str(), text.substr(start, position - start)).second)
-      throw std::runtime_error(path + ": cell " + (*match)[1].str() + " is written twice");
+  for (const liberty::Group* cell : library.requiredChildren("cell")) {
+    // a cell given twice fails the lookup
+    const liberty::Group& only = library.child("cell", cell->firstArgument());
+    cells[cell->firstArgument()] = text.substr(only.begin, only.end - only.begin);
   }
-  if (cells.empty()) throw std::runtime_error(path + ": no cell");
   return cells;
 }
 

@@ -4,19 +4,17 @@
 #include <cctype>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
-#include <stdexcept>
 
 #include "liberty/header.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::liberty {
 
 namespace {
 
 void requirePath(const std::string& path, const std::string& what) {
-  if (!std::filesystem::exists(path))
-    throw std::runtime_error(what + " not found: " + path);
+  if (!std::filesystem::exists(path)) report::error(1700, "{} not found: {}", what, path);
 }
 
 std::string cornerNames(const std::vector<KitCorner>& corners) {
@@ -59,16 +57,14 @@ std::string trimmed(const std::string& text) {
 const KitCorner& Kit::corner(const std::string& cornerName) const {
   for (const KitCorner& candidate : corners)
     if (candidate.name == cornerName) return candidate;
-  throw std::runtime_error("unknown corner '" + cornerName + "' in kit " + name +
-                           "; it has " + cornerNames(corners));
+  report::error(1701, "unknown corner '{}' in kit {}, which has {}", cornerName, name, cornerNames(corners));
 }
 
 Kit openKit(const std::string& name) {
-  if (name != "sky130hd")
-    throw std::runtime_error("unknown kit '" + name + "'; this machine has sky130hd");
+  if (name != "sky130hd") report::error(1702, "unknown kit '{}', this machine has sky130hd", name);
 
   const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set; kit sky130hd needs it");
+  if (!root || !*root) report::error(1703, "PDK_ROOT is not set, and kit sky130hd needs it");
 
   Kit kit;
   kit.name = name;
@@ -80,11 +76,9 @@ Kit openKit(const std::string& name) {
   kit.modelLibrary = kit.pdkRoot + "/sky130A/libs.tech/combined/sky130.lib.spice";
   kit.lef = library + "/lef/sky130_fd_sc_hd.lef";
   kit.verilog = library + "/verilog/sky130_fd_sc_hd.v";
-  kit.cellNetlistDir = library + "/spice";
   requirePath(kit.modelLibrary, "model library");
   requirePath(kit.lef, "LEF");
   requirePath(kit.verilog, "kit Verilog");
-  requirePath(kit.cellNetlistDir, "cell netlist folder");
 
   // CORNERS
   // The operating_conditions names are read from each kit Liberty below.
@@ -102,12 +96,11 @@ Kit openKit(const std::string& name) {
 }
 
 std::vector<std::string> kitVerilogPorts(const Kit& kit, const std::string& cell) {
-  if (cell.empty()) throw std::runtime_error("kit Verilog: no cell name given");
-  std::ifstream in(kit.verilog);
-  if (!in) throw std::runtime_error("kit Verilog not found: " + kit.verilog);
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  const std::string text = withoutComments(buffer.str());
+  if (cell.empty()) report::error(1704, "no cell name given for the ports of kit Verilog {}", kit.verilog);
+  std::error_code failure;
+  if (!std::filesystem::is_regular_file(kit.verilog, failure))
+    report::error(1709, "kit Verilog not found: {}", kit.verilog);
+  const std::string text = withoutComments(util::readFile(kit.verilog, "kit Verilog"));
 
   // first module header of that name
   const std::string keyword = "module";
@@ -120,11 +113,13 @@ std::vector<std::string> kitVerilogPorts(const Kit& kit, const std::string& cell
     while (nameEnd < text.size() && identifierCharacter(text[nameEnd])) ++nameEnd;
     if (text.compare(k, nameEnd - k, cell) != 0) continue;
 
-    std::string where = "kit Verilog " + kit.verilog + ", module " + cell + ": ";
+    int line = 1 + int(std::count(text.begin(), text.begin() + long(at), '\n'));
     std::size_t open = text.find_first_not_of(" \t\r\n", nameEnd);
-    if (open == std::string::npos || text[open] != '(') throw std::runtime_error(where + "no port list");
+    if (open == std::string::npos || text[open] != '(')
+      report::fileError(1705, kit.verilog, line, "module {} has no port list", cell);
     std::size_t close = text.find(')', open);
-    if (close == std::string::npos) throw std::runtime_error(where + "port list is not closed");
+    if (close == std::string::npos)
+      report::fileError(1706, kit.verilog, line, "port list is not closed in module {}", cell);
 
     std::vector<std::string> ports;
     for (std::size_t start = open + 1; start <= close;) {
@@ -132,13 +127,14 @@ std::vector<std::string> kitVerilogPorts(const Kit& kit, const std::string& cell
       std::string port = trimmed(text.substr(start, end - start));
       bool plain = !port.empty() && !std::isdigit(static_cast<unsigned char>(port[0])) && port[0] != '$';
       for (char c : port) plain = plain && identifierCharacter(c);
-      if (!plain) throw std::runtime_error(where + "port list entry '" + port + "' is not a plain name");
+      if (!plain)
+        report::fileError(1707, kit.verilog, line, "port list entry '{}' is not a plain name in module {}", port, cell);
       ports.push_back(port);
       start = end + 1;
     }
     return ports;
   }
-  throw std::runtime_error("kit Verilog " + kit.verilog + " has no module " + cell);
+  report::error(1708, "kit Verilog {} has no module {}", kit.verilog, cell);
 }
 
 std::string kitFootprint(const std::string& kitLiberty, const std::string& cell) {

@@ -21,7 +21,6 @@ struct Kit {
   std::string modelLibrary;
   std::string lef;
   std::string verilog;
-  std::string cellNetlistDir;
   std::vector<KitCorner> corners;
 
   const KitCorner& corner(const std::string& name) const;

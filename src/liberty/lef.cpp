@@ -3,17 +3,18 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::liberty {
 
 namespace {
 
-double length(const std::string& token, const std::string& where) {
+double length(const std::string& token, const std::string& lefPath, const std::string& cell) {
   char* end = nullptr;
   double value = std::strtod(token.c_str(), &end);
   if (token.empty() || *end != '\0' || !std::isfinite(value) || value <= 0)
-    throw std::runtime_error(where + ": bad SIZE value '" + token + "'");
+    report::error(1720, "{}, MACRO {}: bad SIZE value '{}'", lefPath, cell, token);
   return value;
 }
 
@@ -21,7 +22,7 @@ double length(const std::string& token, const std::string& where) {
 
 double cellArea(const std::string& lefPath, const std::string& cell) {
   std::ifstream in(lefPath);
-  if (!in) throw std::runtime_error("cannot open LEF " + lefPath);
+  if (!in) report::error(1721, "cannot open LEF {}", lefPath);
 
   // LEF is whitespace separated, so the file is read word by word
   std::string word, previous;
@@ -31,17 +32,16 @@ double cellArea(const std::string& lefPath, const std::string& cell) {
       inMacro = previous == "MACRO" && word == cell;
       continue;
     }
-    std::string where = lefPath + ", MACRO " + cell;
-    if (previous == "END" && word == cell) throw std::runtime_error(where + " has no SIZE");
+    if (previous == "END" && word == cell) report::error(1722, "{}, MACRO {} has no SIZE", lefPath, cell);
     if (word == "SIZE") {
       std::string width, by, height, end;
       if (!(in >> width >> by >> height >> end) || by != "BY" || end != ";")
-        throw std::runtime_error(where + ": SIZE is not 'W BY H ;'");
-      return length(width, where) * length(height, where);
+        report::error(1723, "{}, MACRO {}: SIZE is not 'W BY H ;'", lefPath, cell);
+      return length(width, lefPath, cell) * length(height, lefPath, cell);
     }
   }
-  if (inMacro) throw std::runtime_error(lefPath + ", MACRO " + cell + " has no SIZE");
-  throw std::runtime_error("no MACRO " + cell + " in " + lefPath);
+  if (inMacro) report::error(1724, "{}, MACRO {} has no SIZE before the end of the file", lefPath, cell);
+  report::error(1725, "no MACRO {} in {}", cell, lefPath);
 }
 
 }  // namespace wwd::liberty

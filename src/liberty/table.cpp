@@ -1,7 +1,8 @@
 #include "liberty/table.hpp"
 
 #include <algorithm>
-#include <stdexcept>
+
+#include "util/reporter.hpp"
 
 namespace wwd::liberty {
 
@@ -22,7 +23,7 @@ namespace {
 
 // interval holding x, the end intervals taking everything beyond the index
 std::size_t interval(const std::vector<double>& index, double x) {
-  if (index.size() < 2) throw std::invalid_argument("table index needs at least two points");
+  if (index.size() < 2) report::error(1730, "table index has {} points, and interpolation needs two", index.size());
   auto upper = std::upper_bound(index.begin(), index.end(), x);
   std::size_t i = upper == index.begin() ? 0 : std::size_t(upper - index.begin()) - 1;
   return std::min(i, index.size() - 2);
@@ -32,7 +33,7 @@ std::size_t interval(const std::vector<double>& index, double x) {
 
 double Table::interpolate(double x, double y) const {
   if (values.size() != index1.size() * columns())
-    throw std::logic_error("table values do not match its index");
+    report::error(1731, "table has {} values for an index of {} by {}", values.size(), index1.size(), columns());
   std::size_t i = interval(index1, x);
   double tx = (x - index1[i]) / (index1[i + 1] - index1[i]);
   if (oneDimensional()) return at(i, 0) + tx * (at(i + 1, 0) - at(i, 0));

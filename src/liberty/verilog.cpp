@@ -6,9 +6,11 @@
 #include <regex>
 #include <set>
 #include <sstream>
-#include <stdexcept>
 #include <string>
 #include <vector>
+
+#include "liberty/expression.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::liberty {
 
@@ -19,12 +21,12 @@ const std::string notifierReg = "notifier";
 const std::set<std::string> supplies = {"VPWR", "VGND", "VPB", "VNB"};
 
 std::size_t nearest(const std::vector<double>& index, double target, const std::string& axis) {
-  if (index.empty()) throw std::runtime_error("specify point: empty " + axis + " index");
+  if (index.empty()) report::error(1750, "specify point: empty {} index", axis);
   std::size_t best = 0;
   double bestDistance = INFINITY;
   for (std::size_t k = 0; k < index.size(); ++k) {
     if (!(index[k] > 0) || !std::isfinite(index[k]))
-      throw std::runtime_error("specify point: " + axis + " index holds a value that is not positive");
+      report::error(1751, "specify point: {} index holds a value that is not positive", axis);
     double distance = std::fabs(std::log(index[k] / target));
     if (distance < bestDistance) {
       best = k;
@@ -39,79 +41,24 @@ bool isIdentifier(const std::string& name) {
   return std::regex_match(name, identifier);
 }
 
-// Liberty boolean expression to Verilog. Liberty binds ! first, then ^, then &,
-// then |, which differs from Verilog, so every binary operation is parenthesised.
-class Expression {
- public:
-  Expression(const std::string& text, std::function<std::string(const std::string&)> name)
-      : text_(text), name_(std::move(name)) {
-    for (std::size_t k = 0; k < text.size();) {
-      char c = text[k];
-      if (std::isspace(static_cast<unsigned char>(c))) {
-        ++k;
-      } else if (std::isalpha(static_cast<unsigned char>(c)) || c == '_') {
-        std::size_t end = k;
-        while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
-        tokens_.push_back(text.substr(k, end - k));
-        k = end;
-      } else if (std::string("!&|^()").find(c) != std::string::npos) {
-        tokens_.emplace_back(1, c);
-        ++k;
-      } else {
-        fail(std::string("unsupported character '") + c + "'");
-      }
+// Liberty binds ! first, then ^, then &, then |, which differs from Verilog,
+// so every binary operation is parenthesised.
+std::string verilogOf(const Expression& node, const std::function<std::string(const std::string&)>& name) {
+  switch (node.kind) {
+    case Expression::Kind::name: return name(node.name);
+    case Expression::Kind::invert: return "~" + verilogOf(node.operands[0], name);
+    case Expression::Kind::exclusiveOr:
+    case Expression::Kind::conjunction:
+    case Expression::Kind::disjunction: {
+      const char* symbol = node.kind == Expression::Kind::exclusiveOr   ? " ^ "
+                           : node.kind == Expression::Kind::conjunction ? " & "
+                                                                        : " | ";
+      return "(" + verilogOf(node.operands[0], name) + symbol + verilogOf(node.operands[1], name) + ")";
     }
+    case Expression::Kind::constant: break;
   }
-
-  std::string verilog() {
-    if (tokens_.empty()) fail("empty expression");
-    std::string result = parseBinary(0);
-    if (position_ < tokens_.size()) fail("unexpected '" + tokens_[position_] + "'");
-    return result;
-  }
-
- private:
-  [[noreturn]] void fail(const std::string& message) const {
-    throw std::runtime_error("function \"" + text_ + "\": " + message);
-  }
-
-  std::string peek() const { return position_ < tokens_.size() ? tokens_[position_] : ""; }
-
-  // level 0 is |, 1 is &, 2 is ^
-  std::string parseBinary(int level) {
-    static const char* const operators[] = {"|", "&", "^"};
-    auto operand = [&] { return level == 2 ? parseUnary() : parseBinary(level + 1); };
-    std::string left = operand();
-    while (peek() == operators[level]) {
-      ++position_;
-      left = "(" + left + " " + operators[level] + " " + operand() + ")";
-    }
-    return left;
-  }
-
-  std::string parseUnary() {
-    if (peek() == "!") {
-      ++position_;
-      return "~" + parseUnary();
-    }
-    std::string token = peek();
-    if (token.empty()) fail("ends early");
-    ++position_;
-    if (token == "(") {
-      std::string inner = parseBinary(0);
-      if (peek() != ")") fail("missing ')'");
-      ++position_;
-      return inner;
-    }
-    if (!isIdentifier(token)) fail("unexpected '" + token + "'");
-    return name_(token);
-  }
-
-  std::string text_;
-  std::function<std::string(const std::string&)> name_;
-  std::vector<std::string> tokens_;
-  std::size_t position_ = 0;
-};
+  return node.value ? "1'b1" : "1'b0";
+}
 
 struct Edge {
   std::string pin;
@@ -132,21 +79,20 @@ std::string number(double value) {
 // overflow the rounding.
 long long picoseconds(const Table& table, std::pair<std::size_t, std::size_t> point, const std::string& what) {
   if (table.values.size() != table.index1.size() * table.columns())
-    throw std::runtime_error(what + " has values that do not match its index");
+    report::error(1752, "{} has values that do not match its index", what);
   double seconds = table.at(point.first, point.second);
-  if (!std::isfinite(seconds)) throw std::runtime_error(what + " at the specify point is not a finite number");
-  if (std::fabs(seconds) > 1) throw std::runtime_error(what + " at the specify point is longer than 1 s");
+  if (!std::isfinite(seconds)) report::error(1753, "{} at the specify point is not a finite number", what);
+  if (std::fabs(seconds) > 1) report::error(1754, "{} at the specify point is longer than 1 s", what);
   return std::llround(seconds / 1e-12);
 }
 
 void requirePositive(long long value, const std::string& what, const std::string& kind) {
   if (value < 1)
-    throw std::runtime_error(what + " at the specify point rounds to " + std::to_string(value) + " ps, and " +
-                             kind + " must be at least 1 ps");
+    report::error(1755, "{} at the specify point rounds to {} ps, and {} must be at least 1 ps", what, value, kind);
 }
 
 std::string delay(const std::optional<Table>& table, const std::string& what) {
-  if (!table) throw std::runtime_error(what + " is missing");
+  if (!table) report::error(1756, "{} is missing", what);
   long long value = picoseconds(*table, specifyPoint(*table), what);
   requirePositive(value, what, "a specify delay");
   return std::to_string(value);
@@ -166,12 +112,12 @@ class ModelWriter {
   explicit ModelWriter(const Cell& cell) : cell_(cell) {}
 
   std::string write() {
-    if (!isIdentifier(cell_.name)) throw std::runtime_error("cell name '" + cell_.name + "' is not a Verilog name");
+    if (!isIdentifier(cell_.name)) report::error(1757, "cell name '{}' is not a Verilog name", cell_.name);
     for (const Pin& pin : cell_.pins) {
       if (!isIdentifier(pin.name) || pin.name == stateReg || pin.name == notifierReg)
-        throw std::runtime_error(where() + "pin name '" + pin.name + "' cannot be a Verilog port");
+        report::error(1758, "cell {}: pin name '{}' cannot be a Verilog port", cell_.name, pin.name);
       if (pin.direction != "input" && pin.direction != "output")
-        throw std::runtime_error(where() + "pin " + pin.name + " has direction '" + pin.direction + "'");
+        report::error(1759, "cell {}: pin {} has direction '{}'", cell_.name, pin.name, pin.direction);
     }
     readPorts();
     if (cell_.flipFlop) readFlipFlop();
@@ -232,7 +178,7 @@ class ModelWriter {
     out << "\n";
     for (const Pin& pin : cell_.pins) {
       if (pin.direction != "output") continue;
-      if (pin.function.empty()) throw std::runtime_error(where() + "output " + pin.name + " has no function");
+      if (pin.function.empty()) report::error(1760, "cell {}: output {} has no function", cell_.name, pin.name);
       std::string expression = translate(pin.function, true);
       out << "  assign " << pin.name << " = " << expression << ";\n";
     }
@@ -269,23 +215,25 @@ class ModelWriter {
   // Power pins go last, so a positional instance matches the kit's model only
   // when the kit lists them after every signal pin too.
   void readPorts() {
-    if (cell_.ports.empty()) throw std::runtime_error(where() + "no port order");
+    if (cell_.ports.empty()) report::error(1761, "cell {}: no port order", cell_.name);
     std::set<std::string> listed;
     for (const std::string& port : cell_.ports) {
-      if (!listed.insert(port).second) throw std::runtime_error(where() + "port " + port + " is listed twice");
+      if (!listed.insert(port).second) report::error(1762, "cell {}: port {} is listed twice", cell_.name, port);
       if (cell_.pin(port)) {
         if (!powerPorts_.empty())
-          throw std::runtime_error(where() + "pin " + port + " follows power pin " + powerPorts_.front() +
-                                   " in the port order");
+          report::error(1763, "cell {}: pin {} follows power pin {} in the port order", cell_.name, port,
+                        powerPorts_.front());
         signalPorts_.push_back(port);
       } else if (supplies.count(port)) {
         powerPorts_.push_back(port);
       } else {
-        throw std::runtime_error(where() + "port " + port + " is neither a pin of the cell nor a supply (VPWR VGND VPB VNB)");
+        report::error(1764, "cell {}: port {} is neither a pin of the cell nor a supply (VPWR VGND VPB VNB)",
+                      cell_.name, port);
       }
     }
     for (const Pin& pin : cell_.pins)
-      if (!listed.count(pin.name)) throw std::runtime_error(where() + "pin " + pin.name + " is missing from the port order");
+      if (!listed.count(pin.name))
+        report::error(1765, "cell {}: pin {} is missing from the port order", cell_.name, pin.name);
   }
 
   bool isInput(const std::string& name) const {
@@ -300,27 +248,27 @@ class ModelWriter {
         if (token == cell_.flipFlop->state) return stateReg;
         if (token == cell_.flipFlop->stateInverted) return "(~" + stateReg + ")";
       }
-      throw std::runtime_error(where() + "function \"" + function + "\" names '" + token +
-                               "', which is no input pin or ff state");
+      report::error(1766, "cell {}: function \"{}\" names '{}', which is no input pin or ff state", cell_.name,
+                    function, token);
     };
-    return Expression(function, name).verilog();
+    return verilogOf(parseExpression(function, Operators::plain), name);
   }
 
   Edge edgeOf(const std::string& expression, const std::string& what) const {
     static const std::regex form(R"(\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*)");
     std::smatch match;
     if (!std::regex_match(expression, match, form) || !isInput(match[2]))
-      throw std::runtime_error(where() + what + " \"" + expression + "\" is not an input pin or its inverse");
+      report::error(1767, "cell {}: {} \"{}\" is not an input pin or its inverse", cell_.name, what, expression);
     return {match[2], match[1].length() == 0};
   }
 
   void readFlipFlop() {
     const FlipFlop& ff = *cell_.flipFlop;
     clock_ = edgeOf(ff.clockedOn, "clocked_on");
-    if (ff.nextState.empty()) throw std::runtime_error(where() + "ff group has no next_state");
+    if (ff.nextState.empty()) report::error(1768, "cell {}: ff group has no next_state", cell_.name);
     nextState_ = translate(ff.nextState, false);
     if (!ff.clear.empty() && !ff.preset.empty())
-      throw std::runtime_error(where() + "ff groups with both clear and preset are not supported");
+      report::error(1769, "cell {}: ff groups with both clear and preset are not supported", cell_.name);
     if (!ff.clear.empty()) reset_ = edgeOf(ff.clear, "clear");
     if (!ff.preset.empty()) reset_ = edgeOf(ff.preset, "preset");
     resetIsClear_ = !ff.clear.empty();
@@ -328,16 +276,17 @@ class ModelWriter {
 
   // whether the output follows the ff state (true) or its inverse (false)
   bool followsState(const Pin& pin, const std::string& what) const {
-    if (!cell_.flipFlop) throw std::runtime_error(where() + what + " needs an ff group");
+    if (!cell_.flipFlop) report::error(1770, "cell {}: {} needs an ff group", cell_.name, what);
     if (pin.function == cell_.flipFlop->state) return true;
     if (pin.function == cell_.flipFlop->stateInverted) return false;
-    throw std::runtime_error(where() + what + " needs output " + pin.name + " to be the ff state or its inverse");
+    report::error(1771, "cell {}: {} needs output {} to be the ff state or its inverse", cell_.name, what, pin.name);
   }
 
   std::string path(const Pin& pin, const TimingArc& arc) const {
     std::string what = "arc " + arc.relatedPin + " to " + pin.name + " (" + arc.timingType + ")";
-    if (!arc.when.empty()) throw std::runtime_error(where() + what + " has a when condition, which is not supported");
-    if (!isInput(arc.relatedPin)) throw std::runtime_error(where() + what + " starts at no input pin");
+    if (!arc.when.empty())
+      report::error(1772, "cell {}: {} has a when condition, which is not supported", cell_.name, what);
+    if (!isInput(arc.relatedPin)) report::error(1773, "cell {}: {} starts at no input pin", cell_.name, what);
 
     if (arc.timingType == "combinational" || arc.timingType.empty()) {
       return "(" + arc.relatedPin + " => " + pin.name + ") = (" + delay(arc.cellRise, what + " cell_rise") + ", " +
@@ -348,10 +297,11 @@ class ModelWriter {
       bool follows = followsState(pin, what);
       Edge edge{arc.relatedPin, arc.timingType == "rising_edge"};
       if (edge.pin != clock_.pin || edge.rising != clock_.rising)
-        throw std::runtime_error(where() + what + " does not match clocked_on \"" + cell_.flipFlop->clockedOn + "\"");
+        report::error(1774, "cell {}: {} does not match clocked_on \"{}\"", cell_.name, what,
+                      cell_.flipFlop->clockedOn);
       if (!isInput(cell_.flipFlop->nextState))
-        throw std::runtime_error(where() + what + ": next_state \"" + cell_.flipFlop->nextState +
-                                 "\" is not a single input pin");
+        report::error(1775, "cell {}: {}: next_state \"{}\" is not a single input pin", cell_.name, what,
+                      cell_.flipFlop->nextState);
       return "(" + edge.keyword() + " " + edge.pin + " => (" + pin.name + (follows ? " +: " : " -: ") +
              cell_.flipFlop->nextState + ")) = (" + delay(arc.cellRise, what + " cell_rise") + ", " +
              delay(arc.cellFall, what + " cell_fall") + ");";
@@ -361,7 +311,7 @@ class ModelWriter {
       bool follows = followsState(pin, what);
       bool clear = arc.timingType == "clear";
       if (!reset_ || resetIsClear_ != clear || reset_->pin != arc.relatedPin)
-        throw std::runtime_error(where() + what + " does not match the ff group");
+        report::error(1776, "cell {}: {} does not match the ff group", cell_.name, what);
 
       // The output moves one way only, so both specify entries take that one table.
       bool outputRises = clear != follows;
@@ -370,7 +320,7 @@ class ModelWriter {
       return "(" + reset_->keyword() + " " + reset_->pin + " => (" + pin.name + (inverting ? " -: " : " +: ") +
              reset_->pin + ")) = (" + value + ", " + value + ");";
     }
-    throw std::runtime_error(where() + what + ": timing type not supported");
+    report::error(1777, "cell {}: {}: timing type not supported", cell_.name, what);
   }
 
   // Timing checks from the constraint arcs, pairs joined by their two edges.
@@ -381,23 +331,25 @@ class ModelWriter {
     for (const Pin& pin : cell_.pins) {
       for (const ConstraintArc& arc : pin.constraints) {
         std::string what = arc.timingType + " check of " + pin.name + " from " + arc.relatedPin;
-        if (pin.direction != "input") throw std::runtime_error(where() + what + " is on a pin that is not an input");
-        if (!isInput(arc.relatedPin)) throw std::runtime_error(where() + what + ": related pin is not an input");
-        if (!arc.riseConstraint && !arc.fallConstraint) throw std::runtime_error(where() + what + " has no tables");
+        if (pin.direction != "input")
+          report::error(1778, "cell {}: {} is on a pin that is not an input", cell_.name, what);
+        if (!isInput(arc.relatedPin)) report::error(1779, "cell {}: {}: related pin is not an input", cell_.name, what);
+        if (!arc.riseConstraint && !arc.fallConstraint)
+          report::error(1780, "cell {}: {} has no tables", cell_.name, what);
 
         bool width = arc.timingType == "min_pulse_width";
         std::smatch match;
         if (!width && !std::regex_match(arc.timingType, match, pairForm))
-          throw std::runtime_error(where() + what + ": timing type not supported");
+          report::error(1781, "cell {}: {}: timing type not supported", cell_.name, what);
         if (width && arc.relatedPin != pin.name)
-          throw std::runtime_error(where() + what + ": a pulse width must be related to its own pin");
+          report::error(1782, "cell {}: {}: a pulse width must be related to its own pin", cell_.name, what);
 
         for (bool rise : {true, false}) {
           const std::optional<Table>& table = rise ? arc.riseConstraint : arc.fallConstraint;
           if (!table) continue;
           std::string tableWhat = where() + what + (rise ? " rise_constraint" : " fall_constraint");
-          if (width && !table->oneDimensional()) throw std::runtime_error(tableWhat + " is a 2-D table");
-          if (!width && table->oneDimensional()) throw std::runtime_error(tableWhat + " is a 1-D table");
+          if (width && !table->oneDimensional()) report::error(1783, "{} is a 2-D table", tableWhat);
+          if (!width && table->oneDimensional()) report::error(1784, "{} is a 1-D table", tableWhat);
           long long value = picoseconds(*table, checkPoint(*table), tableWhat);
           Edge constrained{pin.name, rise};
 
@@ -405,7 +357,7 @@ class ModelWriter {
             requirePositive(value, tableWhat, "a pulse width");
             for (const Check& check : checks_)
               if (check.kind == Check::Kind::width && check.reference == constrained)
-                throw std::runtime_error(tableWhat + " is given twice");
+                report::error(1785, "{} is given twice", tableWhat);
             checks_.push_back({Check::Kind::width, constrained, constrained, value, std::nullopt, tableWhat, ""});
             continue;
           }
@@ -427,14 +379,15 @@ class ModelWriter {
 
           bool first = type == "setup" || type == "recovery";
           std::optional<long long>& limit = first ? slot->first : slot->second;
-          if (limit) throw std::runtime_error(tableWhat + " is given twice");
+          if (limit) report::error(1786, "{} is given twice", tableWhat);
           limit = value;
           (first ? slot->firstWhat : slot->secondWhat) = tableWhat;
         }
       }
     }
     if (!checks_.empty() && !cell_.flipFlop)
-      throw std::runtime_error(where() + "timing checks need an ff group, whose state a violation makes unknown");
+      report::error(1787, "cell {}: timing checks need an ff group, whose state a violation makes unknown",
+                    cell_.name);
   }
 
   // Negative limits are written as they are (IEEE 1364-2005 negative timing
@@ -453,8 +406,8 @@ class ModelWriter {
     long long limit = check.first ? *check.first : *check.second;
     const std::string& what = check.first ? check.firstWhat : check.secondWhat;
     if (limit < 0)
-      throw std::runtime_error(what + " at the specify point is " + std::to_string(limit) +
-                               " ps without its other half, and a lone check cannot take a negative limit");
+      report::error(1788, "{} at the specify point is {} ps without its other half, and a lone check cannot take a negative limit",
+                    what, limit);
     std::string value = ", " + std::to_string(limit);
     if (setup && check.first) return "$setup(" + data + ", " + reference + value + tail;
     if (setup) return "$hold(" + reference + ", " + data + value + tail;

@@ -3,14 +3,13 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <map>
-#include <stdexcept>
-#include <unistd.h>
+#include <sstream>
 #include <vector>
 
 #include "liberty/header.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::liberty {
 
@@ -25,7 +24,7 @@ struct Scales {
 };
 
 std::string number(double value, const std::string& what) {
-  if (!std::isfinite(value)) throw std::runtime_error(what + " is not a finite number");
+  if (!std::isfinite(value)) report::error(1810, "{} is not a finite number", what);
   char text[32];
   std::snprintf(text, sizeof text, "%.7g", value);
   return text;
@@ -33,7 +32,7 @@ std::string number(double value, const std::string& what) {
 
 std::string quoted(const std::string& text, const std::string& what) {
   if (text.find('"') != std::string::npos || text.find('\n') != std::string::npos)
-    throw std::runtime_error(what + " holds a quote or a line break: " + text);
+    report::error(1811, "{} holds a quote or a line break: {}", what, text);
   return "\"" + text + "\"";
 }
 
@@ -50,14 +49,13 @@ std::string templateName(Kind kind, const Table& table) {
 }
 
 void checkTable(const Table& table, const std::string& what) {
-  if (table.index1.empty()) throw std::runtime_error(what + " has an empty index_1");
+  if (table.index1.empty()) report::error(1812, "{} has an empty index_1", what);
   if (table.values.size() != table.index1.size() * table.columns())
-    throw std::runtime_error(what + " has " + std::to_string(table.values.size()) +
-                             " values for its index");
+    report::error(1813, "{} has {} values for its index", what, table.values.size());
   for (const std::vector<double>* index : {&table.index1, &table.index2})
     for (std::size_t k = 1; k < index->size(); ++k)
       if (!((*index)[k] > (*index)[k - 1]))
-        throw std::runtime_error(what + " has an index that does not rise");
+        report::error(1814, "{} has an index that does not rise", what);
 }
 
 class Writer {
@@ -71,23 +69,22 @@ class Writer {
     scales_.energy = scales_.capacitance * scales_.voltage * scales_.voltage;
     for (double scale : {scales_.time, scales_.capacitance, scales_.leakage})
       if (!(scale > 0) || !std::isfinite(scale))
-        throw std::runtime_error("library " + library.name + " has a unit scale that is not positive");
+        report::error(1815, "library {} has a unit scale that is not positive", library.name);
   }
 
   void write() {
-    if (library_.name.empty()) throw std::runtime_error("library has no name");
-    if (library_.corner.name.empty()) throw std::runtime_error("library " + library_.name + " has no corner");
-    if (!(library_.corner.voltage > 0))
-      throw std::runtime_error("corner " + library_.corner.name + " has no supply voltage");
+    if (library_.name.empty()) report::error(1816, "library has no name");
+    if (library_.corner.name.empty()) report::error(1817, "library {} has no corner", library_.name);
+    if (!(library_.corner.voltage > 0)) report::error(1818, "corner {} has no supply voltage", library_.corner.name);
     if (library_.corner.conditions.empty())
-      throw std::runtime_error("corner " + library_.corner.name + " has no operating_conditions name");
+      report::error(1819, "corner {} has no operating_conditions name", library_.corner.name);
     if (!(library_.defaultMaxTransition > 0))
-      throw std::runtime_error("library " + library_.name + " has no default_max_transition");
+      report::error(1820, "library {} has no default_max_transition", library_.name);
     collectTemplates();
 
     for (const std::string& comment : library_.comments) {
       if (comment.find("*/") != std::string::npos)
-        throw std::runtime_error("library comment holds '*/': " + comment);
+        report::error(1821, "library comment holds '*/': {}", comment);
       out_ << "/* " << comment << " */\n";
     }
     out_ << "library (" << quoted(library_.name, "library name") << ") {\n";
@@ -227,9 +224,9 @@ class Writer {
   }
 
   void writeCell(const Cell& cell) {
-    if (cell.name.empty()) throw std::runtime_error("library " + library_.name + " has a cell without a name");
-    if (!(cell.area > 0)) throw std::runtime_error("cell " + cell.name + " has no area");
-    if (cell.footprint.empty()) throw std::runtime_error("cell " + cell.name + " has no cell_footprint");
+    if (cell.name.empty()) report::error(1822, "library {} has a cell without a name", library_.name);
+    if (!(cell.area > 0)) report::error(1823, "cell {} has no area", cell.name);
+    if (cell.footprint.empty()) report::error(1824, "cell {} has no cell_footprint", cell.name);
     out_ << "\n" << pad(1) << "cell (" << quoted(cell.name, "cell name") << ") {\n";
     attribute(2, "area", number(cell.area, cell.name + " area"));
     attribute(2, "cell_footprint", quoted(cell.footprint, "cell_footprint"));
@@ -261,7 +258,7 @@ class Writer {
     if (cell.flipFlop) {
       const FlipFlop& ff = *cell.flipFlop;
       if (ff.clockedOn.empty() || ff.nextState.empty())
-        throw std::runtime_error("cell " + cell.name + " has an ff group without clocked_on or next_state");
+        report::error(1825, "cell {} has an ff group without clocked_on or next_state", cell.name);
       out_ << pad(2) << "ff (" << quoted(ff.state, "ff state") << ","
            << quoted(ff.stateInverted, "ff state") << ") {\n";
       attribute(3, "clocked_on", quoted(ff.clockedOn, "clocked_on"));
@@ -279,13 +276,13 @@ class Writer {
     std::string where = cell.name + " pin " + pin.name;
     bool output = pin.direction == "output";
     if (!output && pin.direction != "input")
-      throw std::runtime_error(where + " has direction '" + pin.direction + "'");
+      report::error(1826, "{} has direction '{}'", where, pin.direction);
 
     out_ << pad(2) << "pin (" << quoted(pin.name, "pin name") << ") {\n";
     attribute(3, "direction", quoted(pin.direction, "direction"));
     if (pin.clock) attribute(3, "clock", "\"true\"");
     if (!output && !(pin.riseCapacitance > 0 && pin.fallCapacitance > 0))
-      throw std::runtime_error(where + " has no input capacitance");
+      report::error(1827, "{} has no input capacitance", where);
     if (pin.riseCapacitance != 0 || pin.fallCapacitance != 0) {
       double larger = std::max(pin.riseCapacitance, pin.fallCapacitance);
       attribute(3, "capacitance", number(larger / scales_.capacitance, where));
@@ -296,23 +293,21 @@ class Writer {
     attribute(3, "related_ground_pin", "\"VGND\"");
     if (!pin.function.empty()) attribute(3, "function", quoted(pin.function, where + " function"));
     if (output) {
-      if (!(pin.maxCapacitance > 0)) throw std::runtime_error(where + " has no max_capacitance");
+      if (!(pin.maxCapacitance > 0)) report::error(1828, "{} has no max_capacitance", where);
       attribute(3, "max_capacitance", number(pin.maxCapacitance / scales_.capacitance, where));
     }
-    if (!(pin.maxTransition > 0)) throw std::runtime_error(where + " has no max_transition");
+    if (!(pin.maxTransition > 0)) report::error(1829, "{} has no max_transition", where);
     attribute(3, "max_transition", number(pin.maxTransition / scales_.time, where));
 
     // TIMING
-    if (!output && !pin.timing.empty())
-      throw std::runtime_error(where + " is an input with delay arcs");
-    if (output && !pin.constraints.empty())
-      throw std::runtime_error(where + " is an output with timing checks");
+    if (!output && !pin.timing.empty()) report::error(1830, "{} is an input with delay arcs", where);
+    if (output && !pin.constraints.empty()) report::error(1831, "{} is an output with timing checks", where);
     for (const ConstraintArc& check : pin.constraints) writeConstraint(cell, where, check);
     for (const TimingArc& arc : pin.timing) {
       if (!cell.pin(arc.relatedPin))
-        throw std::runtime_error(where + " has an arc from unknown pin '" + arc.relatedPin + "'");
+        report::error(1832, "{} has an arc from unknown pin '{}'", where, arc.relatedPin);
       if (!arc.cellRise && !arc.cellFall && !arc.riseTransition && !arc.fallTransition)
-        throw std::runtime_error(where + " has an arc from " + arc.relatedPin + " without tables");
+        report::error(1833, "{} has an arc from {} without tables", where, arc.relatedPin);
       out_ << pad(3) << "timing () {\n";
       attribute(4, "related_pin", quoted(arc.relatedPin, where));
       if (!arc.timingSense.empty()) attribute(4, "timing_sense", quoted(arc.timingSense, where));
@@ -328,9 +323,9 @@ class Writer {
     // INTERNAL POWER
     for (const InternalPower& power : pin.power) {
       if (!power.relatedPin.empty() && !cell.pin(power.relatedPin))
-        throw std::runtime_error(where + " has internal power from unknown pin '" + power.relatedPin + "'");
+        report::error(1834, "{} has internal power from unknown pin '{}'", where, power.relatedPin);
       if (!power.risePower && !power.fallPower)
-        throw std::runtime_error(where + " has an internal_power group without tables");
+        report::error(1835, "{} has an internal_power group without tables", where);
       out_ << pad(3) << "internal_power () {\n";
       if (!power.relatedPin.empty()) attribute(4, "related_pin", quoted(power.relatedPin, where));
       if (!power.when.empty()) attribute(4, "when", quoted(power.when, where));
@@ -348,12 +343,12 @@ class Writer {
     std::string what = where + " " + check.timingType + " from " + check.relatedPin;
     bool pulse = check.timingType == "min_pulse_width";
     if (!pulse && std::find(twoAxes.begin(), twoAxes.end(), check.timingType) == twoAxes.end())
-      throw std::runtime_error(what + ": timing type not supported");
-    if (!cell.pin(check.relatedPin)) throw std::runtime_error(what + ": unknown related pin");
-    if (!check.riseConstraint && !check.fallConstraint) throw std::runtime_error(what + " has no tables");
+      report::error(1836, "{}: timing type not supported", what);
+    if (!cell.pin(check.relatedPin)) report::error(1837, "{}: unknown related pin", what);
+    if (!check.riseConstraint && !check.fallConstraint) report::error(1838, "{} has no tables", what);
     for (const auto* table : {&check.riseConstraint, &check.fallConstraint})
       if (*table && (*table)->oneDimensional() != pulse)
-        throw std::runtime_error(what + (pulse ? " has a 2-D table" : " has a 1-D table"));
+        report::error(1839, "{} has a {} table", what, pulse ? "2-D" : "1-D");
 
     out_ << pad(3) << "timing () {\n";
     attribute(4, "related_pin", quoted(check.relatedPin, where));
@@ -377,21 +372,9 @@ void writeLiberty(const Library& library, std::ostream& out) {
 }
 
 void writeLiberty(const Library& library, const std::string& path) {
-  std::filesystem::path target(path);
-  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-  std::string temporary = path + ".tmp" + std::to_string(::getpid());
-  try {
-    std::ofstream out(temporary);
-    if (!out) throw std::runtime_error("cannot write " + temporary);
-    writeLiberty(library, out);
-    out.close();
-    if (!out) throw std::runtime_error("write failed on " + temporary);
-    std::filesystem::rename(temporary, target);
-  } catch (...) {
-    std::error_code ignored;
-    std::filesystem::remove(temporary, ignored);
-    throw;
-  }
+  std::ostringstream text;
+  writeLiberty(library, text);
+  util::writeFileAtomically(path, text.str());
 }
 
 }  // namespace wwd::liberty

@@ -11,6 +11,7 @@
 #include "charz/logic.hpp"
 #include "check/constraint.hpp"
 #include "support.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -44,7 +45,7 @@ TEST(Logic, ExpressionsOfPinLevels) {
 TEST(Logic, UnknownNameOrGarbledFails) {
   std::map<std::string, bool> levels = {{"D", true}};
   for (const char* text : {"", "D &", "(D", "D)", "E", "D $ D", "& D"})
-    EXPECT_THROW(evaluateLogic(text, levels), std::invalid_argument) << "'" << text << "'";
+    EXPECT_THROW(evaluateLogic(text, levels), wwd::report::Error) << "'" << text << "'";
 }
 
 // RULES FROM NEXT_STATE

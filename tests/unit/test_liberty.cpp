@@ -180,7 +180,7 @@ TEST(LibertyHeader, GarbledUnitFails) {
   TempFolder folder;
   std::string path = folder.file("garbled.lib", headerText("time_unit", "  time_unit : \"1furlong\";"));
   std::string message = messageOf([&] { readHeader(path); });
-  EXPECT_NE(message.find(path + ":4:"), std::string::npos) << message;
+  EXPECT_NE(message.find(path + " line 4,"), std::string::npos) << message;
   EXPECT_NE(message.find("furlong"), std::string::npos) << message;
 
   std::string load = folder.file("load.lib", headerText("capacitive_load_unit", "  capacitive_load_unit (1, \"nf\");"));
@@ -201,7 +201,7 @@ TEST(LibertyHeader, ValuesJustPastLimitsFail) {
                                                                 "  input_threshold_pct_rise : 100;"))));
   std::string over = folder.file("over.lib", headerText("input_threshold_pct_rise",
                                                         "  input_threshold_pct_rise : 100.001;"));
-  EXPECT_NE(messageOf([&] { readHeader(over); }).find(over + ":10:"), std::string::npos);
+  EXPECT_NE(messageOf([&] { readHeader(over); }).find(over + " line 10,"), std::string::npos);
 
   std::string flat = folder.file("flat.lib", headerText("slew_upper_threshold_pct_fall",
                                                         "  slew_upper_threshold_pct_fall : 30;"));

@@ -101,10 +101,10 @@ TEST(LibertyReader, SmallLibraryStructure) {
   EXPECT_EQ(library.source, "demo.lib");
   EXPECT_EQ(library.attribute("time_unit"), "1ns");
   ASSERT_EQ(library.complex.size(), 2u);
-  EXPECT_EQ(library.complex[0].first, "technology");
-  EXPECT_EQ(library.complex[0].second, std::vector<std::string>{"cmos"});
-  EXPECT_EQ(library.complex[1].first, "capacitive_load_unit");
-  EXPECT_EQ(library.complex[1].second, (std::vector<std::string>{"1", "pf"}));
+  EXPECT_EQ(library.complex[0].name, "technology");
+  EXPECT_EQ(library.complex[0].arguments, std::vector<std::string>{"cmos"});
+  EXPECT_EQ(library.complex[1].name, "capacitive_load_unit");
+  EXPECT_EQ(library.complex[1].arguments, (std::vector<std::string>{"1", "pf"}));
 
   const Group& cell = library.child("cell", "demo_inv_1");
   EXPECT_EQ(cell.line, 7);
@@ -124,8 +124,8 @@ TEST(LibertyReader, SmallLibraryStructure) {
   const Group& fall = power.child("fall_power");
   EXPECT_EQ(fall.line, 22);
   ASSERT_EQ(fall.complex.size(), 3u);
-  EXPECT_EQ(fall.complex[2].first, "values");
-  EXPECT_EQ(fall.complex[2].second, (std::vector<std::string>{"1, 2, 3", "4, 5, 6.5"}));
+  EXPECT_EQ(fall.complex[2].name, "values");
+  EXPECT_EQ(fall.complex[2].arguments, (std::vector<std::string>{"1, 2, 3", "4, 5, 6.5"}));
 }
 
 TEST(LibertyReader, TablesInSiUnits) {
@@ -162,13 +162,13 @@ TEST(LibertyReader, ChildLookupErrors) {
   const Group& cell = library.child("cell");
 
   std::string missing = messageOf([&] { cell.child("pin", "Z"); });
-  EXPECT_TRUE(contains(missing, "demo.lib:7:")) << missing;
+  EXPECT_TRUE(contains(missing, "demo.lib line 7,")) << missing;
   EXPECT_TRUE(contains(missing, "no group pin (\"Z\")")) << missing;
-  EXPECT_TRUE(contains(messageOf([&] { cell.child("ff"); }), "demo.lib:7:"));
+  EXPECT_TRUE(contains(messageOf([&] { cell.child("ff"); }), "demo.lib line 7,"));
 
   // two pins, so a lookup without an argument is ambiguous
   std::string twice = messageOf([&] { cell.child("pin"); });
-  EXPECT_TRUE(contains(twice, "demo.lib:7:")) << twice;
+  EXPECT_TRUE(contains(twice, "demo.lib line 7,")) << twice;
   EXPECT_TRUE(contains(twice, "2 groups pin (lines 9, 13)")) << twice;
 
   // a repeated argument is ambiguous too
@@ -193,7 +193,7 @@ TEST(LibertyReader, AttributeLookup) {
   EXPECT_FALSE(library.has("cell"));        // group
 
   std::string missing = messageOf([&] { pin.attribute("function"); });
-  EXPECT_TRUE(contains(missing, "demo.lib:9: pin (\"A\") has no attribute function")) << missing;
+  EXPECT_TRUE(contains(missing, "demo.lib line 9, pin (\"A\") has no attribute function")) << missing;
   EXPECT_TRUE(contains(messageOf([&] { library.attribute("technology"); }), "has no attribute technology"));
 
   Group repeated =
@@ -203,7 +203,8 @@ TEST(LibertyReader, AttributeLookup) {
   const Group& twice = repeated.child("cell").child("pin", "A");
   EXPECT_TRUE(twice.has("capacitance"));
   std::string message = messageOf([&] { twice.attribute("capacitance"); });
-  EXPECT_TRUE(contains(message, "demo.lib:9: pin (\"A\") has attribute capacitance more than once")) << message;
+  EXPECT_TRUE(contains(message, "demo.lib line 12, pin (\"A\") gives attribute capacitance a second time, first at line 11"))
+      << message;
 }
 
 TEST(LibertyReader, CommentsContinuationsAndLines) {
@@ -220,7 +221,7 @@ TEST(LibertyReader, CommentsContinuationsAndLines) {
   EXPECT_EQ(library.attribute("a"), "1");
   EXPECT_EQ(library.attribute("b"), "xy");
   ASSERT_EQ(library.complex.size(), 1u);
-  EXPECT_EQ(library.complex[0].second, (std::vector<std::string>{"1, 2", "3", ""}));
+  EXPECT_EQ(library.complex[0].arguments, (std::vector<std::string>{"1, 2", "3", ""}));
   EXPECT_EQ(library.child("g").line, 6);
   EXPECT_TRUE(library.child("g").arguments.empty());
   const Group& h = library.child("h", "a");
@@ -241,7 +242,7 @@ TEST(LibertyReader, ReadLibertyFromFile) {
   EXPECT_TRUE(contains(messageOf([&] { readLiberty(folder.path().string()); }), "not found"));
 
   std::string broken = folder.file("broken.lib", smallWith("    area : 3.75;\n", "    area : 3.75\n"));
-  EXPECT_TRUE(contains(messageOf([&] { readLiberty(broken); }), broken + ":8: missing ';'"));
+  EXPECT_TRUE(contains(messageOf([&] { readLiberty(broken); }), broken + " line 8, missing ';'"));
 }
 
 // WRITER ROUND TRIP
@@ -305,124 +306,124 @@ TEST(LibertyReader, ReadsWhatTheWriterWrites) {
 
 TEST(LibertyReaderSyntax, ExtraClosingBrace) {
   std::string message = parseError(smallText + "}\n");
-  EXPECT_TRUE(contains(message, "t.lib:32: '}' without a matching '{'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 32, '}' without a matching '{'")) << message;
 
   // a pin closed twice ends the cell early, and the library's brace is then the extra one
   message = parseError(smallWith("    }\n    pin (Y) {\n", "    }}\n    pin (Y) {\n"));
-  EXPECT_TRUE(contains(message, "t.lib:31: '}' without a matching '{'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 31, '}' without a matching '{'")) << message;
 }
 
 TEST(LibertyReaderSyntax, EndOfFileInsideGroup) {
   std::string text = smallText.substr(0, smallText.size() - 2);  // no final brace
   std::string message = parseError(text);
-  EXPECT_TRUE(contains(message, "t.lib:30: end of the file inside group library (\"demo\") opened at line 3"))
+  EXPECT_TRUE(contains(message, "t.lib line 30, end of the file inside group library (\"demo\") opened at line 3"))
       << message;
 
   message = parseError("library (x) {\n  cell (y) {\n    area : 1;\n");
-  EXPECT_TRUE(contains(message, "t.lib:3: end of the file inside group cell (\"y\") opened at line 2")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, end of the file inside group cell (\"y\") opened at line 2")) << message;
 
   message = parseError("library (x) {\n  cell (y,\n");
-  EXPECT_TRUE(contains(message, "t.lib:2: end of the file inside the arguments of cell from line 2")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 2, end of the file inside the arguments of cell from line 2")) << message;
   message = parseError("library (x) {\n  cell (\n");
-  EXPECT_TRUE(contains(message, "t.lib:2: end of the file inside the arguments of cell")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 2, end of the file inside the arguments of cell")) << message;
   message = parseError("library (x) {\n  cell (y\n\n");
-  EXPECT_TRUE(contains(message, "t.lib:3: end of the file inside the arguments of cell")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, end of the file inside the arguments of cell")) << message;
 }
 
 TEST(LibertyReaderSyntax, MissingSemicolon) {
   std::string message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: missing ';' after attribute area, found 'pin'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, missing ';' after attribute area, found 'pin'")) << message;
 
   message = parseError(smallWith("      direction : \"input\";\n", "      direction : \"input\"\n"));
-  EXPECT_TRUE(contains(message, "t.lib:10: missing ';' after attribute direction")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 10, missing ';' after attribute direction")) << message;
 
   // before a closing brace
   message = parseError(smallWith("        related_pin : \"A\";\n        rise_power",
                                  "        related_pin : \"A\" }\n        rise_power"));
-  EXPECT_TRUE(contains(message, "t.lib:17: missing ';' after attribute related_pin, found '}'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 17, missing ';' after attribute related_pin, found '}'")) << message;
 
   message = parseError(smallWith("  capacitive_load_unit (1, \"pf\");\n", "  capacitive_load_unit (1, \"pf\")\n"));
-  EXPECT_TRUE(contains(message, "t.lib:6: missing ';' or '{' after capacitive_load_unit")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 6, missing ';' or '{' after capacitive_load_unit")) << message;
 
   // the closing parenthesis of values is on the continued line
   message = parseError(smallWith("\"4, 5, 6.5\");\n", "\"4, 5, 6.5\")\n"));
-  EXPECT_TRUE(contains(message, "t.lib:26: missing ';' or '{' after values")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 26, missing ';' or '{' after values")) << message;
 }
 
 TEST(LibertyReaderSyntax, UnterminatedString) {
   std::string message = parseError(smallWith("      function : \"!A\";\n", "      function : \"!A;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:15: string is not closed before the end of the line")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 15, string is not closed before the end of the line")) << message;
 
   message = parseError("library (x) {\n  a : 1;\n  b : \"open");
-  EXPECT_TRUE(contains(message, "t.lib:3: string is not closed before the end of the file")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, string is not closed before the end of the file")) << message;
 
   // a continuation inside the string moves to the next line, which has no quote either
   message = parseError("library (x) {\n  a : \"one \\\ntwo;\n}\n");
-  EXPECT_TRUE(contains(message, "t.lib:2: string is not closed before the end of the line")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 2, string is not closed before the end of the line")) << message;
 }
 
 TEST(LibertyReaderSyntax, UnterminatedComment) {
   std::string message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75; /* area\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: comment is not closed before the end of the file")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, comment is not closed before the end of the file")) << message;
 
   message = parseError("/* header *\n/");
-  EXPECT_TRUE(contains(message, "t.lib:1: comment is not closed")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, comment is not closed")) << message;
 
   // a close without an open
   message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75*/;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: '*/' outside a comment")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, '*/' outside a comment")) << message;
 }
 
 TEST(LibertyReaderSyntax, Garbage) {
   std::string message = parseError(smallWith("    area : 3.75;\n", "    area 3.75;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: expected ':' or '(' after area, found '3.75'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, expected ':' or '(' after area, found '3.75'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    @@ : 3.75;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: expected an attribute or group name, found '@@'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, expected an attribute or group name, found '@@'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    3.75 : area;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: expected an attribute or group name, found '3.75'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, expected an attribute or group name, found '3.75'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75;;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: expected an attribute or group name, found ';'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, expected an attribute or group name, found ';'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    area : ;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: attribute area has no value, found ';'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, attribute area has no value, found ';'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75 4;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: missing ';' after attribute area, found '4'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, missing ';' after attribute area, found '4'")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    area : 3\x01.75;\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: unexpected character 0x01")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, unexpected character 0x01")) << message;
 
   message = parseError(smallWith("    area : 3.75;\n", "    area : 3.75; \\ x\n"));
-  EXPECT_TRUE(contains(message, "t.lib:8: backslash that does not end the line")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 8, backslash that does not end the line")) << message;
 
   message = parseError(smallWith("(1, \"pf\")", "(1,, \"pf\")"));
-  EXPECT_TRUE(contains(message, "t.lib:6: expected an argument of capacitive_load_unit, found ','")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 6, expected an argument of capacitive_load_unit, found ','")) << message;
 
   message = parseError(smallWith("(1, \"pf\")", "(1, \"pf\",)"));
-  EXPECT_TRUE(contains(message, "t.lib:6: expected an argument of capacitive_load_unit, found ')'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 6, expected an argument of capacitive_load_unit, found ')'")) << message;
 
   message = parseError(smallWith("(1, \"pf\")", "(1 \"pf\")"));
-  EXPECT_TRUE(contains(message, "t.lib:6: expected ',' or ')' in the arguments of capacitive_load_unit")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 6, expected ',' or ')' in the arguments of capacitive_load_unit")) << message;
 
   message = parseError(smallWith("    pin (Y) {\n", "    pin (Y) : {\n"));
-  EXPECT_TRUE(contains(message, "t.lib:13: missing ';' or '{' after pin (...), found ':'")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 13, missing ';' or '{' after pin (...), found ':'")) << message;
 }
 
 TEST(LibertyReaderSyntax, TopLevel) {
-  EXPECT_TRUE(contains(parseError(""), "t.lib:1: no library group"));
-  EXPECT_TRUE(contains(parseError("\n/* only a comment */\n"), "t.lib:2: no library group"));
+  EXPECT_TRUE(contains(parseError(""), "t.lib line 1, no library group"));
+  EXPECT_TRUE(contains(parseError("\n/* only a comment */\n"), "t.lib line 2, no library group"));
 
   std::string message = parseError("\ndelay_model : table_lookup;\nlibrary (x) {\n}\n");
-  EXPECT_TRUE(contains(message, "t.lib:2: the file must begin with a group")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 2, the file must begin with a group")) << message;
 
   message = parseError("library (x) {\n}\nlibrary (y) {\n}\n");
-  EXPECT_TRUE(contains(message, "t.lib:3: 'library' after the end of group library (\"x\")")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, a second library group, the first opened at line 1")) << message;
 
   message = parseError("library (x) {\n}\n;");
-  EXPECT_TRUE(contains(message, "t.lib:3: ';' after the end of group library")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, ';' after the end of group library")) << message;
 }
 
 TEST(LibertyReaderSyntax, NestingLimit) {
@@ -440,7 +441,7 @@ TEST(LibertyReaderSyntax, NestingLimit) {
   EXPECT_EQ(group->attribute("a"), "1");
 
   std::string message = parseError(nested(33));
-  EXPECT_TRUE(contains(message, "t.lib:33: group g32 is nested deeper than 32")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 33, group g32 is nested deeper than 32")) << message;
 }
 
 // TABLE ERRORS
@@ -460,11 +461,11 @@ TEST(LibertyReaderTable, ValueCountMismatch) {
     return text.replace(at, 20, values);
   };
   std::string message = tableError(with("\"1, 2, 3\", \"4, 5, 6, 7\""));
-  EXPECT_TRUE(contains(message, "t.lib:1: fall_power (\"p\") values row 2 has 4 entries for 3")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, fall_power (\"p\") values row 2 has 4 entries for 3")) << message;
   message = tableError(with("\"1, 2\", \"4, 5, 6\""));
-  EXPECT_TRUE(contains(message, "t.lib:1: fall_power (\"p\") values row 1 has 2 entries for 3")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, fall_power (\"p\") values row 1 has 2 entries for 3")) << message;
   message = tableError(with("\"1, 2, 3\", \"4, 5, 6\", \"7, 8, 9\""));
-  EXPECT_TRUE(contains(message, "t.lib:1: fall_power (\"p\") has 3 rows of values for 2")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, fall_power (\"p\") has 3 rows of values for 2")) << message;
   message = tableError(with("\"1, 2, 3\""));
   EXPECT_TRUE(contains(message, "has 1 rows of values for 2")) << message;
 
@@ -489,7 +490,7 @@ TEST(LibertyReaderTable, NotANumber) {
   for (const char* bad : {"1, x, 3", "1, 2.0e, 3", "1, 2, 3q", "1, , 3", "1, 2, 3,", ", 1, 2", "1 2, 3, 4",
                                  "1, nan, 3", "1, inf, 3", "1, 1e999, 3"}) {
     std::string message = tableError(oneAxis(bad));
-    EXPECT_TRUE(contains(message, "t.lib:3: rise_power (\"p\") values row 1 has")) << bad << ": " << message;
+    EXPECT_TRUE(contains(message, "t.lib line 3, rise_power (\"p\") values row 1 has")) << bad << ": " << message;
   }
   EXPECT_TRUE(contains(tableError(oneAxis("1, x, 3")), "has 'x', which is not a number"));
   EXPECT_TRUE(contains(tableError(oneAxis("1, , 3")), "has an empty entry"));
@@ -501,7 +502,7 @@ TEST(LibertyReaderTable, NotANumber) {
   EXPECT_DOUBLE_EQ(table.values[2], 200 * energyScale);
 
   std::string message = tableError("cell_rise (d) {\n  index_1 (\"1, two\");\n  values (\"1, 2\");\n}\n");
-  EXPECT_TRUE(contains(message, "t.lib:1: cell_rise (\"d\") index_1 has 'two', which is not a number")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, cell_rise (\"d\") index_1 has 'two', which is not a number")) << message;
 }
 
 TEST(LibertyReaderTable, IndexMustRise) {
@@ -512,7 +513,7 @@ TEST(LibertyReaderTable, IndexMustRise) {
   EXPECT_EQ(tableOf(table("1, 2, 3", "0.1, 0.2, 0.3")).values.size(), 9u);
 
   EXPECT_TRUE(contains(tableError(table("2, 1, 3", "0.1, 0.2, 0.3")),
-                       "t.lib:1: cell_rise (\"d\") index_1 does not rise at entry 2"));
+                       "t.lib line 1, cell_rise (\"d\") index_1 does not rise at entry 2"));
   EXPECT_TRUE(contains(tableError(table("1, 3, 2", "0.1, 0.2, 0.3")), "index_1 does not rise at entry 3"));
   EXPECT_TRUE(contains(tableError(table("1, 2, 2", "0.1, 0.2, 0.3")), "index_1 does not rise at entry 3"));
   EXPECT_TRUE(contains(tableError(table("1, 2, 3", "0.2, 0.1, 0.3")), "index_2 does not rise at entry 2"));
@@ -522,7 +523,7 @@ TEST(LibertyReaderTable, IndexMustRise) {
 
 TEST(LibertyReaderTable, RequiredAttributes) {
   std::string message = tableError("cell_rise (d) {\n  values (\"1, 2\");\n}\n");
-  EXPECT_TRUE(contains(message, "t.lib:1: cell_rise (\"d\") has no index_1")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 1, cell_rise (\"d\") has no index_1")) << message;
 
   message = tableError("cell_rise (d) {\n  index_1 (\"1, 2\");\n}\n");
   EXPECT_TRUE(contains(message, "has no values")) << message;
@@ -531,7 +532,7 @@ TEST(LibertyReaderTable, RequiredAttributes) {
   EXPECT_TRUE(contains(message, "has no index_1")) << message;
 
   message = tableError("cell_rise (d) {\n  index_1 (\"1, 2\");\n  index_1 (\"1, 2\");\n  values (\"1, 2\");\n}\n");
-  EXPECT_TRUE(contains(message, "has index_1 more than once")) << message;
+  EXPECT_TRUE(contains(message, "t.lib line 3, cell_rise (\"d\") gives index_1 a second time, first at line 2")) << message;
 
   message = tableError("cell_rise (d) {\n  index_1 ();\n  values (\"1, 2\");\n}\n");
   EXPECT_TRUE(contains(message, "has an empty index_1")) << message;

@@ -1,10 +1,23 @@
 #include <gtest/gtest.h>
 
+#include <functional>
+
 #include "charz/table.hpp"
+#include "util/reporter.hpp"
 
 using wwd::liberty::Table;
 
 namespace {
+
+// id of the reported error an action raises, 0 for none
+int errorId(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const wwd::report::Error& error) {
+    return error.id();
+  }
+  return 0;
+}
 
 // corners 10, 20 / 40, 80 on a 3 by 3 table whose entries all differ
 Table sampleTable() {
@@ -66,7 +79,17 @@ TEST(Interpolation, OneDimensionalOffGridInFirstAndLastInterval) {
 TEST(Interpolation, MismatchedValuesFail) {
   Table table = sampleTable();
   table.values.pop_back();
-  EXPECT_THROW(table.interpolate(1.5, 15.0), std::logic_error);
+  EXPECT_EQ(errorId([&] { table.interpolate(1.5, 15.0); }), 1731);
+}
+
+TEST(Interpolation, IndexOfOnePointFails) {
+  Table two({1.0, 2.0}, {});
+  two.values = {5.0, 7.0};
+  EXPECT_DOUBLE_EQ(two.interpolate(1.5, 0.0), 6.0);
+
+  Table one({1.0}, {});
+  one.values = {5.0};
+  EXPECT_EQ(errorId([&] { one.interpolate(1.0, 0.0); }), 1730);
 }
 
 TEST(Index, UnseenPositionsIncludeTheLastInterval) {

@@ -255,34 +255,35 @@ TEST(KitFootprint, SmallLibertyCellsInBothOrders) {
   EXPECT_EQ(kitFootprint(path, "b"), "fb");
 
   std::string nested = messageOf([&] { kitFootprint(path, "c"); });
-  EXPECT_TRUE(contains(nested, "cell c has no cell_footprint")) << nested;
+  EXPECT_TRUE(contains(nested, path + " line 22, missing cell attribute cell_footprint")) << nested;
 }
 
 TEST(KitFootprint, GarbledSmallLibertyFails) {
   TempFolder folder;
   std::string colon = folder.file("colon.lib", cellsWith("cell_footprint : \"fa\";", "cell_footprint \"fa\";"));
   std::string message = messageOf([&] { kitFootprint(colon, "a"); });
-  EXPECT_TRUE(contains(message, colon + ":16: cannot parse cell_footprint")) << message;
+  EXPECT_TRUE(contains(message, colon + " line 16, expected ':' or '(' after cell_footprint")) << message;
 
   std::string empty = folder.file("empty.lib", cellsWith("cell_footprint : \"fa\";", "cell_footprint : \"\";"));
-  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(empty, "a"); }), ":16: cannot parse cell_footprint"));
+  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(empty, "a"); }), " line 16, cannot parse cell_footprint"));
 
   std::string twice = folder.file("twice.lib", cellsWith("cell_footprint : fb;", "cell_footprint : fb;\n    cell_footprint : fb;"));
-  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(twice, "b"); }), "given a second time, first at line 20"));
+  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(twice, "b"); }),
+                       twice + " line 21, cell (\"b\") gives attribute cell_footprint a second time, first at line 20"));
 
   std::string truncated = folder.file("truncated.lib", cellsText.substr(0, cellsText.find("    cell_footprint : \"fa\"")));
   EXPECT_EQ(kitFootprint(truncated, "ab"), "fab");
   message = messageOf([&] { kitFootprint(truncated, "a"); });
-  EXPECT_TRUE(contains(message, "file ends inside cell a")) << message;
+  EXPECT_TRUE(contains(message, "end of the file inside group cell (\"a\") opened at line 11")) << message;
 
   std::string unbalanced = folder.file("unbalanced.lib", "library (x) {\n}\n}\n  cell (a) {\n  }\n");
-  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(unbalanced, "a"); }), unbalanced + ":3: unbalanced"));
+  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(unbalanced, "a"); }), unbalanced + " line 3, '}' without a matching '{'"));
 
   std::string bare = folder.file("bare.lib", "cell (a) {\n  cell_footprint : fa;\n}\n");
   EXPECT_TRUE(contains(messageOf([&] { kitFootprint(bare, "a"); }), "no library group"));
 
   std::string binary = folder.file("binary.lib", std::string("\x7f" "ELF\x02\x01\x01\0\0\0", 10));
-  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(binary, "a"); }), "no library group"));
+  EXPECT_TRUE(contains(messageOf([&] { kitFootprint(binary, "a"); }), binary + " line 1, unexpected character 0x7f"));
 }
 
 // KIT OPERATING CONDITIONS
@@ -339,13 +340,13 @@ TEST(KitConditions, ReadFromTheKitFilesAtRunTime) {
   std::string ss = (fakeLibrary / fs::path(installed.corner("ss").kitLiberty).filename()).string();
   folder.file(ss, "library (\"kit\") {\n  nom_voltage : 1.6;\n}\n");
   std::string message = messageOf([] { openKit("sky130hd"); });
-  EXPECT_TRUE(contains(message, ss + ": library group has no default_operating_conditions")) << message;
+  EXPECT_TRUE(contains(message, ss + " line 1, missing library attribute default_operating_conditions")) << message;
 
   folder.file(ss, "library (\"kit\") {\n  cell (\"a\") {\n    default_operating_conditions : \"x\";\n  }\n}\n");
-  EXPECT_TRUE(contains(messageOf([] { openKit("sky130hd"); }), "has no default_operating_conditions"));
+  EXPECT_TRUE(contains(messageOf([] { openKit("sky130hd"); }), "missing library attribute default_operating_conditions"));
 
   folder.file(ss, "library (\"kit\") {\n  default_operating_conditions \"ss\";\n}\n");
-  EXPECT_TRUE(contains(messageOf([] { openKit("sky130hd"); }), ss + ":2: cannot parse default_operating_conditions"));
+  EXPECT_TRUE(contains(messageOf([] { openKit("sky130hd"); }), ss + " line 2, expected ':' or '(' after default_operating_conditions"));
 }
 
 TEST(KitConditions, LibraryAttributeOfSmallLiberty) {
@@ -353,13 +354,13 @@ TEST(KitConditions, LibraryAttributeOfSmallLiberty) {
   std::string path = folder.file("cells.lib", cellsText);
   EXPECT_EQ(libraryAttribute(path, "default_operating_conditions"), "small_typical");
   // cell_footprint in the comment is not an attribute, and the cells' own are past the first cell
-  EXPECT_TRUE(contains(messageOf([&] { libraryAttribute(path, "cell_footprint"); }), "library group has no cell_footprint"));
+  EXPECT_TRUE(contains(messageOf([&] { libraryAttribute(path, "cell_footprint"); }), "missing library attribute cell_footprint"));
 
   std::string twice = folder.file("twice.lib", cellsWith("  default_operating_conditions : \"small_typical\";\n",
                                                           "  default_operating_conditions : x;\n"
                                                           "  default_operating_conditions : y;\n"));
   EXPECT_TRUE(contains(messageOf([&] { libraryAttribute(twice, "default_operating_conditions"); }),
-                       twice + ":4: default_operating_conditions given a second time, first at line 3"));
+                       twice + " line 4, library (\"small\") gives attribute default_operating_conditions a second time, first at line 3"));
   EXPECT_TRUE(contains(messageOf([] { libraryAttribute("/nonexistent/kit.lib", "x"); }), "/nonexistent/kit.lib"));
 }
 
