@@ -2,13 +2,14 @@
 
 #include <cmath>
 #include <cstdio>
+#include <exception>
 #include <future>
-#include <stdexcept>
 
 #include "charz/constraint.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/verilog.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::check {
 
@@ -21,10 +22,13 @@ const liberty::Group& checkGroup(const liberty::Group& pin, const charz::Constra
     if (timing->attribute("related_pin") != spec.relatedPin || timing->attribute("timing_type") != spec.timingType)
       continue;
     if (found)
-      throw std::runtime_error("pin " + spec.pin + " has two " + spec.timingType + " groups from " + spec.relatedPin);
+      report::fileError(1900, timing->source, timing->line, "pin {} has a second {} group from {}", spec.pin,
+                        spec.timingType, spec.relatedPin);
     found = timing;
   }
-  if (!found) throw std::runtime_error("pin " + spec.pin + " has no " + spec.timingType + " from " + spec.relatedPin);
+  if (!found)
+    report::fileError(1901, pin.source, pin.line, "pin {} has no {} from {}", spec.pin, spec.timingType,
+                      spec.relatedPin);
   return *found;
 }
 
@@ -43,7 +47,7 @@ bool bisectionsAgree(double written, double second, double bound) {
 
 std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
                                                 int secondSteps) {
-  if (options.cells.empty()) throw std::invalid_argument("second bisection: no cells");
+  if (options.cells.empty()) report::error(1902, "second bisection: no cells");
   liberty::Header header = liberty::readHeader(libertyPath);
   liberty::Group library = liberty::readLiberty(libertyPath);
   if (!options.fullModels) charz::prepareModels(options);
@@ -69,11 +73,12 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
       // WRITTEN
       const liberty::Group& timing = checkGroup(group.child("pin", spec.pin), spec);
       const char* kind = spec.rise ? "rise_constraint" : "fall_constraint";
-      liberty::Table table = liberty::readTable(timing.child(kind), header.timeScale, header.timeScale, header.timeScale);
+      const liberty::Group& values = timing.child(kind);
+      liberty::Table table = liberty::readTable(values, header.timeScale, header.timeScale, header.timeScale);
       bool pulse = spec.timingType == "min_pulse_width";
       if (table.oneDimensional() != pulse)
-        throw std::runtime_error(libertyPath + ": " + cell.name + " " + spec.name + " " + kind +
-                                 (pulse ? " is not 1-D" : " is not 2-D"));
+        report::fileError(1903, values.source, values.line, "{} {} {} is not {}", cell.name, spec.name, kind,
+                          pulse ? "1-D" : "2-D");
       auto [i, j] = liberty::checkPoint(table);
 
       Pending item{{}, &cell, &spec, &setup, {}};
@@ -94,8 +99,9 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
   }
 
   // SECOND BISECTION
+  // every run is waited for, then the first error is raised again as it was
   std::vector<BisectionAgreement> agreements;
-  std::string firstError;
+  std::exception_ptr firstError;
   for (Pending& item : pending) {
     try {
       charz::ConstraintTable table = item.table.get();
@@ -107,11 +113,11 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
       agreement.bound = bisectionBound(sequence.passOffset, sequence.failOffset, options.bisectionSteps, secondSteps);
       agreement.passed = bisectionsAgree(agreement.written, agreement.second, agreement.bound);
       agreements.push_back(agreement);
-    } catch (const std::exception& error) {
-      if (firstError.empty()) firstError = error.what();
+    } catch (...) {
+      if (!firstError) firstError = std::current_exception();
     }
   }
-  if (!firstError.empty()) throw std::runtime_error(firstError);
+  if (firstError) std::rethrow_exception(firstError);
   return agreements;
 }
 

@@ -2,12 +2,12 @@
 
 #include <cmath>
 #include <cstdio>
-#include <stdexcept>
 
 #include "charz/decks.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/verilog.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::check {
 
@@ -20,13 +20,14 @@ const liberty::Group& powerGroup(const liberty::Group& pin, const std::string& r
   for (const liberty::Group* power : pin.children("internal_power")) {
     std::string related = power->has("related_pin") ? power->attribute("related_pin") : "";
     if (related != relatedPin) continue;
-    if (found) throw std::runtime_error("pin " + pin.arguments.at(0) + " has two internal_power groups from '" +
-                                        relatedPin + "'");
+    if (found)
+      report::fileError(1920, power->source, power->line, "pin {} has a second internal_power group from '{}'",
+                        pin.arguments.at(0), relatedPin);
     found = power;
   }
   if (!found)
-    throw std::runtime_error("pin " + pin.arguments.at(0) + " has no internal_power" +
-                             (relatedPin.empty() ? std::string(" of its own") : " from " + relatedPin));
+    report::fileError(1921, pin.source, pin.line, "pin {} has no internal_power {}", pin.arguments.at(0),
+                      relatedPin.empty() ? std::string("of its own") : "from " + relatedPin);
   return *found;
 }
 
@@ -74,11 +75,12 @@ CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOption
   liberty::Group library = liberty::readLiberty(libertyPath);
   const liberty::Group& cell = library.child("cell", flopName);
   const liberty::Group& arcPower = powerGroup(cell.child("pin", "Q"), "CLK");
-  liberty::Table rise = liberty::readTable(arcPower.child("rise_power"), header.timeScale, header.capacitanceScale,
-                                           energyScale);
+  const liberty::Group& riseGroup = arcPower.child("rise_power");
+  liberty::Table rise = liberty::readTable(riseGroup, header.timeScale, header.capacitanceScale, energyScale);
   liberty::Table fall = liberty::readTable(arcPower.child("fall_power"), header.timeScale, header.capacitanceScale,
                                            energyScale);
-  if (rise.oneDimensional()) throw std::runtime_error(libertyPath + ": Q rise_power from CLK is not a 2-D table");
+  if (rise.oneDimensional())
+    report::fileError(1922, riseGroup.source, riseGroup.line, "Q rise_power from CLK is not a 2-D table");
   auto [i, j] = liberty::specifyPoint(rise);
 
   CycleEnergy result;
@@ -89,9 +91,9 @@ CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOption
   for (const auto& [pin, edges] : std::vector<std::pair<std::string, int>>{{"CLK", 2}, {"D", 1}}) {
     const liberty::Group& own = powerGroup(cell.child("pin", pin), "");
     for (const char* table : {"rise_power", "fall_power"}) {
-      liberty::Table values =
-          liberty::readTable(own.child(table), header.timeScale, header.capacitanceScale, energyScale);
-      if (!values.oneDimensional()) throw std::runtime_error(libertyPath + ": " + pin + " " + table + " is not 1-D");
+      const liberty::Group& group = own.child(table);
+      liberty::Table values = liberty::readTable(group, header.timeScale, header.capacitanceScale, energyScale);
+      if (!values.oneDimensional()) report::fileError(1923, group.source, group.line, "{} {} is not 1-D", pin, table);
       for (int k = 0; k < edges; ++k) result.terms.push_back({pin + " " + table, values.interpolate(result.slew, 0)});
     }
   }

@@ -8,6 +8,8 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "util/reporter.hpp"
+
 namespace wwd::check {
 
 namespace {
@@ -16,7 +18,7 @@ using TableKey = std::tuple<std::string, std::string, std::string>;  // cell, ar
 
 std::ifstream openOrThrow(const std::string& path) {
   std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
+  if (!in) report::error(1940, "cannot read {}", path);
   return in;
 }
 

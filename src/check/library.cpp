@@ -1,24 +1,17 @@
 #include "check/library.hpp"
 
-#include <fstream>
 #include <regex>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
 #include "spice/cache.hpp"
+#include "util/files.hpp"
 
 namespace wwd::check {
 
 namespace {
 
-std::string readFile(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
+using util::readFile;
 
 }  // namespace
 
@@ -53,7 +46,7 @@ GateResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options) 
   };
 
   // HASH
-  std::string hash = spice::sha256Hex(readFile(files.liberty));
+  std::string hash = spice::sha256Hex(util::readFile(files.liberty, "Liberty file"));
   if (hash != report.libertySha256)
     fail(files.liberty + " has SHA-256 " + hash + ", its report records " + report.libertySha256);
   else

@@ -1,14 +1,14 @@
 #include "spice/cache.hpp"
 
 #include <openssl/evp.h>
-#include <unistd.h>
 
 #include <algorithm>
 #include <cctype>
 #include <fstream>
 #include <sstream>
 
-#include "spice/runner.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::spice {
 
@@ -23,21 +23,21 @@ struct Sha256::Context {
 Sha256::Sha256() : context_(std::make_unique<Context>()) {
   context_->digest = EVP_MD_CTX_new();
   if (!context_->digest || EVP_DigestInit_ex(context_->digest, EVP_sha256(), nullptr) != 1)
-    throw std::runtime_error("cannot start a SHA-256 digest");
+    report::error(1100, "cannot start a SHA-256 digest");
 }
 
 Sha256::~Sha256() { EVP_MD_CTX_free(context_->digest); }
 
 void Sha256::add(const std::string& data) {
   if (EVP_DigestUpdate(context_->digest, data.data(), data.size()) != 1)
-    throw std::runtime_error("SHA-256 update failed");
+    report::error(1101, "SHA-256 update failed");
 }
 
 std::string Sha256::hex() {
   unsigned char digest[EVP_MAX_MD_SIZE];
   unsigned int length = 0;
   if (EVP_DigestFinal_ex(context_->digest, digest, &length) != 1)
-    throw std::runtime_error("SHA-256 final failed");
+    report::error(1102, "SHA-256 final failed");
 
   static const char digits[] = "0123456789abcdef";
   std::string text;
@@ -103,44 +103,20 @@ std::vector<fs::path> includedFiles(const std::string& text, const fs::path& bas
 
     fs::path file = (baseDir / name).lexically_normal();  // an absolute name replaces baseDir
     if (!fs::is_regular_file(file))
-      throw RunError(source + " includes " + file.string() + ", which is missing");
+      report::error(1103, "{} includes {}, which is missing", source, file.string());
     files.push_back(file);
   }
   return files;
 }
 
-// FILES
-
-void writeFileAtomically(const fs::path& path, const std::string& text) {
-  std::error_code error;
-  if (path.has_parent_path()) {
-    fs::create_directories(path.parent_path(), error);
-    if (error) throw std::runtime_error("cannot make folder " + path.parent_path().string() + ": " + error.message());
-  }
-
-  fs::path temporary = path.string() + ".tmp." + std::to_string(getpid());
-  {
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
-      fs::remove(temporary, error);
-      throw std::runtime_error("cannot write " + temporary.string());
-    }
-  }
-
-  fs::rename(temporary, path, error);
-  if (error) {
-    std::error_code ignored;
-    fs::remove(temporary, ignored);
-    throw std::runtime_error("cannot rename " + temporary.string() + " to " + path.string() + ": " + error.message());
-  }
-}
-
 // CACHE ENTRIES
 
+fs::path cacheEntryPath(const fs::path& cacheDir, const std::string& key) {
+  return cacheDir / (key + ".txt");
+}
+
 std::optional<std::string> readCacheEntry(const fs::path& cacheDir, const std::string& key) {
-  fs::path file = cacheDir / (key + ".txt");
+  fs::path file = cacheEntryPath(cacheDir, key);
   std::ifstream in(file, std::ios::binary);
   if (!in) return std::nullopt;
   std::ostringstream text;
@@ -149,35 +125,8 @@ std::optional<std::string> readCacheEntry(const fs::path& cacheDir, const std::s
   return text.str();
 }
 
-void writeCacheEntry(const fs::path& cacheDir, const std::string& key, const std::string& text,
-                     const std::string& uniqueTag) {
-  std::error_code error;
-  fs::create_directories(cacheDir, error);
-  if (error) throw RunError("cannot make cache folder " + cacheDir.string() + ": " + error.message());
-
-  // Host and process id keep temporary names apart on a cache shared by a batch system
-  char host[256] = {};
-  gethostname(host, sizeof host - 1);
-  fs::path final = cacheDir / (key + ".txt");
-  std::string suffix = std::string(".tmp.") + host + "." + std::to_string(getpid()) + "." + uniqueTag;
-  fs::path temporary = cacheDir / (key + ".txt" + suffix);
-
-  {
-    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.close();
-    if (!out) {
-      fs::remove(temporary, error);
-      throw RunError("cannot write cache entry " + temporary.string());
-    }
-  }
-
-  fs::rename(temporary, final, error);
-  if (error) {
-    std::error_code ignored;
-    fs::remove(temporary, ignored);
-    throw RunError("cannot rename cache entry to " + final.string() + ": " + error.message());
-  }
+void writeCacheEntry(const fs::path& cacheDir, const std::string& key, const std::string& text) {
+  util::writeFileAtomically(cacheEntryPath(cacheDir, key).string(), text);
 }
 
 }  // namespace wwd::spice

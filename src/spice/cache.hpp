@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "util/files.hpp"
+
 namespace wwd::spice {
 
 class Sha256 {
@@ -26,20 +28,22 @@ class Sha256 {
 std::string sha256Hex(const std::string& data);
 
 // Paths named by .include, .inc and .lib PATH SECTION lines, resolved against baseDir.
-// Throws RunError naming source and the path when an included file is missing.
+// An included file that is missing is an error naming source and the path.
 std::vector<std::filesystem::path> includedFiles(const std::string& text,
                                                  const std::filesystem::path& baseDir,
                                                  const std::string& source);
 
-// Writes through a temporary name unique to this process and a rename, making
-// the folder first, so a reader never sees a partial file
-void writeFileAtomically(const std::filesystem::path& path, const std::string& text);
+// charz writes its report through this name
+using util::writeFileAtomically;
 
+// key.txt in cacheDir
+std::filesystem::path cacheEntryPath(const std::filesystem::path& cacheDir, const std::string& key);
+
+// a missing or unreadable entry is nullopt, so the deck is run again
 std::optional<std::string> readCacheEntry(const std::filesystem::path& cacheDir,
                                           const std::string& key);
 
-// Writes under a temporary name and renames, so a reader never sees a partial entry
-void writeCacheEntry(const std::filesystem::path& cacheDir, const std::string& key,
-                     const std::string& text, const std::string& uniqueTag);
+// key.txt in cacheDir through util::writeFileAtomically, so a reader never sees a partial entry
+void writeCacheEntry(const std::filesystem::path& cacheDir, const std::string& key, const std::string& text);
 
 }  // namespace wwd::spice

@@ -2,9 +2,9 @@
 
 #include <algorithm>
 #include <filesystem>
-#include <fstream>
-#include <sstream>
-#include <stdexcept>
+
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::spice {
 
@@ -29,14 +29,12 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
     }
     std::size_t close = text.find("}}", open + 2);
     if (close == std::string::npos)
-      throw std::runtime_error("template " + templateName + ": unclosed {{ at line " +
-                               std::to_string(lineOf(text, open)));
+      report::fileError(1120, templateName, lineOf(text, open), "unclosed {{ in the template");
 
     std::string key = text.substr(open + 2, close - open - 2);
     auto found = values.find(key);
     if (found == values.end())
-      throw std::runtime_error("template " + templateName + ": no value for {{" + key + "}} at line " +
-                               std::to_string(lineOf(text, open)));
+      report::fileError(1121, templateName, lineOf(text, open), "no value for {{{}}} in the template", key);
 
     filled.append(text, position, open - position);
     filled += found->second;
@@ -47,21 +45,16 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
   for (const char* brace : {"{{", "}}"}) {
     std::size_t left = filled.find(brace);
     if (left != std::string::npos)
-      throw std::runtime_error("template " + templateName + ": " + brace +
-                               " left after filling, at line " + std::to_string(lineOf(filled, left)) +
-                               " of the filled deck");
+      report::error(1122, "template {}: {} left after filling, at line {} of the filled deck", templateName, brace,
+                    lineOf(filled, left));
   }
   return filled;
 }
 
+// a folder opens as an empty stream, so it is refused first
 std::string readTemplate(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!std::filesystem::is_regular_file(path) || !in)
-    throw std::runtime_error("cannot read template " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  if (in.bad()) throw std::runtime_error("cannot read template " + path);
-  return text.str();
+  if (!std::filesystem::is_regular_file(path)) report::error(1123, "template {} is missing or not a file", path);
+  return util::readFile(path, "template");
 }
 
 }  // namespace wwd::spice

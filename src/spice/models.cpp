@@ -1,14 +1,14 @@
 #include "spice/models.hpp"
 
-#include "spice/cache.hpp"
-
 #include <cctype>
 #include <deque>
 #include <filesystem>
-#include <fstream>
 #include <map>
-#include <stdexcept>
+#include <sstream>
 #include <vector>
+
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::spice {
 
@@ -23,9 +23,10 @@ std::string lower(std::string word) {
   return word;
 }
 
+// a folder opens as an empty stream, so it is refused first
 std::vector<std::string> readLines(const fs::path& file, const std::string& role) {
-  std::ifstream in(file, std::ios::binary);
-  if (!fs::is_regular_file(file) || !in) throw std::runtime_error("cannot read " + role + " " + file.string());
+  if (!fs::is_regular_file(file)) report::error(1140, "{} {} is missing or not a file", role, file.string());
+  std::istringstream in(util::readFile(file.string(), role));
 
   std::vector<std::string> lines;
   std::string line;
@@ -33,7 +34,6 @@ std::vector<std::string> readLines(const fs::path& file, const std::string& role
     if (!line.empty() && line.back() == '\r') line.pop_back();
     lines.push_back(line);
   }
-  if (in.bad()) throw std::runtime_error("cannot read " + role + " " + file.string());
   return lines;
 }
 
@@ -92,7 +92,7 @@ struct Calls {
 };
 
 // The subcircuit name is the last word before the first parameter (w=1, w = 1 or params:)
-std::string calledName(const std::string& statement, const std::string& place) {
+std::string calledName(const std::string& statement, const fs::path& file, std::size_t index) {
   std::vector<std::string> words = wordsOf(statement);
   std::size_t stop = words.size();
   for (std::size_t k = 1; k < words.size(); ++k) {
@@ -105,7 +105,7 @@ std::string calledName(const std::string& statement, const std::string& place) {
       break;
     }
   }
-  if (stop < 2) throw std::runtime_error(place + ": X line names no subcircuit");
+  if (stop < 2) report::fileError(1141, file.string(), int(index + 1), "X line names no subcircuit");
   return lower(words[stop - 1]);
 }
 
@@ -117,7 +117,7 @@ Calls scanCalls(const std::vector<std::string>& lines, const fs::path& file, std
     if (isFiller(lines[i])) continue;
     if (isContinuation(lines[i])) {
       if (statements.empty())
-        throw std::runtime_error(placeOf(file, offset + i) + ": + line with no statement before it");
+        report::fileError(1142, file.string(), int(offset + i + 1), "+ line with no statement before it");
       statements.back().first += " " + lines[i].substr(lines[i].find('+') + 1);
       continue;
     }
@@ -132,17 +132,17 @@ Calls scanCalls(const std::vector<std::string>& lines, const fs::path& file, std
     std::string command = lower(words.front());
 
     if (command == ".subckt") {
-      if (words.size() < 2) throw std::runtime_error(placeOf(file, index) + ": .subckt without a name");
+      if (words.size() < 2) report::fileError(1143, file.string(), int(index + 1), ".subckt without a name");
       calls.defined.insert(lower(words[1]));
       open.push_back(index);
     } else if (command == ".ends") {
-      if (open.empty()) throw std::runtime_error(placeOf(file, index) + ": .ends without a .subckt");
+      if (open.empty()) report::fileError(1144, file.string(), int(index + 1), ".ends without a .subckt");
       open.pop_back();
     } else if (command[0] == 'x' && !open.empty()) {
-      calls.instantiated.insert(calledName(statement, placeOf(file, index)));
+      calls.instantiated.insert(calledName(statement, file, index));
     }
   }
-  if (!open.empty()) throw std::runtime_error(placeOf(file, open.back()) + ": .subckt has no .ends");
+  if (!open.empty()) report::fileError(1145, file.string(), int(open.back() + 1), ".subckt has no .ends");
 
   std::set<std::string> external;
   for (const std::string& name : calls.instantiated)
@@ -211,8 +211,8 @@ class LibraryReader {
 
       if (command == ".lib" && words.size() == 2) {
         if (isOpen)
-          throw std::runtime_error(placeOf(file, i) + ": section " + words[1] + " opens inside section " +
-                                   openName + " of line " + std::to_string(openIndex + 1));
+          report::fileError(1146, file.string(), int(i + 1), "section {} opens inside section {} of line {}",
+                            words[1], openName, openIndex + 1);
         isOpen = true;
         openName = words[1];
         openIndex = i;
@@ -222,13 +222,13 @@ class LibraryReader {
           end = lines.size();
         }
       } else if (command == ".endl") {
-        if (!isOpen) throw std::runtime_error(placeOf(file, i) + ": .endl outside a section");
+        if (!isOpen) report::fileError(1147, file.string(), int(i + 1), ".endl outside a section");
         if (found && begin == openIndex + 1) end = i;
         isOpen = false;
       }
     }
-    if (isOpen) throw std::runtime_error(placeOf(file, openIndex) + ": section " + openName + " has no .endl");
-    if (!found) throw std::runtime_error("section " + section + " not found in " + file.string() + from);
+    if (isOpen) report::fileError(1148, file.string(), int(openIndex + 1), "section {} has no .endl", openName);
+    if (!found) report::error(1149, "section {} not found in {}{}", section, file.string(), from);
 
     readBody(file, lines, begin, end);
     stack_.pop_back();
@@ -245,9 +245,9 @@ class LibraryReader {
 
   std::vector<std::string> enter(const fs::path& file, const std::string& key, const std::string& from) {
     if (!fs::is_regular_file(file))
-      throw std::runtime_error("model file " + file.string() + " is missing" + from);
+      report::error(1150, "model file {} is missing{}", file.string(), from);
     for (const std::string& open : stack_)
-      if (open == key) throw std::runtime_error(file.string() + " includes itself" + from);
+      if (open == key) report::error(1151, "{} includes itself{}", file.string(), from);
     std::vector<std::string> lines = readLines(file, "model file");
     stack_.push_back(key);
     return lines;
@@ -263,7 +263,7 @@ class LibraryReader {
       const std::string& line = lines[i];
       if (isFiller(line)) continue;
       if (isContinuation(line)) {
-        if (!seen) throw std::runtime_error(placeOf(file, i) + ": + line with no statement before it");
+        if (!seen) report::fileError(1152, file.string(), int(i + 1), "+ line with no statement before it");
         if (current != none) statements[current].lines.push_back(line);
         continue;
       }
@@ -278,24 +278,24 @@ class LibraryReader {
       if (command == ".subckt") {
         i = readSubckt(file, lines, i, end);
       } else if (command == ".ends") {
-        throw std::runtime_error(placeOf(file, i) + ": .ends without a .subckt");
+        report::fileError(1153, file.string(), int(i + 1), ".ends without a .subckt");
       } else if (command == ".include" || command == ".inc") {
-        if (words.size() < 2) throw std::runtime_error(placeOf(file, i) + ": " + command + " names no file");
+        if (words.size() < 2) report::fileError(1154, file.string(), int(i + 1), "{} names no file", command);
         readFile((file.parent_path() / words[1]).lexically_normal(), from);
       } else if (command == ".lib") {
         if (words.size() < 3)
-          throw std::runtime_error(placeOf(file, i) + ": section opens inside a section or an included file");
+          report::fileError(1155, file.string(), int(i + 1), "section opens inside a section or an included file");
         readSection((file.parent_path() / words[1]).lexically_normal(), words[2], from);
       } else if (command == ".endl") {
-        throw std::runtime_error(placeOf(file, i) + ": .endl outside a section");
+        report::fileError(1156, file.string(), int(i + 1), ".endl outside a section");
       } else if (command == ".if" || command == ".elseif" || command == ".else" || command == ".endif") {
-        throw std::runtime_error(placeOf(file, i) + ": " + command + " is not supported in a model library");
+        report::fileError(1157, file.string(), int(i + 1), "{} is not supported in a model library", command);
       } else if (command == ".param" || command == ".option" || command == ".options" || command == ".opt" ||
                  command == ".func") {
         current = add(Kind::Always, "", file, i);
         statements[current].lines.push_back(line);
       } else if (command == ".model") {
-        if (words.size() < 2) throw std::runtime_error(placeOf(file, i) + ": .model without a name");
+        if (words.size() < 2) report::fileError(1158, file.string(), int(i + 1), ".model without a name");
         current = add(Kind::Model, lower(words[1]), file, i);
         statements[current].lines.push_back(line);
       }
@@ -316,7 +316,7 @@ class LibraryReader {
   std::size_t readSubckt(const fs::path& file, const std::vector<std::string>& lines, std::size_t first,
                          std::size_t end) {
     std::vector<std::string> words = wordsOf(lines[first]);
-    if (words.size() < 2) throw std::runtime_error(placeOf(file, first) + ": .subckt without a name");
+    if (words.size() < 2) report::fileError(1159, file.string(), int(first + 1), ".subckt without a name");
 
     int depth = 0;
     for (std::size_t i = first; i < end; ++i) {
@@ -326,7 +326,7 @@ class LibraryReader {
 
       // Paths inside a copied block would resolve against the reduced file instead
       if (command == ".include" || command == ".inc" || command == ".lib" || command == ".endl")
-        throw std::runtime_error(placeOf(file, i) + ": " + command + " inside .subckt " + words[1]);
+        report::fileError(1160, file.string(), int(i + 1), "{} inside .subckt {}", command, words[1]);
 
       if (depth == 0) {
         std::size_t index = add(Kind::Subckt, lower(words[1]), file, first);
@@ -334,7 +334,7 @@ class LibraryReader {
         return i;
       }
     }
-    throw std::runtime_error(placeOf(file, first) + ": .subckt " + words[1] + " has no .ends");
+    report::fileError(1161, file.string(), int(first + 1), ".subckt {} has no .ends", words[1]);
   }
 };
 
@@ -371,7 +371,7 @@ std::string reducedModels(const std::string& modelLibrary, const std::string& se
   std::string where = " section " + section + " of " + modelLibrary;
   std::deque<std::string> pending;
   for (const std::string& device : devices) {
-    if (!subckts.count(lower(device))) throw std::runtime_error("device " + device + " is not defined in" + where);
+    if (!subckts.count(lower(device))) report::error(1162, "device {} is not defined in{}", device, where);
     pending.push_back(lower(device));
   }
 
@@ -386,8 +386,8 @@ std::string reducedModels(const std::string& modelLibrary, const std::string& se
       const Statement& block = statements[index];
       for (const std::string& called : scanCalls(block.lines, block.file, block.index).instantiated) {
         if (!subckts.count(called))
-          throw std::runtime_error("subcircuit " + name + " at " + placeOf(block.file, block.index) + " calls " +
-                                   called + ", which is not defined in" + where);
+          report::fileError(1163, block.file.string(), int(block.index + 1),
+                            "subcircuit {} calls {}, which is not defined in{}", name, called, where);
         pending.push_back(called);
       }
       std::set<std::string> blockWords = identifiers(block.lines);
@@ -418,7 +418,7 @@ void writeReducedModels(const std::string& modelLibrary, const std::string& sect
                      "* Do not edit, generate it again instead\n" +
                      reducedModels(modelLibrary, section, devices);
 
-  writeFileAtomically(output, text);
+  util::writeFileAtomically(output, text);
 }
 
 }  // namespace wwd::spice

@@ -14,12 +14,13 @@
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
-#include <fstream>
 #include <optional>
 #include <sstream>
 #include <thread>
 
 #include "spice/cache.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
 
 namespace wwd::spice {
 
@@ -54,7 +55,7 @@ pid_t spawn(const std::vector<std::string>& words, SpawnActions& actions) {
 
   pid_t pid = 0;
   int error = posix_spawnp(&pid, argv[0], actions.get(), nullptr, argv.data(), environ);
-  if (error != 0) throw RunError("cannot start " + words[0] + ": " + std::strerror(error));
+  if (error != 0) report::error(1180, "cannot start {}: {}", words[0], std::strerror(error));
   return pid;
 }
 
@@ -62,7 +63,7 @@ ChildExit waitChild(pid_t pid) {
   ChildExit exit;
   struct rusage usage {};
   while (wait4(pid, &exit.status, 0, &usage) < 0)
-    if (errno != EINTR) throw RunError(std::string("cannot wait for ngspice: ") + std::strerror(errno));
+    if (errno != EINTR) report::error(1181, "cannot wait for ngspice: {}", std::strerror(errno));
   exit.cpuSeconds = double(usage.ru_utime.tv_sec) + 1e-6 * double(usage.ru_utime.tv_usec) +
                     double(usage.ru_stime.tv_sec) + 1e-6 * double(usage.ru_stime.tv_usec);
   return exit;
@@ -93,7 +94,7 @@ std::string readVersion(const std::string& ngspice) {
   for (const char* flag : {"-v", "--version"}) {
     int ends[2];
     if (pipe2(ends, O_CLOEXEC) != 0)
-      throw RunError(std::string("cannot make a pipe: ") + std::strerror(errno));
+      report::error(1182, "cannot make a pipe: {}", std::strerror(errno));
 
     SpawnActions actions;
     posix_spawn_file_actions_addopen(actions.get(), 0, "/dev/null", O_RDONLY, 0);
@@ -127,24 +128,7 @@ std::string readVersion(const std::string& ngspice) {
       return line.substr(start, end - start + 1);
     }
   }
-  throw RunError("cannot read the version of " + ngspice + " from -v or --version");
-}
-
-// FILES
-
-void writeText(const fs::path& file, const std::string& text) {
-  std::ofstream out(file, std::ios::binary | std::ios::trunc);
-  out << text;
-  out.close();
-  if (!out) throw RunError("cannot write " + file.string());
-}
-
-std::string readText(const fs::path& file) {
-  std::ifstream in(file, std::ios::binary);
-  if (!in) throw RunError("cannot read " + file.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
+  report::error(1183, "cannot read the version of {} from -v or --version", ngspice);
 }
 
 // OUTPUT CHECK
@@ -156,28 +140,28 @@ std::string trim(const std::string& text) {
   return text.substr(start, end - start + 1);
 }
 
-RunResult checkOutput(const RunRequest& request, const std::string& output) {
-  if (request.expected.empty()) throw RunError("no expected names, so no output can be accepted");
+// source names the output in messages: its file, or "output of run NAME"
+RunResult checkOutput(const RunRequest& request, const std::string& output, const std::string& source) {
+  if (request.expected.empty())
+    report::error(1184, "run {}: no expected names, so no output can be accepted", request.name);
   if (request.iterations < 1)
-    throw RunError("iterations is " + std::to_string(request.iterations) + ", at least 1 is needed");
+    report::error(1185, "run {}: iterations is {}, at least 1 is needed", request.name, request.iterations);
 
   RunResult result;
   result.name = request.name;
   for (const std::string& name : request.expected) {
     if (name.empty() || name.find_first_of(" \t=") != std::string::npos)
-      throw RunError("expected name '" + name + "' cannot be printed as name = value");
+      report::error(1186, "run {}: expected name '{}' cannot be printed as name = value", request.name, name);
     if (!result.values.emplace(name, std::vector<double>{}).second)
-      throw RunError("expected name " + name + " is listed twice");
+      report::error(1187, "run {}: expected name {} is listed twice", request.name, name);
   }
 
   std::istringstream lines(output);
   std::string line;
   for (int lineNumber = 1; std::getline(lines, line); ++lineNumber) {
     if (!line.empty() && line.back() == '\r') line.pop_back();
-    std::string where = "line " + std::to_string(lineNumber) + " '" + line + "'";
-
     if (line.find("failed") != std::string::npos || line.find("Error") != std::string::npos)
-      throw RunError(where);
+      report::fileError(1188, source, lineNumber, "ngspice reports '{}'", line);
 
     // name = value
     std::size_t start = line.find_first_not_of(" \t");
@@ -190,21 +174,21 @@ RunResult checkOutput(const RunRequest& request, const std::string& output) {
     if (slot == result.values.end()) continue;
 
     std::string value = trim(line.substr(equals + 1));
-    if (value.empty()) throw RunError(slot->first + " has no value at " + where);
+    if (value.empty()) report::fileError(1189, source, lineNumber, "{} has no value in '{}'", slot->first, line);
     char* stop = nullptr;
     double number = std::strtod(value.c_str(), &stop);
     if (stop != value.c_str() + value.size())
-      throw RunError(slot->first + " has a garbled value at " + where);
-    if (!std::isfinite(number)) throw RunError(slot->first + " is not finite at " + where);
+      report::fileError(1190, source, lineNumber, "{} has a garbled value in '{}'", slot->first, line);
+    if (!std::isfinite(number))
+      report::fileError(1191, source, lineNumber, "{} is not finite in '{}'", slot->first, line);
     slot->second.push_back(number);
   }
 
   for (const std::string& name : request.expected) {
     std::size_t count = result.values[name].size();
-    if (count == 0) throw RunError(name + " is missing");
+    if (count == 0) report::error(1192, "{} is missing from {}", name, source);
     if (count != std::size_t(request.iterations))
-      throw RunError(name + " is printed " + std::to_string(count) + " times, " +
-                     std::to_string(request.iterations) + " expected");
+      report::error(1193, "{} is printed {} times in {}, {} expected", name, count, source, request.iterations);
   }
   return result;
 }
@@ -220,15 +204,15 @@ struct Slot {
   double cpuSeconds = 0;
 };
 
-void runOne(const RunRequest& request, const std::vector<std::string>& command,
-            const fs::path& cacheDir, const std::string& tag, Slot& slot) {
+void runOne(const RunRequest& request, const std::vector<std::string>& command, const fs::path& cacheDir,
+            Slot& slot) {
   std::error_code error;
   fs::remove_all(slot.folder, error);
   if (!error) fs::create_directories(slot.folder, error);
-  if (error) throw RunError("cannot make run folder: " + error.message());
+  if (error) report::error(1194, "cannot make run folder {}: {}", slot.folder.string(), error.message());
 
-  writeText(slot.folder / "deck.sp", request.deck);
-  writeText(slot.folder / ".spiceinit", "set num_threads=1\n");
+  util::writeFileAtomically((slot.folder / "deck.sp").string(), request.deck);
+  util::writeFileAtomically((slot.folder / ".spiceinit").string(), "set num_threads=1\n");
 
   SpawnActions actions;
   posix_spawn_file_actions_addchdir_np(actions.get(), slot.folder.c_str());
@@ -242,12 +226,13 @@ void runOne(const RunRequest& request, const std::vector<std::string>& command,
   ChildExit exit = waitChild(pid);
   slot.cpuSeconds = exit.cpuSeconds;
 
-  std::string log = readText(slot.folder / "run.log");
+  fs::path logFile = slot.folder / "run.log";
+  std::string log = util::readFile(logFile.string(), "ngspice log");
   std::optional<RunResult> result;
   std::string reason;
   try {
-    result = checkOutput(request, log);
-  } catch (const RunError& rejection) {
+    result = checkOutput(request, log, logFile.string());
+  } catch (const report::Error& rejection) {
     reason = rejection.what();
   }
   if (!exitedCleanly(exit.status))
@@ -257,20 +242,17 @@ void runOne(const RunRequest& request, const std::vector<std::string>& command,
     return;
   }
 
-  writeCacheEntry(cacheDir, slot.key, log, tag);
+  writeCacheEntry(cacheDir, slot.key, log);
   slot.result = std::move(result);
 }
-
-// temporary cache names stay unique across concurrent run() calls
-std::atomic<unsigned long> entryTag{0};
 
 }  // namespace
 
 // RUNNER
 
 Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
-  if (options_.jobs < 0) throw RunError("jobs is " + std::to_string(options_.jobs) + ", must be 0 or more");
-  if (options_.ngspice.empty()) throw RunError("no ngspice program given");
+  if (options_.jobs < 0) report::error(1195, "jobs is {}, must be 0 or more", options_.jobs);
+  if (options_.ngspice.empty()) report::error(1196, "no ngspice program given");
   if (options_.rootDir.empty()) options_.rootDir = fs::current_path();
   // included files are keyed by their canonical paths, so the root is canonical too
   options_.rootDir = fs::weakly_canonical(fs::absolute(options_.rootDir));
@@ -304,12 +286,12 @@ void Runner::hashFile(const fs::path& file, std::vector<std::string>& order, std
   std::error_code error;
   FileStamp stamp{fs::last_write_time(file, error), 0};
   if (!error) stamp.size = fs::file_size(file, error);
-  if (error) throw RunError("cannot stat " + path + ": " + error.message());
+  if (error) report::error(1197, "cannot stat {}: {}", path, error.message());
 
   auto known = fileStamps_.find(path);
   if (known == fileStamps_.end() || known->second.modified != stamp.modified ||
       known->second.size != stamp.size) {
-    std::string text = readText(file);
+    std::string text = util::readFile(path, "included file");
     std::vector<std::string> includes;
     for (const fs::path& included : includedFiles(text, file.parent_path(), path))
       includes.push_back(fs::canonical(included).string());
@@ -377,8 +359,8 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
   for (const RunRequest& request : requests) {
     const std::string& name = request.name;
     if (name.empty() || name == "." || name == ".." || name.find('/') != std::string::npos)
-      throw RunError("run name '" + name + "' cannot name a run folder");
-    if (!names.insert(name).second) throw RunError("run name " + name + " is used twice");
+      report::error(1198, "run name '{}' cannot name a run folder", name);
+    if (!names.insert(name).second) report::error(1199, "run name {} is used twice", name);
   }
   {
     std::lock_guard<std::recursive_mutex> lock(state_);
@@ -403,11 +385,11 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
     // An entry written for other expected names or counts can fail here, and the deck is run again
     if (std::optional<std::string> text = readCacheEntry(options_.cacheDir, slot.key)) {
       try {
-        slot.result = checkOutput(requests[i], *text);
+        slot.result = checkOutput(requests[i], *text, cacheEntryPath(options_.cacheDir, slot.key).string());
         slot.result->fromCache = true;
         reportProgress(requests[i], "from the cache");
         continue;
-      } catch (const RunError&) {
+      } catch (const report::Error&) {
       }
     }
     pending.push_back(i);
@@ -427,7 +409,7 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
       acquireProcess();
       auto started = std::chrono::steady_clock::now();
       try {
-        runOne(requests[i], command, options_.cacheDir, std::to_string(entryTag++), slots[i]);
+        runOne(requests[i], command, options_.cacheDir, slots[i]);
       } catch (const std::exception& failure) {
         slots[i].reason = failure.what();
       }
@@ -461,17 +443,12 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
                 (slot.key.empty() ? std::string("not started") : slot.folder.string()) + "): " + slot.reason;
   }
   if (rejectedCount > 0)
-    throw RunError(std::to_string(rejectedCount) + " of " + std::to_string(requests.size()) +
-                   " runs rejected:" + rejected);
+    report::error(1200, "{} of {} runs rejected:{}", rejectedCount, requests.size(), rejected);
   return results;
 }
 
 RunResult parseOutput(const RunRequest& request, const std::string& output) {
-  try {
-    return checkOutput(request, output);
-  } catch (const RunError& rejection) {
-    throw RunError("run " + request.name + ": " + rejection.what());
-  }
+  return checkOutput(request, output, "output of run " + request.name);
 }
 
 }  // namespace wwd::spice

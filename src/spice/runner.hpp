@@ -5,7 +5,6 @@
 #include <map>
 #include <mutex>
 #include <set>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -26,11 +25,6 @@ struct RunResult {
   std::string key;
 };
 
-class RunError : public std::runtime_error {
- public:
-  using std::runtime_error::runtime_error;
-};
-
 struct RunnerOptions {
   int jobs = 0;                            // 0 takes the core count
   std::string launcher;                    // command prefix for each run, split on spaces
@@ -47,7 +41,7 @@ class Runner {
  public:
   explicit Runner(RunnerOptions options);
 
-  // Runs every request, from the cache where the key matches. Throws RunError
+  // Runs every request, from the cache where the key matches. Raises one error
   // naming every rejected run after all have finished; a rejected run caches nothing.
   std::vector<RunResult> run(const std::vector<RunRequest>& requests);
 
@@ -90,9 +84,9 @@ class Runner {
   std::size_t busy_ = 0;
 };
 
-// Parses ngspice output against a request. Throws RunError when a name is
-// missing, printed the wrong number of times, empty, not a finite number, or
-// when any line holds "failed" or "Error".
+// Parses ngspice output against a request. A name missing, printed the wrong
+// number of times, empty or not a finite number is an error, and so is any line
+// that holds "failed" or "Error". Messages name the output as "output of run NAME".
 RunResult parseOutput(const RunRequest& request, const std::string& output);
 
 }  // namespace wwd::spice

@@ -262,6 +262,8 @@ TEST(SecondBisection, MissingCheckOrGarbledLibraryFails) {
   std::string missing = messageOf([&] {
     wwd::check::secondBisection(folder.file("no_setup.lib", withoutSetup), options, 18);
   });
+  EXPECT_TRUE(contains(missing, "[ERROR WWD-1901] " + (folder.path() / "no_setup.lib").string() + " line "))
+      << missing;
   EXPECT_TRUE(contains(missing, "has no setup_rising from CLK")) << missing;
   std::string garbled = messageOf([&] {
     wwd::check::secondBisection(folder.file("garbled.lib", text.substr(0, text.size() / 2)), options, 18);
@@ -269,6 +271,10 @@ TEST(SecondBisection, MissingCheckOrGarbledLibraryFails) {
   EXPECT_NE(garbled, "no error");
   EXPECT_NE(messageOf([&] { wwd::check::secondBisection((folder.path() / "none.lib").string(), options, 18); }),
             "no error");
+
+  options.cells.clear();
+  std::string noCells = messageOf([&] { wwd::check::secondBisection(folder.file("all.lib", text), options, 18); });
+  EXPECT_TRUE(contains(noCells, "[ERROR WWD-1902] second bisection: no cells")) << noCells;
 }
 
 // A STAND-IN FLOP WHOSE Q GLITCHES

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "check/cycle.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -65,7 +66,15 @@ TEST_F(CycleLibrary, MissingOrDoubledEnergyFails) {
       sample, std::regex(R"(pin \("CLK"\) \{)"), "pin (\"CLK\") {\n            internal_power () {\n            }",
       std::regex_constants::format_first_only);
   ASSERT_NE(twoOwnGroups, sample);
-  EXPECT_THROW(cycleEnergy(written(twoOwnGroups), options), std::runtime_error);
+  try {
+    cycleEnergy(written(twoOwnGroups), options);
+    ADD_FAILURE() << "two own internal_power groups of CLK gave no error";
+  } catch (const wwd::report::Error& error) {
+    EXPECT_EQ(error.id(), 1920);
+    EXPECT_EQ(error.file(), (folder / "edited.lib").string());
+    EXPECT_NE(error.text().find("pin CLK has a second internal_power group from ''"), std::string::npos)
+        << error.what();
+  }
 
   std::string noData = std::regex_replace(sample, std::regex(R"(pin \("D"\))"), "pin (\"DX\")");
   ASSERT_NE(noData, sample);

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "spice/deck.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -22,6 +23,16 @@ std::string messageOf(const std::function<void()>& action) {
   return "no error";
 }
 
+// message id of the error an action raises, 0 when it raises none
+int errorId(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const wwd::report::Error& error) {
+    return error.id();
+  }
+  return 0;
+}
+
 TEST(FillTemplate, FillsEveryKey) {
   std::string text = "R1 in out {{resistance}}\nC1 out 0 {{capacitance}}\nR2 out far {{resistance}}\n";
   std::map<std::string, std::string> values{{"resistance", "1k"}, {"capacitance", "100f"}, {"unused", "x"}};
@@ -34,14 +45,15 @@ TEST(FillTemplate, MissingKeyFailsNamingTemplateAndKey) {
   std::string message = messageOf([&] { fillTemplate(text, {{"resistance", "1k"}}, "rc_delay"); });
   EXPECT_NE(message.find("rc_delay"), std::string::npos) << message;
   EXPECT_NE(message.find("capacitance"), std::string::npos) << message;
-  EXPECT_NE(message.find("line 2"), std::string::npos) << message;
+  EXPECT_NE(message.find("rc_delay line 2, no value for {{capacitance}}"), std::string::npos) << message;
+  EXPECT_EQ(errorId([&] { fillTemplate(text, {{"resistance", "1k"}}, "rc_delay"); }), 1121);
 }
 
 TEST(FillTemplate, LeftoverBraceFails) {
   std::map<std::string, std::string> values{{"r", "1k"}};
-  EXPECT_THROW(fillTemplate("R1 in out {{r}} }}\n", values, "stray_close"), std::runtime_error);
-  EXPECT_THROW(fillTemplate("R1 in out {{r}}\nC1 out 0 {{c\n", values, "unclosed"), std::runtime_error);
-  EXPECT_THROW(fillTemplate("R1 in out {{r}}\n", {{"r", "{{c}}"}}, "brace_in_value"), std::runtime_error);
+  EXPECT_EQ(errorId([&] { fillTemplate("R1 in out {{r}} }}\n", values, "stray_close"); }), 1122);
+  EXPECT_EQ(errorId([&] { fillTemplate("R1 in out {{r}}\nC1 out 0 {{c\n", values, "unclosed"); }), 1120);
+  EXPECT_EQ(errorId([&] { fillTemplate("R1 in out {{r}}\n", {{"r", "{{c}}"}}, "brace_in_value"); }), 1122);
 
   std::string message = messageOf([&] { fillTemplate("R1 in out {{r}} }}\n", values, "stray_close"); });
   EXPECT_NE(message.find("stray_close"), std::string::npos) << message;
@@ -56,6 +68,11 @@ TEST(ReadTemplate, ReadsCaseDeckAndNamesMissingPath) {
   std::string missing = (std::filesystem::temp_directory_path() / "wwd_missing_template.sp").string();
   std::string message = messageOf([&] { readTemplate(missing); });
   EXPECT_NE(message.find(missing), std::string::npos) << message;
+  EXPECT_EQ(errorId([&] { readTemplate(missing); }), 1123);
+
+  // a folder opens as an empty stream
+  std::string folder = std::string(WWD_SOURCE_DIR) + "/tests/cases/runner";
+  EXPECT_EQ(errorId([&] { readTemplate(folder); }), 1123);
 }
 
 }  // namespace

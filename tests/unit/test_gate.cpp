@@ -4,6 +4,7 @@
 #include <fstream>
 
 #include "check/gate.hpp"
+#include "util/reporter.hpp"
 
 namespace fs = std::filesystem;
 using wwd::check::unseenGate;
@@ -119,6 +120,22 @@ TEST(CharzGate, GarbledOrMissingInputsFail) {
   write(dir / "bad.lib", "library (x) {\n cell (\"cellx\") {\n");
   EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "bad.lib").string(), (dir / "pending").string()),
                std::runtime_error);
+}
+
+TEST(CharzGate, MissingLibertyOrPendingFileFails) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  for (const auto& [liberty, pending] : {std::pair{"none.lib", "pending"}, std::pair{"x.lib", "none_pending"}}) {
+    try {
+      unseenGate((dir / "r.txt").string(), (dir / liberty).string(), (dir / pending).string());
+      ADD_FAILURE() << liberty << " and " << pending << " gave no error";
+    } catch (const wwd::report::Error& error) {
+      EXPECT_EQ(error.id(), 1940);
+      EXPECT_NE(error.text().find("none"), std::string::npos) << error.what();
+    }
+  }
 }
 
 // TIMING CHECKS

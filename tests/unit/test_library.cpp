@@ -9,6 +9,7 @@
 #include <string>
 
 #include "check/library.hpp"
+#include "util/reporter.hpp"
 
 namespace fs = std::filesystem;
 using wwd::check::checkLibrary;
@@ -143,6 +144,17 @@ TEST_F(CommittedLibrary, GarbledReportLineFails) {
 TEST_F(CommittedLibrary, MissingReportFails) {
   fs::remove(files.report);
   EXPECT_THROW(check(), std::runtime_error);
+}
+
+TEST_F(CommittedLibrary, MissingLibraryFails) {
+  fs::remove(files.liberty);
+  try {
+    check();
+    FAIL() << "no error";
+  } catch (const wwd::report::Error& error) {
+    EXPECT_EQ(error.id(), 1003);
+    EXPECT_EQ(error.text(), "cannot read Liberty file " + files.liberty);
+  }
 }
 
 TEST_F(CommittedLibrary, SampleCellThatDiffersFails) {

@@ -16,6 +16,7 @@
 
 #include "spice/models.hpp"
 #include "support.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -55,6 +56,16 @@ std::string kitLibrary() {
   const char* root = std::getenv("PDK_ROOT");
   if (!root) throw std::runtime_error("PDK_ROOT is not set");
   return std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+// message id of the error an action raises, 0 when it raises none
+int errorId(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const wwd::report::Error& error) {
+    return error.id();
+  }
+  return 0;
 }
 
 // SYNTHETIC LIBRARY
@@ -171,6 +182,7 @@ TEST(ReducedModels, MissingDeviceFailsNamingIt) {
   EXPECT_TRUE(contains(message, "nokit")) << message;
   EXPECT_TRUE(contains(message, "typical")) << message;
   EXPECT_TRUE(contains(message, library.string())) << message;
+  EXPECT_EQ(errorId([&] { reducedModels(library.string(), "typical", {"cell_outer", "nokit"}); }), 1162);
 }
 
 TEST(ReducedModels, MissingIncludeFailsNamingPath) {
@@ -179,6 +191,7 @@ TEST(ReducedModels, MissingIncludeFailsNamingPath) {
   std::string message = messageOf([&] { reducedModels((folder / "top.lib").string(), "typical", {}); });
   EXPECT_TRUE(contains(message, (folder / "parts/absent.spice").string())) << message;
   EXPECT_TRUE(contains(message, "top.lib:3")) << message;
+  EXPECT_EQ(errorId([&] { reducedModels((folder / "top.lib").string(), "typical", {}); }), 1150);
 }
 
 TEST(ReducedModels, MissingSectionOrLibraryFails) {
@@ -197,31 +210,36 @@ TEST(ReducedModels, GarbledLibraryFails) {
 
   writeText(folder / "open.lib", "* no end\n.lib typical\n.param a=1\n");
   std::string message = messageOf([&] { reducedModels((folder / "open.lib").string(), "typical", {}); });
-  EXPECT_TRUE(contains(message, "open.lib:2")) << message;
+  EXPECT_TRUE(contains(message, "open.lib line 2, ")) << message;
   EXPECT_TRUE(contains(message, ".endl")) << message;
+  EXPECT_EQ(errorId([&] { reducedModels((folder / "open.lib").string(), "typical", {}); }), 1148);
 
   writeText(folder / "block.lib", ".lib typical\n.subckt cell_broken a b\nr1 a b 1k\n.endl typical\n");
   message = messageOf([&] { reducedModels((folder / "block.lib").string(), "typical", {"cell_broken"}); });
-  EXPECT_TRUE(contains(message, "block.lib:2")) << message;
+  EXPECT_TRUE(contains(message, "block.lib line 2, ")) << message;
   EXPECT_TRUE(contains(message, "cell_broken")) << message;
 
   // .ends one line past the end of the section
   writeText(folder / "late.lib", ".lib typical\n.subckt cell_late a b\nr1 a b 1k\n.endl typical\n.ends cell_late\n");
   message = messageOf([&] { reducedModels((folder / "late.lib").string(), "typical", {"cell_late"}); });
-  EXPECT_TRUE(contains(message, "late.lib:2")) << message;
+  EXPECT_TRUE(contains(message, "late.lib line 2, ")) << message;
+  EXPECT_EQ(errorId([&] { reducedModels((folder / "late.lib").string(), "typical", {"cell_late"}); }), 1161);
 
   writeText(folder / "stray.lib", ".lib typical\n.ends cell_stray\n.endl typical\n");
   message = messageOf([&] { reducedModels((folder / "stray.lib").string(), "typical", {}); });
-  EXPECT_TRUE(contains(message, "stray.lib:2")) << message;
+  EXPECT_TRUE(contains(message, "stray.lib line 2, ")) << message;
+  EXPECT_EQ(errorId([&] { reducedModels((folder / "stray.lib").string(), "typical", {}); }), 1153);
 
   writeText(folder / "loop.lib", ".lib typical\n.include loop.spice\n.endl typical\n");
   writeText(folder / "loop.spice", ".param a=1\n.include \"loop.spice\"\n");
   message = messageOf([&] { reducedModels((folder / "loop.lib").string(), "typical", {}); });
   EXPECT_TRUE(contains(message, "loop.spice:2")) << message;
+  EXPECT_EQ(errorId([&] { reducedModels((folder / "loop.lib").string(), "typical", {}); }), 1151);
 
   writeText(folder / "called.lib", ".lib typical\n.subckt cell_caller a b\nx1 a b nokit\n.ends\n.endl typical\n");
   message = messageOf([&] { reducedModels((folder / "called.lib").string(), "typical", {"cell_caller"}); });
   EXPECT_TRUE(contains(message, "nokit")) << message;
+  EXPECT_TRUE(contains(message, "called.lib line 2, subcircuit cell_caller")) << message;
 }
 
 TEST(ReducedModels, WritesBannerAndRenames) {
@@ -419,14 +437,18 @@ TEST(NetlistDevices, ModelScanFailsOnMissingOrGarbledNetlist) {
   std::string missing = (folder / "nokit.spice").string();
   std::string message = messageOf([&] { netlistDevices(missing); });
   EXPECT_TRUE(contains(message, missing)) << message;
+  EXPECT_EQ(errorId([&] { netlistDevices(missing); }), 1140);
+  EXPECT_EQ(errorId([&] { netlistDevices(folder.string()); }), 1140);
 
   writeText(folder / "open.spice", "* cell\n.subckt open_cell a b\nx1 a b sky130_fd_pr__nfet_01v8 w=1\n");
   message = messageOf([&] { netlistDevices((folder / "open.spice").string()); });
-  EXPECT_TRUE(contains(message, "open.spice:2")) << message;
+  EXPECT_TRUE(contains(message, "open.spice line 2, ")) << message;
+  EXPECT_EQ(errorId([&] { netlistDevices((folder / "open.spice").string()); }), 1145);
 
   writeText(folder / "nameless.spice", ".subckt nameless_cell a b\nx1 w=1\n.ends\n");
   message = messageOf([&] { netlistDevices((folder / "nameless.spice").string()); });
-  EXPECT_TRUE(contains(message, "nameless.spice:2")) << message;
+  EXPECT_TRUE(contains(message, "nameless.spice line 2, ")) << message;
+  EXPECT_EQ(errorId([&] { netlistDevices((folder / "nameless.spice").string()); }), 1141);
 }
 
 }  // namespace

@@ -14,6 +14,7 @@
 
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
+#include "util/reporter.hpp"
 
 namespace {
 
@@ -21,7 +22,6 @@ namespace fs = std::filesystem;
 using wwd::spice::fillTemplate;
 using wwd::spice::parseOutput;
 using wwd::spice::readTemplate;
-using wwd::spice::RunError;
 using wwd::spice::Runner;
 using wwd::spice::RunnerOptions;
 using wwd::spice::RunRequest;
@@ -29,13 +29,25 @@ using wwd::spice::RunRequest;
 const double kResistance = 1e3;
 const double kCapacitance = 100e-15;
 
+using wwd::report::Error;
+
 std::string rejectionOf(const std::function<void()>& action) {
   try {
     action();
-  } catch (const RunError& error) {
+  } catch (const Error& error) {
     return error.what();
   }
   return "accepted";
+}
+
+// message id of the error an action raises, 0 when it raises none
+int rejectionId(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const Error& error) {
+    return error.id();
+  }
+  return 0;
 }
 
 bool contains(const std::string& text, const std::string& part) {
@@ -116,7 +128,8 @@ TEST(ParseOutput, AcceptsEchoLinesWithRightCounts) {
 TEST(ParseOutput, RejectsEmptyValue) {
   RunRequest request{"empty", "", {"d"}, 2};
   std::string message = rejectionOf([&] { parseOutput(request, "d = 6.9e-11\nd = \n"); });
-  EXPECT_TRUE(contains(message, "d has no value at line 2")) << message;
+  EXPECT_TRUE(contains(message, "output of run empty line 2, d has no value")) << message;
+  EXPECT_EQ(rejectionId([&] { parseOutput(request, "d = 6.9e-11\nd = \n"); }), 1189);
 }
 
 TEST(ParseOutput, RejectsGarbledValue) {
@@ -124,6 +137,7 @@ TEST(ParseOutput, RejectsGarbledValue) {
   std::string message = rejectionOf([&] { parseOutput(request, "d = 1.2x\n"); });
   EXPECT_TRUE(contains(message, "garbled")) << message;
   EXPECT_TRUE(contains(message, "d = 1.2x")) << message;
+  EXPECT_EQ(rejectionId([&] { parseOutput(request, "d = 1.2x\n"); }), 1190);
 
   message = rejectionOf([&] { parseOutput(request, "d = 1.2e-11 targ= 3e-11\n"); });
   EXPECT_TRUE(contains(message, "garbled")) << message;
@@ -131,14 +145,17 @@ TEST(ParseOutput, RejectsGarbledValue) {
 
 TEST(ParseOutput, RejectsNonFiniteValue) {
   RunRequest request{"finite", "", {"d"}, 1};
-  for (const char* text : {"d = nan\n", "d = inf\n", "d = -1e999\n"})
+  for (const char* text : {"d = nan\n", "d = inf\n", "d = -1e999\n"}) {
     EXPECT_TRUE(contains(rejectionOf([&] { parseOutput(request, text); }), "not finite")) << text;
+    EXPECT_EQ(rejectionId([&] { parseOutput(request, text); }), 1191) << text;
+  }
 }
 
 TEST(ParseOutput, RejectsMissingName) {
   RunRequest request{"missing", "", {"d", "s"}, 1};
   std::string message = rejectionOf([&] { parseOutput(request, "d = 6.9e-11\nslew = 1e-12\n"); });
-  EXPECT_TRUE(contains(message, "s is missing")) << message;
+  EXPECT_TRUE(contains(message, "s is missing from output of run missing")) << message;
+  EXPECT_EQ(rejectionId([&] { parseOutput(request, "d = 6.9e-11\n"); }), 1192);
 }
 
 TEST(ParseOutput, RejectsWrongCountEitherSide) {
@@ -146,27 +163,29 @@ TEST(ParseOutput, RejectsWrongCountEitherSide) {
   EXPECT_TRUE(contains(rejectionOf([&] { parseOutput(request, "d = 1e-11\n"); }), "printed 1 times"));
   EXPECT_TRUE(contains(rejectionOf([&] { parseOutput(request, "d = 1e-11\nd = 2e-11\nd = 3e-11\n"); }),
                        "printed 3 times"));
+  EXPECT_EQ(rejectionId([&] { parseOutput(request, "d = 1e-11\n"); }), 1193);
   EXPECT_NO_THROW(parseOutput(request, "d = 1e-11\nd = 2e-11\n"));
 }
 
 TEST(ParseOutput, RejectsErrorAndFailedLines) {
   RunRequest request{"log", "", {"d"}, 1};
   std::string message = rejectionOf([&] { parseOutput(request, "Error: no such vector outx\nd = 1e-11\n"); });
-  EXPECT_TRUE(contains(message, "line 1 'Error: no such vector outx'")) << message;
+  EXPECT_TRUE(contains(message, "[ERROR WWD-1188] output of run log line 1, ngspice reports 'Error: no such vector"))
+      << message;
 
   std::string failed = "d = 1e-11\n meas tran x trig v(a) val=0.5 rise=1 failed!\n";
   message = rejectionOf([&] { parseOutput(request, failed); });
-  EXPECT_TRUE(contains(message, "line 2")) << message;
+  EXPECT_TRUE(contains(message, "line 2, ngspice reports")) << message;
 
   // Both words are matched with their case, as ngspice prints them
   EXPECT_NO_THROW(parseOutput(request, "no errors, nothing FAILED\nd = 1e-11\n"));
 }
 
 TEST(ParseOutput, RejectsUnusableRequest) {
-  EXPECT_THROW(parseOutput({"none", "", {}, 1}, "d = 1e-11\n"), RunError);
-  EXPECT_THROW(parseOutput({"zero", "", {"d"}, 0}, ""), RunError);
-  EXPECT_THROW(parseOutput({"twice", "", {"d", "d"}, 1}, "d = 1e-11\n"), RunError);
-  EXPECT_THROW(parseOutput({"spaced", "", {"d x"}, 1}, "d x = 1e-11\n"), RunError);
+  EXPECT_EQ(rejectionId([] { parseOutput({"none", "", {}, 1}, "d = 1e-11\n"); }), 1184);
+  EXPECT_EQ(rejectionId([] { parseOutput({"zero", "", {"d"}, 0}, ""); }), 1185);
+  EXPECT_EQ(rejectionId([] { parseOutput({"spaced", "", {"d x"}, 1}, "d x = 1e-11\n"); }), 1186);
+  EXPECT_EQ(rejectionId([] { parseOutput({"twice", "", {"d", "d"}, 1}, "d = 1e-11\n"); }), 1187);
 }
 
 // RUNS
@@ -235,8 +254,10 @@ TEST_F(RunnerTest, MeasFailingInLoopIsRejectedAndNotCached) {
 
   // The output never reaches 1.5 V, so the second iteration's meas fails while ngspice exits 0
   std::string message = rejectionOf([&] { runner.run({levelsRequest("unreachable", "0.5 1.5", 2)}); });
+  EXPECT_TRUE(contains(message, "[ERROR WWD-1200] 1 of 1 runs rejected")) << message;
   EXPECT_TRUE(contains(message, "unreachable")) << message;
-  EXPECT_TRUE(contains(message, (root_ / "runs" / "unreachable").string())) << message;
+  EXPECT_TRUE(contains(message, "[ERROR WWD-1188] " + (root_ / "runs" / "unreachable" / "run.log").string() + " line "))
+      << message;
   EXPECT_TRUE(contains(message, "Error") || contains(message, "failed")) << message;
   EXPECT_FALSE(contains(message, "exit status")) << message;
   EXPECT_EQ(runner.runsStarted(), 2);
@@ -273,6 +294,34 @@ TEST_F(RunnerTest, SecondRunIsCacheHit) {
   EXPECT_TRUE(fresh.run({request}).at(0).fromCache);
   EXPECT_EQ(fresh.runsStarted(), 0);
   EXPECT_EQ(fresh.cpuSeconds(), 0.0);
+}
+
+// an entry that does not hold the expected names is run again and replaced
+TEST_F(RunnerTest, GarbledCacheEntryIsRunAgain) {
+  RunRequest request = delayRequest("rc", kResistance, kCapacitance);
+  Runner runner(options());
+  std::string key = runner.cacheKey(request);
+  fs::path entry = root_ / "cache" / (key + ".txt");
+  writeFile(entry, "d = 1.2x\n");
+
+  auto results = runner.run({request});
+  EXPECT_FALSE(results.at(0).fromCache);
+  EXPECT_EQ(runner.runsStarted(), 1);
+  double expected = stepDelay(kResistance, kCapacitance);
+  EXPECT_NEAR(results.at(0).values["d"].at(0), expected, 0.02 * expected);
+  EXPECT_TRUE(Runner(options()).run({request}).at(0).fromCache);
+}
+
+// the run itself succeeds, but its entry cannot be written, so it is rejected
+TEST_F(RunnerTest, UnwritableCacheFolderRejectsTheRun) {
+  writeFile(root_ / "cache", "not a folder\n");
+  Runner runner(options());
+  std::string message = rejectionOf([&] { runner.run({delayRequest("rc", kResistance, kCapacitance)}); });
+  EXPECT_TRUE(contains(message, "[ERROR WWD-1200] 1 of 1 runs rejected")) << message;
+  EXPECT_TRUE(contains(message, "rc (" + (root_ / "runs" / "rc").string() + "): [ERROR WWD-1000] cannot make folder " +
+                                    (root_ / "cache").string()))
+      << message;
+  EXPECT_EQ(runner.runsStarted(), 1);
 }
 
 TEST_F(RunnerTest, ChangedIncludeMissesCache) {
@@ -403,9 +452,9 @@ TEST_F(RunnerTest, ConcurrentCallsShareTheProcessLimit) {
 TEST_F(RunnerTest, UnusableRunNamesAreRefused) {
   Runner runner(options());
   RunRequest request = delayRequest("rc", kResistance, kCapacitance);
-  EXPECT_THROW(runner.run({request, request}), RunError);
+  EXPECT_EQ(rejectionId([&] { runner.run({request, request}); }), 1199);
   request.name = "../escape";
-  EXPECT_THROW(runner.run({request}), RunError);
+  EXPECT_EQ(rejectionId([&] { runner.run({request}); }), 1198);
   EXPECT_EQ(runner.runsStarted(), 0);
 }
 
@@ -453,7 +502,7 @@ TEST_F(RunnerTest, CacheKeyResolvesDeckPathsFromWorkingDirectory) {
   fs::current_path(root_ / "here");
   EXPECT_NO_THROW(runner.cacheKey(request));
   fs::current_path(root_ / "elsewhere");
-  EXPECT_THROW(runner.cacheKey(request), RunError);
+  EXPECT_EQ(rejectionId([&] { runner.cacheKey(request); }), 1103);
   fs::current_path(start);
 }
 
