@@ -1,8 +1,6 @@
 #include "check/library.hpp"
 
-#include <fstream>
 #include <set>
-#include <sstream>
 #include <stdexcept>
 
 #include "liberty/reader.hpp"
@@ -10,18 +8,6 @@
 #include "util/files.hpp"
 
 namespace wwd::check {
-
-namespace {
-
-std::string readFile(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-}  // namespace
 
 std::map<std::string, std::string> libertyCells(const std::string& path) {
   std::string text = util::readFile(path, "Liberty file");
@@ -45,7 +31,7 @@ GateResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options) 
   };
 
   // HASH
-  std::string hash = spice::sha256Hex(readFile(files.liberty));
+  std::string hash = spice::sha256Hex(util::readFile(files.liberty, "Liberty file"));
   if (hash != report.libertySha256)
     fail(files.liberty + " has SHA-256 " + hash + ", its report records " + report.libertySha256);
   else

@@ -4,6 +4,7 @@
 #include <fstream>
 
 #include "check/gate.hpp"
+#include "util/reporter.hpp"
 
 namespace fs = std::filesystem;
 using wwd::check::unseenGate;
@@ -123,6 +124,27 @@ TEST(CharzGate, GarbledOrMissingInputsFail) {
   write(dir / "bad.lib", "library (x) {\n cell (\"cellx\") {\n");
   EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "bad.lib").string(), (dir / "pending").string()),
                std::runtime_error);
+}
+
+TEST(CharzGate, MissingLibertyOrPendingFileFails) {
+  fs::path dir = scratch();
+  write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  struct Case {
+    const char* liberty;
+    const char* pending;
+    int id;
+  };
+  for (const Case& missing : {Case{"none.lib", "pending", 1635}, Case{"x.lib", "none_pending", 1940}}) {
+    try {
+      unseenGate((dir / "r.txt").string(), (dir / missing.liberty).string(), (dir / missing.pending).string());
+      ADD_FAILURE() << missing.liberty << " and " << missing.pending << " gave no error";
+    } catch (const wwd::report::Error& error) {
+      EXPECT_EQ(error.id(), missing.id);
+      EXPECT_NE(error.text().find("none"), std::string::npos) << error.what();
+    }
+  }
 }
 
 // TIMING CHECKS
