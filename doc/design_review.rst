@@ -122,7 +122,7 @@ Review of the first architecture
        interval, the last one included.
      - GoogleTest ``Refinement.*`` (refinement loop), and the interpolation
        check of the characterisation run (charz report, GoogleTest
-       ``CharzGate.*``).
+       ``InterpolationCheck.*``).
    * - 10
      - A cache keyed on the path of the model library reuses stale runs
        after a kit change. A ``meas`` that fails inside a ``foreach`` loop
@@ -380,7 +380,7 @@ signoff/pending.
      - GoogleTest ``ConstraintRules.FromNextStateAndClear`` (every dfrtp_4
        table), ``ConstraintRules.RecoveryWithDataLowHolds`` (the recovery
        stimulus with D low turns to the peak rule), ``Judge.*`` (a test per
-       rule kind just past each limit) and ``CharzGate.TimingCheckNeedsItsRuleInTheReport``.
+       rule kind just past each limit) and ``InterpolationCheck.TimingCheckNeedsItsRuleInTheReport``.
        The hold cases of sedfxtp_1 DE and sdlclkp_4 SCE are carried by the
        characterisation of those cells when built; listed in
        signoff/pending.
@@ -440,7 +440,7 @@ the case that showed the need, the change and the test or run that covers it.
      - An arc with any table past its bound is left out whole, and the
        interpolation check accepts the arc's passing tables as left out
        with it.
-     - GoogleTest ``CharzGate.MissJustPastTheBoundMustBeLeftOutAndListed``.
+     - GoogleTest ``InterpolationCheck.MissJustPastTheBoundMustBeLeftOutAndListed``.
    * - C5
      - With the stop time taken from each point's own load, the supply
        current of dfrtp_4 still stood at 1.38 uA, 1.6% of its 84 uA peak,

@@ -121,10 +121,10 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
   return agreements;
 }
 
-GateResult checkSecondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
+CheckResult checkSecondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
                                 int secondSteps) {
   std::vector<BisectionAgreement> agreements = secondBisection(libertyPath, options, secondSteps);
-  GateResult result;
+  CheckResult result;
   result.passed = !agreements.empty();
   char line[256];
   std::snprintf(line, sizeof line, "timing checks of %s against a second bisection of %d steps:", libertyPath.c_str(),

@@ -4,7 +4,7 @@
 #include <vector>
 
 #include "charz/charz.hpp"
-#include "check/gate.hpp"
+#include "check/result.hpp"
 
 namespace wwd::check {
 
@@ -34,7 +34,7 @@ bool bisectionsAgree(double written, double second, double bound);
 std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
                                                 int secondSteps);
 
-GateResult checkSecondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
+CheckResult checkSecondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
                                 int secondSteps);
 
 }  // namespace wwd::check

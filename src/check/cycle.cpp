@@ -117,9 +117,9 @@ CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOption
   return result;
 }
 
-GateResult checkCycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options) {
+CheckResult checkCycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options) {
   CycleEnergy energy = cycleEnergy(libertyPath, options);
-  GateResult result;
+  CheckResult result;
   char line[200];
   std::snprintf(line, sizeof line, "two clock periods of %s at %.4g ns and %.4g pF, %s:", flopName.c_str(),
                 energy.slew * 1e9, energy.load * 1e12, libertyPath.c_str());

@@ -4,7 +4,7 @@
 #include <vector>
 
 #include "charz/charz.hpp"
-#include "check/gate.hpp"
+#include "check/result.hpp"
 
 namespace wwd::check {
 
@@ -35,6 +35,6 @@ bool cycleAgrees(double simulated, double written, double bound);
 // table and the own edge energies of CLK (twice each) and D from the library.
 CycleEnergy cycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options);
 
-GateResult checkCycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options);
+CheckResult checkCycleEnergy(const std::string& libertyPath, const charz::CharzOptions& options);
 
 }  // namespace wwd::check

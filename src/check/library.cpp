@@ -21,9 +21,9 @@ std::map<std::string, std::string> libertyCells(const std::string& path) {
   return cells;
 }
 
-GateResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options) {
+CheckResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options) {
   charz::Report report = charz::readReport(files.report);
-  GateResult result;
+  CheckResult result;
   result.passed = true;
   auto fail = [&result](const std::string& line) {
     result.passed = false;
@@ -38,7 +38,7 @@ GateResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options) 
     result.lines.push_back("ok SHA-256 of " + files.liberty + " matches its report");
 
   // VERDICTS
-  GateResult verdicts = unseenGate(report, files.liberty, files.pending);
+  CheckResult verdicts = checkInterpolation(report, files.liberty, files.pending);
   for (const std::string& line : verdicts.lines) result.lines.push_back(line);
   if (!verdicts.passed) fail("unseen-point verdicts of " + files.liberty);
 

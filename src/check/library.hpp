@@ -4,7 +4,7 @@
 #include <string>
 
 #include "charz/charz.hpp"
-#include "check/gate.hpp"
+#include "check/interpolation.hpp"
 
 namespace wwd::check {
 
@@ -21,7 +21,7 @@ struct LibraryFiles {
 // exactly its recorded cache key, and each cell of the sample equals its cell
 // group in the library. options gives the netlists, decks and model folder of
 // this checkout; the corner, cells and insertions come from the report.
-GateResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options);
+CheckResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options);
 
 // cell groups of a Liberty file by cell name, each as written
 std::map<std::string, std::string> libertyCells(const std::string& path);

@@ -10,7 +10,7 @@
 #include "charz/charz.hpp"
 #include "check/constraint.hpp"
 #include "check/cycle.hpp"
-#include "check/gate.hpp"
+#include "check/interpolation.hpp"
 #include "check/library.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
@@ -145,7 +145,7 @@ int fail(Tcl_Interp* interp, const std::exception& error) {
 }
 
 // the verdict lines as the result; an error when the check failed
-int verdict(Tcl_Interp* interp, const check::GateResult& result) {
+int verdict(Tcl_Interp* interp, const check::CheckResult& result) {
   std::string text;
   for (const std::string& line : result.lines) text += line + "\n";
   Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
@@ -318,7 +318,7 @@ int checkInterpolation(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const 
   try {
     Arguments given;
     if (!parsed(interp, objc, objv, given)) return TCL_OK;
-    return verdict(interp, check::unseenGate(given.text("-report"), given.text("-liberty"), given.text("-pending")));
+    return verdict(interp, check::checkInterpolation(given.text("-report"), given.text("-liberty"), given.text("-pending")));
   } catch (const std::exception& error) {
     return fail(interp, error);
   }

@@ -13,7 +13,7 @@
 
 namespace fs = std::filesystem;
 using wwd::check::checkLibrary;
-using wwd::check::GateResult;
+using wwd::check::CheckResult;
 using wwd::check::LibraryFiles;
 
 namespace {
@@ -36,7 +36,7 @@ std::string replaceOnce(const std::string& text, const std::string& from, const 
   return text.substr(0, at) + to + text.substr(at + from.size());
 }
 
-bool mentions(const GateResult& result, const std::string& part) {
+bool mentions(const CheckResult& result, const std::string& part) {
   for (const std::string& line : result.lines)
     if (line.find(part) != std::string::npos) return true;
   return false;
@@ -71,7 +71,7 @@ class CommittedLibrary : public ::testing::Test {
   }
   void TearDown() override { fs::remove_all(dir); }
 
-  GateResult check() { return checkLibrary(files, options); }
+  CheckResult check() { return checkLibrary(files, options); }
 
   fs::path source;
   fs::path dir;
@@ -82,7 +82,7 @@ class CommittedLibrary : public ::testing::Test {
 }  // namespace
 
 TEST_F(CommittedLibrary, PassesAsCommitted) {
-  GateResult result = check();
+  CheckResult result = check();
   std::string lines;
   for (const std::string& line : result.lines) lines += line + "\n";
   EXPECT_TRUE(result.passed) << lines;
@@ -93,7 +93,7 @@ TEST_F(CommittedLibrary, PassesAsCommitted) {
 TEST_F(CommittedLibrary, StaleHashFails) {
   std::string library = readFile(files.liberty);
   writeFile(files.liberty, replaceOnce(library, "cell_rise", "cell_rise "));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "has SHA-256"));
 }
@@ -103,7 +103,7 @@ TEST_F(CommittedLibrary, TableWithoutVerdictFails) {
   std::smatch line;
   ASSERT_TRUE(std::regex_search(report, line, std::regex("table [^\n]* cell_rise [^\n]*\n")));
   writeFile(files.report, replaceOnce(report, line.str(), ""));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "written but not judged"));
 }
@@ -114,7 +114,7 @@ TEST_F(CommittedLibrary, VerdictPastItsBoundFails) {
   ASSERT_TRUE(std::regex_search(report, line, std::regex("(table [^\n]* cell_rise( [^ \n]+){6}) [0-9.]+ ([^\n]*) pass\n")));
   std::string damaged = line[1].str() + " 1.0001 " + line[3].str() + " miss\n";
   writeFile(files.report, replaceOnce(report, line.str(), damaged));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "misses its bound but is written"));
 }
@@ -122,7 +122,7 @@ TEST_F(CommittedLibrary, VerdictPastItsBoundFails) {
 TEST_F(CommittedLibrary, ChangedDeckTemplateFails) {
   fs::path energy = dir / "decks/energy.sp";
   writeFile(energy, replaceOnce(readFile(energy), "integ i(vvpwr) from={{start}}", "integ i(vvpwr) from={{quiet_from}}"));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "now has key"));
 }
@@ -130,7 +130,7 @@ TEST_F(CommittedLibrary, ChangedDeckTemplateFails) {
 TEST_F(CommittedLibrary, ChangedGminOptionFails) {
   fs::path cell = dir / "decks/cell.sp";
   writeFile(cell, replaceOnce(readFile(cell), ".option scale=1e-6", ".option scale=1e-6 gmin=1e-15"));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "_leakage now has key"));
 }
@@ -160,7 +160,7 @@ TEST_F(CommittedLibrary, MissingLibraryFails) {
 TEST_F(CommittedLibrary, SampleCellThatDiffersFails) {
   std::string sample = readFile(files.sample);
   writeFile(files.sample, replaceOnce(sample, "area : ", "area : 1"));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "differs from its entry"));
 }
@@ -180,14 +180,14 @@ TEST_F(CommittedLibrary, DeckMissingFromTheReportFails) {
   std::smatch line;
   ASSERT_TRUE(std::regex_search(report, line, std::regex("deck [^\n]+_leakage [0-9a-f]+\n")));
   writeFile(files.report, replaceOnce(report, line.str(), ""));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "_leakage is made by the current decks but missing from the report"));
 }
 
 TEST_F(CommittedLibrary, DeckOnlyTheReportHasFails) {
   writeFile(files.report, readFile(files.report) + "deck sky130_fd_sc_hd__dfrtp_4_CLK_Q_999 " + std::string(64, 'a') + "\n");
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "CLK_Q_999 of the report is not made by the current decks"));
 }
@@ -195,7 +195,7 @@ TEST_F(CommittedLibrary, DeckOnlyTheReportHasFails) {
 TEST_F(CommittedLibrary, SampleCellMissingFromTheLibraryFails) {
   std::string sample = readFile(files.sample);
   writeFile(files.sample, replaceOnce(sample, "cell (\"sky130_fd_sc_hd__clkbuf_8\")", "cell (\"sky130_fd_sc_hd__clkbuf_16\")"));
-  GateResult result = check();
+  CheckResult result = check();
   EXPECT_FALSE(result.passed);
   EXPECT_TRUE(mentions(result, "sample cell sky130_fd_sc_hd__clkbuf_16 is not in"));
 }

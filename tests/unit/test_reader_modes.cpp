@@ -9,7 +9,7 @@
 #include <vector>
 
 #include "charz/report.hpp"
-#include "check/gate.hpp"
+#include "check/interpolation.hpp"
 #include "check/library.hpp"
 #include "liberty/header.hpp"
 #include "liberty/kit.hpp"
@@ -315,7 +315,7 @@ TEST(WrittenLibraryReaders, GateFindsEveryTable) {
   TempFolder folder;
   std::string path = folder.file("w.lib", writtenText);
   std::string pending = folder.file("pending", "");
-  wwd::check::GateResult result = wwd::check::unseenGate(writtenReport(0.5), path, pending);
+  wwd::check::CheckResult result = wwd::check::checkInterpolation(writtenReport(0.5), path, pending);
   EXPECT_TRUE(result.passed);
   ASSERT_EQ(result.lines.size(), 3u);
   EXPECT_TRUE(contains(result.lines[0], "cellx/A_X/cell_fall worst")) << result.lines[0];
@@ -323,7 +323,7 @@ TEST(WrittenLibraryReaders, GateFindsEveryTable) {
   EXPECT_EQ(result.lines[2], "cellx/D/CLK/setup_rising/rise_constraint rule push-out: ok");
 
   // a written table just past its bound is found in the library, so the gate fails
-  EXPECT_FALSE(wwd::check::unseenGate(writtenReport(1.001), path, pending).passed);
+  EXPECT_FALSE(wwd::check::checkInterpolation(writtenReport(1.001), path, pending).passed);
 }
 
 TEST(WrittenLibraryReaders, GateRefusesAGarbledLibrary) {
@@ -333,7 +333,7 @@ TEST(WrittenLibraryReaders, GateRefusesAGarbledLibrary) {
     std::string text = writtenText;
     text.replace(text.find(line), line.size(), replacement);
     std::string path = folder.file("w.lib", text);
-    return raised([&] { wwd::check::unseenGate(writtenReport(0.5), path, pending); });
+    return raised([&] { wwd::check::checkInterpolation(writtenReport(0.5), path, pending); });
   };
   Error related = errorWith("        related_pin : \"A\";\n", "");
   EXPECT_EQ(related.id(), 1633);

@@ -3,11 +3,13 @@
 #include <filesystem>
 #include <fstream>
 
-#include "check/gate.hpp"
+#include "check/interpolation.hpp"
+#include "spice/cache.hpp"
+#include "util/files.hpp"
 #include "util/reporter.hpp"
 
 namespace fs = std::filesystem;
-using wwd::check::unseenGate;
+using wwd::check::checkInterpolation;
 
 namespace {
 
@@ -18,6 +20,19 @@ fs::path scratch() {
 }
 
 void write(const fs::path& path, const std::string& text) { std::ofstream(path) << text; }
+
+// The check by paths, with the SHA-256 line of a written report set to that
+// of the library, as the characterisation records it.
+wwd::check::CheckResult judge(const fs::path& report, const fs::path& liberty, const fs::path& pending) {
+  if (fs::exists(report) && fs::exists(liberty)) {
+    std::string text = wwd::util::readFile(report.string());
+    std::size_t at = text.find("liberty_sha256 ");
+    if (at != std::string::npos)
+      text.replace(at + 15, 64, wwd::spice::sha256Hex(wwd::util::readFile(liberty.string())));
+    write(report, text);
+  }
+  return checkInterpolation(report.string(), liberty.string(), pending.string());
+}
 
 const char* header =
     "library wuwiredelay_tt\ncorner tt\ncells cellx\ncommand make lib CORNER=tt\ncommit 0123abc\n"
@@ -53,80 +68,81 @@ std::string withoutArc() {
 
 }  // namespace
 
-TEST(CharzGate, PassesWhenEveryWrittenTableMeetsItsBound) {
+TEST(InterpolationCheck, PassesWhenEveryWrittenTableMeetsItsBound) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.999) + row("cell_fall", 0.5));
   write(dir / "x.lib", liberty(true));
   write(dir / "pending", "");
-  auto result = unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string());
+  auto result = judge(dir / "r.txt", dir / "x.lib", dir / "pending");
   EXPECT_TRUE(result.passed);
-  EXPECT_EQ(result.lines.size(), 2u);
+  ASSERT_EQ(result.lines.size(), 3u);
+  EXPECT_EQ(result.lines[0].rfind("ok SHA-256 of ", 0), 0u) << result.lines[0];
 }
 
-TEST(CharzGate, MissJustPastTheBoundMustBeLeftOutAndListed) {
+TEST(InterpolationCheck, MissJustPastTheBoundMustBeLeftOutAndListed) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 1.001));
   write(dir / "pending", "");
   write(dir / "x.lib", liberty(true));
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   // the missed table alone left out: its arc is still written
   write(dir / "x.lib", liberty(false));
   write(dir / "pending", "wwd:charz:wuwiredelay_tt:cellx/A_X/cell_fall  misses by 0.2 ps\n");
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   // the whole arc left out but not listed
   write(dir / "x.lib", withoutArc());
   write(dir / "pending", "");
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   write(dir / "pending", "wwd:charz:wuwiredelay_tt:cellx/A_X/cell_fall  misses by 0.2 ps\n");
-  EXPECT_TRUE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_TRUE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 }
 
-TEST(CharzGate, PassingTableMissingFromTheLibraryFails) {
+TEST(InterpolationCheck, PassingTableMissingFromTheLibraryFails) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
   write(dir / "x.lib", liberty(false));
   write(dir / "pending", "");
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 }
 
-TEST(CharzGate, WrittenTableWithoutJudgementFails) {
+TEST(InterpolationCheck, WrittenTableWithoutJudgementFails) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5));
   write(dir / "x.lib", liberty(true));
   write(dir / "pending", "");
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 }
 
-TEST(CharzGate, GarbledOrMissingInputsFail) {
+TEST(InterpolationCheck, GarbledOrMissingInputsFail) {
   fs::path dir = scratch();
   write(dir / "x.lib", liberty(true));
   write(dir / "pending", "");
 
   write(dir / "r.txt", std::string(header) + "table cellx A_X cell_rise 7 7 0 0 144 1.0 0.5x 0.1 0.01 0.5 0.4 pass\n");
-  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "r.txt", dir / "x.lib", dir / "pending"),
                std::runtime_error);
 
   // verdict that disagrees with the ratio
   write(dir / "r.txt", std::string(header) + "table cellx A_X cell_rise 7 7 0 0 144 3.0 1.5 0.1 0.01 0.5 0.4 pass\n");
-  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "r.txt", dir / "x.lib", dir / "pending"),
                std::runtime_error);
 
   write(dir / "r.txt", header);
-  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "r.txt", dir / "x.lib", dir / "pending"),
                std::runtime_error);
 
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
-  EXPECT_THROW(unseenGate((dir / "missing.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "missing.txt", dir / "x.lib", dir / "pending"),
                std::runtime_error);
   write(dir / "bad.lib", "library (x) {\n cell (\"cellx\") {\n");
-  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "bad.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "r.txt", dir / "bad.lib", dir / "pending"),
                std::runtime_error);
 }
 
-TEST(CharzGate, MissingLibertyOrPendingFileFails) {
+TEST(InterpolationCheck, MissingLibertyOrPendingFileFails) {
   fs::path dir = scratch();
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
   write(dir / "x.lib", liberty(true));
@@ -138,7 +154,7 @@ TEST(CharzGate, MissingLibertyOrPendingFileFails) {
   };
   for (const Case& missing : {Case{"none.lib", "pending", 1635}, Case{"x.lib", "none_pending", 1940}}) {
     try {
-      unseenGate((dir / "r.txt").string(), (dir / missing.liberty).string(), (dir / missing.pending).string());
+      judge(dir / "r.txt", dir / missing.liberty, dir / missing.pending);
       ADD_FAILURE() << missing.liberty << " and " << missing.pending << " gave no error";
     } catch (const wwd::report::Error& error) {
       EXPECT_EQ(error.id(), missing.id);
@@ -165,34 +181,55 @@ std::string withCheck(const std::string& timingType) {
 
 }  // namespace
 
-TEST(CharzGate, TimingCheckNeedsItsRuleInTheReport) {
+TEST(InterpolationCheck, TimingCheckNeedsItsRuleInTheReport) {
   fs::path dir = scratch();
   write(dir / "pending", "");
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5) + constraintRecord);
   write(dir / "x.lib", withCheck("setup_rising"));
-  EXPECT_TRUE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_TRUE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   // written, but the report names the rule of another timing type
   write(dir / "x.lib", withCheck("hold_rising"));
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   // in the report, missing from the library
   write(dir / "x.lib", liberty(true));
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 
   // written without any report line
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
   write(dir / "x.lib", withCheck("setup_rising"));
-  EXPECT_FALSE(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()).passed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 }
 
-TEST(CharzGate, TimingCheckWithoutTimingTypeFails) {
+TEST(InterpolationCheck, TimingCheckWithoutTimingTypeFails) {
   fs::path dir = scratch();
   write(dir / "pending", "");
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5) + constraintRecord);
   std::string text = withCheck("setup_rising");
   text.erase(text.find("        timing_type"), std::string("        timing_type : \"setup_rising\";\n").size());
   write(dir / "x.lib", text);
-  EXPECT_THROW(unseenGate((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string()),
+  EXPECT_THROW(judge(dir / "r.txt", dir / "x.lib", dir / "pending"),
                std::runtime_error);
+}
+
+TEST(InterpolationCheck, ReportOfAnotherLibraryFails) {
+  fs::path dir = scratch();
+  std::string other = wwd::spice::sha256Hex(liberty(false));
+  std::string text = std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5);
+  text.replace(text.find(std::string(64, '0')), 64, other);
+  write(dir / "r.txt", text);
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  wwd::check::CheckResult result =
+      checkInterpolation((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string());
+  EXPECT_FALSE(result.passed);
+  ASSERT_FALSE(result.lines.empty());
+  EXPECT_EQ(result.lines[0].rfind("FAIL SHA-256 of ", 0), 0u) << result.lines[0];
+
+  // the library the report was written with
+  write(dir / "x.lib", liberty(false));
+  result = checkInterpolation((dir / "r.txt").string(), (dir / "x.lib").string(), (dir / "pending").string());
+  ASSERT_FALSE(result.lines.empty());
+  EXPECT_EQ(result.lines[0].rfind("ok SHA-256 of ", 0), 0u) << result.lines[0];
 }

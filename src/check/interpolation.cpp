@@ -1,4 +1,4 @@
-#include "check/gate.hpp"
+#include "check/interpolation.hpp"
 
 #include <fstream>
 #include <functional>
@@ -9,6 +9,8 @@
 #include <tuple>
 
 #include "liberty/reader.hpp"
+#include "spice/cache.hpp"
+#include "util/files.hpp"
 #include "util/reporter.hpp"
 
 namespace wwd::check {
@@ -80,12 +82,24 @@ std::set<std::string> readPendingKeys(const std::string& path) {
 
 }  // namespace
 
-GateResult unseenGate(const std::string& reportPath, const std::string& libertyPath,
-                      const std::string& pendingPath) {
-  return unseenGate(charz::readReport(reportPath), libertyPath, pendingPath);
+CheckResult checkInterpolation(const std::string& reportPath, const std::string& libertyPath,
+                               const std::string& pendingPath) {
+  charz::Report report = charz::readReport(reportPath);
+  CheckResult result = checkInterpolation(report, libertyPath, pendingPath);
+
+  // a report judges only the library it was written with
+  std::string hash = spice::sha256Hex(util::readFile(libertyPath, "Liberty file"));
+  if (hash != report.libertySha256) {
+    result.passed = false;
+    result.lines.insert(result.lines.begin(), "FAIL SHA-256 of " + libertyPath + " is " + hash + ", its report " +
+                                                  reportPath + " judges " + report.libertySha256);
+  } else {
+    result.lines.insert(result.lines.begin(), "ok SHA-256 of " + libertyPath + " matches its report");
+  }
+  return result;
 }
 
-GateResult unseenGate(const charz::Report& report, const std::string& libertyPath, const std::string& pendingPath) {
+CheckResult checkInterpolation(const charz::Report& report, const std::string& libertyPath, const std::string& pendingPath) {
   const std::string& library = report.library;
   std::map<TableKey, Judged> judged;
   for (const charz::TableResult& table : report.tables)
@@ -99,7 +113,7 @@ GateResult unseenGate(const charz::Report& report, const std::string& libertyPat
   for (const auto& [key, figure] : judged)
     if (figure.worstRatio > 1.0) missedArcs.insert({std::get<0>(key), std::get<1>(key)});
 
-  GateResult result;
+  CheckResult result;
   result.passed = true;
   char line[512];
   for (const auto& [key, figure] : judged) {

@@ -1,0 +1,24 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "charz/report.hpp"
+#include "check/result.hpp"
+
+namespace wwd::check {
+
+// Interpolation error at the unseen points. An arc whose tables all meet their
+// bound must stand in the written Liberty with every table. An arc with a
+// table past its bound must be left out whole, and each such table listed in
+// the pending file under wwd:charz:LIBRARY:CELL/ARC/TABLE. A table of the
+// Liberty that the report does not judge fails too, and so does a timing check
+// without the pass rule the report names for it. A garbled or missing input is
+// an error. The check by paths also fails when the library is not the one whose
+// SHA-256 the report records.
+CheckResult checkInterpolation(const std::string& reportPath, const std::string& libertyPath,
+                               const std::string& pendingPath);
+CheckResult checkInterpolation(const charz::Report& report, const std::string& libertyPath,
+                               const std::string& pendingPath);
+
+}  // namespace wwd::check
