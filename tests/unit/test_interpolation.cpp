@@ -14,7 +14,7 @@ using wwd::check::checkInterpolation;
 namespace {
 
 fs::path scratch() {
-  fs::path dir = fs::temp_directory_path() / ("wwd_gate_" + std::to_string(::getpid()));
+  fs::path dir = fs::temp_directory_path() / ("wwd_interpolation_" + std::to_string(::getpid()));
   fs::create_directories(dir);
   return dir;
 }

@@ -322,7 +322,7 @@ TEST(WrittenLibraryReaders, GateFindsEveryTable) {
   EXPECT_TRUE(contains(result.lines[1], "cellx/A_X/cell_rise worst")) << result.lines[1];
   EXPECT_EQ(result.lines[2], "cellx/D/CLK/setup_rising/rise_constraint rule push-out: ok");
 
-  // a written table just past its bound is found in the library, so the gate fails
+  // a written table just past its bound is found in the library, so the check fails
   EXPECT_FALSE(wwd::check::checkInterpolation(writtenReport(1.001), path, pending).passed);
 }
 
