@@ -388,7 +388,7 @@ signoff/pending.
 Changes to the architecture
 ===========================
 
-Building the characterisation moved the design in eight places. Each row gives
+Building the characterisation moved the design in ten places. Each row gives
 the case that showed the need, the change and the test or run that covers it.
 
 .. list-table::
@@ -500,6 +500,30 @@ the case that showed the need, the change and the test or run that covers it.
        Yosys reads the delays and the other simulators read the checks.
      - ``tests/map/sta_models.sh`` on the committed models (fails on any
        Yosys warning) and GoogleTest ``VerilogModel.TimingChecksAtTheSpecifyPoint``.
+   * - C9
+     - The first commands read ``-jobs`` with ``std::stoi`` and ``-points``
+       with ``std::stoul``, so ``characterise_cells -points -3`` asked for
+       18446744073709551613 points, ``-jobs abc`` failed with the bare word
+       "stoi" and ``-jobs 4x`` was taken as 4. Later checks of their own
+       covered those two options only. Errors carried no number, and file
+       errors had no common form.
+     - medium
+     - Every command has a table of its options, and one check per kind of
+       value (count, number, time or capacitance with its unit, existing
+       file or folder, kit, corner, cells, flag) runs before the command
+       does anything. Every error has a number in its module's range, and a
+       file error names the file and line.
+     - Golden logs ``tests/tcl/commands.ok``, ``flows.ok`` and
+       ``file_errors.ok``; GoogleTest ``CommandArguments.*`` and
+       ``Reporter.*``; the ctest ``messages_doc``.
+   * - C10
+     - The interpolation check judged the tables of whatever library it was
+       given. The report of lib/tt against the sample library passed every
+       verdict, because the two hold the same tables.
+     - low
+     - The check by paths (``check_interpolation``) compares the library's
+       SHA-256 with the one its report records, as the library check did.
+     - GoogleTest ``InterpolationCheck.ReportOfAnotherLibraryFails``.
 
 Evidence runs
 =============

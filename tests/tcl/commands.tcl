@@ -1,13 +1,6 @@
 # Usage errors, -help and help of every command, as a new user meets them
 
-proc attempt {command} {
-  puts "% $command"
-  if {[catch {uplevel #0 $command} result options]} {
-    puts "error [dict get $options -errorcode]: $result"
-  } else {
-    puts $result
-  }
-}
+source [file join [file dirname [info script]] attempt.tcl]
 
 # COUNTS
 set clkbuf sky130_fd_sc_hd__clkbuf_8

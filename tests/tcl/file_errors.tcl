@@ -1,14 +1,7 @@
 # Numbered errors that name the file and line, on copies of the committed
 # report and library cut or garbled by this script under build/tcl_tests
 
-proc attempt {command} {
-  puts "% $command"
-  if {[catch {uplevel #0 $command} result options]} {
-    puts "error [dict get $options -errorcode]: $result"
-  } else {
-    puts $result
-  }
-}
+source [file join [file dirname [info script]] attempt.tcl]
 
 proc lines_of {path} {
   set handle [open $path]

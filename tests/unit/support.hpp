@@ -10,6 +10,8 @@
 #include <stdexcept>
 #include <string>
 
+#include "util/reporter.hpp"
+
 // message of the runtime_error an action throws, or "no error"
 inline std::string messageOf(const std::function<void()>& action) {
   try {
@@ -18,6 +20,16 @@ inline std::string messageOf(const std::function<void()>& action) {
     return error.what();
   }
   return "no error";
+}
+
+// message id of the reported error an action raises, 0 when it raises none
+inline int errorId(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const wwd::report::Error& error) {
+    return error.id();
+  }
+  return 0;
 }
 
 inline bool contains(const std::string& text, const std::string& part) {

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "spice/deck.hpp"
+#include "support.hpp"
 #include "util/reporter.hpp"
 
 namespace {
@@ -21,16 +22,6 @@ std::string messageOf(const std::function<void()>& action) {
     return error.what();
   }
   return "no error";
-}
-
-// message id of the error an action raises, 0 when it raises none
-int errorId(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const wwd::report::Error& error) {
-    return error.id();
-  }
-  return 0;
 }
 
 TEST(FillTemplate, FillsEveryKey) {

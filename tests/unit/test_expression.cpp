@@ -6,6 +6,7 @@
 
 #include "charz/logic.hpp"
 #include "liberty/expression.hpp"
+#include "support.hpp"
 #include "util/reporter.hpp"
 
 using namespace wwd::liberty;
@@ -27,15 +28,6 @@ std::string shape(const Expression& node) {
 
 std::string shape(const std::string& text, Operators operators = Operators::liberty) {
   return shape(parseExpression(text, operators));
-}
-
-int errorId(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const wwd::report::Error& error) {
-    return error.id();
-  }
-  return 0;
 }
 
 }  // namespace

@@ -58,16 +58,6 @@ std::string kitLibrary() {
   return std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
 }
 
-// message id of the error an action raises, 0 when it raises none
-int errorId(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const wwd::report::Error& error) {
-    return error.id();
-  }
-  return 0;
-}
-
 // SYNTHETIC LIBRARY
 
 fs::path writeSyntheticLibrary(const fs::path& folder) {

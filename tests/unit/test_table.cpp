@@ -3,21 +3,12 @@
 #include <functional>
 
 #include "charz/table.hpp"
+#include "support.hpp"
 #include "util/reporter.hpp"
 
 using wwd::liberty::Table;
 
 namespace {
-
-// id of the reported error an action raises, 0 for none
-int errorId(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const wwd::report::Error& error) {
-    return error.id();
-  }
-  return 0;
-}
 
 // corners 10, 20 / 40, 80 on a 3 by 3 table whose entries all differ
 Table sampleTable() {
