@@ -20,12 +20,6 @@ std::string number(double value) {
   return text;
 }
 
-const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
-  for (const PinWave& wave : sequence.waves)
-    if (wave.pin == pin) return wave;
-  report::error(1340, "sequence {} has no wave for {}", sequence.state, pin);
-}
-
 double edgeTime(const PinEdge& edge, double offset) { return edge.time + edge.shift * offset; }
 
 // level of a wave just before time, with the moving edges at offset

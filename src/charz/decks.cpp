@@ -19,13 +19,6 @@ std::string number(double value) {
   return text;
 }
 
-
-const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
-  for (const PinWave& wave : sequence.waves)
-    if (wave.pin == pin) return wave;
-  report::error(1320, "sequence {} has no wave for {}", sequence.state, pin);
-}
-
 double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
   return edge.tableRamp ? rampOf(setup, slew, edge.high) : rampOf(setup, setup.fixedEdgeSlew, edge.high);
 }
@@ -111,6 +104,12 @@ std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Seque
 std::string lowerCase(std::string text) {
   for (char& c : text) c = char(std::tolower((unsigned char)c));
   return text;
+}
+
+const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
+  for (const PinWave& wave : sequence.waves)
+    if (wave.pin == pin) return wave;
+  report::error(1320, "sequence {} has no wave for {}", sequence.state, pin);
 }
 
 std::string deckTemplate(const DeckSetup& setup, const std::string& name) {

@@ -57,6 +57,9 @@ std::vector<std::string> pointQuantities(BlockKind kind, const Sequence& sequenc
 spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
                             const std::vector<Block>& blocks);
 
+// wave of one input pin; a pin without one is an error
+const PinWave& waveOf(const Sequence& sequence, const std::string& pin);
+
 // text of a template of decks/charz
 std::string deckTemplate(const DeckSetup& setup, const std::string& name);
 

@@ -88,14 +88,21 @@ CheckResult checkInterpolation(const std::string& reportPath, const std::string&
   CheckResult result = checkInterpolation(report, libertyPath, pendingPath);
 
   // a report judges only the library it was written with
+  CheckResult hash = checkRecordedLibrary(report, libertyPath);
+  result.passed = result.passed && hash.passed;
+  result.lines.insert(result.lines.begin(), hash.lines.begin(), hash.lines.end());
+  return result;
+}
+
+CheckResult checkRecordedLibrary(const charz::Report& report, const std::string& libertyPath) {
+  CheckResult result;
   std::string hash = spice::sha256Hex(util::readFile(libertyPath, "Liberty file"));
-  if (hash != report.libertySha256) {
-    result.passed = false;
-    result.lines.insert(result.lines.begin(), "FAIL SHA-256 of " + libertyPath + " is " + hash + ", its report " +
-                                                  reportPath + " judges " + report.libertySha256);
-  } else {
-    result.lines.insert(result.lines.begin(), "ok SHA-256 of " + libertyPath + " matches its report");
-  }
+  result.passed = hash == report.libertySha256;
+  if (result.passed)
+    result.lines.push_back("ok SHA-256 of " + libertyPath + " matches its report");
+  else
+    result.lines.push_back("FAIL SHA-256 of " + libertyPath + " is " + hash + ", its report records " +
+                           report.libertySha256);
   return result;
 }
 

@@ -21,4 +21,7 @@ CheckResult checkInterpolation(const std::string& reportPath, const std::string&
 CheckResult checkInterpolation(const charz::Report& report, const std::string& libertyPath,
                                const std::string& pendingPath);
 
+// one line: whether the library's SHA-256 is the one the report records
+CheckResult checkRecordedLibrary(const charz::Report& report, const std::string& libertyPath);
+
 }  // namespace wwd::check

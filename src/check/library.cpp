@@ -31,16 +31,14 @@ CheckResult checkLibrary(const LibraryFiles& files, charz::CharzOptions options)
   };
 
   // HASH
-  std::string hash = spice::sha256Hex(util::readFile(files.liberty, "Liberty file"));
-  if (hash != report.libertySha256)
-    fail(files.liberty + " has SHA-256 " + hash + ", its report records " + report.libertySha256);
-  else
-    result.lines.push_back("ok SHA-256 of " + files.liberty + " matches its report");
+  CheckResult hash = checkRecordedLibrary(report, files.liberty);
+  result.passed = hash.passed;
+  result.lines = hash.lines;
 
   // VERDICTS
   CheckResult verdicts = checkInterpolation(report, files.liberty, files.pending);
   for (const std::string& line : verdicts.lines) result.lines.push_back(line);
-  if (!verdicts.passed) fail("unseen-point verdicts of " + files.liberty);
+  if (!verdicts.passed) fail("interpolation verdicts of " + files.liberty);
 
   // DECKS FILLED AGAIN
   options.corner = report.corner;

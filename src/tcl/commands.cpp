@@ -157,13 +157,22 @@ const charz::CharzResult& characterised() {
   return *session().characterised;
 }
 
-// Parses objv by the command's table; with -help the usage is the result and
-// the command does nothing else.
-bool parsed(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[], Arguments& arguments) {
-  const CommandSpec& spec = commandSpec(Tcl_GetString(objv[0]));
-  arguments = parseArguments(interp, spec, objc, objv);
-  if (arguments.help) Tcl_SetObjResult(interp, Tcl_NewStringObj(helpText(spec).c_str(), -1));
-  return !arguments.help;
+// Parses objv by the command's table and runs body on the checked values;
+// with -help the usage is the result and body does not run. An error becomes
+// the result, with its number as errorCode.
+template <typename Body>
+int run(Tcl_Interp* interp, int objc, Tcl_Obj* const objv[], Body body) {
+  try {
+    const CommandSpec& spec = commandSpec(Tcl_GetString(objv[0]));
+    Arguments given = parseArguments(interp, spec, objc, objv);
+    if (given.help) {
+      Tcl_SetObjResult(interp, Tcl_NewStringObj(helpText(spec).c_str(), -1));
+      return TCL_OK;
+    }
+    return body(given);
+  } catch (const std::exception& error) {
+    return fail(interp, error);
+  }
 }
 
 // options shared by the commands that fill characterisation decks
@@ -193,9 +202,7 @@ charz::CharzOptions charzOptions(const Arguments& given) {
 // COMMANDS
 
 int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions charzSettings = charzOptions(given);
     session().options = charzSettings;
     session().characterised = std::make_unique<charz::CharzResult>(charz::characterise(charzSettings));
@@ -203,9 +210,7 @@ int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const o
     Tcl_SetObjResult(interp, Tcl_ObjPrintf("%d runs, %.0f cpu s, %.0f wall s", result.runs,
                                            result.cpuSeconds, result.wallSeconds));
     return TCL_OK;
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 // Old settings are the kit's whole model library, settling for the heaviest
@@ -213,9 +218,7 @@ int characteriseCells(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const o
 // value} per figure, with the pin capacitances as
 // {cell pin rise_capacitance|fall_capacitance SLEW LOAD value}.
 int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
     if (given.has("-settings") && given.text("-settings") == "old") {
       settings.fullModels = true;
@@ -251,28 +254,20 @@ int measureArcPoints(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const ob
     }
     Tcl_SetObjResult(interp, rows);
     return TCL_OK;
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int writeLiberty(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     liberty::Library library = characterised().library;
     if (given.has("-comment")) library.comments.push_back(given.text("-comment"));
     liberty::writeLiberty(library, given.positional()[0]);
     return TCL_OK;
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     std::filesystem::path dir = given.positional()[0];
     for (const liberty::Cell& cell : characterised().library.cells) {
       std::ostringstream text;
@@ -281,74 +276,52 @@ int writeVerilogModels(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const 
       util::writeFileAtomically((dir / (cell.name + ".v")).string(), text.str());
     }
     return TCL_OK;
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int writeCharzReport(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     charz::writeReport(charz::makeReport(characterised(), session().options, given.text("-liberty"),
                                          given.text("-command"), given.text("-commit")),
                        given.positional()[0]);
     return TCL_OK;
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 // the verdict lines as the result; an error when the check fails
 int checkLibrary(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     check::LibraryFiles files{given.text("-liberty"), given.text("-report"), given.text("-pending"),
                               given.has("-sample") ? given.text("-sample") : ""};
     charz::CharzOptions settings = charzOptions(given);
     if (given.has("-decks")) settings.deckDir = given.text("-decks");
     return verdict(interp, check::checkLibrary(files, settings));
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int checkInterpolation(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     return verdict(interp, check::checkInterpolation(given.text("-report"), given.text("-liberty"), given.text("-pending")));
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int checkCycleEnergy(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
     if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
     return verdict(interp, check::checkCycleEnergy(given.text("-liberty"), settings));
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int checkSecondBisection(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
-  try {
-    Arguments given;
-    if (!parsed(interp, objc, objv, given)) return TCL_OK;
+  return run(interp, objc, objv, [&](const Arguments& given) {
     int steps = given.has("-steps") ? given.count("-steps") : 18;
     charz::CharzOptions settings = charzOptions(given);
     if (steps == settings.bisectionSteps)
       report::error(2143, "check_second_bisection: -steps {} is the library's own step count", steps);
     if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
     return verdict(interp, check::checkSecondBisection(given.text("-liberty"), settings, steps));
-  } catch (const std::exception& error) {
-    return fail(interp, error);
-  }
+  });
 }
 
 int help(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {

@@ -95,7 +95,7 @@ TEST_F(CommittedLibrary, StaleHashFails) {
   writeFile(files.liberty, replaceOnce(library, "cell_rise", "cell_rise "));
   CheckResult result = check();
   EXPECT_FALSE(result.passed);
-  EXPECT_TRUE(mentions(result, "has SHA-256"));
+  EXPECT_TRUE(mentions(result, "FAIL SHA-256 of"));
 }
 
 TEST_F(CommittedLibrary, TableWithoutVerdictFails) {
