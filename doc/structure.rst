@@ -76,7 +76,8 @@ kind, shared by every command:
    * - number
      - a positive finite number
    * - time, capacitance
-     - a positive number with its unit (50ps, 1.5ns, 5fF, 0.002pF)
+     - a positive number with its unit, read as a Liberty unit (50ps, 1.5ns,
+       5fF, 0.002pF)
    * - file, folder
      - an existing file or folder
    * - kit, corner

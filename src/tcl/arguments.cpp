@@ -8,6 +8,7 @@
 #include <set>
 
 #include "charz/cells.hpp"
+#include "liberty/header.hpp"
 #include "liberty/kit.hpp"
 #include "util/reporter.hpp"
 
@@ -164,18 +165,13 @@ double positiveNumber(const std::string& command, const std::string& option, con
 
 double quantity(const std::string& command, const std::string& option, const std::string& text,
                 const std::string& unit) {
-  static const std::regex form(R"(([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munpf]?)([A-Za-z]+))");
-  std::smatch match;
-  if (!std::regex_match(text, match, form) || match[3] != unit) {
-    if (unit == "s") report::error(2113, "{}: {} needs a time with its unit, such as 50ps, not '{}'", command, option, text);
-    report::error(2127, "{}: {} needs a capacitance with its unit, such as 5fF, not '{}'", command, option, text);
+  // a Liberty unit such as 1ns, read as the kit headers are
+  try {
+    return liberty::unitScale(text, unit);
+  } catch (const report::Error&) {
+    if (unit == "s") report::error(2113, "{}: {} needs a positive time with its unit, such as 50ps, not '{}'", command, option, text);
+    report::error(2127, "{}: {} needs a positive capacitance with its unit, such as 5fF, not '{}'", command, option, text);
   }
-  static const std::map<std::string, double> prefixes = {{"", 1.0},  {"m", 1e-3},  {"u", 1e-6},
-                                                         {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
-  double value = std::strtod(match[1].str().c_str(), nullptr) * prefixes.at(match[2]);
-  if (!std::isfinite(value) || !(value > 0))
-    report::error(2128, "{}: {} needs a positive value, not '{}'", command, option, text);
-  return value;
 }
 
 // PARSING

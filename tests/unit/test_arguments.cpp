@@ -65,7 +65,8 @@ TEST_F(CommandArguments, TimeAndCapacitanceNeedTheirUnit) {
   EXPECT_EQ(idOf({"-name", "x", "-slew", "50pF", "out"}), 2113);
   EXPECT_EQ(idOf({"-name", "x", "-load", "5ps", "out"}), 2127);
   EXPECT_EQ(idOf({"-name", "x", "-load", "5ff", "out"}), 2127);
-  EXPECT_EQ(idOf({"-name", "x", "-slew", "0ps", "out"}), 2128);
+  EXPECT_EQ(idOf({"-name", "x", "-slew", "0ps", "out"}), 2113);
+  EXPECT_EQ(idOf({"-name", "x", "-slew", "1ps", "out"}), 0);
   EXPECT_EQ(idOf({"-name", "x", "-slew", "-5ps", "out"}), 2113);
 }
 
