@@ -8,7 +8,9 @@ CELLS        := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4
 SAMPLE_CELLS := sky130_fd_sc_hd__clkbuf_8 sky130_fd_sc_hd__dfrtp_4
 SAMPLE       := $(BUILD)/sample/wuwiredelay_sample_tt.lib
 
-.PHONY: all build extract sample lib libcheck unit check signoff clean
+FUZZ_RUNS ?= 200000
+
+.PHONY: all build extract sample lib libcheck unit fuzz check signoff clean
 
 all: build
 
@@ -56,10 +58,23 @@ libcheck: build extract
 unit: build extract
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 
+# SPEF reader under libFuzzer with ASan and UBSan: a fixed seed and count of
+# executions, seeded with the SPEF cases and every committed finding
+fuzz:
+	cmake -S . -B $(BUILD)/fuzz -G Ninja -DCMAKE_CXX_COMPILER=clang++-14 -DWWD_FUZZ=ON -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/fuzz --target spef_fuzz
+	rm -rf $(BUILD)/fuzz/corpus $(BUILD)/fuzz/findings
+	mkdir -p $(BUILD)/fuzz/corpus $(BUILD)/fuzz/findings
+	find tests/cases/nets tests/cases/spef tests/cases/fuzz -name '*.spef' -exec cp {} $(BUILD)/fuzz/corpus/ \;
+	$(BUILD)/fuzz/spef_fuzz -seed=1 -runs=$(FUZZ_RUNS) -dict=tests/fuzz/spef.dict \
+	  -artifact_prefix=$(BUILD)/fuzz/findings/ $(BUILD)/fuzz/corpus 2> $(BUILD)/fuzz/fuzz.log \
+	  || { tail -40 $(BUILD)/fuzz/fuzz.log; exit 1; }
+	tail -1 $(BUILD)/fuzz/fuzz.log
+
 signoff:
 	signoff run signoff/wuwiredelay.toml -j $(JOBS)
 
-check: unit sample libcheck
+check: unit fuzz sample libcheck
 	$(MAKE) signoff
 
 clean:

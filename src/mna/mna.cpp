@@ -51,7 +51,8 @@ System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
   Triplets c;
   for (int node = 0; node < n; ++node)
     if (net.groundCapacitance[node] != 0) c.emplace_back(node, node, net.groundCapacitance[node]);
-  for (const parasitics::NodeCoupling& coupling : net.couplings) conductance(c, coupling.from, coupling.to, coupling.farads);
+  for (const parasitics::NodeCoupling& coupling : net.couplings)
+    conductance(c, coupling.from, coupling.to, coupling.farads);
   for (std::size_t k = 0; k < net.sinks.size(); ++k)
     if (sinkLoads[k] != 0) c.emplace_back(net.sinks[k].node, net.sinks[k].node, sinkLoads[k]);
 
@@ -94,8 +95,8 @@ System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
     for (std::size_t island = 0; island < net.islands.size(); ++island) {
       double largestCharge = chargeRows[island].cwiseAbs().maxCoeff();
       if (largestCharge == 0)
-        report::error(2502, "island at node {} of net {} holds no capacitance", net.nodeNames[system.balanceRows[island]],
-                      net.name);
+        report::error(2502, "island at node {} of net {} holds no capacitance",
+                      net.nodeNames[system.balanceRows[island]], net.name);
       double scale = largestConductance[island] / largestCharge;
       for (int column = 0; column < size; ++column)
         if (chargeRows[island](column) != 0)

@@ -1,8 +1,7 @@
 #pragma once
 
-#include <vector>
-
 #include <Eigen/SparseCore>
+#include <vector>
 
 #include "parasitics/net.hpp"
 
@@ -17,8 +16,8 @@ struct System {
   int nodes = 0;  // n; the matrices are n + 1 square
   Matrix G;
   Matrix C;
-  Matrix B;       // n + 1 by 1
-  Matrix L;       // n + 1 by sinks, one column selecting each sink node
+  Matrix B;  // n + 1 by 1
+  Matrix L;  // n + 1 by sinks, one column selecting each sink node
 
   // Only for a net with islands: one KCL row of each island replaced by the
   // sum of the island's rows of C, scaled to the island's conductances, with

@@ -228,7 +228,7 @@ Net buildNet(const Spef& spef, const SpefNet& spefNet, const NetOptions& options
     }
     removed[star] = true;
     net.notes.push_back(note("one-node pinless part ", firstName(star), " held by ", arms.size(),
-                             " capacitors, removed by the star-mesh transform"));
+                             arms.size() == 1 ? " capacitor" : " capacitors", ", removed by the star-mesh transform"));
   }
 
   // NODE ORDER: DRIVER PART FROM THE DRIVER, THEN ISLANDS
@@ -276,8 +276,7 @@ Net buildNet(const Spef& spef, const SpefNet& spefNet, const NetOptions& options
     if (order[node] >= 0) net.groundCapacitance[order[node]] = ground[node];
   for (const Branch& branch : branches)
     if (order[branch.from] >= 0) net.resistors.push_back({order[branch.from], order[branch.to], branch.ohms});
-  for (const auto& [pair, farads] : between)
-    net.couplings.push_back({order[pair.first], order[pair.second], farads});
+  for (const auto& [pair, farads] : between) net.couplings.push_back({order[pair.first], order[pair.second], farads});
 
   // LOOPS
   std::map<Pair, int> distinct;

@@ -16,9 +16,9 @@ struct NetOptions {
 constexpr double mergeBelowOhms = 1e-3;
 
 struct Sink {
-  std::string pin;       // u1:CLK
-  std::string terminal;  // CLK, empty for a port
-  std::string cell;      // *D of the pin, empty when absent
+  std::string pin;             // u1:CLK
+  std::string terminal;        // CLK, empty for a port
+  std::string cell;            // *D of the pin, empty when absent
   std::optional<double> load;  // *L of the pin, farads
   int node = 0;
   int line = 0;

@@ -11,9 +11,7 @@
 
 namespace wwd::parasitics {
 
-bool ConnectionPin::drives() const {
-  return port ? direction == Direction::Input : direction == Direction::Output;
-}
+bool ConnectionPin::drives() const { return port ? direction == Direction::Input : direction == Direction::Output; }
 
 const ConnectionPin& SpefNet::driver() const {
   for (const ConnectionPin& pin : pins)
@@ -82,18 +80,15 @@ class Parser {
       position = end + 1;
     }
 
-    if (net_) fail(2301, "the file ends inside net {} begun on line {}", net_->name, net_->line);
+    if (net_)
+      report::fileError(2301, spef_.source, line_, "the file ends inside net {} begun on line {}", net_->name,
+                        net_->line);
     if (!sawHeader_) report::fileError(2302, spef_.source, 1, "the file is empty, it holds no *SPEF line");
-    if (spef_.nets.empty()) fail(2303, "the file holds no *D_NET");
+    if (spef_.nets.empty()) report::fileError(2303, spef_.source, line_, "the file holds no *D_NET");
     return std::move(spef_);
   }
 
  private:
-  template <typename... Args>
-  [[noreturn]] void fail(int id, const char* format, const Args&... args) {
-    report::fileError(id, spef_.source, line_, format, args...);
-  }
-
   void splitLine(const std::string& raw) {
     tokens_.clear();
     std::size_t k = 0;
@@ -107,7 +102,7 @@ class Parser {
       std::string token;
       if (c == '"') {
         std::size_t close = raw.find('"', k + 1);
-        if (close == std::string::npos) fail(2304, "a quoted string is not closed");
+        if (close == std::string::npos) report::fileError(2304, spef_.source, line_, "a quoted string is not closed");
         token = raw.substr(k + 1, close - k - 1);
         k = close + 1;
       } else {
@@ -128,15 +123,16 @@ class Parser {
       std::size_t second = token.find(':', first + 1);
       if (second == std::string::npos || token.find(':', second + 1) != std::string::npos ||
           !isDecimal(token.substr(0, first)) || !isDecimal(token.substr(second + 1)))
-        fail(2305, "{} '{}' is not a number or a min:typ:max triplet", what, token);
+        report::fileError(2305, spef_.source, line_, "{} '{}' is not a number or a min:typ:max triplet", what, token);
       text = token.substr(first + 1, second - first - 1);
     }
-    if (!isDecimal(text)) fail(2306, "{} '{}' is not a number", what, token);
+    if (!isDecimal(text)) report::fileError(2306, spef_.source, line_, "{} '{}' is not a number", what, token);
     double number = std::strtod(text.c_str(), nullptr);
-    if (!std::isfinite(number)) fail(2307, "{} '{}' is not finite", what, token);
-    if (number < 0) fail(2308, "{} '{}' is negative", what, token);
+    if (!std::isfinite(number)) report::fileError(2307, spef_.source, line_, "{} '{}' is not finite", what, token);
+    if (number < 0) report::fileError(2308, spef_.source, line_, "{} '{}' is negative", what, token);
     double converted = number * unit;
-    if (!std::isfinite(converted)) fail(2309, "{} '{}' is not finite in SI units", what, token);
+    if (!std::isfinite(converted))
+      report::fileError(2309, spef_.source, line_, "{} '{}' is not finite in SI units", what, token);
     return converted;
   }
 
@@ -145,9 +141,11 @@ class Parser {
     if (token.size() < 2 || token[0] != '*') return token;
     std::size_t cut = token.find(spef_.delimiter);
     std::string index = token.substr(1, cut == std::string::npos ? std::string::npos : cut - 1);
-    if (!isDigits(index)) fail(2310, "'{}' is neither a name nor a name map index", token);
+    if (!isDigits(index))
+      report::fileError(2310, spef_.source, line_, "'{}' is neither a name nor a name map index", token);
     auto found = nameMap_.find(index);
-    if (found == nameMap_.end()) fail(2311, "name map index *{} is not in *NAME_MAP", index);
+    if (found == nameMap_.end())
+      report::fileError(2311, spef_.source, line_, "name map index *{} is not in *NAME_MAP", index);
     return found->second + (cut == std::string::npos ? std::string() : token.substr(cut));
   }
 
@@ -155,31 +153,37 @@ class Parser {
     if (token == "I") return Direction::Input;
     if (token == "O") return Direction::Output;
     if (token == "B") return Direction::Bidirectional;
-    fail(2312, "direction '{}' is not I, O or B", token);
+    report::fileError(2312, spef_.source, line_, "direction '{}' is not I, O or B", token);
   }
 
   void needTokens(std::size_t count, const char* form) {
-    if (tokens_.size() < count) fail(2313, "a {} line needs {} fields, it has {}", form, count, tokens_.size());
+    if (tokens_.size() < count)
+      report::fileError(2313, spef_.source, line_, "a {} line needs {} fields, it has {}", form, count, tokens_.size());
   }
 
   void exactTokens(std::size_t count, const char* form) {
-    if (tokens_.size() != count) fail(2314, "a {} line takes {} fields, it has {}", form, count, tokens_.size());
+    if (tokens_.size() != count)
+      report::fileError(2314, spef_.source, line_, "a {} line takes {} fields, it has {}", form, count, tokens_.size());
   }
 
   double unitLine(const std::map<std::string, double>& units, const char* keyword) {
     exactTokens(3, keyword);
-    if (!isDecimal(tokens_[1])) fail(2315, "{} multiplier '{}' is not a number", keyword, tokens_[1]);
+    if (!isDecimal(tokens_[1]))
+      report::fileError(2315, spef_.source, line_, "{} multiplier '{}' is not a number", keyword, tokens_[1]);
     double multiplier = std::strtod(tokens_[1].c_str(), nullptr);
     if (!std::isfinite(multiplier) || multiplier <= 0)
-      fail(2316, "{} multiplier '{}' must be positive and finite", keyword, tokens_[1]);
+      report::fileError(2316, spef_.source, line_, "{} multiplier '{}' must be positive and finite", keyword,
+                        tokens_[1]);
     auto found = units.find(upper(tokens_[2]));
-    if (found == units.end()) fail(2317, "unknown unit '{}' on the {} line", tokens_[2], keyword);
+    if (found == units.end())
+      report::fileError(2317, spef_.source, line_, "unknown unit '{}' on the {} line", tokens_[2], keyword);
     return multiplier * found->second;
   }
 
   char oneCharacter(const char* keyword) {
     exactTokens(2, keyword);
-    if (tokens_[1].size() != 1) fail(2318, "{} takes one character, not '{}'", keyword, tokens_[1]);
+    if (tokens_[1].size() != 1)
+      report::fileError(2318, spef_.source, line_, "{} takes one character, not '{}'", keyword, tokens_[1]);
     return tokens_[1][0];
   }
 
@@ -190,8 +194,8 @@ class Parser {
     } else if (keyword == "*DELIMITER") {
       spef_.delimiter = oneCharacter("*DELIMITER");
     } else if (keyword == "*T_UNIT") {
-      spef_.timeUnit = unitLine({{"S", 1.0}, {"MS", 1e-3}, {"US", 1e-6}, {"NS", 1e-9}, {"PS", 1e-12}, {"FS", 1e-15}},
-                                "*T_UNIT");
+      spef_.timeUnit =
+          unitLine({{"S", 1.0}, {"MS", 1e-3}, {"US", 1e-6}, {"NS", 1e-9}, {"PS", 1e-12}, {"FS", 1e-15}}, "*T_UNIT");
     } else if (keyword == "*C_UNIT") {
       spef_.capacitanceUnit = unitLine({{"PF", 1e-12}, {"FF", 1e-15}}, "*C_UNIT");
     } else if (keyword == "*R_UNIT") {
@@ -207,7 +211,8 @@ class Parser {
     const std::string& first = tokens_[0];
 
     if (!sawHeader_) {
-      if (first != "*SPEF") fail(2319, "the file must begin with *SPEF, not '{}'", first);
+      if (first != "*SPEF")
+        report::fileError(2319, spef_.source, line_, "the file must begin with *SPEF, not '{}'", first);
       sawHeader_ = true;
       return;
     }
@@ -218,19 +223,29 @@ class Parser {
     }
 
     switch (section_) {
-      case Section::NameMap: nameMapEntry(); return;
-      case Section::Ports: portEntry(); return;
-      case Section::NetNames: return;
-      case Section::Cap: capacitor(); return;
-      case Section::Res: resistor(); return;
-      default: fail(2320, "unexpected '{}' outside a section that takes entries", first);
+      case Section::NameMap:
+        nameMapEntry();
+        return;
+      case Section::Ports:
+        portEntry();
+        return;
+      case Section::NetNames:
+        return;
+      case Section::Cap:
+        capacitor();
+        return;
+      case Section::Res:
+        resistor();
+        return;
+      default:
+        report::fileError(2320, spef_.source, line_, "unexpected '{}' outside a section that takes entries", first);
     }
   }
 
   void keyword(const std::string& word) {
     static const std::set<std::string> headerWords = {
-        "*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
-        "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT"};
+        "*SPEF",    "*DESIGN",    "*DATE",          "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
+        "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT",  "*R_UNIT",  "*L_UNIT"};
 
     if (net_) {
       netKeyword(word);
@@ -238,8 +253,8 @@ class Parser {
     }
 
     if (headerWords.count(word)) {
-      if (sawNet_) fail(2321, "{} after the first *D_NET", word);
-      if (word == "*SPEF") fail(2322, "a second *SPEF line");
+      if (sawNet_) report::fileError(2321, spef_.source, line_, "{} after the first *D_NET", word);
+      if (word == "*SPEF") report::fileError(2322, spef_.source, line_, "a second *SPEF line");
       header(word);
       section_ = Section::Header;
     } else if (word == "*NAME_MAP") {
@@ -251,13 +266,12 @@ class Parser {
       section_ = Section::NetNames;
     } else if (word == "*D_NET") {
       beginNet();
-    } else if (word == "*R_NET" || word == "*D_PNET" || word == "*R_PNET" || word == "*DEFINE" ||
-               word == "*PDEFINE") {
-      fail(2323, "{} is not read, only *D_NET nets are", word);
+    } else if (word == "*R_NET" || word == "*D_PNET" || word == "*R_PNET" || word == "*DEFINE" || word == "*PDEFINE") {
+      report::fileError(2323, spef_.source, line_, "{} is not read, only *D_NET nets are", word);
     } else if (section_ == Section::NameMap && isDigits(word.substr(1))) {
       nameMapEntry();
     } else {
-      fail(2324, "unknown keyword {}", word);
+      report::fileError(2324, spef_.source, line_, "unknown keyword {}", word);
     }
   }
 
@@ -266,9 +280,9 @@ class Parser {
     exactTokens(2, "*NAME_MAP");
     const std::string& index = tokens_[0];
     if (index.size() < 2 || index[0] != '*' || !isDigits(index, 1))
-      fail(2325, "name map entry '{}' is not *index", index);
+      report::fileError(2325, spef_.source, line_, "name map entry '{}' is not *index", index);
     if (!nameMap_.emplace(index.substr(1), tokens_[1]).second)
-      fail(2326, "name map index {} is given twice", index);
+      report::fileError(2326, spef_.source, line_, "name map index {} is given twice", index);
   }
 
   void portEntry() {
@@ -280,14 +294,15 @@ class Parser {
   // NETS
   void beginNet() {
     exactTokens(3, "*D_NET");
-    if (spef_.capacitanceUnit == 0) fail(2327, "*D_NET before the *C_UNIT line");
-    if (spef_.resistanceUnit == 0) fail(2328, "*D_NET before the *R_UNIT line");
+    if (spef_.capacitanceUnit == 0) report::fileError(2327, spef_.source, line_, "*D_NET before the *C_UNIT line");
+    if (spef_.resistanceUnit == 0) report::fileError(2328, spef_.source, line_, "*D_NET before the *R_UNIT line");
     sawNet_ = true;
     net_ = SpefNet{};
     net_->name = resolve(tokens_[1]);
     net_->line = line_;
     net_->totalCapacitance = value(tokens_[2], spef_.capacitanceUnit, "total capacitance");
-    if (!netNames_.insert(net_->name).second) fail(2329, "net {} is given twice", net_->name);
+    if (!netNames_.insert(net_->name).second)
+      report::fileError(2329, spef_.source, line_, "net {} is given twice", net_->name);
     section_ = Section::Between;
     pinNames_.clear();
   }
@@ -295,34 +310,39 @@ class Parser {
   void netKeyword(const std::string& word) {
     if (word == "*CONN") {
       exactTokens(1, "*CONN");
-      if (section_ != Section::Between || sawConn_) fail(2330, "*CONN must open net {} and come once", net_->name);
+      if (section_ != Section::Between || sawConn_)
+        report::fileError(2330, spef_.source, line_, "*CONN must open net {} and come once", net_->name);
       sawConn_ = true;
       section_ = Section::Conn;
     } else if (word == "*P" || word == "*I") {
-      if (section_ != Section::Conn) fail(2331, "{} outside the *CONN section of net {}", word, net_->name);
+      if (section_ != Section::Conn)
+        report::fileError(2331, spef_.source, line_, "{} outside the *CONN section of net {}", word, net_->name);
       connection(word == "*P");
     } else if (word == "*N") {
-      if (section_ != Section::Conn) fail(2332, "*N outside the *CONN section of net {}", net_->name);
+      if (section_ != Section::Conn)
+        report::fileError(2332, spef_.source, line_, "*N outside the *CONN section of net {}", net_->name);
     } else if (word == "*CAP") {
       exactTokens(1, "*CAP");
       if (section_ == Section::Cap || section_ == Section::Res || sawCap_)
-        fail(2333, "*CAP of net {} out of order or repeated", net_->name);
+        report::fileError(2333, spef_.source, line_, "*CAP of net {} out of order or repeated", net_->name);
       sawCap_ = true;
       section_ = Section::Cap;
     } else if (word == "*RES") {
       exactTokens(1, "*RES");
-      if (section_ == Section::Res || sawRes_) fail(2334, "*RES of net {} repeated", net_->name);
+      if (section_ == Section::Res || sawRes_)
+        report::fileError(2334, spef_.source, line_, "*RES of net {} repeated", net_->name);
       sawRes_ = true;
       section_ = Section::Res;
     } else if (word == "*INDUC") {
-      fail(2335, "*INDUC in net {}: inductance is not modelled", net_->name);
+      report::fileError(2335, spef_.source, line_, "*INDUC in net {}: inductance is not modelled", net_->name);
     } else if (word == "*END") {
       exactTokens(1, "*END");
       endNet();
     } else if (word == "*D_NET") {
-      fail(2336, "*D_NET inside net {} begun on line {}, its *END is missing", net_->name, net_->line);
+      report::fileError(2336, spef_.source, line_, "*D_NET inside net {} begun on line {}, its *END is missing",
+                        net_->name, net_->line);
     } else {
-      fail(2337, "unknown keyword {} in net {}", word, net_->name);
+      report::fileError(2337, spef_.source, line_, "unknown keyword {} in net {}", word, net_->name);
     }
   }
 
@@ -332,7 +352,8 @@ class Parser {
     pin.port = port;
     pin.name = resolve(tokens_[1]);
     if (!port && pin.name.find(spef_.delimiter) == std::string::npos)
-      fail(2338, "instance pin '{}' has no '{}' between instance and pin", pin.name, spef_.delimiter);
+      report::fileError(2338, spef_.source, line_, "instance pin '{}' has no '{}' between instance and pin", pin.name,
+                        spef_.delimiter);
     pin.direction = direction(tokens_[2]);
     pin.line = line_;
 
@@ -340,20 +361,22 @@ class Parser {
       const std::string& attribute = tokens_[k];
       if (attribute == "*C" || attribute == "*S") {
         if (k + 2 >= tokens_.size() || !isDecimal(tokens_[k + 1]) || !isDecimal(tokens_[k + 2]))
-          fail(2339, "{} of pin {} needs two numbers", attribute, pin.name);
+          report::fileError(2339, spef_.source, line_, "{} of pin {} needs two numbers", attribute, pin.name);
         k += 2;
       } else if (attribute == "*L") {
-        if (k + 1 >= tokens_.size()) fail(2340, "*L of pin {} has no value", pin.name);
+        if (k + 1 >= tokens_.size())
+          report::fileError(2340, spef_.source, line_, "*L of pin {} has no value", pin.name);
         pin.load = value(tokens_[++k], spef_.capacitanceUnit, "pin load");
       } else if (attribute == "*D") {
-        if (k + 1 >= tokens_.size()) fail(2341, "*D of pin {} has no cell", pin.name);
+        if (k + 1 >= tokens_.size()) report::fileError(2341, spef_.source, line_, "*D of pin {} has no cell", pin.name);
         pin.cell = tokens_[++k];
       } else {
-        fail(2342, "unknown attribute '{}' of pin {}", attribute, pin.name);
+        report::fileError(2342, spef_.source, line_, "unknown attribute '{}' of pin {}", attribute, pin.name);
       }
     }
 
-    if (!pinNames_.insert(pin.name).second) fail(2343, "pin {} is given twice in net {}", pin.name, net_->name);
+    if (!pinNames_.insert(pin.name).second)
+      report::fileError(2343, spef_.source, line_, "pin {} is given twice in net {}", pin.name, net_->name);
     net_->pins.push_back(pin);
   }
 
@@ -365,13 +388,16 @@ class Parser {
   }
 
   void elementIndex(const char* section) {
-    if (!isDigits(tokens_[0])) fail(2344, "{} entry index '{}' is not a positive integer", section, tokens_[0]);
+    if (!isDigits(tokens_[0]))
+      report::fileError(2344, spef_.source, line_, "{} entry index '{}' is not a positive integer", section,
+                        tokens_[0]);
   }
 
   void capacitor() {
     elementIndex("*CAP");
     if (tokens_.size() != 3 && tokens_.size() != 4)
-      fail(2345, "a *CAP entry takes an index, one or two nodes and a value, not {} fields", tokens_.size());
+      report::fileError(2345, spef_.source, line_,
+                        "a *CAP entry takes an index, one or two nodes and a value, not {} fields", tokens_.size());
 
     Capacitor capacitor;
     capacitor.line = line_;
@@ -379,15 +405,18 @@ class Parser {
     std::string first = resolve(tokens_[1]);
 
     if (tokens_.size() == 3) {
-      if (!ownNode(first)) fail(2346, "capacitor on node {}, which is not a pin or node of net {}", first, net_->name);
+      if (!ownNode(first))
+        report::fileError(2346, spef_.source, line_, "capacitor on node {}, which is not a pin or node of net {}",
+                          first, net_->name);
       capacitor.node = first;
     } else {
       std::string second = resolve(tokens_[2]);
       bool firstOwn = ownNode(first);
       bool secondOwn = ownNode(second);
       if (!firstOwn && !secondOwn)
-        fail(2347, "coupling capacitor between {} and {}, neither of them a pin or node of net {}", first, second,
-             net_->name);
+        report::fileError(2347, spef_.source, line_,
+                          "coupling capacitor between {} and {}, neither of them a pin or node of net {}", first,
+                          second, net_->name);
       capacitor.node = firstOwn ? first : second;
       capacitor.other = firstOwn ? second : first;
       capacitor.kind = firstOwn && secondOwn ? CapacitorKind::SameNet : CapacitorKind::Coupling;
@@ -404,7 +433,9 @@ class Parser {
     resistor.to = resolve(tokens_[2]);
     resistor.ohms = value(tokens_[3], spef_.resistanceUnit, "resistance");
     for (const std::string* node : {&resistor.from, &resistor.to})
-      if (!ownNode(*node)) fail(2348, "resistor on node {}, which is not a pin or node of net {}", *node, net_->name);
+      if (!ownNode(*node))
+        report::fileError(2348, spef_.source, line_, "resistor on node {}, which is not a pin or node of net {}", *node,
+                          net_->name);
     net_->resistors.push_back(resistor);
   }
 

@@ -10,11 +10,11 @@ enum class Direction { Input, Output, Bidirectional };
 
 // one *P or *I entry of a *CONN section, names after the name map
 struct ConnectionPin {
-  std::string name;             // u1:CLK, or a port name
-  bool port = false;            // *P
+  std::string name;   // u1:CLK, or a port name
+  bool port = false;  // *P
   Direction direction = Direction::Input;
-  std::string cell;             // *D, empty when absent
-  std::optional<double> load;   // *L in farads
+  std::string cell;            // *D, empty when absent
+  std::optional<double> load;  // *L in farads
   int line = 0;
 
   // an instance output or an input port drives the net
@@ -54,7 +54,7 @@ struct SpefNet {
 };
 
 struct Spef {
-  std::string source;   // file name for messages
+  std::string source;  // file name for messages
   std::string design;
   char divider = '/';
   char delimiter = ':';

@@ -20,6 +20,7 @@ std::string placeholder(Kind kind, const std::vector<std::string>& choices) {
   switch (kind) {
     case Kind::Count: return "N";
     case Kind::Number: return "X";
+    case Kind::Factor: return "K";
     case Kind::Time: return "TIME";
     case Kind::Capacitance: return "CAP";
     case Kind::File: return "FILE";
@@ -102,6 +103,7 @@ void checkValue(Tcl_Interp* interp, const std::string& command, const std::strin
   switch (kind) {
     case Kind::Count: positiveCount(command, option, text); break;
     case Kind::Number: positiveNumber(command, option, text); break;
+    case Kind::Factor: factor(command, option, text); break;
     case Kind::Time: quantity(command, option, text, "s"); break;
     case Kind::Capacitance: quantity(command, option, text, "F"); break;
     case Kind::File:
@@ -160,6 +162,14 @@ double positiveNumber(const std::string& command, const std::string& option, con
   double value = std::strtod(text.c_str(), &end);
   if (text.empty() || *end != '\0' || !std::isfinite(value) || !(value > 0))
     report::error(2112, "{}: {} needs a positive number, not '{}'", command, option, text);
+  return value;
+}
+
+double factor(const std::string& command, const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value) || value < 0 || value > 2)
+    report::error(2128, "{}: {} needs a number from 0 to 2, not '{}'", command, option, text);
   return value;
 }
 
@@ -258,6 +268,7 @@ double Arguments::number(const std::string& option) const {
   const OptionSpec* spec = findOption(*spec_, option);
   if (spec && spec->kind == Kind::Time) return quantity(spec_->name, option, text(option), "s");
   if (spec && spec->kind == Kind::Capacitance) return quantity(spec_->name, option, text(option), "F");
+  if (spec && spec->kind == Kind::Factor) return factor(spec_->name, option, text(option));
   return positiveNumber(spec_->name, option, text(option));
 }
 

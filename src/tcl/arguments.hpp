@@ -13,6 +13,7 @@ namespace wwd::tcl {
 enum class Kind {
   Count,        // positive whole number
   Number,       // positive number
+  Factor,       // number from 0 to 2
   Time,
   Capacitance,
   File,         // existing file
@@ -85,6 +86,8 @@ std::string helpText(const CommandSpec& spec);
 constexpr long maxCount = 1000000;
 int positiveCount(const std::string& command, const std::string& option, const std::string& text);
 double positiveNumber(const std::string& command, const std::string& option, const std::string& text);
+// number from 0 to 2, such as a coupling factor
+double factor(const std::string& command, const std::string& option, const std::string& text);
 // seconds or farads of a value such as 50ps or 5fF; unit is s or F
 double quantity(const std::string& command, const std::string& option, const std::string& text,
                 const std::string& unit);

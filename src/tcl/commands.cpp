@@ -14,6 +14,9 @@
 #include "check/library.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
+#include "parasitics/loads.hpp"
+#include "parasitics/net.hpp"
+#include "parasitics/report.hpp"
 #include "tcl/arguments.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
@@ -25,6 +28,9 @@ namespace {
 struct Session {
   std::unique_ptr<charz::CharzResult> characterised;
   charz::CharzOptions options;
+  std::vector<parasitics::Net> nets;  // of the last read_spef
+  std::string spefFile;
+  std::unique_ptr<parasitics::PinCapacitances> pins;  // of the last read_liberty
 };
 
 Session& session() {
@@ -105,6 +111,18 @@ const std::vector<CommandSpec>& commandSpecs() {
                        {{"-liberty", Kind::File, "written library", "", true},
                         {"-steps", Kind::Count, "bisection steps, not the library's", "18"},
                         {"-cells", Kind::Cells, "cells to check", "sky130_fd_sc_hd__dfrtp_4"}}}),
+      {"read_liberty",
+       "Reads the rise and fall capacitance of every input pin of a Liberty file, for the sink loads of the nets.",
+       {},
+       {{"FILE", Kind::File, "Liberty file"}}},
+      {"read_spef",
+       "Reads every net of a SPEF file through the connectivity pass, replacing the nets read before.",
+       {{"-coupling_factor", Kind::Factor, "factor on coupling to other nets, grounded", "1"}},
+       {{"FILE", Kind::File, "SPEF file"}}},
+      {"report_net",
+       "Reports the nodes, resistance, capacitance by kind, sinks and connectivity notes of one net.",
+       {},
+       {{"NET", Kind::Text, "net name after the name map"}}},
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
       {"flow_options",
        "Checks the options of a flow script by a table of {OPTION KIND required|optional DEFAULT HELP} rows and "
@@ -324,6 +342,44 @@ int checkSecondBisection(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* cons
   });
 }
 
+// NETS
+
+int readLiberty(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    auto pins = parasitics::readPinCapacitances(given.positional()[0]);
+    session().pins = std::make_unique<parasitics::PinCapacitances>(std::move(pins));
+    return TCL_OK;
+  });
+}
+
+int readSpef(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    parasitics::NetOptions options;
+    if (given.has("-coupling_factor")) options.couplingFactor = given.number("-coupling_factor");
+    std::string file = given.positional()[0];
+    std::vector<parasitics::Net> nets = parasitics::buildNets(parasitics::readSpef(file), options);
+    for (const parasitics::Net& net : nets)
+      for (const std::string& note : net.notes) report::warn(2150, "{} net {}: {}", file, net.name, note);
+    session().nets = std::move(nets);
+    session().spefFile = file;
+    return TCL_OK;
+  });
+}
+
+int reportNet(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    if (session().spefFile.empty()) report::error(2151, "report_net: no SPEF read yet; run read_spef first");
+    const std::string& name = given.positional()[0];
+    for (const parasitics::Net& net : session().nets) {
+      if (net.name != name) continue;
+      std::string text = parasitics::netReport(net, session().pins.get());
+      Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+      return TCL_OK;
+    }
+    report::error(2152, "report_net: no net {} in {}", name, session().spefFile);
+  });
+}
+
 int help(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
     if (objc > 2) report::error(2144, "usage: {}", usageLine(commandSpec("help")));
@@ -407,6 +463,9 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "check_library", checkLibrary, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_cycle_energy", checkCycleEnergy, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_second_bisection", checkSecondBisection, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "read_liberty", readLiberty, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "read_spef", readSpef, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "report_net", reportNet, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
   return TCL_OK;

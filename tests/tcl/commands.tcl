@@ -53,12 +53,21 @@ attempt "write_liberty build/tcl_tests/a.lib"
 attempt "write_verilog_models build/tcl_tests/verilog"
 attempt "write_charz_report -liberty lib/tt/wuwiredelay_tt.lib -command x -commit y"
 
+# NETS BEFORE ANY READ
+attempt "report_net clk"
+attempt "read_spef"
+attempt "read_spef tests/no_such.spef"
+attempt "read_spef -coupling_factor 2.5 tests/unit/test_spef.cpp"
+attempt "read_spef -coupling_factor -1 tests/unit/test_spef.cpp"
+attempt "read_liberty tests/no_such.lib"
+
 # HELP
 attempt "help"
 attempt "help check_library"
 attempt "help no_such_command"
 foreach command {characterise_cells measure_arc_points write_liberty write_verilog_models write_charz_report
-                 check_interpolation check_library check_cycle_energy check_second_bisection} {
+                 check_interpolation check_library check_cycle_energy check_second_bisection
+                 read_liberty read_spef report_net} {
   attempt "$command -help"
 }
 

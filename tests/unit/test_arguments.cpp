@@ -25,6 +25,7 @@ class CommandArguments : public ::testing::Test {
              {"-file", Kind::File, "file"},
              {"-mode", Kind::Choice, "mode", "a", false, {"a", "b"}},
              {"-flag", Kind::Flag, "flag"},
+             {"-factor", Kind::Factor, "factor"},
              {"-cells", Kind::Cells, "cells"},
              {"-at", Kind::Points, "points"},
              {"-name", Kind::Text, "name", "", true}},
@@ -53,6 +54,15 @@ TEST_F(CommandArguments, CountLimits) {
   EXPECT_EQ(idOf({"-name", "x", "-count", "1000001", "out"}), 2111);
   EXPECT_EQ(idOf({"-name", "x", "-count", "99999999999999999999999", "out"}), 2111);
   for (const char* garbled : {"-3", "abc", "4x", "2.5", "+4", ""}) EXPECT_EQ(idOf({"-name", "x", "-count", garbled, "out"}), 2110) << garbled;
+}
+
+TEST_F(CommandArguments, FactorFromZeroToTwo) {
+  EXPECT_EQ(idOf({"-name", "x", "-factor", "0", "out"}), 0);
+  EXPECT_EQ(idOf({"-name", "x", "-factor", "2", "out"}), 0);
+  EXPECT_EQ(idOf({"-name", "x", "-factor", "2.01", "out"}), 2128);
+  EXPECT_EQ(idOf({"-name", "x", "-factor", "-0.01", "out"}), 2128);
+  for (const char* garbled : {"abc", "1x", "nan", "inf", ""}) EXPECT_EQ(idOf({"-name", "x", "-factor", garbled, "out"}), 2128) << garbled;
+  EXPECT_DOUBLE_EQ(parseArguments(interp, spec(), {"-name", "x", "-factor", "1.5", "out"}).number("-factor"), 1.5);
 }
 
 TEST_F(CommandArguments, TimeAndCapacitanceNeedTheirUnit) {

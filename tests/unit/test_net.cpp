@@ -2,6 +2,7 @@
 #include <string>
 
 #include "parasitics/net.hpp"
+#include "parasitics/report.hpp"
 #include "spef_support.hpp"
 #include "support.hpp"
 
@@ -190,4 +191,23 @@ TEST(Connectivity, SameNetCouplingStampedBetweenItsNodes) {
   Net net = netOf(ladderWith("3 drv:X f2:CLK 8\n", ""));
   EXPECT_NEAR(couplingBetween(net, "drv:X", "f2:CLK"), 8 * femto, 1e-27);
   EXPECT_NEAR(net.read.sameNet, 8 * femto, 1e-27);
+}
+
+TEST(NetReport, LadderFiguresAndLibertyLoads) {
+  std::string text = ladderSpef();
+  text.insert(text.find("*RES\n"), "3 f1:CLK victim:2 4\n4 drv:X f2:CLK 1\n5 clk:9 f1:CLK 2\n6 clk:9 2\n");
+  Net net = netOf(text, 2.0);
+  PinCapacitances pins = {{"sky130_fd_sc_hd__dfrtp_4/CLK", {1.9 * femto, 1.7 * femto}}};
+  std::string report = netReport(net, &pins);
+  EXPECT_TRUE(contains(report, "Net clk (unit.spef line 11)")) << report;
+  EXPECT_TRUE(contains(report, "Resistors: 2 read, total 300 ohm")) << report;
+  EXPECT_TRUE(contains(report, "Ground capacitance: 52 fF")) << report;
+  EXPECT_TRUE(contains(report, "Coupling to other nets: 4 fF, grounded with k = 2")) << report;
+  EXPECT_TRUE(contains(report, "Same-net coupling: 3 fF")) << report;
+  EXPECT_TRUE(contains(report, "Total capacitance: 59 fF")) << report;
+  // 20 + 30 + 2 x 4 grounded, and the star of clk:9 gives 2 x 2 / 4 = 1 fF to ground
+  EXPECT_TRUE(contains(report, "Stamped: 59 fF to ground, 1 fF between nodes")) << report;
+  EXPECT_TRUE(contains(report, "f1:CLK  node 1  sky130_fd_sc_hd__dfrtp_4  *L 0 fF  Liberty rise 1.9 fF fall 1.7 fF"))
+      << report;
+  EXPECT_TRUE(contains(report, "star-mesh")) << report;
 }
