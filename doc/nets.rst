@@ -90,9 +90,9 @@ the table says otherwise. Units are OHM, FF and PS unless given.
      - 1
      - 1
      - 24
-     - 20-node line with a three-node pinless resistive island hung by
-       capacitors only (G singular). Island links of 2 and 3 ohm, 0.0009 ohm
-       and 0.0011 ohm.
+     - 20-node line closed into one loop by a 45 ohm resistor, with a
+       three-node pinless resistive island hung by capacitors only
+       (G singular). Island links of 2 and 3 ohm, 0.0009 ohm and 0.0011 ohm.
    * - island_driver
      - 1
      - 1

@@ -195,7 +195,7 @@ class Parser {
       spef_.delimiter = oneCharacter("*DELIMITER");
     } else if (keyword == "*T_UNIT") {
       spef_.timeUnit =
-          unitLine({{"S", 1.0}, {"MS", 1e-3}, {"US", 1e-6}, {"NS", 1e-9}, {"PS", 1e-12}, {"FS", 1e-15}}, "*T_UNIT");
+          unitLine({{"NS", 1e-9}, {"PS", 1e-12}}, "*T_UNIT");
     } else if (keyword == "*C_UNIT") {
       spef_.capacitanceUnit = unitLine({{"PF", 1e-12}, {"FF", 1e-15}}, "*C_UNIT");
     } else if (keyword == "*R_UNIT") {
@@ -305,6 +305,8 @@ class Parser {
       report::fileError(2329, spef_.source, line_, "net {} is given twice", net_->name);
     section_ = Section::Between;
     pinNames_.clear();
+    capacitorIds_.clear();
+    resistorIds_.clear();
   }
 
   void netKeyword(const std::string& word) {
@@ -387,14 +389,17 @@ class Parser {
            isDigits(node, size + 1);
   }
 
-  void elementIndex(const char* section) {
+  void elementIndex(const char* section, std::set<std::string>& used) {
     if (!isDigits(tokens_[0]))
       report::fileError(2344, spef_.source, line_, "{} entry index '{}' is not a positive integer", section,
                         tokens_[0]);
+    if (!used.insert(tokens_[0]).second)
+      report::fileError(2369, spef_.source, line_, "{} entry index {} of net {} is used twice", section, tokens_[0],
+                        net_->name);
   }
 
   void capacitor() {
-    elementIndex("*CAP");
+    elementIndex("*CAP", capacitorIds_);
     if (tokens_.size() != 3 && tokens_.size() != 4)
       report::fileError(2345, spef_.source, line_,
                         "a *CAP entry takes an index, one or two nodes and a value, not {} fields", tokens_.size());
@@ -425,7 +430,7 @@ class Parser {
   }
 
   void resistor() {
-    elementIndex("*RES");
+    elementIndex("*RES", resistorIds_);
     exactTokens(4, "*RES");
     Resistor resistor;
     resistor.line = line_;
@@ -436,6 +441,8 @@ class Parser {
       if (!ownNode(*node))
         report::fileError(2348, spef_.source, line_, "resistor on node {}, which is not a pin or node of net {}", *node,
                           net_->name);
+    if (resistor.from == resistor.to)
+      report::fileError(2368, spef_.source, line_, "resistor joins node {} to itself", resistor.from);
     net_->resistors.push_back(resistor);
   }
 
@@ -469,6 +476,8 @@ class Parser {
   std::map<std::string, std::string> nameMap_;
   std::set<std::string> netNames_;
   std::set<std::string> pinNames_;
+  std::set<std::string> capacitorIds_;
+  std::set<std::string> resistorIds_;
   std::optional<SpefNet> net_;
 };
 

@@ -1,6 +1,9 @@
 #include <cmath>
+#include <filesystem>
+#include <set>
 #include <string>
 
+#include "parasitics/net.hpp"
 #include "parasitics/spef.hpp"
 #include "spef_support.hpp"
 #include "support.hpp"
@@ -215,4 +218,43 @@ TEST(SpefReader, StructureErrors) {
 
 TEST(SpefReader, MissingFileIsAnError) {
   EXPECT_EQ(errorId([] { readSpef("/nonexistent/none.spef"); }), 1003);
+}
+
+TEST(SpefReader, RepeatedIndexAndSelfResistorAreErrors) {
+  expectError(oneNet(driverAndSink, "1 f1:CLK 1\n1 clk:1 1\n", "1 drv:X f1:CLK 5\n"), 2369, 17);
+  expectError(oneNet(driverAndSink, "1 f1:CLK 1\n", "1 drv:X f1:CLK 5\n1 drv:X clk:1 5\n"), 2369, 19);
+  expectError(oneNet(driverAndSink, "1 f1:CLK 1\n", "1 drv:X f1:CLK 5\n2 clk:1 clk:1 5\n"), 2368, 19);
+  // the same index in *CAP and *RES, and again in the next net, is allowed
+  std::string text = oneNet(driverAndSink, "1 f1:CLK 1\n", "1 drv:X f1:CLK 5\n");
+  text += text.substr(text.find("*D_NET")).replace(7, 3, "clk2");
+  EXPECT_EQ(parseSpef(text, "t.spef").nets.size(), 2u);
+}
+
+TEST(SpefReader, TimeUnitIsNsOrPs) {
+  std::string text = ladderSpef();
+  text.replace(text.find("*T_UNIT 1 PS"), 12, "*T_UNIT 1 NS");
+  EXPECT_NEAR(parseSpef(text, "t.spef").timeUnit, 1e-9, 1e-21);
+  text.replace(text.find("*T_UNIT 1 NS"), 12, "*T_UNIT 1 FS");
+  expectError(text, 2317, 6);
+}
+
+// The converter's broken inputs under tests/ref/cases, read by this reader.
+// Three inputs that the converter refuses are read here on purpose: a 0 ohm
+// resistor joins its nodes (below 1 mohm), a capacitance of 1e-400 is 0 F,
+// and two node names that collide only as SPICE names are distinct here.
+TEST(SpefReader, ConverterCasesFailOrReadAlike) {
+  const std::set<std::string> readable = {"base.spef",     "collision.spef", "limits_ok.spef", "multiplier_ok.spef",
+                                          "openrcx_ok.spef", "tiny_cap.spef", "zero_res.spef"};
+  int files = 0;
+  for (const auto& entry : std::filesystem::directory_iterator(std::string(WWD_SOURCE_DIR) + "/tests/ref/cases")) {
+    if (entry.path().extension() != ".spef") continue;
+    std::string name = entry.path().filename().string();
+    int id = errorId([&] { buildNets(readSpef(entry.path().string())); });
+    if (readable.count(name))
+      EXPECT_EQ(id, 0) << name;
+    else
+      EXPECT_NE(id, 0) << name << " was read";
+    ++files;
+  }
+  EXPECT_GE(files, 35);
 }

@@ -574,18 +574,20 @@ resistor [n 7] [n 11] [ohm 33]
 end_case
 
 # Island of three pinless nodes joined by two links and hung by capacitors
-# on a 20-node line. Note that G is singular until the island is folded.
+# on a 20-node line closed into a loop by one more resistor. Note that G is
+# singular until the island is folded.
 proc island_case {name first second note} {
   new_case $name {OHM FF PS} 500
   new_net clk ok $note
   line 20 [ohm 20] [ff 1] [case_load]
+  resistor [n 4] [n 12] [ohm 45]
   resistor [n 20] [n 21] [ohm $first]
   resistor [n 21] [n 22] [ohm $second]
   same_net [n 5] [n 20] [ff 3]
   ground [n 21] [ff 1]
   same_net [n 22] [n 15] [ff 2]
 }
-island_case island_mesh 2 3 "20-node line with a three-node resistive island hung by capacitors"
+island_case island_mesh 2 3 "20-node line with one loop and a three-node resistive island hung by capacitors"
 end_case
 island_case island_link_0p9 0.0009 0.0009 "island_mesh with 0.0009 ohm island links"
 end_case

@@ -1,0 +1,19 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "errors"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET clk 50
+*CONN
+*I f1:CLK I *L 1.8
+*I f2:CLK I *L 1.8
+*CAP
+1 f1:CLK 20
+*RES
+1 f1:CLK f2:CLK 100
+*END
