@@ -66,7 +66,7 @@ fuzz:
 	rm -rf $(BUILD)/fuzz/corpus $(BUILD)/fuzz/findings
 	mkdir -p $(BUILD)/fuzz/corpus $(BUILD)/fuzz/findings
 	find tests/cases/nets tests/cases/spef tests/cases/fuzz -name '*.spef' -exec cp {} $(BUILD)/fuzz/corpus/ \;
-	$(BUILD)/fuzz/spef_fuzz -seed=1 -runs=$(FUZZ_RUNS) -dict=tests/fuzz/spef.dict \
+	$(BUILD)/fuzz/spef_fuzz -seed=1 -runs=$(FUZZ_RUNS) -max_len=4096 -dict=tests/fuzz/spef.dict \
 	  -artifact_prefix=$(BUILD)/fuzz/findings/ $(BUILD)/fuzz/corpus 2> $(BUILD)/fuzz/fuzz.log \
 	  || { tail -40 $(BUILD)/fuzz/fuzz.log; exit 1; }
 	tail -1 $(BUILD)/fuzz/fuzz.log

@@ -8,8 +8,10 @@ reason for it) and the test or run that covers it. Only the first part of the
 design is built so far: the reference runner, the characterisation of
 clkbuf_8 and dfrtp_4 at tt with table refinement, the interpolation check at
 the unseen points and the timing checks of dfrtp_4, the Liberty and Verilog
-writers, and the sign-off configuration. Rows for the other parts name the part that will carry the test, and the item stands in
-signoff/pending until that part is built.
+writers, the sign-off configuration, the SPEF reader with its connectivity
+pass, and the MNA stamp. Rows for the other parts name the part that will
+carry the test, and the item stands in signoff/pending until that part is
+built.
 
 Review of the first architecture
 ================================
@@ -55,9 +57,13 @@ Review of the first architecture
      - B = [0; -1], and the admittance uses L = B so that it reads the
        current delivered into the net. Unit tests assert m(0) = 1,
        m(1) < 0 and y1 > 0.
-     - Carried by the MNA and moments core when built (Elmore ladder hand
-       check of 11.0 ps, uniform-line pi check of C/6, 5C/6 and 12R/25 on
-       stamped matrices); listed in signoff/pending.
+     - Partly. The stamp is built with B = [0; -1] and L = B for the
+       admittance: GoogleTest ``Stamping.LadderMatricesByHand`` holds G, C,
+       B and L of the ladder to hand-written matrices, and
+       ``Stamping.LadderDcSolveGivesOneVoltEverywhere`` gives v = +1 at every
+       node. The Elmore ladder hand check (11.0 ps), m(0) = 1, y1 > 0 and the
+       uniform-line pi check are carried by the moments and pi-model parts
+       when built; listed in signoff/pending.
    * - 4
      - A 300 ohm, 50 fF net with 20 CLK pins gets AWE q = 1 when the order
        is chosen on 30 ps and 300 ps ramps. Its slew then misses by 2.81 ps
@@ -89,9 +95,21 @@ Review of the first architecture
        and a net without ``*RES`` is one lumped node. Same-net coupling
        stamped between its nodes is the one case taken about s0, and there
        Elmore and the pi model are reported undefined.
-     - Carried by the SPEF reader when built (unit tests on each of these
-       inputs and a synthetic mesh with a capacitively hung island); listed
-       in signoff/pending.
+     - The connectivity pass is built (doc/parasitics.rst). A pin with no
+       resistive path is an error (``Connectivity.PinHeldByCapacitorAloneIsAnError``),
+       a truncated file is an error (``SpefReader.FileEndingInsideNetIsAnError``),
+       an unjoined part is dropped with a note
+       (``Connectivity.UnjoinedPartIsDroppedWithANote``), a one-node part
+       such as the 1 fF node of this case is removed by the star-mesh
+       transform, so G stays regular
+       (``Connectivity.OneNodePartTakesTheStarMeshTransform``), and a net
+       without ``*RES`` is one lumped node
+       (``Connectivity.NetWithoutResistorsIsOneLumpedNode``). The plan has
+       since changed the undefined case: a resistive island gets the
+       charge-balanced G, so Elmore and the pi model stay defined (row 26).
+       The synthetic island_mesh case carries the island. Elmore on these
+       nets is carried by the moments part when built; listed in
+       signoff/pending.
    * - 7
      - The odd-moment fault gives no AWE delay out of tolerance, and PRIMA
        does not see it at all.
@@ -240,8 +258,8 @@ pending. All three cases held in our runs.
        and stays there. Its 50% delay is 0.25 ps for a 1 ps ramp and
        12.5 ps (a quarter of the ramp) for a 50 ps ramp, against 5.08 ps and
        6.95 ps at sink A.
-     - Not built yet. Rule written into the part's description and the case
-       listed as pending.
+     - Built in the SPEF reader: the pin is reading error 2352 and pinless
+       parts are star-meshed or kept as islands (row 17 below).
 
 Cases found after the first landing
 ===================================
@@ -281,6 +299,24 @@ signoff/pending.
        and ``Judge.PeakJustPastTenthOfTheSupplyFails``. The dlclkp_2 test at
        the glitch offset is carried by the characterisation of dlclkp_2 when
        built; listed in signoff/pending.
+   * - 17
+     - Sink B joined to the net only by a 10 fF same-net coupling capacitor
+       and 5 fF to ground jumps to 67% of the supply with the driver
+       (ngspice), so an open pin is timed at about 0 ps.
+     - high
+     - A pin without a resistive path to the driver is a reading error. A
+       one-node pinless part is removed by the exact star-mesh transform. A
+       resistive pinless part is kept, and the net takes the s0 path for AWE
+       and PRIMA.
+     - GoogleTest ``Connectivity.PinHeldByCapacitorAloneIsAnError`` (this
+       case, error 2352 naming the pin and its line) and
+       ``Connectivity.OneNodePartTakesTheStarMeshTransform`` (capacitances
+       of the transform by hand). The golden log tests/tcl/nets.ok reads the
+       synthetic open_pin case and tests/cases/spef/errors/open_pin.spef
+       with the same error. The ctest ``ref_ngspice_cases`` runs the
+       generated open_pin netlist, whose open pin ends at 1.2 V of a 1.8 V
+       step. The island mesh through AWE and PRIMA against ngspice is
+       carried by those parts when built; listed in signoff/pending.
    * - 18
      - The two-cell CI sample took 4132 CPU s (881 s on eight cores). Every
        point ran for the settling time of the heaviest load of its deck at a
@@ -384,12 +420,32 @@ signoff/pending.
        The hold cases of sedfxtp_1 DE and sdlclkp_4 SCE are carried by the
        characterisation of those cells when built; listed in
        signoff/pending.
+   * - 26
+     - A 20-node line with a three-node pinless island has G of rank 23 of
+       24, yet H(0) = 1 and -m1 = 62.280 ps, the same as with the island
+       merged. "Undefined" flipped with the 1 mohm merge threshold (numpy).
+     - medium
+     - One KCL row of each island is replaced by its charge balance for
+       Elmore and the pi model. AWE and PRIMA keep the s0 expansion, with
+       the DC solution in the PRIMA basis.
+     - The charge-balanced G is built (doc/parasitics.rst).
+       ``Stamping.IslandChargeBalance`` (plain G of rank n, balanced G
+       regular, DC island voltage 5/6 V by hand, the balanced pencil equal
+       to the plain one at 1 and 100 GHz to 1e-12) and
+       ``Stamping.IslandLinksJustBelowAndAboveTheMergeGiveOneDcSolve``
+       (0.9 mohm links merged and star-meshed, 1.1 mohm links kept, the
+       same sink voltage at DC and at 1 GHz). The synthetic cases
+       island_mesh, island_link_0p9 and island_link_1p1 carry the shape.
+       Equal Elmore on the two variants and the PRIMA DC gain of 1 are
+       carried by the moments and PRIMA parts when built; listed in
+       signoff/pending.
 
 Changes to the architecture
 ===========================
 
-Building the characterisation moved the design in ten places. Each row gives
-the case that showed the need, the change and the test or run that covers it.
+Building the characterisation moved the design in ten places (C1 to C10), and
+building the MNA stamp in one more (C11). Each row gives the case that showed
+the need, the change and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -524,6 +580,18 @@ the case that showed the need, the change and the test or run that covers it.
      - The check by paths (``check_interpolation``) compares the library's
        SHA-256 with the one its report records, as the library check did.
      - GoogleTest ``InterpolationCheck.ReportOfAnotherLibraryFails``.
+   * - C11
+     - The charge-balance row of an island is in farads and the other rows
+       of G in siemens. With island links of 1.1 mohm (909 S) the row's
+       entries are about 1e-18 of the largest pivot, a pivoting LU reads the
+       row as rank loss, and the sink response of the 1.1 mohm island
+       variant came out 10% off that of the merged 0.9 mohm variant at
+       1 MHz.
+     - medium
+     - The balance row is scaled by the largest conductance of its island.
+       Its right side is zero, so the solution does not change.
+     - GoogleTest ``Stamping.IslandLinksJustBelowAndAboveTheMergeGiveOneDcSolve``,
+       which failed before the change.
 
 Evidence runs
 =============

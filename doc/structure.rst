@@ -4,7 +4,8 @@ Source structure
 
 The sources are split into modules that depend on each other in one
 direction only: util, then spice and liberty, then charz, then check, and tcl
-on top. Nothing in liberty includes charz, so the Liberty reader and writer can
+on top. The net side follows the same rule: parasitics uses util and liberty
+(for pin capacitances), and mna uses parasitics. Nothing in liberty includes charz, so the Liberty reader and writer can
 serve the wire-delay parts that come next without the characterisation.
 
 .. list-table::
@@ -36,9 +37,16 @@ serve the wire-delay parts that come next without the characterisation.
    * - src/tcl
      - the commands with their option tables
      - 2100 to 2299
+   * - src/parasitics
+     - the SPEF reader, the connectivity pass, sink loads from Liberty or
+       ``*L``, and the text of ``report_net``
+     - 2300 to 2499
+   * - src/mna
+     - the MNA stamp of a net and its charge-balanced G
+     - 2500 to 2599
 
-The ranges from 2300 on are held for the modules not built yet (parasitics,
-mna, moments, awe, delay and prima). doc/messages.rst lists every message with
+The ranges from 2600 on are held for the modules not built yet (moments, awe,
+delay and prima). doc/messages.rst lists every message with
 its number and text.
 
 Messages
