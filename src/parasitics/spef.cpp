@@ -268,8 +268,6 @@ class Parser {
       beginNet();
     } else if (word == "*R_NET" || word == "*D_PNET" || word == "*R_PNET" || word == "*DEFINE" || word == "*PDEFINE") {
       report::fileError(2323, spef_.source, line_, "{} is not read, only *D_NET nets are", word);
-    } else if (section_ == Section::NameMap && isDigits(word.substr(1))) {
-      nameMapEntry();
     } else {
       report::fileError(2324, spef_.source, line_, "unknown keyword {}", word);
     }
