@@ -202,6 +202,12 @@ folder.
    * - ref_sta_totals
      - OpenSTA ``report_net -digits 6`` wire capacitance against the
        converter's totals on random_40, coupled_pair and driver_coupling
+   * - ref_sta_elmore
+     - ``sta::find_elmore`` at rise and max against a tree sum over the
+       converter's netlist, to a relative 1e-6, on ladder, random_40,
+       balanced_16, random_200 and coupled_pair. Every resistance times 1000
+       or 0.001 must fail at every sink, and one resistor times 1.1 or 0.9
+       at exactly the sinks below it.
    * - ref_ladder_ngspice
      - the converter's ladder on a 2 ns ramp gives 50% delays within 1% of
        5.0 ps and 11.0 ps
@@ -219,6 +225,20 @@ set values or give Elmore delays and pi models (``sta::find_elmore``,
 ``sta::find_pi_elmore``), and none returns the total resistance of a net.
 The resistance is therefore checked only against ``cases.tsv`` and the hand
 totals.
+
+Every resistor is still checked against OpenSTA, through its Elmore delays.
+``sta::find_elmore DRIVER_PIN LOAD_PIN RISE_FALL MIN_MAX`` returns the delay
+in seconds from the pi-Elmore model that the dmp_ceff_elmore calculator
+reduces from the SPEF network. It returns 0.0 without an error until the
+delays have been calculated (``sta::find_delays``), so ref_sta_elmore counts
+a zero as a missing figure. The reduction adds the Liberty pin capacitance
+of each load for the given transition and grounds coupling capacitors at the
+coupling factor. The test therefore sums over the converter's netlist with
+the rise_capacitance of dfrtp_4 CLK (2.014239 fF) at every sink. OpenSTA
+keeps the values and the delay in single precision, and the largest
+difference in our runs was 7e-8 relative. On the ladder find_elmore gives
+5.4028479 ps and 11.8056953 ps, which are the 5.0 ps and 11.0 ps of the wire
+plus 0.4028478 ps and 0.8056956 ps from the pin capacitance.
 
 "Wire capacitance" was read with::
 
