@@ -223,10 +223,12 @@ OpenSTA
 ``info commands sta::*`` list in OpenSTA 3.1.0, those on parasitics either
 set values or give Elmore delays and pi models (``sta::find_elmore``,
 ``sta::find_pi_elmore``), and none returns the total resistance of a net.
-The resistance is therefore checked only against ``cases.tsv`` and the hand
-totals.
+The resistance totals are therefore checked against ``cases.tsv`` and the
+hand totals, and the resistors themselves against OpenSTA through its Elmore
+delays on the tree cases (ladder, random_40, balanced_16, random_200 and
+coupled_pair). Nets with same-net capacitors or resistor loops are not
+covered by that check, because the tree sum has no term for them.
 
-Every resistor is still checked against OpenSTA, through its Elmore delays.
 ``sta::find_elmore DRIVER_PIN LOAD_PIN RISE_FALL MIN_MAX`` returns the delay
 in seconds from the pi-Elmore model that the dmp_ceff_elmore calculator
 reduces from the SPEF network. It returns 0.0 without an error until the
