@@ -469,27 +469,20 @@ proc case_load {} {
 }
 
 # CASES
-new_case ladder {OHM FF PS} 0
-new_net clk ok "100 ohm, 20 fF, 200 ohm, 30 fF ladder, no sink load (Elmore 5.0 and 11.0 ps)"
-set top [driver]
-set first [sink 0]
-set second [sink 0]
-resistor $top $first [ohm 100]
-ground $first [ff 20]
-resistor $first $second [ohm 200]
-ground $second [ff 30]
-end_case
-
-new_case ladder_kohm {KOHM PF NS} 0
-new_net clk ok "ladder in KOHM and PF"
-set top [driver]
-set first [sink 0]
-set second [sink 0]
-resistor $top $first [ohm 100]
-ground $first [ff 20]
-resistor $first $second [ohm 200]
-ground $second [ff 30]
-end_case
+proc ladder_case {name units note} {
+  new_case $name $units 0
+  new_net clk ok $note
+  set top [driver]
+  set first [sink 0]
+  set second [sink 0]
+  resistor $top $first [ohm 100]
+  ground $first [ff 20]
+  resistor $first $second [ohm 200]
+  ground $second [ff 30]
+  end_case
+}
+ladder_case ladder {OHM FF PS} "100 ohm, 20 fF, 200 ohm, 30 fF ladder, no sink load (Elmore 5.0 and 11.0 ps)"
+ladder_case ladder_kohm {KOHM PF NS} "ladder in KOHM and PF"
 
 new_case chain_10 {OHM FF PS} 10
 new_net clk ok "uniform line, 10 segments of 25 ohm and 2 fF"
