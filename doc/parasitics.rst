@@ -232,6 +232,16 @@ of these nets, read from tests/cases/nets and tests/cases/spef:
 Every readable case's totals equal those of its generator's graph in
 cases.tsv (``SyntheticCases.ReaderTotalsMatchTheGraph``).
 
+We also read the SPEF that openrcx writes for a routed design. The flow's
+own example was run with
+``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/sky130hd/gcd/config.mk``,
+and its 6_final.spef (504 nets, name map, coupling to other nets by either
+end) was read by ``read_spef`` without an error or a note. For every net the
+resistance, ground, coupling and same-net totals of ``report_net`` agreed
+with those of ``tcl/ref/spef_to_spice.tcl -totals`` to 4.9e-6, which is the
+six digits that ``report_net`` prints. The file is not committed, and CI
+does not run the flow.
+
 Fuzzing
 =======
 
@@ -250,6 +260,14 @@ tests/cases/fuzz. ``make check`` runs 200,000 executions.
    * - Run
      - Executions
      - Findings
-   * - ``make fuzz FUZZ_RUNS=3000000`` at commit 31ecaa7
+   * - ``make fuzz FUZZ_RUNS=3000000`` at commit c4a4881, 534 s on one
+       core
      - 3,000,000
-     - see below
+     - none
+   * - ``make fuzz`` (200,000) in every ``make check``, 26 s on one core
+     - 200,000
+     - none at commit c4a4881
+
+Inputs are cut at 4 kB (``-max_len=4096``), because the largest seeds
+(random_200 at 37 kB) slowed the run from about 7,700 to 3,400 executions a
+second. A cut seed still reaches the reader's end-of-file paths.
