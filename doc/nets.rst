@@ -236,9 +236,10 @@ delays have been calculated (``sta::find_delays``), so ref_sta_elmore counts
 a zero as a missing figure. The reduction adds the Liberty pin capacitance
 of each load for the given transition and grounds coupling capacitors at the
 coupling factor. The test therefore sums over the converter's netlist with
-the rise_capacitance of dfrtp_4 CLK (2.014239 fF) at every sink. OpenSTA
-keeps the values and the delay in single precision, and the largest
-difference in our runs was 7e-8 relative. On the ladder find_elmore gives
+the rise_capacitance of dfrtp_4 CLK (2.014239 fF) at every sink. OpenSTA's
+interfaces for parasitic values and delays take single-precision floats,
+so the test allows 1e-6 relative, and the largest difference in our runs
+was 7e-8. On the ladder find_elmore gives
 5.4028479 ps and 11.8056953 ps, which are the 5.0 ps and 11.0 ps of the wire
 plus 0.4028478 ps and 0.8056956 ps from the pin capacitance.
 

@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# OpenSTA holds every SPEF value, pin capacitance and Elmore delay as a
-# single-precision float, so its figures carry a rounding of a few parts in
-# 1e8. The tree sum here is in double precision.
+# OpenSTA's interfaces for parasitic values, pin capacitances and delays
+# take single-precision floats, so its figures can differ from this double
+# precision tree sum by a few parts in 1e8.
 set tolerance 1e-6
 set liberty [file join $root lib tt wuwiredelay_tt.lib]
 set folder [scratch_folder sta_elmore]
