@@ -35,8 +35,13 @@ Review of the first architecture
        converter, whose totals per net are compared with OpenSTA
        ``report_net``. Stage decks are our own templates with side inputs
        held at non-controlling levels.
-     - Carried by the Tcl SPEF converter and the stage decks when built;
-       listed in signoff/pending.
+     - Partly. The converter tcl/ref/spef_to_spice.tcl is built. Its
+       capacitance per net is held to OpenSTA ``report_net`` (ctest
+       ``ref_sta_totals``), its resistors to OpenSTA's Elmore delays at every
+       sink of five tree cases (``ref_sta_elmore``), its totals to a hand
+       figure (``ref_hand_totals``), and its ladder netlist to 5.0 and
+       11.0 ps in ngspice (``ref_ladder_ngspice``). The stage decks are
+       carried by the stages bench when built; listed in signoff/pending.
    * - 2
      - On the dfrtp_4 RESET_B to Q path OpenSTA finds no path unless
        ``sta_preset_clear_arcs_enabled`` is 1, ``write_path_spice`` crashes
