@@ -76,6 +76,27 @@ class HeaderReader {
  public:
   explicit HeaderReader(const Group& library) : library_(library) {}
 
+  // capacitive_load_unit (1, pf);
+  void readLoadUnit(Header& header) const {
+    const std::string name = "capacitive_load_unit";
+    if (const Attribute* simple = library_.find(name))
+      report::fileError(1659, source(), simple->line, "cannot parse {}, which needs the form {} (count, unit);",
+                        name, name);
+    const ComplexAttribute* load = library_.findComplex(name);
+    if (!load) report::fileError(1660, source(), library_.line, "missing library attribute {}", name);
+    if (load->arguments.size() != 2)
+      report::fileError(1661, source(), load->line, "cannot parse {}, which has {} arguments for 2", name,
+                        load->arguments.size());
+
+    std::optional<double> count = numberOf(load->arguments[0]);
+    header.capacitanceUnit = lower(trim(load->arguments[1]));
+    std::optional<double> scale = count ? capacitanceUnitScaleOf(*count, header.capacitanceUnit) : std::nullopt;
+    if (!scale)
+      report::fileError(1662, source(), load->line, "{} ({}, {}) is not a positive count of ff or pf", name,
+                        load->arguments[0], load->arguments[1]);
+    header.capacitanceScale = *scale;
+  }
+
   Header read() {
     Header header;
     header.sourcePath = library_.source;
@@ -142,26 +163,6 @@ class HeaderReader {
     return percent / 100;
   }
 
-  // capacitive_load_unit (1, pf);
-  void readLoadUnit(Header& header) const {
-    const std::string name = "capacitive_load_unit";
-    if (const Attribute* simple = library_.find(name))
-      report::fileError(1659, source(), simple->line, "cannot parse {}, which needs the form {} (count, unit);",
-                        name, name);
-    const ComplexAttribute* load = library_.findComplex(name);
-    if (!load) report::fileError(1660, source(), library_.line, "missing library attribute {}", name);
-    if (load->arguments.size() != 2)
-      report::fileError(1661, source(), load->line, "cannot parse {}, which has {} arguments for 2", name,
-                        load->arguments.size());
-
-    std::optional<double> count = numberOf(load->arguments[0]);
-    header.capacitanceUnit = lower(trim(load->arguments[1]));
-    std::optional<double> scale = count ? capacitanceUnitScaleOf(*count, header.capacitanceUnit) : std::nullopt;
-    if (!scale)
-      report::fileError(1662, source(), load->line, "{} ({}, {}) is not a positive count of ff or pf", name,
-                        load->arguments[0], load->arguments[1]);
-    header.capacitanceScale = *scale;
-  }
 
   const Group& library_;
 };
@@ -182,6 +183,12 @@ double capacitanceUnitScale(double value, const std::string& name) {
 
 Header readHeader(const std::string& libertyPath) {
   return HeaderReader(readLibertyHeader(libertyPath)).read();
+}
+
+double capacitiveLoadScale(const Group& library) {
+  Header header;
+  HeaderReader(library).readLoadUnit(header);
+  return header.capacitanceScale;
 }
 
 std::string libraryAttribute(const std::string& libertyPath, const std::string& name) {

@@ -3,6 +3,7 @@
 #include <string>
 
 #include "liberty/model.hpp"
+#include "liberty/reader.hpp"
 
 namespace wwd::liberty {
 
@@ -25,5 +26,8 @@ double unitScale(const std::string& unit, const std::string& base);
 
 // farads per unit of capacitive_load_unit (value, name), name ff or pf
 double capacitanceUnitScale(double value, const std::string& name);
+
+// farads per unit of the capacitive_load_unit of a parsed library group
+double capacitiveLoadScale(const Group& library);
 
 }  // namespace wwd::liberty

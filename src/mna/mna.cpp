@@ -83,10 +83,9 @@ System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
       if (islandOf[entry.row()] >= 0)
         largestConductance[islandOf[entry.row()]] =
             std::max(largestConductance[islandOf[entry.row()]], std::abs(entry.value()));
-    Matrix charge = assemble(size, size, c);
     std::vector<Eigen::VectorXd> chargeRows(net.islands.size(), Eigen::VectorXd::Zero(size));
     for (int column = 0; column < size; ++column)
-      for (Matrix::InnerIterator entry(charge, column); entry; ++entry)
+      for (Matrix::InnerIterator entry(system.C, column); entry; ++entry)
         if (islandOf[entry.row()] >= 0) chargeRows[islandOf[entry.row()]](column) += entry.value();
 
     Triplets balancedG;

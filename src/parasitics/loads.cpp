@@ -28,15 +28,7 @@ double capacitance(const liberty::Group& pin, const char* name, const std::strin
 PinCapacitances readPinCapacitances(const std::string& libertyPath) {
   liberty::Group library = liberty::readLiberty(libertyPath);
 
-  const liberty::ComplexAttribute* unit = library.findComplex("capacitive_load_unit");
-  if (!unit || unit->arguments.size() != 2)
-    report::fileError(2362, libertyPath, library.line, "the library has no capacitive_load_unit (value, unit)");
-  char* end = nullptr;
-  double multiplier = std::strtod(unit->arguments[0].c_str(), &end);
-  if (end == unit->arguments[0].c_str() || *end != '\0')
-    report::fileError(2363, libertyPath, unit->line, "capacitive_load_unit value '{}' is not a number",
-                      unit->arguments[0]);
-  double scale = liberty::capacitanceUnitScale(multiplier, unit->arguments[1]);
+  double scale = liberty::capacitiveLoadScale(library);
 
   PinCapacitances capacitances;
   for (const liberty::Group* cell : library.children("cell")) {

@@ -28,7 +28,7 @@ Eigen::VectorXcd response(const mna::Matrix& g, const mna::Matrix& c, const mna:
 
 // a 20-node line with a three-node pinless island hung on it by capacitors;
 // link is the resistance inside the island
-std::string islandSpef(const std::string& link) {
+std::string islandSpef(const std::string& link, const std::string& secondLink = "") {
   std::string text = spefHeader() + "*D_NET clk 100\n*CONN\n*I drv:X O\n*I fa:CLK I *L 2\n*I fb:CLK I *L 1.5\n*CAP\n";
   int index = 1;
   for (int node = 1; node <= 20; ++node) text += std::to_string(index++) + " clk:" + std::to_string(node) + " 2\n";
@@ -42,7 +42,7 @@ std::string islandSpef(const std::string& link) {
   text += std::to_string(index++) + " clk:10 fa:CLK 5\n";
   text += std::to_string(index++) + " clk:20 fb:CLK 5\n";
   text += std::to_string(index++) + " clk:41 clk:42 " + link + "\n";
-  text += std::to_string(index++) + " clk:42 clk:43 " + link + "\n";
+  text += std::to_string(index++) + " clk:42 clk:43 " + (secondLink.empty() ? link : secondLink) + "\n";
   return text + "*END\n";
 }
 
@@ -226,7 +226,7 @@ TEST(SinkLoads, PicofaradLibertyAndCommittedLibrary) {
   EXPECT_EQ(errorId([&] { parasitics::readPinCapacitances(garbled); }), 2361);
   std::string noUnit = folder.file("nounit.lib",
                                    "library (pins) {\n  cell (c) { pin (A) { direction : input; capacitance : 2; } }\n}\n");
-  EXPECT_EQ(errorId([&] { parasitics::readPinCapacitances(noUnit); }), 2362);
+  EXPECT_EQ(errorId([&] { parasitics::readPinCapacitances(noUnit); }), 1660);
 
   parasitics::PinCapacitances committed =
       parasitics::readPinCapacitances(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
@@ -234,4 +234,25 @@ TEST(SinkLoads, PicofaradLibertyAndCommittedLibrary) {
   EXPECT_GT(clock.rise, 1 * femto);
   EXPECT_LT(clock.rise, 5 * femto);
   EXPECT_NE(clock.rise, clock.fall);
+}
+
+// The balance row is scaled by the largest link of its island, so unequal
+// links are tried with the larger conductance on either side.
+TEST(Stamping, IslandBalanceWithUnequalLinksInBothOrders) {
+  for (const auto& links : {std::pair<std::string, std::string>{"0.0011", "5"}, {"5", "0.0011"}}) {
+    parasitics::Net net = netOf(islandSpef(links.first, links.second));
+    ASSERT_TRUE(net.singular());
+    mna::System system = mna::stamp(net, parasitics::sinkLoads(net, parasitics::Edge::Rise, nullptr));
+    Eigen::SparseLU<mna::Matrix> lu(system.balancedG);
+    ASSERT_EQ(lu.info(), Eigen::Success) << links.first;
+    Eigen::VectorXd x = lu.solve(Eigen::VectorXd(system.B));
+    for (const parasitics::Sink& sink : net.sinks) EXPECT_NEAR(x(sink.node), 1.0, 1e-12) << links.first;
+    for (int node : net.islands[0]) EXPECT_NEAR(x(node), 5.0 / 6.0, 1e-12) << links.first;
+
+    std::complex<double> s(0, 2 * M_PI * 1e11);
+    Eigen::VectorXcd exact = response(system.G, system.C, system.B, s);
+    Eigen::VectorXcd charged = response(system.balancedG, system.balancedC, system.B, s);
+    for (const parasitics::Sink& sink : net.sinks)
+      EXPECT_LT(std::abs(exact(sink.node) - charged(sink.node)), 1e-12) << links.first;
+  }
 }
