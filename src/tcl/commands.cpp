@@ -1,5 +1,6 @@
 #include "tcl/commands.hpp"
 
+#include <algorithm>
 #include <filesystem>
 #include <sstream>
 #include <map>
@@ -14,6 +15,9 @@
 #include "check/library.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
+#include "mna/mna.hpp"
+#include "moments/moments.hpp"
+#include "moments/report.hpp"
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/report.hpp"
@@ -122,6 +126,15 @@ const std::vector<CommandSpec>& commandSpecs() {
       {"report_net",
        "Reports the nodes, resistance, capacitance by kind, sinks and connectivity notes of one net.",
        {},
+       {{"NET", Kind::Text, "net name after the name map"}}},
+      {"report_moments",
+       "Reports the factorization, time scale and moments of every sink and of the admittance of one net.",
+       {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}},
+        {"-order", Kind::Count, "highest moment printed", "4"}},
+       {{"NET", Kind::Text, "net name after the name map"}}},
+      {"report_elmore",
+       "Reports the Elmore delay of every sink of one net, and whether the sink lies on a mesh.",
+       {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
        {{"NET", Kind::Text, "net name after the name map"}}},
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
       {"flow_options",
@@ -366,17 +379,52 @@ int readSpef(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   });
 }
 
+const parasitics::Net& sessionNet(const std::string& command, const std::string& name) {
+  if (session().spefFile.empty()) report::error(2151, "{}: no SPEF read yet; run read_spef first", command);
+  for (const parasitics::Net& net : session().nets)
+    if (net.name == name) return net;
+  report::error(2152, "{}: no net {} in {}", command, name, session().spefFile);
+}
+
 int reportNet(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
-    if (session().spefFile.empty()) report::error(2151, "report_net: no SPEF read yet; run read_spef first");
-    const std::string& name = given.positional()[0];
-    for (const parasitics::Net& net : session().nets) {
-      if (net.name != name) continue;
-      std::string text = parasitics::netReport(net, session().pins.get());
-      Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
-      return TCL_OK;
-    }
-    report::error(2152, "report_net: no net {} in {}", name, session().spefFile);
+    const parasitics::Net& net = sessionNet("report_net", given.positional()[0]);
+    std::string text = parasitics::netReport(net, session().pins.get());
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
+// moments of a session net with the sink loads of one edge, and the loads' origin
+std::pair<moments::NetMoments, std::string> sessionMoments(const Arguments& given, int order) {
+  const parasitics::Net& net = sessionNet(given.command(), given.positional()[0]);
+  bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+  parasitics::Edge edge = rising ? parasitics::Edge::Rise : parasitics::Edge::Fall;
+  std::vector<double> loads = parasitics::sinkLoads(net, edge, session().pins.get());
+  std::string origin = std::string(session().pins ? "from the Liberty read, " : "from *L, ") +
+                       (rising ? "rise" : "fall") + " capacitance";
+  moments::Options options;
+  options.order = std::max(order, 2);
+  return {moments::compute(net, mna::stamp(net, loads), options), origin};
+}
+
+int reportMoments(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    int order = given.has("-order") ? given.count("-order") : 4;
+    if (order > 64) report::error(2153, "report_moments: -order {} is above 64", order);
+    auto [result, origin] = sessionMoments(given, order);
+    std::string text = moments::momentsReport(result, origin, order);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
+int reportElmore(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    auto [result, origin] = sessionMoments(given, 2);
+    std::string text = moments::elmoreReport(result, origin);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
   });
 }
 
@@ -466,6 +514,8 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "read_liberty", readLiberty, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "read_spef", readSpef, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_net", reportNet, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "report_moments", reportMoments, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "report_elmore", reportElmore, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
   return TCL_OK;

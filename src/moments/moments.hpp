@@ -1,0 +1,80 @@
+#pragma once
+
+#include <Eigen/Dense>
+#include <memory>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "mna/mna.hpp"
+#include "parasitics/net.hpp"
+
+namespace wwd::moments {
+
+enum class Factor {
+  SparseLU,  // Eigen SparseLU with COLAMD on the whole MNA matrix
+  LDLT,      // Eigen SimplicialLDLT with AMD on the node block without the driver node
+};
+
+std::string factorName(Factor factor);
+
+// One factorization of G + s0 C in scaled time (C divided by tau), and solves of
+// the whole MNA system with it. LDLT takes the driver node as the source: its
+// voltage is the last right-hand entry and the rest of the node block is
+// symmetric positive definite whenever every node reaches the driver through
+// resistors or s0 > 0.
+class Expansion {
+ public:
+  Expansion(const mna::Matrix& g, const mna::Matrix& scaledC, double scaledS0, Factor factor, const std::string& net);
+  ~Expansion();
+  Expansion(const Expansion&) = delete;
+  Expansion& operator=(const Expansion&) = delete;
+
+  Eigen::VectorXd solve(const Eigen::VectorXd& rightSide) const;
+  Factor factor() const { return factor_; }
+
+ private:
+  struct Solvers;
+  Factor factor_;
+  int size_ = 0;
+  mna::Matrix matrix_;  // G + s0 C
+  std::unique_ptr<Solvers> solvers_;
+};
+
+struct Options {
+  int order = 16;                // highest moment, twice the highest AWE order
+  std::optional<Factor> factor;  // default LDLT where G is symmetric, else SparseLU
+};
+
+struct SinkMoments {
+  std::string pin;
+  int node = 0;
+  bool onMesh = false;          // a resistor loop lies on a path from the driver
+  std::vector<double> about0;   // m(k) in s^k, about s = 0
+  std::vector<double> aboutS0;  // about s0, only for a G-singular net
+
+  double elmore() const { return -about0.at(1); }
+};
+
+struct NetMoments {
+  std::string net;
+  int unknowns = 0;
+  double tau = 1;  // time scale in seconds; 1 where the net has no R or no C
+  bool scaled = false;
+  Factor factor = Factor::SparseLU;  // of the expansion about 0
+  bool singular = false;             // about 0 from the charge-balanced G
+  double s0 = 0;                     // 1/s, the expansion point of a G-singular net
+  Factor factorS0 = Factor::SparseLU;
+  std::vector<SinkMoments> sinks;
+  std::vector<double> admittance;        // y(k) in S s^k, about 0; y(0) is zero
+  std::vector<double> admittanceAboutS0;
+};
+
+// moments of every sink and of the driving-point admittance, up to options.order
+NetMoments compute(const parasitics::Net& net, const mna::System& system, const Options& options = {});
+
+// one flag per sink: true where a driver-to-sink path crosses a resistor loop,
+// so the tree sum of Elmore does not exist there
+std::vector<bool> sinksOnMesh(const parasitics::Net& net);
+
+}  // namespace wwd::moments
