@@ -1,0 +1,192 @@
+=====================
+Wire delay bench nets
+=====================
+
+The wire-delay models (Elmore, AWE, PRIMA) are judged against ngspice at
+Liberty slews of 10 to 1200 ps by max(5%, 2 ps). On the nets of
+``tests/cases/nets`` every model passes, because their wire delays stay
+below 40 ps and the 2 ps floor covers any miss. The nets here are built so
+that Elmore and a one-pole model miss: far sinks with wire delays of 40 ps
+to 1 ns, meshes, and near sinks behind resistive shielding.
+
+``tests/cases/wires/generate.tcl`` writes one net per case as ``NAME.spef``
+and ``NAME.sp``, and one row per net in ``cases.tsv``. It shares the random
+numbers, the exact decimals, the graph and the SPEF and SPICE writers with
+the nets generator through ``tests/cases/graph.tcl``. After a change to
+either generator, run it and commit its files with it. The top-level
+``.gitignore`` drops ``*.spef``, so a new case is added with ``git add -f``.
+
+Wires
+=====
+
+Every wire is cut into pi segments of 10 to 24 um with half of the segment
+capacitance on either end. Lengths are even, so resistance is held exactly
+in micro-ohm and capacitance in zeptofarad. The values per um are those of
+the sky130hd platform's layer RC table of OpenROAD-flow-scripts, which gives
+them in kohm/um and pF/um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Resistance (ohm/um)
+     - Capacitance (fF/um)
+   * - met1
+     - 0.8929
+     - 0.172375
+   * - met2
+     - 0.8929
+     - 0.136233
+   * - met3
+     - 0.1567
+     - 0.214962
+   * - met4
+     - 0.1567
+     - 0.148128
+
+Vias are not modelled. A layer change is a shared node.
+
+The SPEF is in PS, FF and OHM. The driver is ``*I drv:X O *D
+sky130_fd_sc_hd__clkbuf_8`` and every sink ``*I ffN:CLK I *D
+sky130_fd_sc_hd__dfrtp_4``, with no ``*L``, because the loads come from the
+project's Liberty at read time. The SPICE netlists follow the format of the
+nets cases and carry no load capacitors. The reference deck adds the Liberty
+pin capacitance at the sink ports.
+
+Estimates
+=========
+
+``elmore_ps`` in ``cases.tsv`` is the Elmore delay of the slowest sink
+(``far_sink``) from the driver pin, with the wire capacitance and a nominal
+2 fF at every sink. For a tree it is the sum over the resistors of the path
+of each resistance times the capacitance below it. For a mesh it comes from
+the DC system G t = C with the driver node at zero, solved by conjugate
+gradients to a residual of 1e-9 relative to C. The generator solves every
+tree both ways and stops when the two differ by more than 1e-6 relative at
+any sink.
+
+The generator also stops when no net is above 40 ps, when the largest
+estimate is below 500 ps or above 1200 ps, when a net it calls a tree has a
+loop or one it calls a mesh has none, and when a node is not joined to the
+driver by resistors.
+
+Cases
+=====
+
+Each case is one net named ``clk``. There are 140 sinks in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Shape
+     - Sinks
+     - Nodes
+     - Estimate (ps)
+     - Purpose
+   * - line_met1
+     - tree
+     - 6
+     - 187
+     - 1058.7
+     - 3600 um met1 line with a sink every 600 um, the slowest net
+   * - line_met2
+     - tree
+     - 6
+     - 127
+     - 391.3
+     - 2400 um met2 line, a sink every 400 um
+   * - line_met3
+     - tree
+     - 6
+     - 157
+     - 160.6
+     - 3000 um met3 line, a sink every 500 um
+   * - line_met4
+     - tree
+     - 6
+     - 97
+     - 43.0
+     - 1800 um met4 line, a sink every 300 um, just above the floor
+   * - htree_16
+     - tree
+     - 16
+     - 397
+     - 142.3
+     - balanced H-tree with a met4 trunk, met3 and met4 levels and 20 um
+       met1 leaves, so that every sink sees the same path
+   * - fishbone_16
+     - tree
+     - 16
+     - 219
+     - 133.4
+     - met3 spine with pairs of 150 um met1 ribs, a low-resistance trunk
+       feeding resistive branches
+   * - random_12
+     - tree
+     - 12
+     - 243
+     - 74.8
+     - seeded random tree over met1 to met4
+   * - random_24
+     - tree
+     - 24
+     - 527
+     - 429.3
+     - seeded random tree over met1 to met4, the largest net
+   * - shield_line
+     - tree
+     - 9
+     - 165
+     - 779.3
+     - near sink ff1 300 um down a met2 trunk, ahead of 2000 um of met2
+       and an 8-sink met3 comb
+   * - shield_tree
+     - tree
+     - 14
+     - 191
+     - 752.7
+     - near sinks ff1 and ff2 200 um down a met1 trunk, ahead of 1500 um
+       of met2 and a 12-sink met3 and met4 tree
+   * - mesh_grid
+     - mesh
+     - 16
+     - 263
+     - 58.9
+     - 4x4 grid of met3 rows and met4 columns at a 200 um pitch, fed at an
+       inner crossing, a sink on a met1 stub at every crossing
+   * - mesh_routes
+     - mesh
+     - 9
+     - 155
+     - 80.0
+     - routes of 600 um met3 and 1400 um met4 in parallel to an 8-sink met1
+       comb, and ff1 on a stub ahead of the loop
+
+The lines spread the far-sink delay from about 40 ps to about 1 ns on one
+layer each. In the shielded cases the near sinks see the far capacitance
+only through a long resistive line, but Elmore counts all of it at full
+weight. Its estimate for ff1 is 137.2 ps in shield_line and 108.6 ps in
+shield_tree, several times the delay of the sink. In mesh_routes the path to
+ff1 holds no loop, so one sink of a mesh net can be judged like a tree
+sink.
+
+Checks
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Check
+   * - wires_generated
+     - ``generate.tcl -check``: the committed cases equal a fresh run
+   * - ref_wires_cases
+     - converter ``-totals`` of every SPEF and the sums of the R and C
+       lines of every netlist equal ``cases.tsv`` exactly, the driver and
+       sink lines carry no ``*L``, trees have one resistor fewer than
+       nodes, the converter's netlist equals the committed one, and
+       ngspice ``op`` puts every sink at 1.8 V. ``-check`` must fail on a
+       changed SPEF, a changed row, a missing and a stale file. The
+       generator's limits, length rules and shape checks are run just
+       past each limit, and the estimates against hand values.
