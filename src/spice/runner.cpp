@@ -355,6 +355,24 @@ std::string Runner::cacheKey(const RunRequest& request) {
 }
 
 std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
+  std::vector<RunOutcome> outcomes = runEach(requests);
+  std::vector<RunResult> results;
+  std::string rejected;
+  int rejectedCount = 0;
+  for (RunOutcome& outcome : outcomes) {
+    if (outcome.result) {
+      results.push_back(std::move(*outcome.result));
+      continue;
+    }
+    ++rejectedCount;
+    rejected += "\n  " + outcome.error;
+  }
+  if (rejectedCount > 0)
+    report::error(1200, "{} of {} runs rejected:{}", rejectedCount, requests.size(), rejected);
+  return results;
+}
+
+std::vector<RunOutcome> Runner::runEach(const std::vector<RunRequest>& requests) {
   std::set<std::string> names;
   for (const RunRequest& request : requests) {
     const std::string& name = request.name;
@@ -424,27 +442,22 @@ std::vector<RunResult> Runner::run(const std::vector<RunRequest>& requests) {
   for (std::size_t w = 0; w < std::min(jobs(), pending.size()); ++w) workers.emplace_back(work);
   for (std::thread& worker : workers) worker.join();
 
-  // Totals and rejections
+  // Totals and outcomes
   std::lock_guard<std::recursive_mutex> lock(state_);
-  std::vector<RunResult> results;
-  std::string rejected;
-  int rejectedCount = 0;
+  std::vector<RunOutcome> outcomes(slots.size());
   for (std::size_t i = 0; i < slots.size(); ++i) {
     Slot& slot = slots[i];
     runsStarted_ += slot.started ? 1 : 0;
     cpuSeconds_ += slot.cpuSeconds;
     if (slot.result) {
       slot.result->key = slot.key;
-      results.push_back(std::move(*slot.result));
+      outcomes[i].result = std::move(slot.result);
       continue;
     }
-    ++rejectedCount;
-    rejected += "\n  " + requests[i].name + " (" +
-                (slot.key.empty() ? std::string("not started") : slot.folder.string()) + "): " + slot.reason;
+    outcomes[i].error = requests[i].name + " (" +
+                        (slot.key.empty() ? std::string("not started") : slot.folder.string()) + "): " + slot.reason;
   }
-  if (rejectedCount > 0)
-    report::error(1200, "{} of {} runs rejected:{}", rejectedCount, requests.size(), rejected);
-  return results;
+  return outcomes;
 }
 
 RunResult parseOutput(const RunRequest& request, const std::string& output) {

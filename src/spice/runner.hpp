@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <map>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -25,6 +26,12 @@ struct RunResult {
   std::string key;
 };
 
+// result of one run, or the reason it was rejected, which starts with the run name
+struct RunOutcome {
+  std::optional<RunResult> result;
+  std::string error;
+};
+
 struct RunnerOptions {
   int jobs = 0;                            // 0 takes the core count
   std::string launcher;                    // command prefix for each run, split on spaces
@@ -44,6 +51,10 @@ class Runner {
   // Runs every request, from the cache where the key matches. Raises one error
   // naming every rejected run after all have finished; a rejected run caches nothing.
   std::vector<RunResult> run(const std::vector<RunRequest>& requests);
+
+  // As run(), with one outcome per request in request order. A rejected run
+  // raises nothing, but a bad or repeated run name still does.
+  std::vector<RunOutcome> runEach(const std::vector<RunRequest>& requests);
 
   // SHA-256 of the deck, of every file it includes (followed recursively,
   // hashed again only when its time stamp or size changes) and of the ngspice
