@@ -275,3 +275,119 @@ capacitance of every load pin:
 For these reasons ref_sta_totals uses three cases whose nodes are all on the
 resistor tree, and compares the printed value with the converter's ground
 plus coupling plus twice the same-net capacitance, exactly at six decimals.
+
+Reference decks
+===============
+
+The reference of a net is one ngspice run of ``decks/ref/net.sp``, filled
+by ``spice::netReferenceRequest`` and read back by
+``spice::parseNetReference``. The deck includes the net's netlist and places
+its subcircuit twice, one copy for rising and one for falling transitions.
+Each copy has its own load capacitor at every measured sink port, outside
+the subcircuit, because the Liberty rise and fall pin capacitances differ.
+The driver port of each copy is driven by a 1 V straight PULSE ramp whose
+full swing time is ``Header::rampTime(slew)``. No device model is loaded.
+
+The control block runs a ``foreach`` over the slews. For each slew it sets
+both pulses with ``alter @vrise[pulse]`` and ``alter @vfall[pulse]``, runs
+one ``tran`` with that slew's own stop time and maximum step, and measures
+every sink at the library thresholds. Slew 0 stands for the step and is
+driven as a 2 fs ramp. Sink ``N`` counts from 0 in the order of the setup's
+sink pins, and every figure is printed once per slew, in seconds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Figure
+   * - ``slew``
+     - the Liberty slew of the iteration, checked against the setup
+   * - ``rise_delay_N``, ``fall_delay_N``
+     - sink crossing its input threshold less the driver port crossing its
+       output threshold
+   * - ``rise_slew_N``, ``fall_slew_N``
+     - time between the slew thresholds at the sink, divided by the slew
+       derate
+
+A run is accepted only under the runner's usual rules, so a sink that never
+crosses a threshold rejects the whole net. ``Runner::runEach`` returns one
+outcome per request and raises nothing for a rejected run, so a caller can
+count failed references. ``run()`` is built on it and still raises one
+error naming every rejected run. Note that ngspice keeps seven significant
+digits of a meas result.
+
+Stop time and maximum step
+--------------------------
+
+The deck reader sums the R and C elements of the subcircuit itself, with
+``{k*VALUE}`` taken at the setup's coupling factor. The product of total
+resistance and total capacitance, with the larger of the rise and fall load
+sums added, is a bound on every Elmore delay of the net. We call it T.
+
+For a net with grounded capacitors the step response of a node behaves like
+a distribution function whose mean is the node's Elmore delay. Markov's
+inequality then gives ``1 - v(t) <= T / (t - ramp)`` after the ramp, so each
+threshold f is crossed by ``ramp + T / (1 - f)``. With f the highest
+threshold that a measurement waits for (0.8 in our library), the rule is:
+
+- stop time = 1.25 x (ramp + T / (1 - f))
+- maximum step = (ramp + T) / 300
+
+Same-net capacitors and pinless islands fall outside that argument. For
+them the stop time is only likely, not certain, to be long enough, and a
+short one shows as a failed meas and a rejected run.
+
+The deck sets ``chgtol=1e-20`` and ``trtol=1``. The default charge tolerance
+of 1e-14 C exceeds the whole charge of a femtofarad node, so ngspice's step
+control would otherwise never see the net. ``rshunt=1e12`` gives islands
+and capacitor-only pins a DC level for the operating point.
+
+Study
+-----
+
+``NetDeckTest.MaximumStepStudyOnThreeHundredNodeLine`` runs a line of 300
+segments of 10 ohm and 1 fF, with sinks at nodes 3, 30, 150 and 300, for
+the step and six of the library's table slews from 10 ps to 1500 ps. It runs
+at the maximum step of the rule, at half of it and at a quarter of it. No delay or slew may move by
+more than 0.1% or 0.05 ps, whichever is looser. The largest change was 0.28
+of that limit, 0.041 ps on the 145.1 ps rise slew of node 30 at the 122 ps
+slew. In runs of the same study with the options line changed, the default
+options gave 1.51 of the limit (11.97 ps against 11.89 ps, the rise delay
+of node 30 at the 10 ps slew) and ``chgtol=1e-20`` alone gave 1.36.
+
+``NetDeckTest.StopCutTooShortIsRejected`` takes the step on the same line.
+The rule's stop time is 5790 ps, the far sink's 50% crossing is at 349.5 ps,
+and every crossing of every sink comes before 872.2 ps. A stop 2% short of
+the far sink's 50% crossing is rejected, and one 2% past 872.2 ps passes.
+
+``NetDeckTest.FourHundredNodeTreeWithSevenSlews`` runs a 400-node tree with
+four sinks and seven slews. It took 1.4 to 2.0 s of ngspice CPU time in our
+runs and must stay under 10 s. The three runs of the maximum-step study took
+7.1 to 8.4 s together.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Check
+   * - ``NetDeckTest.SingleRcStepMatchesHandFigures``
+     - 1 kohm with 100 fF loads, 50 fF rise and 100 fF fall, and the reverse,
+       give ``ln 2 RC`` delays and ``ln 4 RC`` slews within 0.1%
+   * - ``NetDeckTest.SingleRcRampMatchesSinglePole``
+     - 100, 400 and 1500 ps slews against the single-pole ramp response
+       within 0.1%
+   * - ``NetDeckTest.LadderAtSlowRampGivesElmore``
+     - the ladder at a 1200 ps slew gives 5.0 and 11.0 ps within 1%, rise
+       and fall, and a second runner takes it from the cache
+   * - ``NetDeckTest.LumpedNetFollowsItsDriver``
+     - lumped gives zero delays and the driver's slew
+   * - ``NetDeckTest.SinkThatNeverCrossesIsRejected``
+     - open_pin is rejected by ``runEach`` with its run named while the
+       other run of the list is accepted, and ``run()`` raises error 1200
+   * - ``NetSubcircuit.*``, ``NetReferenceRequest.*``,
+       ``ParseNetReference.*``
+     - totals and scale factors, and errors 1220 to 1248 on the garbled
+       subcircuits of ``tests/cases/netdeck/garbled.sp`` and bad setups

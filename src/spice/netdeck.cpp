@@ -1,0 +1,420 @@
+#include "spice/netdeck.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <optional>
+#include <set>
+#include <sstream>
+
+#include "spice/deck.hpp"
+#include "util/files.hpp"
+#include "util/reporter.hpp"
+
+namespace wwd::spice {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// The step response of a node of an RC net with grounded capacitors rises
+// like a distribution function whose mean is the node's Elmore delay, so by
+// Markov's inequality 1 - v(t) <= bound / (t - ramp) after the ramp. Every
+// threshold f is therefore crossed by ramp + bound / (1 - f), and the stop
+// time is a quarter later. A net without resistance or capacitance has a
+// zero bound and follows its driver, so its stop is 1.25 ramps.
+const double kStopMargin = 1.25;
+const double kStepsPerWindow = 300;   // maximum step is (ramp + bound) / 300
+
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
+std::string lowerCase(std::string text) {
+  for (char& c : text) c = char(std::tolower((unsigned char)c));
+  return text;
+}
+
+std::string trim(const std::string& text) {
+  std::size_t start = text.find_first_not_of(" \t\r");
+  if (start == std::string::npos) return {};
+  std::size_t end = text.find_last_not_of(" \t\r");
+  return text.substr(start, end - start + 1);
+}
+
+std::vector<std::string> words(const std::string& text) {
+  std::istringstream in(text);
+  std::vector<std::string> result;
+  for (std::string word; in >> word;) result.push_back(word);
+  return result;
+}
+
+std::string joined(const std::vector<std::string>& items) {
+  std::string text;
+  for (const std::string& item : items) text += (text.empty() ? "" : " ") + item;
+  return text;
+}
+
+// VALUES
+
+// A plain decimal with an optional exponent, then an optional scale factor,
+// then letters that SPICE ignores (1.2fF, 100ohm). Hex, inf and nan are refused.
+std::optional<double> spiceNumber(const std::string& text) {
+  std::size_t at = 0;
+  if (at < text.size() && (text[at] == '+' || text[at] == '-')) ++at;
+  std::size_t digits = 0;
+  while (at < text.size() && std::isdigit((unsigned char)text[at])) ++at, ++digits;
+  if (at < text.size() && text[at] == '.') {
+    ++at;
+    while (at < text.size() && std::isdigit((unsigned char)text[at])) ++at, ++digits;
+  }
+  if (digits == 0) return std::nullopt;
+  if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
+    std::size_t exponent = at + 1;
+    if (exponent < text.size() && (text[exponent] == '+' || text[exponent] == '-')) ++exponent;
+    if (exponent >= text.size() || !std::isdigit((unsigned char)text[exponent])) return std::nullopt;
+    at = exponent;
+    while (at < text.size() && std::isdigit((unsigned char)text[at])) ++at;
+  }
+  double value = std::strtod(text.substr(0, at).c_str(), nullptr);
+
+  std::string rest = lowerCase(text.substr(at));
+  double scale = 1;
+  if (rest.rfind("meg", 0) == 0) {
+    scale = 1e6;
+    rest.erase(0, 3);
+  } else if (rest.rfind("mil", 0) == 0) {
+    scale = 25.4e-6;
+    rest.erase(0, 3);
+  } else if (!rest.empty()) {
+    static const std::map<char, double> factors = {{'t', 1e12}, {'g', 1e9},   {'k', 1e3},   {'m', 1e-3},
+                                                   {'u', 1e-6}, {'n', 1e-9},  {'p', 1e-12}, {'f', 1e-15},
+                                                   {'a', 1e-18}};
+    auto factor = factors.find(rest[0]);
+    if (factor != factors.end()) {
+      scale = factor->second;
+      rest.erase(0, 1);
+    }
+  }
+  for (char c : rest)
+    if (!std::isalpha((unsigned char)c)) return std::nullopt;
+  value *= scale;
+  if (!std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
+// a number, or {k*NUMBER} at the given coupling factor
+std::optional<double> elementValue(const std::string& text, double couplingFactor) {
+  if (text.size() < 2 || text.front() != '{' || text.back() != '}') return spiceNumber(text);
+  std::string inner = lowerCase(trim(text.substr(1, text.size() - 2)));
+  if (inner.rfind("k*", 0) != 0) return std::nullopt;
+  std::optional<double> value = spiceNumber(trim(inner.substr(2)));
+  if (!value) return std::nullopt;
+  return couplingFactor * *value;
+}
+
+// CHECKS
+
+void checkFraction(const std::string& net, const char* what, double value) {
+  if (!(value > 0 && value < 1))
+    report::error(1239, "net {}: threshold {} is {}, which is not between 0 and 1", net, what, value);
+}
+
+void checkThresholds(const NetReferenceSetup& setup) {
+  const liberty::Header& header = setup.thresholds;
+  checkFraction(setup.name, "input_threshold_pct_rise", header.inputThresholdRise);
+  checkFraction(setup.name, "input_threshold_pct_fall", header.inputThresholdFall);
+  checkFraction(setup.name, "output_threshold_pct_rise", header.outputThresholdRise);
+  checkFraction(setup.name, "output_threshold_pct_fall", header.outputThresholdFall);
+  checkFraction(setup.name, "slew_lower_threshold_pct_rise", header.slewLowerRise);
+  checkFraction(setup.name, "slew_lower_threshold_pct_fall", header.slewLowerFall);
+  checkFraction(setup.name, "slew_upper_threshold_pct_rise", header.slewUpperRise);
+  checkFraction(setup.name, "slew_upper_threshold_pct_fall", header.slewUpperFall);
+  if (header.slewLowerRise >= header.slewUpperRise || header.slewLowerFall >= header.slewUpperFall)
+    report::error(1240, "net {}: slew thresholds rise {} to {} and fall {} to {} must have the lower below the upper",
+                  setup.name, header.slewLowerRise, header.slewUpperRise, header.slewLowerFall, header.slewUpperFall);
+  if (!(header.slewDerate > 0) || !std::isfinite(header.slewDerate))
+    report::error(1241, "net {}: slew derate {} must be a positive number", setup.name, header.slewDerate);
+}
+
+void checkLoads(const NetReferenceSetup& setup, const std::vector<double>& loads, const char* side) {
+  if (loads.size() != setup.sinkPins.size())
+    report::error(1229, "net {}: {} {} loads for {} sink pins", setup.name, loads.size(), side,
+                  setup.sinkPins.size());
+  for (std::size_t i = 0; i < loads.size(); ++i)
+    if (!(loads[i] >= 0) || !std::isfinite(loads[i]))
+      report::error(1230, "net {}: {} load {} of sink {} is negative or not finite", setup.name, side, loads[i],
+                    setup.sinkPins[i]);
+}
+
+std::size_t portOf(const NetSubcircuit& subcircuit, const std::string& pin) {
+  auto found = std::find(subcircuit.pins.begin(), subcircuit.pins.end(), pin);
+  return std::size_t(found - subcircuit.pins.begin());
+}
+
+// Every check of a setup that needs no file, then the subcircuit
+NetSubcircuit checkedSetup(const NetReferenceSetup& setup) {
+  if (setup.sinkPins.empty()) report::error(1228, "net {}: no sink pins to measure", setup.name);
+  checkLoads(setup, setup.riseLoads, "rise");
+  checkLoads(setup, setup.fallLoads, "fall");
+  if (setup.slews.empty()) report::error(1231, "net {}: no slews", setup.name);
+  for (double slew : setup.slews)
+    if (!(slew >= 0) || !std::isfinite(slew))
+      report::error(1232, "net {}: slew {} is negative or not finite", setup.name, slew);
+  if (!(setup.couplingFactor >= 0) || !std::isfinite(setup.couplingFactor))
+    report::error(1238, "net {}: coupling factor {} is negative or not finite", setup.name, setup.couplingFactor);
+  if (!(setup.stopScale > 0) || !(setup.maxStepScale > 0))
+    report::error(1247, "net {}: stop scale {} and maximum step scale {} must be positive", setup.name,
+                  setup.stopScale, setup.maxStepScale);
+  checkThresholds(setup);
+
+  NetSubcircuit subcircuit = readNetSubcircuit(setup.netlist, setup.subcircuit, setup.couplingFactor);
+  if (portOf(subcircuit, setup.driverPin) == subcircuit.pins.size())
+    report::error(1224, "net {}: driver pin {} is not among the pins {} of subcircuit {}", setup.name,
+                  setup.driverPin, joined(subcircuit.pins), setup.subcircuit);
+  std::set<std::string> seen;
+  for (const std::string& sink : setup.sinkPins) {
+    if (portOf(subcircuit, sink) == subcircuit.pins.size())
+      report::error(1225, "net {}: sink pin {} is not among the pins {} of subcircuit {}", setup.name, sink,
+                    joined(subcircuit.pins), setup.subcircuit);
+    if (sink == setup.driverPin) report::error(1226, "net {}: sink pin {} is the driver pin", setup.name, sink);
+    if (!seen.insert(sink).second) report::error(1227, "net {}: sink pin {} is listed twice", setup.name, sink);
+  }
+  return subcircuit;
+}
+
+double timeConstantBound(const NetReferenceSetup& setup, const NetSubcircuit& subcircuit) {
+  double riseLoad = 0;
+  double fallLoad = 0;
+  for (double load : setup.riseLoads) riseLoad += load;
+  for (double load : setup.fallLoads) fallLoad += load;
+  return subcircuit.resistance * (subcircuit.capacitance + std::max(riseLoad, fallLoad));
+}
+
+fs::path deckFolder(const NetReferenceSetup& setup) {
+  return setup.deckDir.empty() ? fs::path(WWD_SOURCE_DIR) / "decks" / "ref" : setup.deckDir;
+}
+
+std::string printedName(const char* quantity, std::size_t sink) { return quantity + std::to_string(sink); }
+
+}  // namespace
+
+// SUBCIRCUIT
+
+NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subcircuit, double couplingFactor) {
+  if (!fs::is_regular_file(netlist))
+    report::error(1220, "reference netlist {} is missing or not a file", netlist.string());
+  std::string file = netlist.string();
+  std::string text = util::readFile(file, "reference netlist");
+
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);) lines.push_back(line);
+
+  // .subckt line and the * pins: line above it
+  std::string wanted = lowerCase(subcircuit);
+  std::size_t definition = lines.size();
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    std::vector<std::string> tokens = words(lines[i]);
+    if (tokens.size() < 2 || lowerCase(tokens[0]) != ".subckt" || lowerCase(tokens[1]) != wanted) continue;
+    if (definition != lines.size())
+      report::fileError(1246, file, int(i + 1), "subcircuit {} is defined again, first at line {}", subcircuit,
+                        definition + 1);
+    definition = i;
+  }
+  if (definition == lines.size()) report::error(1221, "reference netlist {} has no subcircuit {}", file, subcircuit);
+  int definitionLine = int(definition + 1);
+
+  NetSubcircuit result;
+  std::vector<std::string> tokens = words(lines[definition]);
+  for (std::size_t t = 2; t < tokens.size(); ++t) {
+    std::string token = lowerCase(tokens[t]);
+    if (token.rfind("k=", 0) == 0) result.couplingParameter = true;
+    if (token.find('=') == std::string::npos && token != "params:") result.ports.push_back(tokens[t]);
+  }
+
+  std::size_t above = definition;
+  while (above > 0 && trim(lines[above - 1]).empty()) --above;
+  std::string pinsLine = above > 0 ? trim(lines[above - 1]) : std::string();
+  std::size_t colon = pinsLine.find(':');
+  if (pinsLine.empty() || pinsLine[0] != '*' || colon == std::string::npos ||
+      lowerCase(trim(pinsLine.substr(1, colon - 1))) != "pins")
+    report::fileError(1222, file, definitionLine, "subcircuit {} has no * pins: line above it", subcircuit);
+  result.pins = words(pinsLine.substr(colon + 1));
+  if (result.pins.size() != result.ports.size())
+    report::fileError(1223, file, definitionLine, "subcircuit {} has {} ports, but its * pins: line names {} pins",
+                      subcircuit, result.ports.size(), result.pins.size());
+
+  // ELEMENTS
+  for (std::size_t i = definition + 1; i < lines.size(); ++i) {
+    int lineNumber = int(i + 1);
+    std::string line = trim(lines[i]);
+    if (line.empty() || line[0] == '*') continue;
+    std::vector<std::string> fields = words(line);
+    std::string kind = lowerCase(fields[0]);
+    if (kind == ".ends") return result;
+    if (kind[0] == '.' || kind[0] == '+' || fields.size() != 4)
+      report::fileError(1237, file, lineNumber, "'{}' is not an element line of name, two nodes and a value", line);
+    if (kind[0] != 'r' && kind[0] != 'c' && kind[0] != 'v')
+      report::fileError(1235, file, lineNumber, "element {} is not a resistor, capacitor or 0 V source", fields[0]);
+
+    std::optional<double> value = elementValue(fields[3], couplingFactor);
+    if (!value) report::fileError(1233, file, lineNumber, "value '{}' of {} does not parse", fields[3], fields[0]);
+    if (kind[0] == 'r') {
+      if (!(*value > 0)) report::fileError(1234, file, lineNumber, "resistor {} is {} ohm, not positive", fields[0], *value);
+      result.resistance += *value;
+    } else if (kind[0] == 'c') {
+      if (*value < 0) report::fileError(1242, file, lineNumber, "capacitor {} is {} F, negative", fields[0], *value);
+      result.capacitance += *value;
+    } else if (*value != 0) {
+      report::fileError(1248, file, lineNumber, "source {} is {} V, but a net may hold only 0 V ties", fields[0],
+                        *value);
+    }
+  }
+  report::fileError(1236, file, definitionLine, "subcircuit {} has no .ends", subcircuit);
+}
+
+// TRANSIENT RULE
+
+std::vector<SlewWindow> slewWindows(const NetReferenceSetup& setup, double timeConstantBound) {
+  const liberty::Header& header = setup.thresholds;
+  double highest = std::max({header.inputThresholdRise, header.slewUpperRise, 1 - header.inputThresholdFall,
+                             1 - header.slewLowerFall});
+  std::vector<SlewWindow> windows;
+  for (double slew : setup.slews) {
+    SlewWindow window;
+    window.slew = slew;
+    window.riseRamp = slew > 0 ? header.rampTime(slew, true) : kStepRamp;
+    window.fallRamp = slew > 0 ? header.rampTime(slew, false) : kStepRamp;
+    double ramp = std::max(window.riseRamp, window.fallRamp);
+    window.stop = setup.stopScale * kStopMargin * (ramp + timeConstantBound / (1 - highest));
+    window.maxStep = setup.maxStepScale * (ramp + timeConstantBound) / kStepsPerWindow;
+    windows.push_back(window);
+  }
+  return windows;
+}
+
+// DECK
+
+RunRequest netReferenceRequest(const NetReferenceSetup& setup) {
+  NetSubcircuit subcircuit = checkedSetup(setup);
+  std::vector<SlewWindow> windows = slewWindows(setup, timeConstantBound(setup, subcircuit));
+  const liberty::Header& header = setup.thresholds;
+  fs::path folder = deckFolder(setup);
+  std::string loadTemplate = readTemplate((folder / "sink_load.sp").string());
+  std::string measureTemplate = readTemplate((folder / "sink_measure.sp").string());
+
+  RunRequest request;
+  request.name = setup.name;
+  request.label = "reference " + setup.name;
+  request.iterations = int(setup.slews.size());
+  request.expected.push_back("slew");
+
+  std::string risePorts;
+  std::string fallPorts;
+  for (std::size_t port = 0; port < subcircuit.ports.size(); ++port) {
+    risePorts += (port ? " rise_" : "rise_") + std::to_string(port);
+    fallPorts += (port ? " fall_" : "fall_") + std::to_string(port);
+  }
+  std::string driver = std::to_string(portOf(subcircuit, setup.driverPin));
+
+  // SINKS
+  std::string loads;
+  std::string measures;
+  for (std::size_t sink = 0; sink < setup.sinkPins.size(); ++sink) {
+    std::map<std::string, std::string> values = {
+        {"sink", std::to_string(sink)},
+        {"pin", setup.sinkPins[sink]},
+        {"port", std::to_string(portOf(subcircuit, setup.sinkPins[sink]))},
+        {"driver", driver},
+        {"rise_load", number(setup.riseLoads[sink])},
+        {"fall_load", number(setup.fallLoads[sink])},
+        {"driver_rise", number(header.outputThresholdRise)},
+        {"driver_fall", number(header.outputThresholdFall)},
+        {"sink_rise", number(header.inputThresholdRise)},
+        {"sink_fall", number(header.inputThresholdFall)},
+        {"lower_rise", number(header.slewLowerRise)},
+        {"upper_rise", number(header.slewUpperRise)},
+        {"lower_fall", number(header.slewLowerFall)},
+        {"upper_fall", number(header.slewUpperFall)},
+        {"derate", number(header.slewDerate)}};
+    loads += fillTemplate(loadTemplate, values, "sink_load.sp");
+    measures += fillTemplate(measureTemplate, values, "sink_measure.sp");
+    for (const char* quantity : {"rise_delay_", "rise_slew_", "fall_delay_", "fall_slew_"})
+      request.expected.push_back(printedName(quantity, sink));
+  }
+  if (!loads.empty() && loads.back() == '\n') loads.pop_back();
+  if (!measures.empty() && measures.back() == '\n') measures.pop_back();
+
+  // SLEWS
+  std::string slews, riseRamps, fallRamps, stops, maxSteps;
+  for (const SlewWindow& window : windows) {
+    slews += " " + number(window.slew);
+    riseRamps += " " + number(window.riseRamp);
+    fallRamps += " " + number(window.fallRamp);
+    stops += " " + number(window.stop);
+    maxSteps += " " + number(window.maxStep);
+  }
+
+  request.deck = fillTemplate(readTemplate((folder / "net.sp").string()),
+                              {{"name", setup.name},
+                               {"netlist", fs::absolute(setup.netlist).lexically_normal().string()},
+                               {"subcircuit", setup.subcircuit},
+                               {"parameters", subcircuit.couplingParameter ? " k=" + number(setup.couplingFactor) : ""},
+                               {"driver", driver},
+                               {"rise_ports", risePorts},
+                               {"fall_ports", fallPorts},
+                               {"loads", loads},
+                               {"step_ramp", number(kStepRamp)},
+                               {"slews", trim(slews)},
+                               {"rise_ramps", trim(riseRamps)},
+                               {"fall_ramps", trim(fallRamps)},
+                               {"stops", trim(stops)},
+                               {"max_steps", trim(maxSteps)},
+                               {"measures", measures}},
+                              "net.sp");
+  return request;
+}
+
+// RESULTS
+
+NetReference parseNetReference(const NetReferenceSetup& setup, const RunResult& result) {
+  if (result.name != setup.name)
+    report::error(1243, "run {} is not the reference run of net {}", result.name, setup.name);
+  std::size_t count = setup.slews.size();
+  auto column = [&](const std::string& name) -> const std::vector<double>& {
+    auto found = result.values.find(name);
+    std::size_t printed = found == result.values.end() ? 0 : found->second.size();
+    if (printed != count)
+      report::error(1244, "run {}: {} is printed {} times, {} expected, one per slew", result.name, name, printed,
+                    count);
+    return found->second;
+  };
+
+  // the slews come back in the order they were run
+  const std::vector<double>& slews = column("slew");
+  for (std::size_t i = 0; i < count; ++i)
+    if (slews[i] != std::strtod(number(setup.slews[i]).c_str(), nullptr))
+      report::error(1245, "run {}: slew {} was run as {}", result.name, number(setup.slews[i]), slews[i]);
+
+  NetReference reference;
+  reference.name = setup.name;
+  reference.key = result.key;
+  reference.fromCache = result.fromCache;
+  for (std::size_t sink = 0; sink < setup.sinkPins.size(); ++sink) {
+    SinkReference figures;
+    figures.riseDelay = column(printedName("rise_delay_", sink));
+    figures.riseSlew = column(printedName("rise_slew_", sink));
+    figures.fallDelay = column(printedName("fall_delay_", sink));
+    figures.fallSlew = column(printedName("fall_slew_", sink));
+    reference.sinks.push_back(std::move(figures));
+  }
+  return reference;
+}
+
+}  // namespace wwd::spice

@@ -1,0 +1,69 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "liberty/model.hpp"
+#include "spice/runner.hpp"
+
+namespace wwd::spice {
+
+struct NetReferenceSetup {
+  std::string name;                        // run name and run folder name
+  std::filesystem::path netlist;           // written by a case generator or tcl/ref/spef_to_spice.tcl
+  std::string subcircuit;
+  std::string driverPin;                   // SPEF pin names of the * pins: line
+  std::vector<std::string> sinkPins;
+  std::vector<double> riseLoads, fallLoads;  // farads per sinkPins entry
+  std::vector<double> slews;               // Liberty slews in seconds, 0 = step
+  liberty::Header thresholds;
+  double couplingFactor = 1.0;
+  std::filesystem::path deckDir;           // empty: WWD_SOURCE_DIR/decks/ref
+  double stopScale = 1.0;                  // studies of the transient rule only
+  double maxStepScale = 1.0;
+};
+
+struct SinkReference {
+  std::vector<double> riseDelay, riseSlew, fallDelay, fallSlew;  // seconds, one per slew in setup order
+};
+
+struct NetReference {
+  std::string name;
+  std::string key;
+  bool fromCache = false;
+  std::vector<SinkReference> sinks;        // sinkPins order
+};
+
+// What the deck needs from one .subckt of a reference netlist
+struct NetSubcircuit {
+  std::vector<std::string> pins;           // of the * pins: line
+  std::vector<std::string> ports;          // of the .subckt line, same order
+  double resistance = 0;                   // ohm, sum of every R element
+  double capacitance = 0;                  // farad, sum of every C element, {k*V} taken at the given k
+  bool couplingParameter = false;          // the .subckt line declares k
+};
+
+NetSubcircuit readNetSubcircuit(const std::filesystem::path& netlist, const std::string& subcircuit,
+                                double couplingFactor);
+
+// Transient of one slew. The bound is total R times total C with the larger
+// of the rise and fall load sums, which no Elmore delay of the net exceeds.
+struct SlewWindow {
+  double slew = 0;
+  double riseRamp = 0;                     // full swing times of the driver ramps
+  double fallRamp = 0;
+  double stop = 0;
+  double maxStep = 0;
+};
+
+std::vector<SlewWindow> slewWindows(const NetReferenceSetup& setup, double timeConstantBound);
+
+// full swing time of the ramp that stands for slew 0, the step
+constexpr double kStepRamp = 2e-15;
+
+// One run per net, printing slew once and four figures per sink for every slew
+RunRequest netReferenceRequest(const NetReferenceSetup& setup);
+NetReference parseNetReference(const NetReferenceSetup& setup, const RunResult& result);
+
+}  // namespace wwd::spice
