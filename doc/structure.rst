@@ -5,8 +5,10 @@ Source structure
 The sources are split into modules that depend on each other in one
 direction only: util, then spice and liberty, then charz, then check, and tcl
 on top. The net side follows the same rule: parasitics uses util and liberty
-(for pin capacitances), and mna uses parasitics. Nothing in liberty includes charz, so the Liberty reader and writer can
-serve the wire-delay parts that come next without the characterisation.
+(for pin capacitances), mna uses parasitics, and moments uses mna. The wires
+bench in check uses moments and the net decks of spice. Nothing in liberty
+includes charz, so the Liberty reader and writer serve the wire-delay parts
+without the characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ serve the wire-delay parts that come next without the characterisation.
        kit lookup, LEF area, the Liberty and Verilog writers
      - 1600 to 1899
    * - src/check
-     - the interpolation check, the library check, cycle energy and the
-       second bisection
+     - the interpolation check, the library check, cycle energy, the
+       second bisection and the wires bench
      - 1900 to 2099
    * - src/tcl
      - the commands with their option tables
@@ -44,9 +46,14 @@ serve the wire-delay parts that come next without the characterisation.
    * - src/mna
      - the MNA stamp of a net and its charge-balanced G
      - 2500 to 2599
+   * - src/moments
+     - one factorization per net, the moment recursion, Elmore per sink with
+       its mesh flag, and the text of ``report_moments`` and
+       ``report_elmore``
+     - 2600 to 2699
 
-The ranges from 2600 on are held for the modules not built yet (moments, awe,
-delay and prima). doc/messages.rst lists every message with
+The ranges from 2700 on are held for the modules not built yet (awe, delay
+and prima). doc/messages.rst lists every message with
 its number and text.
 
 Messages

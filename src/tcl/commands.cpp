@@ -5,6 +5,7 @@
 #include <sstream>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -13,6 +14,8 @@
 #include "check/cycle.hpp"
 #include "check/interpolation.hpp"
 #include "check/library.hpp"
+#include "check/wires.hpp"
+#include "liberty/kit.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
 #include "mna/mna.hpp"
@@ -58,9 +61,9 @@ std::vector<OptionSpec> deckOptions() {
   };
 }
 
-CommandSpec withDeckOptions(CommandSpec spec, const std::string& left = "") {
+CommandSpec withDeckOptions(CommandSpec spec, const std::set<std::string>& left = {}) {
   for (const OptionSpec& option : deckOptions())
-    if (option.name != left) spec.options.push_back(option);
+    if (!left.count(option.name)) spec.options.push_back(option);
   return spec;
 }
 
@@ -105,7 +108,7 @@ const std::vector<CommandSpec>& commandSpecs() {
                         {"-pending", Kind::File, "list of unmet figures", "", true},
                         {"-sample", Kind::File, "committed sample library cut from it"},
                         {"-decks", Kind::Folder, "deck templates", "decks/charz of the source tree"}}},
-                      "-corner"),
+                      {"-corner"}),
       withDeckOptions({"check_cycle_energy",
                        "Simulates two dfrtp_4 clock periods and compares their energy with the written tables.",
                        {{"-liberty", Kind::File, "written library", "", true},
@@ -136,6 +139,19 @@ const std::vector<CommandSpec>& commandSpecs() {
        "Reports the Elmore delay of every sink of one net, and whether the sink lies on a mesh.",
        {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
        {{"NET", Kind::Text, "net name after the name map"}}},
+      withDeckOptions({"check_wires",
+                       "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
+                       "folders, and Elmore as the 50% delay judged by the rule of the reduced models. Returns the "
+                       "figures as name = value lines.",
+                       {{"-judged", Kind::List, "case folders whose nets are judged, sink loads from -liberty", "",
+                         true},
+                        {"-observed", Kind::List, "case folders with their own *L loads, for the histogram only"},
+                        {"-liberty", Kind::File, "Liberty of the sink pin capacitances", "", true},
+                        {"-ladder", Kind::File, "SPEF of the three-node ladder", "", true},
+                        {"-report", Kind::Path, "per sink and edge report", "", true},
+                        {"-steps", Kind::Path, "Elmore against the 50% step delay, tab-separated", "", true},
+                        {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
+                      {"-netlists", "-models"}),
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
       {"flow_options",
        "Checks the options of a flow script by a table of {OPTION KIND required|optional DEFAULT HELP} rows and "
@@ -428,6 +444,28 @@ int reportElmore(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]
   });
 }
 
+int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    charz::CharzOptions settings = charzOptions(given);
+    check::WiresOptions options;
+    for (const std::string& folder : given.list("-judged")) options.folders.push_back({folder, true, true});
+    if (given.has("-observed"))
+      for (const std::string& folder : given.list("-observed")) options.folders.push_back({folder, false, false});
+    options.liberty = given.text("-liberty");
+    options.ladder = given.text("-ladder");
+    options.thresholds = liberty::openKit(settings.kit).corner(settings.corner).kitLiberty;
+    if (given.has("-decks")) options.deckDir = given.text("-decks");
+    options.runner = settings.runner;
+
+    check::WiresResult result = check::runWires(options);
+    util::writeFileAtomically(given.text("-report"), check::wiresReport(result));
+    util::writeFileAtomically(given.text("-steps"), check::stepTable(result));
+    std::string figures = check::wiresFigures(result);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(figures.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
 int help(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   try {
     if (objc > 2) report::error(2144, "usage: {}", usageLine(commandSpec("help")));
@@ -516,6 +554,7 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "report_net", reportNet, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_moments", reportMoments, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_elmore", reportElmore, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "check_wires", checkWires, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
   return TCL_OK;

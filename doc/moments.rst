@@ -1,0 +1,106 @@
+==================
+Moments and Elmore
+==================
+
+Each net read from SPEF is stamped into its MNA form (doc/parasitics.rst) and
+then factored once. The moments of every sink and of the driving-point
+admittance come from that one factorization by the recursion
+
+    x(0) = G^-1 B,  x(k+1) = -G^-1 C x(k),  m(k) = L' x(k),  y(k) = B' x(k)
+
+which gives m(k) = (-1)^k L'(G^-1 C)^k G^-1 B. Elmore is -m(1) at every sink.
+The recursion runs to order 16 by default, twice the highest AWE order, and
+``report_moments -order N`` prints up to 64.
+
+Factorization
+=============
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - About s = 0
+     - About s0
+   * - every node reaches the driver through resistors
+     - LDL' (Eigen SimplicialLDLT, AMD) of the node block without the driver
+       node
+     - none
+   * - a resistive island hangs on the net by capacitors (G singular)
+     - SparseLU (Eigen SparseLU, COLAMD) of the charge-balanced G
+     - LDL' of G + s0 C without the driver node
+
+The stamped G is [Gn e; -e' 0], which is not symmetric as written. The
+driver node is the source, so its voltage is known and the other rows of Gn
+form a symmetric positive definite matrix. The LDL' path solves those rows
+and then takes the source current from the driver row. SparseLU of the whole
+MNA matrix is kept as an option (``moments::Options::factor``), and the two
+give the same moments to a relative 1e-12 on a 40-sink tree at orders 0 to
+16 (``Moments.LdltAndSparseLuAgreeOnATree``). The charge-balanced G of an
+island net is not symmetric, so it always takes SparseLU, and asking for LDL'
+there is error 2605. ``report_moments`` names the factor used.
+
+Time is scaled by tau, the net's total resistance times its total
+capacitance (ground, coupling counted once, and sink loads), before the
+recursion, and the moments are returned in s^k. A net without resistance or
+capacitance is not scaled. Scaling every resistor by 1000 scales m(k) by
+1000^k to 1e-12 (``Moments.EveryResistorTimesThousandScalesMomentK``).
+
+Nets with islands
+=================
+
+For an island net the moments about s = 0 come from the charge-balanced G,
+and Elmore is reported for every sink as on any other net. The island
+variants with 0.9 mohm links (merged into one node) and 1.1 mohm links (kept
+as an island) give the same Elmore to 1e-9
+(``Moments.IslandLinksEitherSideOfTheMergeGiveOneElmore``). The moments
+about s0 are kept for AWE and PRIMA, with s0 the reciprocal of the largest
+first moment of the nodes that reach the driver through resistors. Both
+series are held to a dense solve of (G + sC) at two small s and at s0 -5% and
++5% to 1e-12 (``Moments.IslandBalancedMomentsAgainstDenseSolves``). An island
+net whose driven part has no resistive delay has no s0 and is error 2606.
+
+Sinks on a mesh
+===============
+
+A sink is marked as on a mesh when a resistor loop lies on a path from the
+driver to it, because the tree sum of Elmore and its bound on the 50% delay do
+not exist there. The mark comes from the bridges of the resistor graph: a
+sink is on a mesh when any branch of its path from the driver is not a
+bridge. Parallel resistors count as one branch, and a loop hung beside the
+path leaves the sink a tree sink (``Moments.SinksOnAMeshAreMarked``,
+``Moments.ParallelResistorsAreNoMesh``). On a mesh, -m(1) is still reported
+as the Elmore delay and is held to a dense solve
+(``Moments.MeshFirstMomentAgainstDenseSolve``).
+
+Hand checks
+===========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+     - Test
+   * - 100 ohm, 20 fF, 200 ohm, 30 fF ladder
+     - m(0) = 1, Elmore 5.0 and 11.0 ps, y1 = 50 fF, to 1e-12 with both
+       factors
+     - ``Moments.LadderByHand``
+   * - random tree of 200 sinks
+     - Elmore equal to the tree sum at every sink to 1e-12
+     - ``Moments.RandomTreeElmoreEqualsTreeSum``
+   * - every synthetic case
+     - m(0) = 1 and m(1) < 0 at every sink, y1 > 0
+     - ``Moments.SignsOnEveryCase``
+
+The admittance is compared from y1 onward, because y0 is zero and a relative
+test on it means nothing.
+
+Commands
+========
+
+``report_elmore NET [-edge rise|fall]`` lists the Elmore delay of each sink
+with its path (tree or mesh). ``report_moments NET [-edge rise|fall] [-order
+N]`` prints the factor, the time scale and m(k) of each sink and y(k) of the
+admittance, about 0 and, for an island net, about s0. The sink loads are the
+Liberty pin capacitances of the edge when ``read_liberty`` was run, else the
+``*L`` values of the SPEF. The golden log is tests/tcl/moments.ok.

@@ -1,0 +1,162 @@
+#include <cmath>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "check/wires.hpp"
+#include "support.hpp"
+
+using namespace wwd;
+
+namespace {
+
+const std::string sourceDir = WWD_SOURCE_DIR;
+
+check::Comparison item(const std::string& net, double reference, double model) {
+  return {"case", net, net + "/f1:CLK", true, 60e-12, reference, model};
+}
+
+void write(const std::string& path, const std::string& text) {
+  std::ofstream out(path);
+  out << text;
+}
+
+// a uniform line of segments, written as SPEF and as its SPICE subcircuit
+// from one loop, with one dfrtp_4 sink at the far end
+void writeLine(const std::string& folder, const std::string& name, int segments, double ohms, double femtofarads) {
+  std::string spef =
+      "*SPEF \"IEEE 1481-1998\"\n*DESIGN \"" + name + "\"\n*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n"
+      "*T_UNIT 1 PS\n*C_UNIT 1 FF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n*D_NET clk 0\n*CONN\n"
+      "*I drv:X O *D sky130_fd_sc_hd__clkbuf_8\n*I f1:CLK I *D sky130_fd_sc_hd__dfrtp_4\n*CAP\n";
+  std::string spice = "* " + name + "\n\n* pins: drv:X f1:CLK\n.subckt clk drv_X f1_CLK k=1\n";
+  auto node = [&](int k) {
+    return k == 0 ? std::string("drv:X") : k == segments ? "f1:CLK" : "clk:" + std::to_string(k);
+  };
+  auto spiceNode = [&](int k) {
+    return k == 0 ? std::string("drv_X") : k == segments ? "f1_CLK" : "clk_" + std::to_string(k);
+  };
+  for (int k = 1; k <= segments; ++k) {
+    spef += std::to_string(k) + " " + node(k) + " " + std::to_string(femtofarads) + "\n";
+    spice += "C" + std::to_string(k) + " " + spiceNode(k) + " 0 " + std::to_string(femtofarads) + "f\n";
+  }
+  spef += "*RES\n";
+  for (int k = 1; k <= segments; ++k) {
+    spef += std::to_string(k) + " " + node(k - 1) + " " + node(k) + " " +
+            std::to_string(ohms) + "\n";
+    spice += "R" + std::to_string(k) + " " + spiceNode(k - 1) + " " + spiceNode(k) + " " + std::to_string(ohms) + "\n";
+  }
+  write(folder + "/" + name + ".spef", spef + "*END\n");
+  write(folder + "/" + name + ".sp", spice + ".ends\n");
+}
+
+check::WiresOptions benchOf(const std::string& folder, const std::vector<std::string>& cases) {
+  std::string index = "case\tnet\texpect\n";
+  for (const std::string& name : cases) index += name + "\tclk\tok\n";
+  write(folder + "/cases.tsv", index);
+  check::WiresOptions options;
+  options.folders = {{folder, true, true}};
+  options.liberty = sourceDir + "/lib/tt/wuwiredelay_tt.lib";
+  options.thresholds = sourceDir + "/lib/tt/wuwiredelay_tt.lib";
+  options.ladder = sourceDir + "/tests/cases/nets/ladder.spef";
+  options.deckDir = sourceDir + "/decks/ref";
+  options.runner.jobs = 2;
+  options.runner.cacheDir = folder + "/cache";
+  options.runner.workDir = folder + "/runs";
+  return options;
+}
+
+}  // namespace
+
+TEST(WiresRule, FloorAndShareEitherSideOfTheirLimits) {
+  // 2 ps floor below 40 ps
+  EXPECT_FALSE(item("a", 30e-12, 32.0e-12 - 1e-16).misses());
+  EXPECT_TRUE(item("a", 30e-12, 32.0e-12 + 1e-16).misses());
+  EXPECT_TRUE(item("a", 30e-12, 28.0e-12 - 1e-16).misses());
+  // 5% above it
+  EXPECT_FALSE(item("a", 100e-12, 104.99e-12).misses());
+  EXPECT_TRUE(item("a", 100e-12, 105.01e-12).misses());
+  EXPECT_DOUBLE_EQ(check::delayBound(30e-12), 2e-12);
+  EXPECT_DOUBLE_EQ(check::delayBound(100e-12), 5e-12);
+}
+
+TEST(WiresRule, ControlFailsWhenEveryItemMeetsTheRule) {
+  std::vector<check::Comparison> items = {item("a", 100e-12, 101e-12), item("b", 20e-12, 21e-12)};
+  check::ControlVerdict verdict = check::judgeControl(items);
+  EXPECT_EQ(verdict.items, 2);
+  EXPECT_EQ(verdict.misses, 0);
+  EXPECT_FALSE(verdict.discriminates());
+  std::swap(items[0], items[1]);
+  EXPECT_FALSE(check::judgeControl(items).discriminates());
+}
+
+TEST(WiresRule, ControlPassesOnOneMissInEitherOrder) {
+  std::vector<check::Comparison> items = {item("meets", 100e-12, 101e-12), item("misses", 100e-12, 110e-12)};
+  for (int order = 0; order < 2; ++order) {
+    check::ControlVerdict verdict = check::judgeControl(items);
+    EXPECT_EQ(verdict.misses, 1);
+    EXPECT_TRUE(verdict.discriminates());
+    ASSERT_GE(verdict.worst, 0);
+    EXPECT_EQ(items[verdict.worst].net, "misses");
+    std::swap(items[0], items[1]);
+  }
+}
+
+// the worst is the largest error over its own bound, not the largest error
+TEST(WiresRule, WorstByShareOfItsBoundInEitherOrder) {
+  std::vector<check::Comparison> items = {item("small", 10e-12, 13.5e-12), item("large", 400e-12, 424e-12)};
+  for (int order = 0; order < 2; ++order) {
+    check::ControlVerdict verdict = check::judgeControl(items);
+    EXPECT_EQ(items[verdict.worst].net, "small");  // 1.75 of 2 ps against 1.2 of 20 ps
+    std::swap(items[0], items[1]);
+  }
+}
+
+// Elmore meets the rule on two short lines and misses on a 1 ns line, through
+// the whole bench with ngspice
+TEST(WiresBench, ControlRowNeedsANetOnWhichElmoreMisses) {
+  TempFolder folder;
+  writeLine(folder.path().string(), "short_a", 10, 25, 2);
+  writeLine(folder.path().string(), "short_b", 20, 10, 1);
+  writeLine(folder.path().string(), "long", 40, 50, 40);
+
+  check::WiresResult meets = check::runWires(benchOf(folder.path().string(), {"short_a", "short_b"}));
+  EXPECT_TRUE(meets.failedReferences.empty());
+  EXPECT_EQ(meets.elmoreControl.items, 2 * 2 * 5);
+  EXPECT_FALSE(meets.elmoreControl.discriminates());
+  EXPECT_LE(std::abs(meets.ladderElmore - 11e-12), 11e-24);
+
+  for (std::vector<std::string> cases :
+       {std::vector<std::string>{"short_a", "long"}, std::vector<std::string>{"long", "short_a"}}) {
+    check::WiresResult result = check::runWires(benchOf(folder.path().string(), cases));
+    EXPECT_TRUE(result.failedReferences.empty());
+    EXPECT_TRUE(result.elmoreControl.discriminates()) << cases[0];
+    EXPECT_EQ(result.elmore[result.elmoreControl.worst].caseName, "long");
+    EXPECT_TRUE(contains(check::wiresFigures(result), "elmore_control_misses = ")) << check::wiresFigures(result);
+  }
+}
+
+TEST(WiresBench, RejectedReferenceIsCounted) {
+  TempFolder folder;
+  writeLine(folder.path().string(), "short_a", 10, 25, 2);
+  // the reference netlist leaves the sink open, so its meas never crosses
+  std::string spice = "* pins: drv:X f1:CLK\n.subckt clk drv_X f1_CLK k=1\nR1 drv_X mid 100\nC1 mid 0 5f\n"
+                      "Rleak f1_CLK 0 1k\n.ends\n";
+  write(folder.path().string() + "/short_a.sp", spice);
+  check::WiresResult result = check::runWires(benchOf(folder.path().string(), {"short_a"}));
+  EXPECT_EQ(result.failedReferences.size(), 1u);
+  EXPECT_TRUE(contains(check::wiresFigures(result), "failed_references = 1"));
+}
+
+TEST(WiresBench, MissingOrGarbledIndexFails) {
+  TempFolder folder;
+  check::WiresOptions options = benchOf(folder.path().string(), {"absent"});
+  EXPECT_NE(errorId([&] { check::runWires(options); }), 0);
+  write(folder.path().string() + "/cases.tsv", "net\texpect\nclk\tok\n");
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1961);
+  write(folder.path().string() + "/cases.tsv", "case\tnet\texpect\nshort\tclk\n");
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1962);
+  write(folder.path().string() + "/cases.tsv", "case\tnet\texpect\n");
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1963);
+  std::filesystem::remove(folder.path().string() + "/cases.tsv");
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1960);
+}
