@@ -157,7 +157,15 @@ Review of the first architecture
        Error line.
      - GoogleTest ``RunnerTest.*``, in particular
        ``RunnerTest.MeasFailingInLoopIsRejectedAndNotCached`` and
-       ``RunnerTest.ChangedIncludeMissesCache``.
+       ``RunnerTest.ChangedIncludeMissesCache``. The net reference decks
+       run through the same runner: ``runEach`` rejects the open_pin net,
+       whose sink never crosses, by name while the other run of the list
+       is kept, and a stop time cut short of the last crossing is rejected
+       (GoogleTest ``NetDeck*``, doc/nets.rst). The wires bench prints the
+       count of rejected reference runs as a gated row
+       (``wires.failed_references``, at most 0), and
+       ``WiresBench.RejectedReferenceIsCounted`` holds that count to a run
+       whose sink is held at ground.
    * - 11
      - Characterising the six cells on 7 by 7 constraint grids takes about
        31,000 transients, 72 minutes or more on two cores against a
@@ -199,8 +207,11 @@ Review of the first architecture
      - The three outcomes are recorded apart (condition number above 1e8,
        unstable pole, moment mismatch). Pole accuracy is checked against
        the full pencil, and the admittance is compared from y1 onward.
-     - Carried by the AWE part when built (unit tests on a 200-node tree at
-       these orders); listed in signoff/pending.
+     - Partly. The moments give y(k) from y1 onward, and the tests compare
+       the admittance from y1 (``Moments.LadderByHand`` holds y1 = 50 fF and
+       y0 below 1e-12 of y1 over tau). The three AWE outcomes are carried by
+       the AWE part when built (unit tests on a 200-node tree at these
+       orders); listed in signoff/pending.
 
 Second review of the plan
 =========================
@@ -304,6 +315,15 @@ signoff/pending.
        and ``Judge.PeakJustPastTenthOfTheSupplyFails``. The dlclkp_2 test at
        the glitch offset is carried by the characterisation of dlclkp_2 when
        built; listed in signoff/pending.
+   * - 16
+     - 40 fF at the driver pin, 1 kohm, 40 fF at the sink: PRIMA at order 1
+       gives Gr = Br = 0, order 2 a step delay of 42.05 ps against 27.73 ps,
+       and order 3 a singular Cr (numpy).
+     - high
+     - The driver node and the source current stay unreduced, and the driver
+       pin capacitance is a real capacitor in the subcircuit.
+     - Carried by the PRIMA part and its playback when built (a PRIMA unit
+       test on that net at orders 1 to 3); listed in signoff/pending.
    * - 17
      - Sink B joined to the net only by a 10 fF same-net coupling capacitor
        and 5 fF to ground jumps to 67% of the supply with the driver
@@ -381,6 +401,18 @@ signoff/pending.
        in ``make sample`` and the ctest ``cycle_energy_tt``; -0.94% at
        122 ps and 15.8 fF). GoogleTest ``KnownCell.PinEnergyIsTheSupplyEnergyOfEachEdge``
        and ``PinEnergy.*``.
+   * - 22
+     - A 30-node 50 ohm line with 10 fF at the driver and 8 fF of same-net
+       coupling from the driver node to node 15: with each Arnoldi vector
+       orthogonalised against e_d and e_i before the next step, m1 at the
+       sink is off by 1.4e-2 at q = 2 and 1.8e-4 at q = 8 (numpy).
+     - high
+     - Arnoldi runs on the plain Krylov chain, and V is the orthonormal
+       basis of [e_d, e_i, K_q].
+     - The shape is the synthetic case driver_coupling (tests/cases/nets).
+       The A1 unit test with a driver-node coupling capacitor and with an
+       island star-meshed onto the driver node is carried by the PRIMA part
+       when built; listed in signoff/pending.
    * - 23
      - A committed library built by older decks keeps its hash and its
        passing verdicts, and sign-off simulates again only delays and
@@ -441,8 +473,12 @@ signoff/pending.
        (0.9 mohm links merged and star-meshed, 1.1 mohm links kept, the
        same sink voltage at DC and at 1 GHz). The synthetic cases
        island_mesh, island_link_0p9 and island_link_1p1 carry the shape.
-       Equal Elmore on the two variants and the PRIMA DC gain of 1 are
-       carried by the moments and PRIMA parts when built; listed in
+       The moments take the charge-balanced G for Elmore, and the two
+       variants give the same Elmore at the sink to 1e-9
+       (``Moments.IslandLinksEitherSideOfTheMergeGiveOneElmore``), with the
+       series about 0 and about s0 held to dense solves
+       (``Moments.IslandBalancedMomentsAgainstDenseSolves``). The PRIMA DC
+       gain of 1 is carried by the PRIMA part when built; listed in
        signoff/pending.
 
 Changes to the architecture

@@ -133,8 +133,9 @@ WiresResult runWires(const WiresOptions& options) {
       report::error(1967, "ladder {} must hold one net with sinks", options.ladder);
     const parasitics::Net& ladder = nets[0];
     moments::NetMoments moments = elmoreOf(ladder, parasitics::sinkLoads(ladder, parasitics::Edge::Rise, nullptr));
+    // the far node, whose Elmore is the largest in size whatever its sign
     for (const moments::SinkMoments& sink : moments.sinks)
-      result.ladderElmore = std::max(result.ladderElmore, sink.elmore());
+      if (std::abs(sink.elmore()) > std::abs(result.ladderElmore)) result.ladderElmore = sink.elmore();
   }
 
   // NETS AND THEIR DECKS
@@ -261,8 +262,8 @@ std::string wiresReport(const WiresResult& result) {
 std::string stepTable(const WiresResult& result) {
   std::string out = "case\tnet\tpin\tpath\telmore_ps\tstep_delay_ps\terror_pct\n";
   for (const StepPoint& point : result.steps) {
-    // a sink on the driver node or on a lumped net has no wire delay to divide by
-    bool delayed = point.elmore > 0;
+    // a sink of a lumped net has no reference delay to divide by
+    bool delayed = point.stepDelay > 0;
     out += point.caseName + "\t" + point.net + "\t" + point.pin + "\t" +
            (!delayed ? "none" : point.onMesh ? "mesh" : "tree") + "\t" + number(point.elmore * 1e12 + 0.0, "%.4f") +
            "\t" + number(point.stepDelay * 1e12, "%.4f") + "\t" +
