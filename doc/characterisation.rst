@@ -328,7 +328,7 @@ at all, while ours must give 200 - 20 ln(1/0.9) = 197.89 ps.
 The Verilog models carry ``$setuphold``, ``$recrem`` and ``$width`` with a
 notifier that sets the state to X, at the table entries nearest 0.1 ns on
 both transitions (122 ps, 122 ps), in whole picoseconds. Yosys refuses a
-notifier argument and ``$width``, so the checks sit under `ifndef YOSYS and
+notifier argument and ``$width``, so the checks sit in an ``ifndef YOSYS`` block and
 Yosys reads the delays alone. Icarus parses the checks but does not run
 them, so no simulation here reaches the notifier.
 

@@ -593,7 +593,7 @@ the need, the change and the test or run that covers it.
        on a notifier argument of ``$setuphold`` (``Unsupported specify rule
        type``, ``syntax error``).
      - low
-     - The timing checks of the Verilog models sit under `ifndef YOSYS, so
+     - The timing checks of the Verilog models sit in an ``ifndef YOSYS`` block, so
        Yosys reads the delays and the other simulators read the checks.
      - ``tests/map/sta_models.sh`` on the committed models (fails on any
        Yosys warning) and GoogleTest ``VerilogModel.TimingChecksAtTheSpecifyPoint``.

@@ -190,3 +190,200 @@ Checks
        changed SPEF, a changed row, a missing and a stale file. The
        generator's limits, length rules and shape checks are run just
        past each limit, and the estimates against hand values.
+
+Wires bench
+===========
+
+``tcl/bench/wires.tcl`` is the ``wires`` bench of the sign-off configuration,
+run as a command by ``signoff run`` with no corner, because a linear RC net
+has no process, supply or temperature. It calls ``check_wires``, which reads
+every net of tests/cases/wires with the dfrtp_4 CLK pin capacitance of
+lib/tt as sink loads (rise and fall apart), and every net of
+tests/cases/nets with its own ``*L`` loads. Each net gets one reference deck
+from its generator's netlist (doc/nets.rst, Reference decks), run at the
+step and at Liberty slews of 10, 60, 150, 300, 600 and 1200 ps through the
+runner and its cache. The delay and slew thresholds come from the header of
+the kit's tt Liberty. The bench prints its figures as ``name = value`` and
+writes build/bench/wires/report.txt (the worst Elmore error per sink and
+edge), elmore_steps.tsv and elmore_histogram.png.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+   * - ladder_elmore
+     - ``ladder_elmore_ps``, Elmore at the far node of the 100 ohm, 20 fF,
+       200 ohm, 30 fF ladder read from tests/cases/nets/ladder.spef (OHM)
+     - 11.0 ps to a relative 1e-12
+   * - failed_references
+     - ``failed_references``, reference runs rejected by the runner
+     - at most 0
+   * - elmore_control
+     - ``elmore_control_misses``, items (sink, edge and judging slew) of the
+       wires nets on which Elmore taken as the 50% delay misses
+       max(5%, 2 ps)
+     - at least 1
+
+The control row guards the bench itself. If Elmore met the rule on every
+item, the nets could not tell a reduced model from the first moment, and
+the bench fails. The Elmore misses are the point of the row and stand in no
+list. The judging slews are 10, 60, 150, 600 and 1200 ps, and the nets of
+tests/cases/nets only feed the histogram. ``WiresRule.*`` holds the rule
+just either side of the 2 ps floor and of 5%, and ``WiresBench.*`` runs the
+bench on two short lines (the control row fails) and on a short and a long
+line in both orders (it passes).
+
+In the signoff run of 8cfda45 (``signoff run signoff/wuwiredelay.toml
+--only spec,faults``) the bench ran 37 reference decks, none rejected. The
+ladder read 11.000000000000 ps, and Elmore missed on 908 of the 1400 items.
+Per case, rising transitions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Sinks
+     - Sinks missed
+     - Worst sink
+     - Worst error
+     - At slew (ps)
+   * - line_met1
+     - 6
+     - 6
+     - ff1
+     - 257.9 ps (400%)
+     - 10
+   * - line_met2
+     - 6
+     - 6
+     - ff1
+     - 94.6 ps (390%)
+     - 10
+   * - line_met3
+     - 6
+     - 6
+     - ff2
+     - 49.8 ps (127%)
+     - 10
+   * - line_met4
+     - 6
+     - 6
+     - ff2
+     - 12.1 ps (104%)
+     - 10
+   * - htree_16
+     - 16
+     - 16
+     - ff1
+     - 41.2 ps (41%)
+     - 10
+   * - fishbone_16
+     - 16
+     - 16
+     - ff3
+     - 41.1 ps (131%)
+     - 10
+   * - random_12
+     - 12
+     - 8
+     - ff9
+     - 15.9 ps (95%)
+     - 10
+   * - random_24
+     - 24
+     - 24
+     - ff4
+     - 57.4 ps (329%)
+     - 10
+   * - shield_line
+     - 9
+     - 9
+     - ff1
+     - 123.2 ps (874%)
+     - 10
+   * - shield_tree
+     - 14
+     - 14
+     - ff1
+     - 98.7 ps (983%)
+     - 10
+   * - mesh_grid
+     - 16
+     - 16
+     - ff6
+     - 17.5 ps (61%)
+     - 10
+   * - mesh_routes
+     - 9
+     - 9
+     - ff1
+     - 21.3 ps (81%)
+     - 10
+
+The worst item of every case is at the 10 ps slew, where the 50% delay is
+furthest from the first moment. The near sinks behind resistive shielding
+carry the largest relative errors.
+
+Faults
+======
+
+Both faults of this part are patches under tests/faults, applied by
+``signoff`` to a copy of the project, which is then rebuilt in a fresh
+build/cmake. In the same run of 8cfda45 each was caught by the ladder row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Ladder row under the fault
+   * - odd_moment_sign (odd moments of the sinks negated in the recursion)
+     - -11 ps
+   * - spef_kohm (OHM read as KOHM)
+     - 11000 ps
+
+The ctest ``faults_apply`` checks that each patch still applies to the
+sources and opens with the words that mark it as a deliberate test bug.
+
+Elmore histogram
+================
+
+build/bench/wires/elmore_histogram.png plots the Elmore error against the
+ngspice 50% delay of the step response, rising transitions, over every sink
+of tests/cases/wires and tests/cases/nets. In the run of 8cfda45 it held 438
+sinks. Two sinks of the lumped case have no delay and are left out. The
+error ran from 25.7% to 1194.6%, with a median of 43.0%, and no sink had an
+Elmore delay below its step delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Elmore error
+     - Tree sinks
+     - Mesh sinks
+   * - 20 to 30%
+     - 15
+     - 4
+   * - 30 to 40%
+     - 147
+     - 16
+   * - 40 to 50%
+     - 68
+     - 13
+   * - 50 to 100%
+     - 103
+     - 1
+   * - 100 to 200%
+     - 45
+     - 0
+   * - 200% and above
+     - 26
+     - 0
+
+On a uniform line the step delay tends to 0.38 RC against an Elmore delay of
+0.5 RC, which puts the bulk of the sinks near 30%. A single pole gives
+ln 2 against 1, or 44%. The sinks past 100% are the near sinks of the
+shielded cases and the early sinks of long lines. The ctest
+``elmore_histogram`` runs the gnuplot script on a small step table with an
+error in each outer bin.
