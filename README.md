@@ -2,7 +2,7 @@
 
 Wire-delay models for the clock nets of sky130_fd_sc_hd sequential cells, built from moments and checked against ngspice. The cell delays come from the project's own characterisation of the sequential cells and their clock driver, written as Liberty.
 
-This release holds the first part of the chain: the ngspice reference runner with its cache, the characterisation of sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt, the Liberty and Verilog writers, the SPEF reader with its connectivity pass and the MNA stamp of each net, the synthetic clock nets with their SPICE netlists, the Tcl SPEF to SPICE converter for reference netlists, and the sign-off configuration. The parts not built yet are listed in signoff/pending.
+This release holds the first part of the chain: the ngspice reference runner with its cache, the characterisation of sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt, the Liberty and Verilog writers, the SPEF reader with its connectivity pass and the MNA stamp of each net, the moments and Elmore delay of every sink, the synthetic clock nets with their SPICE netlists, the Tcl SPEF to SPICE converter for reference netlists, the ngspice reference decks of nets, the wires bench with its Elmore histogram, and the sign-off configuration. The parts not built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -10,13 +10,13 @@ Main job, the built-in sample (clkbuf_8 and dfrtp_4 at tt, written to build/samp
 
     make sample
 
-Tests (unit tests, command tests with golden logs, the synthetic nets and the converter against OpenSTA and ngspice, 200,000 executions of the SPEF reader under libFuzzer, the sample with its interpolation check, the check of every committed library against its report, and the sign-off run):
+Tests (unit tests, command tests with golden logs, the synthetic nets and the converter against OpenSTA and ngspice, 200,000 executions of the SPEF reader under libFuzzer, the sample with its interpolation check, the check of every committed library against its report, and the sign-off run, which runs the wires bench and its two faults):
 
     make check
 
 A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to the committed lib/tt/ (and verilog/ at tt); ss and ff are not characterised yet. At tt it also refreshes the committed sample lib/sample/wuwiredelay_sample_tt.lib from `make sample`. `make libcheck` holds every committed library to its report without simulating. `JOBS=N` sets the number of ngspice workers (default: the core count), and a long run prints one line per finished deck on stderr.
 
-`make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst).
+`make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink (doc/moments.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report and Elmore histogram to build/bench/wires (doc/wires.rst).
 
 In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints the options of one; each flow of tcl/ takes `-help` too. Every error and warning carries a number (`[ERROR WWD-2110]`), listed with its text in doc/messages.rst, which `tclsh tcl/messages.tcl -write doc/messages.rst` makes from the sources.
 
@@ -43,20 +43,23 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 | src/spice | deck templates, reference runner, cache, reduced model include |
 | src/charz | cell recipes, tables, refinement, characterisation |
 | src/liberty | kit lookup, Liberty header reader, LEF area, Liberty and Verilog writers |
-| src/check | interpolation check, library check, cycle energy and second bisection |
+| src/check | interpolation check, library check, cycle energy, second bisection and the wires bench |
 | src/parasitics, src/mna | SPEF reader, connectivity pass, sink loads, `report_net`; MNA stamp of a net |
+| src/moments | one factorization per net, moments of every sink and of the admittance, Elmore with its mesh mark |
 | src/util | numbered messages (reporter) and the atomic file write |
 | src/tcl, src/app | Tcl commands with their option tables, and the `wuwiredelay` shell |
-| decks/charz | SPICE deck templates |
+| decks/charz, decks/ref | SPICE deck templates of the characterisation and of the net references |
 | tcl/ | flows, and the generator of the message table |
 | tcl/ref | SPEF to SPICE converter for reference netlists of design nets |
+| tcl/bench | the wires bench of the sign-off run and its histogram script |
 | tests/unit | GoogleTest |
 | tests/tcl | command and flow tests with golden `.ok` logs, run by ctest |
 | tests/map, tests/sta, tests/cases/verilog | Yosys, OpenSTA and Icarus reads of the written Liberty and Verilog models |
-| tests/cases | inputs the project writes; tests/cases/nets holds the synthetic nets with their generator, tests/cases/spef hand-written SPEF files |
+| tests/cases | inputs the project writes; tests/cases/nets and tests/cases/wires hold the synthetic nets with their generators, tests/cases/spef hand-written SPEF files |
+| tests/faults | deliberate test bug patches that the sign-off run plants in a copy |
 | tests/ref | converter tests against the generated cases, OpenSTA and ngspice |
 | tests/fuzz | libFuzzer target and dictionary of the SPEF reader |
 | lib/CORNER/, verilog/ | committed full libraries with their reports, and Verilog models, generated by `make lib` |
 | lib/sample/ | committed CI sample, generated by `make sample` |
 | signoff/ | configuration, locked limits, pending list |
-| doc/ | characterisation notes, nets and their MNA systems, net cases, source structure, the message table and the design review table |
+| doc/ | characterisation notes, nets and their MNA systems, net cases, moments, the wires bench, source structure, the message table and the design review table |
