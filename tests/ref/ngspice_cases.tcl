@@ -42,10 +42,8 @@ dict for {case nets} $expects {
   set deck [file join $folder $case.sp]
   write_text $deck [join $lines \n]\n
 
-  lassign [run [list ngspice -b $deck]] code output
-  if {![check [expr {$code == 0}] "$case: ngspice exit $code\n$output"]} { continue }
-  set complaints [lsearch -all -inline -regexp -nocase [split $output \n] {error|warning|failed}]
-  check [expr {[llength $complaints] == 0}] "$case: ngspice reported:\n[join $complaints \n]"
+  set output [ngspice_output $case $deck]
+  if {$output eq ""} { continue }
 
   foreach probe $probes {
     lassign $probe subckt node
