@@ -81,7 +81,8 @@ clean:
 	rm -rf $(BUILD)
 
 # moments timed on generated RC trees, the first of BENCH_NODES also in
-# ngspice; BENCH_CPUS=6,7 pins the timed runs with taskset
+# ngspice through the reference deck; BENCH_CPUS=6,7 pins the timed runs
+# with taskset
 BENCH         := $(BUILD)/bench
 BENCH_NODES   ?= 10000 40000 160000
 BENCH_REPEATS ?= 21
@@ -95,7 +96,7 @@ bench-moments:
 	{ echo "commit $$(git describe --always --dirty)"; echo "host $$(nproc) cores, $$(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ //')"; \
 	  echo "cpus $(if $(BENCH_CPUS),$(BENCH_CPUS),any), load average $$(cut -d' ' -f1-3 /proc/loadavg)"; echo; } > $(BENCH)/moments.txt
 	$(if $(BENCH_CPUS),taskset -c $(BENCH_CPUS)) $(CMAKE_DIR)/moments_bench -repeats $(BENCH_REPEATS) \
-	  -ngspice tests/bench/step.sp -ngspice tests/bench/ramp.sp $(foreach nodes,$(BENCH_NODES),$(BENCH)/n$(nodes)/tree.spef) \
+	  -ngspice $(foreach nodes,$(BENCH_NODES),$(BENCH)/n$(nodes)/tree.spef) \
 	  >> $(BENCH)/moments.txt 2>&1 || { cat $(BENCH)/moments.txt; exit 1; }
 	echo "load average after $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(BENCH)/moments.txt
 	cat $(BENCH)/moments.txt

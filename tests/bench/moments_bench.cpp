@@ -1,3 +1,4 @@
+#include <sys/resource.h>
 #include <sys/wait.h>
 
 #include <algorithm>
@@ -8,26 +9,33 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <numeric>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "liberty/header.hpp"
 #include "mna/mna.hpp"
 #include "moments/moments.hpp"
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/spef.hpp"
+#include "spice/netdeck.hpp"
+#include "spice/runner.hpp"
+#include "util/files.hpp"
 #include "util/reporter.hpp"
 
 using namespace wwd;
 using Clock = std::chrono::steady_clock;
+namespace fs = std::filesystem;
 
 namespace {
 
 const int order = 16;
 const double elmoreTolerance = 1e-12;
+const std::vector<double> referenceSlews = {0, 300e-12};  // Liberty slews, 0 the step
 
 struct Failure : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -260,19 +268,17 @@ NetFigures measure(const std::string& spefPath, const parasitics::PinCapacitance
 
 // NGSPICE
 struct SpiceFigures {
-  std::string deck;
   Spread wall;
-  Spread transient;  // ngspice's own transient analysis time
-  int points = 0;
-  int delays = 0;
+  Spread cpu;  // user and system time of the ngspice process
+  std::vector<spice::SlewWindow> windows;
+  double leastStepDelay = 0;  // seconds, rise, slew 0
+  double greatestStepDelay = 0;
 };
 
-std::string readText(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw Failure("cannot read " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
+double childSeconds() {
+  rusage usage{};
+  getrusage(RUSAGE_CHILDREN, &usage);
+  return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
 }
 
 std::string shellQuoted(const std::string& text) {
@@ -281,54 +287,63 @@ std::string shellQuoted(const std::string& text) {
   return result + "'";
 }
 
-// The deck reads tree.sp from the working folder, which is the folder of the
-// SPEF, so ngspice simulates the very net that was timed above.
-SpiceFigures runSpice(const std::string& deck, const std::string& folder, int runs, int sinks) {
+// The project's reference deck of the net from tree.sp beside the SPEF, with
+// the Liberty loads of the moments on both edges. The run folder is set up as
+// spice::Runner does it, but ngspice is started here because the runner's
+// cache would answer every run after the first.
+SpiceFigures runReference(const std::string& spefPath, const parasitics::Net& net, const std::string& liberty,
+                          const std::vector<double>& riseLoads, const std::vector<double>& fallLoads, int runs) {
+  fs::path folder = fs::absolute(spefPath).parent_path();
+  spice::NetReferenceSetup setup;
+  setup.name = "bench_" + folder.filename().string();
+  setup.netlist = folder / "tree.sp";
+  setup.subcircuit = net.name;
+  setup.driverPin = net.driverPin;
+  for (const parasitics::Sink& sink : net.sinks) setup.sinkPins.push_back(sink.pin);
+  setup.riseLoads = riseLoads;
+  setup.fallLoads = fallLoads;
+  setup.slews = referenceSlews;
+  setup.thresholds = liberty::readHeader(liberty);
+  setup.couplingFactor = net.couplingFactor;
+  spice::RunRequest request = spice::netReferenceRequest(setup);
+
+  fs::path runFolder = folder / "reference";
+  fs::remove_all(runFolder);
+  fs::create_directories(runFolder);
+  util::writeFileAtomically((runFolder / "deck.sp").string(), request.deck);
+  util::writeFileAtomically((runFolder / ".spiceinit").string(), "set num_threads=1\n");
+  std::string log = (runFolder / "run.log").string();
+  std::string command = "cd " + shellQuoted(runFolder.string()) + " && ngspice -b deck.sp > run.log 2>&1 < /dev/null";
+
   SpiceFigures figures;
-  figures.deck = deck;
-  std::string log = (std::filesystem::path(folder) / (std::filesystem::path(deck).stem().string() + ".log")).string();
-  std::string command = "cd " + shellQuoted(folder) + " && ngspice -b " +
-                        shellQuoted(std::filesystem::absolute(deck).string()) + " > " + shellQuoted(log) + " 2>&1";
-  std::vector<double> wall, transient;
+  std::vector<double> wall, cpu;
   for (int run = 0; run < runs; ++run) {
+    double cpuBefore = childSeconds();
     Clock::time_point start = Clock::now();
     int status = std::system(command.c_str());
     wall.push_back(seconds(start));
-    std::string output = readText(log);
+    cpu.push_back(childSeconds() - cpuBefore);
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-      throw Failure("ngspice on " + deck + " failed, see " + log);
+      throw Failure("ngspice on " + (runFolder / "deck.sp").string() + " failed, see " + log);
 
-    std::istringstream lines(output);
-    std::string line;
-    std::regex complaint("error|warning|failed", std::regex::icase);
-    while (std::getline(lines, line))
-      if (std::regex_search(line, complaint)) throw Failure("ngspice on " + deck + " reported: " + line);
-
-    std::smatch match;
-    if (!std::regex_search(output, match, std::regex(R"(Transient analysis time = (\S+))")))
-      throw Failure("no transient analysis time in " + log);
-    transient.push_back(std::stod(match[1]));
-    if (!std::regex_search(output, match, std::regex(R"(Transient timepoints = (\d+))")))
-      throw Failure("no transient timepoint count in " + log);
-    figures.points = std::stoi(match[1]);
-
-    // every sink must have crossed half the supply
-    std::regex delay(R"(^ff(\d+) delay (\S+))", std::regex::multiline);
-    figures.delays = 0;
-    for (auto found = std::sregex_iterator(output.begin(), output.end(), delay); found != std::sregex_iterator();
-         ++found) {
-      char* end = nullptr;
-      std::string value = (*found)[2];
-      double time = std::strtod(value.c_str(), &end);
-      if (*end != '\0' || !(time > 0)) throw Failure("delay of ff" + (*found)[1].str() + " is '" + value + "'");
-      ++figures.delays;
+    // every figure of every sink and slew, as the project reads them
+    spice::NetReference reference =
+        spice::parseNetReference(setup, spice::parseOutput(request, util::readFile(log, "ngspice log")));
+    if (reference.sinks.size() != net.sinks.size()) throw Failure("the reference run lost sinks");
+    figures.leastStepDelay = figures.greatestStepDelay = reference.sinks.front().riseDelay.at(0);
+    for (const spice::SinkReference& sink : reference.sinks) {
+      figures.leastStepDelay = std::min(figures.leastStepDelay, sink.riseDelay.at(0));
+      figures.greatestStepDelay = std::max(figures.greatestStepDelay, sink.riseDelay.at(0));
     }
-    if (figures.delays != sinks)
-      throw Failure(deck + " measured " + std::to_string(figures.delays) + " delays for " + std::to_string(sinks) +
-                    " sinks");
   }
   figures.wall = spread(wall);
-  figures.transient = spread(transient);
+  figures.cpu = spread(cpu);
+  // the bound of netdeck.hpp, for the stop times printed
+  spice::NetSubcircuit subcircuit = spice::readNetSubcircuit(setup.netlist, setup.subcircuit, setup.couplingFactor);
+  double riseLoad = std::accumulate(riseLoads.begin(), riseLoads.end(), 0.0);
+  double fallLoad = std::accumulate(fallLoads.begin(), fallLoads.end(), 0.0);
+  figures.windows =
+      spice::slewWindows(setup, subcircuit.resistance * (subcircuit.capacitance + std::max(riseLoad, fallLoad)));
   return figures;
 }
 
@@ -371,35 +386,36 @@ void printGrowth(const std::vector<NetFigures>& nets) {
   std::cout << "\n";
 }
 
-void printSpice(const std::vector<SpiceFigures>& runs, const NetFigures& net, int spiceRuns) {
-  std::cout << "ngspice on " << net.spef << ", median, min and max of " << spiceRuns << " runs\n";
-  std::cout << padded("deck", 24, true) << padded("points", 8) << padded("wall ms", 12) << padded("min", 10)
-            << padded("max", 10) << padded("tran ms", 12) << padded("min", 10) << padded("max", 10) << "\n";
-  for (const SpiceFigures& run : runs)
-    std::cout << padded(std::filesystem::path(run.deck).filename().string(), 24, true)
-              << padded(std::to_string(run.points), 8) << padded(fixed(run.wall.median * 1e3, 1), 12)
-              << padded(fixed(run.wall.least * 1e3, 1), 10) << padded(fixed(run.wall.greatest * 1e3, 1), 10)
-              << padded(fixed(run.transient.median * 1e3, 1), 12) << padded(fixed(run.transient.least * 1e3, 1), 10)
-              << padded(fixed(run.transient.greatest * 1e3, 1), 10) << "\n";
+void printSpice(const SpiceFigures& run, const NetFigures& net, int spiceRuns) {
+  std::cout << "ngspice, reference deck of decks/ref on " << net.spef << ", rise and fall copies\n";
+  std::cout << padded("slew ps", 10) << padded("ramp ps", 10) << padded("stop ns", 10) << padded("max step ps", 14)
+            << "\n";
+  for (const spice::SlewWindow& window : run.windows)
+    std::cout << padded(fixed(window.slew * 1e12, 0), 10) << padded(fixed(window.riseRamp * 1e12, 3), 10)
+              << padded(fixed(window.stop * 1e9, 1), 10) << padded(fixed(window.maxStep * 1e12, 1), 14) << "\n";
+  std::cout << "50% delay of the step, rise: " << fixed(run.leastStepDelay * 1e12, 3) << " to "
+            << fixed(run.greatestStepDelay * 1e12, 3) << " ps\n";
+  std::cout << padded("median, min and max of " + std::to_string(spiceRuns) + " runs", 30, true)
+            << padded("median ms", 12) << padded("min ms", 12) << padded("max ms", 12) << "\n";
+  for (const auto& [name, time] : {std::pair<std::string, Spread>{"ngspice wall", run.wall}, {"ngspice cpu", run.cpu}})
+    std::cout << padded(name, 30, true) << padded(fixed(time.median * 1e3, 1), 12)
+              << padded(fixed(time.least * 1e3, 1), 12) << padded(fixed(time.greatest * 1e3, 1), 12) << "\n";
 
-  // Whole ngspice runs against the moments of the rise edge, alone and with
-  // the reading and stamping that precede them.
-  double front = net.time("read SPEF").median + net.time("connectivity pass").median + net.time("stamp, rise").median;
-  std::cout << "\nratio of medians, ngspice over moments to order " << order << " of the rise edge\n";
-  std::cout << padded("deck", 24, true) << padded("wall/LDL'", 12) << padded("wall/LU", 12) << padded("tran/LDL'", 12)
-            << padded("tran/LU", 12) << padded("wall/all", 12) << "\n";
-  double ldlt = net.time("moments LDL', rise").median;
-  double lu = net.time("moments SparseLU, rise").median;
-  for (const SpiceFigures& run : runs)
-    std::cout << padded(std::filesystem::path(run.deck).filename().string(), 24, true)
-              << padded(fixed(run.wall.median / ldlt, 0), 12) << padded(fixed(run.wall.median / lu, 0), 12)
-              << padded(fixed(run.transient.median / ldlt, 0), 12) << padded(fixed(run.transient.median / lu, 0), 12)
-              << padded(fixed(run.wall.median / (front + ldlt), 1), 12) << "\n";
-  std::cout << "wall/all takes read SPEF, connectivity pass, stamp and LDL' moments of the rise edge\n\n";
+  // One ngspice run covers both edges, so it is set against the moments of
+  // both edges, alone and with the reading and stamping that precede them.
+  double ldlt = net.time("moments LDL', both edges").median;
+  double lu = net.time("moments SparseLU, both edges").median;
+  double front =
+      net.time("read SPEF").median + net.time("connectivity pass").median + net.time("stamp, both edges").median;
+  std::cout << "\nratio of medians, ngspice wall over moments to order " << order << " of both edges\n";
+  std::cout << padded("over LDL' moments", 30, true) << padded(fixed(run.wall.median / ldlt, 0), 12) << "\n";
+  std::cout << padded("over SparseLU moments", 30, true) << padded(fixed(run.wall.median / lu, 0), 12) << "\n";
+  std::cout << padded("over read, stamp, LDL' moments", 30, true)
+            << padded(fixed(run.wall.median / (front + ldlt), 0), 12) << "\n\n";
 }
 
 [[noreturn]] void usage() {
-  std::cerr << "usage: moments_bench [-repeats R] [-liberty FILE] [-ngspice DECK]... [-spice-runs N] SPEF...\n";
+  std::cerr << "usage: moments_bench [-repeats R] [-liberty FILE] [-ngspice] [-spice-runs N] SPEF...\n";
   std::exit(2);
 }
 
@@ -416,10 +432,11 @@ int main(int argc, char** argv) {
   int repeats = 21;
   int spiceRuns = 3;
   std::string liberty = std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib";
-  std::vector<std::string> decks, spefs;
+  bool reference = false;
+  std::vector<std::string> spefs;
   for (int k = 1; k < argc; ++k) {
     std::string word = argv[k];
-    bool valued = word == "-repeats" || word == "-liberty" || word == "-ngspice" || word == "-spice-runs";
+    bool valued = word == "-repeats" || word == "-liberty" || word == "-spice-runs";
     if (valued && k + 1 >= argc) usage();
     if (word == "-repeats")
       repeats = count(argv[++k]);
@@ -428,7 +445,7 @@ int main(int argc, char** argv) {
     else if (word == "-liberty")
       liberty = argv[++k];
     else if (word == "-ngspice")
-      decks.push_back(argv[++k]);
+      reference = true;
     else if (!word.empty() && word[0] == '-')
       usage();
     else
@@ -449,11 +466,13 @@ int main(int argc, char** argv) {
     }
     if (nets.size() > 1) printGrowth(nets);
 
-    if (!decks.empty()) {
-      std::string folder = std::filesystem::absolute(spefs.front()).parent_path().string();
-      std::vector<SpiceFigures> runs;
-      for (const std::string& deck : decks) runs.push_back(runSpice(deck, folder, spiceRuns, nets.front().sinks));
-      printSpice(runs, nets.front(), spiceRuns);
+    if (reference) {
+      std::vector<parasitics::Net> read = parasitics::buildNets(parasitics::readSpef(spefs.front()));
+      const parasitics::Net& net = read.at(0);
+      SpiceFigures run =
+          runReference(spefs.front(), net, liberty, parasitics::sinkLoads(net, parasitics::Edge::Rise, &library),
+                       parasitics::sinkLoads(net, parasitics::Edge::Fall, &library), spiceRuns);
+      printSpice(run, nets.front(), spiceRuns);
     }
 
     for (const std::string& spef : disagreeing)
