@@ -55,15 +55,19 @@ relative at any sink of any net. It also prints the worst difference of each
 factor from a tree sum of resistance times downstream capacitance accumulated
 in long double, as a reference for both.
 
-For the reference run, tests/bench/step.sp and tests/bench/ramp.sp include
-the generated tree.sp, put 2 fF on every sink and drive ``drv`` from an ideal
-source with a 1 ps step or a 300 ps ramp, rising only. Each runs a
-transient of 2 ns at 1 ps steps with ``set num_threads=1``, saves the driver
-and the sinks only, and measures the 50% delay of every sink. ngspice uses its
-default solver (Sparse 1.3). Each deck is run 3 times, and the wall time of
-the process and the transient analysis time that ngspice reports are taken
-as medians. A run fails on any error, warning or failed measurement and on a
-missing delay.
+For the reference run the benchmark fills the project's reference deck
+(decks/ref/net.sp through ``spice::netReferenceRequest``) for the generated
+tree.sp, with the same Liberty loads as the moments. The deck drives a rising
+and a falling copy of the net from ideal sources in one ngspice run, at a
+step (a 2 fs ramp) and at a Liberty slew of 300 ps (a 500 ps full-swing
+ramp), and measures the delay and slew of every sink on both edges. The run
+folder holds the deck and a .spiceinit with ``set num_threads=1``, as
+``spice::Runner`` sets it up, but ngspice is started by the benchmark itself,
+because the runner's cache would answer every run after the first. The deck
+is run 3 times. The wall time and the CPU time of the ngspice process are
+taken as medians, and each output is read with ``spice::parseOutput`` and
+``spice::parseNetReference``, so a missing or failed figure stops the
+benchmark.
 
 Running
 =======
@@ -82,20 +86,18 @@ The first tree of BENCH_NODES is the one run in ngspice. By hand:
 ::
 
     tclsh tests/bench/tree.tcl -nodes 10000 build/bench/n10000
-    taskset -c 6,7 build/cmake/moments_bench -repeats 21 \
-      -ngspice tests/bench/step.sp -ngspice tests/bench/ramp.sp build/bench/n10000/tree.spef
+    taskset -c 6,7 build/cmake/moments_bench -repeats 21 -ngspice build/bench/n10000/tree.spef
 
 Host
 ====
 
-The figures below come from commit 6b292fa and
+The figures below come from commit e0e5407 and
 ``make bench-moments CMAKE_DIR=build/h3 JOBS=2 BENCH_CPUS=6,7``, built Release
-with -O2 by g++
-12.4 against Eigen 3.4.0, and from ngspice-45. The host has 8 cores
-(``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.60GHz" and is a virtual
-machine shared with other jobs. Every timed run was pinned to cores 6 and 7
-with taskset. A sampler of /proc/stat and ps once a second found compiler
-processes of other jobs on cores 6 and 7 in 14 of the 122 seconds of the run
+with -O2 by g++ 12.4 against Eigen 3.4.0, and from ngspice-45. The host has 8
+cores (``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.60GHz" and is a
+virtual machine shared with other jobs. Every timed run was pinned to cores 6
+and 7 with taskset. A sampler of /proc/stat and ps once a second found no
+process of another job on cores 6 and 7 in any of the 249 seconds of the run
 below.
 
 Results
@@ -111,120 +113,102 @@ Results
      - Min ms
      - Max ms
    * - read SPEF
-     - 12.710
-     - 12.307
-     - 24.628
+     - 12.758
+     - 12.210
+     - 14.532
    * - connectivity pass
-     - 12.844
-     - 12.368
-     - 14.415
+     - 12.193
+     - 11.964
+     - 12.695
    * - stamp, rise
-     - 1.145
-     - 1.084
-     - 1.546
+     - 1.027
+     - 1.011
+     - 1.294
    * - stamp, both edges
-     - 2.327
-     - 2.198
-     - 2.761
+     - 2.065
+     - 2.016
+     - 2.373
    * - factor SparseLU
-     - 11.162
-     - 10.750
-     - 13.060
+     - 9.969
+     - 9.680
+     - 10.644
    * - factor LDL'
-     - 2.669
-     - 2.600
-     - 3.316
+     - 2.554
+     - 2.507
+     - 2.853
    * - solves SparseLU
-     - 7.583
-     - 4.327
-     - 7.962
+     - 3.648
+     - 3.590
+     - 4.276
    * - solves LDL'
-     - 4.695
-     - 3.426
-     - 6.994
+     - 3.311
+     - 3.266
+     - 3.467
    * - mesh marking
-     - 2.391
-     - 2.318
-     - 2.717
+     - 2.216
+     - 2.188
+     - 2.436
    * - moments SparseLU, rise
-     - 18.886
-     - 18.348
-     - 27.952
+     - 17.415
+     - 16.493
+     - 18.608
    * - moments LDL', rise
-     - 10.253
-     - 9.989
-     - 15.472
+     - 9.758
+     - 9.155
+     - 10.654
    * - moments SparseLU, both edges
-     - 39.085
-     - 36.858
-     - 51.513
+     - 35.120
+     - 33.325
+     - 36.924
    * - moments LDL', both edges
-     - 20.151
-     - 19.501
-     - 29.715
+     - 18.972
+     - 18.210
+     - 20.363
 
 The Elmore delays of the rise edge run from 24.1 to 130.4 ps. LDL' and
 SparseLU agree to 3.7e-13 relative at every sink, and against the tree sum
 SparseLU is within 2.9e-13 and LDL' within 1.8e-13.
 
-ngspice on the same net, median, min and max of 3 runs, 2,012 time points
-for the step and 2,011 for the ramp:
+The reference run of the same net, median, min and max of 3 runs:
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
-     - Wall median ms
-     - Min
-     - Max
-     - Transient median ms
-     - Min
-     - Max
-   * - step.sp
-     - 5723.1
-     - 5260.4
-     - 5873.4
-     - 5591.2
-     - 5128.8
-     - 5724.9
-   * - ramp.sp
-     - 5556.7
-     - 5413.3
-     - 5800.3
-     - 5424.0
-     - 5266.2
-     - 5655.4
+   * - ngspice
+     - Median ms
+     - Min ms
+     - Max ms
+   * - wall
+     - 59835.3
+     - 47885.3
+     - 63733.7
+   * - CPU
+     - 59822.6
+     - 47877.6
+     - 63725.1
 
-Ratios of the medians, ngspice over the moments to order 16 of the rise
-edge. The last column sets the whole ngspice process against reading,
-connectivity, stamping and LDL' moments of the rise edge together.
+Both slews run to 3.33 us with a largest step of 1.78 ns. The deck bounds
+every Elmore delay by total R times total C, which on this net is 533 ns
+against a largest Elmore delay of 130 ps, and the stop time follows from
+that bound. The 50% delays of the rising step run from 1.6 to 100.0 ps.
+
+Ratios of the medians, ngspice wall time over the moments to order 16 of both
+edges, since one reference run covers both:
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
-     - Wall / LDL'
-     - Wall / SparseLU
-     - Transient / LDL'
-     - Transient / SparseLU
-     - Wall / read to LDL' moments
-   * - step.sp
-     - 558
-     - 303
-     - 545
-     - 296
-     - 154.9
-   * - ramp.sp
-     - 542
-     - 294
-     - 529
-     - 287
-     - 150.4
+   * - Moments side
+     - Ratio
+   * - LDL' moments
+     - 3154
+   * - SparseLU moments
+     - 1704
+   * - read SPEF, connectivity pass, stamp and LDL' moments
+     - 1301
 
 The same target was run three times in a row at this commit. The run above
-is the fastest. In the two others most steps of both programs were 1.3 to 1.8
-times slower, while the spread within each run stayed small, so we read the
-difference as the speed of the shared host rather than of the code. Over the three runs the 10,000-node medians were:
+has the lowest moments figures. The medians of the three runs were:
 
 .. list-table::
    :header-rows: 1
@@ -233,40 +217,43 @@ difference as the speed of the shared host rather than of the code. Over the thr
      - Least
      - Greatest
    * - factor LDL', ms
-     - 2.669
-     - 3.876
+     - 2.554
+     - 2.800
    * - factor SparseLU, ms
-     - 11.162
-     - 18.799
-   * - moments LDL', rise, ms
-     - 10.253
-     - 15.908
-   * - moments SparseLU, rise, ms
-     - 18.886
-     - 30.523
-   * - ngspice step, wall ms
-     - 5723.1
-     - 7856.0
-   * - ngspice ramp, wall ms
-     - 5556.7
-     - 8112.3
-   * - step wall / LDL' moments
-     - 465
-     - 558
-   * - ramp wall / LDL' moments
-     - 461
-     - 542
+     - 9.969
+     - 11.905
+   * - moments LDL', both edges, ms
+     - 18.972
+     - 29.253
+   * - moments SparseLU, both edges, ms
+     - 35.120
+     - 56.747
+   * - ngspice wall, ms
+     - 45943.4
+     - 59835.3
+   * - ngspice over LDL' moments
+     - 1571
+     - 3154
+   * - ngspice over SparseLU moments
+     - 810
+     - 1704
+   * - ngspice over read to LDL' moments
+     - 793
+     - 1301
 
-The ratios move less than the times because both programs slow down
-together.
+The low ratios come from one run in which the moments medians rose by half,
+and in which other jobs ran on cores 6 and 7 for 18 of its 263 seconds. In
+the run above, with cores 6 and 7 free, the three ngspice runs still spread
+by a third. The ratios are therefore good to a factor of two on this host,
+and the figure to carry is their order, about a thousand.
 
 Notes on the 10,000-node figures:
 
 - LDL' factors G about 4 times faster than SparseLU, and its moments of one
-  edge take about half the time.
-- Of the 10.3 ms of LDL' moments, the factor takes 2.7 ms, the 17 solves
-  4.7 ms and the mesh marking 2.4 ms. The remaining 0.5 ms covers the time
-  scale, the scaled copy of C and the scaling back of the moments.
+  edge take a little over half the time.
+- Of the 9.8 ms of LDL' moments of one edge, the factor takes 2.6 ms, the 17
+  solves 3.3 ms and the mesh marking 2.2 ms. The remaining 1.7 ms covers the
+  time scale, the scaled copy of C and the scaling back of the moments.
 - The moments of both edges cost twice one edge, because each edge is
   computed on its own and G is factored again for each.
 
@@ -283,32 +270,32 @@ Median microseconds per 1,000 nodes, from the same run:
      - 40,000
      - 160,000
    * - read SPEF
-     - 1271.0
-     - 1484.4
-     - 1464.9
+     - 1275.8
+     - 1409.3
+     - 1379.8
    * - factor SparseLU
-     - 1116.2
-     - 1362.4
-     - 1496.0
+     - 996.9
+     - 1188.9
+     - 1516.2
    * - factor LDL'
-     - 266.9
-     - 304.4
-     - 360.7
+     - 255.4
+     - 283.0
+     - 353.6
    * - moments SparseLU, both edges
-     - 3908.5
-     - 5164.7
-     - 7148.3
+     - 3512.0
+     - 4298.7
+     - 6447.7
    * - moments LDL', both edges
-     - 2015.1
-     - 2871.3
-     - 4304.9
+     - 1897.2
+     - 2312.8
+     - 3896.8
 
-At 160,000 nodes the factor takes 239 ms with SparseLU and 58 ms with LDL',
-and the moments of both edges 1144 ms and 689 ms. Reading and factoring grow
-close to linearly, with 16 times the nodes costing 18 to 22 times the time.
-The moments grow faster, 29 to 34 times over the same range. Mesh marking
-is the step furthest from linear (2.4 ms, 18.7 ms and 134 ms per edge), and
-the solves follow (4.7 ms, 17.4 ms and 114 ms for LDL').
+At 160,000 nodes the factor takes 243 ms with SparseLU and 57 ms with LDL',
+and the moments of both edges 1032 ms and 623 ms. Over 16 times the nodes,
+reading grows 17 times, the factors 22 to 24 times and the moments 29 to 33
+times. Mesh marking is the step furthest from linear (2.2 ms, 13.7 ms and
+125 ms per edge). The connectivity pass (12.2 ms, 63.8 ms and 413 ms) and
+the LDL' solves (3.3 ms, 16.5 ms and 109 ms) follow.
 
 Elmore agreement of the larger trees
 ====================================
@@ -349,9 +336,7 @@ Not timed
   is not part of this benchmark.
 - The AWE or pi-model reduction and any delay calculation after the moments.
 - Reading the Liberty file.
-- The fall edge and nets of 40,000 and 160,000 nodes in ngspice.
+- The nets of 40,000 and 160,000 nodes in ngspice.
 - ngspice with KLU or with more than one thread.
 
-The ngspice decks load every sink with 2 fF, while the moments take the
-Liberty pin capacitances. The run is a timing reference, and its delays are
-not compared with the moments here.
+The delays of the reference run are not compared with the moments here.
