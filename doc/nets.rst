@@ -319,10 +319,17 @@ digits of a meas result.
 Stop time and maximum step
 --------------------------
 
-The deck reader sums the R and C elements of the subcircuit itself, with
-``{k*VALUE}`` taken at the setup's coupling factor. The product of total
-resistance and total capacitance, with the larger of the rise and fall load
-sums added, is a bound on every Elmore delay of the net. We call it T.
+The deck reader sums the C elements of the subcircuit itself, with
+``{k*VALUE}`` taken at the setup's coupling factor, and finds the least
+resistance of a path from the driver port to each node through the R
+elements and 0 V ties. The widest such path times the total capacitance,
+with the larger of the rise and fall load sums added, is a bound on every
+Elmore delay of the net, because the transfer resistance to a node is at
+most its effective resistance and that is at most the least path resistance
+to it. We call it T. On a line it equals total R times total C. On a tree of
+many branches it is far smaller, and the total R of a 10,000-node tree made
+a stop time of 3.33 us for a largest Elmore delay of 130 ps
+(``NetSubcircuit.WidestPathFromTheDriverPortInEitherOrder``).
 
 For a net with grounded capacitors the step response of a node behaves like
 a distribution function whose mean is the node's Elmore delay. Markov's

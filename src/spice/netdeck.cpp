@@ -188,12 +188,16 @@ NetSubcircuit checkedSetup(const NetReferenceSetup& setup) {
   return subcircuit;
 }
 
+// The transfer resistance from any node to node i is at most the effective
+// resistance of i, which is at most the least path resistance to i, so the
+// Elmore delay of i is at most that path times the whole capacitance.
 double timeConstantBound(const NetReferenceSetup& setup, const NetSubcircuit& subcircuit) {
   double riseLoad = 0;
   double fallLoad = 0;
   for (double load : setup.riseLoads) riseLoad += load;
   for (double load : setup.fallLoads) fallLoad += load;
-  return subcircuit.resistance * (subcircuit.capacitance + std::max(riseLoad, fallLoad));
+  std::string driverPort = subcircuit.ports[portOf(subcircuit, setup.driverPin)];
+  return subcircuit.widestPath(driverPort) * (subcircuit.capacitance + std::max(riseLoad, fallLoad));
 }
 
 fs::path deckFolder(const NetReferenceSetup& setup) {
@@ -205,6 +209,33 @@ std::string printedName(const char* quantity, std::size_t sink) { return quantit
 }  // namespace
 
 // SUBCIRCUIT
+
+double NetSubcircuit::widestPath(const std::string& port) const {
+  std::map<std::string, std::vector<std::pair<std::string, double>>> links;
+  for (const Branch& branch : branches) {
+    links[lowerCase(branch.from)].push_back({lowerCase(branch.to), branch.ohms});
+    links[lowerCase(branch.to)].push_back({lowerCase(branch.from), branch.ohms});
+  }
+
+  // Dijkstra from the port
+  std::map<std::string, double> least;
+  std::set<std::pair<double, std::string>> open{{0.0, lowerCase(port)}};
+  least[lowerCase(port)] = 0;
+  double widest = 0;
+  while (!open.empty()) {
+    auto [distance, node] = *open.begin();
+    open.erase(open.begin());
+    widest = std::max(widest, distance);
+    for (const auto& [other, ohms] : links[node]) {
+      auto known = least.find(other);
+      if (known != least.end() && known->second <= distance + ohms) continue;
+      if (known != least.end()) open.erase({known->second, other});
+      least[other] = distance + ohms;
+      open.insert({distance + ohms, other});
+    }
+  }
+  return widest;
+}
 
 NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subcircuit, double couplingFactor) {
   if (!fs::is_regular_file(netlist))
@@ -268,12 +299,15 @@ NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subc
     if (kind[0] == 'r') {
       if (!(*value > 0)) report::fileError(1234, file, lineNumber, "resistor {} is {} ohm, not positive", fields[0], *value);
       result.resistance += *value;
+      result.branches.push_back({fields[1], fields[2], *value});
     } else if (kind[0] == 'c') {
       if (*value < 0) report::fileError(1242, file, lineNumber, "capacitor {} is {} F, negative", fields[0], *value);
       result.capacitance += *value;
     } else if (*value != 0) {
       report::fileError(1248, file, lineNumber, "source {} is {} V, but a net may hold only 0 V ties", fields[0],
                         *value);
+    } else {
+      result.branches.push_back({fields[1], fields[2], 0.0});
     }
   }
   report::fileError(1236, file, definitionLine, "subcircuit {} has no .ends", subcircuit);

@@ -42,13 +42,25 @@ struct NetSubcircuit {
   double resistance = 0;                   // ohm, sum of every R element
   double capacitance = 0;                  // farad, sum of every C element, {k*V} taken at the given k
   bool couplingParameter = false;          // the .subckt line declares k
+
+  struct Branch {
+    std::string from;
+    std::string to;
+    double ohms = 0;  // 0 for a 0 V tie
+  };
+  std::vector<Branch> branches;
+
+  // the largest, over the nodes joined to port by branches, of the least
+  // resistance of a path from port to that node
+  double widestPath(const std::string& port) const;
 };
 
 NetSubcircuit readNetSubcircuit(const std::filesystem::path& netlist, const std::string& subcircuit,
                                 double couplingFactor);
 
-// Transient of one slew. The bound is total R times total C with the larger
-// of the rise and fall load sums, which no Elmore delay of the net exceeds.
+// Transient of one slew. The bound is the widest path resistance from the
+// driver port times total C with the larger of the rise and fall load sums,
+// which no Elmore delay of a net of grounded capacitors exceeds.
 struct SlewWindow {
   double slew = 0;
   double riseRamp = 0;                     // full swing times of the driver ramps

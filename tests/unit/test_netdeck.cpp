@@ -194,6 +194,24 @@ TEST(NetSubcircuit, ScaleFactorsAndZeroVoltTies) {
   EXPECT_EQ(net.ports.size(), 4u);
 }
 
+// a branch of 100 and 200 ohm, a branch of 50 ohm closed onto the far node by
+// 10 ohm, and a 0 V tie: the far node is 60 ohm away, the widest node 100 ohm
+TEST(NetSubcircuit, WidestPathFromTheDriverPortInEitherOrder) {
+  TempFolder folder;
+  std::vector<std::string> elements = {"R1 d a 100", "R2 a b 200", "R3 d c 50", "R4 c b 10", "V1 b e 0",
+                                       "C1 b 0 1f"};
+  for (int order = 0; order < 2; ++order) {
+    std::string text = "* pins: drv:X s:A\n.subckt net d e\n";
+    for (const std::string& element : elements) text += element + "\n";
+    fs::path netlist = folder.file("net.sp", text + ".ends\n");
+    NetSubcircuit net = readNetSubcircuit(netlist, "net", 1.0);
+    EXPECT_DOUBLE_EQ(net.resistance, 360.0);
+    EXPECT_DOUBLE_EQ(net.widestPath("d"), 100.0);
+    EXPECT_DOUBLE_EQ(net.widestPath("e"), 160.0);  // a through c and d, not the 200 ohm branch
+    std::reverse(elements.begin(), elements.end());
+  }
+}
+
 TEST(NetSubcircuit, EveryFaultHasItsMessage) {
   fs::path garbled = kCases / "garbled.sp";
   auto id = [&](const std::string& subcircuit) {
