@@ -9,7 +9,8 @@ design is built so far: the reference runner, the characterisation of
 clkbuf_8 and dfrtp_4 at tt with table refinement, the interpolation check at
 the unseen points and the timing checks of dfrtp_4, the Liberty and Verilog
 writers, the sign-off configuration, the SPEF reader with its connectivity
-pass, and the MNA stamp. Rows for the other parts name the part that will
+pass, the MNA stamp, the moments and Elmore delay of each sink, the
+reference decks of nets and the wires bench. Rows for the other parts name the part that will
 carry the test, and the item stands in signoff/pending until that part is
 built.
 
@@ -480,6 +481,78 @@ signoff/pending.
        (``Moments.IslandBalancedMomentsAgainstDenseSolves``). The PRIMA DC
        gain of 1 is carried by the PRIMA part when built; listed in
        signoff/pending.
+
+Review after a peer run of OpenSTA against ngspice
+==================================================
+
+A run of OpenSTA's calculators against ngspice on a routed clock-gated design
+and on a synthetic 10,000-node tree changed three paragraphs of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 27
+     - 128 dfrtp_4 behind two dlclkp_2 and two sdlclkp_4 on a 104 um die:
+       TritonCTS stops at 15 sinks a net whatever its cluster settings, so
+       the leaf nets carry 6 to 11 sinks and the worst Elmore delay is
+       1.2 ps.
+     - high
+     - The design rules on sinks and delay are dropped, and the design note
+       reports sinks and Elmore per net as the flow gives them.
+     - Carried by the clock-gated design when built (its note's table from
+       the committed SPEF); listed in signoff/pending.
+   * - 28
+     - A uniform 100-segment line of 80.9 ohm with 65 fF of wire and 29 fF
+       at the end has an Elmore delay of 5.000 ps. At a 10 ps slew the exact
+       delay is 4.761 ps, a one-pole model gives 4.626 ps, and both meet the
+       2 ps floor eightfold, so the bench cannot tell models apart below
+       40 ps (numpy).
+     - high
+     - The wires bench holds synthetic nets from sky130 wire R and C with
+       far-sink delays of 40 ps to 1 ns, near sinks behind resistive
+       shielding and meshes. Elmore taken as a delay, and AWE at q = 1, are
+       judged by the rule of the reduced models, and the bench fails unless
+       each misses on at least one sink.
+     - Partly. The 12 nets of tests/cases/wires (doc/wires.rst) and the
+       Elmore control row ``elmore_control`` of the wires bench are built.
+       In the signoff run of 8cfda45 Elmore missed on 908 of 1400 items.
+       ``WiresBench.ControlRowNeedsANetOnWhichElmoreMisses`` fails the row
+       on two short lines and passes it with a 1 ns line added, in both
+       orders, and ``WiresRule.*`` holds the rule either side of its
+       limits. The AWE q = 1 control row is carried by the AWE part when
+       built; listed in signoff/pending.
+   * - 29
+     - OpenSTA 3.1 on the 10,000-node tree read the SPEF in 75 to 82 ms and
+       took 29 to 39 ms for the first ``report_dcalc`` with arnoldi, 9 to
+       11 ms for repeated calls. The plan's "about 16 ms" matched none of
+       them, and Eigen SparseLU with eight Arnoldi steps took 20 to 22 ms,
+       so the plan failed its own line.
+     - medium
+     - The compared quantity is defined: the net already read, every sink
+       and both edges, no reduced model kept, the median of repeated runs,
+       and the SPEF read reported apart. The LU may take its symmetric LDL'
+       form where G is symmetric.
+     - Partly. The moments take LDL' of the node block without the driver
+       node where G is symmetric (doc/moments.rst), equal to SparseLU to
+       1e-12 on a 40-sink tree (``Moments.LdltAndSparseLuAgreeOnATree``).
+       ``make bench-moments`` times both factors on a 10,000-node tree
+       with the SPEF read apart (doc/performance.rst). The side-by-side run
+       against OpenSTA's arnoldi is carried by the AWE part when built;
+       listed in signoff/pending.
+   * - 30
+     - The flow's global placement with timing on removes buffers
+       (RSZ-0026), which takes the root clkbuf_8 out of the routed netlist.
+     - medium
+     - The root is marked dont_touch before placement, and the design note
+       lists the stages that exist.
+     - Carried by the clock-gated design when built (a check that the
+       routed netlist holds the root clkbuf_8); listed in signoff/pending.
 
 Changes to the architecture
 ===========================
