@@ -188,6 +188,14 @@ NetSubcircuit checkedSetup(const NetReferenceSetup& setup) {
   return subcircuit;
 }
 
+fs::path deckFolder(const NetReferenceSetup& setup) {
+  return setup.deckDir.empty() ? fs::path(WWD_SOURCE_DIR) / "decks" / "ref" : setup.deckDir;
+}
+
+std::string printedName(const char* quantity, std::size_t sink) { return quantity + std::to_string(sink); }
+
+}  // namespace
+
 // The transfer resistance from any node to node i is at most the effective
 // resistance of i, which is at most the least path resistance to i, so the
 // Elmore delay of i is at most that path times the whole capacitance.
@@ -199,14 +207,6 @@ double timeConstantBound(const NetReferenceSetup& setup, const NetSubcircuit& su
   std::string driverPort = subcircuit.ports[portOf(subcircuit, setup.driverPin)];
   return subcircuit.widestPath(driverPort) * (subcircuit.capacitance + std::max(riseLoad, fallLoad));
 }
-
-fs::path deckFolder(const NetReferenceSetup& setup) {
-  return setup.deckDir.empty() ? fs::path(WWD_SOURCE_DIR) / "decks" / "ref" : setup.deckDir;
-}
-
-std::string printedName(const char* quantity, std::size_t sink) { return quantity + std::to_string(sink); }
-
-}  // namespace
 
 // SUBCIRCUIT
 

@@ -69,6 +69,7 @@ struct SlewWindow {
   double maxStep = 0;
 };
 
+double timeConstantBound(const NetReferenceSetup& setup, const NetSubcircuit& subcircuit);
 std::vector<SlewWindow> slewWindows(const NetReferenceSetup& setup, double timeConstantBound);
 
 // full swing time of the ramp that stands for slew 0, the step

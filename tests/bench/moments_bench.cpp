@@ -338,12 +338,9 @@ SpiceFigures runReference(const std::string& spefPath, const parasitics::Net& ne
   }
   figures.wall = spread(wall);
   figures.cpu = spread(cpu);
-  // the bound of netdeck.hpp, for the stop times printed
+  // the deck's own windows, for the stop times printed
   spice::NetSubcircuit subcircuit = spice::readNetSubcircuit(setup.netlist, setup.subcircuit, setup.couplingFactor);
-  double riseLoad = std::accumulate(riseLoads.begin(), riseLoads.end(), 0.0);
-  double fallLoad = std::accumulate(fallLoads.begin(), fallLoads.end(), 0.0);
-  figures.windows =
-      spice::slewWindows(setup, subcircuit.resistance * (subcircuit.capacitance + std::max(riseLoad, fallLoad)));
+  figures.windows = spice::slewWindows(setup, spice::timeConstantBound(setup, subcircuit));
   return figures;
 }
 
