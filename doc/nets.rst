@@ -6,7 +6,8 @@ The wire-delay models must be compared with ngspice on netlists that have
 not passed through our own SPEF reader. We get such netlists in two ways.
 Synthetic nets are written by ``tests/cases/nets/generate.tcl``, which keeps
 one graph per case and writes the SPEF, the SPICE netlist, a Verilog netlist
-and the row of ``cases.tsv`` from it. Nets of a placed design are converted
+and the row of ``cases.tsv`` from it, through the graph and writer
+procedures of ``tests/cases/graph.tcl`` that the wires generator shares. Nets of a placed design are converted
 by ``tcl/ref/spef_to_spice.tcl``, a plain tclsh script that shares no code
 with src/parasitics or with the generator.
 

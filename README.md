@@ -16,7 +16,7 @@ Tests (unit tests, command tests with golden logs, the synthetic nets and the co
 
 A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to the committed lib/tt/ (and verilog/ at tt); ss and ff are not characterised yet. At tt it also refreshes the committed sample lib/sample/wuwiredelay_sample_tt.lib from `make sample`. `make libcheck` holds every committed library to its report without simulating. `JOBS=N` sets the number of ngspice workers (default: the core count), and a long run prints one line per finished deck on stderr.
 
-`make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink (doc/moments.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report and Elmore histogram to build/bench/wires (doc/wires.rst).
+`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt (doc/performance.rst); it is a benchmark, not a test, and CI does not run it. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink (doc/moments.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report and Elmore histogram to build/bench/wires (doc/wires.rst).
 
 In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints the options of one; each flow of tcl/ takes `-help` too. Every error and warning carries a number (`[ERROR WWD-2110]`), listed with its text in doc/messages.rst, which `tclsh tcl/messages.tcl -write doc/messages.rst` makes from the sources.
 
