@@ -91,14 +91,13 @@ The first tree of BENCH_NODES is the one run in ngspice. By hand:
 Host
 ====
 
-The figures below come from commit e0e5407 and
-``make bench-moments CMAKE_DIR=build/h3 JOBS=2 BENCH_CPUS=6,7``, built Release
-with -O2 by g++ 12.4 against Eigen 3.4.0, and from ngspice-45. The host has 8
-cores (``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.60GHz" and is a
-virtual machine shared with other jobs. Every timed run was pinned to cores 6
-and 7 with taskset. A sampler of /proc/stat and ps once a second found no
-process of another job on cores 6 and 7 in any of the 249 seconds of the run
-below.
+The figures below come from commit 8c341f0 and
+``make bench-moments CMAKE_DIR=build/benchcmake JOBS=4 BENCH_CPUS=6,7``, built
+Release with -O2 by g++ 12.4 against Eigen 3.4.0, and from ngspice-45. The
+host has 8 cores (``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.60GHz" and
+is a virtual machine shared with other jobs. Every timed run was pinned to
+cores 6 and 7 with taskset, and no other job of ours ran during it. The
+output is build/bench/moments.txt, which is not committed.
 
 Results
 =======
@@ -113,57 +112,57 @@ Results
      - Min ms
      - Max ms
    * - read SPEF
-     - 12.758
-     - 12.210
-     - 14.532
+     - 19.010
+     - 18.109
+     - 21.707
    * - connectivity pass
-     - 12.193
-     - 11.964
-     - 12.695
+     - 15.235
+     - 14.428
+     - 16.472
    * - stamp, rise
-     - 1.027
-     - 1.011
-     - 1.294
+     - 1.518
+     - 1.431
+     - 2.131
    * - stamp, both edges
-     - 2.065
-     - 2.016
-     - 2.373
+     - 2.977
+     - 2.598
+     - 3.631
    * - factor SparseLU
-     - 9.969
-     - 9.680
-     - 10.644
+     - 13.843
+     - 9.706
+     - 15.054
    * - factor LDL'
-     - 2.554
-     - 2.507
-     - 2.853
+     - 2.673
+     - 2.579
+     - 3.036
    * - solves SparseLU
-     - 3.648
-     - 3.590
-     - 4.276
+     - 3.784
+     - 3.579
+     - 4.427
    * - solves LDL'
-     - 3.311
-     - 3.266
-     - 3.467
+     - 3.376
+     - 3.292
+     - 3.765
    * - mesh marking
-     - 2.216
-     - 2.188
-     - 2.436
+     - 2.410
+     - 2.306
+     - 2.729
    * - moments SparseLU, rise
-     - 17.415
-     - 16.493
-     - 18.608
+     - 17.673
+     - 16.792
+     - 19.641
    * - moments LDL', rise
-     - 9.758
-     - 9.155
-     - 10.654
+     - 10.078
+     - 9.602
+     - 10.957
    * - moments SparseLU, both edges
-     - 35.120
-     - 33.325
-     - 36.924
+     - 35.760
+     - 33.906
+     - 38.248
    * - moments LDL', both edges
-     - 18.972
-     - 18.210
-     - 20.363
+     - 19.371
+     - 18.748
+     - 20.854
 
 The Elmore delays of the rise edge run from 24.1 to 130.4 ps. LDL' and
 SparseLU agree to 3.7e-13 relative at every sink, and against the tree sum
@@ -179,21 +178,18 @@ The reference run of the same net, median, min and max of 3 runs:
      - Min ms
      - Max ms
    * - wall
-     - 59835.3
-     - 47885.3
-     - 63733.7
+     - 37519.5
+     - 35707.1
+     - 43339.2
    * - CPU
-     - 59822.6
-     - 47877.6
-     - 63725.1
+     - 37512.3
+     - 35699.7
+     - 43333.4
 
-Both slews run to 3.33 us with a largest step of 1.78 ns. The deck bounds
-every Elmore delay by total R times total C, which on this net is 533 ns
-against a largest Elmore delay of 130 ps, and the stop time follows from
-that bound. The 50% delays of the rising step run from 1.6 to 100.0 ps.
-
-Ratios of the medians, ngspice wall time over the moments to order 16 of both
-edges, since one reference run covers both:
+The step runs to 7.6 ns with a largest step of 4.0 ps, and the 300 ps slew
+to 8.2 ns with 5.7 ps. The 50% delays of the rising step run from 1.6 to
+99.7 ps. Ratios of the medians, ngspice wall time over the moments to order
+16 of both edges, since one reference run covers both:
 
 .. list-table::
    :header-rows: 1
@@ -201,61 +197,36 @@ edges, since one reference run covers both:
    * - Moments side
      - Ratio
    * - LDL' moments
-     - 3154
+     - 1937
    * - SparseLU moments
-     - 1704
+     - 1049
    * - read SPEF, connectivity pass, stamp and LDL' moments
-     - 1301
+     - 663
 
-The same target was run three times in a row at this commit. The run above
-has the lowest moments figures. The medians of the three runs were:
+The figure to carry is the order of these ratios, about a thousand. The
+moments medians of the same steps moved by up to half between runs on this
+shared host, and the ngspice runs spread by a fifth within this one.
 
-.. list-table::
-   :header-rows: 1
+Earlier runs of this benchmark, at e0e5407, used a deck whose stop time came
+from total R times total C. On this tree that bound is 533 ns against a
+largest Elmore delay of 130 ps, so both slews ran to 3.33 us with steps of
+up to 1.78 ns, and ngspice took 46 to 60 s. The deck now takes the widest
+path resistance from the driver instead (doc/nets.rst), which gives the
+stop times above and smaller steps.
 
-   * - Figure
-     - Least
-     - Greatest
-   * - factor LDL', ms
-     - 2.554
-     - 2.800
-   * - factor SparseLU, ms
-     - 9.969
-     - 11.905
-   * - moments LDL', both edges, ms
-     - 18.972
-     - 29.253
-   * - moments SparseLU, both edges, ms
-     - 35.120
-     - 56.747
-   * - ngspice wall, ms
-     - 45943.4
-     - 59835.3
-   * - ngspice over LDL' moments
-     - 1571
-     - 3154
-   * - ngspice over SparseLU moments
-     - 810
-     - 1704
-   * - ngspice over read to LDL' moments
-     - 793
-     - 1301
-
-The low ratios come from one run in which the moments medians rose by half,
-and in which other jobs ran on cores 6 and 7 for 18 of its 263 seconds. In
-the run above, with cores 6 and 7 free, the three ngspice runs still spread
-by a third. The ratios are therefore good to a factor of two on this host,
-and the figure to carry is their order, about a thousand.
+One run at 92d7f1f stopped with error 1193: the ngspice log ended inside the
+second transient, with one value of ``slew`` printed where two were
+expected, while ngspice had exited 0. The same deck ran to its end by hand
+and in every other run. The parse refused the output, so the run gave no
+figure.
 
 Notes on the 10,000-node figures:
 
-- LDL' factors G about 4 times faster than SparseLU, and its moments of one
+- LDL' factors G about 5 times faster than SparseLU, and its moments of one
   edge take a little over half the time.
-- Of the 9.8 ms of LDL' moments of one edge, the factor takes 2.6 ms, the 17
-  solves 3.3 ms and the mesh marking 2.2 ms. The remaining 1.7 ms covers the
-  time scale, the scaled copy of C and the scaling back of the moments.
 - The moments of both edges cost twice one edge, because each edge is
-  computed on its own and G is factored again for each.
+  computed on its own and G is factored again for each, although G does not
+  depend on the sink loads.
 
 Growth with nodes
 =================
@@ -270,32 +241,31 @@ Median microseconds per 1,000 nodes, from the same run:
      - 40,000
      - 160,000
    * - read SPEF
-     - 1275.8
-     - 1409.3
-     - 1379.8
+     - 1901.0
+     - 1409.7
+     - 1445.1
    * - factor SparseLU
-     - 996.9
-     - 1188.9
-     - 1516.2
+     - 1384.3
+     - 1298.1
+     - 1723.2
    * - factor LDL'
-     - 255.4
-     - 283.0
-     - 353.6
+     - 267.3
+     - 298.2
+     - 363.4
    * - moments SparseLU, both edges
-     - 3512.0
-     - 4298.7
-     - 6447.7
+     - 3576.0
+     - 4678.2
+     - 7043.7
    * - moments LDL', both edges
-     - 1897.2
-     - 2312.8
-     - 3896.8
+     - 1937.1
+     - 2498.9
+     - 4256.9
 
-At 160,000 nodes the factor takes 243 ms with SparseLU and 57 ms with LDL',
-and the moments of both edges 1032 ms and 623 ms. Over 16 times the nodes,
-reading grows 17 times, the factors 22 to 24 times and the moments 29 to 33
-times. Mesh marking is the step furthest from linear (2.2 ms, 13.7 ms and
-125 ms per edge). The connectivity pass (12.2 ms, 63.8 ms and 413 ms) and
-the LDL' solves (3.3 ms, 16.5 ms and 109 ms) follow.
+At 160,000 nodes the factor takes 276 ms with SparseLU and 58 ms with LDL',
+and the moments of both edges 1127 ms and 681 ms. Over 16 times the nodes,
+the LDL' factor grows 22 times and the moments of both edges 31 to 35 times.
+Mesh marking (2.4 ms, 16.6 ms and 154 ms) and the connectivity pass
+(15.2 ms, 65.0 ms and 467 ms) are the steps furthest from linear.
 
 Elmore agreement of the larger trees
 ====================================
@@ -327,7 +297,7 @@ sweep. The limit was not changed.
 Both factors move away from the long double tree sum by similar amounts that
 grow with the node count, so the disagreement is the rounding of each solve
 over more nodes and not one factor going wrong. The figures were the same in
-all three runs.
+every run of the benchmark at e0e5407 and at 8c341f0.
 
 Not timed
 =========
