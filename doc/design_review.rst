@@ -521,7 +521,7 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
        each misses on at least one sink.
      - Partly. The 12 nets of tests/cases/wires (doc/wires.rst) and the
        Elmore control row ``elmore_control`` of the wires bench are built.
-       In the signoff run of 8cfda45 Elmore missed on 908 of 1400 items.
+       In the signoff run of 663de52 Elmore missed on 908 of 1400 items.
        ``WiresBench.ControlRowNeedsANetOnWhichElmoreMisses`` fails the row
        on two short lines and passes it with a 1 ns line added, in both
        orders, and ``WiresRule.*`` holds the rule either side of its

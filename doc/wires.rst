@@ -235,7 +235,7 @@ just either side of the 2 ps floor and of 5%, and ``WiresBench.*`` runs the
 bench on two short lines (the control row fails) and on a short and a long
 line in both orders (it passes).
 
-In the signoff run of 8cfda45 (``signoff run signoff/wuwiredelay.toml
+In the signoff run of 663de52 (``signoff run signoff/wuwiredelay.toml
 --only spec,faults``) the bench ran 37 reference decks, none rejected. The
 ladder read 11.000000000000 ps, and Elmore missed on 908 of the 1400 items.
 Per case, rising transitions:
@@ -253,7 +253,7 @@ Per case, rising transitions:
      - 6
      - 6
      - ff1
-     - 257.9 ps (400%)
+     - 258.0 ps (400%)
      - 10
    * - line_met2
      - 6
@@ -277,13 +277,13 @@ Per case, rising transitions:
      - 16
      - 16
      - ff1
-     - 41.2 ps (41%)
+     - 41.3 ps (41%)
      - 10
    * - fishbone_16
      - 16
      - 16
      - ff3
-     - 41.1 ps (131%)
+     - 41.2 ps (132%)
      - 10
    * - random_12
      - 12
@@ -294,8 +294,8 @@ Per case, rising transitions:
    * - random_24
      - 24
      - 24
-     - ff4
-     - 57.4 ps (329%)
+     - ff19
+     - 57.4 ps (325%)
      - 10
    * - shield_line
      - 9
@@ -331,7 +331,7 @@ Faults
 
 Both faults of this part are patches under tests/faults, applied by
 ``signoff`` to a copy of the project, which is then rebuilt in a fresh
-build/cmake. In the same run of 8cfda45 each was caught by the ladder row:
+build/cmake. In the same run of 663de52 each was caught by the ladder row:
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +351,7 @@ Elmore histogram
 
 build/bench/wires/elmore_histogram.png plots the Elmore error against the
 ngspice 50% delay of the step response, rising transitions, over every sink
-of tests/cases/wires and tests/cases/nets. In the run of 8cfda45 it held 438
+of tests/cases/wires and tests/cases/nets. In the run of 663de52 it held 438
 sinks. Two sinks of the lumped case have no delay and are left out. The
 error ran from 25.7% to 1194.6%, with a median of 43.0%, and no sink had an
 Elmore delay below its step delay.
@@ -363,16 +363,16 @@ Elmore delay below its step delay.
      - Tree sinks
      - Mesh sinks
    * - 20 to 30%
-     - 15
+     - 14
      - 4
    * - 30 to 40%
-     - 147
-     - 16
+     - 146
+     - 15
    * - 40 to 50%
-     - 68
-     - 13
+     - 67
+     - 14
    * - 50 to 100%
-     - 103
+     - 106
      - 1
    * - 100 to 200%
      - 45
