@@ -32,7 +32,7 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 | sky130A in $PDK_ROOT | models, extracted cells, kit Liberty headers and LEF |
 | `signoff` | extraction of the cell netlists and the project's sign-off |
 
-`signoff` is needed: `make extract` takes the cell netlists from `signoff extract`, and `make check` ends with `signoff run signoff/wuwiredelay.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending.
+`signoff` is needed: `make extract` takes the cell netlists from `signoff extract`, and `make check` ends with `signoff run signoff/wuwiredelay.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything failing is listed in signoff/pending. signoff/pending also holds the project's own rows (key `wwd:`) for the parts not built yet, the ss and ff libraries among them. signoff does not judge those rows, so its last line can read SIGNOFF PASS while they stand, and nothing is released until the list is empty.
 
 .ci/run installs the Debian packages and runs `make check` with an empty HOME.
 
