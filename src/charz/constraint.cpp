@@ -9,16 +9,11 @@
 #include "charz/logic.hpp"
 #include "spice/deck.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::charz {
 
 namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
 
 double edgeTime(const PinEdge& edge, double offset) { return edge.time + edge.shift * offset; }
 
@@ -59,7 +54,7 @@ void checkSpacing(const DeckSetup& setup, const ConstraintSequence& sequence, co
         double start = edgeTime(edge, offset) - ramp / 2;
         if (start <= last)
           report::error(1342, "edges of {} overlap in {} at offset {}", wave.pin, sequence.sequence.state,
-                        number(offset));
+                        util::formatted(offset, "%.9g"));
         last = start + ramp;
       }
       if (last >= sequence.sequence.stop)
@@ -68,14 +63,14 @@ void checkSpacing(const DeckSetup& setup, const ConstraintSequence& sequence, co
 }
 
 std::string paramName(const std::string& pin, std::size_t edge, char end) {
-  return "t_" + lowerCase(pin) + "_" + std::to_string(edge) + end;
+  return "t_" + util::lowerCase(pin) + "_" + std::to_string(edge) + end;
 }
 
 // The time of a PWL corner: a parameter, moved by the offset on a shifted edge
 std::string cornerTime(const std::string& pin, std::size_t k, char end, const PinEdge& edge) {
   std::string name = paramName(pin, k, end);
   if (edge.shift == 0) return "{" + name + "}";
-  return "{" + name + " + (" + number(edge.shift) + ") * off_ps * 1e-12}";
+  return "{" + name + " + (" + util::formatted(edge.shift, "%.9g") + ") * off_ps * 1e-12}";
 }
 
 // edge count, shift and levels of every wave, which the points of one deck share
@@ -84,7 +79,7 @@ std::string shape(const Sequence& sequence) {
   for (const PinWave& wave : sequence.waves) {
     text += wave.pin + (wave.initialHigh ? "1" : "0");
     for (const PinEdge& edge : wave.edges)
-      text += (edge.high ? "+" : "-") + number(edge.shift) + (edge.tableRamp ? "t" : "f");
+      text += (edge.high ? "+" : "-") + util::formatted(edge.shift, "%.9g") + (edge.tableRamp ? "t" : "f");
     text += ";";
   }
   return text;
@@ -168,21 +163,21 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
   const PinEdge& response = waveOf(stimulus, stimulus.relatedPin).edges.at(std::size_t(sequence.responseEdge));
 
   std::map<std::string, std::string> values = {
-      {"output", lowerCase(cell.output)},
-      {"edge_time", number(response.time)},
-      {"edge_shift", number(response.shift)},
-      {"forced_from", number(stimulus.stop - 5e-12)},
-      {"target", number(newHigh ? vdd : 0.0)},
-      {"v_out", number((newHigh ? header.outputThresholdRise : header.outputThresholdFall) * vdd)},
+      {"output", util::lowerCase(cell.output)},
+      {"edge_time", util::formatted(response.time, "%.9g")},
+      {"edge_shift", util::formatted(response.shift, "%.9g")},
+      {"forced_from", util::formatted(stimulus.stop - 5e-12, "%.9g")},
+      {"target", util::formatted(newHigh ? vdd : 0.0, "%.9g")},
+      {"v_out", util::formatted((newHigh ? header.outputThresholdRise : header.outputThresholdFall) * vdd, "%.9g")},
       {"out_dir", newHigh ? "rise" : "fall"},
-      {"search_from", number(stimulus.checks.front().time)},
-      {"v_band", number((newHigh ? 1 - excursionLimit : excursionLimit) * vdd)},
-      {"limit", number(1 + pushOutLimit)},
-      {"band", number(excursionLimit * vdd)},
+      {"search_from", util::formatted(stimulus.checks.front().time, "%.9g")},
+      {"v_band", util::formatted((newHigh ? 1 - excursionLimit : excursionLimit) * vdd, "%.9g")},
+      {"limit", util::formatted(1 + pushOutLimit, "%.9g")},
+      {"band", util::formatted(excursionLimit * vdd, "%.9g")},
       {"extreme", high ? "min" : "max"},
-      {"excursion", high ? number(vdd) + " - q_extreme" : "q_extreme"},
-      {"window_from", number(sequence.windowFrom)},
-      {"window_to", number(stimulus.stop - 1e-12)}};
+      {"excursion", high ? util::formatted(vdd, "%.9g") + " - q_extreme" : "q_extreme"},
+      {"window_from", util::formatted(sequence.windowFrom, "%.9g")},
+      {"window_to", util::formatted(stimulus.stop - 1e-12, "%.9g")}};
 
   JudgeLines lines;
   switch (rule) {
@@ -215,7 +210,8 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
   // the offset is taken between the ramps' midpoints
   for (double threshold : {header.inputThresholdRise, header.inputThresholdFall})
     if (std::fabs(threshold - 0.5) > 1e-9)
-      report::error(1351, "constraint decks need 50% input thresholds, the library has {}", number(threshold));
+      report::error(1351, "constraint decks need 50% input thresholds, the library has {}",
+                    util::formatted(threshold, "%.9g"));
 
   std::string pointTemplate = deckTemplate(setup, "bisection.sp");
   std::string levelTemplate = deckTemplate(setup, "level.sp");
@@ -243,8 +239,10 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
       for (std::size_t k = 0; k < wave.edges.size(); ++k) {
         const PinEdge& edge = wave.edges[k];
         double ramp = edgeRamp(setup, sequence, wave.pin, edge, point);
-        alters += "alterparam " + paramName(wave.pin, k, 'a') + " = " + number(edge.time - ramp / 2) + "\n";
-        alters += "alterparam " + paramName(wave.pin, k, 'b') + " = " + number(edge.time + ramp / 2) + "\n";
+        alters +=
+            "alterparam " + paramName(wave.pin, k, 'a') + " = " + util::formatted(edge.time - ramp / 2, "%.9g") + "\n";
+        alters +=
+            "alterparam " + paramName(wave.pin, k, 'b') + " = " + util::formatted(edge.time + ramp / 2, "%.9g") + "\n";
       }
 
     JudgeLines judge = judgeLines(setup, cell, spec, sequence, rule);
@@ -253,7 +251,9 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
       const LevelCheck& check = sequence.sequence.checks[n];
       std::string quantity = "level_" + std::to_string(n);
       levels += spice::fillTemplate(levelTemplate,
-                                    {{"n", std::to_string(n)}, {"pin", lowerCase(check.pin)}, {"time", number(check.time)}},
+                                    {{"n", std::to_string(n)},
+                                     {"pin", util::lowerCase(check.pin)},
+                                     {"time", util::formatted(check.time, "%.9g")}},
                                     "level.sp");
       levels += "echo \"" + printedName(quantity, p, 0) + " = $&" + quantity + "\"\n";
       request.expected.push_back(printedName(quantity, p, 0));
@@ -272,12 +272,12 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
                                 {{"point", std::to_string(p)},
                                  {"label", label},
                                  {"alterparams", trimmed(alters)},
-                                 {"load", number(load)},
-                                 {"pass_ps", number(sequence.passOffset * 1e12)},
-                                 {"fail_ps", number(sequence.failOffset * 1e12)},
-                                 {"step", number(setup.timeStep)},
-                                 {"stop", number(sequence.sequence.stop)},
-                                 {"max_step", number(pointMaxStep(setup, cell, load))},
+                                 {"load", util::formatted(load, "%.9g")},
+                                 {"pass_ps", util::formatted(sequence.passOffset * 1e12, "%.9g")},
+                                 {"fail_ps", util::formatted(sequence.failOffset * 1e12, "%.9g")},
+                                 {"step", util::formatted(setup.timeStep, "%.9g")},
+                                 {"stop", util::formatted(sequence.sequence.stop, "%.9g")},
+                                 {"max_step", util::formatted(pointMaxStep(setup, cell, load), "%.9g")},
                                  {"measure", trimmed(judge.measure)},
                                  {"keep", judge.keep},
                                  {"levels", trimmed(levels)},
@@ -289,23 +289,23 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
   // PARAMETERS AND SOURCES
   // The deck is first parsed with these values, so they must give rising PWL
   // times: the first point at its passing bound.
-  std::string params = ".param off_ps = " + number(first.passOffset * 1e12) + "\n";
+  std::string params = ".param off_ps = " + util::formatted(first.passOffset * 1e12, "%.9g") + "\n";
   std::string sources;
   for (const PinWave& wave : first.sequence.waves) {
     double high = setup.vdd;
     double level = wave.initialHigh ? high : 0.0;
-    std::string corners = "0 " + number(level);
+    std::string corners = "0 " + util::formatted(level, "%.9g");
     for (std::size_t k = 0; k < wave.edges.size(); ++k) {
       const PinEdge& edge = wave.edges[k];
       double ramp = edgeRamp(setup, first, wave.pin, edge, points.front());
-      params += ".param " + paramName(wave.pin, k, 'a') + " = " + number(edge.time - ramp / 2) + " " +
-                paramName(wave.pin, k, 'b') + " = " + number(edge.time + ramp / 2) + "\n";
+      params += ".param " + paramName(wave.pin, k, 'a') + " = " + util::formatted(edge.time - ramp / 2, "%.9g") + " " +
+                paramName(wave.pin, k, 'b') + " = " + util::formatted(edge.time + ramp / 2, "%.9g") + "\n";
       double next = edge.high ? high : 0.0;
-      corners += " " + cornerTime(wave.pin, k, 'a', edge) + " " + number(level) + " " +
-                 cornerTime(wave.pin, k, 'b', edge) + " " + number(next);
+      corners += " " + cornerTime(wave.pin, k, 'a', edge) + " " + util::formatted(level, "%.9g") + " " +
+                 cornerTime(wave.pin, k, 'b', edge) + " " + util::formatted(next, "%.9g");
       level = next;
     }
-    sources += "v" + lowerCase(wave.pin) + " " + wave.pin + " 0 pwl(" + corners + ")\n";
+    sources += "v" + util::lowerCase(wave.pin) + " " + wave.pin + " 0 pwl(" + corners + ")\n";
   }
   std::string ports;
   for (const std::string& port : setup.ports) ports += (ports.empty() ? "" : " ") + port;
@@ -314,8 +314,8 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
                                      {{"title", setup.cell + " " + runName + " (" + ruleName(rule) + ")"},
                                       {"models", modelLine(setup)},
                                       {"netlist", setup.netlist},
-                                      {"temperature", number(setup.temperature)},
-                                      {"vdd", number(setup.vdd)},
+                                      {"temperature", util::formatted(setup.temperature, "%.9g")},
+                                      {"vdd", util::formatted(setup.vdd, "%.9g")},
                                       {"params", params},
                                       {"sources", sources},
                                       {"ports", ports},

@@ -8,16 +8,11 @@
 
 #include "spice/deck.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::charz {
 
 namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
 
 double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
   return edge.tableRamp ? rampOf(setup, slew, edge.high) : rampOf(setup, setup.fixedEdgeSlew, edge.high);
@@ -26,7 +21,7 @@ double edgeRamp(const DeckSetup& setup, double slew, const PinEdge& edge) {
 std::string pwl(const DeckSetup& setup, double slew, const Sequence& sequence, const PinWave& wave) {
   double high = setup.vdd;
   double level = wave.initialHigh ? high : 0.0;
-  std::string points = "0 " + number(level);
+  std::string points = "0 " + util::formatted(level, "%.6g");
   double last = 0;
   for (const PinEdge& edge : wave.edges) {
     double ramp = edgeRamp(setup, slew, edge);
@@ -34,8 +29,8 @@ std::string pwl(const DeckSetup& setup, double slew, const Sequence& sequence, c
     if (start <= last)
       report::error(1321, "edges of {} overlap in state {}", wave.pin, sequence.state);
     double next = edge.high ? high : 0.0;
-    points += " " + number(start) + " " + number(level) + " " + number(edge.time + ramp / 2) + " " +
-              number(next);
+    points += " " + util::formatted(start, "%.6g") + " " + util::formatted(level, "%.6g") + " " +
+              util::formatted(edge.time + ramp / 2, "%.6g") + " " + util::formatted(next, "%.6g");
     level = next;
     last = edge.time + ramp / 2;
   }
@@ -57,20 +52,22 @@ std::string eventMeasures(const DeckSetup& setup, double slew, const Sequence& s
     double second = event.rising ? header.slewUpperRise : header.slewLowerFall;
     std::map<std::string, std::string> values = {
         {"e", std::to_string(e)},
-        {"related", lowerCase(sequence.relatedPin)},
-        {"output", lowerCase(event.output)},
-        {"v_in", number((edge.high ? header.inputThresholdRise : header.inputThresholdFall) * setup.vdd)},
-        {"v_out", number((event.rising ? header.outputThresholdRise : header.outputThresholdFall) * setup.vdd)},
+        {"related", util::lowerCase(sequence.relatedPin)},
+        {"output", util::lowerCase(event.output)},
+        {"v_in",
+         util::formatted((edge.high ? header.inputThresholdRise : header.inputThresholdFall) * setup.vdd, "%.6g")},
+        {"v_out",
+         util::formatted((event.rising ? header.outputThresholdRise : header.outputThresholdFall) * setup.vdd, "%.6g")},
         {"in_dir", edge.high ? "rise" : "fall"},
         {"out_dir", event.rising ? "rise" : "fall"},
-        {"v_first", number(first * setup.vdd)},
-        {"v_second", number(second * setup.vdd)},
-        {"start", number(start)},
-        {"end", number(event.windowEnd)},
+        {"v_first", util::formatted(first * setup.vdd, "%.6g")},
+        {"v_second", util::formatted(second * setup.vdd, "%.6g")},
+        {"start", util::formatted(start, "%.6g")},
+        {"end", util::formatted(event.windowEnd, "%.6g")},
         // find at the very stop time of a transient is out of its interval
-        {"settled_at", number(event.windowEnd - 1e-12)},
-        {"quiet_from", number(start - 0.25e-9)},
-        {"quiet_to", number(start - 0.05e-9)}};
+        {"settled_at", util::formatted(event.windowEnd - 1e-12, "%.6g")},
+        {"quiet_from", util::formatted(start - 0.25e-9, "%.6g")},
+        {"quiet_to", util::formatted(start - 0.05e-9, "%.6g")}};
     if (timed) text += spice::fillTemplate(delayTemplate, values, "delay.sp");
     text += spice::fillTemplate(energyTemplate, values, "energy.sp");
   }
@@ -91,20 +88,15 @@ std::string capacitanceMeasures(const DeckSetup& setup, double slew, const Seque
   if (riseTo >= wave.edges[1].time - fallRamp / 2 - 20e-12 || fallTo >= sequence.stop)
     report::error(1323, "capacitance window of {} runs into the next edge or the stop", wave.pin);
   return spice::fillTemplate(linesTemplate,
-                             {{"pin", lowerCase(wave.pin)},
-                              {"rise_from", number(wave.edges[0].time - riseRamp / 2 - 20e-12)},
-                              {"rise_to", number(riseTo)},
-                              {"fall_from", number(wave.edges[1].time - fallRamp / 2 - 20e-12)},
-                              {"fall_to", number(fallTo)}},
+                             {{"pin", util::lowerCase(wave.pin)},
+                              {"rise_from", util::formatted(wave.edges[0].time - riseRamp / 2 - 20e-12, "%.6g")},
+                              {"rise_to", util::formatted(riseTo, "%.6g")},
+                              {"fall_from", util::formatted(wave.edges[1].time - fallRamp / 2 - 20e-12, "%.6g")},
+                              {"fall_to", util::formatted(fallTo, "%.6g")}},
                              "capacitance.sp");
 }
 
 }  // namespace
-
-std::string lowerCase(std::string text) {
-  for (char& c : text) c = char(std::tolower((unsigned char)c));
-  return text;
-}
 
 const PinWave& waveOf(const Sequence& sequence, const std::string& pin) {
   for (const PinWave& wave : sequence.waves)
@@ -128,7 +120,7 @@ std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::
     std::istringstream words(line);
     std::string keyword, name;
     words >> keyword >> name;
-    if (lowerCase(keyword) != ".subckt" || name != cell) continue;
+    if (util::lowerCase(keyword) != ".subckt" || name != cell) continue;
     std::vector<std::string> ports;
     for (std::string port; words >> port;) {
       if (port.find('=') != std::string::npos) break;
@@ -239,7 +231,8 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
       const Sequence& sequence = block.sequences[j];
       std::string alters;
       for (const PinWave& wave : sequence.waves)
-        alters += "alter @v" + lowerCase(wave.pin) + "[pwl] = [ " + pwl(setup, block.slew, sequence, wave) + " ]\n";
+        alters +=
+            "alter @v" + util::lowerCase(wave.pin) + "[pwl] = [ " + pwl(setup, block.slew, sequence, wave) + " ]\n";
 
       std::string measures;
       if (block.kind == BlockKind::Delay || block.kind == BlockKind::PinEnergy)
@@ -248,15 +241,16 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
       else if (block.kind == BlockKind::Capacitance)
         measures = capacitanceMeasures(setup, block.slew, sequence, measureTemplates[block.kind]);
       else
-        measures = spice::fillTemplate(measureTemplates[block.kind],
-                                       {{"from", number(0.9 * sequence.stop)}, {"to", number(sequence.stop)}},
-                                       "leakage.sp");
+        measures = spice::fillTemplate(
+            measureTemplates[block.kind],
+            {{"from", util::formatted(0.9 * sequence.stop, "%.6g")}, {"to", util::formatted(sequence.stop, "%.6g")}},
+            "leakage.sp");
       for (std::size_t n = 0; n < sequence.checks.size(); ++n) {
         const LevelCheck& check = sequence.checks[n];
         measures += spice::fillTemplate(levelTemplate,
                                         {{"n", std::to_string(n)},
-                                         {"pin", lowerCase(check.pin)},
-                                         {"time", number(check.time)}},
+                                         {"pin", util::lowerCase(check.pin)},
+                                         {"time", util::formatted(check.time, "%.6g")}},
                                         "level.sp");
       }
 
@@ -270,38 +264,40 @@ spice::RunRequest buildDeck(const DeckSetup& setup, const std::string& runName,
       if (!measures.empty() && measures.back() == '\n') measures.pop_back();
       if (!echoes.empty() && echoes.back() == '\n') echoes.pop_back();
 
-      body += spice::fillTemplate(blockTemplate,
-                                  {{"block", std::to_string(b)},
-                                   {"point", std::to_string(j)},
-                                   {"label", sequence.state + " slew " + number(block.slew) + " load " +
-                                                 number(block.loads[j])},
-                                   {"alters", alters},
-                                   {"load", number(block.loads[j])},
-                                   {"step", number(sequence.timeStep > 0 ? sequence.timeStep : setup.timeStep)},
-                                   {"stop", number(sequence.stop)},
-                                   {"max_step", number(sequence.maxStep)},
-                                   {"measures", measures},
-                                   {"echoes", echoes}},
-                                  "block.sp");
+      body += spice::fillTemplate(
+          blockTemplate,
+          {{"block", std::to_string(b)},
+           {"point", std::to_string(j)},
+           {"label", sequence.state + " slew " + util::formatted(block.slew, "%.6g") + " load " +
+                         util::formatted(block.loads[j], "%.6g")},
+           {"alters", alters},
+           {"load", util::formatted(block.loads[j], "%.6g")},
+           {"step", util::formatted(sequence.timeStep > 0 ? sequence.timeStep : setup.timeStep, "%.6g")},
+           {"stop", util::formatted(sequence.stop, "%.6g")},
+           {"max_step", util::formatted(sequence.maxStep, "%.6g")},
+           {"measures", measures},
+           {"echoes", echoes}},
+          "block.sp");
     }
   }
 
   std::string ports;
   for (const std::string& port : setup.ports) ports += (ports.empty() ? "" : " ") + port;
 
-  request.deck = spice::fillTemplate(deckTemplate(setup, "cell.sp"),
-                                     {{"title", setup.cell + " " + runName},
-                                       {"models", modelLine(setup)},
-                                      {"netlist", setup.netlist},
-                                      {"temperature", number(setup.temperature)},
-                                      {"vdd", number(setup.vdd)},
-                                      {"options", leakage ? "method=gear gmin=" + number(setup.leakageGmin) : ""},
-                                      {"sources", sources},
-                                      {"ports", ports},
-                                      {"cell", setup.cell},
-                                      {"load_node", setup.loadNode},
-                                      {"blocks", body}},
-                                     "cell.sp");
+  request.deck =
+      spice::fillTemplate(deckTemplate(setup, "cell.sp"),
+                          {{"title", setup.cell + " " + runName},
+                           {"models", modelLine(setup)},
+                           {"netlist", setup.netlist},
+                           {"temperature", util::formatted(setup.temperature, "%.6g")},
+                           {"vdd", util::formatted(setup.vdd, "%.6g")},
+                           {"options", leakage ? "method=gear gmin=" + util::formatted(setup.leakageGmin, "%.6g") : ""},
+                           {"sources", sources},
+                           {"ports", ports},
+                           {"cell", setup.cell},
+                           {"load_node", setup.loadNode},
+                           {"blocks", body}},
+                          "cell.sp");
   return request;
 }
 

@@ -63,9 +63,6 @@ const PinWave& waveOf(const Sequence& sequence, const std::string& pin);
 // text of a template of decks/charz
 std::string deckTemplate(const DeckSetup& setup, const std::string& name);
 
-// node names as ngspice prints them
-std::string lowerCase(std::string text);
-
 // full ramp of an edge of the given Liberty slew
 double rampOf(const DeckSetup& setup, double slew, bool rising);
 

@@ -16,6 +16,7 @@
 #include "parasitics/spef.hpp"
 #include "spice/netdeck.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::check {
 
@@ -42,12 +43,6 @@ ControlVerdict judgeControl(const std::vector<Comparison>& comparisons) {
 }
 
 namespace {
-
-std::string number(double value, const char* format) {
-  char text[48];
-  std::snprintf(text, sizeof text, format, value);
-  return text;
-}
 
 // case names of a folder's cases.tsv, in order, each once
 std::vector<std::string> caseNames(const std::string& folder) {
@@ -185,7 +180,6 @@ WiresResult runWires(const WiresOptions& options) {
   // COMPARISONS
   for (std::size_t k = 0; k < work.size(); ++k) {
     const NetWork& item = work[k];
-    if (item.judged) ++result.judgedNets;
     if (!outcomes[k].result) {
       result.failedReferences.push_back(item.caseName + " " + item.net.name + ": " + outcomes[k].error);
       continue;
@@ -220,15 +214,15 @@ WiresResult runWires(const WiresOptions& options) {
 std::string wiresFigures(const WiresResult& result) {
   std::string out;
   auto figure = [&](const std::string& name, const std::string& value) { out += name + " = " + value + "\n"; };
-  figure("ladder_elmore_ps", number(result.ladderElmore * 1e12, "%.12f"));
+  figure("ladder_elmore_ps", util::formatted(result.ladderElmore * 1e12, "%.12f"));
   figure("reference_runs", std::to_string(result.nets));
   figure("failed_references", std::to_string(result.failedReferences.size()));
   figure("elmore_control_items", std::to_string(result.elmoreControl.items));
   figure("elmore_control_misses", std::to_string(result.elmoreControl.misses));
   if (result.elmoreControl.worst >= 0) {
     const Comparison& worst = result.elmore[result.elmoreControl.worst];
-    figure("elmore_worst_error_ps", number(worst.error() * 1e12, "%.3f"));
-    figure("elmore_worst_error_pct", number(100 * worst.error() / worst.reference, "%.2f"));
+    figure("elmore_worst_error_ps", util::formatted(worst.error() * 1e12, "%.3f"));
+    figure("elmore_worst_error_pct", util::formatted(100 * worst.error() / worst.reference, "%.2f"));
   }
   return out;
 }
@@ -251,9 +245,11 @@ std::string wiresReport(const WiresResult& result) {
   }
   for (const std::string& key : order) {
     const Comparison& item = *worst[key];
-    out += key + "\t" + number(item.model * 1e12, "%.3f") + "\t" + number(item.reference * 1e12, "%.3f") + "\t" +
-           number(item.slew * 1e12, "%.0f") + "\t" + number(item.error() * 1e12, "%.3f") + "\t" +
-           number(delayBound(item.reference) * 1e12, "%.3f") + "\t" + (item.misses() ? "miss" : "meets") + "\n";
+    out += key + "\t" + util::formatted(item.model * 1e12, "%.3f") + "\t" +
+           util::formatted(item.reference * 1e12, "%.3f") + "\t" + util::formatted(item.slew * 1e12, "%.0f") + "\t" +
+           util::formatted(item.error() * 1e12, "%.3f") + "\t" +
+           util::formatted(delayBound(item.reference) * 1e12, "%.3f") + "\t" + (item.misses() ? "miss" : "meets") +
+           "\n";
   }
   for (const std::string& failure : result.failedReferences) out += "failed reference: " + failure + "\n";
   return out;
@@ -265,9 +261,12 @@ std::string stepTable(const WiresResult& result) {
     // a sink of a lumped net has no reference delay to divide by
     bool delayed = point.stepDelay > 0;
     out += point.caseName + "\t" + point.net + "\t" + point.pin + "\t" +
-           (!delayed ? "none" : point.onMesh ? "mesh" : "tree") + "\t" + number(point.elmore * 1e12 + 0.0, "%.4f") +
-           "\t" + number(point.stepDelay * 1e12, "%.4f") + "\t" +
-           (delayed ? number(100 * (point.elmore - point.stepDelay) / point.stepDelay, "%.3f") : "-") + "\n";
+           (!delayed       ? "none"
+            : point.onMesh ? "mesh"
+                           : "tree") +
+           "\t" + util::formatted(point.elmore * 1e12 + 0.0, "%.4f") + "\t" +
+           util::formatted(point.stepDelay * 1e12, "%.4f") + "\t" +
+           (delayed ? util::formatted(100 * (point.elmore - point.stepDelay) / point.stepDelay, "%.3f") : "-") + "\n";
   }
   return out;
 }

@@ -67,7 +67,6 @@ struct StepPoint {
 struct WiresResult {
   double ladderElmore = 0;  // seconds, at the far node of the ladder
   int nets = 0;             // reference runs asked for
-  int judgedNets = 0;
   std::vector<std::string> failedReferences;  // one message per rejected run
   std::vector<Comparison> elmore;             // Elmore as the 50% delay, judged nets only
   ControlVerdict elmoreControl;

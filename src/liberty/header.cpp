@@ -9,25 +9,14 @@
 
 #include "liberty/reader.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::liberty {
 
 namespace {
 
-std::string trim(const std::string& text) {
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return char(std::tolower(c)); });
-  return text;
-}
-
 std::optional<double> numberOf(const std::string& text) {
-  std::string value = trim(text);
+  std::string value = util::trim(text);
   char* end = nullptr;
   double number = std::strtod(value.c_str(), &end);
   if (value.empty() || *end != '\0' || !std::isfinite(number)) return std::nullopt;
@@ -39,7 +28,7 @@ std::optional<double> unitScaleOf(const std::string& unit, const std::string& ba
       {"", 1.0}, {"M", 1e6}, {"k", 1e3}, {"m", 1e-3},
       {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
 
-  std::string text = trim(unit);
+  std::string text = util::trim(unit);
   char* end = nullptr;
   double count = std::strtod(text.c_str(), &end);
   std::string name(end);
@@ -53,8 +42,8 @@ std::optional<double> unitScaleOf(const std::string& unit, const std::string& ba
 
 std::optional<double> capacitanceUnitScaleOf(double value, const std::string& name) {
   if (!std::isfinite(value) || value <= 0) return std::nullopt;
-  if (lower(name) == "ff") return value * 1e-15;
-  if (lower(name) == "pf") return value * 1e-12;
+  if (util::lowerCase(name) == "ff") return value * 1e-15;
+  if (util::lowerCase(name) == "pf") return value * 1e-12;
   return std::nullopt;
 }
 
@@ -66,7 +55,7 @@ const Attribute& simpleAttribute(const Group& group, const std::string& name) {
                       name);
   const Attribute* found = group.find(name);
   if (!found) report::fileError(1651, group.source, group.line, "missing {} attribute {}", group.type, name);
-  if (trim(found->value).empty())
+  if (util::trim(found->value).empty())
     report::fileError(1652, group.source, found->line, "cannot parse {}, whose value is empty", name);
   return *found;
 }
@@ -89,7 +78,7 @@ class HeaderReader {
                         load->arguments.size());
 
     std::optional<double> count = numberOf(load->arguments[0]);
-    header.capacitanceUnit = lower(trim(load->arguments[1]));
+    header.capacitanceUnit = util::lowerCase(util::trim(load->arguments[1]));
     std::optional<double> scale = count ? capacitanceUnitScaleOf(*count, header.capacitanceUnit) : std::nullopt;
     if (!scale)
       report::fileError(1662, source(), load->line, "{} ({}, {}) is not a positive count of ff or pf", name,
@@ -148,7 +137,7 @@ class HeaderReader {
 
   double unit(const std::string& name, const std::string& base, std::string& text) const {
     const Attribute& attribute = simpleAttribute(library_, name);
-    text = trim(attribute.value);
+    text = util::trim(attribute.value);
     std::optional<double> scale = unitScaleOf(text, base);
     if (!scale)
       report::fileError(1657, source(), attribute.line, "{} '{}' is not a positive count of a unit in {}", name,
@@ -171,7 +160,7 @@ class HeaderReader {
 
 double unitScale(const std::string& unit, const std::string& base) {
   std::optional<double> scale = unitScaleOf(unit, base);
-  if (!scale) report::error(1663, "unit '{}' is not a positive count of a unit in {}", trim(unit), base);
+  if (!scale) report::error(1663, "unit '{}' is not a positive count of a unit in {}", util::trim(unit), base);
   return *scale;
 }
 
@@ -192,12 +181,12 @@ double capacitiveLoadScale(const Group& library) {
 }
 
 std::string libraryAttribute(const std::string& libertyPath, const std::string& name) {
-  return trim(simpleAttribute(readLibertyHeader(libertyPath), name).value);
+  return util::trim(simpleAttribute(readLibertyHeader(libertyPath), name).value);
 }
 
 std::string cellAttribute(const std::string& libertyPath, const std::string& cell, const std::string& name) {
   Group library = readLibertyCell(libertyPath, cell);
-  return trim(simpleAttribute(library.child("cell", cell), name).value);
+  return util::trim(simpleAttribute(library.child("cell", cell), name).value);
 }
 
 }  // namespace wwd::liberty

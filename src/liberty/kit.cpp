@@ -8,6 +8,7 @@
 #include "liberty/header.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::liberty {
 
@@ -44,12 +45,6 @@ std::string withoutComments(std::string text) {
     }
   }
   return text;
-}
-
-std::string trimmed(const std::string& text) {
-  std::size_t first = text.find_first_not_of(" \t\r\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
 }
 
 }  // namespace
@@ -124,7 +119,7 @@ std::vector<std::string> kitVerilogPorts(const Kit& kit, const std::string& cell
     std::vector<std::string> ports;
     for (std::size_t start = open + 1; start <= close;) {
       std::size_t end = std::min(text.find(',', start), close);
-      std::string port = trimmed(text.substr(start, end - start));
+      std::string port = util::trim(text.substr(start, end - start));
       bool plain = !port.empty() && !std::isdigit(static_cast<unsigned char>(port[0])) && port[0] != '$';
       for (char c : port) plain = plain && identifierCharacter(c);
       if (!plain)

@@ -31,7 +31,6 @@ class Expansion {
   Expansion& operator=(const Expansion&) = delete;
 
   Eigen::VectorXd solve(const Eigen::VectorXd& rightSide) const;
-  Factor factor() const { return factor_; }
 
  private:
   struct Solvers;

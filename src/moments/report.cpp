@@ -1,17 +1,12 @@
 #include "moments/report.hpp"
 
 #include <algorithm>
-#include <cstdio>
+
+#include "util/text.hpp"
 
 namespace wwd::moments {
 
 namespace {
-
-std::string number(double value, const char* format = "%.9g") {
-  char text[40];
-  std::snprintf(text, sizeof text, format, value);
-  return text;
-}
 
 std::string factorText(Factor factor, const std::string& matrix) {
   return factor == Factor::LDLT ? "LDL' (SimplicialLDLT, AMD) of " + matrix + " without the driver node"
@@ -35,11 +30,12 @@ std::string heading(const NetMoments& moments, const std::string& loads) {
                     loads + "\n";
   if (moments.singular) {
     out += " About 0: " + factorText(moments.factor, "the charge-balanced G") + "\n";
-    out += " About s0 = " + number(moments.s0) + " 1/s: " + factorText(moments.factorS0, "G + s0 C") + "\n";
+    out += " About s0 = " + util::formatted(moments.s0, "%.9g") + " 1/s: " + factorText(moments.factorS0, "G + s0 C") +
+           "\n";
   } else {
     out += " About 0: " + factorText(moments.factor, "G") + "\n";
   }
-  out += moments.scaled ? " Time scale: " + number(moments.tau) + " s (total R times total C)\n"
+  out += moments.scaled ? " Time scale: " + util::formatted(moments.tau, "%.9g") + " s (total R times total C)\n"
                         : " Time scale: none, the net has no resistance or no capacitance\n";
   return out;
 }
@@ -51,7 +47,7 @@ std::string momentsReport(const NetMoments& moments, const std::string& loads, i
   auto list = [&](const std::string& title, const std::vector<double>& terms, int from) {
     out += title + "\n";
     for (int k = from; k <= order && k < static_cast<int>(terms.size()); ++k)
-      out += "  " + padded(std::to_string(k), 3) + number(terms[k], "%.12g") + "\n";
+      out += "  " + padded(std::to_string(k), 3) + util::formatted(terms[k], "%.12g") + "\n";
   };
   for (const SinkMoments& sink : moments.sinks) {
     list(" Sink " + sink.pin + " (" + shape(sink) + "), m(k) about 0 in s^k", sink.about0, 0);
@@ -67,7 +63,7 @@ std::string elmoreReport(const NetMoments& moments, const std::string& loads) {
   std::size_t width = pinWidth(moments);
   out += " " + padded("Sink", width) + "  Elmore (ps)  Path\n";
   for (const SinkMoments& sink : moments.sinks)
-    out += " " + padded(sink.pin, width) + "  " + padded(number(sink.elmore() * 1e12, "%.6f"), 11) + "  " +
+    out += " " + padded(sink.pin, width) + "  " + padded(util::formatted(sink.elmore() * 1e12, "%.6f"), 11) + "  " +
            shape(sink) + "\n";
   return out;
 }

@@ -3,17 +3,13 @@
 #include <cstdio>
 #include <numeric>
 
+#include "util/text.hpp"
+
 namespace wwd::parasitics {
 
 namespace {
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
-
-std::string femtofarads(double farads) { return number(farads * 1e15) + " fF"; }
+std::string femtofarads(double farads) { return util::formatted(farads * 1e15, "%.6g") + " fF"; }
 
 }  // namespace
 
@@ -35,10 +31,11 @@ std::string netReport(const Net& net, const PinCapacitances* library) {
   line(" Shape: " + shape);
   line(" Nodes: " + std::to_string(net.read.nodes) + " read, " + std::to_string(net.nodes()) + " stamped, " +
        std::to_string(net.mergedNodes) + " merged below 1 mohm");
-  line(" Resistors: " + std::to_string(net.read.resistors) + " read, total " + number(net.read.resistance) + " ohm");
+  line(" Resistors: " + std::to_string(net.read.resistors) + " read, total " +
+       util::formatted(net.read.resistance, "%.6g") + " ohm");
   line(" Ground capacitance: " + femtofarads(net.read.ground));
   line(" Coupling to other nets: " + femtofarads(net.read.coupling) +
-       ", grounded with k = " + number(net.couplingFactor));
+       ", grounded with k = " + util::formatted(net.couplingFactor, "%.6g"));
   line(" Same-net coupling: " + femtofarads(net.read.sameNet));
   line(" Total capacitance: " + femtofarads(net.read.ground + net.read.coupling + net.read.sameNet));
   line(" Stamped: " + femtofarads(stampedGround) + " to ground, " + femtofarads(stampedCoupling) + " between nodes");

@@ -9,6 +9,7 @@
 
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::spice {
 
@@ -58,11 +59,6 @@ std::string sha256Hex(const std::string& data) {
 
 namespace {
 
-std::string lower(std::string word) {
-  for (char& c : word) c = char(std::tolower((unsigned char)c));
-  return word;
-}
-
 // Reads a bare or quoted word at position, moving position past it
 std::string nextWord(const std::string& line, std::size_t& position) {
   while (position < line.size() && std::isspace((unsigned char)line[position])) ++position;
@@ -92,7 +88,7 @@ std::vector<fs::path> includedFiles(const std::string& text, const fs::path& bas
 
   while (std::getline(lines, line)) {
     std::size_t position = 0;
-    std::string command = lower(nextWord(line, position));
+    std::string command = util::lowerCase(nextWord(line, position));
     if (command != ".include" && command != ".inc" && command != ".lib") continue;
 
     std::string name = nextWord(line, position);

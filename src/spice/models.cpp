@@ -9,6 +9,7 @@
 
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::spice {
 
@@ -17,11 +18,6 @@ namespace fs = std::filesystem;
 namespace {
 
 // LINES AND WORDS
-
-std::string lower(std::string word) {
-  for (char& c : word) c = char(std::tolower((unsigned char)c));
-  return word;
-}
 
 // a folder opens as an empty stream, so it is refused first
 std::vector<std::string> readLines(const fs::path& file, const std::string& role) {
@@ -77,7 +73,7 @@ std::vector<std::string> wordsOf(const std::string& line) {
 
 std::string firstWord(const std::string& line) {
   std::vector<std::string> words = wordsOf(line);
-  return words.empty() ? std::string() : lower(words.front());
+  return words.empty() ? std::string() : util::lowerCase(words.front());
 }
 
 std::string placeOf(const fs::path& file, std::size_t index) {
@@ -96,7 +92,7 @@ std::string calledName(const std::string& statement, const fs::path& file, std::
   std::vector<std::string> words = wordsOf(statement);
   std::size_t stop = words.size();
   for (std::size_t k = 1; k < words.size(); ++k) {
-    if (lower(words[k]) == "params:") {
+    if (util::lowerCase(words[k]) == "params:") {
       stop = k;
       break;
     }
@@ -106,7 +102,7 @@ std::string calledName(const std::string& statement, const fs::path& file, std::
     }
   }
   if (stop < 2) report::fileError(1141, file.string(), int(index + 1), "X line names no subcircuit");
-  return lower(words[stop - 1]);
+  return util::lowerCase(words[stop - 1]);
 }
 
 // The lines start at line offset + 1 of file
@@ -129,11 +125,11 @@ Calls scanCalls(const std::vector<std::string>& lines, const fs::path& file, std
   for (const auto& [statement, index] : statements) {
     std::vector<std::string> words = wordsOf(statement);
     if (words.empty()) continue;
-    std::string command = lower(words.front());
+    std::string command = util::lowerCase(words.front());
 
     if (command == ".subckt") {
       if (words.size() < 2) report::fileError(1143, file.string(), int(index + 1), ".subckt without a name");
-      calls.defined.insert(lower(words[1]));
+      calls.defined.insert(util::lowerCase(words[1]));
       open.push_back(index);
     } else if (command == ".ends") {
       if (open.empty()) report::fileError(1144, file.string(), int(index + 1), ".ends without a .subckt");
@@ -195,7 +191,7 @@ class LibraryReader {
   std::vector<Statement> statements;
 
   void readSection(const fs::path& file, const std::string& section, const std::string& from) {
-    std::string key = fs::weakly_canonical(file).string() + " section " + lower(section);
+    std::string key = fs::weakly_canonical(file).string() + " section " + util::lowerCase(section);
     std::vector<std::string> lines = enter(file, key, from);
 
     // Every section of the file must close, not only the one we read
@@ -207,7 +203,7 @@ class LibraryReader {
     for (std::size_t i = 0; i < lines.size(); ++i) {
       std::vector<std::string> words = wordsOf(lines[i]);
       if (words.empty()) continue;
-      std::string command = lower(words.front());
+      std::string command = util::lowerCase(words.front());
 
       if (command == ".lib" && words.size() == 2) {
         if (isOpen)
@@ -216,7 +212,7 @@ class LibraryReader {
         isOpen = true;
         openName = words[1];
         openIndex = i;
-        if (lower(openName) == lower(section) && !found) {
+        if (util::lowerCase(openName) == util::lowerCase(section) && !found) {
           found = true;
           begin = i + 1;
           end = lines.size();
@@ -272,7 +268,7 @@ class LibraryReader {
 
       std::vector<std::string> words = wordsOf(line);
       if (words.empty()) continue;
-      std::string command = lower(words.front());
+      std::string command = util::lowerCase(words.front());
       std::string from = ", included from " + placeOf(file, i);
 
       if (command == ".subckt") {
@@ -296,7 +292,7 @@ class LibraryReader {
         statements[current].lines.push_back(line);
       } else if (command == ".model") {
         if (words.size() < 2) report::fileError(1158, file.string(), int(i + 1), ".model without a name");
-        current = add(Kind::Model, lower(words[1]), file, i);
+        current = add(Kind::Model, util::lowerCase(words[1]), file, i);
         statements[current].lines.push_back(line);
       }
     }
@@ -329,7 +325,7 @@ class LibraryReader {
         report::fileError(1160, file.string(), int(i + 1), "{} inside .subckt {}", command, words[1]);
 
       if (depth == 0) {
-        std::size_t index = add(Kind::Subckt, lower(words[1]), file, first);
+        std::size_t index = add(Kind::Subckt, util::lowerCase(words[1]), file, first);
         statements[index].lines.assign(lines.begin() + long(first), lines.begin() + long(i) + 1);
         return i;
       }
@@ -371,8 +367,8 @@ std::string reducedModels(const std::string& modelLibrary, const std::string& se
   std::string where = " section " + section + " of " + modelLibrary;
   std::deque<std::string> pending;
   for (const std::string& device : devices) {
-    if (!subckts.count(lower(device))) report::error(1162, "device {} is not defined in{}", device, where);
-    pending.push_back(lower(device));
+    if (!subckts.count(util::lowerCase(device))) report::error(1162, "device {} is not defined in{}", device, where);
+    pending.push_back(util::lowerCase(device));
   }
 
   std::set<std::string> words;

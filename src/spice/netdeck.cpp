@@ -13,6 +13,7 @@
 #include "spice/deck.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::spice {
 
@@ -28,24 +29,6 @@ namespace {
 // zero bound and follows its driver, so its stop is 1.25 ramps.
 const double kStopMargin = 1.25;
 const double kStepsPerWindow = 300;   // maximum step is (ramp + bound) / 300
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string lowerCase(std::string text) {
-  for (char& c : text) c = char(std::tolower((unsigned char)c));
-  return text;
-}
-
-std::string trim(const std::string& text) {
-  std::size_t start = text.find_first_not_of(" \t\r");
-  if (start == std::string::npos) return {};
-  std::size_t end = text.find_last_not_of(" \t\r");
-  return text.substr(start, end - start + 1);
-}
 
 std::vector<std::string> words(const std::string& text) {
   std::istringstream in(text);
@@ -83,7 +66,7 @@ std::optional<double> spiceNumber(const std::string& text) {
   }
   double value = std::strtod(text.substr(0, at).c_str(), nullptr);
 
-  std::string rest = lowerCase(text.substr(at));
+  std::string rest = util::lowerCase(text.substr(at));
   double scale = 1;
   if (rest.rfind("meg", 0) == 0) {
     scale = 1e6;
@@ -111,9 +94,9 @@ std::optional<double> spiceNumber(const std::string& text) {
 // a number, or {k*NUMBER} at the given coupling factor
 std::optional<double> elementValue(const std::string& text, double couplingFactor) {
   if (text.size() < 2 || text.front() != '{' || text.back() != '}') return spiceNumber(text);
-  std::string inner = lowerCase(trim(text.substr(1, text.size() - 2)));
+  std::string inner = util::lowerCase(util::trim(text.substr(1, text.size() - 2)));
   if (inner.rfind("k*", 0) != 0) return std::nullopt;
-  std::optional<double> value = spiceNumber(trim(inner.substr(2)));
+  std::optional<double> value = spiceNumber(util::trim(inner.substr(2)));
   if (!value) return std::nullopt;
   return couplingFactor * *value;
 }
@@ -213,14 +196,14 @@ double timeConstantBound(const NetReferenceSetup& setup, const NetSubcircuit& su
 double NetSubcircuit::widestPath(const std::string& port) const {
   std::map<std::string, std::vector<std::pair<std::string, double>>> links;
   for (const Branch& branch : branches) {
-    links[lowerCase(branch.from)].push_back({lowerCase(branch.to), branch.ohms});
-    links[lowerCase(branch.to)].push_back({lowerCase(branch.from), branch.ohms});
+    links[util::lowerCase(branch.from)].push_back({util::lowerCase(branch.to), branch.ohms});
+    links[util::lowerCase(branch.to)].push_back({util::lowerCase(branch.from), branch.ohms});
   }
 
   // Dijkstra from the port
   std::map<std::string, double> least;
-  std::set<std::pair<double, std::string>> open{{0.0, lowerCase(port)}};
-  least[lowerCase(port)] = 0;
+  std::set<std::pair<double, std::string>> open{{0.0, util::lowerCase(port)}};
+  least[util::lowerCase(port)] = 0;
   double widest = 0;
   while (!open.empty()) {
     auto [distance, node] = *open.begin();
@@ -248,11 +231,11 @@ NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subc
   for (std::string line; std::getline(in, line);) lines.push_back(line);
 
   // .subckt line and the * pins: line above it
-  std::string wanted = lowerCase(subcircuit);
+  std::string wanted = util::lowerCase(subcircuit);
   std::size_t definition = lines.size();
   for (std::size_t i = 0; i < lines.size(); ++i) {
     std::vector<std::string> tokens = words(lines[i]);
-    if (tokens.size() < 2 || lowerCase(tokens[0]) != ".subckt" || lowerCase(tokens[1]) != wanted) continue;
+    if (tokens.size() < 2 || util::lowerCase(tokens[0]) != ".subckt" || util::lowerCase(tokens[1]) != wanted) continue;
     if (definition != lines.size())
       report::fileError(1246, file, int(i + 1), "subcircuit {} is defined again, first at line {}", subcircuit,
                         definition + 1);
@@ -264,17 +247,17 @@ NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subc
   NetSubcircuit result;
   std::vector<std::string> tokens = words(lines[definition]);
   for (std::size_t t = 2; t < tokens.size(); ++t) {
-    std::string token = lowerCase(tokens[t]);
+    std::string token = util::lowerCase(tokens[t]);
     if (token.rfind("k=", 0) == 0) result.couplingParameter = true;
     if (token.find('=') == std::string::npos && token != "params:") result.ports.push_back(tokens[t]);
   }
 
   std::size_t above = definition;
-  while (above > 0 && trim(lines[above - 1]).empty()) --above;
-  std::string pinsLine = above > 0 ? trim(lines[above - 1]) : std::string();
+  while (above > 0 && util::trim(lines[above - 1]).empty()) --above;
+  std::string pinsLine = above > 0 ? util::trim(lines[above - 1]) : std::string();
   std::size_t colon = pinsLine.find(':');
   if (pinsLine.empty() || pinsLine[0] != '*' || colon == std::string::npos ||
-      lowerCase(trim(pinsLine.substr(1, colon - 1))) != "pins")
+      util::lowerCase(util::trim(pinsLine.substr(1, colon - 1))) != "pins")
     report::fileError(1222, file, definitionLine, "subcircuit {} has no * pins: line above it", subcircuit);
   result.pins = words(pinsLine.substr(colon + 1));
   if (result.pins.size() != result.ports.size())
@@ -284,10 +267,10 @@ NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subc
   // ELEMENTS
   for (std::size_t i = definition + 1; i < lines.size(); ++i) {
     int lineNumber = int(i + 1);
-    std::string line = trim(lines[i]);
+    std::string line = util::trim(lines[i]);
     if (line.empty() || line[0] == '*') continue;
     std::vector<std::string> fields = words(line);
-    std::string kind = lowerCase(fields[0]);
+    std::string kind = util::lowerCase(fields[0]);
     if (kind == ".ends") return result;
     if (kind[0] == '.' || kind[0] == '+' || fields.size() != 4)
       report::fileError(1237, file, lineNumber, "'{}' is not an element line of name, two nodes and a value", line);
@@ -361,22 +344,21 @@ RunRequest netReferenceRequest(const NetReferenceSetup& setup) {
   std::string loads;
   std::string measures;
   for (std::size_t sink = 0; sink < setup.sinkPins.size(); ++sink) {
-    std::map<std::string, std::string> values = {
-        {"sink", std::to_string(sink)},
-        {"pin", setup.sinkPins[sink]},
-        {"port", std::to_string(portOf(subcircuit, setup.sinkPins[sink]))},
-        {"driver", driver},
-        {"rise_load", number(setup.riseLoads[sink])},
-        {"fall_load", number(setup.fallLoads[sink])},
-        {"driver_rise", number(header.outputThresholdRise)},
-        {"driver_fall", number(header.outputThresholdFall)},
-        {"sink_rise", number(header.inputThresholdRise)},
-        {"sink_fall", number(header.inputThresholdFall)},
-        {"lower_rise", number(header.slewLowerRise)},
-        {"upper_rise", number(header.slewUpperRise)},
-        {"lower_fall", number(header.slewLowerFall)},
-        {"upper_fall", number(header.slewUpperFall)},
-        {"derate", number(header.slewDerate)}};
+    std::map<std::string, std::string> values = {{"sink", std::to_string(sink)},
+                                                 {"pin", setup.sinkPins[sink]},
+                                                 {"port", std::to_string(portOf(subcircuit, setup.sinkPins[sink]))},
+                                                 {"driver", driver},
+                                                 {"rise_load", util::formatted(setup.riseLoads[sink], "%.9g")},
+                                                 {"fall_load", util::formatted(setup.fallLoads[sink], "%.9g")},
+                                                 {"driver_rise", util::formatted(header.outputThresholdRise, "%.9g")},
+                                                 {"driver_fall", util::formatted(header.outputThresholdFall, "%.9g")},
+                                                 {"sink_rise", util::formatted(header.inputThresholdRise, "%.9g")},
+                                                 {"sink_fall", util::formatted(header.inputThresholdFall, "%.9g")},
+                                                 {"lower_rise", util::formatted(header.slewLowerRise, "%.9g")},
+                                                 {"upper_rise", util::formatted(header.slewUpperRise, "%.9g")},
+                                                 {"lower_fall", util::formatted(header.slewLowerFall, "%.9g")},
+                                                 {"upper_fall", util::formatted(header.slewUpperFall, "%.9g")},
+                                                 {"derate", util::formatted(header.slewDerate, "%.9g")}};
     loads += fillTemplate(loadTemplate, values, "sink_load.sp");
     measures += fillTemplate(measureTemplate, values, "sink_measure.sp");
     for (const char* quantity : {"rise_delay_", "rise_slew_", "fall_delay_", "fall_slew_"})
@@ -388,30 +370,31 @@ RunRequest netReferenceRequest(const NetReferenceSetup& setup) {
   // SLEWS
   std::string slews, riseRamps, fallRamps, stops, maxSteps;
   for (const SlewWindow& window : windows) {
-    slews += " " + number(window.slew);
-    riseRamps += " " + number(window.riseRamp);
-    fallRamps += " " + number(window.fallRamp);
-    stops += " " + number(window.stop);
-    maxSteps += " " + number(window.maxStep);
+    slews += " " + util::formatted(window.slew, "%.9g");
+    riseRamps += " " + util::formatted(window.riseRamp, "%.9g");
+    fallRamps += " " + util::formatted(window.fallRamp, "%.9g");
+    stops += " " + util::formatted(window.stop, "%.9g");
+    maxSteps += " " + util::formatted(window.maxStep, "%.9g");
   }
 
-  request.deck = fillTemplate(readTemplate((folder / "net.sp").string()),
-                              {{"name", setup.name},
-                               {"netlist", fs::absolute(setup.netlist).lexically_normal().string()},
-                               {"subcircuit", setup.subcircuit},
-                               {"parameters", subcircuit.couplingParameter ? " k=" + number(setup.couplingFactor) : ""},
-                               {"driver", driver},
-                               {"rise_ports", risePorts},
-                               {"fall_ports", fallPorts},
-                               {"loads", loads},
-                               {"step_ramp", number(kStepRamp)},
-                               {"slews", trim(slews)},
-                               {"rise_ramps", trim(riseRamps)},
-                               {"fall_ramps", trim(fallRamps)},
-                               {"stops", trim(stops)},
-                               {"max_steps", trim(maxSteps)},
-                               {"measures", measures}},
-                              "net.sp");
+  request.deck = fillTemplate(
+      readTemplate((folder / "net.sp").string()),
+      {{"name", setup.name},
+       {"netlist", fs::absolute(setup.netlist).lexically_normal().string()},
+       {"subcircuit", setup.subcircuit},
+       {"parameters", subcircuit.couplingParameter ? " k=" + util::formatted(setup.couplingFactor, "%.9g") : ""},
+       {"driver", driver},
+       {"rise_ports", risePorts},
+       {"fall_ports", fallPorts},
+       {"loads", loads},
+       {"step_ramp", util::formatted(kStepRamp, "%.9g")},
+       {"slews", util::trim(slews)},
+       {"rise_ramps", util::trim(riseRamps)},
+       {"fall_ramps", util::trim(fallRamps)},
+       {"stops", util::trim(stops)},
+       {"max_steps", util::trim(maxSteps)},
+       {"measures", measures}},
+      "net.sp");
   return request;
 }
 
@@ -433,8 +416,9 @@ NetReference parseNetReference(const NetReferenceSetup& setup, const RunResult& 
   // the slews come back in the order they were run
   const std::vector<double>& slews = column("slew");
   for (std::size_t i = 0; i < count; ++i)
-    if (slews[i] != std::strtod(number(setup.slews[i]).c_str(), nullptr))
-      report::error(1245, "run {}: slew {} was run as {}", result.name, number(setup.slews[i]), slews[i]);
+    if (slews[i] != std::strtod(util::formatted(setup.slews[i], "%.9g").c_str(), nullptr))
+      report::error(1245, "run {}: slew {} was run as {}", result.name, util::formatted(setup.slews[i], "%.9g"),
+                    slews[i]);
 
   NetReference reference;
   reference.name = setup.name;

@@ -10,8 +10,8 @@
 #include <atomic>
 #include <cerrno>
 #include <chrono>
-#include <cstdio>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <optional>
@@ -21,6 +21,7 @@
 #include "spice/cache.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::spice {
 
@@ -133,13 +134,6 @@ std::string readVersion(const std::string& ngspice) {
 
 // OUTPUT CHECK
 
-std::string trim(const std::string& text) {
-  std::size_t start = text.find_first_not_of(" \t\r");
-  if (start == std::string::npos) return {};
-  std::size_t end = text.find_last_not_of(" \t\r");
-  return text.substr(start, end - start + 1);
-}
-
 // source names the output in messages: its file, or "output of run NAME"
 RunResult checkOutput(const RunRequest& request, const std::string& output, const std::string& source) {
   if (request.expected.empty())
@@ -173,7 +167,7 @@ RunResult checkOutput(const RunRequest& request, const std::string& output, cons
     auto slot = result.values.find(line.substr(start, nameEnd - start));
     if (slot == result.values.end()) continue;
 
-    std::string value = trim(line.substr(equals + 1));
+    std::string value = util::trim(line.substr(equals + 1));
     if (value.empty()) report::fileError(1189, source, lineNumber, "{} has no value in '{}'", slot->first, line);
     char* stop = nullptr;
     double number = std::strtod(value.c_str(), &stop);
