@@ -17,8 +17,9 @@ without the characterisation.
      - Contents
      - Message numbers
    * - src/util
-     - the reporter of numbered messages, the atomic file write and the
-       whole-file read
+     - the reporter of numbered messages, the atomic file write, the
+       whole-file read, and the text helpers (trim, lower case and printf
+       formatting)
      - 1000 to 1099
    * - src/spice
      - deck templates, the reference runner and its cache, the reduced model

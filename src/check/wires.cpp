@@ -77,22 +77,6 @@ std::vector<std::string> caseNames(const std::string& folder) {
   return names;
 }
 
-// the subcircuit whose pin line starts with the driver pin
-std::string subcircuitOf(const std::string& netlist, const std::string& driverPin) {
-  std::ifstream in(netlist);
-  if (!in) report::error(1964, "no reference netlist {}", netlist);
-  std::string line;
-  bool next = false;
-  while (std::getline(in, line)) {
-    std::stringstream words(line);
-    std::string first, second, third;
-    words >> first >> second >> third;
-    if (next && (first == ".subckt" || first == ".SUBCKT")) return second;
-    next = first == "*" && second == "pins:" && third == driverPin;
-  }
-  report::error(1965, "reference netlist {} has no subcircuit driven from pin {}", netlist, driverPin);
-}
-
 struct NetWork {
   std::string caseName;
   bool judged = true;
@@ -154,7 +138,7 @@ WiresResult runWires(const WiresOptions& options) {
         spice::NetReferenceSetup& setup = item.setup;
         setup.name = "wires_" + name + "_" + std::to_string(work.size());
         setup.netlist = netlist;
-        setup.subcircuit = subcircuitOf(netlist, net.driverPin);
+        setup.subcircuit = spice::subcircuitDrivenBy(netlist, net.driverPin);
         setup.driverPin = net.driverPin;
         for (const parasitics::Sink& sink : net.sinks) setup.sinkPins.push_back(sink.pin);
         // the netlists of cases with *L already hold their loads

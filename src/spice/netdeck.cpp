@@ -220,15 +220,52 @@ double NetSubcircuit::widestPath(const std::string& port) const {
   return widest;
 }
 
-NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subcircuit, double couplingFactor) {
+namespace {
+
+std::vector<std::string> netlistLines(const fs::path& netlist) {
   if (!fs::is_regular_file(netlist))
     report::error(1220, "reference netlist {} is missing or not a file", netlist.string());
-  std::string file = netlist.string();
-  std::string text = util::readFile(file, "reference netlist");
-
   std::vector<std::string> lines;
-  std::istringstream in(text);
+  std::istringstream in(util::readFile(netlist.string(), "reference netlist"));
   for (std::string line; std::getline(in, line);) lines.push_back(line);
+  return lines;
+}
+
+// pins of the * pins: line above a .subckt line, blank lines between allowed
+std::optional<std::vector<std::string>> pinsAbove(const std::vector<std::string>& lines, std::size_t definition) {
+  std::size_t above = definition;
+  while (above > 0 && util::trim(lines[above - 1]).empty()) --above;
+  std::string pinsLine = above > 0 ? util::trim(lines[above - 1]) : std::string();
+  std::size_t colon = pinsLine.find(':');
+  if (pinsLine.empty() || pinsLine[0] != '*' || colon == std::string::npos ||
+      util::lowerCase(util::trim(pinsLine.substr(1, colon - 1))) != "pins")
+    return std::nullopt;
+  return words(pinsLine.substr(colon + 1));
+}
+
+}  // namespace
+
+std::string subcircuitDrivenBy(const fs::path& netlist, const std::string& driverPin) {
+  std::vector<std::string> lines = netlistLines(netlist);
+  std::string found;
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    std::vector<std::string> tokens = words(lines[i]);
+    if (tokens.size() < 2 || util::lowerCase(tokens[0]) != ".subckt") continue;
+    std::optional<std::vector<std::string>> pins = pinsAbove(lines, i);
+    if (!pins || pins->empty() || pins->front() != driverPin) continue;
+    if (!found.empty())
+      report::fileError(1250, netlist.string(), int(i + 1), "subcircuits {} and {} are both driven from pin {}", found,
+                        tokens[1], driverPin);
+    found = tokens[1];
+  }
+  if (found.empty())
+    report::error(1249, "reference netlist {} has no subcircuit driven from pin {}", netlist.string(), driverPin);
+  return found;
+}
+
+NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subcircuit, double couplingFactor) {
+  std::string file = netlist.string();
+  std::vector<std::string> lines = netlistLines(netlist);
 
   // .subckt line and the * pins: line above it
   std::string wanted = util::lowerCase(subcircuit);
@@ -252,14 +289,9 @@ NetSubcircuit readNetSubcircuit(const fs::path& netlist, const std::string& subc
     if (token.find('=') == std::string::npos && token != "params:") result.ports.push_back(tokens[t]);
   }
 
-  std::size_t above = definition;
-  while (above > 0 && util::trim(lines[above - 1]).empty()) --above;
-  std::string pinsLine = above > 0 ? util::trim(lines[above - 1]) : std::string();
-  std::size_t colon = pinsLine.find(':');
-  if (pinsLine.empty() || pinsLine[0] != '*' || colon == std::string::npos ||
-      util::lowerCase(util::trim(pinsLine.substr(1, colon - 1))) != "pins")
-    report::fileError(1222, file, definitionLine, "subcircuit {} has no * pins: line above it", subcircuit);
-  result.pins = words(pinsLine.substr(colon + 1));
+  std::optional<std::vector<std::string>> pins = pinsAbove(lines, definition);
+  if (!pins) report::fileError(1222, file, definitionLine, "subcircuit {} has no * pins: line above it", subcircuit);
+  result.pins = *pins;
   if (result.pins.size() != result.ports.size())
     report::fileError(1223, file, definitionLine, "subcircuit {} has {} ports, but its * pins: line names {} pins",
                       subcircuit, result.ports.size(), result.pins.size());

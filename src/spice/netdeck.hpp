@@ -58,6 +58,9 @@ struct NetSubcircuit {
 NetSubcircuit readNetSubcircuit(const std::filesystem::path& netlist, const std::string& subcircuit,
                                 double couplingFactor);
 
+// the one subcircuit of a netlist whose * pins: line starts with the driver pin
+std::string subcircuitDrivenBy(const std::filesystem::path& netlist, const std::string& driverPin);
+
 // Transient of one slew. The bound is the widest path resistance from the
 // driver port times total C with the larger of the rise and fall load sums,
 // which no Elmore delay of a net of grounded capacitors exceeds.

@@ -212,6 +212,20 @@ TEST(NetSubcircuit, WidestPathFromTheDriverPortInEitherOrder) {
   }
 }
 
+TEST(NetSubcircuit, SubcircuitDrivenByItsDriverPin) {
+  fs::path netlist = kNets / "coupled_pair.sp";
+  EXPECT_EQ(subcircuitDrivenBy(netlist, "drv:X"), "clk0");
+  EXPECT_EQ(subcircuitDrivenBy(netlist, "drv2:X"), "clk1");
+  EXPECT_EQ(errorId([&] { subcircuitDrivenBy(netlist, "f1:CLK"); }), 1249);
+  EXPECT_EQ(errorId([&] { subcircuitDrivenBy(kCases / "absent.sp", "drv:X"); }), 1220);
+
+  TempFolder folder;
+  std::string twice = folder.file("twice.sp",
+                                  "* pins: drv:X a:A\n.subckt one drv_X a_A\nR1 drv_X a_A 1\n.ends\n\n"
+                                  "* pins: drv:X b:A\n\n.subckt two drv_X b_A\nR1 drv_X b_A 1\n.ends\n");
+  EXPECT_EQ(errorId([&] { subcircuitDrivenBy(twice, "drv:X"); }), 1250);
+}
+
 TEST(NetSubcircuit, EveryFaultHasItsMessage) {
   fs::path garbled = kCases / "garbled.sp";
   auto id = [&](const std::string& subcircuit) {

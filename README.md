@@ -46,7 +46,7 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 | src/check | interpolation check, library check, cycle energy, second bisection and the wires bench |
 | src/parasitics, src/mna | SPEF reader, connectivity pass, sink loads, `report_net`; MNA stamp of a net |
 | src/moments | one factorization per net, moments of every sink and of the admittance, Elmore with its mesh mark |
-| src/util | numbered messages (reporter) and the atomic file write |
+| src/util | numbered messages (reporter), the atomic file write and the text helpers |
 | src/tcl, src/app | Tcl commands with their option tables, and the `wuwiredelay` shell |
 | decks/charz, decks/ref | SPICE deck templates of the characterisation and of the net references |
 | tcl/ | flows, and the generator of the message table |
