@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# tests/faults/apply.sh: every fault patch must still apply to the sources and
-# must open with the words that mark it as a deliberate test bug
+# tests/faults/apply.sh [TOP]: every fault patch must still apply to the
+# sources and must open with the words that mark it as a deliberate test bug
 set -u
-top=$(cd "$(dirname "$0")/../.." && pwd)
+top=${1:-$(cd "$(dirname "$0")/../.." && pwd)}
 cd "$top"
 status=0
 count=0
