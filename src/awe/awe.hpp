@@ -62,6 +62,7 @@ struct Candidate {
   int order = 0;
   delay::Timing step;
   delay::Timing ramp;
+  std::string refused;  // why the response code could not time this order; empty when timed
 };
 
 struct Choice {

@@ -5,9 +5,12 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <sstream>
 
+#include "awe/awe.hpp"
+#include "delay/response.hpp"
 #include "liberty/header.hpp"
 #include "mna/mna.hpp"
 #include "moments/moments.hpp"
@@ -22,9 +25,13 @@ namespace wwd::check {
 
 namespace fs = std::filesystem;
 
-double delayBound(double reference) { return std::max(0.05 * std::abs(reference), 2e-12); }
+double delayBound(double reference) { return delay::bound(reference); }
 
-bool Comparison::misses() const { return std::abs(error()) > delayBound(reference); }
+double Comparison::share() const {
+  return modelled ? std::abs(error()) / delayBound(reference) : std::numeric_limits<double>::infinity();
+}
+
+bool Comparison::misses() const { return !modelled || std::abs(error()) > delayBound(reference); }
 
 ControlVerdict judgeControl(const std::vector<Comparison>& comparisons) {
   ControlVerdict verdict;
@@ -33,7 +40,7 @@ ControlVerdict judgeControl(const std::vector<Comparison>& comparisons) {
     const Comparison& item = comparisons[k];
     ++verdict.items;
     if (item.misses()) ++verdict.misses;
-    double share = std::abs(item.error()) / delayBound(item.reference);
+    double share = item.share();
     if (share > worstShare) {
       worstShare = share;
       verdict.worst = static_cast<int>(k);
@@ -79,23 +86,63 @@ std::vector<std::string> caseNames(const std::string& folder) {
 
 struct NetWork {
   std::string caseName;
-  bool judged = true;
   parasitics::Net net;
   moments::NetMoments rise;
   moments::NetMoments fall;
+  std::vector<awe::SinkAwe> riseAwe;
+  std::vector<awe::SinkAwe> fallAwe;
   spice::NetReferenceSetup setup;
 };
-
-moments::NetMoments elmoreOf(const parasitics::Net& net, const std::vector<double>& loads) {
-  moments::Options options;
-  options.order = 2;
-  return moments::compute(net, mna::stamp(net, loads), options);
-}
 
 std::size_t slewIndex(const std::vector<double>& slews, double slew) {
   for (std::size_t k = 0; k < slews.size(); ++k)
     if (std::abs(slews[k] - slew) <= 1e-6 * std::max(slew, 1e-15)) return k;
   report::error(1966, "slew {} s is not among the reference slews", slew);
+}
+
+// to the 2q - 1 moments of the highest AWE order
+moments::NetMoments momentsOf(const parasitics::Net& net, const std::vector<double>& loads) {
+  moments::Options options;
+  options.order = 2 * awe::kHighestOrder - 1;
+  return moments::compute(net, mna::stamp(net, loads), options);
+}
+
+// one sink and edge of a net's reference
+struct Measured {
+  const std::vector<double>& delays;
+  const std::vector<double>& slews;
+};
+
+// the delay and slew items of one model at every judging slew
+void judge(const delay::PoleResidue* model, const Comparison& label, const WiresOptions& options,
+           const liberty::Header& thresholds, const Measured& measured, std::vector<Comparison>& delays,
+           std::vector<Comparison>& slews, std::vector<int>* delayItems, std::vector<int>* slewItems,
+           std::string& refused) {
+  delay::Levels levels = delay::levels(thresholds, label.rising);
+  for (double slew : options.judgingSlews) {
+    std::size_t at = slewIndex(options.referenceSlews, slew);
+    Comparison delayItem = label;
+    delayItem.slew = slew;
+    delayItem.reference = measured.delays[at];
+    delayItem.modelled = false;
+    Comparison slewItem = delayItem;
+    slewItem.reference = measured.slews[at];
+    slewItem.sinkSlew = true;
+    if (model) {
+      try {
+        delay::Timing timing = delay::measure(*model, thresholds.rampTime(slew, label.rising), levels);
+        delayItem.model = timing.delay;
+        slewItem.model = timing.slew;
+        delayItem.modelled = slewItem.modelled = true;
+      } catch (const report::Error& error) {
+        refused = error.what();
+      }
+    }
+    if (delayItems) delayItems->push_back(static_cast<int>(delays.size()));
+    delays.push_back(delayItem);
+    if (slewItems) slewItems->push_back(static_cast<int>(slews.size()));
+    slews.push_back(slewItem);
+  }
 }
 
 }  // namespace
@@ -104,6 +151,7 @@ WiresResult runWires(const WiresOptions& options) {
   WiresResult result;
   for (double slew : options.judgingSlews) slewIndex(options.referenceSlews, slew);
   std::size_t step = slewIndex(options.referenceSlews, 0);
+  std::size_t selection = slewIndex(options.referenceSlews, awe::kSelectionSlew);
 
   // LADDER HAND CHECK
   {
@@ -111,7 +159,10 @@ WiresResult runWires(const WiresOptions& options) {
     if (nets.size() != 1 || nets[0].sinks.empty())
       report::error(1967, "ladder {} must hold one net with sinks", options.ladder);
     const parasitics::Net& ladder = nets[0];
-    moments::NetMoments moments = elmoreOf(ladder, parasitics::sinkLoads(ladder, parasitics::Edge::Rise, nullptr));
+    moments::Options order2;
+    order2.order = 2;
+    moments::NetMoments moments = moments::compute(
+        ladder, mna::stamp(ladder, parasitics::sinkLoads(ladder, parasitics::Edge::Rise, nullptr)), order2);
     // the far node, whose Elmore is the largest in size whatever its sign
     for (const moments::SinkMoments& sink : moments.sinks)
       if (std::abs(sink.elmore()) > std::abs(result.ladderElmore)) result.ladderElmore = sink.elmore();
@@ -131,9 +182,10 @@ WiresResult runWires(const WiresOptions& options) {
         std::vector<double> fallLoads = parasitics::sinkLoads(net, parasitics::Edge::Fall, library);
         NetWork item;
         item.caseName = name;
-        item.judged = folder.judged;
-        item.rise = elmoreOf(net, riseLoads);
-        item.fall = elmoreOf(net, fallLoads);
+        item.rise = momentsOf(net, riseLoads);
+        item.fall = momentsOf(net, fallLoads);
+        item.riseAwe = awe::fitNet(item.rise);
+        item.fallAwe = awe::fitNet(item.fall);
 
         spice::NetReferenceSetup& setup = item.setup;
         setup.name = "wires_" + name + "_" + std::to_string(work.size());
@@ -181,7 +233,6 @@ WiresResult runWires(const WiresOptions& options) {
       const std::string& pin = item.net.sinks[sink].pin;
       result.steps.push_back({item.caseName, item.net.name, pin, item.rise.sinks[sink].onMesh,
                               item.rise.sinks[sink].elmore(), measured.riseDelay[step]});
-      if (!item.judged) continue;
       for (double slew : options.judgingSlews) {
         std::size_t at = slewIndex(options.referenceSlews, slew);
         result.elmore.push_back({item.caseName, item.net.name, pin, true, slew, measured.riseDelay[at],
@@ -189,24 +240,171 @@ WiresResult runWires(const WiresOptions& options) {
         result.elmore.push_back({item.caseName, item.net.name, pin, false, slew, measured.fallDelay[at],
                                  item.fall.sinks[sink].elmore()});
       }
+
+      // AWE, rise then fall
+      for (bool rising : {true, false}) {
+        const awe::SinkAwe& fits = (rising ? item.riseAwe : item.fallAwe)[sink];
+        Measured figures{rising ? measured.riseDelay : measured.fallDelay,
+                         rising ? measured.riseSlew : measured.fallSlew};
+        AweSink record;
+        record.caseName = item.caseName;
+        record.net = item.net.name;
+        record.pin = pin;
+        record.rising = rising;
+        record.onMesh = item.rise.sinks[sink].onMesh;
+        record.illConditionedOrder = fits.illConditionedOrder;
+        record.candidates = fits.candidates();
+        for (const awe::OrderFit& fit : fits.orders) {
+          if (fits.illConditionedOrder > 0 && fit.order >= fits.illConditionedOrder) break;
+          record.reproduction = std::max(record.reproduction, fit.reproduction);
+        }
+        if (!(record.reproduction <= result.aweReproduction) || result.aweReproductionSink < 0) {
+          result.aweReproduction = record.reproduction;
+          result.aweReproductionSink = static_cast<int>(result.aweSinks.size());
+        }
+
+        // order selection on the step and the 300 ps ramp
+        delay::Levels levels = delay::levels(thresholds, rising);
+        awe::SelectionReference chosenOn{figures.delays[step], figures.slews[step], figures.delays[selection],
+                                         figures.slews[selection]};
+        std::vector<awe::Candidate> candidates =
+            awe::candidates(fits, levels, thresholds.rampTime(awe::kSelectionSlew, rising));
+        for (const awe::Candidate& candidate : candidates)
+          if (!candidate.refused.empty())
+            record.refused += "order " + std::to_string(candidate.order) + ": " + candidate.refused + "; ";
+        awe::Choice choice = awe::choose(candidates, chosenOn);
+        record.order = choice.order;
+        record.selectionShare = choice.share;
+
+        Comparison label{item.caseName, item.net.name, pin, rising, 0, 0, 0};
+        const delay::PoleResidue* chosen = choice.order > 0 ? &fits.at(choice.order).model : nullptr;
+        judge(chosen, label, options, thresholds, figures, result.aweDelays, result.aweSlews, &record.delayItems,
+              &record.slewItems, record.refused);
+        const awe::OrderFit& first = fits.at(1);
+        const delay::PoleResidue* firstModel = first.admissible() ? &first.model : nullptr;
+        std::string firstRefused;
+        judge(firstModel, label, options, thresholds, figures, result.aweFirstOrder, result.aweFirstOrder,
+              &record.firstOrderItems, &record.firstOrderItems, firstRefused);
+
+        // orders at and above the ill-conditioned one, on one mesh
+        if (item.caseName == options.aboveLimitCase && fits.illConditionedOrder > 0) {
+          for (int order = fits.illConditionedOrder; order <= awe::kHighestOrder; ++order) {
+            const awe::OrderFit& fit = fits.at(order);
+            AboveLimit above;
+            above.pin = pin;
+            above.rising = rising;
+            above.order = order;
+            above.condition = fit.condition;
+            above.unstable = fit.unstable;
+            std::string ignored;
+            if (!fit.unstable && !fit.model.poles.empty())
+              judge(&fit.model, label, options, thresholds, figures, above.items, above.items, nullptr, nullptr,
+                    ignored);
+            above.worst = judgeControl(above.items).worst;
+            result.aboveLimit.push_back(above);
+          }
+        }
+        result.aweSinks.push_back(record);
+      }
     }
   }
   result.elmoreControl = judgeControl(result.elmore);
+  result.aweDelay = judgeControl(result.aweDelays);
+  result.aweSlew = judgeControl(result.aweSlews);
+  result.aweFirstOrderControl = judgeControl(result.aweFirstOrder);
   return result;
 }
 
 std::string wiresFigures(const WiresResult& result) {
   std::string out;
   auto figure = [&](const std::string& name, const std::string& value) { out += name + " = " + value + "\n"; };
+  auto worst = [&](const std::string& prefix, const ControlVerdict& verdict, const std::vector<Comparison>& items) {
+    if (verdict.worst < 0) return;
+    const Comparison& item = items[verdict.worst];
+    if (!item.modelled) return;
+    figure(prefix + "_worst_error_ps", util::formatted(item.error() * 1e12, "%.3f"));
+    figure(prefix + "_worst_error_pct", util::formatted(100 * item.error() / item.reference, "%.2f"));
+    figure(prefix + "_worst_share", util::formatted(item.share(), "%.4f"));
+  };
   figure("ladder_elmore_ps", util::formatted(result.ladderElmore * 1e12, "%.12f"));
   figure("reference_runs", std::to_string(result.nets));
   figure("failed_references", std::to_string(result.failedReferences.size()));
   figure("elmore_control_items", std::to_string(result.elmoreControl.items));
   figure("elmore_control_misses", std::to_string(result.elmoreControl.misses));
-  if (result.elmoreControl.worst >= 0) {
-    const Comparison& worst = result.elmore[result.elmoreControl.worst];
-    figure("elmore_worst_error_ps", util::formatted(worst.error() * 1e12, "%.3f"));
-    figure("elmore_worst_error_pct", util::formatted(100 * worst.error() / worst.reference, "%.2f"));
+  worst("elmore", result.elmoreControl, result.elmore);
+
+  int unmodelled = 0;
+  for (const AweSink& sink : result.aweSinks) unmodelled += sink.order == 0;
+  figure("awe_sinks", std::to_string(result.aweSinks.size()));
+  figure("awe_sinks_without_model", std::to_string(unmodelled));
+  figure("awe_delay_items", std::to_string(result.aweDelay.items));
+  figure("awe_delay_failed", std::to_string(result.aweDelay.misses));
+  worst("awe_delay", result.aweDelay, result.aweDelays);
+  figure("awe_slew_items", std::to_string(result.aweSlew.items));
+  figure("awe_slew_failed", std::to_string(result.aweSlew.misses));
+  worst("awe_slew", result.aweSlew, result.aweSlews);
+  figure("awe_moment_error", util::formatted(result.aweReproduction, "%.3e"));
+  figure("awe_q1_items", std::to_string(result.aweFirstOrderControl.items));
+  figure("awe_q1_misses", std::to_string(result.aweFirstOrderControl.misses));
+  worst("awe_q1", result.aweFirstOrderControl, result.aweFirstOrder);
+
+  const AboveLimit* above = nullptr;
+  for (const AboveLimit& entry : result.aboveLimit)
+    if (entry.worst >= 0 && (!above || entry.items[entry.worst].share() > above->items[above->worst].share()))
+      above = &entry;
+  if (above) {
+    const Comparison& item = above->items[above->worst];
+    figure("above_limit_order", std::to_string(above->order));
+    figure("above_limit_share", util::formatted(item.share(), "%.4f"));
+    figure("above_limit_error_ps", util::formatted(item.error() * 1e12, "%.3f"));
+  }
+  return out;
+}
+
+namespace {
+
+std::string picoseconds(double seconds) { return util::formatted(seconds * 1e12, "%.3f"); }
+
+// worst of some items by share of their bound, as error and share
+const Comparison* worstOf(const std::vector<Comparison>& items, const std::vector<int>& indices, bool slews) {
+  const Comparison* worst = nullptr;
+  for (int index : indices) {
+    const Comparison& item = items[index];
+    if (item.sinkSlew != slews) continue;
+    if (!worst || item.share() > worst->share()) worst = &item;
+  }
+  return worst;
+}
+
+std::string errorText(const Comparison* item) {
+  if (!item) return "-\t-";
+  if (!item->modelled) return "none\tinf";
+  return picoseconds(item->error()) + "\t" + util::formatted(item->share(), "%.3f");
+}
+
+std::string orderList(const std::vector<int>& orders) {
+  std::string text;
+  for (int order : orders) text += (text.empty() ? "" : ",") + std::to_string(order);
+  return text.empty() ? "-" : text;
+}
+
+}  // namespace
+
+std::string aweTable(const WiresResult& result) {
+  std::string out =
+      "case\tnet\tpin\tedge\tpath\till_conditioned\tcandidates\torder\tdelay_error_ps\tdelay_share\t"
+      "slew_error_ps\tslew_share\tq1_delay_error_ps\tq1_delay_share\tq1_slew_error_ps\tq1_slew_share\t"
+      "moment_error\n";
+  for (const AweSink& sink : result.aweSinks) {
+    out += sink.caseName + "\t" + sink.net + "\t" + sink.pin + "\t" + (sink.rising ? "rise" : "fall") + "\t" +
+           (sink.onMesh ? "mesh" : "tree") + "\t" +
+           (sink.illConditionedOrder > 0 ? std::to_string(sink.illConditionedOrder) : "-") + "\t" +
+           orderList(sink.candidates) + "\t" + (sink.order > 0 ? std::to_string(sink.order) : "none") + "\t" +
+           errorText(worstOf(result.aweDelays, sink.delayItems, false)) + "\t" +
+           errorText(worstOf(result.aweSlews, sink.slewItems, true)) + "\t" +
+           errorText(worstOf(result.aweFirstOrder, sink.firstOrderItems, false)) + "\t" +
+           errorText(worstOf(result.aweFirstOrder, sink.firstOrderItems, true)) + "\t" +
+           util::formatted(sink.reproduction, "%.2e") + "\n";
   }
   return out;
 }
@@ -222,18 +420,39 @@ std::string wiresReport(const WiresResult& result) {
     if (found == worst.end()) {
       order.push_back(key);
       worst[key] = &item;
-    } else if (std::abs(item.error()) / delayBound(item.reference) >
-               std::abs(found->second->error()) / delayBound(found->second->reference)) {
+    } else if (item.share() > found->second->share()) {
       found->second = &item;
     }
   }
   for (const std::string& key : order) {
     const Comparison& item = *worst[key];
-    out += key + "\t" + util::formatted(item.model * 1e12, "%.3f") + "\t" +
-           util::formatted(item.reference * 1e12, "%.3f") + "\t" + util::formatted(item.slew * 1e12, "%.0f") + "\t" +
-           util::formatted(item.error() * 1e12, "%.3f") + "\t" +
-           util::formatted(delayBound(item.reference) * 1e12, "%.3f") + "\t" + (item.misses() ? "miss" : "meets") +
-           "\n";
+    out += key + "\t" + picoseconds(item.model) + "\t" + picoseconds(item.reference) + "\t" +
+           util::formatted(item.slew * 1e12, "%.0f") + "\t" + picoseconds(item.error()) + "\t" +
+           picoseconds(delayBound(item.reference)) + "\t" + (item.misses() ? "miss" : "meets") + "\n";
+  }
+
+  out +=
+      "\nAWE against ngspice: chosen order and q = 1, worst error and its share of the bound over the judging "
+      "slews\n";
+  out += aweTable(result);
+  for (const AweSink& sink : result.aweSinks)
+    if (!sink.refused.empty())
+      out +=
+          "no timing: " + sink.caseName + " " + sink.pin + (sink.rising ? " rise: " : " fall: ") + sink.refused + "\n";
+
+  if (!result.aboveLimit.empty()) {
+    out += "\nAWE at and above the ill-conditioned order, worst over the judging slews\n";
+    out += "pin\tedge\torder\tcondition\tdelay_error_ps\tdelay_share\tslew_error_ps\tslew_share\n";
+    for (const AboveLimit& above : result.aboveLimit) {
+      std::vector<int> all;
+      for (std::size_t k = 0; k < above.items.size(); ++k) all.push_back(static_cast<int>(k));
+      out += above.pin + "\t" + (above.rising ? "rise" : "fall") + "\t" + std::to_string(above.order) + "\t" +
+             util::formatted(above.condition, "%.2e") + "\t" +
+             (above.unstable
+                  ? std::string("unstable\t-\tunstable\t-")
+                  : errorText(worstOf(above.items, all, false)) + "\t" + errorText(worstOf(above.items, all, true))) +
+             "\n";
+    }
   }
   for (const std::string& failure : result.failedReferences) out += "failed reference: " + failure + "\n";
   return out;

@@ -11,8 +11,7 @@ namespace wwd::check {
 // row of cases.tsv whose expect column is ok (or that has no such column).
 struct CaseFolder {
   std::string path;
-  bool judged = true;         // in the gated rows; else only in the Elmore histogram
-  bool libertyLoads = true;   // sink loads from the Liberty; else the cases' own *L
+  bool libertyLoads = true;  // sink loads from the Liberty; else the cases' own *L
 };
 
 struct WiresOptions {
@@ -23,23 +22,27 @@ struct WiresOptions {
   std::vector<double> judgingSlews = {10e-12, 60e-12, 150e-12, 600e-12, 1200e-12};
   std::vector<double> referenceSlews = {0, 10e-12, 60e-12, 150e-12, 300e-12, 600e-12, 1200e-12};
   std::string deckDir;  // empty: decks/ref of the source tree
+  std::string aboveLimitCase;  // a mesh also timed by AWE at its orders above the ill-conditioned one
   spice::RunnerOptions runner;
 };
 
 // the judging rule of the reduced models: worst of max(5%, 2 ps)
 double delayBound(double reference);
 
-// one sink, edge and judging slew
+// one sink, edge, judging slew and figure
 struct Comparison {
   std::string caseName;
   std::string net;
   std::string pin;
   bool rising = true;
   double slew = 0;       // Liberty slew at the driver pin, seconds
-  double reference = 0;  // ngspice 50% delay, seconds
+  double reference = 0;  // ngspice 50% delay (or sink slew), seconds
   double model = 0;
+  bool sinkSlew = false;  // the sink's slew, not its delay
+  bool modelled = true;   // false: the model gave no figure, a failed item
 
   double error() const { return model - reference; }
+  double share() const;  // error over its bound, infinite where not modelled
   bool misses() const;
 };
 
@@ -64,13 +67,49 @@ struct StepPoint {
   double stepDelay = 0;
 };
 
+// AWE of one sink and edge
+struct AweSink {
+  std::string caseName;
+  std::string net;
+  std::string pin;
+  bool rising = true;
+  bool onMesh = false;
+  int illConditionedOrder = 0;  // 0: none up to the highest order
+  std::vector<int> candidates;
+  int order = 0;  // chosen on the step and the 300 ps ramp; 0: no model
+  double selectionShare = 0;
+  std::string refused;                                      // why a candidate or the chosen order gave no timing
+  double reproduction = 0;                                  // worst over the orders below the ill-conditioned one
+  std::vector<int> delayItems, slewItems, firstOrderItems;  // into aweDelays, aweSlews and aweFirstOrder
+};
+
+// AWE at an order at or above the ill-conditioned one, on the above-limit case
+struct AboveLimit {
+  std::string pin;
+  bool rising = true;
+  int order = 0;
+  double condition = 0;
+  bool unstable = false;
+  int worst = -1;  // into items
+  std::vector<Comparison> items;
+};
+
 struct WiresResult {
   double ladderElmore = 0;  // seconds, at the far node of the ladder
   int nets = 0;             // reference runs asked for
   std::vector<std::string> failedReferences;  // one message per rejected run
-  std::vector<Comparison> elmore;             // Elmore as the 50% delay, judged nets only
+  std::vector<Comparison> elmore;             // Elmore as the 50% delay
   ControlVerdict elmoreControl;
-  std::vector<StepPoint> steps;  // rising transitions, every net
+  std::vector<StepPoint> steps;  // rising transitions
+
+  std::vector<AweSink> aweSinks;
+  std::vector<Comparison> aweDelays;  // the chosen order
+  std::vector<Comparison> aweSlews;
+  std::vector<Comparison> aweFirstOrder;  // q = 1, delay and slew
+  ControlVerdict aweDelay, aweSlew, aweFirstOrderControl;
+  double aweReproduction = 0;  // worst relative moment error while the Hankel condition is at most 1e8
+  int aweReproductionSink = -1;
+  std::vector<AboveLimit> aboveLimit;
 };
 
 WiresResult runWires(const WiresOptions& options);
@@ -78,8 +117,12 @@ WiresResult runWires(const WiresOptions& options);
 // figures for signoff as name = value lines
 std::string wiresFigures(const WiresResult& result);
 
-// per sink and edge: the worst Elmore error over the judging slews
+// per sink and edge: the worst Elmore error over the judging slews, and the
+// AWE orders with their worst errors
 std::string wiresReport(const WiresResult& result);
+
+// tab-separated AWE table, one line per sink and edge
+std::string aweTable(const WiresResult& result);
 
 // tab-separated step points with a header line
 std::string stepTable(const WiresResult& result);

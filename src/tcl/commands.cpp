@@ -141,15 +141,16 @@ const std::vector<CommandSpec>& commandSpecs() {
        {{"NET", Kind::Text, "net name after the name map"}}},
       withDeckOptions({"check_wires",
                        "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
-                       "folders, and Elmore as the 50% delay judged by the rule of the reduced models. Returns the "
-                       "figures as name = value lines.",
-                       {{"-judged", Kind::List, "case folders whose nets are judged, sink loads from -liberty", "",
-                         true},
-                        {"-observed", Kind::List, "case folders with their own *L loads, for the histogram only"},
+                       "folders, and Elmore as the 50% delay and AWE judged by the rule of the reduced models. "
+                       "Returns the figures as name = value lines.",
+                       {{"-judged", Kind::List, "case folders, sink loads from -liberty", "", true},
+                        {"-loaded", Kind::List, "case folders with their own *L loads"},
                         {"-liberty", Kind::File, "Liberty of the sink pin capacitances", "", true},
                         {"-ladder", Kind::File, "SPEF of the three-node ladder", "", true},
                         {"-report", Kind::Path, "per sink and edge report", "", true},
                         {"-steps", Kind::Path, "Elmore against the 50% step delay, tab-separated", "", true},
+                        {"-awe", Kind::Path, "AWE orders and worst errors per sink and edge, tab-separated", "", true},
+                        {"-above_limit", Kind::Text, "case also timed by AWE at and above its ill-conditioned order"},
                         {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
                       {"-netlists", "-models"}),
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
@@ -448,9 +449,10 @@ int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
   return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
     check::WiresOptions options;
-    for (const std::string& folder : given.list("-judged")) options.folders.push_back({folder, true, true});
-    if (given.has("-observed"))
-      for (const std::string& folder : given.list("-observed")) options.folders.push_back({folder, false, false});
+    for (const std::string& folder : given.list("-judged")) options.folders.push_back({folder, true});
+    if (given.has("-loaded"))
+      for (const std::string& folder : given.list("-loaded")) options.folders.push_back({folder, false});
+    if (given.has("-above_limit")) options.aboveLimitCase = given.text("-above_limit");
     options.liberty = given.text("-liberty");
     options.ladder = given.text("-ladder");
     options.thresholds = liberty::openKit(settings.kit).corner(settings.corner).kitLiberty;
@@ -460,6 +462,7 @@ int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
     check::WiresResult result = check::runWires(options);
     util::writeFileAtomically(given.text("-report"), check::wiresReport(result));
     util::writeFileAtomically(given.text("-steps"), check::stepTable(result));
+    util::writeFileAtomically(given.text("-awe"), check::aweTable(result));
     std::string figures = check::wiresFigures(result);
     Tcl_SetObjResult(interp, Tcl_NewStringObj(figures.c_str(), -1));
     return TCL_OK;

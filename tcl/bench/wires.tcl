@@ -12,9 +12,9 @@ set jobs [dict get $option -jobs]
 set pool [expr {$jobs > 0 ? [list -jobs $jobs] : {}}]
 
 # BENCH
-if {[catch {check_wires -judged tests/cases/wires -observed tests/cases/nets \
+if {[catch {check_wires -judged tests/cases/wires -loaded tests/cases/nets -above_limit mesh_grid \
               -liberty lib/tt/wuwiredelay_tt.lib -ladder tests/cases/nets/ladder.spef \
-              -report $out/report.txt -steps $out/elmore_steps.tsv \
+              -report $out/report.txt -steps $out/elmore_steps.tsv -awe $out/awe.tsv \
               -cache build/cache -runs build/runs/wires -progress 1 {*}$pool} figures]} {
   puts stderr $figures
   exit 1

@@ -54,7 +54,7 @@ check::WiresOptions benchOf(const std::string& folder, const std::vector<std::st
   for (const std::string& name : cases) index += name + "\tclk\tok\n";
   write(folder + "/cases.tsv", index);
   check::WiresOptions options;
-  options.folders = {{folder, true, true}};
+  options.folders = {{folder, true}};
   options.liberty = sourceDir + "/lib/tt/wuwiredelay_tt.lib";
   options.thresholds = sourceDir + "/lib/tt/wuwiredelay_tt.lib";
   options.ladder = sourceDir + "/tests/cases/nets/ladder.spef";

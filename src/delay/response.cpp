@@ -1,0 +1,183 @@
+#include "delay/response.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+#include "util/reporter.hpp"
+
+namespace wwd::delay {
+
+using Complex = std::complex<double>;
+
+double PoleResidue::dcGain() const {
+  Complex gain = direct;
+  for (std::size_t k = 0; k < poles.size(); ++k) gain -= residues[k] / poles[k];
+  return gain.real();
+}
+
+double bound(double reference) { return std::max(0.05 * std::abs(reference), 2e-12); }
+
+Levels levels(const liberty::Header& header, bool rising) {
+  Levels result;
+  result.derate = header.slewDerate;
+  if (rising) {
+    result.driver = header.outputThresholdRise;
+    result.sink = header.inputThresholdRise;
+    result.first = header.slewLowerRise;
+    result.second = header.slewUpperRise;
+  } else {
+    result.driver = 1 - header.outputThresholdFall;
+    result.sink = 1 - header.inputThresholdFall;
+    result.first = 1 - header.slewUpperFall;
+    result.second = 1 - header.slewLowerFall;
+  }
+  return result;
+}
+
+namespace {
+
+// (e^z - 1) / z and (e^z - 1 - z) / z^2, by their series near 0
+Complex phi1(Complex z) {
+  if (std::abs(z) < 1e-3) return 1.0 + z / 2.0 + z * z / 6.0 + z * z * z / 24.0;
+  return (std::exp(z) - 1.0) / z;
+}
+
+Complex phi2(Complex z) {
+  if (std::abs(z) < 1e-3) return 0.5 + z / 6.0 + z * z / 24.0 + z * z * z / 120.0;
+  return (std::exp(z) - 1.0 - z) / (z * z);
+}
+
+void validate(const PoleResidue& model, double ramp) {
+  if (!std::isfinite(ramp) || ramp < 0) report::error(2800, "ramp time {} s is not a finite non-negative number", ramp);
+  if (model.poles.size() != model.residues.size())
+    report::error(2801, "{} poles against {} residues", model.poles.size(), model.residues.size());
+  if (!std::isfinite(model.direct)) report::error(2802, "the direct term is not finite");
+  for (std::size_t k = 0; k < model.poles.size(); ++k) {
+    const Complex& pole = model.poles[k];
+    const Complex& residue = model.residues[k];
+    if (!std::isfinite(pole.real()) || !std::isfinite(pole.imag()) || !std::isfinite(residue.real()) ||
+        !std::isfinite(residue.imag()))
+      report::error(2803, "pole or residue {} is not finite", k + 1);
+    if (!(pole.real() < 0))
+      report::error(2804, "pole {} ({} + {}j 1/s) is not stable, so the response has no final value", k + 1,
+                    pole.real(), pole.imag());
+  }
+}
+
+// Sample times: a geometric grid over every time constant, a uniform grid
+// over the whole window and the ramp, and a finer uniform grid wherever a
+// complex pair still rings.
+std::vector<double> sampleTimes(const PoleResidue& model, double ramp) {
+  double slowest = 0;
+  double fastest = 0;
+  for (const Complex& pole : model.poles) {
+    slowest = std::max(slowest, 1 / -pole.real());
+    double constant = 1 / std::abs(pole);
+    fastest = fastest == 0 ? constant : std::min(fastest, constant);
+  }
+  double end = ramp + 40 * slowest;
+  if (end <= 0) end = 1e-15;
+
+  std::vector<double> times{0};
+  double start = 1e-3 * (fastest > 0 ? std::min(fastest, end) : end);
+  const int perDecade = 64;
+  for (double time = start; time < end; time *= std::pow(10.0, 1.0 / perDecade)) times.push_back(time);
+  const int uniform = 256;
+  for (int k = 1; k <= uniform; ++k) times.push_back(end * k / uniform);
+  if (ramp > 0)
+    for (int k = 1; k <= 64; ++k) times.push_back(ramp * k / 64);
+  for (const Complex& pole : model.poles) {
+    if (pole.imag() == 0) continue;
+    double step = M_PI / (8 * std::abs(pole.imag()));
+    double ringing = std::min(end, ramp + 30 / -pole.real());
+    int count = static_cast<int>(std::min(4096.0, ringing / step));
+    for (int k = 1; k <= count; ++k) times.push_back(k * step);
+  }
+  std::sort(times.begin(), times.end());
+  times.erase(std::unique(times.begin(), times.end()), times.end());
+  return times;
+}
+
+// the last time the response crosses level, and how many times it does
+double lastCrossing(const PoleResidue& model, double ramp, const std::vector<double>& times,
+                    const std::vector<double>& values, double level, int& crossings) {
+  crossings = 0;
+  int last = -1;
+  for (std::size_t k = 1; k < times.size(); ++k) {
+    bool before = values[k - 1] >= level;
+    bool after = values[k] >= level;
+    if (before != after) {
+      ++crossings;
+      last = static_cast<int>(k);
+    }
+  }
+  if (last < 0) report::error(2805, "the response never crosses {} of the supply", level);
+
+  double low = times[last - 1];
+  double high = times[last];
+  bool lowAbove = values[last - 1] >= level;
+  for (int step = 0; step < 60; ++step) {
+    double middle = 0.5 * (low + high);
+    if ((response(model, ramp, middle) >= level) == lowAbove)
+      low = middle;
+    else
+      high = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+}  // namespace
+
+double response(const PoleResidue& model, double ramp, double time) {
+  if (time <= 0) return 0;
+  Complex value = 0;
+  if (ramp == 0 || time >= ramp) {
+    // step response, or the ramp response after the ramp ends
+    value = model.direct;
+    double delayed = ramp == 0 ? time : time - ramp;
+    for (std::size_t k = 0; k < model.poles.size(); ++k) {
+      Complex pole = model.poles[k];
+      Complex weight = -model.residues[k] / pole;  // the mode's share of the final value
+      Complex tail = std::exp(pole * delayed) * (ramp == 0 ? Complex(1) : phi1(pole * ramp));
+      value += weight * (1.0 - tail);
+    }
+  } else {
+    // the integral of the step response over the ramp so far, divided by the ramp
+    value = model.direct * time;
+    for (std::size_t k = 0; k < model.poles.size(); ++k)
+      value += model.residues[k] * time * time * phi2(model.poles[k] * time);
+    value /= ramp;
+  }
+  return value.real();
+}
+
+Timing measure(const PoleResidue& model, double ramp, const Levels& levels) {
+  validate(model, ramp);
+  for (double level : {levels.driver, levels.sink, levels.first, levels.second})
+    if (!(level > 0 && level < 1)) report::error(2806, "threshold {} is not between 0 and 1", level);
+  if (!(levels.derate > 0)) report::error(2807, "slew derate {} is not positive", levels.derate);
+  double final = model.dcGain();
+  double top = std::max({levels.sink, levels.first, levels.second});
+  if (!(final > top))
+    report::error(2808, "the response settles at {} of the supply, not above the threshold {}", final, top);
+
+  std::vector<double> times = sampleTimes(model, ramp);
+  std::vector<double> values;
+  values.reserve(times.size());
+  for (double time : times) values.push_back(response(model, ramp, time));
+
+  Timing timing;
+  int crossings = 0;
+  double sink = lastCrossing(model, ramp, times, values, levels.sink, crossings);
+  timing.nonMonotone = crossings > 1;
+  double first = lastCrossing(model, ramp, times, values, levels.first, crossings);
+  timing.nonMonotone = timing.nonMonotone || crossings > 1;
+  double second = lastCrossing(model, ramp, times, values, levels.second, crossings);
+  timing.nonMonotone = timing.nonMonotone || crossings > 1;
+
+  timing.delay = sink - levels.driver * ramp;
+  timing.slew = (second - first) / levels.derate;
+  return timing;
+}
+
+}  // namespace wwd::delay
