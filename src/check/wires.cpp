@@ -86,6 +86,7 @@ std::vector<std::string> caseNames(const std::string& folder) {
 
 struct NetWork {
   std::string caseName;
+  std::string casePath;  // folder/case
   parasitics::Net net;
   moments::NetMoments rise;
   moments::NetMoments fall;
@@ -182,6 +183,7 @@ WiresResult runWires(const WiresOptions& options) {
         std::vector<double> fallLoads = parasitics::sinkLoads(net, parasitics::Edge::Fall, library);
         NetWork item;
         item.caseName = name;
+        item.casePath = (fs::path(folder.path) / name).string();
         item.rise = momentsOf(net, riseLoads);
         item.fall = momentsOf(net, fallLoads);
         item.riseAwe = awe::fitNet(item.rise);
@@ -287,7 +289,7 @@ WiresResult runWires(const WiresOptions& options) {
               &record.firstOrderItems, &record.firstOrderItems, firstRefused);
 
         // orders at and above the ill-conditioned one, on one mesh
-        if (item.caseName == options.aboveLimitCase && fits.illConditionedOrder > 0) {
+        if (item.casePath == options.aboveLimitCase && fits.illConditionedOrder > 0) {
           for (int order = fits.illConditionedOrder; order <= awe::kHighestOrder; ++order) {
             const awe::OrderFit& fit = fits.at(order);
             AboveLimit above;
@@ -295,6 +297,7 @@ WiresResult runWires(const WiresOptions& options) {
             above.rising = rising;
             above.order = order;
             above.condition = fit.condition;
+            above.reproduction = fit.reproduction;
             above.unstable = fit.unstable;
             std::string ignored;
             if (!fit.unstable && !fit.model.poles.empty())
@@ -348,15 +351,27 @@ std::string wiresFigures(const WiresResult& result) {
   figure("awe_q1_misses", std::to_string(result.aweFirstOrderControl.misses));
   worst("awe_q1", result.aweFirstOrderControl, result.aweFirstOrder);
 
-  const AboveLimit* above = nullptr;
-  for (const AboveLimit& entry : result.aboveLimit)
-    if (entry.worst >= 0 && (!above || entry.items[entry.worst].share() > above->items[above->worst].share()))
-      above = &entry;
-  if (above) {
-    const Comparison& item = above->items[above->worst];
-    figure("above_limit_order", std::to_string(above->order));
-    figure("above_limit_share", util::formatted(item.share(), "%.4f"));
-    figure("above_limit_error_ps", util::formatted(item.error() * 1e12, "%.3f"));
+  // orders at and above the ill-conditioned one: how many have an unstable
+  // pole, and the worst error of the stable ones
+  if (!result.aboveLimit.empty()) {
+    const AboveLimit* above = nullptr;
+    int unstable = 0;
+    double reproduction = 0;
+    for (const AboveLimit& entry : result.aboveLimit) {
+      unstable += entry.unstable;
+      if (!(entry.reproduction <= reproduction)) reproduction = entry.reproduction;
+      if (entry.worst >= 0 && (!above || entry.items[entry.worst].share() > above->items[above->worst].share()))
+        above = &entry;
+    }
+    figure("above_limit_orders", std::to_string(result.aboveLimit.size()));
+    figure("above_limit_unstable", std::to_string(unstable));
+    figure("above_limit_moment_error", util::formatted(reproduction, "%.3e"));
+    if (above) {
+      const Comparison& item = above->items[above->worst];
+      figure("above_limit_worst_order", std::to_string(above->order));
+      figure("above_limit_worst_share", util::formatted(item.share(), "%.4f"));
+      figure("above_limit_worst_error_ps", util::formatted(item.error() * 1e12, "%.3f"));
+    }
   }
   return out;
 }
@@ -442,12 +457,12 @@ std::string wiresReport(const WiresResult& result) {
 
   if (!result.aboveLimit.empty()) {
     out += "\nAWE at and above the ill-conditioned order, worst over the judging slews\n";
-    out += "pin\tedge\torder\tcondition\tdelay_error_ps\tdelay_share\tslew_error_ps\tslew_share\n";
+    out += "pin\tedge\torder\tcondition\tmoment_error\tdelay_error_ps\tdelay_share\tslew_error_ps\tslew_share\n";
     for (const AboveLimit& above : result.aboveLimit) {
       std::vector<int> all;
       for (std::size_t k = 0; k < above.items.size(); ++k) all.push_back(static_cast<int>(k));
       out += above.pin + "\t" + (above.rising ? "rise" : "fall") + "\t" + std::to_string(above.order) + "\t" +
-             util::formatted(above.condition, "%.2e") + "\t" +
+             util::formatted(above.condition, "%.2e") + "\t" + util::formatted(above.reproduction, "%.2e") + "\t" +
              (above.unstable
                   ? std::string("unstable\t-\tunstable\t-")
                   : errorText(worstOf(above.items, all, false)) + "\t" + errorText(worstOf(above.items, all, true))) +

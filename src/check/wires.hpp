@@ -22,7 +22,7 @@ struct WiresOptions {
   std::vector<double> judgingSlews = {10e-12, 60e-12, 150e-12, 600e-12, 1200e-12};
   std::vector<double> referenceSlews = {0, 10e-12, 60e-12, 150e-12, 300e-12, 600e-12, 1200e-12};
   std::string deckDir;  // empty: decks/ref of the source tree
-  std::string aboveLimitCase;  // a mesh also timed by AWE at its orders above the ill-conditioned one
+  std::string aboveLimitCase;  // FOLDER/CASE of a mesh also timed by AWE at and above its ill-conditioned order
   spice::RunnerOptions runner;
 };
 
@@ -89,6 +89,7 @@ struct AboveLimit {
   bool rising = true;
   int order = 0;
   double condition = 0;
+  double reproduction = 0;
   bool unstable = false;
   int worst = -1;  // into items
   std::vector<Comparison> items;

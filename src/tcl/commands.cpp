@@ -139,20 +139,21 @@ const std::vector<CommandSpec>& commandSpecs() {
        "Reports the Elmore delay of every sink of one net, and whether the sink lies on a mesh.",
        {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
        {{"NET", Kind::Text, "net name after the name map"}}},
-      withDeckOptions({"check_wires",
-                       "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
-                       "folders, and Elmore as the 50% delay and AWE judged by the rule of the reduced models. "
-                       "Returns the figures as name = value lines.",
-                       {{"-judged", Kind::List, "case folders, sink loads from -liberty", "", true},
-                        {"-loaded", Kind::List, "case folders with their own *L loads"},
-                        {"-liberty", Kind::File, "Liberty of the sink pin capacitances", "", true},
-                        {"-ladder", Kind::File, "SPEF of the three-node ladder", "", true},
-                        {"-report", Kind::Path, "per sink and edge report", "", true},
-                        {"-steps", Kind::Path, "Elmore against the 50% step delay, tab-separated", "", true},
-                        {"-awe", Kind::Path, "AWE orders and worst errors per sink and edge, tab-separated", "", true},
-                        {"-above_limit", Kind::Text, "case also timed by AWE at and above its ill-conditioned order"},
-                        {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
-                      {"-netlists", "-models"}),
+      withDeckOptions(
+          {"check_wires",
+           "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
+           "folders, and Elmore as the 50% delay and AWE judged by the rule of the reduced models. "
+           "Returns the figures as name = value lines.",
+           {{"-judged", Kind::List, "case folders, sink loads from -liberty", "", true},
+            {"-loaded", Kind::List, "case folders with their own *L loads"},
+            {"-liberty", Kind::File, "Liberty of the sink pin capacitances", "", true},
+            {"-ladder", Kind::File, "SPEF of the three-node ladder", "", true},
+            {"-report", Kind::Path, "per sink and edge report", "", true},
+            {"-steps", Kind::Path, "Elmore against the 50% step delay, tab-separated", "", true},
+            {"-awe", Kind::Path, "AWE orders and worst errors per sink and edge, tab-separated", "", true},
+            {"-above_limit", Kind::Text, "FOLDER/CASE also timed by AWE at and above its ill-conditioned order"},
+            {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
+          {"-netlists", "-models"}),
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
       {"flow_options",
        "Checks the options of a flow script by a table of {OPTION KIND required|optional DEFAULT HELP} rows and "

@@ -111,6 +111,21 @@ TEST(WiresRule, WorstByShareOfItsBoundInEitherOrder) {
   }
 }
 
+// a sink with no AWE model is a failed item, and the worst, wherever it stands
+TEST(WiresRule, UnmodelledItemMissesAndIsWorstInEitherOrder) {
+  check::Comparison none = item("none", 100e-12, 0);
+  none.modelled = false;
+  EXPECT_TRUE(none.misses());
+  EXPECT_TRUE(std::isinf(none.share()));
+  std::vector<check::Comparison> items = {item("misses", 100e-12, 130e-12), none};
+  for (int order = 0; order < 2; ++order) {
+    check::ControlVerdict verdict = check::judgeControl(items);
+    EXPECT_EQ(verdict.misses, 2);
+    EXPECT_EQ(items[verdict.worst].net, "none");
+    std::swap(items[0], items[1]);
+  }
+}
+
 // Elmore meets the rule on two short lines and misses on a 1 ns line, through
 // the whole bench with ngspice
 TEST(WiresBench, ControlRowNeedsANetOnWhichElmoreMisses) {
@@ -159,4 +174,41 @@ TEST(WiresBench, MissingOrGarbledIndexFails) {
   EXPECT_EQ(errorId([&] { check::runWires(options); }), 1963);
   std::filesystem::remove(folder.path().string() + "/cases.tsv");
   EXPECT_EQ(errorId([&] { check::runWires(options); }), 1960);
+}
+
+// AWE meets the rule on a short and a 1 ns line where q = 1 misses on the
+// long one, with the cases in either order
+TEST(WiresBench, AweMeetsWhereTheFirstOrderMisses) {
+  TempFolder folder;
+  writeLine(folder.path().string(), "short_a", 10, 25, 2);
+  writeLine(folder.path().string(), "long", 40, 50, 40);
+  double reproduction = -1;
+  for (std::vector<std::string> cases :
+       {std::vector<std::string>{"short_a", "long"}, std::vector<std::string>{"long", "short_a"}}) {
+    check::WiresOptions options = benchOf(folder.path().string(), cases);
+    options.aboveLimitCase = folder.path().string() + "/long";
+    check::WiresResult result = check::runWires(options);
+    ASSERT_TRUE(result.failedReferences.empty());
+    ASSERT_EQ(result.aweSinks.size(), 4u);  // two sinks, two edges
+    EXPECT_EQ(result.aweDelay.items, 4 * 5);
+    EXPECT_EQ(result.aweSlew.items, 4 * 5);
+    EXPECT_EQ(result.aweDelay.misses, 0) << check::wiresReport(result);
+    EXPECT_EQ(result.aweSlew.misses, 0) << check::wiresReport(result);
+    for (const check::AweSink& sink : result.aweSinks) {
+      EXPECT_GE(sink.order, 1);
+      EXPECT_LT(sink.order, sink.illConditionedOrder > 0 ? sink.illConditionedOrder : 9);
+    }
+    EXPECT_TRUE(result.aweFirstOrderControl.discriminates());
+    EXPECT_EQ(result.aweFirstOrder[result.aweFirstOrderControl.worst].caseName, "long");
+    EXPECT_LE(result.aweReproduction, 1e-9);
+    if (reproduction < 0) reproduction = result.aweReproduction;
+    EXPECT_EQ(result.aweReproduction, reproduction);  // the greatest, whatever the order
+    EXPECT_FALSE(result.aboveLimit.empty());
+    for (const check::AboveLimit& above : result.aboveLimit) EXPECT_GE(above.order, 2);
+    std::string figures = check::wiresFigures(result);
+    EXPECT_TRUE(contains(figures, "awe_delay_failed = 0")) << figures;
+    EXPECT_TRUE(contains(figures, "awe_slew_failed = 0")) << figures;
+    EXPECT_TRUE(contains(figures, "awe_q1_misses = ")) << figures;
+    EXPECT_TRUE(contains(check::aweTable(result), "long\tclk\tf1:CLK\trise\ttree\t")) << check::aweTable(result);
+  }
 }
