@@ -102,11 +102,15 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
     zeroDiagonal = zeroDiagonal || diagonal == 0;
     scale(i) = diagonal > 0 ? 1 / std::sqrt(diagonal) : 1;
   }
+  // The scaled Hankel matrix is symmetric, so its singular values are the
+  // sizes of its eigenvalues.
   Eigen::MatrixXd scaled = scale.asDiagonal() * hankel * scale.asDiagonal();
-  Eigen::JacobiSVD<Eigen::MatrixXd> svd(scaled, Eigen::ComputeFullU | Eigen::ComputeFullV);
-  const Eigen::VectorXd& singular = svd.singularValues();
-  double smallest = singular(order - 1);
-  result.condition = zeroDiagonal || !(smallest > 0) ? infinity : singular(0) / smallest;
+  Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> spectrum(scaled, Eigen::EigenvaluesOnly);
+  Eigen::VectorXd sizes = spectrum.eigenvalues().cwiseAbs();
+  double smallest = sizes.minCoeff();
+  result.condition = zeroDiagonal || spectrum.info() != Eigen::Success || !(smallest > 0)
+                         ? infinity
+                         : sizes.maxCoeff() / smallest;
   result.illConditioned = !(result.condition <= kConditionLimit);
   if (!std::isfinite(result.condition)) {
     // no denominator exists, so neither does a model
@@ -114,7 +118,7 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
     result.reproduction = infinity;
     return result;
   }
-  Eigen::VectorXd denominator = scale.asDiagonal() * svd.solve(scale.asDiagonal() * right);
+  Eigen::VectorXd denominator = scale.asDiagonal() * scaled.colPivHouseholderQr().solve(scale.asDiagonal() * right);
 
   // RECIPROCAL POLES
   // roots of x^q + b(q-1) x^(q-1) + ... + b(0), from its companion matrix
@@ -134,17 +138,19 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
   // H = sum c(i) / (1 - sigma x(i)), with sum c(i) x(i)^j = m(j) for j < q
   Eigen::MatrixXcd vandermonde(order, order);
   Eigen::VectorXcd first(order);
-  for (int j = 0; j < order; ++j) {
-    for (int i = 0; i < order; ++i) vandermonde(j, i) = std::pow(roots(i), j);
-    first(j) = fit[j];
+  for (int i = 0; i < order; ++i) {
+    Complex power = 1;
+    for (int j = 0; j < order; ++j, power *= roots(i)) vandermonde(j, i) = power;
   }
+  for (int j = 0; j < order; ++j) first(j) = fit[j];
   Eigen::VectorXcd weights = vandermonde.fullPivLu().solve(first);
 
   // MOMENT REPRODUCTION
   double worst = 0;
+  Eigen::VectorXcd terms = weights;
   for (std::size_t j = 0; j < count; ++j) {
-    Complex given = 0;
-    for (int i = 0; i < order; ++i) given += weights(i) * std::pow(roots(i), static_cast<int>(j));
+    Complex given = terms.sum();
+    terms = terms.cwiseProduct(roots);
     double difference = std::abs(given - check[j]);
     double error = check[j] != 0 ? difference / std::abs(check[j]) : difference;
     worst = std::isfinite(error) ? std::max(worst, error) : infinity;

@@ -64,6 +64,54 @@ void validate(const PoleResidue& model, double ramp) {
   }
 }
 
+// The response of one ramp with each mode's constants taken once: real poles
+// in real arithmetic, a complex pair by its upper member counted twice.
+class Evaluator {
+ public:
+  Evaluator(const PoleResidue& model, double ramp) : direct_(model.direct), ramp_(ramp) {
+    for (std::size_t k = 0; k < model.poles.size(); ++k) {
+      const Complex& pole = model.poles[k];
+      if (pole.imag() < 0) continue;
+      Mode mode;
+      mode.pole = pole;
+      mode.residue = model.residues[k];
+      mode.count = pole.imag() > 0 ? 2 : 1;
+      mode.weight = -mode.residue / pole;
+      mode.tail = ramp == 0 ? Complex(1) : phi1(pole * ramp);
+      modes_.push_back(mode);
+    }
+  }
+
+  double operator()(double time) const {
+    if (time <= 0) return 0;
+    double value = direct_;
+    if (ramp_ == 0 || time >= ramp_) {
+      // step response, or the ramp response after the ramp ends
+      double delayed = ramp_ == 0 ? time : time - ramp_;
+      for (const Mode& mode : modes_) {
+        if (mode.count == 1)
+          value += (mode.weight * (1.0 - std::exp(mode.pole.real() * delayed) * mode.tail)).real();
+        else
+          value += 2 * (mode.weight * (1.0 - std::exp(mode.pole * delayed) * mode.tail)).real();
+      }
+      return value;
+    }
+    // the integral of the step response over the ramp so far, divided by the ramp
+    value *= time;
+    for (const Mode& mode : modes_) value += mode.count * (mode.residue * time * time * phi2(mode.pole * time)).real();
+    return value / ramp_;
+  }
+
+ private:
+  struct Mode {
+    Complex pole, residue, weight, tail;
+    int count = 1;
+  };
+  double direct_;
+  double ramp_;
+  std::vector<Mode> modes_;
+};
+
 // Sample times: a geometric grid over every time constant, a uniform grid
 // over the whole window and the ramp, and a finer uniform grid wherever a
 // complex pair still rings.
@@ -79,16 +127,16 @@ std::vector<double> sampleTimes(const PoleResidue& model, double ramp) {
   if (end <= 0) end = 1e-15;
 
   std::vector<double> times{0};
-  double start = 1e-3 * (fastest > 0 ? std::min(fastest, end) : end);
-  const int perDecade = 64;
-  for (double time = start; time < end; time *= std::pow(10.0, 1.0 / perDecade)) times.push_back(time);
-  const int uniform = 256;
+  double start = 1e-2 * (fastest > 0 ? std::min(fastest, end) : end);
+  const double ratio = std::pow(10.0, 1.0 / 16);
+  for (double time = start; time < end; time *= ratio) times.push_back(time);
+  const int uniform = 64;
   for (int k = 1; k <= uniform; ++k) times.push_back(end * k / uniform);
   if (ramp > 0)
-    for (int k = 1; k <= 64; ++k) times.push_back(ramp * k / 64);
+    for (int k = 1; k <= 16; ++k) times.push_back(ramp * k / 16);
   for (const Complex& pole : model.poles) {
-    if (pole.imag() == 0) continue;
-    double step = M_PI / (8 * std::abs(pole.imag()));
+    if (pole.imag() <= 0) continue;
+    double step = M_PI / (8 * pole.imag());
     double ringing = std::min(end, ramp + 30 / -pole.real());
     int count = static_cast<int>(std::min(4096.0, ringing / step));
     for (int k = 1; k <= count; ++k) times.push_back(k * step);
@@ -99,8 +147,9 @@ std::vector<double> sampleTimes(const PoleResidue& model, double ramp) {
 }
 
 // the last time the response crosses level, and how many times it does
-double lastCrossing(const PoleResidue& model, double ramp, const std::vector<double>& times,
-                    const std::vector<double>& values, double level, int& crossings) {
+template <typename Response>
+double lastCrossing(const Response& response, const std::vector<double>& times, const std::vector<double>& values,
+                    double level, int& crossings) {
   crossings = 0;
   int last = -1;
   for (std::size_t k = 1; k < times.size(); ++k) {
@@ -118,7 +167,7 @@ double lastCrossing(const PoleResidue& model, double ramp, const std::vector<dou
   bool lowAbove = values[last - 1] >= level;
   for (int step = 0; step < 60; ++step) {
     double middle = 0.5 * (low + high);
-    if ((response(model, ramp, middle) >= level) == lowAbove)
+    if ((response(middle) >= level) == lowAbove)
       low = middle;
     else
       high = middle;
@@ -128,28 +177,7 @@ double lastCrossing(const PoleResidue& model, double ramp, const std::vector<dou
 
 }  // namespace
 
-double response(const PoleResidue& model, double ramp, double time) {
-  if (time <= 0) return 0;
-  Complex value = 0;
-  if (ramp == 0 || time >= ramp) {
-    // step response, or the ramp response after the ramp ends
-    value = model.direct;
-    double delayed = ramp == 0 ? time : time - ramp;
-    for (std::size_t k = 0; k < model.poles.size(); ++k) {
-      Complex pole = model.poles[k];
-      Complex weight = -model.residues[k] / pole;  // the mode's share of the final value
-      Complex tail = std::exp(pole * delayed) * (ramp == 0 ? Complex(1) : phi1(pole * ramp));
-      value += weight * (1.0 - tail);
-    }
-  } else {
-    // the integral of the step response over the ramp so far, divided by the ramp
-    value = model.direct * time;
-    for (std::size_t k = 0; k < model.poles.size(); ++k)
-      value += model.residues[k] * time * time * phi2(model.poles[k] * time);
-    value /= ramp;
-  }
-  return value.real();
-}
+double response(const PoleResidue& model, double ramp, double time) { return Evaluator(model, ramp)(time); }
 
 Timing measure(const PoleResidue& model, double ramp, const Levels& levels) {
   validate(model, ramp);
@@ -161,18 +189,19 @@ Timing measure(const PoleResidue& model, double ramp, const Levels& levels) {
   if (!(final > top))
     report::error(2808, "the response settles at {} of the supply, not above the threshold {}", final, top);
 
+  Evaluator response(model, ramp);
   std::vector<double> times = sampleTimes(model, ramp);
   std::vector<double> values;
   values.reserve(times.size());
-  for (double time : times) values.push_back(response(model, ramp, time));
+  for (double time : times) values.push_back(response(time));
 
   Timing timing;
   int crossings = 0;
-  double sink = lastCrossing(model, ramp, times, values, levels.sink, crossings);
+  double sink = lastCrossing(response, times, values, levels.sink, crossings);
   timing.nonMonotone = crossings > 1;
-  double first = lastCrossing(model, ramp, times, values, levels.first, crossings);
+  double first = lastCrossing(response, times, values, levels.first, crossings);
   timing.nonMonotone = timing.nonMonotone || crossings > 1;
-  double second = lastCrossing(model, ramp, times, values, levels.second, crossings);
+  double second = lastCrossing(response, times, values, levels.second, crossings);
   timing.nonMonotone = timing.nonMonotone || crossings > 1;
 
   timing.delay = sink - levels.driver * ramp;
