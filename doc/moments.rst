@@ -104,3 +104,35 @@ N]`` prints the factor, the time scale and m(k) of each sink and y(k) of the
 admittance, about 0 and, for an island net, about s0. The sink loads are the
 Liberty pin capacitances of the edge when ``read_liberty`` was run, else the
 ``*L`` values of the SPEF. The golden log is tests/tcl/moments.ok.
+
+report_awe
+==========
+
+``report_awe NET [-edge rise|fall] [-netlist FILE]`` fits AWE orders 1 to 8
+to every sink of a session net and prints the whole fit. The moments are
+computed to order 15 with the sink loads of ``report_moments``, and a
+G-singular net is fitted about s0 with its poles shifted back to s = 0,
+which the heading says. For each sink the report gives:
+
+- every order with its outcome, the condition of the scaled Hankel matrix,
+  the worst relative moment error and the DC gain of the model
+- the first ill-conditioned order and the candidate orders
+- the poles in 1/s with their time constants in ps, and the residues in 1/s
+- the step and 300 ps ramp delay and slew of every candidate order
+
+The thresholds are read from the header of the kit Liberty of ``-kit`` and
+``-corner``, as in ``check_wires``. The DC gain of an order fitted about s0
+need not be 1, and the response code still times it against levels set for a
+final value of 1.
+
+Without ``-netlist`` no order is chosen, because order selection is defined
+against ngspice, and the report says so once. With ``-netlist`` the net's
+subcircuit is found by its ``* pins:`` line, and one ngspice run through the
+reference runner and its cache gives the step and 300 ps ramp figures of
+every sink. The report then shows those figures under the candidates with the
+share of the bound of each candidate, and the chosen order. When a Liberty
+was read its sink loads are added to the netlist, and otherwise none are,
+because the netlist then holds the ``*L`` loads. A net whose sinks carry
+``*L`` loads after ``read_liberty`` is therefore error 2155, since its
+netlist would count the loads twice. A rejected ngspice run is error 2154.
+The golden log is tests/tcl/awe.ok.

@@ -1,6 +1,7 @@
 #include "tcl/commands.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <filesystem>
 #include <sstream>
 #include <map>
@@ -9,12 +10,16 @@
 #include <string>
 #include <vector>
 
+#include "awe/awe.hpp"
+#include "awe/report.hpp"
 #include "charz/charz.hpp"
 #include "check/constraint.hpp"
 #include "check/cycle.hpp"
 #include "check/interpolation.hpp"
 #include "check/library.hpp"
 #include "check/wires.hpp"
+#include "delay/response.hpp"
+#include "liberty/header.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/verilog.hpp"
 #include "liberty/writer.hpp"
@@ -24,6 +29,7 @@
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/report.hpp"
+#include "spice/netdeck.hpp"
 #include "tcl/arguments.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
@@ -139,6 +145,20 @@ const std::vector<CommandSpec>& commandSpecs() {
        "Reports the Elmore delay of every sink of one net, and whether the sink lies on a mesh.",
        {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
        {{"NET", Kind::Text, "net name after the name map"}}},
+      withDeckOptions({"report_awe",
+                       "Reports AWE orders 1 to 8 of every sink of one net with their outcome, condition, poles and "
+                       "residues and the timings of the candidate orders. With -netlist it runs the ngspice "
+                       "reference of the net and reports the order chosen on the step and the 300 ps ramp.",
+                       {{"-edge",
+                         Kind::Choice,
+                         "sink loads and thresholds of rising or falling transitions",
+                         "rise",
+                         false,
+                         {"rise", "fall"}},
+                        {"-netlist", Kind::File, "SPICE netlist of the net, for its ngspice reference"},
+                        {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}},
+                       {{"NET", Kind::Text, "net name after the name map"}}},
+                      {"-netlists", "-models"}),
       withDeckOptions({"check_wires",
                        "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
                        "folders, and Elmore as the 50% delay and AWE judged by the rule of the reduced models. "
@@ -445,6 +465,74 @@ int reportElmore(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]
   });
 }
 
+// The reference deck takes the Liberty loads when a Liberty was read, and
+// otherwise none, because the netlist then holds the *L loads itself.
+int reportAwe(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    const parasitics::Net& net = sessionNet("report_awe", given.positional()[0]);
+    charz::CharzOptions settings = charzOptions(given);
+    bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+    auto [moments, origin] = sessionMoments(given, 2 * awe::kHighestOrder - 1);
+    std::vector<awe::SinkAwe> fits = awe::fitNet(moments);
+    liberty::Header thresholds = liberty::readHeader(liberty::openKit(settings.kit).corner(settings.corner).kitLiberty);
+
+    awe::ReportSetup setup;
+    setup.loads = origin;
+    setup.rising = rising;
+    setup.levelSource = "the kit Liberty of " + settings.kit + " " + settings.corner;
+    setup.levels = delay::levels(thresholds, rising);
+    setup.selectionRamp = thresholds.rampTime(awe::kSelectionSlew, rising);
+
+    if (given.has("-netlist")) {
+      const parasitics::PinCapacitances* pins = session().pins.get();
+      // A netlist written beside a SPEF with *L holds those loads, so Liberty
+      // loads added on top would count them twice.
+      if (pins)
+        for (const parasitics::Sink& sink : net.sinks)
+          if (sink.load)
+            report::error(2155,
+                          "report_awe: sink {} of net {} has an *L load, which its netlist is taken to hold, while "
+                          "the moments take the loads of the Liberty read, so the reference cannot have the loads "
+                          "of the moments",
+                          sink.pin, net.name);
+      spice::NetReferenceSetup reference;
+      std::string runName = "report_awe_" + net.name;
+      for (char& c : runName)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-') c = '_';
+      reference.name = runName;
+      reference.netlist = given.text("-netlist");
+      reference.subcircuit = spice::subcircuitDrivenBy(reference.netlist, net.driverPin);
+      reference.driverPin = net.driverPin;
+      for (const parasitics::Sink& sink : net.sinks) reference.sinkPins.push_back(sink.pin);
+      std::vector<double> none(net.sinks.size(), 0.0);
+      reference.riseLoads = pins ? parasitics::sinkLoads(net, parasitics::Edge::Rise, pins) : none;
+      reference.fallLoads = pins ? parasitics::sinkLoads(net, parasitics::Edge::Fall, pins) : none;
+      reference.slews = {0, awe::kSelectionSlew};
+      reference.thresholds = thresholds;
+      reference.couplingFactor = net.couplingFactor;
+      if (given.has("-decks")) reference.deckDir = given.text("-decks");
+
+      spice::Runner runner(settings.runner);
+      std::vector<spice::RunOutcome> outcomes = runner.runEach({spice::netReferenceRequest(reference)});
+      if (!outcomes[0].result)
+        report::error(2154, "report_awe: the ngspice reference of net {} was rejected: {}", net.name,
+                      outcomes[0].error);
+      spice::NetReference measured = spice::parseNetReference(reference, *outcomes[0].result);
+      for (const spice::SinkReference& sink : measured.sinks) {
+        const std::vector<double>& delays = rising ? sink.riseDelay : sink.fallDelay;
+        const std::vector<double>& slews = rising ? sink.riseSlew : sink.fallSlew;
+        setup.measured.push_back({delays[0], slews[0], delays[1], slews[1]});
+      }
+      setup.reference = "ngspice on subcircuit " + reference.subcircuit + " of " + reference.netlist.string() +
+                        (pins ? ", with the Liberty sink loads added" : ", with the sink loads the netlist holds");
+    }
+
+    std::string text = awe::aweReport(moments, fits, setup);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
 int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
@@ -557,6 +645,7 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "report_net", reportNet, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_moments", reportMoments, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_elmore", reportElmore, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "report_awe", reportAwe, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_wires", checkWires, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
