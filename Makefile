@@ -100,3 +100,21 @@ bench-moments:
 	  >> $(BENCH)/moments.txt 2>&1 || { cat $(BENCH)/moments.txt; exit 1; }
 	echo "load average after $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(BENCH)/moments.txt
 	cat $(BENCH)/moments.txt
+
+# AWE at q = 8 beside OpenSTA's arnoldi calculator on the 10,000-node tree,
+# AWE_RUNS whole processes of each kind taking turns, pinned like
+# bench-moments by BENCH_CPUS
+AWE_RUNS ?= 11
+
+.PHONY: bench-awe
+bench-awe:
+	cmake -S . -B $(CMAKE_DIR) -G Ninja -DCMAKE_BUILD_TYPE=Release -DWWD_BENCH=ON
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target awe_bench
+	tclsh tests/bench/side_by_side_cases.tcl $(CMAKE_DIR)/awe_bench
+	tclsh tests/bench/tree.tcl -nodes 10000 $(BENCH)/n10000
+	{ echo "commit $$(git describe --always --dirty)"; echo "host $$(nproc) cores, $$(grep -m1 'model name' /proc/cpuinfo | cut -d: -f2 | sed 's/^ //')"; \
+	  echo "cpus $(if $(BENCH_CPUS),$(BENCH_CPUS),any), load average $$(cut -d' ' -f1-3 /proc/loadavg)"; echo; } > $(BENCH)/awe.txt
+	tclsh tests/bench/side_by_side.tcl -runs $(AWE_RUNS) $(if $(BENCH_CPUS),-cpus $(BENCH_CPUS)) \
+	  -awe $(CMAKE_DIR)/awe_bench $(BENCH)/n10000 >> $(BENCH)/awe.txt || { cat $(BENCH)/awe.txt; exit 1; }
+	echo "load average after $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(BENCH)/awe.txt
+	cat $(BENCH)/awe.txt
