@@ -310,3 +310,218 @@ Not timed
 - ngspice with KLU or with more than one thread.
 
 The delays of the reference run are not compared with the moments here.
+
+AWE against OpenSTA's arnoldi calculator
+========================================
+
+The budgets of the architecture ("Budgets" in wuwiredelay architecture) ask
+that the reduction of a 10,000-node net at order 8 take no more time than OpenSTA's arnoldi calculator on the same SPEF net,
+measured side by side in one run. ``make bench-awe`` runs both on the
+10,000-node tree of the moments benchmark above. Each side runs as a whole
+process that reads the net, then computes the delay and slew of every sink
+for both edges with nothing kept from an earlier call, and prints its own
+times. The runner starts 11 processes of each kind, taking turns, and
+compares the medians.
+
+OpenSTA's arnoldi is a tree Lanczos of at most order 5 with no LU, while AWE
+factors the MNA system and fits orders 1 to 8, so the OpenSTA time is a peer
+figure and not a like-for-like one. The delays of the two sides are not
+compared here.
+
+What each side times
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What is timed
+   * - OpenSTA read_spef
+     - ``read_spef`` of tree.spef, after the netlist is linked and its
+       timing graph is built
+   * - OpenSTA first report_dcalc
+     - the first ``report_dcalc -from drv/A -to drv/X`` after read_spef, the
+       figure the architecture names
+   * - OpenSTA find_delays alone
+     - ``sta::find_delays`` after read_spef, in processes of its own
+   * - AWE readSpef
+     - ``parasitics::readSpef``
+   * - AWE buildNets
+     - ``parasitics::buildNets``
+   * - AWE from the built net
+     - ``sinkLoads`` and ``mna::stamp`` of both edges, ``moments::compute``
+       to order 15 on each edge, ``awe::fitNet`` on each edge, and
+       ``awe::candidates`` for every sink on each edge, each step over both
+       edges before the next
+
+The OpenSTA side is tests/bench/sta_arnoldi.tcl, run as ``sta -no_init
+-no_splash -threads 1 -exit``. Its netlist is written by the runner from the
+``*CONN`` section of the SPEF: ``drv`` (sky130_fd_sc_hd__clkbuf_8) with A on
+the port clk_in, and the 50 dfrtp_4 flops with D and RESET_B on top-level
+inputs and Q open. OpenSTA takes the cells from the kit's
+sky130_fd_sc_hd__tt_025C_1v80 Liberty, and ``set_delay_calculator arnoldi``
+is set before the SPEF is read. Every time is taken with ``clock
+microseconds`` inside the script, and any warning or error of OpenSTA fails
+the run.
+
+In OpenSTA 3.1.0 the first ``report_dcalc`` from the driver's input to its
+output runs the delay calculation of the whole design before it reports.
+That calculation reduces the net and gives every load its wire delay and
+slew on both edges, at the min and the max analysis point of the default
+corner. The report then computes the two arcs of the driver once more.
+``report_dcalc`` from drv/X to a sink reports a wire edge, which prints
+nothing and starts no delay calculation, so it cannot stand for the
+figure. After the timed call every process prints the wire delay and slew of
+each load at max on both edges, read from OpenSTA's timing graph, and the
+runner requires four positive figures for each of the 50 sinks.
+
+OpenSTA's report for the arnoldi calculator prints the driver's lumped
+table and does not name the calculator. The runner therefore makes one
+untimed run with ``sta::set_debug arnoldi 1`` and requires at least two
+reductions of drv/X over every node of the net, each of order 1 to 5, and
+the arnoldi delay calculation at two different total capacitances, those of
+the rise and the fall pin loads. A first report_dcalc holds 6 reductions of
+order 5 (4 in the delay calculation and 2 in the report) and 4 arnoldi delay
+calculations.
+
+The AWE side is tests/bench/awe_bench.cpp. It reads the pin capacitances
+and thresholds of lib/tt/wuwiredelay_tt.lib before any timing, and its
+moments take the default factor, LDL' on this tree. ``awe::fitNet`` fits
+orders 1 to 8 at every sink, each with its condition and outcome.
+``awe::candidates`` then measures the step and a 300 ps Liberty slew (a
+500 ps full-swing ramp) for every admissible order below the first
+ill-conditioned one. The product chooses one of those orders against its
+ngspice reference, which is not timed here, so the timed work covers order
+selection and gives the delay and slew of every candidate order at two
+driver ramps. That is more than one delay and slew per sink and edge, which
+is what OpenSTA computes. A sink without a timed order fails the run.
+
+We take the built net, after ``buildNets``, as the net already read on the
+AWE side, because OpenSTA's read_spef also builds its parasitic network with
+its node connections. The ratio with ``buildNets`` counted on the AWE side
+is given as well.
+
+Running
+-------
+
+::
+
+    make bench-awe CMAKE_DIR=build/bench BENCH_CPUS=6,7 JOBS=2
+
+builds ``awe_bench`` (CMake option ``WWD_BENCH``, not a ctest) and runs the
+runner's cases in tests/bench/side_by_side_cases.tcl. It then writes the
+tree into build/bench/n10000 and runs tests/bench/side_by_side.tcl, which
+prints one progress line per process on stderr and writes
+build/bench/awe.txt with the commit, the host and the load average.
+AWE_RUNS sets the number of processes of each kind (11). BENCH_CPUS pins
+every timed process with taskset. The runner exits 1 when a tool, file or
+figure is missing, when any run fails or prints a line it does not read, or
+when the AWE notes of one run differ from the first's.
+
+Results
+-------
+
+The figures below come from commit 6de84ee and ``make bench-awe
+CMAKE_DIR=build/bench BENCH_CPUS=6,7 JOBS=2``, built Release with -O2 by
+g++ 12.4 against Eigen 3.4.0, beside OpenSTA 3.1.0. The host has 8 cores
+(``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.00GHz" and is a virtual
+machine shared with other jobs. Every timed process was pinned to cores 6
+and 7 with taskset. The one-minute load average was 1.16 at the start and
+1.45 at the end. The output is build/bench/awe.txt, which is not committed.
+
+Median, min and max of 11 processes of each kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Median ms
+     - Min ms
+     - Max ms
+   * - OpenSTA read_spef
+     - 84.272
+     - 49.885
+     - 99.825
+   * - OpenSTA first report_dcalc
+     - 64.333
+     - 45.641
+     - 85.475
+   * - OpenSTA find_delays alone
+     - 43.399
+     - 28.970
+     - 56.105
+   * - AWE readSpef
+     - 42.940
+     - 25.602
+     - 55.317
+   * - AWE buildNets
+     - 32.604
+     - 22.102
+     - 45.503
+   * - AWE stamps, both edges
+     - 7.607
+     - 5.012
+     - 11.226
+   * - AWE moments to order 15, both edges
+     - 50.982
+     - 31.498
+     - 68.895
+   * - AWE fitNet, both edges
+     - 27.778
+     - 20.319
+     - 36.233
+   * - AWE candidates, both edges
+     - 148.207
+     - 103.851
+     - 217.098
+   * - AWE from the built net
+     - 238.700
+     - 162.979
+     - 331.835
+
+Ratios of the medians:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Value
+   * - AWE from the built net over OpenSTA's first report_dcalc
+     - 3.710
+   * - AWE with buildNets over OpenSTA's first report_dcalc
+     - 4.217
+   * - AWE from the built net over OpenSTA's find_delays alone
+     - 5.500
+   * - AWE readSpef over OpenSTA read_spef
+     - 0.510
+   * - AWE readSpef and buildNets over OpenSTA read_spef
+     - 0.896
+
+The compared ratio, AWE from the built net over OpenSTA's first
+report_dcalc, is 3.71, so AWE at order 8 takes about four times OpenSTA's
+time on this net and the requirement is not met. It stands as a budget row
+of the sign-off pending list with that figure. Two earlier runs of the same
+commit on this host gave 4.17 and 3.72.
+
+Notes on these figures:
+
+- The speed of the host moved by up to a factor of two during the run, and
+  the three kinds of process slowed and sped up together, so the min and max
+  of each figure are far apart while the ratio of the medians stayed within
+  3.7 to 4.2 over three runs.
+- Timing the candidates takes 148 of the 239 ms. On each edge 191 candidate
+  orders are timed at the step and at the ramp, 764 calls of
+  ``delay::measure`` in all at about 0.19 ms each. Each call brackets every
+  crossing on a sample grid of the response and then bisects it 60 times.
+  No candidate was refused, and the highest timed order of every sink is 3
+  or 4.
+- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 28 ms.
+- The moments of both edges take 51 ms, because G is factored once for each
+  edge, as in the moments benchmark.
+- OpenSTA's first report_dcalc takes about 21 ms more than find_delays
+  alone. Both are medians of separate processes, and we read the difference
+  as the report with its two further reductions of the net.
+
+Not timed on either side: reading the Liberty files, reading and linking
+the netlist, OpenSTA's timing graph, the ngspice reference and
+``awe::choose`` of order selection, and the runner's confirming OpenSTA run.
