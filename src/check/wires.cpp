@@ -85,6 +85,7 @@ std::vector<std::string> caseNames(const std::string& folder) {
 }
 
 struct NetWork {
+  std::string folder;
   std::string caseName;
   std::string casePath;  // folder/case
   parasitics::Net net;
@@ -182,6 +183,7 @@ WiresResult runWires(const WiresOptions& options) {
         std::vector<double> riseLoads = parasitics::sinkLoads(net, parasitics::Edge::Rise, library);
         std::vector<double> fallLoads = parasitics::sinkLoads(net, parasitics::Edge::Fall, library);
         NetWork item;
+        item.folder = folder.path;
         item.caseName = name;
         item.casePath = (fs::path(folder.path) / name).string();
         item.rise = momentsOf(net, riseLoads);
@@ -249,6 +251,7 @@ WiresResult runWires(const WiresOptions& options) {
         Measured figures{rising ? measured.riseDelay : measured.fallDelay,
                          rising ? measured.riseSlew : measured.fallSlew};
         AweSink record;
+        record.folder = item.folder;
         record.caseName = item.caseName;
         record.net = item.net.name;
         record.pin = pin;
@@ -407,12 +410,12 @@ std::string orderList(const std::vector<int>& orders) {
 
 std::string aweTable(const WiresResult& result) {
   std::string out =
-      "case\tnet\tpin\tedge\tpath\till_conditioned\tcandidates\torder\tdelay_error_ps\tdelay_share\t"
+      "folder\tcase\tnet\tpin\tedge\tpath\till_conditioned\tcandidates\torder\tdelay_error_ps\tdelay_share\t"
       "slew_error_ps\tslew_share\tq1_delay_error_ps\tq1_delay_share\tq1_slew_error_ps\tq1_slew_share\t"
       "moment_error\n";
   for (const AweSink& sink : result.aweSinks) {
-    out += sink.caseName + "\t" + sink.net + "\t" + sink.pin + "\t" + (sink.rising ? "rise" : "fall") + "\t" +
-           (sink.onMesh ? "mesh" : "tree") + "\t" +
+    out += sink.folder + "\t" + sink.caseName + "\t" + sink.net + "\t" + sink.pin + "\t" +
+           (sink.rising ? "rise" : "fall") + "\t" + (sink.onMesh ? "mesh" : "tree") + "\t" +
            (sink.illConditionedOrder > 0 ? std::to_string(sink.illConditionedOrder) : "-") + "\t" +
            orderList(sink.candidates) + "\t" + (sink.order > 0 ? std::to_string(sink.order) : "none") + "\t" +
            errorText(worstOf(result.aweDelays, sink.delayItems, false)) + "\t" +

@@ -69,6 +69,7 @@ struct StepPoint {
 
 // AWE of one sink and edge
 struct AweSink {
+  std::string folder;  // of the case, as given
   std::string caseName;
   std::string net;
   std::string pin;

@@ -742,3 +742,29 @@ TEST(Awe, FitSinkErrors) {
   EXPECT_EQ(errorId([&] { awe::fitNet(short7); }), 2701);
   EXPECT_EQ(awe::fitSink(short7, 0, 4).orders.size(), 4u);
 }
+
+// The denominators of these two trees have time constants over several
+// decades. With the companion unbalanced, orders 4 and 5 below the
+// ill-conditioned order gave their moments back only to 2e-9 to 5e-4.
+TEST(Awe, SpreadTimeConstantsGiveTheirMomentsBackBelowTheLimit) {
+  parasitics::PinCapacitances pins =
+      parasitics::readPinCapacitances(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
+  for (const char* name : {"random_12", "random_24"}) {
+    std::string path = std::string(WWD_SOURCE_DIR) + "/tests/cases/wires/" + name + ".spef";
+    for (const parasitics::Net& net : parasitics::buildNets(parasitics::readSpef(path))) {
+      moments::Options options;
+      options.order = 15;
+      moments::NetMoments moments =
+          moments::compute(net, mna::stamp(net, parasitics::sinkLoads(net, parasitics::Edge::Rise, &pins)), options);
+      int orders = 0;
+      for (const awe::SinkAwe& sink : awe::fitNet(moments)) {
+        ASSERT_GT(sink.illConditionedOrder, 3) << name << " " << sink.pin;
+        for (int order = 1; order < sink.illConditionedOrder; ++order) {
+          EXPECT_LE(sink.at(order).reproduction, 1e-12) << name << " " << sink.pin << " order " << order;
+          ++orders;
+        }
+      }
+      EXPECT_GE(orders, 4 * static_cast<int>(net.sinks.size())) << name;
+    }
+  }
+}

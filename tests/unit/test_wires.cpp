@@ -209,6 +209,6 @@ TEST(WiresBench, AweMeetsWhereTheFirstOrderMisses) {
     EXPECT_TRUE(contains(figures, "awe_delay_failed = 0")) << figures;
     EXPECT_TRUE(contains(figures, "awe_slew_failed = 0")) << figures;
     EXPECT_TRUE(contains(figures, "awe_q1_misses = ")) << figures;
-    EXPECT_TRUE(contains(check::aweTable(result), "long\tclk\tf1:CLK\trise\ttree\t")) << check::aweTable(result);
+    EXPECT_TRUE(contains(check::aweTable(result), "\tlong\tclk\tf1:CLK\trise\ttree\t")) << check::aweTable(result);
   }
 }
