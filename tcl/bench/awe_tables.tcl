@@ -96,11 +96,14 @@ set sinks {}
 foreach row $rows {
   set key [list [file tail [dict get $row folder]] [dict get $row case] [dict get $row net] [dict get $row pin]]
   if {![dict exists $sinks $key]} {
-    dict set sinks $key [dict create path [dict get $row path] ill {} orders {} delay {- -1} slew {- -1} q1 {- -1}]
+    dict set sinks $key [dict create path [dict get $row path] ill {rise - fall -} orders {rise - fall -} \
+                           delay {- -1} slew {- -1} q1 {- -1}]
   }
   set entry [dict get $sinks $key]
-  dict lappend entry ill [dict get $row ill_conditioned]
-  dict lappend entry orders [dict get $row order]
+  set edge [dict get $row edge]
+  if {$edge ni {rise fall}} { fail "$source: edge '$edge'" }
+  dict set entry ill $edge [dict get $row ill_conditioned]
+  dict set entry orders $edge [dict get $row order]
   dict set entry delay [worse [dict get $entry delay] [list [dict get $row delay_error_ps] [dict get $row delay_share]]]
   dict set entry slew [worse [dict get $entry slew] [list [dict get $row slew_error_ps] [dict get $row slew_share]]]
   foreach figure {q1_delay q1_slew} {
@@ -113,8 +116,10 @@ append out ".. csv-table::\n   :header: \"Case\", \"Net\", \"Sink\", \"Path\", \
  \"Order, rise/fall\", \"Delay error, ps (share)\", \"Slew error, ps (share)\", \"q = 1 error, ps (share)\"\n\n"
 dict for {key entry} $sinks {
   lassign $key folder case net pin
-  append out "   \"$folder/$case\", \"$net\", \"$pin\", [dict get $entry path], [join [dict get $entry ill] /],\
- [join [dict get $entry orders] /], \"[shown [dict get $entry delay]]\", \"[shown [dict get $entry slew]]\",\
+  set ill [dict get $entry ill]
+  set orders [dict get $entry orders]
+  append out "   \"$folder/$case\", \"$net\", \"$pin\", [dict get $entry path],\
+ [dict get $ill rise]/[dict get $ill fall], [dict get $orders rise]/[dict get $orders fall], \"[shown [dict get $entry delay]]\", \"[shown [dict get $entry slew]]\",\
  \"[shown [dict get $entry q1]]\"\n"
 }
 set channel [open $target w]
