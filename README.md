@@ -2,7 +2,7 @@
 
 Wire-delay models for the clock nets of sky130_fd_sc_hd sequential cells, built from moments and checked against ngspice. The cell delays come from the project's own characterisation of the sequential cells and their clock driver, written as Liberty.
 
-This release holds the first part of the chain: the ngspice reference runner with its cache, the characterisation of sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt, the Liberty and Verilog writers, the SPEF reader with its connectivity pass and the MNA stamp of each net, the moments and Elmore delay of every sink, the synthetic clock nets with their SPICE netlists, the Tcl SPEF to SPICE converter for reference netlists, the ngspice reference decks of nets, the wires bench with its Elmore histogram, and the sign-off configuration. The parts not built yet are listed in signoff/pending.
+This release holds the first part of the chain: the ngspice reference runner with its cache, the characterisation of sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt, the Liberty and Verilog writers, the SPEF reader with its connectivity pass and the MNA stamp of each net, the moments and Elmore delay of every sink, AWE with its order selection and the delay and slew of pole-residue models, the synthetic clock nets with their SPICE netlists, the Tcl SPEF to SPICE converter for reference netlists, the ngspice reference decks of nets, the wires bench with its Elmore histogram and AWE rows, and the sign-off configuration. The parts not built yet are listed in signoff/pending.
 
 ## Commands
 
@@ -10,13 +10,13 @@ Main job, the built-in sample (clkbuf_8 and dfrtp_4 at tt, written to build/samp
 
     make sample
 
-Tests (unit tests, command tests with golden logs, the synthetic nets and the converter against OpenSTA and ngspice, 200,000 executions of the SPEF reader under libFuzzer, the sample with its interpolation check, the check of every committed library against its report, and the sign-off run, which runs the wires bench and its two faults):
+Tests (unit tests, command tests with golden logs, the synthetic nets and the converter against OpenSTA and ngspice, 200,000 executions of the SPEF reader under libFuzzer, the sample with its interpolation check, the check of every committed library against its report, and the sign-off run, which runs the wires bench and its four fault entries):
 
     make check
 
 A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to the committed lib/tt/ (and verilog/ at tt); ss and ff are not characterised yet. At tt it also refreshes the committed sample lib/sample/wuwiredelay_sample_tt.lib from `make sample`. `make libcheck` holds every committed library to its report without simulating. `JOBS=N` sets the number of ngspice workers (default: the core count), and a long run prints one line per finished deck on stderr.
 
-`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt (doc/performance.rst); it is a benchmark, not a test, and CI does not run it. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink (doc/moments.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report and Elmore histogram to build/bench/wires (doc/wires.rst).
+`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt, and `make bench-awe` times AWE at order 8 on the 10,000-node tree beside OpenSTA's arnoldi calculator and writes build/bench/awe.txt (doc/performance.rst); they are benchmarks, not tests, and CI does not run them. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink, `report_awe NET [-netlist FILE]` the AWE fit of every sink with the order chosen against ngspice (doc/moments.rst, doc/awe.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report, AWE table and Elmore histogram to build/bench/wires (doc/wires.rst), and `tclsh tcl/bench/awe_tables.tcl build/bench/wires/awe.tsv RUN doc/awe_tables.rst` makes the AWE tables of doc/awe.rst from it.
 
 In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints the options of one; each flow of tcl/ takes `-help` too. Every error and warning carries a number (`[ERROR WWD-2110]`), listed with its text in doc/messages.rst, which `tclsh tcl/messages.tcl -write doc/messages.rst` makes from the sources.
 
@@ -46,20 +46,22 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 | src/check | interpolation check, library check, cycle energy, second bisection and the wires bench |
 | src/parasitics, src/mna | SPEF reader, connectivity pass, sink loads, `report_net`; MNA stamp of a net |
 | src/moments | one factorization per net, moments of every sink and of the admittance, Elmore with its mesh mark |
+| src/awe, src/delay | AWE orders 1 to 8 per sink with their outcomes and order selection, `report_awe`; delay and slew of a pole-residue model for a step or a ramp |
 | src/util | numbered messages (reporter), the atomic file write and the text helpers |
 | src/tcl, src/app | Tcl commands with their option tables, and the `wuwiredelay` shell |
 | decks/charz, decks/ref | SPICE deck templates of the characterisation and of the net references |
 | tcl/ | flows, and the generator of the message table |
 | tcl/ref | SPEF to SPICE converter for reference netlists of design nets |
-| tcl/bench | the wires bench of the sign-off run and its histogram script |
+| tcl/bench | the wires bench of the sign-off run, its histogram script and the AWE table generator |
 | tests/unit | GoogleTest |
 | tests/tcl | command and flow tests with golden `.ok` logs, run by ctest |
 | tests/map, tests/sta, tests/cases/verilog | Yosys, OpenSTA and Icarus reads of the written Liberty and Verilog models |
 | tests/cases | inputs the project writes; tests/cases/nets and tests/cases/wires hold the synthetic nets with their generators, tests/cases/spef hand-written SPEF files |
 | tests/faults | deliberate test bug patches that the sign-off run plants in a copy |
+| tests/bench | benchmark trees and programs, and the side-by-side runner against OpenSTA with its cases |
 | tests/ref | converter tests against the generated cases, OpenSTA and ngspice |
 | tests/fuzz | libFuzzer target and dictionary of the SPEF reader |
 | lib/CORNER/, verilog/ | committed full libraries with their reports, and Verilog models, generated by `make lib` |
 | lib/sample/ | committed CI sample, generated by `make sample` |
 | signoff/ | configuration, locked limits, pending list |
-| doc/ | characterisation notes, nets and their MNA systems, net cases, moments, the wires bench, source structure, the message table and the design review table |
+| doc/ | characterisation notes, nets and their MNA systems, net cases, moments, AWE, the wires bench, performance, source structure, the message table and the design review table |
