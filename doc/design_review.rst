@@ -10,7 +10,8 @@ clkbuf_8 and dfrtp_4 at tt with table refinement, the interpolation check at
 the unseen points and the timing checks of dfrtp_4, the Liberty and Verilog
 writers, the sign-off configuration, the SPEF reader with its connectivity
 pass, the MNA stamp, the moments and Elmore delay of each sink, the
-reference decks of nets and the wires bench. Rows for the other parts name the part that will
+reference decks of nets, the wires bench, and AWE with its response code
+and order selection. Rows for the other parts name the part that will
 carry the test, and the item stands in signoff/pending until that part is
 built.
 
@@ -77,8 +78,10 @@ Review of the first architecture
      - medium
      - The order is chosen on the step response and one 300 ps ramp only.
        The judging slews (10 to 1200 ps) take no part in the choice.
-     - Carried by the wires bench at the five judging slews when built;
-       listed in signoff/pending.
+     - The wires bench rows ``awe_delay`` and ``awe_slew`` at the five
+       judging slews, with the order chosen on the step and the 300 ps ramp
+       (``awe::choose``, doc/awe.rst). In the signoff run of be7caa9 no item of
+       the 4400 missed.
    * - 5
      - The odd-moment fault turns the q = 1 pole positive, so AWE writes no
        model and the bench has nothing to compare. Under V != U the
@@ -87,8 +90,11 @@ Review of the first architecture
      - A sink with no admissible AWE order and a non-passive model are both
        printed as failing figures. The playback bench plays back rejected
        models as well.
-     - Carried by the AWE delay row, the playback delay row and their faults
-       when built; listed in signoff/pending.
+     - Partly. A sink with no admissible AWE order counts as a failed item
+       of ``awe_delay`` and ``awe_slew``, and the fault
+       ``odd_moment_sign_awe`` is aimed at ``awe_delay`` (doc/awe.rst,
+       Faults). The playback half is carried by the playback bench when
+       built; listed in signoff/pending.
    * - 6
      - A one-sink net with a 1 fF node held only by a coupling capacitor.
        Grounding that capacitor makes G singular, Elmore is called undefined
@@ -122,8 +128,10 @@ Review of the first architecture
      - high
      - As for 5, with the Elmore ladder hand check added as a gated wires
        row.
-     - Carried by the wires bench and the odd-moment fault when built;
-       listed in signoff/pending.
+     - Partly. The odd-moment fault is caught by ``ladder_elmore`` and by
+       ``awe_delay`` (two [[fault]] entries); in a run of the whole bench
+       under it every AWE item but those of the lumped net failed. PRIMA is
+       not built yet; listed in signoff/pending.
    * - 8
      - On a 500-node line with three 1.1 mohm resistors, PRIMA at q = 8
        gives a smallest eigenvalue ratio of -1.8e-12 for sym(Gr), so a
@@ -208,11 +216,16 @@ Review of the first architecture
      - The three outcomes are recorded apart (condition number above 1e8,
        unstable pole, moment mismatch). Pole accuracy is checked against
        the full pencil, and the admittance is compared from y1 onward.
-     - Partly. The moments give y(k) from y1 onward, and the tests compare
-       the admittance from y1 (``Moments.LadderByHand`` holds y1 = 50 fF and
-       y0 below 1e-12 of y1 over tau). The three AWE outcomes are carried by
-       the AWE part when built (unit tests on a 200-node tree at these
-       orders); listed in signoff/pending.
+     - The moments give y(k) from y1 onward, and the tests compare the
+       admittance from y1 (``Moments.LadderByHand`` holds y1 = 50 fF and y0
+       below 1e-12 of y1 over tau). AWE records the three outcomes apart
+       for every order and sink, and ``Awe.RandomTreeIllConditionedOrder``,
+       ``RandomTreeUnstableOrderThenAdmissible`` and
+       ``RandomTreePlantedMismatch`` hold them on a 200-node tree, with the
+       poles against the full pencil in ``Awe.*GivesEveryPole*``. The
+       moment reproduction is the wires
+       row ``awe_moments`` (at most 1e-9 over the orders below the
+       ill-conditioned one, 1.448e-11 in the signoff run of be7caa9).
 
 Second review of the plan
 =========================
@@ -525,8 +538,10 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
        ``WiresBench.ControlRowNeedsANetOnWhichElmoreMisses`` fails the row
        on two short lines and passes it with a 1 ns line added, in both
        orders, and ``WiresRule.*`` holds the rule either side of its
-       limits. The AWE q = 1 control row is carried by the AWE part when
-       built; listed in signoff/pending.
+       limits. The AWE q = 1 control row ``awe_control`` is built: in the
+       signoff run of be7caa9 AWE at q = 1 missed on 2315 of 8800 items.
+       ``WiresBench.AweMeetsWhereTheFirstOrderMisses`` runs it on a short
+       and a 1 ns line in both orders.
    * - 29
      - OpenSTA 3.1 on the 10,000-node tree read the SPEF in 75 to 82 ms and
        took 29 to 39 ms for the first ``report_dcalc`` with arnoldi, 9 to
@@ -542,9 +557,11 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
        node where G is symmetric (doc/moments.rst), equal to SparseLU to
        1e-12 on a 40-sink tree (``Moments.LdltAndSparseLuAgreeOnATree``).
        ``make bench-moments`` times both factors on a 10,000-node tree
-       with the SPEF read apart (doc/performance.rst). The side-by-side run
-       against OpenSTA's arnoldi is carried by the AWE part when built;
-       listed in signoff/pending.
+       with the SPEF read apart (doc/performance.rst). ``make bench-awe``
+       times AWE at q = 8 beside OpenSTA's arnoldi on that tree, with the
+       quantity defined as above (doc/performance.rst). AWE took RATIO
+       times OpenSTA's time, so the budget stands in signoff/pending
+       (wwd:budget:awe-opensta).
    * - 30
      - The flow's global placement with timing on removes buffers
        (RSZ-0026), which takes the root clkbuf_8 out of the routed netlist.
@@ -554,11 +571,109 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
      - Carried by the clock-gated design when built (a check that the
        routed netlist holds the root clkbuf_8); listed in signoff/pending.
 
+Review of the moments on held-out nets, and of the plans that follow
+====================================================================
+
+Two later readings of the plan ran the landed moments on held-out nets and
+worked the PRIMA, playback and clock-gate plans with small numpy and ngspice
+runs. The parts concerned are not built yet, so each rule is written into the
+part's description and the item stands in signoff/pending under that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - 31
+     - On a 200-node tree with 40 sinks the moments agree with a dense solve
+       to 1e-11 at every sink and order up to 7, except m7 of the sink
+       nearest the driver, 1.4e-14 of the net's largest m7, where two
+       double-precision solves differ by 1e-3 relative. A per-sink relative
+       1e-9 cannot be met there by any reduction.
+     - high
+     - The PRIMA A1 figure is each order's moment error over the sinks
+       relative to the largest entry of that order (infinity norm), gated at
+       1e-9, with the per-sink error printed beside it. AWE, one Padé form
+       per sink, keeps the per-sink relative error.
+     - Carried by the PRIMA part when built (a tree whose nearest sink's
+       m(q-1) is below 1e-12 of the largest); listed in signoff/pending
+       (wwd:prima). The AWE half is built: ``awe_moments`` is per sink.
+   * - 32
+     - A PRIMA model built with U != V has an indefinite Gr = U'GV, but a
+       check that forms the symmetric part again from V alone reads a
+       semidefinite matrix and passes it.
+     - high
+     - The check takes the eigenvalues of the symmetric part of the very Gr
+       and Cr the model is written from.
+     - Carried by the PRIMA part and the V != U fault when built; listed in
+       signoff/pending (wwd:prima, wwd:fault:arnoldi-v-ne-u).
+   * - 33
+     - V holds e_i, whose row of C is zero, so Cr is singular at every
+       order, and capacitance at the driver node adds an infinite eigenvalue
+       of index 2, so (Gr, Cr) has no pole-residue form. A same-net coupling
+       at the driver node gives the reduced far sink a direct term of 0.146
+       at q = 2.
+     - high
+     - Poles come from the internal pencil (W'GW, W'CW) with the driver
+       voltage as input. Each sink carries a direct term D, and the shared
+       response code takes D.
+     - Partly. The response code (src/delay) takes a direct term D, which
+       AWE uses for the lumped net, and ``Response.DirectTermStepAndRamp``
+       holds it. The
+       rest is carried by the PRIMA part when built; listed in
+       signoff/pending (wwd:prima).
+   * - 34
+     - On a 16-sink grid with a 1 kohm driver, U from the transposed Krylov
+       space gives a plainly non-passive model whose closed-loop delay error
+       stays within 0.001 of the bound at q = 3 and 4, while at q = 6 the
+       closed loop has a pole at +95/tau.
+     - high
+     - Order selection takes passive orders only; a net with no passive
+       order has no PRIMA model and its sinks count as failed delay items.
+       The V != U fault has a second entry on the passivity row.
+     - Carried by the PRIMA part and the V != U fault when built; listed in
+       signoff/pending (wwd:fault:arnoldi-v-ne-u).
+   * - 35
+     - The dfrtp_4 constraint tables' neighbours differ by 35 to 505 ps, so
+       a bracket from the neighbour needs 10 to 13 steps against 16 now, and
+       the sample without any timing check already took 1,231 s on two
+       cores.
+     - high
+     - The clock-gate work profiles the sample's decks by kind and cuts
+       where it measures a saving.
+     - Carried by the clock-gate part when built; listed in signoff/pending
+       (wwd:budget:sample).
+   * - 36
+     - On a 2,000-node line at q = 8 single-pass modified Gram-Schmidt
+       loses orthogonality by 2e-14 to 6e-14 and the repeated one by 5e-15,
+       so a test asking single-pass to exceed 1e-12 fails whatever the code
+       does.
+     - medium
+     - The PRIMA test keeps the 1e-12 bound on the repeated process only.
+     - Carried by the PRIMA part when built; listed in signoff/pending
+       (wwd:prima).
+   * - 37
+     - One transient of clkbuf_8 driving a 16-sink grid into 16 dfrtp_4
+       receivers took 19.6 s, and the three ways in one deck project the
+       playback bench to about 8 minutes on two cores, which the V != U
+       patch would repeat in full.
+     - medium
+     - The full-net reference is its own cached deck, receivers are left
+       off the subcircuit's sink ports, and the playback-side fault reruns
+       one stage at tt.
+     - Carried by the playback bench when built; listed in signoff/pending
+       (wwd:bench:playback).
+
 Changes to the architecture
 ===========================
 
-Building the characterisation moved the design in ten places (C1 to C10), and
-building the MNA stamp in one more (C11). Each row gives the case that showed
+Building the characterisation moved the design in ten places (C1 to C10),
+building the MNA stamp in one more (C11), and building AWE in two (C12 and
+C13). Each row gives the case that showed
 the need, the change and the test or run that covers it.
 
 .. list-table::
@@ -706,6 +821,81 @@ the need, the change and the test or run that covers it.
        Its right side is zero, so the solution does not change.
      - GoogleTest ``Stamping.IslandLinksJustBelowAndAboveTheMergeGiveOneDcSolve``,
        which failed before the change.
+
+   * - C12
+     - The plan takes the denominator's roots as the eigenvalues of its
+       companion matrix. Unbalanced, the companion of a denominator whose
+       time constants span several decades lost the small roots, and
+       random_12 and random_24 gave their moments back only to 2e-9 to
+       5e-4 at orders 4 and 5 whose Hankel condition was below 1e8, so
+       those orders read as mismatch.
+     - medium
+     - The companion is balanced by powers of 2 before its eigenvalues are
+       taken (a similarity, so the roots are the same). Every order below
+       the ill-conditioned one then gives its moments back to about 1e-15
+       on the bench's nets.
+     - The wires row ``awe_moments`` (1.448e-11 in the signoff run of be7caa9) and
+       the AWE unit tests.
+   * - C13
+     - The wires bench judged only the nets of tests/cases/wires, and the
+       nets of tests/cases/nets fed the Elmore histogram alone, while the
+       AWE rows are asked over every net of the bench.
+     - low
+     - Every case folder is judged by every row. The folders differ only in
+       where the sink loads come from (``-judged`` with the Liberty,
+       ``-loaded`` with the cases' own ``*L``).
+     - The wires bench (doc/wires.rst).
+
+Review after building AWE
+=========================
+
+Building AWE and judging it on the wires bench showed three things the plan
+does not say. None of them changes a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - What was done, or the reason
+     - Covering test or run
+   * - A1
+     - Acceptance A6 asks for a mesh on which AWE above its stable limit
+       loses accuracy. On tests/cases/wires/mesh_grid the orders at and
+       above each sink's ill-conditioned order either have an unstable
+       pole (105 of 160 sink edges and orders) or stay within 0.001 of the
+       bound, in the signoff run of be7caa9. Every other net of the bench
+       without islands behaved the same in a trial against the exact
+       response of the full pencil (worst 0.24 of the bound, shield_tree
+       order 4).
+     - medium
+     - The bench times the mesh above its limit (``-above_limit``) and
+       prints the figures, and A6 stands in signoff/pending with them. No
+       mesh that shows the loss has been found.
+     - The wires bench figures ``above_limit_*`` (doc/awe.rst, Above the
+       ill-conditioned order); wwd:a6:mesh_grid.
+   * - A2
+     - The near sink ff1 of the 3600 um met1 line has an unstable pole at
+       order 4 and its order 5 is ill-conditioned (condition 1.3e10), so
+       order 3 is the highest it may take, and it meets the delay bound at
+       0.98 of it. In the trial against the exact response its order 5 came
+       within 0.013 of the bound.
+     - medium
+     - Kept as the plan has it. The limit of 1e8 costs accuracy on this
+       sink, and the margin of the ``awe_delay`` row rests on it.
+     - ``awe_delay`` (worst share in the figures); doc/awe.rst.
+   * - A3
+     - An island net is fitted about s0, and its order 1 fit has a DC gain
+       of 1.218 on island_mesh. It is admissible, so the q = 1 control
+       times it, and its largest misses (177 ps) measure that gain more than
+       the order.
+     - low
+     - Kept: the plan fits G-singular nets about s0 and holds no DC gain.
+       The chosen orders of the island nets meet the bound. The q = 1
+       control still misses on every long net of tests/cases/wires.
+     - ``awe_control``; ``report_awe`` prints the DC gain of every order.
 
 Evidence runs
 =============

@@ -108,16 +108,21 @@ Liberty pin capacitances of the edge when ``read_liberty`` was run, else the
 report_awe
 ==========
 
-``report_awe NET [-edge rise|fall] [-netlist FILE]`` fits AWE orders 1 to 8
-to every sink of a session net and prints the whole fit. The moments are
+``report_awe NET [-edge rise|fall] [-highest N] [-netlist FILE]`` fits AWE
+orders 1 to N (8 by default) to every sink of a session net and prints the
+whole fit (doc/awe.rst). The moments are
 computed to order 15 with the sink loads of ``report_moments``, and a
 G-singular net is fitted about s0 with its poles shifted back to s = 0,
 which the heading says. For each sink the report gives:
 
 - every order with its outcome, the condition of the scaled Hankel matrix,
-  the worst relative moment error and the DC gain of the model
+  the worst relative moment error and the DC gain of the model; a condition
+  above 1e12 is shown as ``>1e12`` and a moment error below 1e-12 as
+  ``<1e-12``, because their digits there are rounding and change with the
+  order of the arithmetic
 - the first ill-conditioned order and the candidate orders
 - the poles in 1/s with their time constants in ps, and the residues in 1/s
+  (real for a real pole)
 - the step and 300 ps ramp delay and slew of every candidate order
 
 The thresholds are read from the header of the kit Liberty of ``-kit`` and
@@ -135,4 +140,6 @@ was read its sink loads are added to the netlist, and otherwise none are,
 because the netlist then holds the ``*L`` loads. A net whose sinks carry
 ``*L`` loads after ``read_liberty`` is therefore error 2155, since its
 netlist would count the loads twice. A rejected ngspice run is error 2154.
-The golden log is tests/tcl/awe.ok.
+The golden log is tests/tcl/awe.ok. It stops each net at an order whose
+poles are not yet rounding (``-highest``), so that its digits hold from one
+build to the next.

@@ -5,8 +5,9 @@ Source structure
 The sources are split into modules that depend on each other in one
 direction only: util, then spice and liberty, then charz, then check, and tcl
 on top. The net side follows the same rule: parasitics uses util and liberty
-(for pin capacitances), mna uses parasitics, and moments uses mna. The wires
-bench in check uses moments and the net decks of spice. Nothing in liberty
+(for pin capacitances), mna uses parasitics, and moments uses mna. delay
+uses liberty for its thresholds, and awe uses moments and delay. The wires
+bench in check uses awe and the net decks of spice. Nothing in liberty
 includes charz, so the Liberty reader and writer serve the wire-delay parts
 without the characterisation.
 
@@ -52,10 +53,17 @@ without the characterisation.
        its mesh flag, and the text of ``report_moments`` and
        ``report_elmore``
      - 2600 to 2699
+   * - src/awe
+     - AWE orders 1 to 8 per sink with their outcomes, order selection, and
+       the text of ``report_awe``
+     - 2700 to 2799
+   * - src/delay
+     - delay and slew of a pole-residue model for a step or a ramp at the
+       driver pin
+     - 2800 to 2899
 
-The ranges from 2700 on are held for the modules not built yet (awe, delay
-and prima). doc/messages.rst lists every message with
-its number and text.
+The range from 2900 on is held for prima. doc/messages.rst lists every
+message with its number and text.
 
 Messages
 ========

@@ -203,9 +203,12 @@ tests/cases/nets with its own ``*L`` loads. Each net gets one reference deck
 from its generator's netlist (doc/nets.rst, Reference decks), run at the
 step and at Liberty slews of 10, 60, 150, 300, 600 and 1200 ps through the
 runner and its cache. The delay and slew thresholds come from the header of
-the kit's tt Liberty. The bench prints its figures as ``name = value`` and
-writes build/bench/wires/report.txt (the worst Elmore error per sink and
-edge), elmore_steps.tsv and elmore_histogram.png.
+the kit's tt Liberty. Every net of both folders is judged by every row. The
+bench prints its figures as ``name = value`` and writes
+build/bench/wires/report.txt (the worst Elmore and AWE errors per sink and
+edge), awe.tsv (the AWE orders and errors per sink and edge, from which
+``tcl/bench/awe_tables.tcl`` makes the tables of doc/awe.rst),
+elmore_steps.tsv and elmore_histogram.png.
 
 .. list-table::
    :header-rows: 1
@@ -221,24 +224,44 @@ edge), elmore_steps.tsv and elmore_histogram.png.
      - ``failed_references``, reference runs rejected by the runner
      - at most 0
    * - elmore_control
-     - ``elmore_control_misses``, items (sink, edge and judging slew) of the
-       wires nets on which Elmore taken as the 50% delay misses
-       max(5%, 2 ps)
+     - ``elmore_control_misses``, items (sink, edge and judging slew) on
+       which Elmore taken as the 50% delay misses max(5%, 2 ps)
+     - at least 1
+   * - awe_delay
+     - ``awe_delay_failed``, delay items of the chosen AWE order that miss
+       max(5%, 2 ps), or whose sink has no AWE model
+     - at most 0
+   * - awe_slew
+     - ``awe_slew_failed``, the same for the sink slew
+     - at most 0
+   * - awe_moments
+     - ``awe_moment_error``, the worst relative error of the moments given
+       back by the AWE poles and residues, per sink and moment, over the
+       orders below the ill-conditioned one
+     - at most 1e-9
+   * - awe_control
+     - ``awe_q1_misses``, delay and slew items on which AWE fixed at q = 1
+       misses max(5%, 2 ps) or has no model
      - at least 1
 
-The control row guards the bench itself. If Elmore met the rule on every
-item, the nets could not tell a reduced model from the first moment, and
-the bench fails. The Elmore misses are the point of the row and stand in no
-list. The judging slews are 10, 60, 150, 600 and 1200 ps, and the nets of
-tests/cases/nets only feed the histogram. ``WiresRule.*`` holds the rule
+The control rows guard the bench itself. If Elmore or AWE at q = 1 met the
+rule on every item, the nets could not tell a reduced model from the first
+moment, and the bench fails. Their misses are the point of the rows and
+stand in no list. The judging slews are 10, 60, 150, 600 and 1200 ps. The
+AWE order is chosen on the step and the 300 ps ramp (doc/awe.rst), which are
+run in the same decks and take no part in judging. ``WiresRule.*`` holds the rule
 just either side of the 2 ps floor and of 5%, and ``WiresBench.*`` runs the
 bench on two short lines (the control row fails) and on a short and a long
 line in both orders (it passes).
 
-In the signoff run of 663de52 (``signoff run signoff/wuwiredelay.toml
---only spec,faults``) the bench ran 37 reference decks, none rejected. The
-ladder read 11.000000000000 ps, and Elmore missed on 908 of the 1400 items.
-Per case, rising transitions:
+In the signoff run of be7caa9 (``signoff run signoff/wuwiredelay.toml
+--only spec``) the bench ran 37 reference decks, none rejected. The ladder
+read 11.000000000000 ps. Elmore missed on 2180 of the 4400 items of both
+folders, and AWE at q = 1 on 2315 of 8800. The chosen AWE orders missed on
+none of the 4400 delay and 4400 slew items (doc/awe.rst). The Elmore figures
+of tests/cases/wires alone, from the signoff run of 663de52, when only that
+folder was judged (908 of its 1400 items missed), per case and rising
+transitions:
 
 .. list-table::
    :header-rows: 1
@@ -329,9 +352,11 @@ carry the largest relative errors.
 Faults
 ======
 
-Both faults of this part are patches under tests/faults, applied by
+Both faults of the moments part are patches under tests/faults, applied by
 ``signoff`` to a copy of the project, which is then rebuilt in a fresh
-build/cmake. In the same run of 663de52 each was caught by the ladder row:
+build/cmake. Each patch has two [[fault]] entries, one aimed at the ladder
+row and one at ``awe_delay`` (doc/awe.rst, Faults, records every row each
+fails). In the run of 663de52 each was caught by the ladder row:
 
 .. list-table::
    :header-rows: 1
