@@ -28,9 +28,10 @@ The roots are the eigenvalues of the companion matrix of the denominator.
 The companion is balanced first by powers of 2 (Parlett and Reinsch),
 because the coefficients of a denominator whose time constants span several
 decades span as many decades themselves. Without the balancing the small
-roots lost their digits, and the moments of random_12 and random_24 were
-given back only to 2e-9 to 5e-4 at orders 4 and 5 whose condition was below
-1e8. With it every order below the ill-conditioned one gives its moments back
+roots lost their digits. Orders 3 to 5 of random_12 and random_24 whose
+condition was below 1e8 then gave their moments back only to 1e-10 to 2e-9,
+and ff4 of random_12 at order 4 and ff15 of random_24 at order 5 read as
+mismatch. With it every order below the ill-conditioned one gives its moments back
 to about 1e-15.
 
 The residues c solve the Vandermonde system sum c(i) x(i)^j = m(j) for
@@ -234,10 +235,36 @@ Faults
 The two faults of the moments part are aimed at the AWE delay row as well,
 as two more [[fault]] entries with the same patches (``odd_moment_sign_awe``
 and ``spef_kohm_awe``). To record which rows each fault fails, each patch was
-also applied by hand to a copy of FAULTRUN, built, and ``signoff run
+also applied by hand to a copy of be7caa9, built, and ``signoff run
 --only spec`` run there over every row:
 
-FAULTTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - odd_moment_sign
+     - spef_kohm
+   * - ladder_elmore (11 ps)
+     - fails, -11 ps
+     - fails, 11000 ps
+   * - failed_references (at most 0)
+     - passes, 0
+     - passes, 0
+   * - elmore_control (at least 1)
+     - passes, 4220
+     - passes, 4020
+   * - awe_delay (at most 0)
+     - fails, 4380 of 4400
+     - fails, 3940 of 4400
+   * - awe_slew (at most 0)
+     - fails, 4380 of 4400
+     - fails, 3922 of 4400
+   * - awe_moments (at most 1e-9)
+     - passes, 1.448e-11
+     - passes, 1.448e-11
+   * - awe_control (at least 1)
+     - passes, 8760
+     - passes, 7886
 
 Under the odd-moment fault every pole of every sink is positive, so no sink
 has an admissible order and every AWE item fails except those of the lumped

@@ -559,7 +559,7 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
        ``make bench-moments`` times both factors on a 10,000-node tree
        with the SPEF read apart (doc/performance.rst). ``make bench-awe``
        times AWE at q = 8 beside OpenSTA's arnoldi on that tree, with the
-       quantity defined as above (doc/performance.rst). AWE took RATIO
+       quantity defined as above (doc/performance.rst). AWE took 1.88
        times OpenSTA's time, so the budget stands in signoff/pending
        (wwd:budget:awe-opensta).
    * - 30
@@ -825,10 +825,11 @@ the need, the change and the test or run that covers it.
    * - C12
      - The plan takes the denominator's roots as the eigenvalues of its
        companion matrix. Unbalanced, the companion of a denominator whose
-       time constants span several decades lost the small roots, and
-       random_12 and random_24 gave their moments back only to 2e-9 to
-       5e-4 at orders 4 and 5 whose Hankel condition was below 1e8, so
-       those orders read as mismatch.
+       time constants span several decades lost the small roots. Orders 3
+       to 5 of random_12 and random_24 whose Hankel condition was below 1e8
+       gave their moments back only to 1e-10 to 2e-9, and two of them read
+       as mismatch (ff4 of random_12 at order 4, ff15 of random_24 at
+       order 5).
      - medium
      - The companion is balanced by powers of 2 before its eigenvalues are
        taken (a similarity, so the roots are the same). Every order below

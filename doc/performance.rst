@@ -408,8 +408,9 @@ Running
 
     make bench-awe CMAKE_DIR=build/bench BENCH_CPUS=6,7 JOBS=2
 
-builds ``awe_bench`` (CMake option ``WWD_BENCH``, not a ctest) and runs the
-runner's cases in tests/bench/side_by_side_cases.tcl. It then writes the
+builds ``awe_bench``, which every build makes, and runs the runner's cases in
+tests/bench/side_by_side_cases.tcl, which are also the ctest
+``awe_side_by_side_cases``. The timed runs are not a test. It then writes the
 tree into build/bench/n10000 and runs tests/bench/side_by_side.tcl, which
 prints one progress line per process on stderr and writes
 build/bench/awe.txt with the commit, the host and the load average.
@@ -421,13 +422,14 @@ when the AWE notes of one run differ from the first's.
 Results
 -------
 
-The figures below come from commit 6de84ee and ``make bench-awe
-CMAKE_DIR=build/bench BENCH_CPUS=6,7 JOBS=2``, built Release with -O2 by
-g++ 12.4 against Eigen 3.4.0, beside OpenSTA 3.1.0. The host has 8 cores
-(``nproc``) of an "Intel(R) Xeon(R) Processor @ 2.00GHz" and is a virtual
-machine shared with other jobs. Every timed process was pinned to cores 6
-and 7 with taskset. The one-minute load average was 1.16 at the start and
-1.45 at the end. The output is build/bench/awe.txt, which is not committed.
+The figures below come from ``make bench-awe CMAKE_DIR=build/bench
+BENCH_CPUS=6,7 JOBS=2`` at commit 0af3e1f, whose working tree then differed
+only in doc/ and one test comment, built Release with -O2 by g++ 12.4
+against Eigen 3.4.0, beside OpenSTA 3.1.0. The host has 8 cores (``nproc``)
+of an "Intel(R) Xeon(R) Processor @ 2.00GHz" and is a virtual machine shared
+with other jobs. Every timed process was pinned to cores 6 and 7 with
+taskset. The one-minute load average was 1.36 at the start and 1.23 at the
+end. The output is build/bench/awe.txt, which is not committed.
 
 Median, min and max of 11 processes of each kind:
 
@@ -439,45 +441,45 @@ Median, min and max of 11 processes of each kind:
      - Min ms
      - Max ms
    * - OpenSTA read_spef
-     - 84.272
-     - 49.885
-     - 99.825
+     - 98.180
+     - 90.051
+     - 121.775
    * - OpenSTA first report_dcalc
-     - 64.333
-     - 45.641
-     - 85.475
+     - 66.950
+     - 58.018
+     - 80.116
    * - OpenSTA find_delays alone
-     - 43.399
-     - 28.970
-     - 56.105
+     - 43.260
+     - 30.950
+     - 57.332
    * - AWE readSpef
-     - 42.940
-     - 25.602
-     - 55.317
+     - 47.138
+     - 40.559
+     - 56.052
    * - AWE buildNets
-     - 32.604
-     - 22.102
-     - 45.503
+     - 34.719
+     - 31.052
+     - 44.685
    * - AWE stamps, both edges
-     - 7.607
-     - 5.012
-     - 11.226
+     - 7.839
+     - 6.136
+     - 10.192
    * - AWE moments to order 15, both edges
-     - 50.982
-     - 31.498
-     - 68.895
+     - 56.574
+     - 36.964
+     - 69.743
    * - AWE fitNet, both edges
-     - 27.778
-     - 20.319
-     - 36.233
+     - 23.328
+     - 22.022
+     - 29.847
    * - AWE candidates, both edges
-     - 148.207
-     - 103.851
-     - 217.098
+     - 38.536
+     - 34.996
+     - 47.289
    * - AWE from the built net
-     - 238.700
-     - 162.979
-     - 331.835
+     - 125.907
+     - 109.948
+     - 154.886
 
 Ratios of the medians:
 
@@ -487,38 +489,46 @@ Ratios of the medians:
    * - Ratio
      - Value
    * - AWE from the built net over OpenSTA's first report_dcalc
-     - 3.710
+     - 1.881
    * - AWE with buildNets over OpenSTA's first report_dcalc
-     - 4.217
+     - 2.399
    * - AWE from the built net over OpenSTA's find_delays alone
-     - 5.500
+     - 2.910
    * - AWE readSpef over OpenSTA read_spef
-     - 0.510
+     - 0.480
    * - AWE readSpef and buildNets over OpenSTA read_spef
-     - 0.896
+     - 0.834
 
 The compared ratio, AWE from the built net over OpenSTA's first
-report_dcalc, is 3.71, so AWE at order 8 takes about four times OpenSTA's
-time on this net and the requirement is not met. It stands as a budget row
-of the sign-off pending list with that figure. Two earlier runs of the same
-commit on this host gave 4.17 and 3.72.
+report_dcalc, is 1.88, so AWE at order 8 takes about twice OpenSTA's time
+on this net and the requirement is not met. It stands as a budget row of the
+sign-off pending list with that figure.
+
+The first runs of the benchmark, at 6de84ee, gave 3.71 (and 4.17 and 3.72
+in two more runs). Between them the response code took each mode's
+constants once per ramp, evaluated real poles in real arithmetic and sampled
+fewer points (16 a decade from a hundredth of the fastest time constant
+where it took 64 from a thousandth, 64 uniform points where it took 256),
+and the fit took the Hankel
+condition from the eigenvalues of the symmetric scaled matrix instead of a
+singular value decomposition. The candidates fell from 148 to 39 ms and the
+fits from 28 to 23 ms.
 
 Notes on these figures:
 
-- The speed of the host moved by up to a factor of two during the run, and
-  the three kinds of process slowed and sped up together, so the min and max
-  of each figure are far apart while the ratio of the medians stayed within
-  3.7 to 4.2 over three runs.
-- Timing the candidates takes 148 of the 239 ms. On each edge 191 candidate
-  orders are timed at the step and at the ramp, 764 calls of
-  ``delay::measure`` in all at about 0.19 ms each. Each call brackets every
-  crossing on a sample grid of the response and then bisects it 60 times.
-  No candidate was refused, and the highest timed order of every sink is 3
-  or 4.
-- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 28 ms.
-- The moments of both edges take 51 ms, because G is factored once for each
-  edge, as in the moments benchmark.
-- OpenSTA's first report_dcalc takes about 21 ms more than find_delays
+- The speed of the host moves by up to a factor of two during a run, and
+  the three kinds of process slow and speed up together, so the min and max
+  of each figure are far apart while the ratio of the medians stays close.
+- On each edge 191 candidate orders are timed at the step and at the ramp,
+  764 calls of ``delay::measure`` in all. Each call brackets every crossing
+  on a sample grid of the response and then bisects it 60 times. No
+  candidate was refused, and the highest timed order of every sink is 3 or
+  4.
+- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 23 ms.
+- The moments of both edges take 57 ms, because G is factored once for each
+  edge, as in the moments benchmark. The rise and fall systems differ only
+  in C, so one factor could serve both.
+- OpenSTA's first report_dcalc takes about 24 ms more than find_delays
   alone. Both are medians of separate processes, and we read the difference
   as the report with its two further reductions of the net.
 

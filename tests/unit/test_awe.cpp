@@ -744,8 +744,8 @@ TEST(Awe, FitSinkErrors) {
 }
 
 // The denominators of these two trees have time constants over several
-// decades. With the companion unbalanced, orders 4 and 5 below the
-// ill-conditioned order gave their moments back only to 2e-9 to 5e-4.
+// decades. With the companion unbalanced, orders 3 to 5 below the
+// ill-conditioned order gave their moments back only to 1e-10 to 2e-9.
 TEST(Awe, SpreadTimeConstantsGiveTheirMomentsBackBelowTheLimit) {
   parasitics::PinCapacitances pins =
       parasitics::readPinCapacitances(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
