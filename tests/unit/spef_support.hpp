@@ -2,6 +2,8 @@
 
 #include <string>
 
+#include "mna/mna.hpp"
+#include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/spef.hpp"
 
@@ -55,4 +57,17 @@ inline int nodeNamed(const wwd::parasitics::Net& net, const std::string& name) {
     }
   }
   return -1;
+}
+
+// a net with its own *L loads, stamped
+struct Stamped {
+  wwd::parasitics::Net net;
+  wwd::mna::System system;
+};
+
+inline Stamped stamped(const std::string& text) {
+  Stamped result{netOf(text), {}};
+  result.system =
+      wwd::mna::stamp(result.net, wwd::parasitics::sinkLoads(result.net, wwd::parasitics::Edge::Rise, nullptr));
+  return result;
 }

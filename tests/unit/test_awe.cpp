@@ -27,18 +27,6 @@ const double femto = 1e-15;
 const double notANumber = std::numeric_limits<double>::quiet_NaN();
 const double infinity = std::numeric_limits<double>::infinity();
 
-struct Stamped {
-  parasitics::Net net;
-  mna::System system;
-};
-
-// a net with its own *L loads, stamped
-Stamped stamped(const std::string& text) {
-  Stamped result{netOf(text), {}};
-  result.system = mna::stamp(result.net, parasitics::sinkLoads(result.net, parasitics::Edge::Rise, nullptr));
-  return result;
-}
-
 moments::NetMoments momentsOf(const Stamped& net) { return moments::compute(net.net, net.system); }
 
 double relative(double value, double reference) { return std::abs(value - reference) / std::abs(reference); }

@@ -28,18 +28,6 @@ std::string caseText(const std::string& name) {
   return text.str();
 }
 
-struct Stamped {
-  parasitics::Net net;
-  mna::System system;
-};
-
-// a net with its own *L loads, stamped
-Stamped stamped(const std::string& text) {
-  Stamped result{netOf(text), {}};
-  result.system = mna::stamp(result.net, parasitics::sinkLoads(result.net, parasitics::Edge::Rise, nullptr));
-  return result;
-}
-
 Stamped stampedCase(const std::string& name) { return stamped(caseText(name)); }
 
 moments::NetMoments momentsOf(const Stamped& net, moments::Factor factor, int order = 16) {
