@@ -62,6 +62,15 @@ void validate(const PoleResidue& model, double ramp) {
       report::error(2804, "pole {} ({} + {}j 1/s) is not stable, so the response has no final value", k + 1,
                     pole.real(), pole.imag());
   }
+
+  // the evaluator takes the upper member of a complex pair twice
+  for (std::size_t k = 0; k < model.poles.size(); ++k) {
+    if (model.poles[k].imag() == 0) continue;
+    bool paired = false;
+    for (std::size_t other = 0; other < model.poles.size() && !paired; ++other)
+      paired = other != k && model.poles[other] == std::conj(model.poles[k]);
+    if (!paired) report::error(2809, "complex pole {} has no conjugate in the model", k + 1);
+  }
 }
 
 // The response of one ramp with each mode's constants taken once: real poles

@@ -413,3 +413,23 @@ TEST(Response, GarbledModelOrRampFails) {
     EXPECT_EQ(errorId([&] { delay::measure(beside, 0, levels); }), 2804) << bad;
   }
 }
+
+// a complex pole is timed with its conjugate, which must be in the model
+TEST(Response, ComplexPoleWithoutItsConjugateFails) {
+  liberty::Header header;
+  delay::Levels levels = delay::levels(header, true);
+  const double omega = 1e11;
+  Complex pole(-0.5 * omega, omega);
+  delay::PoleResidue paired;
+  paired.poles = {pole, std::conj(pole)};
+  Complex residue = pole * std::conj(pole) / (pole - std::conj(pole));  // unit DC gain
+  paired.residues = {residue, std::conj(residue)};
+  EXPECT_NO_THROW(delay::measure(paired, 0, levels));
+  delay::PoleResidue single = paired;
+  single.poles.pop_back();
+  single.residues.pop_back();
+  EXPECT_EQ(errorId([&] { delay::measure(single, 0, levels); }), 2809);
+  delay::PoleResidue shifted = paired;
+  shifted.poles[1] += Complex(0, 1);
+  EXPECT_EQ(errorId([&] { delay::measure(shifted, 0, levels); }), 2809);
+}
