@@ -115,7 +115,8 @@ computed to order 15 with the sink loads of ``report_moments``, and a
 G-singular net is fitted about s0 with its poles shifted back to s = 0,
 which the heading says. For each sink the report gives:
 
-- every order with its outcome, the condition of the scaled Hankel matrix,
+- every order with every outcome that holds (an order can be ill-conditioned
+  and unstable at once), the condition of the scaled Hankel matrix,
   the worst relative moment error and the DC gain of the model; a condition
   above 1e12 is shown as ``>1e12`` and a moment error below 1e-12 as
   ``<1e-12``, because their digits there are rounding and change with the

@@ -32,6 +32,15 @@ std::string reproductionText(double value) { return value < 1e-12 ? std::string(
 
 std::string conditionText(double value) { return value > 1e12 ? std::string(">1e12") : number(value, "%.2e"); }
 
+// every outcome that holds, where outcome() names only the first
+std::string outcomes(const OrderFit& fit) {
+  std::string text;
+  for (auto [holds, name] : {std::pair{fit.illConditioned, "ill-conditioned"}, std::pair{fit.unstable, "unstable"},
+                             std::pair{fit.mismatch, "mismatch"}})
+    if (holds) text += (text.empty() ? "" : ", ") + std::string(name);
+  return text.empty() ? "admissible" : text;
+}
+
 std::string picoseconds(double seconds) { return util::formatted(seconds * 1e12, "%.3f"); }
 
 std::string orderList(const std::vector<int>& orders) {
@@ -67,10 +76,10 @@ std::string heading(const moments::NetMoments& moments, const ReportSetup& setup
 }
 
 std::string orderTable(const SinkAwe& sink) {
-  std::string out = "  Order  Outcome          Condition  Reproduction  DC gain\n";
+  std::string out = "  Order  Outcome                            Condition  Reproduction  DC gain\n";
   for (const OrderFit& fit : sink.orders) {
     bool modelled = !fit.model.poles.empty() || fit.model.direct != 0;
-    out += "  " + padded(std::to_string(fit.order), 7) + padded(fit.outcome(), 17) +
+    out += "  " + padded(std::to_string(fit.order), 7) + padded(outcomes(fit), 35) +
            padded(conditionText(fit.condition), 11) + padded(reproductionText(fit.reproduction), 14) +
            (modelled ? number(fit.model.dcGain(), "%.6f") : "-") + "\n";
   }

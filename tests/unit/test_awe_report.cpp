@@ -68,7 +68,8 @@ TEST(AweReport, LadderWithoutReference) {
   EXPECT_EQ(occurrences(text, "First ill-conditioned order: 3, candidates: 1, 2\n"), 2u);
   EXPECT_TRUE(contains(text, "  1      -2.0000e+11                5.000               2.0000e+11\n")) << text;
   EXPECT_TRUE(contains(text, "  1      -9.0909e+10                11.000              9.0909e+10\n")) << text;
-  EXPECT_TRUE(contains(text, "  1      admissible       1.00e+00   <1e-12        1.000000\n")) << text;
+  EXPECT_TRUE(contains(text, "  1      admissible                         1.00e+00   <1e-12        1.000000\n"))
+      << text;
   EXPECT_FALSE(contains(text, "Share"));
 }
 
