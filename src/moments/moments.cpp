@@ -5,7 +5,6 @@
 #include <Eigen/SparseLU>
 #include <algorithm>
 #include <cmath>
-#include <set>
 
 #include "util/reporter.hpp"
 
@@ -60,8 +59,10 @@ Vector Expansion::solve(const Vector& rightSide) const {
       if (entry.row() >= 1 && entry.row() <= others) reducedSide(entry.row() - 1) -= entry.value() * x(0);
     x.segment(1, others) = solvers_->ldlt.solve(reducedSide);
   }
+  // The node block is symmetric, so the driver row is read down column 0.
   double driverRow = 0;
-  for (int column = 0; column <= others; ++column) driverRow += matrix_.coeff(0, column) * x(column);
+  for (mna::Matrix::InnerIterator entry(matrix_, 0); entry; ++entry)
+    if (entry.row() <= others) driverRow += entry.value() * x(entry.row());
   x(last) = rightSide(0) - driverRow;
   return x;
 }
@@ -107,34 +108,48 @@ void unscale(const Series& series, double tau, int order, std::vector<SinkMoment
 }  // namespace
 
 std::vector<bool> sinksOnMesh(const parasitics::Net& net) {
+  // NEIGHBOURS
+  // Compressed rows, each sorted with its parallel resistors made one.
   const int n = net.nodes();
-  std::vector<std::set<int>> neighbours(n);
+  std::vector<int> start(n + 1, 0);
   for (const parasitics::Branch& branch : net.resistors) {
     if (branch.from == branch.to) continue;
-    neighbours[branch.from].insert(branch.to);
-    neighbours[branch.to].insert(branch.from);
+    ++start[branch.from + 1];
+    ++start[branch.to + 1];
+  }
+  for (int node = 0; node < n; ++node) start[node + 1] += start[node];
+  std::vector<int> neighbours(start[n]);
+  std::vector<int> fill(start.begin(), start.end() - 1);
+  for (const parasitics::Branch& branch : net.resistors) {
+    if (branch.from == branch.to) continue;
+    neighbours[fill[branch.from]++] = branch.to;
+    neighbours[fill[branch.to]++] = branch.from;
+  }
+  std::vector<int> end(n);
+  for (int node = 0; node < n; ++node) {
+    auto first = neighbours.begin() + start[node];
+    auto last = neighbours.begin() + start[node + 1];
+    std::sort(first, last);
+    end[node] = static_cast<int>(std::unique(first, last) - neighbours.begin());
   }
 
   // BRIDGES
   // Iterative depth-first search from the driver with discovery order and
-  // low links. Parallel resistors count as one branch, as in the net's own
-  // loop count.
+  // low links.
   std::vector<int> order(n, -1), low(n, 0), parent(n, -1);
-  std::vector<std::vector<int>> children(n);
-  std::vector<std::set<int>::const_iterator> next(n);
+  std::vector<int> next(start.begin(), start.end() - 1);
+  std::vector<int> discovered{0};
   std::vector<int> stack{0};
   int counter = 0;
   order[0] = low[0] = counter++;
-  next[0] = neighbours[0].begin();
   while (!stack.empty()) {
     int node = stack.back();
-    if (next[node] != neighbours[node].end()) {
-      int other = *next[node]++;
+    if (next[node] < end[node]) {
+      int other = neighbours[next[node]++];
       if (order[other] < 0) {
         parent[other] = node;
-        children[node].push_back(other);
         order[other] = low[other] = counter++;
-        next[other] = neighbours[other].begin();
+        discovered.push_back(other);
         stack.push_back(other);
       } else if (other != parent[node]) {
         low[node] = std::min(low[node], order[other]);
@@ -146,17 +161,14 @@ std::vector<bool> sinksOnMesh(const parasitics::Net& net) {
   }
 
   // The tree branch into a node is a bridge when nothing below it reaches
-  // above it. A sink is on a mesh when any branch of its path is not.
+  // above it. A sink is on a mesh when any branch of its path is not. A
+  // parent is discovered before its children, so one pass in that order
+  // settles every node.
   std::vector<char> meshed(n, 0);
-  std::vector<int> walk{0};
-  while (!walk.empty()) {
-    int node = walk.back();
-    walk.pop_back();
-    for (int child : children[node]) {
-      bool bridge = low[child] > order[node];
-      meshed[child] = meshed[node] || !bridge;
-      walk.push_back(child);
-    }
+  for (int node : discovered) {
+    if (parent[node] < 0) continue;
+    bool bridge = low[node] > order[parent[node]];
+    meshed[node] = meshed[parent[node]] || !bridge;
   }
 
   std::vector<bool> onMesh;
