@@ -10,6 +10,13 @@ namespace wwd::awe {
 
 using Complex = std::complex<double>;
 
+// at most kHighestOrder square, so that a fit allocates nothing
+constexpr int kSize = kHighestOrder;
+using Matrix = Eigen::Matrix<double, Eigen::Dynamic, Eigen::Dynamic, 0, kSize, kSize>;
+using Vector = Eigen::Matrix<double, Eigen::Dynamic, 1, 0, kSize, 1>;
+using ComplexMatrix = Eigen::Matrix<Complex, Eigen::Dynamic, Eigen::Dynamic, 0, kSize, kSize>;
+using ComplexVector = Eigen::Matrix<Complex, Eigen::Dynamic, 1, 0, kSize, 1>;
+
 std::string OrderFit::outcome() const {
   if (illConditioned) return "ill-conditioned";
   if (unstable) return "unstable";
@@ -38,7 +45,7 @@ namespace {
 // about equal norms (Parlett and Reinsch). The coefficients of a denominator
 // whose time constants span decades differ by as many decades, and without it
 // the eigenvalues of the companion lose the small roots.
-void balance(Eigen::MatrixXd& matrix) {
+void balance(Matrix& matrix) {
   const int size = static_cast<int>(matrix.rows());
   bool changed = true;
   for (int sweep = 0; changed && sweep < 100; ++sweep) {
@@ -77,7 +84,7 @@ void balance(Eigen::MatrixXd& matrix) {
 
 OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& check, int order, double tau,
                   double scaledS0) {
-  if (order < 1) report::error(2703, "AWE order {} is below 1", order);
+  if (order < 1 || order > kHighestOrder) report::error(2703, "AWE order {} is outside 1 to {}", order, kHighestOrder);
   const std::size_t count = 2 * static_cast<std::size_t>(order);
   if (fit.size() < count || check.size() < count)
     report::error(2700, "AWE order {} needs {} moments, given {} to fit and {} to check", order, count, fit.size(),
@@ -91,9 +98,9 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
 
   // HANKEL SYSTEM
   // M(i,j) = m(i+j), M b = -m(q..2q-1), taken with a unit diagonal
-  Eigen::MatrixXd hankel(order, order);
-  Eigen::VectorXd right(order);
-  Eigen::VectorXd scale(order);
+  Matrix hankel(order, order);
+  Vector right(order);
+  Vector scale(order);
   bool zeroDiagonal = false;
   for (int i = 0; i < order; ++i) {
     for (int j = 0; j < order; ++j) hankel(i, j) = fit[i + j];
@@ -104,9 +111,9 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
   }
   // The scaled Hankel matrix is symmetric, so its singular values are the
   // sizes of its eigenvalues.
-  Eigen::MatrixXd scaled = scale.asDiagonal() * hankel * scale.asDiagonal();
-  Eigen::SelfAdjointEigenSolver<Eigen::MatrixXd> spectrum(scaled, Eigen::EigenvaluesOnly);
-  Eigen::VectorXd sizes = spectrum.eigenvalues().cwiseAbs();
+  Matrix scaled = scale.asDiagonal() * hankel * scale.asDiagonal();
+  Eigen::SelfAdjointEigenSolver<Matrix> spectrum(scaled, Eigen::EigenvaluesOnly);
+  Vector sizes = spectrum.eigenvalues().cwiseAbs();
   double smallest = sizes.minCoeff();
   result.condition = zeroDiagonal || spectrum.info() != Eigen::Success || !(smallest > 0)
                          ? infinity
@@ -118,36 +125,36 @@ OrderFit fitOrder(const std::vector<double>& fit, const std::vector<double>& che
     result.reproduction = infinity;
     return result;
   }
-  Eigen::VectorXd denominator = scale.asDiagonal() * scaled.colPivHouseholderQr().solve(scale.asDiagonal() * right);
+  Vector denominator = scale.asDiagonal() * scaled.colPivHouseholderQr().solve(scale.asDiagonal() * right);
 
   // RECIPROCAL POLES
   // roots of x^q + b(q-1) x^(q-1) + ... + b(0), from its companion matrix
-  Eigen::MatrixXd companion = Eigen::MatrixXd::Zero(order, order);
+  Matrix companion = Matrix::Zero(order, order);
   for (int i = 1; i < order; ++i) companion(i, i - 1) = 1;
   for (int i = 0; i < order; ++i) companion(i, order - 1) = -denominator(i);
   balance(companion);
-  Eigen::EigenSolver<Eigen::MatrixXd> eigen(companion, false);
+  Eigen::EigenSolver<Matrix> eigen(companion, false);
   if (eigen.info() != Eigen::Success) {
     result.mismatch = true;
     result.reproduction = infinity;
     return result;
   }
-  Eigen::VectorXcd roots = eigen.eigenvalues();
+  ComplexVector roots = eigen.eigenvalues();
 
   // RESIDUES
   // H = sum c(i) / (1 - sigma x(i)), with sum c(i) x(i)^j = m(j) for j < q
-  Eigen::MatrixXcd vandermonde(order, order);
-  Eigen::VectorXcd first(order);
+  ComplexMatrix vandermonde(order, order);
+  ComplexVector first(order);
   for (int i = 0; i < order; ++i) {
     Complex power = 1;
     for (int j = 0; j < order; ++j, power *= roots(i)) vandermonde(j, i) = power;
   }
   for (int j = 0; j < order; ++j) first(j) = fit[j];
-  Eigen::VectorXcd weights = vandermonde.fullPivLu().solve(first);
+  ComplexVector weights = vandermonde.fullPivLu().solve(first);
 
   // MOMENT REPRODUCTION
   double worst = 0;
-  Eigen::VectorXcd terms = weights;
+  ComplexVector terms = weights;
   for (std::size_t j = 0; j < count; ++j) {
     Complex given = terms.sum();
     terms = terms.cwiseProduct(roots);

@@ -47,6 +47,11 @@ Complex phi2(Complex z) {
   return (std::exp(z) - 1.0 - z) / (z * z);
 }
 
+double phi2(double z) {
+  if (std::abs(z) < 1e-3) return 0.5 + z / 6.0 + z * z / 24.0 + z * z * z / 120.0;
+  return (std::expm1(z) - z) / (z * z);
+}
+
 void validate(const PoleResidue& model, double ramp) {
   if (!std::isfinite(ramp) || ramp < 0) report::error(2800, "ramp time {} s is not a finite non-negative number", ramp);
   if (model.poles.size() != model.residues.size())
@@ -81,13 +86,14 @@ class Evaluator {
     for (std::size_t k = 0; k < model.poles.size(); ++k) {
       const Complex& pole = model.poles[k];
       if (pole.imag() < 0) continue;
-      Mode mode;
-      mode.pole = pole;
-      mode.residue = model.residues[k];
-      mode.count = pole.imag() > 0 ? 2 : 1;
-      mode.weight = -mode.residue / pole;
-      mode.tail = ramp == 0 ? Complex(1) : phi1(pole * ramp);
-      modes_.push_back(mode);
+      Complex weight = -model.residues[k] / pole;
+      Complex tail = ramp == 0 ? Complex(1) : phi1(pole * ramp);
+      if (pole.imag() == 0) {
+        // a real pole's residue is real but for rounding
+        real_.push_back({pole.real(), model.residues[k].real(), weight.real(), tail.real()});
+        continue;
+      }
+      complex_.push_back({pole, model.residues[k], weight, tail});
     }
   }
 
@@ -97,28 +103,29 @@ class Evaluator {
     if (ramp_ == 0 || time >= ramp_) {
       // step response, or the ramp response after the ramp ends
       double delayed = ramp_ == 0 ? time : time - ramp_;
-      for (const Mode& mode : modes_) {
-        if (mode.count == 1)
-          value += (mode.weight * (1.0 - std::exp(mode.pole.real() * delayed) * mode.tail)).real();
-        else
-          value += 2 * (mode.weight * (1.0 - std::exp(mode.pole * delayed) * mode.tail)).real();
-      }
+      for (const RealMode& mode : real_) value += mode.weight * (1 - std::exp(mode.pole * delayed) * mode.tail);
+      for (const ComplexMode& mode : complex_)
+        value += 2 * (mode.weight * (1.0 - std::exp(mode.pole * delayed) * mode.tail)).real();
       return value;
     }
     // the integral of the step response over the ramp so far, divided by the ramp
     value *= time;
-    for (const Mode& mode : modes_) value += mode.count * (mode.residue * time * time * phi2(mode.pole * time)).real();
+    for (const RealMode& mode : real_) value += mode.residue * time * time * phi2(mode.pole * time);
+    for (const ComplexMode& mode : complex_) value += 2 * (mode.residue * time * time * phi2(mode.pole * time)).real();
     return value / ramp_;
   }
 
  private:
-  struct Mode {
+  struct RealMode {
+    double pole, residue, weight, tail;
+  };
+  struct ComplexMode {
     Complex pole, residue, weight, tail;
-    int count = 1;
   };
   double direct_;
   double ramp_;
-  std::vector<Mode> modes_;
+  std::vector<RealMode> real_;
+  std::vector<ComplexMode> complex_;
 };
 
 // Sample times: a geometric grid over every time constant, a uniform grid
