@@ -559,7 +559,7 @@ and on a synthetic 10,000-node tree changed three paragraphs of the plan.
        ``make bench-moments`` times both factors on a 10,000-node tree
        with the SPEF read apart (doc/performance.rst). ``make bench-awe``
        times AWE at q = 8 beside OpenSTA's arnoldi on that tree, with the
-       quantity defined as above (doc/performance.rst). AWE took 1.88
+       quantity defined as above (doc/performance.rst). AWE took 1.38
        times OpenSTA's time, so the budget stands in signoff/pending
        (wwd:budget:awe-opensta).
    * - 30

@@ -423,12 +423,11 @@ Results
 -------
 
 The figures below come from ``make bench-awe CMAKE_DIR=build/bench
-BENCH_CPUS=6,7 JOBS=2`` at commit 0af3e1f, whose working tree then differed
-only in doc/ and one test comment, built Release with -O2 by g++ 12.4
+BENCH_CPUS=6,7 JOBS=4`` at commit 7e37781, built Release with -O2 by g++ 12.4
 against Eigen 3.4.0, beside OpenSTA 3.1.0. The host has 8 cores (``nproc``)
 of an "Intel(R) Xeon(R) Processor @ 2.00GHz" and is a virtual machine shared
 with other jobs. Every timed process was pinned to cores 6 and 7 with
-taskset. The one-minute load average was 1.36 at the start and 1.23 at the
+taskset. The one-minute load average was 1.88 at the start and 1.58 at the
 end. The output is build/bench/awe.txt, which is not committed.
 
 Median, min and max of 11 processes of each kind:
@@ -441,45 +440,45 @@ Median, min and max of 11 processes of each kind:
      - Min ms
      - Max ms
    * - OpenSTA read_spef
-     - 98.180
-     - 90.051
-     - 121.775
+     - 89.593
+     - 55.925
+     - 125.192
    * - OpenSTA first report_dcalc
-     - 66.950
-     - 58.018
-     - 80.116
+     - 67.687
+     - 44.667
+     - 83.416
    * - OpenSTA find_delays alone
-     - 43.260
-     - 30.950
-     - 57.332
+     - 44.043
+     - 28.027
+     - 58.567
    * - AWE readSpef
-     - 47.138
-     - 40.559
-     - 56.052
+     - 49.225
+     - 38.232
+     - 60.707
    * - AWE buildNets
-     - 34.719
-     - 31.052
-     - 44.685
+     - 31.980
+     - 26.352
+     - 38.898
    * - AWE stamps, both edges
-     - 7.839
-     - 6.136
-     - 10.192
+     - 7.949
+     - 5.486
+     - 9.725
    * - AWE moments to order 15, both edges
-     - 56.574
-     - 36.964
-     - 69.743
+     - 31.244
+     - 22.550
+     - 36.971
    * - AWE fitNet, both edges
-     - 23.328
-     - 22.022
-     - 29.847
+     - 23.735
+     - 14.882
+     - 27.160
    * - AWE candidates, both edges
-     - 38.536
-     - 34.996
-     - 47.289
+     - 31.278
+     - 19.245
+     - 36.699
    * - AWE from the built net
-     - 125.907
-     - 109.948
-     - 154.886
+     - 93.383
+     - 64.096
+     - 108.857
 
 Ratios of the medians:
 
@@ -489,30 +488,40 @@ Ratios of the medians:
    * - Ratio
      - Value
    * - AWE from the built net over OpenSTA's first report_dcalc
-     - 1.881
+     - 1.380
    * - AWE with buildNets over OpenSTA's first report_dcalc
-     - 2.399
+     - 1.852
    * - AWE from the built net over OpenSTA's find_delays alone
-     - 2.910
+     - 2.120
    * - AWE readSpef over OpenSTA read_spef
-     - 0.480
+     - 0.549
    * - AWE readSpef and buildNets over OpenSTA read_spef
-     - 0.834
+     - 0.906
 
 The compared ratio, AWE from the built net over OpenSTA's first
-report_dcalc, is 1.88, so AWE at order 8 takes about twice OpenSTA's time
-on this net and the requirement is not met. It stands as a budget row of the
+report_dcalc, is 1.38, so AWE at order 8 takes more than OpenSTA's time on
+this net and the requirement is not met. It stands as a budget row of the
 sign-off pending list with that figure.
 
 The first runs of the benchmark, at 6de84ee, gave 3.71 (and 4.17 and 3.72
-in two more runs). Between them the response code took each mode's
-constants once per ramp, evaluated real poles in real arithmetic and sampled
-fewer points (16 a decade from a hundredth of the fastest time constant
-where it took 64 from a thousandth, 64 uniform points where it took 256),
-and the fit took the Hankel
-condition from the eigenvalues of the symmetric scaled matrix instead of a
-singular value decomposition. The candidates fell from 148 to 39 ms and the
-fits from 28 to 23 ms.
+in two more runs), and later runs gave 1.88 at 0af3e1f and 1.66 at 25a5fb2.
+Between them:
+
+- the response code takes each mode's constants once per ramp, evaluates
+  real poles in real arithmetic, and samples fewer points (16 a decade from
+  a hundredth of the fastest time constant where it took 64 from a
+  thousandth, 64 uniform points where it took 256);
+- the fit takes the Hankel condition from the eigenvalues of the symmetric
+  scaled matrix instead of a singular value decomposition, and works in
+  matrices of at most eight square, which allocate nothing;
+- the moments read the driver row down column 0 of the symmetric node block
+  instead of one binary search per column, and mark the mesh sinks from
+  compressed neighbour rows instead of a std::set per node (10 ms down to
+  under 1 ms a call on this tree).
+
+The candidates fell from 148 to 31 ms, the fits from 28 to 24 ms and the
+moments from 51 to 31 ms. Of the fit's instructions about 90% are the
+eigenvalues of the companion matrices (callgrind of one edge).
 
 Notes on these figures:
 
@@ -524,10 +533,11 @@ Notes on these figures:
   on a sample grid of the response and then bisects it 60 times. No
   candidate was refused, and the highest timed order of every sink is 3 or
   4.
-- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 23 ms.
-- The moments of both edges take 57 ms, because G is factored once for each
-  edge, as in the moments benchmark. The rise and fall systems differ only
-  in C, so one factor could serve both.
+- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 24 ms.
+- The moments of both edges take 31 ms, with G factored once for each edge,
+  as in the moments benchmark. The rise and fall systems differ only in C,
+  so one factor could serve both; the AMD ordering and the factor are about
+  40% of the moments of one edge.
 - OpenSTA's first report_dcalc takes about 24 ms more than find_delays
   alone. Both are medians of separate processes, and we read the difference
   as the report with its two further reductions of the net.
