@@ -125,7 +125,9 @@ loads), 440 sinks on 37 nets, on both edges, and judges the chosen order at
 the five judging slews against the ngspice run of the full RC net.
 
 In the signoff run of be7caa9 (``signoff run signoff/wuwiredelay.toml --only
-spec``) every sink had a chosen order and no item missed:
+spec``) every sink had a chosen order and no item missed. The same run at
+7e37781, after the changes for speed of doc/performance.rst, printed the same
+figures and the same tables.
 
 .. list-table::
    :header-rows: 1
