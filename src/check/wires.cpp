@@ -210,6 +210,11 @@ WiresResult runWires(const WiresOptions& options) {
     }
   }
 
+  if (!options.aboveLimitCase.empty() && std::none_of(work.begin(), work.end(), [&](const NetWork& item) {
+        return item.casePath == options.aboveLimitCase;
+      }))
+    report::error(1968, "the above-limit case {} is not a case of the bench's folders", options.aboveLimitCase);
+
   // REFERENCE RUNS
   std::vector<spice::RunRequest> requests;
   for (const NetWork& item : work) requests.push_back(spice::netReferenceRequest(item.setup));

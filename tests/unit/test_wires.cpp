@@ -176,6 +176,16 @@ TEST(WiresBench, MissingOrGarbledIndexFails) {
   EXPECT_EQ(errorId([&] { check::runWires(options); }), 1960);
 }
 
+TEST(WiresBench, AboveLimitCaseMustBeACaseOfTheBench) {
+  TempFolder folder;
+  writeLine(folder.path().string(), "short_a", 10, 25, 2);
+  check::WiresOptions options = benchOf(folder.path().string(), {"short_a"});
+  options.aboveLimitCase = folder.path().string() + "/short_b";
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1968);
+  options.aboveLimitCase = "short_a";  // the folder is part of the name
+  EXPECT_EQ(errorId([&] { check::runWires(options); }), 1968);
+}
+
 // AWE meets the rule on a short and a 1 ns line where q = 1 misses on the
 // long one, with the cases in either order
 TEST(WiresBench, AweMeetsWhereTheFirstOrderMisses) {
