@@ -25,13 +25,11 @@ namespace wwd::check {
 
 namespace fs = std::filesystem;
 
-double delayBound(double reference) { return delay::bound(reference); }
-
 double Comparison::share() const {
-  return modelled ? std::abs(error()) / delayBound(reference) : std::numeric_limits<double>::infinity();
+  return modelled ? std::abs(error()) / delay::bound(reference) : std::numeric_limits<double>::infinity();
 }
 
-bool Comparison::misses() const { return !modelled || std::abs(error()) > delayBound(reference); }
+bool Comparison::misses() const { return !modelled || std::abs(error()) > delay::bound(reference); }
 
 ControlVerdict judgeControl(const std::vector<Comparison>& comparisons) {
   ControlVerdict verdict;
@@ -451,7 +449,7 @@ std::string wiresReport(const WiresResult& result) {
     const Comparison& item = *worst[key];
     out += key + "\t" + picoseconds(item.model) + "\t" + picoseconds(item.reference) + "\t" +
            util::formatted(item.slew * 1e12, "%.0f") + "\t" + picoseconds(item.error()) + "\t" +
-           picoseconds(delayBound(item.reference)) + "\t" + (item.misses() ? "miss" : "meets") + "\n";
+           picoseconds(delay::bound(item.reference)) + "\t" + (item.misses() ? "miss" : "meets") + "\n";
   }
 
   out +=

@@ -26,9 +26,6 @@ struct WiresOptions {
   spice::RunnerOptions runner;
 };
 
-// the judging rule of the reduced models: worst of max(5%, 2 ps)
-double delayBound(double reference);
-
 // one sink, edge, judging slew and figure
 struct Comparison {
   std::string caseName;

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "check/wires.hpp"
+#include "delay/response.hpp"
 #include "support.hpp"
 
 using namespace wwd;
@@ -75,8 +76,8 @@ TEST(WiresRule, FloorAndShareEitherSideOfTheirLimits) {
   // 5% above it
   EXPECT_FALSE(item("a", 100e-12, 104.99e-12).misses());
   EXPECT_TRUE(item("a", 100e-12, 105.01e-12).misses());
-  EXPECT_DOUBLE_EQ(check::delayBound(30e-12), 2e-12);
-  EXPECT_DOUBLE_EQ(check::delayBound(100e-12), 5e-12);
+  EXPECT_DOUBLE_EQ(delay::bound(30e-12), 2e-12);
+  EXPECT_DOUBLE_EQ(delay::bound(100e-12), 5e-12);
 }
 
 TEST(WiresRule, ControlFailsWhenEveryItemMeetsTheRule) {
