@@ -110,4 +110,21 @@ System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
   return system;
 }
 
+Incidence incidence(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
+  if (sinkLoads.size() != net.sinks.size())
+    report::error(2500, "net {} has {} sinks but {} sink loads were given", net.name, net.sinks.size(),
+                  sinkLoads.size());
+  Incidence branches;
+  branches.unknowns = net.nodes() + 1;
+  for (const parasitics::Branch& branch : net.resistors)
+    if (branch.from != branch.to) branches.conductances.push_back({branch.from, branch.to, 1.0 / branch.ohms});
+  for (int node = 0; node < net.nodes(); ++node)
+    if (net.groundCapacitance[node] != 0) branches.capacitances.push_back({node, -1, net.groundCapacitance[node]});
+  for (const parasitics::NodeCoupling& coupling : net.couplings)
+    if (coupling.from != coupling.to) branches.capacitances.push_back({coupling.from, coupling.to, coupling.farads});
+  for (std::size_t k = 0; k < net.sinks.size(); ++k)
+    if (sinkLoads[k] != 0) branches.capacitances.push_back({net.sinks[k].node, -1, sinkLoads[k]});
+  return branches;
+}
+
 }  // namespace wwd::mna

@@ -33,4 +33,20 @@ struct System {
 // sinkLoads holds one receiver capacitance in farads per sink of the net
 System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads);
 
+// Branches of the net as stamped: resistors, and capacitors to ground (to = -1)
+// or between two nodes, values in siemens and farads.
+struct Incidence {
+  struct Branch {
+    int from = 0;
+    int to = -1;
+    double value = 0;
+  };
+  int unknowns = 0;
+  std::vector<Branch> conductances;
+  std::vector<Branch> capacitances;
+};
+
+// the same net and loads as stamp
+Incidence incidence(const parasitics::Net& net, const std::vector<double>& sinkLoads);
+
 }  // namespace wwd::mna
