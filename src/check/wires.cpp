@@ -7,6 +7,7 @@
 #include <fstream>
 #include <limits>
 #include <map>
+#include <memory>
 #include <sstream>
 
 #include "awe/awe.hpp"
@@ -17,6 +18,7 @@
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/spef.hpp"
+#include "prima/prima.hpp"
 #include "spice/netdeck.hpp"
 #include "util/reporter.hpp"
 #include "util/text.hpp"
@@ -91,6 +93,8 @@ struct NetWork {
   moments::NetMoments fall;
   std::vector<awe::SinkAwe> riseAwe;
   std::vector<awe::SinkAwe> fallAwe;
+  prima::NetPrima risePrima;
+  prima::NetPrima fallPrima;
   spice::NetReferenceSetup setup;
 };
 
@@ -101,10 +105,21 @@ std::size_t slewIndex(const std::vector<double>& slews, double slew) {
 }
 
 // to the 2q - 1 moments of the highest AWE order
-moments::NetMoments momentsOf(const parasitics::Net& net, const std::vector<double>& loads) {
+moments::NetMoments momentsOf(const parasitics::Net& net, const mna::System& system) {
   moments::Options options;
   options.order = 2 * awe::kHighestOrder - 1;
-  return moments::compute(net, mna::stamp(net, loads), options);
+  return moments::compute(net, system, options);
+}
+
+// PRIMA of both edges; G needs one factor for both where it takes no s0
+void reducePrima(NetWork& item, const mna::System& riseSystem, const std::vector<double>& riseLoads,
+                 const mna::System& fallSystem, const std::vector<double>& fallLoads) {
+  std::unique_ptr<moments::Expansion> shared;
+  if (!item.rise.singular)
+    shared = std::make_unique<moments::Expansion>(riseSystem.G, riseSystem.C / item.rise.tau, 0, item.rise.factor,
+                                                  item.net.name);
+  item.risePrima = prima::reduce(item.net, riseSystem, riseLoads, item.rise, prima::kHighestOrder, shared.get());
+  item.fallPrima = prima::reduce(item.net, fallSystem, fallLoads, item.fall, prima::kHighestOrder, shared.get());
 }
 
 // one sink and edge of a net's reference
@@ -184,8 +199,10 @@ WiresResult runWires(const WiresOptions& options) {
         item.folder = folder.path;
         item.caseName = name;
         item.casePath = (fs::path(folder.path) / name).string();
-        item.rise = momentsOf(net, riseLoads);
-        item.fall = momentsOf(net, fallLoads);
+        mna::System riseSystem = mna::stamp(net, riseLoads);
+        mna::System fallSystem = mna::stamp(net, fallLoads);
+        item.rise = momentsOf(net, riseSystem);
+        item.fall = momentsOf(net, fallSystem);
         item.riseAwe = awe::fitNet(item.rise);
         item.fallAwe = awe::fitNet(item.fall);
 
@@ -203,6 +220,7 @@ WiresResult runWires(const WiresOptions& options) {
         setup.couplingFactor = net.couplingFactor;
         setup.deckDir = options.deckDir;
         item.net = std::move(net);
+        reducePrima(item, riseSystem, riseLoads, fallSystem, fallLoads);
         work.push_back(std::move(item));
       }
     }
@@ -223,6 +241,34 @@ WiresResult runWires(const WiresOptions& options) {
   // COMPARISONS
   for (std::size_t k = 0; k < work.size(); ++k) {
     const NetWork& item = work[k];
+
+    // PRIMA figures that need no reference: moments and passivity of every order
+    for (bool rising : {true, false}) {
+      const prima::NetPrima& reduced = rising ? item.risePrima : item.fallPrima;
+      ++result.primaNets;
+      for (const prima::OrderModel& model : reduced.orders) {
+        std::string where = item.caseName + " " + item.net.name + (rising ? " rise" : " fall") + " order " +
+                            std::to_string(model.order);
+        if (!(model.moments.normwise <= result.primaMomentError) || result.primaMomentWhere.empty()) {
+          result.primaMomentError = model.moments.normwise;
+          result.primaMomentWhere = where;
+        }
+        result.primaSinkMomentError = std::max(result.primaSinkMomentError, model.moments.perSink);
+        if (!(model.passivity.ratio <= result.primaPassivityRatio) || result.primaPassivityWhere.empty()) {
+          result.primaPassivityRatio = model.passivity.ratio;
+          result.primaPassivityWhere = where;
+        }
+        if (!model.passivity.passive()) {
+          NonPassive entry{item.caseName, item.net.name, rising, model.order, model.passivity.ratio, {}, {}};
+          const Eigen::VectorXd& g = model.passivity.eigenvaluesG;
+          const Eigen::VectorXd& c = model.passivity.eigenvaluesC;
+          entry.eigenvaluesG.assign(g.data(), g.data() + g.size());
+          entry.eigenvaluesC.assign(c.data(), c.data() + c.size());
+          result.nonPassive.push_back(entry);
+        }
+      }
+    }
+
     if (!outcomes[k].result) {
       result.failedReferences.push_back(item.caseName + " " + item.net.name + ": " + outcomes[k].error);
       continue;
@@ -233,6 +279,22 @@ WiresResult runWires(const WiresOptions& options) {
     } catch (const std::exception& error) {
       result.failedReferences.push_back(item.caseName + " " + item.net.name + ": " + error.what());
       continue;
+    }
+
+    // PRIMA order of each edge, on the step and the 300 ps ramp of the model alone
+    prima::Choice riseChoice, fallChoice;
+    std::string riseRefused, fallRefused;
+    for (bool rising : {true, false}) {
+      const prima::NetPrima& reduced = rising ? item.risePrima : item.fallPrima;
+      std::vector<prima::Candidate> candidates = prima::candidates(reduced, delay::levels(thresholds, rising),
+                                                                   thresholds.rampTime(prima::kSelectionSlew, rising));
+      std::string& refused = rising ? riseRefused : fallRefused;
+      for (const prima::Candidate& candidate : candidates)
+        if (!candidate.refused.empty())
+          refused += "order " + std::to_string(candidate.order) + ": " + candidate.refused + "; ";
+      prima::Choice choice = prima::choose(candidates);
+      if (choice.order > 0 && !choice.converged) ++result.primaUnconverged;
+      (rising ? riseChoice : fallChoice) = choice;
     }
 
     for (std::size_t sink = 0; sink < item.net.sinks.size(); ++sink) {
@@ -314,6 +376,35 @@ WiresResult runWires(const WiresOptions& options) {
           }
         }
         result.aweSinks.push_back(record);
+
+        // PRIMA at the order chosen for the net and edge
+        const prima::NetPrima& reduced = rising ? item.risePrima : item.fallPrima;
+        const prima::Choice& primaChoice = rising ? riseChoice : fallChoice;
+        PrimaSink primaRecord;
+        primaRecord.folder = item.folder;
+        primaRecord.caseName = item.caseName;
+        primaRecord.net = item.net.name;
+        primaRecord.pin = pin;
+        primaRecord.rising = rising;
+        primaRecord.onMesh = item.rise.sinks[sink].onMesh;
+        primaRecord.reached = reduced.reached;
+        for (const prima::OrderModel& model : reduced.orders) {
+          if (model.passivity.passive()) primaRecord.passiveOrders.push_back(model.order);
+          primaRecord.passivityRatio = std::max(primaRecord.passivityRatio, model.passivity.ratio);
+        }
+        primaRecord.order = primaChoice.order;
+        primaRecord.converged = primaChoice.converged;
+        primaRecord.refused = rising ? riseRefused : fallRefused;
+        const delay::PoleResidue* primaModel = nullptr;
+        if (primaChoice.order > 0) {
+          const prima::OrderModel& chosen = reduced.at(primaChoice.order);
+          primaRecord.momentError = chosen.moments.normwise;
+          primaRecord.sinkMomentError = chosen.moments.perSink;
+          primaModel = &chosen.transfer.sinks.at(sink);
+        }
+        judge(primaModel, label, options, thresholds, figures, result.primaDelays, result.primaSlews,
+              &primaRecord.delayItems, &primaRecord.slewItems, primaRecord.refused);
+        result.primaSinks.push_back(primaRecord);
       }
     }
   }
@@ -321,6 +412,8 @@ WiresResult runWires(const WiresOptions& options) {
   result.aweDelay = judgeControl(result.aweDelays);
   result.aweSlew = judgeControl(result.aweSlews);
   result.aweFirstOrderControl = judgeControl(result.aweFirstOrder);
+  result.primaDelay = judgeControl(result.primaDelays);
+  result.primaSlew = judgeControl(result.primaSlews);
   return result;
 }
 
@@ -356,6 +449,23 @@ std::string wiresFigures(const WiresResult& result) {
   figure("awe_q1_items", std::to_string(result.aweFirstOrderControl.items));
   figure("awe_q1_misses", std::to_string(result.aweFirstOrderControl.misses));
   worst("awe_q1", result.aweFirstOrderControl, result.aweFirstOrder);
+
+  int primaUnmodelled = 0;
+  for (const PrimaSink& sink : result.primaSinks) primaUnmodelled += sink.order == 0;
+  figure("prima_nets", std::to_string(result.primaNets));
+  figure("prima_sinks", std::to_string(result.primaSinks.size()));
+  figure("prima_sinks_without_model", std::to_string(primaUnmodelled));
+  figure("prima_unconverged", std::to_string(result.primaUnconverged));
+  figure("prima_delay_items", std::to_string(result.primaDelay.items));
+  figure("prima_delay_failed", std::to_string(result.primaDelay.misses));
+  worst("prima_delay", result.primaDelay, result.primaDelays);
+  figure("prima_slew_items", std::to_string(result.primaSlew.items));
+  figure("prima_slew_failed", std::to_string(result.primaSlew.misses));
+  worst("prima_slew", result.primaSlew, result.primaSlews);
+  figure("prima_moment_error", util::formatted(result.primaMomentError, "%.3e"));
+  figure("prima_sink_moment_error", util::formatted(result.primaSinkMomentError, "%.3e"));
+  figure("prima_passivity_ratio", util::formatted(result.primaPassivityRatio, "%.4g"));
+  figure("prima_nonpassive_orders", std::to_string(result.nonPassive.size()));
 
   // orders at and above the ill-conditioned one: how many have an unstable
   // pole, and the worst error of the stable ones
@@ -430,6 +540,25 @@ std::string aweTable(const WiresResult& result) {
   return out;
 }
 
+std::string primaTable(const WiresResult& result) {
+  std::string out =
+      "folder\tcase\tnet\tpin\tedge\tpath\treached\torder\tconverged\tpassive_orders\tpassivity_ratio\t"
+      "moment_error\tsink_moment_error\tdelay_error_ps\tdelay_share\tslew_error_ps\tslew_share\n";
+  for (const PrimaSink& sink : result.primaSinks) {
+    bool modelled = sink.order > 0;
+    out += sink.folder + "\t" + sink.caseName + "\t" + sink.net + "\t" + sink.pin + "\t" +
+           (sink.rising ? "rise" : "fall") + "\t" + (sink.onMesh ? "mesh" : "tree") + "\t" +
+           std::to_string(sink.reached) + "\t" + (modelled ? std::to_string(sink.order) : "none") + "\t" +
+           (modelled ? (sink.converged ? "yes" : "no") : "-") + "\t" + orderList(sink.passiveOrders) + "\t" +
+           util::formatted(sink.passivityRatio, "%.4g") + "\t" +
+           (modelled ? util::formatted(sink.momentError, "%.2e") : "-") + "\t" +
+           (modelled ? util::formatted(sink.sinkMomentError, "%.2e") : "-") + "\t" +
+           errorText(worstOf(result.primaDelays, sink.delayItems, false)) + "\t" +
+           errorText(worstOf(result.primaSlews, sink.slewItems, true)) + "\n";
+  }
+  return out;
+}
+
 std::string wiresReport(const WiresResult& result) {
   std::string out = "Elmore as the 50% delay against ngspice, worst over the judging slews per sink and edge\n";
   out += "case\tnet\tpin\tedge\telmore_ps\treference_ps\tslew_ps\terror_ps\tbound_ps\tverdict\n";
@@ -460,6 +589,27 @@ std::string wiresReport(const WiresResult& result) {
     if (!sink.refused.empty())
       out +=
           "no timing: " + sink.caseName + " " + sink.pin + (sink.rising ? " rise: " : " fall: ") + sink.refused + "\n";
+
+  out +=
+      "\nPRIMA against ngspice: order chosen per net and edge, worst error and its share of the bound over "
+      "the judging slews\n";
+  out += primaTable(result);
+  out += "worst moment figure " + util::formatted(result.primaMomentError, "%.3e") + " at " + result.primaMomentWhere +
+         "; worst passivity ratio " + util::formatted(result.primaPassivityRatio, "%.4g") + " at " +
+         result.primaPassivityWhere + "\n";
+  for (const PrimaSink& sink : result.primaSinks)
+    if (!sink.refused.empty())
+      out += "PRIMA no timing: " + sink.caseName + " " + sink.pin + (sink.rising ? " rise: " : " fall: ") +
+             sink.refused + "\n";
+  for (const NonPassive& entry : result.nonPassive) {
+    out += "not passive, written to no output: " + entry.caseName + " " + entry.net +
+           (entry.rising ? " rise" : " fall") + " order " + std::to_string(entry.order) + ", ratio " +
+           util::formatted(entry.ratio, "%.4g") + ", eigenvalues of (Gr + Gr')/2";
+    for (double value : entry.eigenvaluesG) out += " " + util::formatted(value, "%.3e");
+    out += ", of Cr";
+    for (double value : entry.eigenvaluesC) out += " " + util::formatted(value, "%.3e");
+    out += "\n";
+  }
 
   if (!result.aboveLimit.empty()) {
     out += "\nAWE at and above the ill-conditioned order, worst over the judging slews\n";

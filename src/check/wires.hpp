@@ -93,6 +93,35 @@ struct AboveLimit {
   std::vector<Comparison> items;
 };
 
+// PRIMA of one sink and edge; the order is chosen per net and edge
+struct PrimaSink {
+  std::string folder;
+  std::string caseName;
+  std::string net;
+  std::string pin;
+  bool rising = true;
+  bool onMesh = false;
+  int reached = 0;  // Krylov order reached of the 8 asked
+  std::vector<int> passiveOrders;
+  double passivityRatio = 0;  // worst over the orders of the net and edge
+  int order = 0;              // chosen on the step and the 300 ps ramp; 0: no passive order, so no model
+  bool converged = false;
+  double momentError = 0;      // normwise, of the chosen order
+  double sinkMomentError = 0;  // per sink, of the chosen order
+  std::string refused;
+  std::vector<int> delayItems, slewItems;  // into primaDelays and primaSlews
+};
+
+// an order of a net and edge that is not passive, with its eigenvalues
+struct NonPassive {
+  std::string caseName;
+  std::string net;
+  bool rising = true;
+  int order = 0;
+  double ratio = 0;
+  std::vector<double> eigenvaluesG, eigenvaluesC;
+};
+
 struct WiresResult {
   double ladderElmore = 0;  // seconds, at the far node of the ladder
   int nets = 0;             // reference runs asked for
@@ -109,6 +138,19 @@ struct WiresResult {
   double aweReproduction = 0;  // worst relative moment error while the Hankel condition is at most 1e8
   int aweReproductionSink = -1;
   std::vector<AboveLimit> aboveLimit;
+
+  std::vector<PrimaSink> primaSinks;
+  std::vector<Comparison> primaDelays;  // the chosen order
+  std::vector<Comparison> primaSlews;
+  ControlVerdict primaDelay, primaSlew;
+  int primaNets = 0;            // nets and edges reduced
+  int primaUnconverged = 0;     // nets and edges where no candidate met the rule and the highest was taken
+  double primaMomentError = 0;  // worst normwise figure over every order of every net and edge
+  double primaSinkMomentError = 0;
+  std::string primaMomentWhere;    // case, net, edge and order of the worst
+  double primaPassivityRatio = 0;  // worst over every order of every net and edge
+  std::string primaPassivityWhere;
+  std::vector<NonPassive> nonPassive;
 };
 
 WiresResult runWires(const WiresOptions& options);
@@ -122,6 +164,9 @@ std::string wiresReport(const WiresResult& result);
 
 // tab-separated AWE table, one line per sink and edge
 std::string aweTable(const WiresResult& result);
+
+// tab-separated PRIMA table, one line per sink and edge
+std::string primaTable(const WiresResult& result);
 
 // tab-separated step points with a header line
 std::string stepTable(const WiresResult& result);

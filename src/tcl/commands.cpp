@@ -172,6 +172,7 @@ const std::vector<CommandSpec>& commandSpecs() {
             {"-report", Kind::Path, "per sink and edge report", "", true},
             {"-steps", Kind::Path, "Elmore against the 50% step delay, tab-separated", "", true},
             {"-awe", Kind::Path, "AWE orders and worst errors per sink and edge, tab-separated", "", true},
+            {"-prima", Kind::Path, "PRIMA orders and worst errors per sink and edge, tab-separated", "", true},
             {"-above_limit", Kind::Text, "FOLDER/CASE also timed by AWE at and above its ill-conditioned order"},
             {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
           {"-netlists", "-models"}),
@@ -556,6 +557,7 @@ int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
     util::writeFileAtomically(given.text("-report"), check::wiresReport(result));
     util::writeFileAtomically(given.text("-steps"), check::stepTable(result));
     util::writeFileAtomically(given.text("-awe"), check::aweTable(result));
+    util::writeFileAtomically(given.text("-prima"), check::primaTable(result));
     std::string figures = check::wiresFigures(result);
     Tcl_SetObjResult(interp, Tcl_NewStringObj(figures.c_str(), -1));
     return TCL_OK;

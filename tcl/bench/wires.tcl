@@ -14,7 +14,7 @@ set pool [expr {$jobs > 0 ? [list -jobs $jobs] : {}}]
 # BENCH
 if {[catch {check_wires -judged tests/cases/wires -loaded tests/cases/nets -above_limit tests/cases/wires/mesh_grid \
               -liberty lib/tt/wuwiredelay_tt.lib -ladder tests/cases/nets/ladder.spef \
-              -report $out/report.txt -steps $out/elmore_steps.tsv -awe $out/awe.tsv \
+              -report $out/report.txt -steps $out/elmore_steps.tsv -awe $out/awe.tsv -prima $out/prima.tsv \
               -cache build/cache -runs build/runs/wires -progress 1 {*}$pool} figures]} {
   puts stderr $figures
   exit 1

@@ -354,7 +354,10 @@ TEST(Prima, PoleFormGivesBackTheReducedTransfer) {
 
   prima::Reduced skewed = model.model;
   const Eigen::Index last = skewed.gr.rows() - 1;
-  skewed.gr(last, last - 1) += 0.05 * skewed.gr(last, last);
+  // a skew-symmetric pair keeps the symmetric part, so the poles stay stable and turn complex
+  double skew = 3 * std::max(skewed.gr(last, last), skewed.gr(last - 1, last - 1));
+  skewed.gr(last, last - 1) += skew;
+  skewed.gr(last - 1, last) -= skew;
   prima::Transfer general = prima::transfer(skewed, result.tau);
   solved = solvedTransfer(skewed, s * result.tau);
   bool complexPole = false;
@@ -363,7 +366,7 @@ TEST(Prima, PoleFormGivesBackTheReducedTransfer) {
     EXPECT_LE(std::abs(form - solved(sink)), 1e-9 * std::abs(solved(sink))) << sink;
     for (const Complex& pole : general.sinks[sink].poles) complexPole = complexPole || pole.imag() != 0;
   }
-  (void)complexPole;
+  EXPECT_TRUE(complexPole) << "the general path takes complex pairs";
 }
 
 // PASSIVITY

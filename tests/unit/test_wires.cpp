@@ -223,3 +223,45 @@ TEST(WiresBench, AweMeetsWhereTheFirstOrderMisses) {
     EXPECT_TRUE(contains(check::aweTable(result), "\tlong\tclk\tf1:CLK\trise\ttree\t")) << check::aweTable(result);
   }
 }
+
+// PRIMA meets the rule on the same two lines, and its moment and passivity
+// figures are the greatest over the nets whatever their order
+TEST(WiresBench, PrimaMeetsOnBothLines) {
+  TempFolder folder;
+  writeLine(folder.path().string(), "short_a", 10, 25, 2);
+  writeLine(folder.path().string(), "long", 40, 50, 40);
+  double moments = -1;
+  double passivity = -1;
+  for (std::vector<std::string> cases :
+       {std::vector<std::string>{"short_a", "long"}, std::vector<std::string>{"long", "short_a"}}) {
+    check::WiresResult result = check::runWires(benchOf(folder.path().string(), cases));
+    ASSERT_TRUE(result.failedReferences.empty());
+    EXPECT_EQ(result.primaNets, 4);
+    ASSERT_EQ(result.primaSinks.size(), 4u);
+    EXPECT_EQ(result.primaDelay.items, 4 * 5);
+    EXPECT_EQ(result.primaSlew.items, 4 * 5);
+    EXPECT_EQ(result.primaDelay.misses, 0) << check::wiresReport(result);
+    EXPECT_EQ(result.primaSlew.misses, 0) << check::wiresReport(result);
+    for (const check::PrimaSink& sink : result.primaSinks) {
+      EXPECT_GE(sink.order, 1);
+      EXPECT_LE(sink.order, sink.reached);
+      EXPECT_FALSE(sink.passiveOrders.empty());
+    }
+    EXPECT_GT(result.primaMomentError, 0);
+    EXPECT_LE(result.primaMomentError, 1e-9);
+    EXPECT_LE(result.primaPassivityRatio, 1);
+    EXPECT_TRUE(result.nonPassive.empty());
+    if (moments < 0) {
+      moments = result.primaMomentError;
+      passivity = result.primaPassivityRatio;
+    }
+    EXPECT_EQ(result.primaMomentError, moments);
+    EXPECT_EQ(result.primaPassivityRatio, passivity);
+    std::string figures = check::wiresFigures(result);
+    EXPECT_TRUE(contains(figures, "prima_delay_failed = 0")) << figures;
+    EXPECT_TRUE(contains(figures, "prima_slew_failed = 0")) << figures;
+    EXPECT_TRUE(contains(figures, "prima_nonpassive_orders = 0")) << figures;
+    EXPECT_TRUE(contains(check::primaTable(result), "\tlong\tclk\tf1:CLK\tfall\ttree\t8\t"))
+        << check::primaTable(result);
+  }
+}
