@@ -130,8 +130,10 @@ Review of the first architecture
        row.
      - Partly. The odd-moment fault is caught by ``ladder_elmore`` and by
        ``awe_delay`` (two [[fault]] entries); in a run of the whole bench
-       under it every AWE item but those of the lumped net failed. PRIMA is
-       not built yet; listed in signoff/pending.
+       under it every AWE item but those of the lumped net failed. PRIMA
+       takes no moment recursion, so the fault does not reach it, as the
+       finding says; its own fault (V != U) waits for the playback bench and
+       is listed in signoff/pending.
    * - 8
      - On a 500-node line with three 1.1 mohm resistors, PRIMA at q = 8
        gives a smallest eigenvalue ratio of -1.8e-12 for sym(Gr), so a
@@ -141,8 +143,13 @@ Review of the first architecture
      - sym(Gr) and Cr are formed as Gram matrices, the tolerance is q eps
        times the norm of abs(V)'abs(G)abs(V), Cr is checked for symmetry and
        the worst ratio is printed.
-     - Carried by the PRIMA part when built (unit tests on that line and on
-       a non-passive reduced pencil); listed in signoff/pending.
+     - GoogleTest ``Prima.MilliohmLineIsPassive`` (that line, every order
+       passive), ``Prima.IndefiniteGrInACopyOfAModelFails``,
+       ``Prima.PassivityJustPastItsTolerance``,
+       ``Prima.PassivityTakesTheWorseMatrix`` (an asymmetric Cr fails) and
+       ``Prima.GarbledReducedMatricesFail``. The wires row
+       ``prima_passivity`` prints the worst figure (0.2137 in the signoff
+       run of 02b18aa, doc/prima.rst).
    * - 9
      - A slew index ends at 0.5 and 1.5 ns with a check point at 1.0 ns.
        Inserting a point there turns an unseen point into a fitted one, and
@@ -336,8 +343,11 @@ signoff/pending.
      - high
      - The driver node and the source current stay unreduced, and the driver
        pin capacitance is a real capacitor in the subcircuit.
-     - Carried by the PRIMA part and its playback when built (a PRIMA unit
-       test on that net at orders 1 to 3); listed in signoff/pending.
+     - Partly. GoogleTest ``Prima.DriverCapacitanceNetAtOrdersOneToThree``
+       (Gr and Br not zero, the step delay R C ln 2 to 1e-6 and W'CW
+       regular at orders 1 to 3). The real capacitor in the subcircuit and
+       its playback wait for the subcircuit writer; listed in
+       signoff/pending.
    * - 17
      - Sink B joined to the net only by a 10 fF same-net coupling capacitor
        and 5 fF to ground jumps to 67% of the supply with the driver
@@ -354,8 +364,8 @@ signoff/pending.
        synthetic open_pin case and tests/cases/spef/errors/open_pin.spef
        with the same error. The ctest ``ref_ngspice_cases`` runs the
        generated open_pin netlist, whose open pin ends at 1.2 V of a 1.8 V
-       step. The island mesh through AWE and PRIMA against ngspice is
-       carried by those parts when built; listed in signoff/pending.
+       step. The wires bench runs the island mesh through AWE and PRIMA
+       against ngspice (tests/cases/nets/island_mesh, doc/prima.rst).
    * - 18
      - The two-cell CI sample took 4132 CPU s (881 s on eight cores). Every
        point ran for the settling time of the heaviest load of its deck at a
@@ -424,9 +434,9 @@ signoff/pending.
      - Arnoldi runs on the plain Krylov chain, and V is the orthonormal
        basis of [e_d, e_i, K_q].
      - The shape is the synthetic case driver_coupling (tests/cases/nets).
-       The A1 unit test with a driver-node coupling capacitor and with an
-       island star-meshed onto the driver node is carried by the PRIMA part
-       when built; listed in signoff/pending.
+       GoogleTest ``Prima.DriverNodeCouplingKeepsTheFirstMoment`` holds m1
+       within the A1 figure at q = 2 and q = 8 on driver_coupling and on
+       island_driver (an island star-meshed onto the driver node).
    * - 23
      - A committed library built by older decks keeps its hash and its
        passing verdicts, and sign-off simulates again only delays and
@@ -491,9 +501,9 @@ signoff/pending.
        variants give the same Elmore at the sink to 1e-9
        (``Moments.IslandLinksEitherSideOfTheMergeGiveOneElmore``), with the
        series about 0 and about s0 held to dense solves
-       (``Moments.IslandBalancedMomentsAgainstDenseSolves``). The PRIMA DC
-       gain of 1 is carried by the PRIMA part when built; listed in
-       signoff/pending.
+       (``Moments.IslandBalancedMomentsAgainstDenseSolves``). GoogleTest
+       ``Prima.IslandNetKeepsDcGainOne`` holds the PRIMA DC gain of
+       island_mesh to 1e-12 at every order.
 
 Review after a peer run of OpenSTA against ngspice
 ==================================================
@@ -599,9 +609,11 @@ part's description and the item stands in signoff/pending under that part.
        relative to the largest entry of that order (infinity norm), gated at
        1e-9, with the per-sink error printed beside it. AWE, one Padé form
        per sink, keeps the per-sink relative error.
-     - Carried by the PRIMA part when built (a tree whose nearest sink's
-       m(q-1) is below 1e-12 of the largest); listed in signoff/pending
-       (wwd:prima). The AWE half is built: ``awe_moments`` is per sink.
+     - GoogleTest ``Prima.NearSinkMomentBelowTheScaleOfItsOrder`` (a near
+       sink whose m7 is below 1e-12 of the largest passes the normwise
+       figure at q = 8, and the per-sink figure is reported beside it) and
+       ``Prima.MomentFigureIsNormwisePerOrder``; the wires row
+       ``prima_moments``. The AWE half: ``awe_moments`` is per sink.
    * - 32
      - A PRIMA model built with U != V has an indefinite Gr = U'GV, but a
        check that forms the symmetric part again from V alone reads a
@@ -609,8 +621,11 @@ part's description and the item stands in signoff/pending under that part.
      - high
      - The check takes the eigenvalues of the symmetric part of the very Gr
        and Cr the model is written from.
-     - Carried by the PRIMA part and the V != U fault when built; listed in
-       signoff/pending (wwd:prima, wwd:fault:arnoldi-v-ne-u).
+     - Partly. ``passivity`` reads the model's own Gr and Cr and takes V only
+       for its tolerances; ``Prima.IndefiniteGrInACopyOfAModelFails`` writes
+       an indefinite Gr into a copy of a model. The V != U fault waits for
+       the playback bench; listed in signoff/pending
+       (wwd:fault:arnoldi-v-ne-u).
    * - 33
      - V holds e_i, whose row of C is zero, so Cr is singular at every
        order, and capacitance at the driver node adds an infinite eigenvalue
@@ -621,11 +636,15 @@ part's description and the item stands in signoff/pending under that part.
      - Poles come from the internal pencil (W'GW, W'CW) with the driver
        voltage as input. Each sink carries a direct term D, and the shared
        response code takes D.
-     - Partly. The response code (src/delay) takes a direct term D, which
-       AWE uses for the lumped net, and ``Response.DirectTermStepAndRamp``
-       holds it. The
-       rest is carried by the PRIMA part when built; listed in
-       signoff/pending (wwd:prima).
+     - The response code (src/delay) takes a direct term D
+       (``Response.DirectTermStepAndRamp``). GoogleTest
+       ``Prima.DriverCapacitanceNetAtOrdersOneToThree`` (W'CW regular),
+       ``Prima.DirectTermAgainstTheHighFrequencyLimit`` (D is the reduced
+       model's own limit at q = 2 and 8, 0.246 on the far sink of
+       driver_coupling at q = 2, and the full net's 0 at the order that
+       exhausts the space) and ``Prima.PoleFormGivesBackTheReducedTransfer``.
+       The subcircuit's realisation of the internal pencil waits for the
+       subcircuit writer.
    * - 34
      - On a 16-sink grid with a 1 kohm driver, U from the transposed Krylov
        space gives a plainly non-passive model whose closed-loop delay error
@@ -635,7 +654,10 @@ part's description and the item stands in signoff/pending under that part.
      - Order selection takes passive orders only; a net with no passive
        order has no PRIMA model and its sinks count as failed delay items.
        The V != U fault has a second entry on the passivity row.
-     - Carried by the PRIMA part and the V != U fault when built; listed in
+     - Partly. Order selection skips orders that are not passive and a net
+       without one has its sinks counted as failed items
+       (``Prima.ChooseSkipsOrdersThatAreNotPassive``). The V != U fault and
+       its two entries wait for the playback bench; listed in
        signoff/pending (wwd:fault:arnoldi-v-ne-u).
    * - 35
      - The dfrtp_4 constraint tables' neighbours differ by 35 to 505 ps, so
@@ -654,8 +676,8 @@ part's description and the item stands in signoff/pending under that part.
        does.
      - medium
      - The PRIMA test keeps the 1e-12 bound on the repeated process only.
-     - Carried by the PRIMA part when built; listed in signoff/pending
-       (wwd:prima).
+     - GoogleTest ``Prima.LongLineKeepsItsBasisOrthonormal`` (2,000-node
+       line, q = 8, loss of orthogonality of V below 1e-12).
    * - 37
      - One transient of clkbuf_8 driving a 16-sink grid into 16 dfrtp_4
        receivers took 19.6 s, and the three ways in one deck project the
@@ -897,6 +919,64 @@ does not say. None of them changes a bound.
        The chosen orders of the island nets meet the bound. The q = 1
        control still misses on every long net of tests/cases/wires.
      - ``awe_control``; ``report_awe`` prints the DC gain of every order.
+
+Review after building PRIMA
+===========================
+
+Building PRIMA and judging it on the wires bench settled four points that
+the plan leaves open or gets only partly right. None of them changes a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - What was done, or the reason
+     - Covering test or run
+   * - P1
+     - A sink 2 mohm off the driver: the DC direction of V, orthogonal to
+       e_d, jumps by 1 across 500 S, and its Gram entries cancel against the
+       e_d column in the reduced solve. The reduced moments lose about
+       5e-10 of their scale per order, and the A1 figure misses 1e-9 from
+       order 3 (3.5e-9 at order 8).
+     - medium
+     - Kept as a listed miss. The basis is the plan's orthonormal
+       [e_d, e_i, K_q], and no net of the bench has such a resistor at the
+       driver (worst figure 3.964e-11 in the signoff run of 02b18aa). The
+       same tree with 10 ohm meets the figure.
+     - ``PrimaMiss.StiffNearSinkMomentFigure``, an expected failure in
+       ctest; wwd:prima:stiff-near-sink.
+   * - P2
+     - The plan chooses the PRIMA order "on the step response and one
+       300 ps ramp" and states the rule on the step alone.
+     - low
+     - The rule is held at both: the step and the ramp delay and slew of
+       every sink must each change by less than a quarter of the bound to
+       the next candidate. The bound is taken of the next candidate's value.
+     - ``Prima.ChooseQuarterBoundEdge`` (the ramp alone moving blocks an
+       order).
+   * - P3
+     - The plan's tolerance is q eps times the norm of ``|V|'|G||V|``. The
+       source entries of G are +1 and -1, which cancel in the symmetric part
+       that is checked but would add about 1 siemens to that norm, a
+       thousandfold widening on a net of kilohm resistors.
+     - low
+     - The G tolerance takes the symmetric part of G, diag(Gn, 0), the
+       matrix whose projection is checked.
+     - ``Prima.PassivityJustPastItsTolerance``; doc/prima.rst, Passivity.
+   * - P4
+     - The rule needs a next order. The highest candidate has none, and a
+       net whose candidates never settle would have no order.
+     - low
+     - Orders that are not passive or cannot be timed are skipped, so the
+       next order is the next candidate. Where none settles the highest
+       candidate is taken and the net and edge count in
+       ``prima_unconverged``, which was 0 of 74 in the signoff run of
+       02b18aa.
+     - ``Prima.ChooseSkipsOrdersThatAreNotPassive``,
+       ``Prima.ChooseQuarterBoundEdge``.
 
 Evidence runs
 =============

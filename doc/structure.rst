@@ -6,8 +6,8 @@ The sources are split into modules that depend on each other in one
 direction only: util, then spice and liberty, then charz, then check, and tcl
 on top. The net side follows the same rule: parasitics uses util and liberty
 (for pin capacitances), mna uses parasitics, and moments uses mna. delay
-uses liberty for its thresholds, and awe uses moments and delay. The wires
-bench in check uses awe and the net decks of spice. Nothing in liberty
+uses liberty for its thresholds, and awe and prima use moments and delay.
+The wires bench in check uses awe, prima and the net decks of spice. Nothing in liberty
 includes charz, so the Liberty reader and writer serve the wire-delay parts
 without the characterisation.
 
@@ -46,7 +46,8 @@ without the characterisation.
        ``*L``, and the text of ``report_net``
      - 2300 to 2499
    * - src/mna
-     - the MNA stamp of a net and its charge-balanced G
+     - the MNA stamp of a net, its charge-balanced G, and the branch list
+       of the same stamp for the Gram forms of PRIMA
      - 2500 to 2599
    * - src/moments
      - one factorization per net, the moment recursion, Elmore per sink with
@@ -61,9 +62,13 @@ without the characterisation.
      - delay and slew of a pole-residue model for a step or a ramp at the
        driver pin
      - 2800 to 2899
+   * - src/prima
+     - Arnoldi, the basis, the congruence in Gram form, the passivity
+       figure, the pole form of the internal pencil, the reduced moments,
+       order selection, and the text of ``report_prima``
+     - 2900 to 2999
 
-The range from 2900 on is held for prima. doc/messages.rst lists every
-message with its number and text.
+doc/messages.rst lists every message with its number and text.
 
 Messages
 ========

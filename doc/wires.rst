@@ -205,10 +205,12 @@ step and at Liberty slews of 10, 60, 150, 300, 600 and 1200 ps through the
 runner and its cache. The delay and slew thresholds come from the header of
 the kit's tt Liberty. Every net of both folders is judged by every row. The
 bench prints its figures as ``name = value`` and writes
-build/bench/wires/report.txt (the worst Elmore and AWE errors per sink and
-edge), awe.tsv (the AWE orders and errors per sink and edge, from which
-``tcl/bench/awe_tables.tcl`` makes the tables of doc/awe.rst),
-elmore_steps.tsv and elmore_histogram.png.
+build/bench/wires/report.txt (the worst Elmore, AWE and PRIMA errors per
+sink and edge, and any PRIMA order that is not passive with its
+eigenvalues), awe.tsv and prima.tsv (the orders and errors per sink and
+edge, from which ``tcl/bench/awe_tables.tcl`` and
+``tcl/bench/prima_tables.tcl`` make the tables of doc/awe.rst and
+doc/prima.rst), elmore_steps.tsv and elmore_histogram.png.
 
 .. list-table::
    :header-rows: 1
@@ -243,13 +245,33 @@ elmore_steps.tsv and elmore_histogram.png.
      - ``awe_q1_misses``, delay and slew items on which AWE fixed at q = 1
        misses max(5%, 2 ps) or has no model
      - at least 1
+   * - prima_delay
+     - ``prima_delay_failed``, delay items of the PRIMA order chosen for the
+       net and edge that miss max(5%, 2 ps), or whose net has no passive
+       order
+     - at most 0
+   * - prima_slew
+     - ``prima_slew_failed``, the same for the sink slew
+     - at most 0
+   * - prima_moments
+     - ``prima_moment_error``, the worst moment error of PRIMA of order q
+       over m(0..q-1), relative to the largest moment of each order over the
+       sinks, and of the admittance from y1, over every order of every net
+       and edge
+     - at most 1e-9
+   * - prima_passivity
+     - ``prima_passivity_ratio``, the worst passivity figure over every
+       order of every net and edge (doc/prima.rst, Passivity)
+     - at most 1
 
 The control rows guard the bench itself. If Elmore or AWE at q = 1 met the
 rule on every item, the nets could not tell a reduced model from the first
 moment, and the bench fails. Their misses are the point of the rows and
 stand in no list. The judging slews are 10, 60, 150, 600 and 1200 ps. The
 AWE order is chosen on the step and the 300 ps ramp (doc/awe.rst), which are
-run in the same decks and take no part in judging. ``WiresRule.*`` holds the rule
+run in the same decks and take no part in judging. The PRIMA order is chosen
+on the step and the 300 ps ramp of the models alone (doc/prima.rst). Each
+net's G is factored once for the PRIMA of both edges. ``WiresRule.*`` holds the rule
 just either side of the 2 ps floor and of 5%, and ``WiresBench.*`` runs the
 bench on two short lines (the control row fails) and on a short and a long
 line in both orders (it passes).
@@ -258,7 +280,10 @@ In the signoff run of be7caa9 (``signoff run signoff/wuwiredelay.toml
 --only spec``) the bench ran 37 reference decks, none rejected. The ladder
 read 11.000000000000 ps. Elmore missed on 2180 of the 4400 items of both
 folders, and AWE at q = 1 on 2315 of 8800. The chosen AWE orders missed on
-none of the 4400 delay and 4400 slew items (doc/awe.rst). The Elmore figures
+none of the 4400 delay and 4400 slew items (doc/awe.rst). In the signoff run
+of 02b18aa the PRIMA orders missed on none either, with the worst delay item
+at 0.23 of its bound, a moment figure of 3.964e-11 and a passivity figure of
+0.2137 (doc/prima.rst). The Elmore figures
 of tests/cases/wires alone, from the signoff run of 663de52, when only that
 folder was judged (908 of its 1400 items missed), per case and rising
 transitions:

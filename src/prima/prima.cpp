@@ -337,7 +337,8 @@ const OrderModel& NetPrima::at(int order) const {
 
 NetPrima reduce(const parasitics::Net& net, const mna::System& system, const std::vector<double>& sinkLoads,
                 const moments::NetMoments& moments, int highest, const moments::Expansion* shared) {
-  if (highest < 1 || highest > 64) report::error(2900, "PRIMA order {} is outside 1 to 64", highest);
+  if (highest < 1 || highest > 64)
+    report::error(2923, "highest PRIMA order {} of net {} is outside 1 to 64", highest, net.name);
   if (moments.sinks.size() != net.sinks.size() || system.L.cols() != static_cast<int>(net.sinks.size()))
     report::error(2919, "the moments or system of net {} were not made from this net", net.name);
 

@@ -95,6 +95,7 @@ TEST(Stamping, SinkLoadsAddToTheirNodes) {
   EXPECT_NEAR(system.C.coeff(1, 1), 21 * femto, 1e-27);
   EXPECT_NEAR(system.C.coeff(2, 2), 32 * femto, 1e-27);
   EXPECT_EQ(errorId([&] { mna::stamp(net, {1 * femto}); }), 2500);
+  EXPECT_EQ(errorId([&] { mna::incidence(net, {1 * femto}); }), 2503);
   EXPECT_EQ(errorId([&] { mna::stamp(net, {1 * femto, -1 * femto}); }), 2501);
 }
 

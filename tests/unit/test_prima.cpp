@@ -597,6 +597,6 @@ TEST(Prima, ReduceRefusesAMismatchedNet) {
   Stamped other = stamped(caseText("mesh_grid"));
   moments::NetMoments moments = momentsOf(other);
   EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), moments); }), 2919);
-  EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 0); }), 2900);
+  EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 0); }), 2923);
   EXPECT_EQ(errorId([&] { primaOf(net).at(9); }), 2918);
 }
