@@ -184,28 +184,31 @@ TEST(Prima, DriverNodeCouplingKeepsTheFirstMoment) {
 
 // D of each sink is the reduced model's own limit at high frequency, and at the
 // order that exhausts the Krylov space it is the full net's: the capacitive
-// divider of the coupled node and 0 at the far sink.
+// divider of the nodes coupled to the driver node, 0 on driver_coupling's far sink.
 TEST(Prima, DirectTermAgainstTheHighFrequencyLimit) {
-  Stamped net = stamped(caseText("driver_coupling"));
-  const int inner = net.system.nodes - 1;
-  Dense c = Dense(net.system.C);
-  Eigen::VectorXd full = -c.block(1, 1, inner, inner).ldlt().solve(c.block(1, 0, inner, 1));
-  ASSERT_EQ(net.net.sinks.size(), 1u);
-  double fullFar = full(net.net.sinks[0].node - 1);
-  EXPECT_EQ(fullFar, 0);
-  EXPECT_GT(full.cwiseAbs().maxCoeff(), 0.1);
+  for (const char* name : {"driver_coupling", "island_driver"}) {
+    Stamped net = stamped(caseText(name));
+    const int inner = net.system.nodes - 1;
+    Dense c = Dense(net.system.C);
+    Eigen::VectorXd full = -c.block(1, 1, inner, inner).ldlt().solve(c.block(1, 0, inner, 1));
+    EXPECT_GT(full.cwiseAbs().maxCoeff(), 0.1) << name;
 
-  prima::NetPrima result = primaOf(net, 40);
-  ASSERT_EQ(result.reached, net.system.nodes + 1) << "the whole space";
-  for (int order : {2, 8, result.reached}) {
-    const prima::OrderModel& model = result.at(order);
-    const double high = 1e9 / result.tau;
-    Complex limit = solvedTransfer(model.model, Complex(high, 0) * result.tau)(0);
-    double direct = model.transfer.sinks[0].direct;
-    EXPECT_NEAR(direct, limit.real(), 1e-6) << "order " << order;
-    if (order == result.reached) EXPECT_NEAR(direct, fullFar, 1e-12);
+    prima::NetPrima result = primaOf(net, 40);
+    ASSERT_EQ(result.reached, net.system.nodes + 1) << name << ": the whole space";
+    for (int order : {2, 8, result.reached}) {
+      const prima::OrderModel& model = result.at(order);
+      Eigen::VectorXcd limit = solvedTransfer(model.model, Complex(1e9, 0));
+      for (std::size_t sink = 0; sink < net.net.sinks.size(); ++sink) {
+        double direct = model.transfer.sinks[sink].direct;
+        EXPECT_NEAR(direct, limit(sink).real(), 1e-6) << name << " order " << order;
+        if (order == result.reached) EXPECT_NEAR(direct, full(net.net.sinks[sink].node - 1), 1e-12) << name;
+      }
+    }
+    if (std::string(name) == "driver_coupling") {
+      EXPECT_EQ(full(net.net.sinks[0].node - 1), 0);
+      EXPECT_GT(std::abs(result.at(2).transfer.sinks[0].direct), 0.1) << "a strictly proper form would drop this";
+    }
   }
-  EXPECT_GT(std::abs(result.at(2).transfer.sinks[0].direct), 0.1) << "a strictly proper form would drop this";
 }
 
 // FINDING 26: G-SINGULAR NET
