@@ -112,7 +112,7 @@ System stamp(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
 
 Incidence incidence(const parasitics::Net& net, const std::vector<double>& sinkLoads) {
   if (sinkLoads.size() != net.sinks.size())
-    report::error(2500, "net {} has {} sinks but {} sink loads were given", net.name, net.sinks.size(),
+    report::error(2503, "net {} has {} sinks but {} sink loads were given", net.name, net.sinks.size(),
                   sinkLoads.size());
   Incidence branches;
   branches.unknowns = net.nodes() + 1;

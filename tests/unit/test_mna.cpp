@@ -98,6 +98,13 @@ TEST(Stamping, SinkLoadsAddToTheirNodes) {
   EXPECT_EQ(errorId([&] { mna::stamp(net, {1 * femto, -1 * femto}); }), 2501);
 }
 
+TEST(Stamping, IncidenceTakesOneLoadPerSink) {
+  parasitics::Net net = netOf(ladderSpef());
+  EXPECT_EQ(errorId([&] { mna::incidence(net, {1 * femto, 2 * femto}); }), 0);
+  EXPECT_EQ(errorId([&] { mna::incidence(net, {1 * femto}); }), 2503);
+  EXPECT_EQ(errorId([&] { mna::incidence(net, {1 * femto, 2 * femto, 3 * femto}); }), 2503);
+}
+
 TEST(Stamping, SameNetCouplingBetweenItsNodes) {
   std::string text = ladderSpef();
   text.insert(text.find("*RES\n"), "3 drv:X f2:CLK 8\n");
