@@ -144,3 +144,83 @@ netlist would count the loads twice. A rejected ngspice run is error 2154.
 The golden log is tests/tcl/awe.ok. It stops each net at an order whose
 poles are not yet rounding (``-highest``), so that its digits hold from one
 build to the next.
+
+report_prima
+============
+
+``report_prima NET [-edge rise|fall] [-highest N] [-order N]`` reduces a
+session net by PRIMA at orders 1 to N (8 by default, error 2157 above 8) and
+prints every order with the figures that decide whether it may be used. The sink loads are those of ``report_moments``, the
+moments are computed to order 8, and the thresholds are read from the kit
+Liberty of ``-kit`` and ``-corner`` as in ``report_awe``. No ngspice run is
+made, because PRIMA chooses its order by the convergence of its own timings.
+
+The heading names the net, the origin of the sink loads, the factor that the
+Krylov space is built on, and the time scale. A G-singular net gives s0 and
+says that the DC solution joins the basis. The heading then gives the order
+asked and the order reached, which is lower where the Krylov space ended
+early (the ladder case ends at order 3), and the loss of orthogonality of V
+as the largest entry of V'V - I.
+
+Each order has the lines below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - ``Order q, V of n columns``
+     - n counts e_d, e_i, the DC solution of a G-singular net and the Krylov
+       columns that added a direction; the line ends in ``passive`` or
+       ``not passive``
+   * - ``Eigenvalues of sym(Gr)``, ``Eigenvalues of Cr``
+     - every eigenvalue in S, ascending (Cr holds C / tau)
+   * - ``Tolerance``
+     - q eps times the 2-norm of \|V\|'\|G + G'\|/2 \|V\| for Gr and of
+       \|V\|'\|C / tau\|\|V\| for Cr, the largest entry of \|Cr - Cr'\|, and
+       the worst ratio: -lambda_min over the tolerance for both matrices and
+       the asymmetry over the tolerance of Cr. The order is passive when the
+       ratio is at most 1.
+   * - ``Moment error``
+     - the normwise error of each moment m0 to m(q-1) over the sinks relative
+       to the largest of that order (gated at 1e-9), the worst per-sink
+       relative error, and the admittance error from y1 on
+   * - ``Smallest eigenvalue of W'CW``
+     - over its largest, which shows how near the internal pencil is to
+       losing its pole form
+   * - sink rows
+     - the direct term D, the DC gain, and the step and 300 ps ramp delay and
+       slew in ps, with a note where a level is crossed more than once
+   * - ``No pole and residue form``, ``No timing``
+     - the refusal of the pencil or of the response code, in place of the
+       figures
+
+The report ends with the order selection. Each order gives its worst change
+of a step or ramp delay or slew to the next passive order, over the bound
+max(5%, 2 ps) of that next order, or says that it was skipped as not passive
+or not timed. The rule takes the lowest passive order whose change is below
+0.25. Where none is, the highest passive order is taken and the report says
+that it did not converge, and with no passive order the net has no PRIMA
+model. With ``-order N`` the report says that order N is used as given and
+not chosen, and it still names the order that the rule chooses. An N above
+the order reached is error 2954, and ``-order 0`` is refused by the option
+parser.
+
+Some figures are rounding and their digits change with the order of the
+arithmetic, so they are printed bounded:
+
+- an eigenvalue whose magnitude is at most its tolerance is printed as
+  ``<tol``. sym(Gr) has two such zeros on every net (the source current and
+  the common node voltage), and Cr has one, or two where the driver node has
+  no capacitance.
+- a worst ratio below 0.5 is printed as ``<0.5``, because on a passive model
+  it is the ratio of one of those zeros and takes either sign.
+- moment errors, the loss of orthogonality, the W'CW ratio and \|D\| below
+  1e-12 are printed as ``<1e-12``.
+
+The golden log is tests/tcl/prima.ok, with the ladder, the same-net coupling
+at the driver on both edges, the grid mesh and the island mesh. It stops the
+island mesh at order 6 (``-highest``). From order 7 on, the last Krylov
+columns of that net carry the rounding of the earlier ones, so its reduced
+eigenvalues differ in the third digit between a gcc build and a clang build
+with FMA, while the moments still match to 1e-12 and the timings agree.

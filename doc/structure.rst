@@ -6,7 +6,7 @@ The sources are split into modules that depend on each other in one
 direction only: util, then spice and liberty, then charz, then check, and tcl
 on top. The net side follows the same rule: parasitics uses util and liberty
 (for pin capacitances), mna uses parasitics, and moments uses mna. delay
-uses liberty for its thresholds, and awe uses moments and delay. The wires
+uses liberty for its thresholds, and awe and prima use moments and delay. The wires
 bench in check uses awe and the net decks of spice. Nothing in liberty
 includes charz, so the Liberty reader and writer serve the wire-delay parts
 without the characterisation.
@@ -61,8 +61,12 @@ without the characterisation.
      - delay and slew of a pole-residue model for a step or a ramp at the
        driver pin
      - 2800 to 2899
+   * - src/prima
+     - PRIMA reduction with its passivity and moment checks, order
+       selection, and the text of ``report_prima``
+     - 2900 to 2999
 
-The range from 2900 on is held for prima. doc/messages.rst lists every
+doc/messages.rst lists every
 message with its number and text.
 
 Messages

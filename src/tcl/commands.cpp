@@ -29,6 +29,8 @@
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
 #include "parasitics/report.hpp"
+#include "prima/prima.hpp"
+#include "prima/report.hpp"
 #include "spice/netdeck.hpp"
 #include "tcl/arguments.hpp"
 #include "util/files.hpp"
@@ -160,6 +162,20 @@ const std::vector<CommandSpec>& commandSpecs() {
                         {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}},
                        {{"NET", Kind::Text, "net name after the name map"}}},
                       {"-netlists", "-models"}),
+      {"report_prima",
+       "Reports every PRIMA order of one net up to -highest with its passivity, moment errors and sink timings, and "
+       "the order chosen on the step and the 300 ps ramp. With -order it uses that order in place of the chosen one.",
+       {{"-edge",
+         Kind::Choice,
+         "sink loads and thresholds of rising or falling transitions",
+         "rise",
+         false,
+         {"rise", "fall"}},
+        {"-highest", Kind::Count, "highest order reduced", "8"},
+        {"-order", Kind::Count, "order used in place of the chosen one"},
+        {"-kit", Kind::Kit, "process kit", "sky130hd"},
+        {"-corner", Kind::Corner, "corner of the kit", "tt"}},
+       {{"NET", Kind::Text, "net name after the name map"}}},
       withDeckOptions(
           {"check_wires",
            "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
@@ -434,14 +450,19 @@ int reportNet(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   });
 }
 
+// sink loads of a session net for one edge, and their origin
+std::pair<std::vector<double>, std::string> sessionLoads(const Arguments& given, const parasitics::Net& net) {
+  bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+  parasitics::Edge edge = rising ? parasitics::Edge::Rise : parasitics::Edge::Fall;
+  std::string origin = std::string(session().pins ? "from the Liberty read, " : "from *L, ") +
+                       (rising ? "rise" : "fall") + " capacitance";
+  return {parasitics::sinkLoads(net, edge, session().pins.get()), origin};
+}
+
 // moments of a session net with the sink loads of one edge, and the loads' origin
 std::pair<moments::NetMoments, std::string> sessionMoments(const Arguments& given, int order) {
   const parasitics::Net& net = sessionNet(given.command(), given.positional()[0]);
-  bool rising = !given.has("-edge") || given.text("-edge") == "rise";
-  parasitics::Edge edge = rising ? parasitics::Edge::Rise : parasitics::Edge::Fall;
-  std::vector<double> loads = parasitics::sinkLoads(net, edge, session().pins.get());
-  std::string origin = std::string(session().pins ? "from the Liberty read, " : "from *L, ") +
-                       (rising ? "rise" : "fall") + " capacitance";
+  auto [loads, origin] = sessionLoads(given, net);
   moments::Options options;
   options.order = std::max(order, 2);
   return {moments::compute(net, mna::stamp(net, loads), options), origin};
@@ -533,6 +554,36 @@ int reportAwe(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     }
 
     std::string text = awe::aweReport(moments, fits, setup);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
+int reportPrima(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    const parasitics::Net& net = sessionNet("report_prima", given.positional()[0]);
+    charz::CharzOptions settings = charzOptions(given);
+    bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+    int highest = given.has("-highest") ? given.count("-highest") : prima::kHighestOrder;
+    if (highest > prima::kHighestOrder)
+      report::error(2157, "report_prima: -highest {} is above {}", highest, prima::kHighestOrder);
+    auto [loads, origin] = sessionLoads(given, net);
+    mna::System system = mna::stamp(net, loads);
+    moments::Options options;
+    options.order = prima::kHighestOrder;
+    moments::NetMoments moments = moments::compute(net, system, options);
+    prima::NetPrima reduced = prima::reduce(net, system, loads, moments, highest);
+    liberty::Header thresholds = liberty::readHeader(liberty::openKit(settings.kit).corner(settings.corner).kitLiberty);
+
+    prima::ReportSetup setup;
+    setup.loads = origin;
+    setup.rising = rising;
+    setup.levelSource = "the kit Liberty of " + settings.kit + " " + settings.corner;
+    setup.levels = delay::levels(thresholds, rising);
+    setup.selectionRamp = thresholds.rampTime(prima::kSelectionSlew, rising);
+    if (given.has("-order")) setup.order = given.count("-order");
+
+    std::string text = prima::primaReport(moments, reduced, setup);
     Tcl_SetObjResult(interp, Tcl_NewStringObj(text.c_str(), -1));
     return TCL_OK;
   });
@@ -651,6 +702,7 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "report_moments", reportMoments, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_elmore", reportElmore, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_awe", reportAwe, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "report_prima", reportPrima, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_wires", checkWires, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
