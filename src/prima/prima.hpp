@@ -155,7 +155,7 @@ struct Choice {
   int order = 0;                // 0: no passive order, so no PRIMA model
   bool converged = false;       // false: no candidate met the rule and the highest one was taken
   double change = 0;            // worst change to the next candidate over its bound, at the chosen order
-  std::vector<double> changes;  // per candidate with a next one, in the order given
+  std::vector<double> changes;  // per pair of consecutive candidates that are passive and timed
 };
 
 // step and ramp timings of every order, passive or not
