@@ -39,6 +39,18 @@ give the same moments to a relative 1e-12 on a 40-sink tree at orders 0 to
 island net is not symmetric, so it always takes SparseLU, and asking for LDL'
 there is error 2605. ``report_moments`` names the factor used.
 
+The sink loads of the rise and fall edges enter C only, so the G of both
+edges is the same matrix and one factor of it about s = 0 can serve both.
+``moments::compute`` takes such a factor as an optional last argument. It
+must have the net's unknown count (error 2607), the factor the call would
+take (error 2608) and exactly the net's G without a shift (error 2609,
+checked entry by entry). The moments are then those of a factor made in the
+call, to 1e-15 relative on both edges of a tree and a mesh
+(``Moments.SharedFactorGivesTheOwnMomentsOnBothEdges``). On a G-singular net
+the factor is ignored, because the moments about s = 0 take the
+charge-balanced G there, and ``NetMoments::sharedFactor`` tells which way a
+call went. ``prima::reduce`` takes the same factor for its Krylov space.
+
 Time is scaled by tau, the net's total resistance times its total
 capacitance (ground, coupling counted once, and sink loads), before the
 recursion, and the moments are returned in s^k. A net without resistance or

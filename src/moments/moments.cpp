@@ -22,7 +22,7 @@ struct Expansion::Solvers {
 
 Expansion::Expansion(const mna::Matrix& g, const mna::Matrix& scaledC, double scaledS0, Factor factor,
                      const std::string& net)
-    : factor_(factor), size_(static_cast<int>(g.rows())), solvers_(std::make_unique<Solvers>()) {
+    : factor_(factor), size_(static_cast<int>(g.rows())), shift_(scaledS0), solvers_(std::make_unique<Solvers>()) {
   matrix_ = scaledS0 == 0 ? g : mna::Matrix(g + scaledS0 * scaledC);
   matrix_.makeCompressed();
 
@@ -88,6 +88,26 @@ Series recurse(const Expansion& expansion, const mna::System& system, const mna:
     series.admittance.push_back(b.dot(x));
   }
   return series;
+}
+
+// the nonzero entries of two sparse matrices, in order and bit for bit
+bool sameEntries(const mna::Matrix& first, const mna::Matrix& second) {
+  if (first.rows() != second.rows() || first.cols() != second.cols()) return false;
+  for (int k = 0; k < first.outerSize(); ++k) {
+    mna::Matrix::InnerIterator one(first, k), other(second, k);
+    while (true) {
+      while (one && one.value() == 0) ++one;
+      while (other && other.value() == 0) ++other;
+      if (!one || !other) {
+        if (one || other) return false;
+        break;
+      }
+      if (one.index() != other.index() || one.value() != other.value()) return false;
+      ++one;
+      ++other;
+    }
+  }
+  return true;
 }
 
 void unscale(const Series& series, double tau, int order, std::vector<SinkMoments>& sinks,
@@ -176,11 +196,15 @@ std::vector<bool> sinksOnMesh(const parasitics::Net& net) {
   return onMesh;
 }
 
-NetMoments compute(const parasitics::Net& net, const mna::System& system, const Options& options) {
+NetMoments compute(const parasitics::Net& net, const mna::System& system, const Options& options,
+                   const Expansion* shared) {
   if (options.order < 1 || options.order > 64)
     report::error(2603, "moment order {} for net {} is outside 1 to 64", options.order, net.name);
   if (system.nodes != net.nodes() || system.L.cols() != static_cast<int>(net.sinks.size()))
     report::error(2604, "the MNA system of net {} was not stamped from this net", net.name);
+  if (shared && shared->size() != system.nodes + 1)
+    report::error(2607, "the shared factor has {} unknowns where the MNA system of net {} has {}", shared->size(),
+                  net.name, system.nodes + 1);
 
   NetMoments result;
   result.net = net.name;
@@ -211,7 +235,18 @@ NetMoments compute(const parasitics::Net& net, const mna::System& system, const 
   result.factor = result.singular ? Factor::SparseLU : options.factor.value_or(Factor::LDLT);
   const mna::Matrix& g = result.singular ? system.balancedG : system.G;
   mna::Matrix scaledC = (result.singular ? system.balancedC : system.C) / result.tau;
-  Expansion about0(g, scaledC, 0, result.factor, net.name);
+  std::unique_ptr<Expansion> own;
+  if (shared && !result.singular) {
+    if (shared->factor() != result.factor)
+      report::error(2608, "the shared factor of net {} is {} where its moments take {}", net.name,
+                    factorName(shared->factor()), factorName(result.factor));
+    if (shared->shift() != 0 || !sameEntries(shared->matrix(), system.G))
+      report::error(2609, "the shared factor is not of the G of net {} about s = 0", net.name);
+    result.sharedFactor = true;
+  } else {
+    own = std::make_unique<Expansion>(g, scaledC, 0, result.factor, net.name);
+  }
+  const Expansion& about0 = own ? *own : *shared;
   Series series = recurse(about0, system, scaledC, options.order);
   unscale(series, result.tau, options.order, result.sinks, &SinkMoments::about0, result.admittance, net.name);
   if (!result.singular) return result;

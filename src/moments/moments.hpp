@@ -32,10 +32,16 @@ class Expansion {
 
   Eigen::VectorXd solve(const Eigen::VectorXd& rightSide) const;
 
+  Factor factor() const { return factor_; }
+  int size() const { return size_; }
+  double shift() const { return shift_; }  // scaled s0
+  const mna::Matrix& matrix() const { return matrix_; }
+
  private:
   struct Solvers;
   Factor factor_;
   int size_ = 0;
+  double shift_ = 0;
   mna::Matrix matrix_;  // G + s0 C
   std::unique_ptr<Solvers> solvers_;
 };
@@ -61,6 +67,7 @@ struct NetMoments {
   double tau = 1;  // time scale in seconds; 1 where the net has no R or no C
   bool scaled = false;
   Factor factor = Factor::SparseLU;  // of the expansion about 0
+  bool sharedFactor = false;         // the expansion about 0 was the caller's factor of G
   bool singular = false;             // about 0 from the charge-balanced G
   double s0 = 0;                     // 1/s, the expansion point of a G-singular net
   Factor factorS0 = Factor::SparseLU;
@@ -69,8 +76,13 @@ struct NetMoments {
   std::vector<double> admittanceAboutS0;
 };
 
-// moments of every sink and of the driving-point admittance, up to options.order
-NetMoments compute(const parasitics::Net& net, const mna::System& system, const Options& options = {});
+// Moments of every sink and of the driving-point admittance, up to
+// options.order. The sink loads enter C only, so one factor of G about 0 can
+// serve both edges of a net: shared must then be of this net's G, unshifted and
+// of the factor the call takes, or the call fails. On a G-singular net shared
+// is ignored, because its moments about 0 take the charge-balanced G.
+NetMoments compute(const parasitics::Net& net, const mna::System& system, const Options& options = {},
+                   const Expansion* shared = nullptr);
 
 // one flag per sink: true where a driver-to-sink path crosses a resistor loop,
 // so the tree sum of Elmore does not exist there

@@ -1,6 +1,8 @@
 #include <Eigen/Dense>
+#include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -85,6 +87,43 @@ double series(const std::vector<double>& terms, double s) {
 }
 
 double relative(double value, double reference) { return std::abs(value - reference) / std::abs(reference); }
+
+// A net stamped for two edges, the fall edge with every sink load 12% below
+// its own *L, so C differs between the edges and G does not.
+struct Edges {
+  parasitics::Net net;
+  mna::System rise;
+  mna::System fall;
+};
+
+Edges edgesOf(const std::string& name) {
+  Edges edges{netOf(caseText(name)), {}, {}};
+  std::vector<double> loads = parasitics::sinkLoads(edges.net, parasitics::Edge::Rise, nullptr);
+  edges.rise = mna::stamp(edges.net, loads);
+  for (double& load : loads) load *= 0.88;
+  edges.fall = mna::stamp(edges.net, loads);
+  return edges;
+}
+
+// largest relative difference of every sink moment and admittance term; a
+// zero reference counts only an exact match
+double worstDifference(const moments::NetMoments& value, const moments::NetMoments& reference) {
+  auto difference = [](double one, double other) {
+    if (one == other) return 0.0;
+    return other != 0 ? relative(one, other) : std::numeric_limits<double>::infinity();
+  };
+  double worst = 0;
+  EXPECT_EQ(value.sinks.size(), reference.sinks.size());
+  EXPECT_EQ(value.admittance.size(), reference.admittance.size());
+  for (std::size_t sink = 0; sink < std::min(value.sinks.size(), reference.sinks.size()); ++sink) {
+    EXPECT_EQ(value.sinks[sink].about0.size(), reference.sinks[sink].about0.size());
+    for (std::size_t k = 0; k < std::min(value.sinks[sink].about0.size(), reference.sinks[sink].about0.size()); ++k)
+      worst = std::max(worst, difference(value.sinks[sink].about0[k], reference.sinks[sink].about0[k]));
+  }
+  for (std::size_t k = 0; k < std::min(value.admittance.size(), reference.admittance.size()); ++k)
+    worst = std::max(worst, difference(value.admittance[k], reference.admittance[k]));
+  return worst;
+}
 
 }  // namespace
 
@@ -282,4 +321,77 @@ TEST(Moments, Errors) {
   moments::Options ldlt;
   ldlt.factor = moments::Factor::LDLT;
   EXPECT_EQ(errorId([&] { moments::compute(island.net, island.system, ldlt); }), 2605);
+}
+
+// one factor of G, made from either edge, serves both
+TEST(Moments, SharedFactorGivesTheOwnMomentsOnBothEdges) {
+  for (std::string name : {"random_200", "mesh_grid"}) {
+    Edges edges = edgesOf(name);
+    ASSERT_FALSE(edges.rise.singular()) << name;
+    ASSERT_EQ(edges.net.mesh, name == "mesh_grid");
+    for (moments::Factor factor : {moments::Factor::LDLT, moments::Factor::SparseLU}) {
+      moments::Options options;
+      options.factor = factor;
+      moments::NetMoments rise = moments::compute(edges.net, edges.rise, options);
+      moments::NetMoments fall = moments::compute(edges.net, edges.fall, options);
+      EXPECT_FALSE(rise.sharedFactor);
+      EXPECT_GT(worstDifference(fall, rise), 1e-3) << name << ": the edges do not differ";
+
+      for (const mna::System* source : {&edges.rise, &edges.fall}) {
+        moments::Expansion shared(source->G, source->C, 0, factor, name);
+        moments::NetMoments sharedRise = moments::compute(edges.net, edges.rise, options, &shared);
+        moments::NetMoments sharedFall = moments::compute(edges.net, edges.fall, options, &shared);
+        std::string label =
+            name + " " + moments::factorName(factor) + (source == &edges.rise ? ", rise G" : ", fall G");
+        EXPECT_TRUE(sharedRise.sharedFactor && sharedFall.sharedFactor) << label;
+        EXPECT_EQ(sharedRise.factor, factor) << label;
+        EXPECT_LE(worstDifference(sharedRise, rise), 1e-15) << label;
+        EXPECT_LE(worstDifference(sharedFall, fall), 1e-15) << label;
+      }
+    }
+  }
+}
+
+// The default factor is LDL', so a shared SparseLU needs the option. The
+// island net's moments about 0 take the balanced G, which the shared factor
+// is not, so it is ignored there.
+TEST(Moments, SharedFactorOfAnotherKindSizeOrMatrix) {
+  Edges tree = edgesOf("random_40");
+  moments::Expansion ldlt(tree.rise.G, tree.rise.C, 0, moments::Factor::LDLT, "random_40");
+  moments::Expansion lu(tree.rise.G, tree.rise.C, 0, moments::Factor::SparseLU, "random_40");
+  moments::Options asLu;
+  asLu.factor = moments::Factor::SparseLU;
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, {}, &ldlt); }), 0);
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, asLu, &lu); }), 0);
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, {}, &lu); }), 2608);
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, asLu, &ldlt); }), 2608);
+
+  Stamped chain = stampedCase("chain_10");
+  moments::Expansion small(chain.system.G, chain.system.C, 0, moments::Factor::LDLT, "chain_10");
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, {}, &small); }), 2607);
+  EXPECT_EQ(errorId([&] { moments::compute(chain.net, chain.system, {}, &ldlt); }), 2607);
+
+  // G + s0 C in place of G
+  moments::Expansion shifted(tree.rise.G, tree.rise.C, 1e-3, moments::Factor::LDLT, "random_40");
+  EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, {}, &shifted); }), 2609);
+
+  // one entry of G one unit in the last place apart, above and below
+  for (double direction : {1.0, -1.0}) {
+    mna::System other = tree.rise;
+    other.G.makeCompressed();
+    double& entry = other.G.valuePtr()[other.G.nonZeros() / 2];
+    entry = std::nextafter(entry, direction * std::numeric_limits<double>::infinity());
+    moments::Expansion near(other.G, other.C, 0, moments::Factor::LDLT, "random_40");
+    EXPECT_EQ(errorId([&] { moments::compute(tree.net, tree.fall, {}, &near); }), 2609) << direction;
+  }
+
+  Stamped island = stampedCase("island_mesh");
+  ASSERT_TRUE(island.system.singular());
+  moments::Expansion balanced(island.system.balancedG, island.system.balancedC, 0, moments::Factor::SparseLU,
+                              "island_mesh");
+  moments::NetMoments own = moments::compute(island.net, island.system);
+  moments::NetMoments ignored = moments::compute(island.net, island.system, {}, &balanced);
+  EXPECT_FALSE(ignored.sharedFactor);
+  EXPECT_EQ(worstDifference(ignored, own), 0.0);
+  EXPECT_EQ(errorId([&] { moments::compute(island.net, island.system, {}, &small); }), 2607);
 }
