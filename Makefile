@@ -101,9 +101,9 @@ bench-moments:
 	echo "load average after $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(BENCH)/moments.txt
 	cat $(BENCH)/moments.txt
 
-# AWE at q = 8 beside OpenSTA's arnoldi calculator on the 10,000-node tree,
-# AWE_RUNS whole processes of each kind taking turns, pinned like
-# bench-moments by BENCH_CPUS
+# AWE and PRIMA at q = 8 beside OpenSTA's arnoldi calculator on the
+# 10,000-node tree, AWE_RUNS whole processes of each kind taking turns, pinned
+# like bench-moments by BENCH_CPUS
 AWE_RUNS ?= 11
 
 .PHONY: bench-awe

@@ -113,13 +113,15 @@ struct NetFigures {
   }
 };
 
-moments::NetMoments momentsOf(const parasitics::Net& net, const mna::System& system, moments::Factor factor) {
+moments::NetMoments momentsOf(const parasitics::Net& net, const mna::System& system, moments::Factor factor,
+                              const moments::Expansion* shared = nullptr) {
   moments::Options options;
   options.order = order;
   options.factor = factor;
-  moments::NetMoments result = moments::compute(net, system, options);
-  if (result.factor != factor || result.singular)
-    throw Failure("net " + net.name + " did not take " + moments::factorName(factor) + " about s = 0");
+  moments::NetMoments result = moments::compute(net, system, options, shared);
+  if (result.factor != factor || result.singular || result.sharedFactor != (shared != nullptr))
+    throw Failure("net " + net.name + " did not take " + (shared ? "the shared " : "") + moments::factorName(factor) +
+                  " about s = 0");
   return result;
 }
 
@@ -224,7 +226,7 @@ NetFigures measure(const std::string& spefPath, const parasitics::PinCapacitance
 
   // MOMENTS
   moments::NetMoments luRise, luFall, ldltRise, ldltFall;
-  std::vector<double> momentsLuRise, momentsLuFall, momentsLdltRise, momentsLdltFall;
+  std::vector<double> momentsLuRise, momentsLuFall, momentsLdltRise, momentsLdltFall, momentsShared;
   for (int k = 0; k < repeats; ++k) {
     Clock::time_point start = Clock::now();
     luRise = momentsOf(net, rise, moments::Factor::SparseLU);
@@ -238,6 +240,13 @@ NetFigures measure(const std::string& spefPath, const parasitics::PinCapacitance
     start = Clock::now();
     ldltFall = momentsOf(net, fall, moments::Factor::LDLT);
     momentsLdltFall.push_back(seconds(start));
+
+    // one LDL' factor of G for both edges
+    start = Clock::now();
+    moments::Expansion shared(rise.G, rise.C, 0, moments::Factor::LDLT, net.name);
+    momentsOf(net, rise, moments::Factor::LDLT, &shared);
+    momentsOf(net, fall, moments::Factor::LDLT, &shared);
+    momentsShared.push_back(seconds(start));
   }
 
   figures.worstElmore = std::max(worstDifference(luRise, ldltRise), worstDifference(luFall, ldltFall));
@@ -262,7 +271,8 @@ NetFigures measure(const std::string& spefPath, const parasitics::PinCapacitance
                   {"moments SparseLU, rise", spread(momentsLuRise)},
                   {"moments LDL', rise", spread(momentsLdltRise)},
                   {"moments SparseLU, both edges", spread(sums(momentsLuRise, momentsLuFall))},
-                  {"moments LDL', both edges", spread(sums(momentsLdltRise, momentsLdltFall))}};
+                  {"moments LDL', both edges", spread(sums(momentsLdltRise, momentsLdltFall))},
+                  {"moments LDL', one factor", spread(momentsShared)}};
   return figures;
 }
 
@@ -369,8 +379,12 @@ void printNet(const NetFigures& figures) {
 }
 
 void printGrowth(const std::vector<NetFigures>& nets) {
-  const std::vector<std::string> steps = {"read SPEF", "factor SparseLU", "factor LDL'", "moments SparseLU, both edges",
-                                          "moments LDL', both edges"};
+  const std::vector<std::string> steps = {"read SPEF",
+                                          "factor SparseLU",
+                                          "factor LDL'",
+                                          "moments SparseLU, both edges",
+                                          "moments LDL', both edges",
+                                          "moments LDL', one factor"};
   std::cout << "growth with nodes, median us per 1000 nodes\n" << padded("step", 30, true);
   for (const NetFigures& net : nets) std::cout << padded(std::to_string(net.nodes), 12);
   std::cout << "\n";

@@ -345,16 +345,19 @@ proc main {arguments} {
   puts stderr "arnoldi confirmed: $reductions reductions of $driverPin of order $orders, $delayCalculations delay calculations"
 
   # TIMED RUNS
-  # The three kinds of process take turns, so drift of the host falls on all.
+  # The four kinds of process take turns, so drift of the host falls on all.
+  # PRIMA is the AWE binary with -method prima.
   set kinds [list \
       report_dcalc {threads read_spef_us report_dcalc_us} \
       find_delays {threads read_spef_us find_delays_us} \
-      awe {read_spef_us build_us stamp_us moments_us fit_us timing_us awe_us}]
+      awe {read_spef_us build_us stamp_us moments_us fit_us timing_us awe_us} \
+      prima {read_spef_us build_us stamp_us moments_us reduce_us timing_us prima_us}]
   set samples {}
+  set notes {}
   for {set k 1} {$k <= $runs} {incr k} {
     foreach {kind keys} $kinds {
-      if {$kind eq "awe"} {
-        lassign [run [pinned [list $awe -liberty $liberty $spef]]] code output
+      if {$kind in {awe prima}} {
+        lassign [run [pinned [list $awe -method $kind -liberty $liberty $spef]]] code output
       } else {
         lassign [sta_run $kind] code output
       }
@@ -366,11 +369,12 @@ proc main {arguments} {
         lappend problems "OpenSTA ran [dict get $times threads] threads"
       }
       if {[llength $problems] > 0} { fail "$kind run $k: [join $problems {; }]\n$output" }
-      if {$kind eq "awe"} {
+      if {$kind in {awe prima}} {
         if {$k == 1} {
-          set notes [dict get $figures notes]
-        } elseif {[dict get $figures notes] ne $notes} {
-          fail "awe run $k: notes '[join [dict get $figures notes] {; }]' differ from run 1's '[join $notes {; }]'"
+          dict set notes $kind [dict get $figures notes]
+        } elseif {[dict get $figures notes] ne [dict get $notes $kind]} {
+          fail "$kind run $k: notes '[join [dict get $figures notes] {; }]' differ from run 1's\
+                '[join [dict get $notes $kind] {; }]'"
         }
       }
       set line "run $k of $runs, $kind:"
@@ -383,11 +387,12 @@ proc main {arguments} {
   }
 
   # REPORT
-  puts "AWE at q = 8 against OpenSTA's arnoldi calculator on $spef"
+  puts "AWE and PRIMA at q = 8 against OpenSTA's arnoldi calculator on $spef"
   puts "OpenSTA [string trim $version], first report_dcalc with $reductions arnoldi reductions of $driverPin of order\
         $orders and $delayCalculations arnoldi delay calculations"
   puts "[llength [dict get $connections sinks]] sinks, $nodes nodes, median, min and max of $runs runs of each process"
-  foreach note $notes { puts "AWE $note" }
+  foreach note [dict get $notes awe] { puts "AWE $note" }
+  foreach note [dict get $notes prima] { puts "PRIMA $note" }
   puts ""
   puts [format "%-44s %10s %10s %10s" step "median ms" "min ms" "max ms"]
   set rows {
@@ -397,10 +402,16 @@ proc main {arguments} {
     "awe read_spef_us" "AWE readSpef"
     "awe build_us" "AWE buildNets"
     "awe stamp_us" "AWE stamps, both edges"
-    "awe moments_us" "AWE moments to order 15, both edges"
+    "awe moments_us" "AWE one factor, moments to 15, both edges"
     "awe fit_us" "AWE fitNet, both edges"
     "awe timing_us" "AWE candidates, both edges"
     "awe awe_us" "AWE from the built net"
+    "prima build_us" "PRIMA buildNets"
+    "prima stamp_us" "PRIMA stamps, both edges"
+    "prima moments_us" "PRIMA one factor, moments to 7, both edges"
+    "prima reduce_us" "PRIMA reduce at q = 8, both edges"
+    "prima timing_us" "PRIMA candidates and choice, both edges"
+    "prima prima_us" "PRIMA from the built net"
   }
   set medians {}
   foreach {key name} $rows {
@@ -410,6 +421,8 @@ proc main {arguments} {
   }
   set aweTime [dict get $medians "awe awe_us"]
   set built [expr {$aweTime + [dict get $medians "awe build_us"]}]
+  set primaTime [dict get $medians "prima prima_us"]
+  set primaBuilt [expr {$primaTime + [dict get $medians "prima build_us"]}]
   set report [dict get $medians "report_dcalc report_dcalc_us"]
   set alone [dict get $medians "find_delays find_delays_us"]
   set reading [expr {double([dict get $medians "awe read_spef_us"])}]
@@ -418,6 +431,10 @@ proc main {arguments} {
       "AWE over first report_dcalc" [expr {double($aweTime) / $report}] \
       "AWE with buildNets over first report_dcalc" [expr {double($built) / $report}] \
       "AWE over find_delays alone" [expr {double($aweTime) / $alone}] \
+      "PRIMA over first report_dcalc" [expr {double($primaTime) / $report}] \
+      "PRIMA with buildNets over first report_dcalc" [expr {double($primaBuilt) / $report}] \
+      "PRIMA over find_delays alone" [expr {double($primaTime) / $alone}] \
+      "PRIMA over AWE" [expr {double($primaTime) / $aweTime}] \
       "readSpef over read_spef" [expr {$reading / [dict get $medians "report_dcalc read_spef_us"]}] \
       "readSpef and buildNets over read_spef" \
       [expr {($reading + [dict get $medians "awe build_us"]) / [dict get $medians "report_dcalc read_spef_us"]}]] {

@@ -146,6 +146,16 @@ lassign [read_run "note highest order, rise: 5 to 8\nsink ff1:CLK 1 2 3 4\nend" 
 check [expr {$problems eq "" && [dict get $figures notes] eq {{highest order, rise: 5 to 8}}}] \
     "AWE notes: '[join $problems {; }]' [dict get $figures notes]"
 
+# a PRIMA run reads with its own keys, and an AWE run's output does not pass for one
+set primaKeys {read_spef_us build_us stamp_us moments_us reduce_us timing_us prima_us}
+set primaOutput "read_spef_us 1\nbuild_us 2\nstamp_us 3\nmoments_us 4\nreduce_us 5\ntiming_us 6\nprima_us 18
+note rise: order 2 chosen\nsink ff1/CLK 1 2 3 4\nsink ff2/CLK 1 2 3 4\nend"
+lassign [read_run $primaOutput $primaKeys] problems figures
+check [expr {$problems eq "" && [dict get $figures times prima_us] == 18}] "PRIMA output: '[join $problems {; }]'"
+lassign [read_run [string map {reduce_us fit_us prima_us awe_us} $primaOutput] $primaKeys] problems
+check [has_problem $problems "unread line 'fit_us 5'"] "AWE output read as PRIMA: '[join $problems {; }]'"
+check [has_problem $problems "no reduce_us line"] "AWE output read as PRIMA lacks reduce_us: '[join $problems {; }]'"
+
 # CONFIRMING RUN
 set debug {threads 1
 read_spef_us 90000
@@ -219,7 +229,9 @@ if {[check [expr {$code == 0}] "tree.tcl: exit $code\n$output"]} {
 
   if {[check [file executable $awe] "no awe_bench at '$awe'"]} {
     lassign [bench [list -runs 1 -awe $awe $tree]] code output
-    check [expr {$code == 0 && [string match "*AWE over first report_dcalc*" $output]}] "bench on the small tree: exit $code\n$output"
+    check [expr {$code == 0 && [string match "*AWE over first report_dcalc*" $output]
+                 && [string match "*PRIMA over first report_dcalc*" $output]
+                 && [string match "*PRIMA rise: factor of G shared*" $output]}] "bench on the small tree: exit $code\n$output"
   }
 
   # OpenSTA script alone, on the netlist the bench wrote
@@ -276,6 +288,31 @@ if {[check [expr {$code == 0}] "tree.tcl: exit $code\n$output"]} {
       "zero runs" [list -runs 0 -awe [fake failing "exit 1\n"] $tree] "*-runs takes*" \
       "garbled cpus" [list -runs 1 -cpus 6:7 -awe [fake failing "exit 1\n"] $tree] "*-cpus takes*"] {
     lassign [bench $arguments] code output
+    check [expr {$code == 1 && [string match $pattern $output]}] "bench with $name: exit $code, expected 1 and '$pattern'\n$output"
+  }
+
+  # The real awe_bench for AWE, and a PRIMA run that fails, prints a garbled
+  # or foreign line, lacks a time, or changes its notes from one run to the
+  # next.
+  set real [file normalize $awe]
+  proc primaFake {name text} {
+    global real
+    return [fake $name "case \"\$*\" in\n*\"-method prima\"*) $text ;;\n*) exec '$real' \"\$@\" ;;\nesac\n"]
+  }
+  set counter [file join $folder count]
+  foreach {name runs body pattern} [list \
+      "failing PRIMA" 1 "exit 1" "*prima run 1: exit 1*" \
+      "PRIMA garbled time" 1 "'$real' \"\$@\" | sed 's/^reduce_us .*/reduce_us 12x/'" \
+          "*prima run 1: *unread line 'reduce_us 12x'*" \
+      "PRIMA warning line" 1 "'$real' \"\$@\" | sed 's/^end\$/Warning: late\\nend/'" \
+          "*prima run 1: *unread line 'Warning: late'*" \
+      "PRIMA without its total" 1 "'$real' \"\$@\" | grep -v '^prima_us'" "*prima run 1: *no prima_us line*" \
+      "PRIMA as AWE" 1 "exec '$real' \"\$@\" -method awe" "*prima run 1: *no reduce_us line*" \
+      "PRIMA notes that change" 2 \
+          "echo x >> '$counter'; '$real' \"\$@\" | sed \"s/^note rise: /note rise: \$(wc -l < '$counter') /\""\
+          "*prima run 2: notes*differ from run 1's*"] {
+    file delete $counter
+    lassign [bench [list -runs $runs -awe [primaFake [string map {" " _} $name] $body] $tree]] code output
     check [expr {$code == 1 && [string match $pattern $output]}] "bench with $name: exit $code, expected 1 and '$pattern'\n$output"
   }
 
