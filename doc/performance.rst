@@ -48,6 +48,9 @@ repeats. The steps are:
    * - moments
      - ``moments::compute`` to order 16 with the factor forced, one edge or
        the sum of both
+   * - moments, one factor
+     - one LDL' factor of G and ``moments::compute`` to order 16 of both
+       edges with it
 
 The benchmark then compares the Elmore delay of every sink from the two
 factors, on both edges. It exits 1 when they differ by more than 1e-12
@@ -226,7 +229,8 @@ Notes on the 10,000-node figures:
   edge take a little over half the time.
 - The moments of both edges cost twice one edge, because each edge is
   computed on its own and G is factored again for each, although G does not
-  depend on the sink loads.
+  depend on the sink loads. Later commits time both edges on one factor as
+  well (One factor for both edges, below).
 
 Growth with nodes
 =================
@@ -297,7 +301,47 @@ sweep. The limit was not changed.
 Both factors move away from the long double tree sum by similar amounts that
 grow with the node count, so the disagreement is the rounding of each solve
 over more nodes and not one factor going wrong. The figures were the same in
-every run of the benchmark at e0e5407 and at 8c341f0.
+every run of the benchmark at e0e5407 and at 8c341f0, and in the run at
+5291e28 below.
+
+One factor for both edges
+=========================
+
+The G of the rise and fall systems is the same matrix, so
+``moments::compute`` can take one factor of it for both edges ("Factorization"
+in Moments and Elmore). From 5291e28 on the benchmark times that path as
+``moments LDL', one factor``. One run of ``make bench-moments
+CMAKE_DIR=build/bench BENCH_CPUS=6,7 JOBS=3`` at 5291e28 gave the medians
+below. The host was loaded more heavily than in the run of the results
+above (one-minute load average 11.16 at the start), so every step took
+longer and ngspice took 116 s where it took 38 s. Only the rows of this one
+run are set against each other here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - Factor LDL' ms
+     - Moments LDL', both edges, ms
+     - Moments LDL', one factor, ms
+   * - 10,000
+     - 7.0
+     - 34.0
+     - 28.1
+   * - 40,000
+     - 31.0
+     - 153.9
+     - 126.6
+   * - 160,000
+     - 213.2
+     - 904.9
+     - 806.1
+
+The one factor saves 5.9 ms and 27.3 ms on the two smaller trees, close to
+the time of one factor there, and 98.8 ms at 160,000 nodes, where one factor
+took 213 ms. The Elmore delays of LDL' and SparseLU differed by 3.7e-13,
+1.2e-12 and 4.9e-12 relative, so the run exited 1 on the two larger trees as
+before, and the recipe stopped before it wrote the closing load average.
 
 Not timed
 =========
@@ -349,10 +393,10 @@ What each side times
    * - AWE buildNets
      - ``parasitics::buildNets``
    * - AWE from the built net
-     - ``sinkLoads`` and ``mna::stamp`` of both edges, ``moments::compute``
-       to order 15 on each edge, ``awe::fitNet`` on each edge, and
-       ``awe::candidates`` for every sink on each edge, each step over both
-       edges before the next
+     - ``sinkLoads`` and ``mna::stamp`` of both edges, one LDL' factor of G,
+       ``moments::compute`` to order 15 on each edge with that factor,
+       ``awe::fitNet`` on each edge, and ``awe::candidates`` for every sink
+       on each edge, each step over both edges before the next
 
 The OpenSTA side is tests/bench/sta_arnoldi.tcl, run as ``sta -no_init
 -no_splash -threads 1 -exit``. Its netlist is written by the runner from the
@@ -385,8 +429,10 @@ order 5 (4 in the delay calculation and 2 in the report) and 4 arnoldi delay
 calculations.
 
 The AWE side is tests/bench/awe_bench.cpp. It reads the pin capacitances
-and thresholds of lib/tt/wuwiredelay_tt.lib before any timing, and its
-moments take the default factor, LDL' on this tree. ``awe::fitNet`` fits
+and thresholds of lib/tt/wuwiredelay_tt.lib before any timing. The rise and
+fall systems differ in C only, so one LDL' factor of G serves the moments of
+both edges ("Factorization" in Moments and Elmore); that factor is timed with
+the moments. ``awe::fitNet`` fits
 orders 1 to 8 at every sink, each with its condition and outcome.
 ``awe::candidates`` then measures the step and a 300 ps Liberty slew (a
 500 ps full-swing ramp) for every admissible order below the first
@@ -410,25 +456,26 @@ Running
 
 builds ``awe_bench``, which every build makes, and runs the runner's cases in
 tests/bench/side_by_side_cases.tcl, which are also the ctest
-``awe_side_by_side_cases``. The timed runs are not a test. It then writes the
+``awe_side_by_side_cases``. The same runs time PRIMA (next section). The timed runs are not a test. It then writes the
 tree into build/bench/n10000 and runs tests/bench/side_by_side.tcl, which
 prints one progress line per process on stderr and writes
 build/bench/awe.txt with the commit, the host and the load average.
 AWE_RUNS sets the number of processes of each kind (11). BENCH_CPUS pins
 every timed process with taskset. The runner exits 1 when a tool, file or
 figure is missing, when any run fails or prints a line it does not read, or
-when the AWE notes of one run differ from the first's.
+when the AWE or PRIMA notes of one run differ from the first's.
 
 Results
 -------
 
 The figures below come from ``make bench-awe CMAKE_DIR=build/bench
-BENCH_CPUS=6,7 JOBS=4`` at commit 7e37781, built Release with -O2 by g++ 12.4
+BENCH_CPUS=6,7 JOBS=3`` at commit 5291e28, built Release with -O2 by g++ 12.4
 against Eigen 3.4.0, beside OpenSTA 3.1.0. The host has 8 cores (``nproc``)
 of an "Intel(R) Xeon(R) Processor @ 2.00GHz" and is a virtual machine shared
 with other jobs. Every timed process was pinned to cores 6 and 7 with
-taskset. The one-minute load average was 1.88 at the start and 1.58 at the
-end. The output is build/bench/awe.txt, which is not committed.
+taskset, while other jobs ran on the remaining cores. The one-minute load
+average was 4.07 at the start and 4.86 at the end. The output is
+build/bench/awe.txt, which is not committed.
 
 Median, min and max of 11 processes of each kind:
 
@@ -440,45 +487,45 @@ Median, min and max of 11 processes of each kind:
      - Min ms
      - Max ms
    * - OpenSTA read_spef
-     - 89.593
-     - 55.925
-     - 125.192
+     - 92.381
+     - 83.728
+     - 130.940
    * - OpenSTA first report_dcalc
-     - 67.687
-     - 44.667
-     - 83.416
+     - 72.806
+     - 65.434
+     - 119.040
    * - OpenSTA find_delays alone
-     - 44.043
-     - 28.027
-     - 58.567
+     - 46.868
+     - 44.446
+     - 105.100
    * - AWE readSpef
-     - 49.225
-     - 38.232
-     - 60.707
+     - 46.455
+     - 40.790
+     - 95.333
    * - AWE buildNets
-     - 31.980
-     - 26.352
-     - 38.898
+     - 35.905
+     - 32.562
+     - 59.273
    * - AWE stamps, both edges
-     - 7.949
-     - 5.486
-     - 9.725
-   * - AWE moments to order 15, both edges
-     - 31.244
-     - 22.550
-     - 36.971
+     - 8.535
+     - 7.914
+     - 24.280
+   * - AWE one factor, moments to order 15, both edges
+     - 25.930
+     - 23.222
+     - 67.246
    * - AWE fitNet, both edges
-     - 23.735
-     - 14.882
-     - 27.160
+     - 22.853
+     - 19.226
+     - 27.795
    * - AWE candidates, both edges
-     - 31.278
-     - 19.245
-     - 36.699
+     - 31.662
+     - 27.478
+     - 49.340
    * - AWE from the built net
-     - 93.383
-     - 64.096
-     - 108.857
+     - 89.716
+     - 78.123
+     - 156.381
 
 Ratios of the medians:
 
@@ -488,24 +535,26 @@ Ratios of the medians:
    * - Ratio
      - Value
    * - AWE from the built net over OpenSTA's first report_dcalc
-     - 1.380
+     - 1.232
    * - AWE with buildNets over OpenSTA's first report_dcalc
-     - 1.852
+     - 1.725
    * - AWE from the built net over OpenSTA's find_delays alone
-     - 2.120
+     - 1.914
    * - AWE readSpef over OpenSTA read_spef
-     - 0.549
+     - 0.503
    * - AWE readSpef and buildNets over OpenSTA read_spef
-     - 0.906
+     - 0.892
 
 The compared ratio, AWE from the built net over OpenSTA's first
-report_dcalc, is 1.38, so AWE at order 8 takes more than OpenSTA's time on
+report_dcalc, is 1.23, so AWE at order 8 takes more than OpenSTA's time on
 this net and the requirement is not met. It stands as a budget row of the
-sign-off pending list with that figure.
+sign-off pending list. An earlier run of the same command at 5291e28, at a
+load average of 9.33 at the start and 9.32 at the end, gave 1.41 (98.1 ms
+against 69.4 ms).
 
 The first runs of the benchmark, at 6de84ee, gave 3.71 (and 4.17 and 3.72
-in two more runs), and later runs gave 1.88 at 0af3e1f and 1.66 at 25a5fb2.
-Between them:
+in two more runs), and later runs gave 1.88 at 0af3e1f, 1.66 at 25a5fb2 and
+1.38 at 7e37781 (93.4 ms against 67.7 ms). Between them:
 
 - the response code takes each mode's constants once per ramp, evaluates
   real poles in real arithmetic, and samples fewer points (16 a decade from
@@ -517,31 +566,189 @@ Between them:
 - the moments read the driver row down column 0 of the symmetric node block
   instead of one binary search per column, and mark the mesh sinks from
   compressed neighbour rows instead of a std::set per node (10 ms down to
-  under 1 ms a call on this tree).
+  under 1 ms a call on this tree);
+- one factor of G serves both edges, from 5291e28 on.
 
-The candidates fell from 148 to 31 ms, the fits from 28 to 24 ms and the
-moments from 51 to 31 ms. Of the fit's instructions about 90% are the
-eigenvalues of the companion matrices (callgrind of one edge).
+The candidates fell from 148 to 32 ms, the fits from 28 to 23 ms and the
+moments from 51 to 26 ms. Of the fit's instructions about 90% are the
+eigenvalues of the companion matrices (callgrind of one edge). Between
+7e37781 and 5291e28 the moments fell from 31.2 to 25.9 ms with the one
+factor. The rest of the change in the ratio, from 1.38 to 1.23, is the
+spread between runs, because OpenSTA's median moved from 67.7 to 72.8 ms
+and the run at the higher load gave 1.41.
 
 Notes on these figures:
 
 - The speed of the host moves by up to a factor of two during a run, and
-  the three kinds of process slow and speed up together, so the min and max
-  of each figure are far apart while the ratio of the medians stays close.
+  the kinds of process slow and speed up together, so the min and max of
+  each figure are far apart while the ratio of the medians stays closer.
 - On each edge 191 candidate orders are timed at the step and at the ramp,
   764 calls of ``delay::measure`` in all. Each call brackets every crossing
   on a sample grid of the response and then bisects it 60 times. No
   candidate was refused, and the highest timed order of every sink is 3 or
   4.
-- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 24 ms.
-- The moments of both edges take 31 ms, with G factored once for each edge,
-  as in the moments benchmark. The rise and fall systems differ only in C,
-  so one factor could serve both; the AMD ordering and the factor are about
-  40% of the moments of one edge.
-- OpenSTA's first report_dcalc takes about 24 ms more than find_delays
+- The 800 fits of ``awe::fitNet`` (8 orders, 50 sinks, 2 edges) take 23 ms.
+- OpenSTA's first report_dcalc takes about 26 ms more than find_delays
   alone. Both are medians of separate processes, and we read the difference
   as the report with its two further reductions of the net.
 
 Not timed on either side: reading the Liberty files, reading and linking
 the netlist, OpenSTA's timing graph, the ngspice reference and
 ``awe::choose`` of order selection, and the runner's confirming OpenSTA run.
+
+PRIMA against OpenSTA's arnoldi calculator
+==========================================
+
+PRIMA at q = 8 is held to the same budget as AWE, and ``make bench-awe``
+times it in the same runs. The PRIMA process is ``awe_bench -method
+prima``. It takes its turn after the AWE process of each round, so the four
+kinds of process alternate. Like the AWE side it reads the Liberty and the
+net first, and then times the path from the built net to the delay and slew
+of every sink on both edges, each step over both edges before the next:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What is timed
+   * - PRIMA stamps, both edges
+     - ``sinkLoads`` and ``mna::stamp`` of each edge
+   * - PRIMA one factor, moments to order 7, both edges
+     - one LDL' factor of G, and ``moments::compute`` to order 7 on each
+       edge with that factor; order 7 is the highest the moment figure of
+       q = 8 compares, and the moments also give the time scale
+   * - PRIMA reduce at q = 8, both edges
+     - ``prima::reduce`` on each edge with the same factor: the Krylov
+       space, the basis, the congruence, the passivity figure, poles and
+       residues, and the moment figure of every order from 1 to 8
+   * - PRIMA candidates and choice, both edges
+     - ``prima::candidates`` at the step and at the 300 ps Liberty slew (a
+       500 ps full-swing ramp) for every order, and ``prima::choose``, on
+       each edge
+   * - PRIMA from the built net
+     - the four steps above as one span
+
+The process prints the step delay and slew of the chosen order for every
+sink on both edges, and one note per edge with the factor (shared or own),
+the orders reached, the passive and refused orders, the chosen order and
+the moment figure at it. An edge without a chosen order, or a figure that is
+not a positive number, fails the process. The runner reads the PRIMA times
+under their own names (``reduce_us`` and ``prima_us`` where AWE prints
+``fit_us`` and ``awe_us``) and fails the run when a PRIMA process exits
+non-zero, prints a line it does not read, lacks a time, or prints notes that
+differ from its first run's. The cases of side_by_side_cases.tcl hold each
+of these with a wrapper that runs the real awe_bench for AWE.
+
+Results
+-------
+
+From the run at 5291e28 of the AWE results above, median, min and max of 11
+processes of each kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Median ms
+     - Min ms
+     - Max ms
+   * - OpenSTA first report_dcalc
+     - 72.806
+     - 65.434
+     - 119.040
+   * - OpenSTA find_delays alone
+     - 46.868
+     - 44.446
+     - 105.100
+   * - PRIMA buildNets
+     - 36.192
+     - 33.842
+     - 66.476
+   * - PRIMA stamps, both edges
+     - 9.028
+     - 7.915
+     - 20.473
+   * - PRIMA one factor, moments to order 7, both edges
+     - 19.925
+     - 17.325
+     - 40.059
+   * - PRIMA reduce at q = 8, both edges
+     - 54.539
+     - 47.573
+     - 94.474
+   * - PRIMA candidates and choice, both edges
+     - 93.561
+     - 79.448
+     - 146.952
+   * - PRIMA from the built net
+     - 190.113
+     - 152.922
+     - 287.315
+
+Ratios of the medians:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Value
+   * - PRIMA from the built net over OpenSTA's first report_dcalc
+     - 2.611
+   * - PRIMA with buildNets over OpenSTA's first report_dcalc
+     - 3.108
+   * - PRIMA from the built net over OpenSTA's find_delays alone
+     - 4.056
+   * - PRIMA from the built net over AWE from the built net
+     - 2.119
+
+The compared ratio, PRIMA from the built net over OpenSTA's first
+report_dcalc, is 2.61, so PRIMA at order 8 takes more than OpenSTA's time on
+this net and the requirement is not met. The earlier run at the higher load
+gave 2.71 (187.9 ms against 69.4 ms).
+
+Both edges reached order 8, every order was passive and none was refused.
+Order 6 was chosen on both edges, by the convergence rule, with a moment
+figure of 4.6e-13 on the rise edge and 4.5e-13 on the fall edge.
+
+Where the time goes
+-------------------
+
+One ``awe_bench -method prima`` process under callgrind, built with
+``-O2 -g`` (``cmake -S . -B build/prof -G Ninja
+-DCMAKE_BUILD_TYPE=RelWithDebInfo -DCMAKE_CXX_FLAGS_RELWITHDEBINFO="-O2
+-g"``) at 5291e28 and run as ``valgrind --tool=callgrind
+build/prof/awe_bench -method prima build/bench/n10000/tree.spef``, executes
+619 million instructions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Instructions, millions
+     - Share
+   * - ``prima::candidates``, both edges
+     - 256.5
+     - 41.4%
+   * - ``prima::reduce``, both edges
+     - 113.2
+     - 18.3%
+   * - ``parasitics::readSpef``
+     - 99.9
+     - 16.1%
+   * - ``parasitics::buildNets``
+     - 67.0
+     - 10.8%
+   * - ``moments::compute``, both edges
+     - 34.9
+     - 5.6%
+   * - the shared LDL' factor
+     - 19.6
+     - 3.2%
+
+Almost all of the candidates is ``delay::measure``, 1,600 calls (8 orders,
+50 sinks, two ramps, two edges), whose cost grows with the number of poles
+of the order. Within ``prima::reduce``, ``absoluteCongruence`` (the bounds
+of the passivity tolerance, 29%) and ``arnoldi`` (29%) lead, then the
+congruence (13%) and the basis (9%). The work per order after the
+congruence (passivity, poles and residues, reduced moments and the moment
+check) is 4.5% of the reduction.
