@@ -158,6 +158,22 @@ printed only, was 5.6e-4. Where AWE came within 0.98 of its bound (ff1 of
 line_met1, limited to order 3 by its Hankel condition), PRIMA at order 5
 was at 0.18. The tables at the end give every case and sink beside AWE.
 
+On driver_coupling the rule chose order 2, whose direct term of 0.246 makes
+the far sink jump with the driver, so its step response crosses a level more
+than once and is timed at the last crossing (``report_prima`` marks it). Its
+worst delay item is 0.233 ps, 0.12 of the bound.
+
+Speed
+=====
+
+The wires bench factors each net's G once for the moments and the PRIMA of
+both edges. On the 10,000-node tree of the benchmark, PRIMA at q = 8 from the
+built net to the delay and slew of every sink on both edges, with order
+selection, took 2.61 times OpenSTA's first arnoldi ``report_dcalc`` (190.1 ms
+against 72.8 ms in the run of 5291e28, doc/performance.rst). The timing of
+the candidate orders takes half of it. The budget of at most 1 is not met
+and stands in signoff/pending.
+
 Known misses
 ============
 

@@ -104,20 +104,20 @@ std::size_t slewIndex(const std::vector<double>& slews, double slew) {
   report::error(1966, "slew {} s is not among the reference slews", slew);
 }
 
-// to the 2q - 1 moments of the highest AWE order
-moments::NetMoments momentsOf(const parasitics::Net& net, const mna::System& system) {
+// Moments of both edges to the 2q - 1 of the highest AWE order, and PRIMA of
+// both. The sink loads enter C only, so one factor of G serves all four
+// where G needs no s0 or charge balance.
+void reduceNet(NetWork& item, const mna::System& riseSystem, const std::vector<double>& riseLoads,
+               const mna::System& fallSystem, const std::vector<double>& fallLoads) {
   moments::Options options;
   options.order = 2 * awe::kHighestOrder - 1;
-  return moments::compute(net, system, options);
-}
-
-// PRIMA of both edges; G needs one factor for both where it takes no s0
-void reducePrima(NetWork& item, const mna::System& riseSystem, const std::vector<double>& riseLoads,
-                 const mna::System& fallSystem, const std::vector<double>& fallLoads) {
   std::unique_ptr<moments::Expansion> shared;
-  if (!item.rise.singular)
-    shared = std::make_unique<moments::Expansion>(riseSystem.G, riseSystem.C / item.rise.tau, 0, item.rise.factor,
-                                                  item.net.name);
+  if (!item.net.singular())
+    shared = std::make_unique<moments::Expansion>(riseSystem.G, riseSystem.C, 0, moments::Factor::LDLT, item.net.name);
+  item.rise = moments::compute(item.net, riseSystem, options, shared.get());
+  item.fall = moments::compute(item.net, fallSystem, options, shared.get());
+  item.riseAwe = awe::fitNet(item.rise);
+  item.fallAwe = awe::fitNet(item.fall);
   item.risePrima = prima::reduce(item.net, riseSystem, riseLoads, item.rise, prima::kHighestOrder, shared.get());
   item.fallPrima = prima::reduce(item.net, fallSystem, fallLoads, item.fall, prima::kHighestOrder, shared.get());
 }
@@ -201,10 +201,6 @@ WiresResult runWires(const WiresOptions& options) {
         item.casePath = (fs::path(folder.path) / name).string();
         mna::System riseSystem = mna::stamp(net, riseLoads);
         mna::System fallSystem = mna::stamp(net, fallLoads);
-        item.rise = momentsOf(net, riseSystem);
-        item.fall = momentsOf(net, fallSystem);
-        item.riseAwe = awe::fitNet(item.rise);
-        item.fallAwe = awe::fitNet(item.fall);
 
         spice::NetReferenceSetup& setup = item.setup;
         setup.name = "wires_" + name + "_" + std::to_string(work.size());
@@ -220,7 +216,7 @@ WiresResult runWires(const WiresOptions& options) {
         setup.couplingFactor = net.couplingFactor;
         setup.deckDir = options.deckDir;
         item.net = std::move(net);
-        reducePrima(item, riseSystem, riseLoads, fallSystem, fallLoads);
+        reduceNet(item, riseSystem, riseLoads, fallSystem, fallLoads);
         work.push_back(std::move(item));
       }
     }

@@ -201,7 +201,9 @@ TEST(Prima, DirectTermAgainstTheHighFrequencyLimit) {
       for (std::size_t sink = 0; sink < net.net.sinks.size(); ++sink) {
         double direct = model.transfer.sinks[sink].direct;
         EXPECT_NEAR(direct, limit(sink).real(), 1e-6) << name << " order " << order;
-        if (order == result.reached) EXPECT_NEAR(direct, full(net.net.sinks[sink].node - 1), 1e-12) << name;
+        if (order == result.reached) {
+          EXPECT_NEAR(direct, full(net.net.sinks[sink].node - 1), 1e-12) << name;
+        }
       }
     }
     if (std::string(name) == "driver_coupling") {
