@@ -605,3 +605,44 @@ TEST(Prima, ReduceRefusesAMismatchedNet) {
   EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 0); }), 2923);
   EXPECT_EQ(errorId([&] { primaOf(net).at(9); }), 2918);
 }
+
+// DEFLATION LIMIT
+
+// A column that adds a direction of 0.98e-12 of its norm is left out of V, and
+// one of 1.02e-12 is kept.
+TEST(Prima, BasisDeflationJustEitherSideOfItsLimit) {
+  for (double share : {0.98, 1.02}) {
+    prima::Krylov krylov;
+    krylov.reached = 2;
+    krylov.vectors = Dense::Zero(5, 2);
+    krylov.vectors(1, 0) = 1;
+    krylov.vectors(1, 1) = 1;
+    krylov.vectors(2, 1) = share * prima::kDeflation;
+    prima::Basis space = prima::basis(krylov, 0, 4, {});
+    EXPECT_EQ(space.columnsAt[1], 3);
+    EXPECT_EQ(space.columnsAt[2], share < 1 ? 3 : 4) << share;
+  }
+  prima::Krylov narrow;
+  narrow.reached = 1;
+  narrow.vectors = Dense::Zero(5, 1);
+  EXPECT_EQ(errorId([&] { prima::basis(narrow, 0, 5, {}); }), 2903);
+  EXPECT_EQ(errorId([&] { prima::basis(narrow, 2, 2, {}); }), 2903);
+  EXPECT_EQ(errorId([&] { prima::basis(narrow, 0, 4, {Eigen::VectorXd::Ones(3)}); }), 2904);
+}
+
+// With G = I and C = diag(1, 1 + 2 d, 0), A r for r = (1, 1, 0) / sqrt(2)
+// keeps d of its norm after orthogonalisation, so the chain ends for d just
+// below 1e-12 and goes on just above.
+TEST(Prima, ArnoldiDeflationJustEitherSideOfItsLimit) {
+  mna::Matrix identity(3, 3);
+  identity.setIdentity();
+  for (double share : {0.98, 1.02}) {
+    double d = share * prima::kDeflation;
+    mna::Matrix c(3, 3);
+    c.insert(0, 0) = 1;
+    c.insert(1, 1) = 1 + 2 * d;
+    moments::Expansion expansion(identity, c, 0, moments::Factor::SparseLU, "diagonal");
+    prima::Krylov krylov = prima::arnoldi(expansion, c, Eigen::Vector3d(1, 1, 0), 4);
+    EXPECT_EQ(krylov.reached, share < 1 ? 1 : 2) << share;
+  }
+}
