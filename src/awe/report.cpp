@@ -60,14 +60,7 @@ std::string heading(const moments::NetMoments& moments, const ReportSetup& setup
   else
     out += " Orders 1 to " + std::to_string(kHighestOrder) + " fitted to the moments about 0, " + scale + "\n";
 
-  const delay::Levels& levels = setup.levels;
-  // a falling edge is timed on 1 - v, so its levels are one minus the Liberty thresholds
-  out += " Thresholds of the " + std::string(setup.rising ? "rising" : "falling") + " edge from " + setup.levelSource +
-         ", on the response normalised to rise from 0 to 1:\n  driver " + util::formatted(levels.driver, "%.6g") +
-         ", sink " + util::formatted(levels.sink, "%.6g") + ", slew " + util::formatted(levels.first, "%.6g") + " to " +
-         util::formatted(levels.second, "%.6g") + ", derate " + util::formatted(levels.derate, "%.6g") + "\n";
-  out += " Selection ramp: " + util::formatted(kSelectionSlew * 1e12, "%.6g") + " ps Liberty slew, " +
-         util::formatted(setup.selectionRamp * 1e12, "%.6g") + " ps full swing\n";
+  out += delay::levelsText(setup.levels, setup.rising, setup.levelSource, kSelectionSlew, setup.selectionRamp);
   if (setup.reference.empty())
     out += " No order is chosen, because no reference netlist was given (-netlist).\n";
   else

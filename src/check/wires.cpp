@@ -98,6 +98,17 @@ struct NetWork {
   spice::NetReferenceSetup setup;
 };
 
+// the case, net, sink and edge of an AWE or PRIMA record
+template <typename Record>
+void labelRecord(Record& record, const NetWork& item, const std::string& pin, bool rising, bool onMesh) {
+  record.folder = item.folder;
+  record.caseName = item.caseName;
+  record.net = item.net.name;
+  record.pin = pin;
+  record.rising = rising;
+  record.onMesh = onMesh;
+}
+
 std::size_t slewIndex(const std::vector<double>& slews, double slew) {
   for (std::size_t k = 0; k < slews.size(); ++k)
     if (std::abs(slews[k] - slew) <= 1e-6 * std::max(slew, 1e-15)) return k;
@@ -312,12 +323,7 @@ WiresResult runWires(const WiresOptions& options) {
         Measured figures{rising ? measured.riseDelay : measured.fallDelay,
                          rising ? measured.riseSlew : measured.fallSlew};
         AweSink record;
-        record.folder = item.folder;
-        record.caseName = item.caseName;
-        record.net = item.net.name;
-        record.pin = pin;
-        record.rising = rising;
-        record.onMesh = item.rise.sinks[sink].onMesh;
+        labelRecord(record, item, pin, rising, item.rise.sinks[sink].onMesh);
         record.illConditionedOrder = fits.illConditionedOrder;
         record.candidates = fits.candidates();
         for (const awe::OrderFit& fit : fits.orders) {
@@ -377,12 +383,7 @@ WiresResult runWires(const WiresOptions& options) {
         const prima::NetPrima& reduced = rising ? item.risePrima : item.fallPrima;
         const prima::Choice& primaChoice = rising ? riseChoice : fallChoice;
         PrimaSink primaRecord;
-        primaRecord.folder = item.folder;
-        primaRecord.caseName = item.caseName;
-        primaRecord.net = item.net.name;
-        primaRecord.pin = pin;
-        primaRecord.rising = rising;
-        primaRecord.onMesh = item.rise.sinks[sink].onMesh;
+        labelRecord(primaRecord, item, pin, rising, item.rise.sinks[sink].onMesh);
         primaRecord.reached = reduced.reached;
         for (const prima::OrderModel& model : reduced.orders) {
           if (model.passivity.passive()) primaRecord.passiveOrders.push_back(model.order);

@@ -4,6 +4,7 @@
 #include <cmath>
 
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::delay {
 
@@ -32,6 +33,17 @@ Levels levels(const liberty::Header& header, bool rising) {
     result.second = 1 - header.slewLowerFall;
   }
   return result;
+}
+
+std::string levelsText(const Levels& levels, bool rising, const std::string& source, double selectionSlew,
+                       double selectionRamp) {
+  // a falling edge is timed on 1 - v, so its levels are one minus the Liberty thresholds
+  return " Thresholds of the " + std::string(rising ? "rising" : "falling") + " edge from " + source +
+         ", on the response normalised to rise from 0 to 1:\n  driver " + util::formatted(levels.driver, "%.6g") +
+         ", sink " + util::formatted(levels.sink, "%.6g") + ", slew " + util::formatted(levels.first, "%.6g") + " to " +
+         util::formatted(levels.second, "%.6g") + ", derate " + util::formatted(levels.derate, "%.6g") + "\n" +
+         " Selection ramp: " + util::formatted(selectionSlew * 1e12, "%.6g") + " ps Liberty slew, " +
+         util::formatted(selectionRamp * 1e12, "%.6g") + " ps full swing\n";
 }
 
 namespace {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <complex>
+#include <string>
 #include <vector>
 
 #include "liberty/model.hpp"
@@ -31,6 +32,10 @@ struct Levels {
 };
 
 Levels levels(const liberty::Header& header, bool rising);
+
+// the levels of an edge and the selection ramp as the reports print them
+std::string levelsText(const Levels& levels, bool rising, const std::string& source, double selectionSlew,
+                       double selectionRamp);
 
 // delay from the driver pin's threshold crossing to the sink's, and the sink
 // slew as a Liberty slew
