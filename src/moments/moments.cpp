@@ -127,6 +127,8 @@ void unscale(const Series& series, double tau, int order, std::vector<SinkMoment
 
 }  // namespace
 
+bool Expansion::factorsAboutZero(const mna::Matrix& g) const { return shift_ == 0 && sameEntries(matrix_, g); }
+
 std::vector<bool> sinksOnMesh(const parasitics::Net& net) {
   // NEIGHBOURS
   // Compressed rows, each sorted with its parallel resistors made one.
@@ -240,7 +242,7 @@ NetMoments compute(const parasitics::Net& net, const mna::System& system, const 
     if (shared->factor() != result.factor)
       report::error(2608, "the shared factor of net {} is {} where its moments take {}", net.name,
                     factorName(shared->factor()), factorName(result.factor));
-    if (shared->shift() != 0 || !sameEntries(shared->matrix(), system.G))
+    if (!shared->factorsAboutZero(system.G))
       report::error(2609, "the shared factor is not of the G of net {} about s = 0", net.name);
     result.sharedFactor = true;
   } else {

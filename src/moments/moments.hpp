@@ -37,6 +37,9 @@ class Expansion {
   double shift() const { return shift_; }  // scaled s0
   const mna::Matrix& matrix() const { return matrix_; }
 
+  // true when this is a factor of g itself about s = 0, entry for entry
+  bool factorsAboutZero(const mna::Matrix& g) const;
+
  private:
   struct Solvers;
   Factor factor_;

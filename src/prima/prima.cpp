@@ -357,6 +357,8 @@ NetPrima reduce(const parasitics::Net& net, const mna::System& system, const std
   if (moments.singular) {
     own = std::make_unique<moments::Expansion>(system.G, scaledC, result.s0 * result.tau, moments.factorS0, net.name);
     expansion = own.get();
+  } else if (expansion && (expansion->size() != system.nodes + 1 || !expansion->factorsAboutZero(system.G))) {
+    report::error(2924, "the shared factor is not of the G of net {} about s = 0", net.name);
   } else if (!expansion) {
     own = std::make_unique<moments::Expansion>(system.G, scaledC, 0, moments.factor, net.name);
     expansion = own.get();

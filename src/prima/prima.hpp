@@ -136,7 +136,8 @@ struct NetPrima {
 };
 
 // One edge of a net from its stamped system and moments, with a factor of G
-// shared between the edges where G needs no s0 (null: factor here).
+// shared between the edges where G needs no s0 (null: factor here). A shared
+// factor of any other matrix is an error; on a G-singular net it is not used.
 NetPrima reduce(const parasitics::Net& net, const mna::System& system, const std::vector<double>& sinkLoads,
                 const moments::NetMoments& moments, int highest = kHighestOrder,
                 const moments::Expansion* shared = nullptr);

@@ -604,6 +604,16 @@ TEST(Prima, ReduceRefusesAMismatchedNet) {
   EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), moments); }), 2919);
   EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 0); }), 2923);
   EXPECT_EQ(errorId([&] { primaOf(net).at(9); }), 2918);
+
+  // a shared factor of another net's G, and of a G one unit in the last place off
+  moments::Expansion foreign(other.system.G, other.system.C, 0, moments::Factor::LDLT, "other");
+  EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 8, &foreign); }), 2924);
+  mna::Matrix nudged = net.system.G;
+  nudged.coeffRef(1, 1) = std::nextafter(nudged.coeff(1, 1), 1e9);
+  moments::Expansion offByOne(nudged, net.system.C, 0, moments::Factor::LDLT, "nudged");
+  EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 8, &offByOne); }), 2924);
+  moments::Expansion own(net.system.G, net.system.C, 0, moments::Factor::LDLT, "own");
+  EXPECT_EQ(errorId([&] { prima::reduce(net.net, net.system, loadsOf(net.net), momentsOf(net), 8, &own); }), 0);
 }
 
 // DEFLATION LIMIT
