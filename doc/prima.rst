@@ -123,7 +123,8 @@ The wires bench (doc/wires.rst) reduces every net of tests/cases/wires and
 tests/cases/nets, 37 nets with 440 sinks, on both edges, and judges the
 chosen order at the five judging slews against the ngspice run of the full
 RC net. In the signoff run of 02b18aa (``signoff run
-signoff/wuwiredelay.toml --only spec``):
+signoff/wuwiredelay.toml --only spec``), whose prima.tsv and awe.tsv the
+clean-clone ``.ci/run`` of 88b7421 gave again line for line:
 
 .. list-table::
    :header-rows: 1
