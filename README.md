@@ -16,7 +16,7 @@ Tests (unit tests, command tests with golden logs, the synthetic nets and the co
 
 A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to the committed lib/tt/ (and verilog/ at tt); ss and ff are not characterised yet. At tt it also refreshes the committed sample lib/sample/wuwiredelay_sample_tt.lib from `make sample`. `make libcheck` holds every committed library to its report without simulating. `JOBS=N` sets the number of ngspice workers (default: the core count), and a long run prints one line per finished deck on stderr.
 
-`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt, and `make bench-awe` times AWE at order 8 on the 10,000-node tree beside OpenSTA's arnoldi calculator and writes build/bench/awe.txt (doc/performance.rst); they are benchmarks, not tests, and CI does not run them. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink, `report_awe NET [-netlist FILE]` the AWE fit of every sink with the order chosen against ngspice (doc/moments.rst, doc/awe.rst), `report_prima NET [-order N]` every PRIMA order of the net with its passivity and the order chosen on its own convergence (doc/moments.rst, doc/prima.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report, AWE and PRIMA tables and Elmore histogram to build/bench/wires (doc/wires.rst), `tclsh tcl/bench/awe_tables.tcl build/bench/wires/awe.tsv RUN doc/awe_tables.rst` makes the AWE tables of doc/awe.rst from it, and `tclsh tcl/bench/prima_tables.tcl build/bench/wires/prima.tsv build/bench/wires/awe.tsv RUN doc/prima_tables.rst` the PRIMA tables of doc/prima.rst.
+`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt, and `make bench-awe` times AWE and PRIMA at order 8 on the 10,000-node tree beside OpenSTA's arnoldi calculator and writes build/bench/awe.txt (doc/performance.rst); they are benchmarks, not tests, and CI does not run them. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink, `report_awe NET [-netlist FILE]` the AWE fit of every sink with the order chosen against ngspice (doc/moments.rst, doc/awe.rst), `report_prima NET [-order N]` every PRIMA order of the net with its passivity and the order chosen on its own convergence (doc/moments.rst, doc/prima.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report, AWE and PRIMA tables and Elmore histogram to build/bench/wires (doc/wires.rst), `tclsh tcl/bench/awe_tables.tcl build/bench/wires/awe.tsv RUN doc/awe_tables.rst` makes the AWE tables of doc/awe.rst from it, and `tclsh tcl/bench/prima_tables.tcl build/bench/wires/prima.tsv build/bench/wires/awe.tsv RUN doc/prima_tables.rst` the PRIMA tables of doc/prima.rst.
 
 In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints the options of one; each flow of tcl/ takes `-help` too. Every error and warning carries a number (`[ERROR WWD-2110]`), listed with its text in doc/messages.rst, which `tclsh tcl/messages.tcl -write doc/messages.rst` makes from the sources.
 
