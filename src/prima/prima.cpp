@@ -121,8 +121,6 @@ Basis basis(const Krylov& krylov, int driverRow, int currentRow, const std::vect
   };
 
   Basis result;
-  result.driverRow = driverRow;
-  result.currentRow = currentRow;
   for (const Vector& column : extra) add(column);
   result.columnsAt.assign(krylov.reached + 1, 0);
   for (int order = 1; order <= krylov.reached; ++order) {

@@ -37,8 +37,6 @@ Krylov arnoldi(const moments::Expansion& expansion, const mna::Matrix& scaledC, 
 struct Basis {
   Eigen::MatrixXd v;
   std::vector<int> columnsAt;  // index 0 unused
-  int driverRow = 0;
-  int currentRow = 0;
 };
 
 Basis basis(const Krylov& krylov, int driverRow, int currentRow, const std::vector<Eigen::VectorXd>& extra);
@@ -48,8 +46,7 @@ Basis basis(const Krylov& krylov, int driverRow, int currentRow, const std::vect
 // The reduced system of one order, time scaled by tau (Cr holds C / tau).
 struct Reduced {
   Eigen::MatrixXd gr, cr, br, lr;
-  int driver = 0;    // column of e_d in V
-  int current = 1;   // column of e_i
+  int driver = 0;    // column of e_d in V; e_i follows it
   int internal = 2;  // first column of W, the part orthogonal to e_d and e_i
 };
 
