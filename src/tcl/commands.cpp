@@ -25,6 +25,7 @@
 #include "liberty/writer.hpp"
 #include "mna/mna.hpp"
 #include "moments/moments.hpp"
+#include "moments/pi.hpp"
 #include "moments/report.hpp"
 #include "parasitics/loads.hpp"
 #include "parasitics/net.hpp"
@@ -32,6 +33,7 @@
 #include "prima/prima.hpp"
 #include "prima/report.hpp"
 #include "spice/netdeck.hpp"
+#include "spice/pi.hpp"
 #include "tcl/arguments.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
@@ -46,6 +48,7 @@ struct Session {
   std::vector<parasitics::Net> nets;  // of the last read_spef
   std::string spefFile;
   std::unique_ptr<parasitics::PinCapacitances> pins;  // of the last read_liberty
+  std::string libertyFile;
 };
 
 Session& session() {
@@ -176,6 +179,11 @@ const std::vector<CommandSpec>& commandSpecs() {
         {"-kit", Kind::Kit, "process kit", "sky130hd"},
         {"-corner", Kind::Corner, "corner of the kit", "tt"}},
        {{"NET", Kind::Text, "net name after the name map"}}},
+      {"write_pi",
+       "Writes the O'Brien and Savarino pi model of the driving-point admittance of one net as a SPICE "
+       "subcircuit with the driver pin as its port.",
+       {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
+       {{"NET", Kind::Text, "net name after the name map"}, {"FILE", Kind::Path, "SPICE file to write"}}},
       withDeckOptions(
           {"check_wires",
            "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
@@ -417,6 +425,7 @@ int readLiberty(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
   return run(interp, objc, objv, [&](const Arguments& given) {
     auto pins = parasitics::readPinCapacitances(given.positional()[0]);
     session().pins = std::make_unique<parasitics::PinCapacitances>(std::move(pins));
+    session().libertyFile = given.positional()[0];
     return TCL_OK;
   });
 }
@@ -590,6 +599,43 @@ int reportPrima(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
   });
 }
 
+// The whole text is made before the file is touched, so a refused net leaves
+// FILE as it was.
+int writePi(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    const parasitics::Net& net = sessionNet("write_pi", given.positional()[0]);
+    std::filesystem::path file = given.positional()[1];
+    std::filesystem::path folder = file.has_parent_path() ? file.parent_path() : std::filesystem::path(".");
+    if (!std::filesystem::is_directory(folder))
+      report::error(2158, "write_pi: folder {} of {} does not exist", folder.string(), file.string());
+    if (std::filesystem::is_directory(file)) report::error(2159, "write_pi: {} is a folder", file.string());
+
+    bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+    std::vector<double> loads = sessionLoads(given, net).first;
+    moments::Options options;
+    options.order = 3;
+    moments::NetMoments moments = moments::compute(net, mna::stamp(net, loads), options);
+    moments::PiModel pi = moments::piModel(moments);
+
+    spice::PiValues values;
+    values.net = net.name;
+    values.subcircuit = spice::spiceName(net.name) + "_pi";
+    values.driverPin = net.driverPin;
+    values.edge = rising ? "rise" : "fall";
+    values.loads = session().pins
+                       ? std::string(rising ? "rise" : "fall") + "_capacitance of the Liberty " + session().libertyFile
+                       : "*L of " + session().spefFile + ", no Liberty read";
+    values.y1 = pi.y1;
+    values.y2 = pi.y2;
+    values.y3 = pi.y3;
+    values.cNear = pi.cNear;
+    values.resistance = pi.resistance;
+    values.cFar = pi.cFar;
+    util::writeFileAtomically(file.string(), spice::piSubcircuit(values));
+    return TCL_OK;
+  });
+}
+
 int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
@@ -705,6 +751,7 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "report_elmore", reportElmore, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_awe", reportAwe, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_prima", reportPrima, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "write_pi", writePi, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_wires", checkWires, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
