@@ -24,7 +24,7 @@ without the characterisation.
      - 1000 to 1099
    * - src/spice
      - deck templates, the reference runner and its cache, the reduced model
-       include
+       include, the text of the pi model subcircuit
      - 1100 to 1299
    * - src/charz
      - cell recipes, decks, table refinement, the measurements and the
@@ -51,7 +51,7 @@ without the characterisation.
      - 2500 to 2599
    * - src/moments
      - one factorization per net, the moment recursion, Elmore per sink with
-       its mesh flag, and the text of ``report_moments`` and
+       its mesh flag, the pi model, and the text of ``report_moments`` and
        ``report_elmore``
      - 2600 to 2699
    * - src/awe
