@@ -17,6 +17,7 @@
 #include "check/cycle.hpp"
 #include "check/interpolation.hpp"
 #include "check/library.hpp"
+#include "check/playback.hpp"
 #include "check/wires.hpp"
 #include "delay/response.hpp"
 #include "liberty/header.hpp"
@@ -31,12 +32,15 @@
 #include "parasitics/net.hpp"
 #include "parasitics/report.hpp"
 #include "prima/prima.hpp"
+#include "prima/realise.hpp"
 #include "prima/report.hpp"
 #include "spice/netdeck.hpp"
 #include "spice/pi.hpp"
+#include "spice/reduced.hpp"
 #include "tcl/arguments.hpp"
 #include "util/files.hpp"
 #include "util/reporter.hpp"
+#include "util/text.hpp"
 
 namespace wwd::tcl {
 
@@ -184,6 +188,19 @@ const std::vector<CommandSpec>& commandSpecs() {
        "subcircuit with the driver pin as its port.",
        {{"-edge", Kind::Choice, "sink loads of rising or falling transitions", "rise", false, {"rise", "fall"}}},
        {{"NET", Kind::Text, "net name after the name map"}, {"FILE", Kind::Path, "SPICE file to write"}}},
+      {"write_spice_reduced",
+       "Writes the PRIMA model of one net as a SPICE subcircuit with the driver pin and every sink as ports, at "
+       "the order chosen on the step and the 300 ps ramp or at -order. A model that is not passive is not written.",
+       {{"-edge",
+         Kind::Choice,
+         "sink loads and thresholds of rising or falling transitions",
+         "rise",
+         false,
+         {"rise", "fall"}},
+        {"-order", Kind::Count, "order used in place of the chosen one"},
+        {"-kit", Kind::Kit, "process kit", "sky130hd"},
+        {"-corner", Kind::Corner, "corner of the kit", "tt"}},
+       {{"NET", Kind::Text, "net name after the name map"}, {"FILE", Kind::Path, "subcircuit file to write"}}},
       withDeckOptions(
           {"check_wires",
            "Runs the wires bench: the ladder hand check, the ngspice reference of every net of the case "
@@ -199,6 +216,23 @@ const std::vector<CommandSpec>& commandSpecs() {
             {"-prima", Kind::Path, "PRIMA orders and worst errors per sink and edge, tab-separated", "", true},
             {"-above_limit", Kind::Text, "FOLDER/CASE also timed by AWE at and above its ill-conditioned order"},
             {"-decks", Kind::Folder, "deck templates", "decks/ref of the source tree"}}},
+          {"-netlists", "-models"}),
+      withDeckOptions(
+          {"check_playback",
+           "Runs the playback bench at one corner: each stage's driver cell driving its net into receiver cells, "
+           "simulated with the full RC net, the PRIMA subcircuit and the pi model at three driver input slews. "
+           "Returns the figures as name = value lines.",
+           {{"-stages", Kind::List, "FOLDER/CASE of each stage's NAME.spef and NAME.sp", "", true},
+            {"-vdd", Kind::Number, "supply in volts, as the header sets it", "", true},
+            {"-header", Kind::File, "device models, temperature and supply of the corner", "", true},
+            {"-driver_netlist", Kind::File, "netlist of the driver cell", "", true},
+            {"-receiver_netlist", Kind::File, "netlist of the receiver cell", "", true},
+            {"-liberty", Kind::File, "Liberty of the receiver pin capacitances and the driver slew index", "", true},
+            {"-report", Kind::Path, "report of every item", "", true},
+            {"-table", Kind::Path, "every item, tab-separated", "", true},
+            {"-model_dir", Kind::Path, "folder of the played-back models", "", true},
+            {"-left_out", Kind::List, "STAGE/WAY/FIGURE items reported but not judged, each on the pending list"},
+            {"-decks", Kind::Folder, "deck templates", "decks/playback of the source tree"}}},
           {"-netlists", "-models"}),
       {"help", "Lists the commands, or prints the usage of one.", {}, {{"[COMMAND]", Kind::Text, "command"}}},
       {"flow_options",
@@ -599,16 +633,21 @@ int reportPrima(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
   });
 }
 
+// a file a write command makes: its folder must exist, and it must not be a folder
+void requireFileFolder(const std::string& command, const std::filesystem::path& file) {
+  std::filesystem::path folder = file.has_parent_path() ? file.parent_path() : std::filesystem::path(".");
+  if (!std::filesystem::is_directory(folder))
+    report::error(2158, "{}: folder {} of {} does not exist", command, folder.string(), file.string());
+  if (std::filesystem::is_directory(file)) report::error(2159, "{}: {} is a folder", command, file.string());
+}
+
 // The whole text is made before the file is touched, so a refused net leaves
 // FILE as it was.
 int writePi(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
     const parasitics::Net& net = sessionNet("write_pi", given.positional()[0]);
     std::filesystem::path file = given.positional()[1];
-    std::filesystem::path folder = file.has_parent_path() ? file.parent_path() : std::filesystem::path(".");
-    if (!std::filesystem::is_directory(folder))
-      report::error(2158, "write_pi: folder {} of {} does not exist", folder.string(), file.string());
-    if (std::filesystem::is_directory(file)) report::error(2159, "write_pi: {} is a folder", file.string());
+    requireFileFolder("write_pi", file);
 
     bool rising = !given.has("-edge") || given.text("-edge") == "rise";
     std::vector<double> loads = sessionLoads(given, net).first;
@@ -636,6 +675,71 @@ int writePi(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   });
 }
 
+int writeSpiceReduced(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    const parasitics::Net& net = sessionNet("write_spice_reduced", given.positional()[0]);
+    const std::string file = given.positional()[1];
+    requireFileFolder("write_spice_reduced", file);
+    charz::CharzOptions settings = charzOptions(given);
+    bool rising = !given.has("-edge") || given.text("-edge") == "rise";
+    if (given.has("-order") && given.count("-order") > prima::kHighestOrder)
+      report::error(2175, "write_spice_reduced: -order {} is above {}", given.count("-order"), prima::kHighestOrder);
+
+    auto [loads, origin] = sessionLoads(given, net);
+    mna::System system = mna::stamp(net, loads);
+    moments::Options options;
+    options.order = prima::kHighestOrder;
+    moments::NetMoments moments = moments::compute(net, system, options);
+    prima::NetPrima reduced = prima::reduce(net, system, loads, moments, prima::kHighestOrder);
+
+    // ORDER
+    int order = 0;
+    std::string how;
+    if (given.has("-order")) {
+      order = given.count("-order");
+      if (order > reduced.reached)
+        report::error(2176, "write_spice_reduced: -order {} is above order {}, where the Krylov space of net {} ends",
+                      order, reduced.reached, net.name);
+      how = "given by -order";
+    } else {
+      liberty::Header thresholds =
+          liberty::readHeader(liberty::openKit(settings.kit).corner(settings.corner).kitLiberty);
+      delay::Levels levels = delay::levels(thresholds, rising);
+      prima::Choice choice =
+          prima::choose(prima::candidates(reduced, levels, thresholds.rampTime(prima::kSelectionSlew, rising)));
+      if (choice.order == 0)
+        report::error(2177, "write_spice_reduced: net {} has no passive order, so no model is written", net.name);
+      order = choice.order;
+      how = std::string("chosen on the step and the 300 ps ramp") + (choice.converged ? "" : ", not converged");
+    }
+    const prima::OrderModel& model = reduced.at(order);
+    if (!model.refused.empty())
+      report::error(2178, "write_spice_reduced: order {} of net {} has no pole form: {}", order, net.name,
+                    model.refused);
+    if (!model.passivity.passive())
+      report::error(2179,
+                    "write_spice_reduced: order {} of net {} is not passive (figure {} above 1), so it is not written",
+                    order, net.name, model.passivity.ratio);
+
+    // SUBCIRCUIT
+    spice::StateSpace states = prima::realise(model.model, reduced.tau, net.driverPin, reduced.pins);
+    std::string name = spice::spiceName(net.name) + "_prima";
+    std::vector<std::string> comments = {
+        "PRIMA model of net " + net.name + " at order " + std::to_string(order) + ", " + how,
+        "sink loads " + origin + ", " + (rising ? "rising" : "falling") + " thresholds of the kit Liberty of " +
+            settings.kit + " " + settings.corner,
+        "passivity figure " + util::formatted(model.passivity.ratio, "%.4g") + " (at most 1), " +
+            std::to_string(states.states()) + (states.states() == 1 ? " state" : " states"),
+        "written by wuwiredelay write_spice_reduced"};
+    std::string text = spice::reducedSubcircuit(name, states, comments);
+    util::writeFileAtomically(file, text);
+    std::string summary = net.name + ": order " + std::to_string(order) + ", " + std::to_string(states.states()) +
+                          (states.states() == 1 ? " state" : " states") + ", subcircuit " + name + " in " + file;
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(summary.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
 int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
     charz::CharzOptions settings = charzOptions(given);
@@ -656,6 +760,33 @@ int checkWires(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) 
     util::writeFileAtomically(given.text("-awe"), check::aweTable(result));
     util::writeFileAtomically(given.text("-prima"), check::primaTable(result));
     std::string figures = check::wiresFigures(result);
+    Tcl_SetObjResult(interp, Tcl_NewStringObj(figures.c_str(), -1));
+    return TCL_OK;
+  });
+}
+
+int checkPlayback(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
+  return run(interp, objc, objv, [&](const Arguments& given) {
+    charz::CharzOptions settings = charzOptions(given);
+    check::PlaybackOptions options;
+    for (const std::string& stage : given.list("-stages"))
+      options.stages.push_back({std::filesystem::path(stage).filename().string(), stage + ".spef", stage + ".sp"});
+    options.corner = settings.corner;
+    options.vdd = given.number("-vdd");
+    options.header = given.text("-header");
+    options.driverNetlist = given.text("-driver_netlist");
+    options.receiverNetlist = given.text("-receiver_netlist");
+    options.liberty = given.text("-liberty");
+    options.thresholds = liberty::openKit(settings.kit).corner(settings.corner).kitLiberty;
+    if (given.has("-decks")) options.deckDir = given.text("-decks");
+    options.modelDir = given.text("-model_dir");
+    if (given.has("-left_out")) options.leftOut = given.list("-left_out");
+    options.runner = settings.runner;
+
+    check::PlaybackResult result = check::runPlayback(options);
+    util::writeFileAtomically(given.text("-report"), check::playbackReport(result));
+    util::writeFileAtomically(given.text("-table"), check::playbackTable(result));
+    std::string figures = check::playbackFigures(result);
     Tcl_SetObjResult(interp, Tcl_NewStringObj(figures.c_str(), -1));
     return TCL_OK;
   });
@@ -752,7 +883,9 @@ int registerCommands(Tcl_Interp* interp) {
   Tcl_CreateObjCommand(interp, "report_awe", reportAwe, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "report_prima", reportPrima, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "write_pi", writePi, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "write_spice_reduced", writeSpiceReduced, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "check_wires", checkWires, nullptr, nullptr);
+  Tcl_CreateObjCommand(interp, "check_playback", checkPlayback, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "help", help, nullptr, nullptr);
   Tcl_CreateObjCommand(interp, "flow_options", flowOptions, nullptr, nullptr);
   return TCL_OK;
