@@ -11,7 +11,7 @@ if {[catch {flow_options tcl/bench/playback.tcl $argv [list \
   {-stages  text   optional {line_met2 line_met4 mesh_routes} "cases of tests/cases/wires played back"} \
   {-left_out text  optional {} "STAGE/WAY/FIGURE items reported but not judged, each on the pending list"} \
   {-jobs    count  optional 0                    "ngspice runs at once, 0 for the core count"} \
-  {-out     path   optional build/bench/playback "reports, tables and models, a folder a corner"} \
+  {-out     path   optional build/bench/playback "reports and tables, a folder a corner"} \
 ]} option]} {
   puts stderr $option
   exit 2
@@ -41,7 +41,7 @@ foreach stage [dict get $option -stages] {
 if {[catch {check_playback -stages $stages -corner $corner -vdd [dict get $option -vdd] \
               -header [dict get $option -header] -driver_netlist [dict get $option -netlist] \
               -receiver_netlist build/extracted/sky130_fd_sc_hd__dfrtp_4.spice -liberty lib/tt/wuwiredelay_tt.lib \
-              {*}$left_out -report $out/report.txt -table $out/playback.tsv -model_dir $out/models \
+              {*}$left_out -report $out/report.txt -table $out/playback.tsv -model_dir build/runs/playback/$corner/models \
               -cache build/cache -runs build/runs/playback/$corner -progress 1 {*}$pool} figures]} {
   puts stderr $figures
   exit 1
