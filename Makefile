@@ -10,7 +10,7 @@ SAMPLE       := $(BUILD)/sample/wuwiredelay_sample_tt.lib
 
 FUZZ_RUNS ?= 200000
 
-.PHONY: all build extract sample lib libcheck unit fuzz check signoff clean
+.PHONY: all build extract sample lib libcheck unit fuzz check signoff fault-playback clean
 
 all: build
 
@@ -73,6 +73,10 @@ fuzz:
 
 signoff:
 	signoff run signoff/wuwiredelay.toml -j $(JOBS)
+
+# the V != U fault played back on one stage at tt, after a signoff run (doc/reduced.rst)
+fault-playback: extract
+	tests/faults/playback_record.sh $(STAGE)
 
 check: unit fuzz sample libcheck
 	$(MAKE) signoff
