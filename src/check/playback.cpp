@@ -307,7 +307,7 @@ double PlaybackItem::share() const {
   return std::abs(model - full) / delay::bound(full);
 }
 
-bool PlaybackItem::misses() const { return share() > 1; }
+bool PlaybackItem::misses() const { return !passive || share() > 1; }
 
 int worstItem(const std::vector<PlaybackItem>& items, Way way, bool isSlew, bool leftOut) {
   int worst = -1;
@@ -561,6 +561,8 @@ PlaybackResult runPlayback(const PlaybackOptions& options) {
                 item.model =
                     rising ? (isSlew ? model.riseSlew : model.riseDelay) : (isSlew ? model.fallSlew : model.fallDelay);
                 item.modelled = true;
+                item.passive = way == Way::Pi || edge.passive;
+                if (!item.passive) item.why = "the model is not passive";
               }
               result.items.push_back(item);
             }

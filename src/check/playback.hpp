@@ -78,11 +78,12 @@ struct PlaybackItem {
   double full = 0;      // seconds
   double model = 0;
   bool modelled = true;  // false: no model or no run, a failed item
+  bool passive = true;   // false: a model that failed its passivity figure, measured but a failed item
   bool leftOut = false;  // measured and reported, not judged by the rows
   std::string why;       // why not modelled
 
   double share() const;  // error over max(5%, 2 ps) of the full net's figure, infinite where not modelled
-  bool misses() const;
+  bool misses() const;   // above 1, not modelled, or not passive
 };
 
 // index of the item of that way and kind with the largest share, -1 where

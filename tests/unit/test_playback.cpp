@@ -179,3 +179,14 @@ TEST(PlaybackLeftOut, ALeftOutMissIsCountedApart) {
   EXPECT_EQ(check::worstItem(items, Way::Pi, true), 0);
   EXPECT_EQ(check::worstItem(items, Way::Pi, true, true), 1);
 }
+
+TEST(PlaybackItems, AModelThatIsNotPassiveFailsWithItsShareKept) {
+  std::vector<PlaybackItem> items = {item(Way::Subcircuit, false, 100 * pico, 101 * pico),
+                                     item(Way::Subcircuit, false, 100 * pico, 100.5 * pico)};
+  items[1].passive = false;
+  EXPECT_NEAR(items[1].share(), 0.1, 1e-9);
+  EXPECT_TRUE(items[1].misses());
+  EXPECT_EQ(check::failedItems(items, Way::Subcircuit, false), 1);
+  std::swap(items[0], items[1]);
+  EXPECT_EQ(check::failedItems(items, Way::Subcircuit, false), 1);
+}
