@@ -343,11 +343,14 @@ signoff/pending.
      - high
      - The driver node and the source current stay unreduced, and the driver
        pin capacitance is a real capacitor in the subcircuit.
-     - Partly. GoogleTest ``Prima.DriverCapacitanceNetAtOrdersOneToThree``
+     - GoogleTest ``Prima.DriverCapacitanceNetAtOrdersOneToThree``
        (Gr and Br not zero, the step delay R C ln 2 to 1e-6 and W'CW
-       regular at orders 1 to 3). The real capacitor in the subcircuit and
-       its playback wait for the subcircuit writer; listed in
-       signoff/pending.
+       regular at orders 1 to 3),
+       ``Realised.DriverPinCapacitanceIsARealCapacitorAtTheDriverPort``
+       (``cport`` 40 fF to 1e-12 at orders 1 to 3) and
+       ``Realised.DriverPinCapacitanceNetPlaysBackBehindAResistor`` (the
+       order 2 subcircuit behind 1 kohm gives the full net's 50% delay to
+       1e-3 in ngspice).
    * - 17
      - Sink B joined to the net only by a 10 fF same-net coupling capacitor
        and 5 fF to ground jumps to 67% of the supply with the driver
@@ -621,11 +624,11 @@ part's description and the item stands in signoff/pending under that part.
      - high
      - The check takes the eigenvalues of the symmetric part of the very Gr
        and Cr the model is written from.
-     - Partly. ``passivity`` reads the model's own Gr and Cr and takes V only
-       for its tolerances; ``Prima.IndefiniteGrInACopyOfAModelFails`` writes
-       an indefinite Gr into a copy of a model. The V != U fault waits for
-       the playback bench; listed in signoff/pending
-       (wwd:fault:arnoldi-v-ne-u).
+     - ``passivity`` reads the model's own Gr and Cr and takes V only for its
+       tolerances; ``Prima.IndefiniteGrInACopyOfAModelFails`` writes an
+       indefinite Gr into a copy of a model. The [[fault]] entry
+       arnoldi_v_ne_u_passivity (tests/faults/arnoldi_v_ne_u.patch) makes
+       the passivity figure 2.128e15 against 1.
    * - 33
      - V holds e_i, whose row of C is zero, so Cr is singular at every
        order, and capacitance at the driver node adds an infinite eigenvalue
@@ -643,8 +646,11 @@ part's description and the item stands in signoff/pending under that part.
        model's own limit at q = 2 and 8, 0.246 on the far sink of
        driver_coupling at q = 2, and the full net's 0 at the order that
        exhausts the space) and ``Prima.PoleFormGivesBackTheReducedTransfer``.
-       The subcircuit's realisation of the internal pencil waits for the
-       subcircuit writer.
+       ``prima::realise`` writes the internal pencil in real block-diagonal
+       form with D at every sink port, and
+       ``Realised.TwoPoleLadderModelMatchesItsPoleResidueForm`` and
+       ``Realised.ComplexPairModelMatchesItsPoleResidueForm`` hold its
+       ngspice response to the pole form to 1e-4 V.
    * - 34
      - On a 16-sink grid with a 1 kohm driver, U from the transposed Krylov
        space gives a plainly non-passive model whose closed-loop delay error
@@ -654,11 +660,13 @@ part's description and the item stands in signoff/pending under that part.
      - Order selection takes passive orders only; a net with no passive
        order has no PRIMA model and its sinks count as failed delay items.
        The V != U fault has a second entry on the passivity row.
-     - Partly. Order selection skips orders that are not passive and a net
+     - Order selection skips orders that are not passive and a net
        without one has its sinks counted as failed items
-       (``Prima.ChooseSkipsOrdersThatAreNotPassive``). The V != U fault and
-       its two entries wait for the playback bench; listed in
-       signoff/pending (wwd:fault:arnoldi-v-ne-u).
+       (``Prima.ChooseSkipsOrdersThatAreNotPassive``). The [[fault]] entries
+       arnoldi_v_ne_u_delay and arnoldi_v_ne_u_passivity are caught by the
+       PRIMA delay row (4,380 of 4,400 items failed) and the passivity row.
+       ``make fault-playback`` plays the faulty model of mesh_routes back at
+       tt, recorded in doc/reduced.rst.
    * - 35
      - The dfrtp_4 constraint tables' neighbours differ by 35 to 505 ps, so
        a bracket from the neighbour needs 10 to 13 steps against 16 now, and
@@ -687,8 +695,11 @@ part's description and the item stands in signoff/pending under that part.
      - The full-net reference is its own cached deck, receivers are left
        off the subcircuit's sink ports, and the playback-side fault reruns
        one stage at tt.
-     - Carried by the playback bench when built; listed in signoff/pending
-       (wwd:bench:playback).
+     - The playback bench plays back line_met2, line_met4 and mesh_routes
+       (6 to 9 sinks) at three corners in 177 s on two cores from an empty
+       cache (doc/reduced.rst, Run time). The V != U faults rerun only the
+       wires rows, and the fault playback takes the full net from the
+       cache.
 
 Changes to the architecture
 ===========================
@@ -977,6 +988,74 @@ the plan leaves open or gets only partly right. None of them changes a bound.
        02b18aa.
      - ``Prima.ChooseSkipsOrdersThatAreNotPassive``,
        ``Prima.ChooseQuarterBoundEdge``.
+
+Review after building the reduced writers and the playback bench
+================================================================
+
+Writing the reduced models and playing them back behind the transistor
+driver settled five points. None of them changes a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - No.
+     - Case
+     - Severity
+     - What was done, or the reason
+     - Covering test or run
+   * - W1
+     - The pi model of line_met2 (2,250 ohm of met2) behind clkbuf_8 gives
+       a driver output fall slew of 206.10 ps against the full net's
+       219.09 ps at tt (1.19 of the bound) and 100.97 ps against 115.91 ps
+       at ff (2.58); a 1 ps maximum step gives the same. Three admittance
+       moments do not hold the late tail of a strongly shielded line.
+     - medium
+     - The six pi slew items of line_met2 are measured and printed but
+       left out of the pi slew row, and stand on the list by name until the
+       pi model meets them, as a missed arc is left out of a library. The
+       stage stays; line_met4 was added so that two stages are judged on
+       every pi row.
+     - wwd:playback:line_met2:pi-slew; ``PlaybackLeftOut.*``;
+       doc/reduced.rst, Stages and rows.
+   * - W2
+     - The plan aims the V != U fault at a small mesh. U'CV is not
+       symmetric for any U != V, so the passivity figure condemns every
+       order of every net with more than one internal direction (2.0e14 to
+       2.1e15), and 36 of the 37 nets of the wires bench lose every order.
+     - low
+     - The patch stays general; both entries are caught. The lumped net
+       keeps its one model because U and V are both [e_d, e_i] there.
+     - [[fault]] arnoldi_v_ne_u_delay and arnoldi_v_ne_u_passivity.
+   * - W3
+     - A state written as a bare eigencoordinate can settle at 1e-12 V or
+       1e3 V, far from where ngspice's voltage tolerances act, and the u'
+       coupling of the driver node has no plain SPICE element.
+     - medium
+     - The state is shifted by bc u, which takes the u' term out, and each
+       block is scaled so that its final value for a 1 V step has norm 1.
+       The driver port keeps C_dd - c' Cw^-1 cd as a real capacitor.
+     - ``Realised.TwoPoleLadderModelMatchesItsPoleResidueForm``,
+       ``Realised.ComplexPairModelMatchesItsPoleResidueForm`` (1e-4 V at
+       ten times, and the source charge or current).
+   * - W4
+     - A transient window that ends before the net settles leaves the next
+       edge starting off the rail, and the error would show on both ways
+       alike.
+     - low
+     - Every measured node must be within 1% of its rail at the end of each
+       half, or the run fails. A hold is six time constant bounds and 2 ns.
+     - ``PlaybackReader.ANodeThatHasNotSettledFailsTheRun``.
+   * - W5
+     - A model that is not passive, played back, can still meet the bound
+       (finding 34), so a row that judges only its delay would pass a model
+       that is never written.
+     - medium
+     - The playback bench plays back the order the rule would take with
+       passivity set aside and keeps its shares, but its items count as
+       failed items of the subcircuit rows.
+     - ``PlaybackItems.AModelThatIsNotPassiveFailsWithItsShareKept``;
+       ``make fault-playback`` (doc/reduced.rst).
 
 Evidence runs
 =============

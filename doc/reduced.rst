@@ -300,6 +300,42 @@ judged as usual.
 
 .. include:: playback_tables.rst
 
+Fault playback
+--------------
+
+``make fault-playback`` copies the committed tree, applies
+tests/faults/arnoldi_v_ne_u.patch, builds the copy and runs the playback bench
+on mesh_routes at tt with the model header and clkbuf_8 netlist of the last
+signoff run. Under the patch no order of mesh_routes is passive, so the bench
+plays back the order the rule takes with passivity set aside. At commit
+7f9e520 that was order 3 on both edges, with passivity figures of 5.036e14
+(rise) and 5.02e14 (fall). The full-net run came from the cache, as finding 37
+asks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - Worst delay share
+     - Worst slew share
+     - Failed items
+   * - subckt, V != U, order 3
+     - 0.045 (ff1:CLK rise, 10 ps)
+     - 0.337 (ff9:CLK fall, 1500 ps)
+     - 54 of 54 delay and 54 of 54 slew, as models that are not passive
+   * - subckt, without the patch, order 4
+     - 0.054
+     - 0.154
+     - 0
+   * - pi (the same with and without the patch)
+     - 0.065 (drv:X rise, 10 ps)
+     - 0.128 (drv:X rise, 10 ps)
+     - 0
+
+The faulty model stays well inside the bound in closed loop, as finding 34
+found on a grid at orders 3 and 4. The fault is caught by the wires bench's
+PRIMA delay and passivity rows, not by its delays behind the driver.
+
 Run time
 --------
 

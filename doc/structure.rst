@@ -7,9 +7,10 @@ direction only: util, then spice and liberty, then charz, then check, and tcl
 on top. The net side follows the same rule: parasitics uses util and liberty
 (for pin capacitances), mna uses parasitics, and moments uses mna. delay
 uses liberty for its thresholds, and awe and prima use moments and delay.
-The wires bench in check uses awe, prima and the net decks of spice. Nothing in liberty
-includes charz, so the Liberty reader and writer serve the wire-delay parts
-without the characterisation.
+The wires and playback benches in check use awe, prima and the net decks of
+spice, and prima uses the reduced subcircuit text of spice. Nothing in
+liberty includes charz, so the Liberty reader and writer serve the
+wire-delay parts without the characterisation.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,8 @@ without the characterisation.
      - 1000 to 1099
    * - src/spice
      - deck templates, the reference runner and its cache, the reduced model
-       include, the text of the pi model subcircuit
+       include, the text of the pi model subcircuit and of the reduced
+       subcircuit
      - 1100 to 1299
    * - src/charz
      - cell recipes, decks, table refinement, the measurements and the
@@ -36,7 +38,7 @@ without the characterisation.
      - 1600 to 1899
    * - src/check
      - the interpolation check, the library check, cycle energy, the
-       second bisection and the wires bench
+       second bisection, the wires bench and the playback bench
      - 1900 to 2099
    * - src/tcl
      - the commands with their option tables
@@ -65,7 +67,8 @@ without the characterisation.
    * - src/prima
      - Arnoldi, the basis, the congruence in Gram form, the passivity
        figure, the pole form of the internal pencil, the reduced moments,
-       order selection, and the text of ``report_prima``
+       order selection, the real block-diagonal realisation of the internal
+       pencil for the subcircuit, and the text of ``report_prima``
      - 2900 to 2999
 
 doc/messages.rst lists every message with its number and text.

@@ -16,7 +16,7 @@ Tests (unit tests, command tests with golden logs, the synthetic nets and the co
 
 A full corner is rebuilt with `make lib CORNER=tt` and copied with its report to the committed lib/tt/ (and verilog/ at tt); ss and ff are not characterised yet. At tt it also refreshes the committed sample lib/sample/wuwiredelay_sample_tt.lib from `make sample`. `make libcheck` holds every committed library to its report without simulating. `JOBS=N` sets the number of ngspice workers (default: the core count), and a long run prints one line per finished deck on stderr.
 
-`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt, and `make bench-awe` times AWE and PRIMA at order 8 on the 10,000-node tree beside OpenSTA's arnoldi calculator and writes build/bench/awe.txt (doc/performance.rst); they are benchmarks, not tests, and CI does not run them. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink, `report_awe NET [-netlist FILE]` the AWE fit of every sink with the order chosen against ngspice (doc/moments.rst, doc/awe.rst), `report_prima NET [-order N]` every PRIMA order of the net with its passivity and the order chosen on its own convergence (doc/moments.rst, doc/prima.rst), `write_pi NET FILE` writes the net's pi model as a SPICE subcircuit (doc/reduced.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report, AWE and PRIMA tables and Elmore histogram to build/bench/wires (doc/wires.rst), `tclsh tcl/bench/awe_tables.tcl build/bench/wires/awe.tsv RUN doc/awe_tables.rst` makes the AWE tables of doc/awe.rst from it, and `tclsh tcl/bench/prima_tables.tcl build/bench/wires/prima.tsv build/bench/wires/awe.tsv RUN doc/prima_tables.rst` the PRIMA tables of doc/prima.rst.
+`make bench-moments` times the moments of generated trees of 10,000 to 160,000 nodes against one ngspice reference run and writes build/bench/moments.txt, and `make bench-awe` times AWE and PRIMA at order 8 on the 10,000-node tree beside OpenSTA's arnoldi calculator and writes build/bench/awe.txt (doc/performance.rst); they are benchmarks, not tests, and CI does not run them. `make fuzz FUZZ_RUNS=N` runs the SPEF reader fuzz target alone with a fixed seed (doc/parasitics.rst). In the shell, `read_liberty FILE`, `read_spef [-coupling_factor K] FILE` and `report_net NET` read and report nets in the manner of OpenSTA, `report_elmore NET` and `report_moments NET` print the Elmore delay and the moments of every sink, `report_awe NET [-netlist FILE]` the AWE fit of every sink with the order chosen against ngspice (doc/moments.rst, doc/awe.rst), `report_prima NET [-order N]` every PRIMA order of the net with its passivity and the order chosen on its own convergence (doc/moments.rst, doc/prima.rst), `write_pi NET FILE` writes the net's pi model and `write_spice_reduced NET FILE [-order N]` its PRIMA model as SPICE subcircuits (doc/reduced.rst), and `tclsh tcl/ref/spef_to_spice.tcl SPEF` converts the nets of a SPEF file into SPICE subcircuits (doc/nets.rst). `build/cmake/wuwiredelay tcl/bench/wires.tcl` runs the wires bench by hand and writes its report, AWE and PRIMA tables and Elmore histogram to build/bench/wires (doc/wires.rst), `tclsh tcl/bench/awe_tables.tcl build/bench/wires/awe.tsv RUN doc/awe_tables.rst` makes the AWE tables of doc/awe.rst from it, and `tclsh tcl/bench/prima_tables.tcl build/bench/wires/prima.tsv build/bench/wires/awe.tsv RUN doc/prima_tables.rst` the PRIMA tables of doc/prima.rst. The playback bench runs inside sign-off once a corner; by hand, `build/cmake/wuwiredelay tcl/bench/playback.tcl -corner tt -vdd 1.8 -header H -netlist N` takes the model header and clkbuf_8 netlist of a sign-off run and writes build/bench/playback/tt, `tclsh tcl/bench/playback_tables.tcl RUN doc/playback_tables.rst build/bench/playback/*/playback.tsv` makes the tables of doc/reduced.rst, and `make fault-playback` plays the V != U fault back on one stage at tt in a patched copy of the tree (doc/reduced.rst).
 
 In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints the options of one; each flow of tcl/ takes `-help` too. Every error and warning carries a number (`[ERROR WWD-2110]`), listed with its text in doc/messages.rst, which `tclsh tcl/messages.tcl -write doc/messages.rst` makes from the sources.
 
@@ -40,13 +40,13 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 
 | path | contents |
 |---|---|
-| src/spice | deck templates, reference runner, cache, reduced model include, the pi model subcircuit |
+| src/spice | deck templates, reference runner, cache, reduced model include, the pi model subcircuit and the reduced subcircuit writer |
 | src/charz | cell recipes, tables, refinement, characterisation |
 | src/liberty | kit lookup, Liberty header reader, LEF area, Liberty and Verilog writers |
-| src/check | interpolation check, library check, cycle energy, second bisection and the wires bench |
+| src/check | interpolation check, library check, cycle energy, second bisection, the wires bench and the playback bench (doc/reduced.rst) |
 | src/parasitics, src/mna | SPEF reader, connectivity pass, sink loads, `report_net`; MNA stamp of a net |
 | src/moments | one factorization per net, moments of every sink and of the admittance, Elmore with its mesh mark, the pi model (doc/reduced.rst) |
-| src/prima | PRIMA by Arnoldi on the net's own factor with V = orth[e_d, e_i, K_q], the Gram-form congruence, the passivity figure, the pole form of the internal pencil with its direct term, the moment figure and order selection (doc/prima.rst) |
+| src/prima | PRIMA by Arnoldi on the net's own factor with V = orth[e_d, e_i, K_q], the Gram-form congruence, the passivity figure, the pole form of the internal pencil with its direct term, the moment figure, order selection and the real block-diagonal realisation of the subcircuit (doc/prima.rst, doc/reduced.rst) |
 | src/awe, src/delay | AWE orders 1 to 8 per sink with their outcomes and order selection, `report_awe`; delay and slew of a pole-residue model for a step or a ramp |
 | src/util | numbered messages (reporter), the atomic file write and the text helpers |
 | src/tcl, src/app | Tcl commands with their option tables, and the `wuwiredelay` shell |
