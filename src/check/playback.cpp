@@ -223,18 +223,11 @@ EdgeModel reduceEdge(StageWork& work, const mna::System& system, const std::vect
   // PI MODEL
   try {
     moments::PiModel pi = moments::piModel(moments);
-    spice::PiValues values;
-    values.net = work.net.name;
-    values.subcircuit = base + "_pi";
-    values.driverPin = work.net.driverPin;
-    values.edge = edgeName;
-    values.loads = loadSource;
-    values.y1 = pi.y1;
-    values.y2 = pi.y2;
-    values.y3 = pi.y3;
-    values.cNear = edge.cNear = pi.cNear;
-    values.resistance = edge.resistance = pi.resistance;
-    values.cFar = edge.cFar = pi.cFar;
+    spice::PiValues values =
+        moments::piValues(pi, work.net.name, base + "_pi", work.net.driverPin, edgeName, loadSource);
+    edge.cNear = pi.cNear;
+    edge.resistance = pi.resistance;
+    edge.cFar = pi.cFar;
     std::string file = (fs::path(options.modelDir) / (values.subcircuit + ".sp")).string();
     util::writeFileAtomically(file, spice::piSubcircuit(values));
     work.piFiles.push_back(file);

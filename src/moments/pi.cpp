@@ -46,4 +46,21 @@ PiModel piModel(const std::vector<double>& admittance, const std::string& net) {
 
 PiModel piModel(const NetMoments& moments) { return piModel(moments.admittance, moments.net); }
 
+spice::PiValues piValues(const PiModel& pi, const std::string& net, const std::string& subcircuit,
+                         const std::string& driverPin, const std::string& edge, const std::string& loads) {
+  spice::PiValues values;
+  values.net = net;
+  values.subcircuit = subcircuit;
+  values.driverPin = driverPin;
+  values.edge = edge;
+  values.loads = loads;
+  values.y1 = pi.y1;
+  values.y2 = pi.y2;
+  values.y3 = pi.y3;
+  values.cNear = pi.cNear;
+  values.resistance = pi.resistance;
+  values.cFar = pi.cFar;
+  return values;
+}
+
 }  // namespace wwd::moments

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "moments/moments.hpp"
+#include "spice/pi.hpp"
 
 namespace wwd::moments {
 
@@ -24,5 +25,10 @@ PiModel piModel(const std::vector<double>& admittance, const std::string& net);
 // from the moments about 0, which a G-singular net takes from its
 // charge-balanced G; the moments about s0 are never used
 PiModel piModel(const NetMoments& moments);
+
+// the values the subcircuit writer takes, with the names and the origin of
+// the loads given
+spice::PiValues piValues(const PiModel& pi, const std::string& net, const std::string& subcircuit,
+                         const std::string& driverPin, const std::string& edge, const std::string& loads);
 
 }  // namespace wwd::moments

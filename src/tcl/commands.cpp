@@ -656,20 +656,11 @@ int writePi(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
     moments::NetMoments moments = moments::compute(net, mna::stamp(net, loads), options);
     moments::PiModel pi = moments::piModel(moments);
 
-    spice::PiValues values;
-    values.net = net.name;
-    values.subcircuit = spice::spiceName(net.name) + "_pi";
-    values.driverPin = net.driverPin;
-    values.edge = rising ? "rise" : "fall";
-    values.loads = session().pins
-                       ? std::string(rising ? "rise" : "fall") + "_capacitance of the Liberty " + session().libertyFile
+    std::string origin =
+        session().pins ? std::string(rising ? "rise" : "fall") + "_capacitance of the Liberty " + session().libertyFile
                        : "*L of " + session().spefFile + ", no Liberty read";
-    values.y1 = pi.y1;
-    values.y2 = pi.y2;
-    values.y3 = pi.y3;
-    values.cNear = pi.cNear;
-    values.resistance = pi.resistance;
-    values.cFar = pi.cFar;
+    spice::PiValues values = moments::piValues(pi, net.name, spice::spiceName(net.name) + "_pi", net.driverPin,
+                                               rising ? "rise" : "fall", origin);
     util::writeFileAtomically(file.string(), spice::piSubcircuit(values));
     return TCL_OK;
   });

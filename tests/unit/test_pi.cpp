@@ -85,19 +85,7 @@ double elementValue(const std::string& text, const std::string& name) {
 }
 
 spice::PiValues writerValues(const moments::PiModel& pi) {
-  spice::PiValues values;
-  values.net = "clk";
-  values.subcircuit = "clk_pi";
-  values.driverPin = "drv:X";
-  values.edge = "rise";
-  values.loads = "*L of ladder.spef";
-  values.y1 = pi.y1;
-  values.y2 = pi.y2;
-  values.y3 = pi.y3;
-  values.cNear = pi.cNear;
-  values.resistance = pi.resistance;
-  values.cFar = pi.cFar;
-  return values;
+  return moments::piValues(pi, "clk", "clk_pi", "drv:X", "rise", "*L of ladder.spef");
 }
 
 }  // namespace

@@ -255,7 +255,8 @@ TEST(Realise, DropsAStateTheDriverNeverReaches) {
 
 // WRITER
 
-TEST(ReducedSubcircuit, RefusesSizesThatDisagree) {
+// one real pole at -1e10/s and one sink
+spice::StateSpace oneState() {
   spice::StateSpace model;
   model.driverPort = "drv_X";
   model.sinkPorts = {"f1_CLK"};
@@ -264,6 +265,11 @@ TEST(ReducedSubcircuit, RefusesSizesThatDisagree) {
   model.port = {1e-3};
   model.sinks = {{1}};
   model.direct = {0};
+  return model;
+}
+
+TEST(ReducedSubcircuit, RefusesSizesThatDisagree) {
+  spice::StateSpace model = oneState();
   EXPECT_NO_THROW(spice::reducedSubcircuit("m", model, {}));
   model.port = {};
   EXPECT_EQ(errorId([&] { spice::reducedSubcircuit("m", model, {}); }), 1256);
@@ -273,17 +279,15 @@ TEST(ReducedSubcircuit, RefusesSizesThatDisagree) {
   model.sinks = {{1}};
   model.blocks = {{3, -1e10, 0}};
   EXPECT_EQ(errorId([&] { spice::reducedSubcircuit("m", model, {}); }), 1256);
+  model.input = {1e10, 1e10, 1e10};
+  model.port = {1e-3, 1e-3, 1e-3};
+  model.sinks = {{1, 1, 1}};
+  EXPECT_EQ(errorId([&] { spice::reducedSubcircuit("m", model, {}); }), 1258);
 }
 
 TEST(ReducedSubcircuit, RefusesEntriesThatAreNotFinite) {
-  spice::StateSpace model;
-  model.driverPort = "drv_X";
-  model.sinkPorts = {"f1_CLK"};
-  model.blocks = {{1, -1e10, 0}};
-  model.input = {1e10};
-  model.port = {1e-3};
+  spice::StateSpace model = oneState();
   model.sinks = {{INFINITY}};
-  model.direct = {0};
   EXPECT_EQ(errorId([&] { spice::reducedSubcircuit("m", model, {}); }), 1257);
   model.sinks = {{1}};
   model.portCapacitance = NAN;
