@@ -664,13 +664,13 @@ std::string playbackReport(const PlaybackResult& result) {
 }
 
 std::string playbackTable(const PlaybackResult& result) {
-  std::string text = "corner\tstage\tway\tpin\tedge\tfigure\tinput_slew_ps\tfull_ps\tmodel_ps\tshare\tleft_out\n";
+  std::string text = "corner\tstage\tway\tpin\tedge\tfigure\tinput_slew_ps\tfull_ps\tmodel_ps\tshare\tmiss\tleft_out\n";
   for (const PlaybackItem& item : result.items)
     text += result.corner + "\t" + item.stage + "\t" + wayName(item.way) + "\t" + item.pin + "\t" +
             (item.rising ? "rise" : "fall") + "\t" + (item.isSlew ? "slew" : "delay") + "\t" + picoseconds(item.slew) +
             "\t" + (item.modelled ? picoseconds(item.full) : "none") + "\t" +
             (item.modelled ? picoseconds(item.model) : "none") + "\t" + shareText(item) + "\t" +
-            (item.leftOut ? "yes" : "no") + "\n";
+            (item.misses() ? "yes" : "no") + "\t" + (item.leftOut ? "yes" : "no") + "\n";
   return text;
 }
 

@@ -14,7 +14,7 @@ proc fail {message} {
 
 set corners {tt ss ff}
 set ways {subckt pi}
-set header {corner stage way pin edge figure input_slew_ps full_ps model_ps share left_out}
+set header {corner stage way pin edge figure input_slew_ps full_ps model_ps share miss left_out}
 
 # A finite decimal number as the bench writes it. Tcl's own test also takes
 # nan, inf, hex, exponents and surrounding blanks, reads a leading zero as
@@ -42,7 +42,8 @@ proc shareRange {full model} {
 proc problem {row} {
   global corners ways
   dict with row {}
-  foreach {name allowed} [list corner $corners way $ways edge {rise fall} figure {delay slew} left_out {yes no}] {
+  foreach {name allowed} [list corner $corners way $ways edge {rise fall} figure {delay slew} miss {yes no} \
+                             left_out {yes no}] {
     if {[set $name] ni $allowed} { return "$name '[set $name]'" }
   }
   foreach name {stage pin} {
@@ -50,7 +51,10 @@ proc problem {row} {
   }
   if {![number $input_slew_ps] || $input_slew_ps <= 0} { return "input_slew_ps '$input_slew_ps'" }
   set nones [llength [lsearch -all -exact [list $full_ps $model_ps $share] none]]
-  if {$nones == 3} { return "" }
+  if {$nones == 3} {
+    if {$miss ne "yes"} { return "miss '$miss' for an item with no share" }
+    return ""
+  }
   if {$nones} { return "none in only some of full_ps, model_ps and share ($full_ps, $model_ps, $share)" }
   foreach name {full_ps model_ps share} {
     if {![number [set $name]]} { return "$name '[set $name]'" }
@@ -60,6 +64,9 @@ proc problem {row} {
     set recomputed [format %.4f [expr {abs($model_ps - $full_ps) / [bound $full_ps]}]]
     return "share $share of full $full_ps ps and model $model_ps ps, which give $recomputed"
   }
+  # A miss at a share of at most 1 is a model that is not passive, or a share
+  # just above 1 that rounds down to 1.000.
+  if {$share > 1.0005 && $miss ne "yes"} { return "miss '$miss' with share $share above 1" }
   return ""
 }
 
@@ -103,10 +110,8 @@ foreach source $files {
 }
 
 # WORST
-proc misses {row} {
-  set share [dict get $row share]
-  expr {$share eq "none" || $share > 1}
-}
+# the bench's own verdict, which also fails a model that is not passive
+proc misses {row} { expr {[dict get $row miss] eq "yes"} }
 
 # Worse of two items. None is worse than any share, an equal share goes to
 # the greater error, then to the greater line, so that the table does not
@@ -199,12 +204,12 @@ dict for {name group} $groups {
 # MISSES
 append out "\nMisses\n------\n\n"
 if {![llength $missed]} {
-  append out "No item missed. Every share is at most 1.\n"
+  append out "No item missed.\n"
 } else {
   append out ".. csv-table::\n   :header: \"Corner\", \"Stage\", \"Way\", \"Pin\", \"Edge\", \"Figure\",\
  \"Input slew (ps)\", \"Full (ps)\", \"Model (ps)\", \"Share\", \"Left out\"\n\n"
   foreach row $missed {
-    append out [cells {*}[lmap name $header { dict get $row $name }]]
+    append out [cells {*}[lmap name [lsearch -all -inline -not -exact $header miss] { dict get $row $name }]]
   }
 }
 

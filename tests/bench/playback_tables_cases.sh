@@ -7,21 +7,21 @@ trap 'rm -rf "$folder"' EXIT
 failures=0
 fail() { echo "FAIL $1"; failures=$((failures + 1)); }
 
-header="corner	stage	way	pin	edge	figure	input_slew_ps	full_ps	model_ps	share	left_out"
+header="corner	stage	way	pin	edge	figure	input_slew_ps	full_ps	model_ps	share	miss	left_out"
 
 # tt: ff2 delay is worse than ff1, and pi slew is left out with one miss
-ttWorse="tt	line_met2	subckt	ff2:CLK	rise	delay	10.00	300.00	306.00	0.400	no"
-ttBetter="tt	line_met2	subckt	ff1:CLK	rise	delay	10.00	300.00	303.00	0.200	no"
-ttSlew="tt	line_met2	subckt	ff1:CLK	fall	slew	10.00	100.00	101.00	0.200	no"
-ttSlewMiss="tt	line_met2	subckt	ff1:CLK	rise	slew	10.00	40.00	43.00	1.500	no"
-ttPi="tt	line_met2	pi	drv:X	rise	delay	10.00	200.00	201.00	0.100	no"
-ttLeftMiss="tt	line_met2	pi	drv:X	rise	slew	10.00	219.09	206.10	1.186	yes"
-ttLeft="tt	line_met2	pi	drv:X	fall	slew	10.00	200.00	204.00	0.400	yes"
+ttWorse="tt	line_met2	subckt	ff2:CLK	rise	delay	10.00	300.00	306.00	0.400	no	no"
+ttBetter="tt	line_met2	subckt	ff1:CLK	rise	delay	10.00	300.00	303.00	0.200	no	no"
+ttSlew="tt	line_met2	subckt	ff1:CLK	fall	slew	10.00	100.00	101.00	0.200	no	no"
+ttSlewMiss="tt	line_met2	subckt	ff1:CLK	rise	slew	10.00	40.00	43.00	1.500	yes	no"
+ttPi="tt	line_met2	pi	drv:X	rise	delay	10.00	200.00	201.00	0.100	no	no"
+ttLeftMiss="tt	line_met2	pi	drv:X	rise	slew	10.00	219.09	206.10	1.186	yes	yes"
+ttLeft="tt	line_met2	pi	drv:X	fall	slew	10.00	200.00	204.00	0.400	no	yes"
 
 # ss: an item with no model beside a greater share
-ssNone="ss	line_met2	subckt	ff1:CLK	rise	delay	10.00	none	none	none	no"
-ssLarge="ss	line_met2	subckt	ff2:CLK	rise	delay	282.31	400.00	460.00	3.000	no"
-ssSlew="ss	line_met2	subckt	ff1:CLK	rise	slew	282.31	100.00	100.50	0.100	no"
+ssNone="ss	line_met2	subckt	ff1:CLK	rise	delay	10.00	none	none	none	yes	no"
+ssLarge="ss	line_met2	subckt	ff2:CLK	rise	delay	282.31	400.00	460.00	3.000	yes	no"
+ssSlew="ss	line_met2	subckt	ff1:CLK	rise	slew	282.31	100.00	100.50	0.100	no	no"
 
 run() { tclsh tcl/bench/playback_tables.tcl "a test" "$@" > /dev/null; }
 
@@ -80,11 +80,26 @@ printf '%s\n' "$header" "$ttBetter" "$ttSlew" > "$folder/clean.tsv"
 run "$folder/clean.rst" "$folder/clean.tsv" && grep -qF 'No item missed.' "$folder/clean.rst" \
   && ! grep -q 'Input slew (ps)' "$folder/clean.rst" || fail "no miss"
 
+# the bench's own verdict: a share that rounds down to 1.000 and a model that
+# is not passive both miss
+rounded="tt	line_met4	subckt	ff1:CLK	rise	delay	10.00	40.00	42.00	1.000	yes	no"
+nonpassive="tt	line_met4	subckt	ff2:CLK	rise	delay	10.00	300.00	301.00	0.067	yes	no"
+for order in "$rounded
+$nonpassive" "$nonpassive
+$rounded"; do
+  printf '%s\n%s\n' "$header" "$order" > "$folder/verdict.tsv"
+  run "$folder/verdict.rst" "$folder/verdict.tsv" \
+    && grep -qF '"line_met4", "tt", "subckt", "judged", "2", "2", "1.000 (ff1:CLK rise, 10.00 ps)", "0", "0", "-"' \
+      "$folder/verdict.rst" \
+    && grep -qF '"tt", "line_met4", "subckt", "ff2:CLK", "rise", "delay", "10.00", "300.00", "301.00", "0.067", "no"' \
+      "$folder/verdict.rst" || fail "bench verdict"
+done
+
 # equal shares: the greater error, whichever comes first, and whether it has
 # the lesser or the greater pin
 for stage in line_met4 mesh_routes; do
-  large="tt	$stage	subckt	ff1:CLK	rise	delay	10.00	300.00	306.00	0.400	no"
-  small="tt	$stage	subckt	ff2:CLK	rise	delay	10.00	100.00	102.00	0.400	no"
+  large="tt	$stage	subckt	ff1:CLK	rise	delay	10.00	300.00	306.00	0.400	no	no"
+  small="tt	$stage	subckt	ff2:CLK	rise	delay	10.00	100.00	102.00	0.400	no	no"
   pin=ff1:CLK
   if [ $stage = mesh_routes ]; then
     large="${large/ff1:CLK/ff3:CLK}"
@@ -101,9 +116,9 @@ $large"; do
 done
 
 # shares at the edge of what the written figures allow
-share() { printf '%s\n%s\n' "$header" "tt	line_met2	subckt	ff1:CLK	rise	delay	10.00	$1	$2	$3	no" > "$folder/share.tsv"; }
-for figures in "300.00 303.00 0.2014" "300.00 303.00 0.1986" "40.00 43.00 1.505" "40.00 43.00 1.495" \
-  "0.00 0.00 0.000" "-3.00 -1.00 1.000"; do
+share() { printf '%s\n%s\n' "$header" "tt	line_met2	subckt	ff1:CLK	rise	delay	10.00	$1	$2	$3	$4	no" > "$folder/share.tsv"; }
+for figures in "300.00 303.00 0.2014 no" "300.00 303.00 0.1986 no" "40.00 43.00 1.505 yes" "40.00 43.00 1.495 yes" \
+  "0.00 0.00 0.000 no" "-3.00 -1.00 1.000 no"; do
   share $figures
   run "$folder/share.rst" "$folder/share.tsv" || fail "share $figures refused"
 done
@@ -137,8 +152,8 @@ refuse "empty file" "$folder/empty_file.tsv line 1" "$folder/empty_file.tsv"
 printf '%s\n' "$header" > "$folder/empty.tsv"
 refuse "no item" "$folder/empty.tsv" "$folder/empty.tsv"
 
-bad short "10 fields" "${ttWorse%	*}"
-bad long "12 fields" "$ttWorse	no"
+bad short "11 fields" "${ttWorse%	*}"
+bad long "13 fields" "$ttWorse	no"
 bad corner "corner 'xx'" "${ttWorse/tt/xx}"
 bad upper "corner 'TT'" "${ttWorse/tt/TT}"
 bad mixed "corner ss in a table of corner tt" "${ssSlew}"
@@ -146,6 +161,9 @@ bad way "way 'prima'" "${ttWorse/subckt/prima}"
 bad edge "edge 'down'" "${ttWorse/rise/down}"
 bad figure "figure 'skew'" "${ttWorse/delay/skew}"
 bad left_out "left_out 'maybe'" "${ttWorse/%no/maybe}"
+bad miss "miss 'maybe'" "${ttWorse/%no	no/maybe	no}"
+bad miss_none "miss 'no' for an item with no share" "${ssNone/	yes	no/	no	no}"
+bad miss_above "miss 'no' with share 1.500 above 1" "${ttSlewMiss/	yes	no/	no	no}"
 bad stage "stage 'line met2'" "${ttWorse/line_met2/line met2}"
 bad pin "pin ''" "${ttWorse/ff2:CLK/}"
 bad slew_nan "input_slew_ps 'nan'" "${ttWorse/	10.00	/	nan	}"
