@@ -603,6 +603,23 @@ int reportAwe(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   });
 }
 
+// PRIMA of a session net up to an order, with the sink loads of one edge
+struct SessionPrima {
+  moments::NetMoments moments;
+  prima::NetPrima reduced;
+  std::string origin;  // of the sink loads
+};
+
+SessionPrima sessionPrima(const Arguments& given, const parasitics::Net& net, int highest) {
+  auto [loads, origin] = sessionLoads(given, net);
+  mna::System system = mna::stamp(net, loads);
+  moments::Options options;
+  options.order = prima::kHighestOrder;
+  moments::NetMoments moments = moments::compute(net, system, options);
+  prima::NetPrima reduced = prima::reduce(net, system, loads, moments, highest);
+  return {std::move(moments), std::move(reduced), origin};
+}
+
 int reportPrima(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[]) {
   return run(interp, objc, objv, [&](const Arguments& given) {
     const parasitics::Net& net = sessionNet("report_prima", given.positional()[0]);
@@ -611,12 +628,7 @@ int reportPrima(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const objv[])
     int highest = given.has("-highest") ? given.count("-highest") : prima::kHighestOrder;
     if (highest > prima::kHighestOrder)
       report::error(2157, "report_prima: -highest {} is above {}", highest, prima::kHighestOrder);
-    auto [loads, origin] = sessionLoads(given, net);
-    mna::System system = mna::stamp(net, loads);
-    moments::Options options;
-    options.order = prima::kHighestOrder;
-    moments::NetMoments moments = moments::compute(net, system, options);
-    prima::NetPrima reduced = prima::reduce(net, system, loads, moments, highest);
+    auto [moments, reduced, origin] = sessionPrima(given, net, highest);
     liberty::Header thresholds = liberty::readHeader(liberty::openKit(settings.kit).corner(settings.corner).kitLiberty);
 
     prima::ReportSetup setup;
@@ -676,12 +688,7 @@ int writeSpiceReduced(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* const o
     if (given.has("-order") && given.count("-order") > prima::kHighestOrder)
       report::error(2175, "write_spice_reduced: -order {} is above {}", given.count("-order"), prima::kHighestOrder);
 
-    auto [loads, origin] = sessionLoads(given, net);
-    mna::System system = mna::stamp(net, loads);
-    moments::Options options;
-    options.order = prima::kHighestOrder;
-    moments::NetMoments moments = moments::compute(net, system, options);
-    prima::NetPrima reduced = prima::reduce(net, system, loads, moments, prima::kHighestOrder);
+    auto [moments, reduced, origin] = sessionPrima(given, net, prima::kHighestOrder);
 
     // ORDER
     int order = 0;
