@@ -50,7 +50,9 @@ attempt "write_spice_reduced nope $folder/nope.sp"
 attempt "write_spice_reduced clk $folder/missing/clk.sp"
 attempt "write_spice_reduced clk $folder/bad_edge.sp -edge up"
 attempt "write_spice_reduced clk $folder/order9.sp -order 9"
-attempt "write_spice_reduced clk $folder/order5.sp -order 5"
+# the ladder's Krylov space ends at order 3
+attempt "write_spice_reduced clk $folder/order3.sp -order 3"
+attempt "write_spice_reduced clk $folder/order4.sp -order 4"
 attempt "write_spice_reduced clk $folder"
 attempt "write_spice_reduced clk"
 listing

@@ -233,6 +233,34 @@ TEST(Realise, RefusesInternalRowsThatSeeTheSourceCurrent) {
   EXPECT_EQ(errorId([&] { prima::realise(model, 1e-10, "drv:X", {"f1:CLK", "f2:CLK"}); }), 2928);
 }
 
+TEST(Realise, SourceCurrentInTheInternalRowsJustPastItsLimit) {
+  // the largest entry of this G is the 1 of the source column, and of C 1e-3
+  for (double share : {0.5e-12, 2e-12}) {
+    prima::Reduced model = complexPair();
+    model.gr(3, 1) = share;
+    int expected = share > 1e-12 ? 2928 : 0;
+    EXPECT_EQ(errorId([&] { prima::realise(model, 1e-10, "drv:X", {"f1:CLK", "f2:CLK"}); }), expected) << share;
+    model = complexPair();
+    model.cr(2, 1) = share * 1e-3;
+    EXPECT_EQ(errorId([&] { prima::realise(model, 1e-10, "drv:X", {"f1:CLK", "f2:CLK"}); }), expected) << share;
+  }
+}
+
+// A = [[-1e10, k], [0, -2e10]] has eigenvectors (1, 0) and (k, -1e10) / n at
+// an angle theta with tan(theta) = 1e10 / k, and a mode matrix of condition
+// cot(theta / 2).
+TEST(Realise, ModeMatrixConditionJustPastItsLimit) {
+  for (double condition : {0.99 * prima::kModeCondition, 1.01 * prima::kModeCondition}) {
+    double theta = 2 * std::atan(1 / condition);
+    double k = 1e10 / std::tan(theta);
+    prima::Reduced model = complexPair();
+    model.cr.block(2, 2, 2, 2) << 1e-3, 0, 0, 1e-3;
+    model.gr.block(2, 2, 2, 2) << 1e-3, -1e-13 * k, 0, 2e-3;
+    int expected = condition > prima::kModeCondition ? 2933 : 0;
+    EXPECT_EQ(errorId([&] { prima::realise(model, 1e-10, "drv:X", {"f1:CLK", "f2:CLK"}); }), expected) << condition;
+  }
+}
+
 TEST(Realise, RefusesAPoleAtTheOrigin) {
   prima::Reduced model = complexPair();
   model.gr.block(2, 2, 2, 2) << 1e-3, 0, 0, 0;
