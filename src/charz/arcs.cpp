@@ -167,13 +167,6 @@ liberty::Table assemble(const ArcData& data, const std::string& table, const Gri
   return result;
 }
 
-double median(std::vector<double> values) {
-  if (values.empty()) return 0;
-  std::sort(values.begin(), values.end());
-  std::size_t mid = values.size() / 2;
-  return values.size() % 2 ? values[mid] : 0.5 * (values[mid - 1] + values[mid]);
-}
-
 // the insertion that a recorded round made
 Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const CellSpec& cell, const ArcSpec& arc,
                             int round) {
@@ -253,24 +246,21 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
     result.loads = grid.loads.size();
     result.slewInsertions = grid.slewInsertions;
     result.loadInsertions = grid.loadInsertions;
-    result.unseenPoints = unseen.size();
-    std::vector<double> errors, percents;
+    std::vector<std::pair<double, double>> points;
+    std::vector<double> simulated;
     for (const Point& point : unseen) {
-      double simulated = data.value(name, point);
-      double error = std::fabs(table.interpolate(point.slew, point.load) - simulated);
-      double ratio = error / arcBound(simulated);
-      errors.push_back(error);
-      percents.push_back(100.0 * error / std::fabs(simulated));
-      if (ratio > result.worstRatio) {
-        result.worstRatio = ratio;
-        result.worstError = error;
-        result.worstSlew = point.slew;
-        result.worstLoad = point.load;
-      }
+      points.push_back({point.slew, point.load});
+      simulated.push_back(data.value(name, point));
     }
-    result.medianError = median(errors);
-    result.medianPercent = median(percents);
-    result.passed = result.worstRatio <= 1.0;
+    UnseenVerdict verdict = judgeUnseen(table, points, simulated);
+    result.unseenPoints = verdict.points;
+    result.worstRatio = verdict.worstRatio;
+    result.worstError = verdict.worstError;
+    result.worstSlew = verdict.worstX;
+    result.worstLoad = verdict.worstY;
+    result.medianError = verdict.medianError;
+    result.medianPercent = verdict.medianPercent;
+    result.passed = verdict.passed;
     outcome.results.push_back(result);
 
     if (name == "cell_rise") outcome.timing.cellRise = table;

@@ -101,7 +101,7 @@ CharzResult characterise(const CharzOptions& options) {
     std::future<std::vector<liberty::Pin>> pins;
     std::future<std::vector<liberty::Leakage>> leakage;
     std::vector<std::future<ArcOutcome>> arcs;
-    std::vector<std::future<ConstraintTable>> constraints;
+    std::vector<std::future<ConstraintOutcome>> constraints;
   };
   std::vector<CellWork> work;
   work.reserve(options.cells.size());
@@ -121,11 +121,16 @@ CharzResult characterise(const CharzOptions& options) {
       item.arcs.push_back(std::async(std::launch::async, [&cell, &arc, &setup, &decks, &options] {
         return characteriseArc(cell, arc, setup, decks, options);
       }));
-    std::vector<double> slews = logSpaced(options.minSlew, options.maxSlew, options.constraintPoints);
+    ConstraintPlan plan;
+    plan.slews = logSpaced(options.minSlew, options.maxSlew, options.constraintPoints);
+    plan.load = options.constraintLoad;
+    plan.steps = options.bisectionSteps;
+    plan.maxInsertions = options.constraintInsertions;
+    plan.pointsPerDeck = options.constraintPointsPerDeck;
+    plan.replayInsertions = options.replayInsertions;
     for (const ConstraintSpec& spec : cell.constraints)
-      item.constraints.push_back(std::async(std::launch::async, [&cell, &spec, &setup, &decks, &options, slews] {
-        return measureConstraint(cell, spec, setup, decks, slews, slews, options.constraintLoad,
-                                 options.bisectionSteps);
+      item.constraints.push_back(std::async(std::launch::async, [&cell, &spec, &setup, &decks, plan] {
+        return characteriseConstraint(cell, spec, setup, decks, plan);
       }));
   }
 
@@ -176,13 +181,12 @@ CharzResult characterise(const CharzOptions& options) {
     // TIMING CHECKS, one timing group per pin, related pin and type
     for (std::size_t k = 0; k < cell.constraints.size(); ++k) {
       const ConstraintSpec& spec = cell.constraints[k];
-      std::optional<ConstraintTable> measured = collect(item.constraints[k]);
+      std::optional<ConstraintOutcome> measured = collect(item.constraints[k]);
       if (!measured) continue;
-      std::string table = spec.rise ? "rise_constraint" : "fall_constraint";
-      result.constraints.push_back({cell.name, spec.name, spec.pin, spec.relatedPin, spec.timingType, table,
-                                    ruleName(measured->rule), options.bisectionSteps, measured->table.values.size(),
-                                    std::size_t(measured->floorPoints)});
-      if (options.replay) continue;
+      result.constraints.push_back(measured->record);
+      result.insertions.insert(result.insertions.end(), measured->insertions.begin(), measured->insertions.end());
+      // a table past its bound at the unseen points is left out
+      if (options.replay || !measured->record.passed) continue;
       liberty::Pin* pin = nullptr;
       for (liberty::Pin& candidate : model.pins)
         if (candidate.name == spec.pin) pin = &candidate;
@@ -193,7 +197,7 @@ CharzResult characterise(const CharzOptions& options) {
       if (!arc) arc = &pin->constraints.emplace_back(liberty::ConstraintArc{spec.relatedPin, spec.timingType, {}, {}});
       std::optional<liberty::Table>& slot = spec.rise ? arc->riseConstraint : arc->fallConstraint;
       if (slot) report::error(1466, "{} {} fills a table twice", cell.name, spec.name);
-      slot = measured->table;
+      slot = measured->measured.table;
     }
 
     liberty::Pin output;

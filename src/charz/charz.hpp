@@ -37,9 +37,11 @@ struct CharzOptions {
   double capacitanceSlew = 50e-12;
   double fixedEdgeSlew = 50e-12;       // every edge that does not take the table slew
   double capacitanceLoad = 5e-15;
-  std::size_t constraintPoints = 3;    // per transition axis, log spaced from minSlew to maxSlew
+  std::size_t constraintPoints = 3;  // initial grid per transition axis, log spaced from minSlew to maxSlew
   double constraintLoad = 5e-15;
   int bisectionSteps = 14;
+  std::size_t constraintPointsPerDeck = 4;
+  int constraintInsertions = 0;  // per index of a timing check table
   // Replay: every deck is filled and keyed but none is run, and the grid
   // takes these insertions instead of choosing its own
   bool replay = false;

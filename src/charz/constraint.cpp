@@ -4,9 +4,11 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <set>
 
 #include "charz/charz.hpp"
 #include "charz/logic.hpp"
+#include "charz/refine.hpp"
 #include "spice/deck.hpp"
 #include "util/reporter.hpp"
 #include "util/text.hpp"
@@ -364,6 +366,224 @@ BisectionOutcome decodeBisection(const DeckSetup& setup, const ConstraintSequenc
   outcome.value = std::clamp(value, low, high);
   outcome.reference = get("reference");
   outcome.atFloor = failOk == 1;
+  return outcome;
+}
+
+namespace {
+
+using PointKey = std::pair<double, double>;
+
+PointKey keyOf(const ConstraintPoint& point) { return {point.relatedSlew, point.constrainedSlew}; }
+
+// Bisections of one table, simulated when first asked for. The points missing
+// at one call go out sorted, pointsPerDeck to a deck, so that a table's
+// points run side by side; decks are named in the order they are made.
+class ConstraintData {
+ public:
+  ConstraintData(const CellSpec& cell, const ConstraintSpec& spec, const DeckSetup& setup, DeckRunner& runner,
+                 const ConstraintPlan& plan)
+      : cell_(cell), spec_(spec), setup_(setup), runner_(runner), plan_(plan) {
+    if (plan.pointsPerDeck < 1) report::error(1362, "{} {}: a deck needs at least one point", cell.name, spec.name);
+  }
+
+  void ensure(const std::vector<ConstraintPoint>& points) {
+    std::set<PointKey> wanted;
+    for (const ConstraintPoint& point : points)
+      if (!data_.count(keyOf(point))) wanted.insert(keyOf(point));
+    if (wanted.empty()) return;
+
+    std::vector<std::vector<ConstraintPoint>> decks;
+    for (const auto& [related, constrained] : wanted) {
+      if (decks.empty() || decks.back().size() >= plan_.pointsPerDeck) decks.emplace_back();
+      decks.back().push_back({related, constrained});
+    }
+    std::vector<spice::RunRequest> requests;
+    for (const std::vector<ConstraintPoint>& deck : decks) {
+      char name[160];
+      std::snprintf(name, sizeof name, "%s_%s_%d_%03d", cell_.name.c_str(), spec_.name.c_str(), plan_.steps,
+                    counter_++);
+      requests.push_back(buildConstraintDeck(setup_, cell_, spec_, name, deck, plan_.load, plan_.steps));
+      requests.back().label = cell_.name + " " + spec_.name + " bisection";
+    }
+    std::vector<spice::RunResult> results = runner_.run(requests);
+
+    for (std::size_t d = 0; d < decks.size(); ++d)
+      for (std::size_t p = 0; p < decks[d].size(); ++p) {
+        const ConstraintPoint& point = decks[d][p];
+        if (runner_.replaying()) {
+          data_[keyOf(point)] = {};
+          continue;
+        }
+        ConstraintSequence sequence = spec_.sequence(spec_, constraintTiming(setup_, cell_, point, plan_.load));
+        char where[256];
+        std::snprintf(where, sizeof where, "%s %s related slew %.4g constrained slew %.4g (run %s)", cell_.name.c_str(),
+                      spec_.name.c_str(), point.relatedSlew, point.constrainedSlew, results[d].name.c_str());
+        data_[keyOf(point)] = decodeBisection(setup_, sequence, results[d], p, where);
+      }
+  }
+
+  const BisectionOutcome& at(const ConstraintPoint& point) const {
+    auto found = data_.find(keyOf(point));
+    if (found == data_.end()) report::error(1363, "{} {}: point was not simulated", cell_.name, spec_.name);
+    return found->second;
+  }
+
+ private:
+  const CellSpec& cell_;
+  const ConstraintSpec& spec_;
+  const DeckSetup& setup_;
+  DeckRunner& runner_;
+  const ConstraintPlan& plan_;
+  std::map<PointKey, BisectionOutcome> data_;
+  int counter_ = 0;
+};
+
+// a point of a table's axes; a pulse width's constrained slew is its related one
+ConstraintPoint pointAt(bool pulse, double related, double constrained) {
+  return {related, pulse ? related : constrained};
+}
+
+std::vector<ConstraintPoint> gridPoints(const Grid& grid, bool pulse) {
+  std::vector<ConstraintPoint> points;
+  for (double related : grid.slews) {
+    if (pulse) points.push_back(pointAt(pulse, related, 0));
+    for (double constrained : grid.loads) points.push_back(pointAt(pulse, related, constrained));
+  }
+  return points;
+}
+
+liberty::Table assemble(const ConstraintData& data, const Grid& grid, bool pulse) {
+  liberty::Table table(grid.slews, grid.loads);
+  std::vector<ConstraintPoint> points = gridPoints(grid, pulse);
+  for (std::size_t p = 0; p < points.size(); ++p)
+    table.at(p / table.columns(), p % table.columns()) = data.at(points[p]).value;
+  return table;
+}
+
+// the insertion that a recorded round of a timing check made
+Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const CellSpec& cell,
+                            const ConstraintSpec& spec, int round) {
+  Insertion insertion;
+  for (const InsertionRecord& record : records) {
+    if (record.cell != cell.name || record.arc != spec.name || record.round != round) continue;
+    if (record.axis != "related" && record.axis != "constrained")
+      report::error(1364, "{} {} round {}: a timing check inserts on the related or constrained axis, not {}",
+                    cell.name, spec.name, round, record.axis);
+    std::optional<double>& slot = record.axis == "related" ? insertion.slew : insertion.load;
+    if (slot)
+      report::error(1365, "{} {} round {} inserts twice on the {} axis", cell.name, spec.name, round, record.axis);
+    slot = record.value;
+  }
+  return insertion;
+}
+
+}  // namespace
+
+const std::vector<ConstraintPoint>& fixedUnseenPoints() {
+  static const std::vector<ConstraintPoint> points = {{35e-12, 430e-12}, {430e-12, 35e-12}};
+  return points;
+}
+
+std::vector<ConstraintPoint> constraintUnseenPoints(const std::vector<double>& related,
+                                                    const std::vector<double>& constrained) {
+  bool pulse = constrained.empty();
+  std::vector<ConstraintPoint> points;
+  for (double x : unseenPositions(related)) {
+    if (pulse) points.push_back(pointAt(pulse, x, 0));
+    for (double y : unseenPositions(constrained)) points.push_back(pointAt(pulse, x, y));
+  }
+  std::set<PointKey> fixed;
+  for (const ConstraintPoint& point : fixedUnseenPoints()) {
+    ConstraintPoint at = pointAt(pulse, point.relatedSlew, point.constrainedSlew);
+    if (fixed.insert(keyOf(at)).second) points.push_back(at);
+  }
+  return points;
+}
+
+ConstraintOutcome characteriseConstraint(const CellSpec& cell, const ConstraintSpec& spec, const DeckSetup& setup,
+                                         DeckRunner& runner, const ConstraintPlan& plan) {
+  bool pulse = spec.timingType == "min_pulse_width";
+  if (plan.slews.size() < 2)
+    report::error(1366, "{} {}: a timing check table needs two or more slews", cell.name, spec.name);
+  ConstraintData data(cell, spec, setup, runner, plan);
+  Grid grid{plan.slews, pulse ? std::vector<double>{} : plan.slews};
+  data.ensure(gridPoints(grid, pulse));
+  ConstraintOutcome outcome;
+
+  // REFINEMENT
+  int round = 1;
+  for (;; ++round) {
+    std::vector<Probe> probes = refinementPoints(grid);
+    std::vector<ConstraintPoint> probePoints;
+    for (const Probe& probe : probes) probePoints.push_back(pointAt(pulse, probe.slew, probe.load));
+    data.ensure(probePoints);
+
+    Insertion insertion;
+    if (runner.replaying()) {
+      insertion = recordedInsertion(plan.replayInsertions, cell, spec, round);
+    } else {
+      std::vector<double> measured;
+      for (const ConstraintPoint& point : probePoints) measured.push_back(data.at(point).value);
+      insertion = chooseInsertion(grid, {assemble(data, grid, pulse)}, probes, {measured}, plan.maxInsertions);
+    }
+    if (!insertion.any()) break;
+    if (pulse && insertion.load)
+      report::error(1367, "{} {}: a pulse width has no constrained axis to insert on", cell.name, spec.name);
+    if (insertion.slew) outcome.insertions.push_back({cell.name, spec.name, round, "related", *insertion.slew});
+    if (insertion.load) outcome.insertions.push_back({cell.name, spec.name, round, "constrained", *insertion.load});
+    insert(grid, insertion);
+    data.ensure(gridPoints(grid, pulse));
+  }
+  if (runner.replaying())
+    for (const InsertionRecord& record : plan.replayInsertions)
+      if (record.cell == cell.name && record.arc == spec.name && record.round >= round)
+        report::error(1368, "{} {}: recorded round {} follows a round without insertions", cell.name, spec.name,
+                      record.round);
+
+  // UNSEEN POINTS
+  std::vector<ConstraintPoint> unseen = constraintUnseenPoints(grid.slews, grid.loads);
+  data.ensure(unseen);
+
+  ConstraintRecord& record = outcome.record;
+  record.cell = cell.name;
+  record.name = spec.name;
+  record.pin = spec.pin;
+  record.relatedPin = spec.relatedPin;
+  record.timingType = spec.timingType;
+  record.table = spec.rise ? "rise_constraint" : "fall_constraint";
+  record.steps = plan.steps;
+  record.related = grid.slews.size();
+  record.constrained = grid.loads.size();
+  record.relatedInsertions = grid.slewInsertions;
+  record.constrainedInsertions = grid.loadInsertions;
+  record.unseenPoints = unseen.size();
+
+  ConstraintTable& table = outcome.measured;
+  table.table = liberty::Table(grid.slews, grid.loads);
+  table.rule = constraintRule(
+      cell, spec, spec.sequence(spec, constraintTiming(setup, cell, gridPoints(grid, pulse).front(), plan.load)));
+  record.rule = ruleName(table.rule);
+  if (runner.replaying()) return outcome;
+
+  table.table = assemble(data, grid, pulse);
+  for (const ConstraintPoint& point : gridPoints(grid, pulse))
+    if (data.at(point).atFloor) ++table.floorPoints;
+  record.floorPoints = std::size_t(table.floorPoints);
+
+  std::vector<std::pair<double, double>> points;
+  std::vector<double> simulated;
+  for (const ConstraintPoint& point : unseen) {
+    points.push_back({point.relatedSlew, pulse ? 0.0 : point.constrainedSlew});
+    simulated.push_back(data.at(point).value);
+  }
+  UnseenVerdict verdict = judgeUnseen(table.table, points, simulated);
+  record.worstError = verdict.worstError;
+  record.worstRatio = verdict.worstRatio;
+  record.worstRelated = verdict.worstX;
+  record.worstConstrained = pulse ? verdict.worstX : verdict.worstY;
+  record.medianError = verdict.medianError;
+  record.medianPercent = verdict.medianPercent;
+  record.passed = verdict.passed;
   return outcome;
 }
 

@@ -5,6 +5,7 @@
 
 #include "charz/cells.hpp"
 #include "charz/decks.hpp"
+#include "charz/report.hpp"
 #include "charz/table.hpp"
 #include "spice/runner.hpp"
 
@@ -72,5 +73,39 @@ struct ConstraintTable {
 ConstraintTable measureConstraint(const CellSpec& cell, const ConstraintSpec& spec, const DeckSetup& setup,
                                   DeckRunner& runner, const std::vector<double>& relatedSlews,
                                   const std::vector<double>& constrainedSlews, double load, int steps);
+
+// How a timing check table is refined and judged
+struct ConstraintPlan {
+  std::vector<double> slews;  // initial index on both transitions
+  double load = 5e-15;
+  int steps = bisectionSteps;
+  int maxInsertions = 4;          // per index
+  std::size_t pointsPerDeck = 4;  // bisections a deck, so that one table's points run side by side
+  std::vector<InsertionRecord> replayInsertions;
+};
+
+// Points besides the 30% and 70% positions at which every table is judged:
+// the related and constrained transitions at which interpolation across the
+// 3 by 3 grid was seen to be optimistic. A pulse width takes their related slews.
+const std::vector<ConstraintPoint>& fixedUnseenPoints();
+
+// The unseen points of a grid: the cross product of the 30% and 70% positions
+// of every final interval on both transitions, the last included, and the
+// fixed points; a pulse width (no constrained index) on its one axis
+std::vector<ConstraintPoint> constraintUnseenPoints(const std::vector<double>& related,
+                                                    const std::vector<double>& constrained);
+
+struct ConstraintOutcome {
+  ConstraintTable measured;  // on the final grid; no values in a replay
+  ConstraintRecord record;   // its grid and its verdict at the unseen points
+  std::vector<InsertionRecord> insertions;
+};
+
+// A timing check table on a grid refined, as the delay tables are, until
+// bilinear interpolation meets half the bound max(5%, 2 ps) at the
+// log-midpoints, then judged at the unseen points against their own
+// bisections. In a replay the grid takes the recorded insertions.
+ConstraintOutcome characteriseConstraint(const CellSpec& cell, const ConstraintSpec& spec, const DeckSetup& setup,
+                                         DeckRunner& runner, const ConstraintPlan& plan);
 
 }  // namespace wwd::charz

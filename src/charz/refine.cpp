@@ -11,6 +11,10 @@ std::vector<Probe> refinementPoints(const Grid& grid) {
   std::vector<double> slewMid = logMidpoints(grid.slews);
   std::vector<double> loadMid = logMidpoints(grid.loads);
   std::vector<Probe> probes;
+  if (grid.loads.empty()) {
+    for (std::size_t i = 0; i < slewMid.size(); ++i) probes.push_back({slewMid[i], 0, int(i), -1});
+    return probes;
+  }
 
   for (std::size_t i = 0; i < slewMid.size(); ++i)
     for (double load : grid.loads) probes.push_back({slewMid[i], load, int(i), -1});

@@ -24,7 +24,8 @@ struct Probe {
 };
 
 // log-midpoints of every interval, on the grid lines of the other axis and
-// at the cell centres
+// at the cell centres; on a grid with no loads (a 1-D table) the slew
+// midpoints alone, at load 0
 std::vector<Probe> refinementPoints(const Grid& grid);
 
 struct Insertion {

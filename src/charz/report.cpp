@@ -198,14 +198,30 @@ Column<Record> sha256(const std::string& name, std::string Record::*member) {
           }};
 }
 
+// pass or miss
+template <typename Record>
+Column<Record> verdictColumn() {
+  return {"verdict", "", [](const Record& record) { return std::string(record.passed ? "pass" : "miss"); },
+          [](Record& record, const std::string& field, const Place& place) {
+            if (field != "pass" && field != "miss")
+              report::fileError(1510, place.file, place.line, "verdict must be pass or miss, not {}", field);
+            record.passed = field == "pass";
+          }};
+}
+
 const Schema<TableResult>& tableSchema() {
   using R = TableResult;
   static const Schema<R> schema{
       "table",
       &Report::tables,
-      {text("cell", &R::cell), text("arc", &R::arc), text("table", &R::table), count("slews", &R::slews),
-       count("loads", &R::loads), count("slew_insertions", &R::slewInsertions),
-       count("load_insertions", &R::loadInsertions), count("unseen", &R::unseenPoints),
+      {text("cell", &R::cell),
+       text("arc", &R::arc),
+       text("table", &R::table),
+       count("slews", &R::slews),
+       count("loads", &R::loads),
+       count("slew_insertions", &R::slewInsertions),
+       count("load_insertions", &R::loadInsertions),
+       count("unseen", &R::unseenPoints),
        number("worst_ps", &R::worstError, "%.3f", picoseconds),
        {"worst_ratio", "", [](const R& record) { return formatted("%.4f", writtenRatio(record.worstRatio)); },
         [](R& record, const std::string& field, const Place& place) {
@@ -215,12 +231,7 @@ const Schema<TableResult>& tableSchema() {
        number("worst_load_pf", &R::worstLoad, "%.4g", picofarads),
        number("median_ps", &R::medianError, "%.3f", picoseconds),
        number("median_pct", &R::medianPercent, "%.2f", plain),
-       {"verdict", "", [](const R& record) { return std::string(record.passed ? "pass" : "miss"); },
-        [](R& record, const std::string& field, const Place& place) {
-          if (field != "pass" && field != "miss")
-            report::fileError(1510, place.file, place.line, "verdict must be pass or miss, not {}", field);
-          record.passed = field == "pass";
-        }}}};
+       verdictColumn<R>()}};
   return schema;
 }
 
@@ -229,7 +240,7 @@ const Schema<InsertionRecord>& insertionSchema() {
   static const Schema<R> schema{"insertion",
                                 &Report::insertions,
                                 {text("cell", &R::cell), text("arc", &R::arc), count("round", &R::round),
-                                 choice("axis", &R::axis, {"slew", "load"}),
+                                 choice("axis", &R::axis, {"slew", "load", "related", "constrained"}),
                                  number("value", &R::value, "%.17g", plain, "(s or F)")}};
   return schema;
 }
@@ -239,10 +250,30 @@ const Schema<ConstraintRecord>& constraintSchema() {
   static const Schema<R> schema{
       "constraint",
       &Report::constraints,
-      {text("cell", &R::cell), text("name", &R::name), text("pin", &R::pin), text("related_pin", &R::relatedPin),
-       text("timing_type", &R::timingType), choice("table", &R::table, {"rise_constraint", "fall_constraint"}),
-       choice("rule", &R::rule, {"push-out", "peak", "change-then-hold"}), count("steps", &R::steps),
-       count("points", &R::points), count("floor_points", &R::floorPoints)}};
+      {text("cell", &R::cell),
+       text("name", &R::name),
+       text("pin", &R::pin),
+       text("related_pin", &R::relatedPin),
+       text("timing_type", &R::timingType),
+       choice("table", &R::table, {"rise_constraint", "fall_constraint"}),
+       choice("rule", &R::rule, {"push-out", "peak", "change-then-hold"}),
+       count("steps", &R::steps),
+       count("related", &R::related),
+       count("constrained", &R::constrained),
+       count("related_insertions", &R::relatedInsertions),
+       count("constrained_insertions", &R::constrainedInsertions),
+       count("floor_points", &R::floorPoints),
+       count("unseen", &R::unseenPoints),
+       number("worst_ps", &R::worstError, "%.3f", picoseconds),
+       {"worst_ratio", "", [](const R& record) { return formatted("%.4f", writtenRatio(record.worstRatio)); },
+        [](R& record, const std::string& field, const Place& place) {
+          record.worstRatio = numberIn(field, "worst_ratio", place);
+        }},
+       number("worst_related_ns", &R::worstRelated, "%.4g", nanoseconds),
+       number("worst_constrained_ns", &R::worstConstrained, "%.4g", nanoseconds),
+       number("median_ps", &R::medianError, "%.3f", picoseconds),
+       number("median_pct", &R::medianPercent, "%.2f", plain),
+       verdictColumn<R>()}};
   return schema;
 }
 
@@ -286,8 +317,14 @@ void checkRecord(const InsertionRecord& insertion, Seen&, const Place& place) {
 }
 
 void checkRecord(const ConstraintRecord& record, Seen& seen, const Place& place) {
-  if (record.steps < 1 || record.points < 1 || record.floorPoints > record.points)
+  bool pulse = record.timingType == "min_pulse_width";
+  std::size_t points = record.related * (pulse ? 1 : record.constrained);
+  if (record.steps < 1 || record.related < 2 || (pulse ? record.constrained != 0 : record.constrained < 2) ||
+      record.floorPoints > points || (pulse && record.constrainedInsertions != 0))
     report::fileError(1515, place.file, place.line, "bad constraint counts");
+  if (record.passed != (record.worstRatio <= 1.0))
+    report::fileError(1530, place.file, place.line, "verdict disagrees with the worst ratio");
+  if (record.unseenPoints == 0) report::fileError(1531, place.file, place.line, "no unseen points");
   std::string check = record.relatedPin + "/" + record.timingType + "/" + record.table;
   if (!seen.constraints.insert({record.cell, record.pin, check}).second)
     report::fileError(1516, place.file, place.line, "constraint listed twice");

@@ -23,16 +23,18 @@ struct TableResult {
   bool passed = false;
 };
 
-// One index value added by one refinement round of an arc
+// One index value added by one refinement round of an arc or a timing check
 struct InsertionRecord {
   std::string cell;
-  std::string arc;
+  std::string arc;            // an arc, or a timing check by its name
   int round = 0;              // from 1
-  std::string axis;           // slew or load
+  std::string axis;           // slew or load; related or constrained for a timing check
   double value = 0;           // seconds or farads
 };
 
-// One timing check table and the pass rule that made it
+// One timing check table, the pass rule that made it, its grid and its
+// verdict at unseen points. Its index_1 is the related pin's transition and
+// its index_2 the constrained pin's, which a pulse width does not have.
 struct ConstraintRecord {
   std::string cell;
   std::string name;           // e.g. D_setup_rise
@@ -42,8 +44,19 @@ struct ConstraintRecord {
   std::string table;          // rise_constraint or fall_constraint
   std::string rule;           // push-out, peak or change-then-hold
   int steps = 0;              // bisection steps
-  std::size_t points = 0;
-  std::size_t floorPoints = 0;  // pulse widths that passed at their narrowest full swing
+  std::size_t related = 0;    // index_1 values
+  std::size_t constrained = 0;  // index_2 values, 0 for a pulse width
+  int relatedInsertions = 0;
+  int constrainedInsertions = 0;
+  std::size_t floorPoints = 0;  // grid points of a pulse width that passed at their narrowest full swing
+  std::size_t unseenPoints = 0;
+  double worstError = 0;    // seconds
+  double worstRatio = 0;    // worst error over its bound
+  double worstRelated = 0;  // seconds
+  double worstConstrained = 0;
+  double medianError = 0;  // seconds
+  double medianPercent = 0;
+  bool passed = false;
 };
 
 // One deck of the run and the cache key of its filled text

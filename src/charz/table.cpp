@@ -1,5 +1,6 @@
 #include "charz/table.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 #include "util/reporter.hpp"
@@ -35,6 +36,41 @@ std::vector<double> unseenPositions(const std::vector<double>& index) {
     points.push_back(index[k] + 0.7 * width);
   }
   return points;
+}
+
+double median(std::vector<double> values) {
+  if (values.empty()) return 0;
+  std::sort(values.begin(), values.end());
+  std::size_t mid = values.size() / 2;
+  return values.size() % 2 ? values[mid] : 0.5 * (values[mid - 1] + values[mid]);
+}
+
+UnseenVerdict judgeUnseen(const liberty::Table& table, const std::vector<std::pair<double, double>>& points,
+                          const std::vector<double>& simulated, double fraction, double absolute) {
+  if (points.empty()) report::error(1381, "a table judged at no unseen points has no verdict");
+  if (points.size() != simulated.size()) report::error(1382, "one simulated value is needed per unseen point");
+  UnseenVerdict verdict;
+  verdict.points = points.size();
+  std::vector<double> errors, percents;
+  for (std::size_t k = 0; k < points.size(); ++k) {
+    auto [x, y] = points[k];
+    double value = simulated[k];
+    if (!std::isfinite(value)) report::error(1383, "an unseen point has a non-finite simulated value");
+    double error = std::fabs(table.interpolate(x, y) - value);
+    double ratio = error / arcBound(value, fraction, absolute);
+    errors.push_back(error);
+    if (value != 0) percents.push_back(100.0 * error / std::fabs(value));
+    if (k == 0 || ratio > verdict.worstRatio) {
+      verdict.worstRatio = ratio;
+      verdict.worstError = error;
+      verdict.worstX = x;
+      verdict.worstY = y;
+    }
+  }
+  verdict.medianError = median(errors);
+  verdict.medianPercent = median(percents);
+  verdict.passed = verdict.worstRatio <= 1.0;
+  return verdict;
 }
 
 }  // namespace wwd::charz

@@ -4,8 +4,10 @@
 #include <cstdio>
 #include <exception>
 #include <future>
+#include <set>
 
 #include "charz/constraint.hpp"
+#include "check/interpolation.hpp"
 #include "liberty/header.hpp"
 #include "liberty/reader.hpp"
 #include "liberty/verilog.hpp"
@@ -15,7 +17,8 @@ namespace wwd::check {
 
 namespace {
 
-const liberty::Group& checkGroup(const liberty::Group& pin, const charz::ConstraintSpec& spec) {
+// the timing group of spec on its pin, or none; a second one is an error
+const liberty::Group* findCheckGroup(const liberty::Group& pin, const charz::ConstraintSpec& spec) {
   const liberty::Group* found = nullptr;
   for (const liberty::Group* timing : pin.children("timing")) {
     if (!timing->has("related_pin") || !timing->has("timing_type")) continue;
@@ -26,10 +29,20 @@ const liberty::Group& checkGroup(const liberty::Group& pin, const charz::Constra
                         spec.timingType, spec.relatedPin);
     found = timing;
   }
-  if (!found)
+  return found;
+}
+
+// The table of spec, or none where it is missing and the pending file lists it
+// as left out; missing and not listed is an error
+const liberty::Group* checkTable(const liberty::Group& pin, const charz::ConstraintSpec& spec, bool listed) {
+  const char* kind = spec.rise ? "rise_constraint" : "fall_constraint";
+  const liberty::Group* timing = findCheckGroup(pin, spec);
+  if (!timing && listed) return nullptr;
+  if (!timing)
     report::fileError(1901, pin.source, pin.line, "pin {} has no {} from {}", spec.pin, spec.timingType,
                       spec.relatedPin);
-  return *found;
+  if (timing->children(kind).empty() && listed) return nullptr;
+  return &timing->child(kind);
 }
 
 }  // namespace
@@ -45,11 +58,13 @@ bool bisectionsAgree(double written, double second, double bound) {
   return std::fabs(written - second) <= bound;
 }
 
-std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
-                                                int secondSteps) {
+std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, const std::string& pendingPath,
+                                                const charz::CharzOptions& options, int secondSteps) {
   if (options.cells.empty()) report::error(1902, "second bisection: no cells");
   liberty::Header header = liberty::readHeader(libertyPath);
   liberty::Group library = liberty::readLiberty(libertyPath);
+  std::set<std::string> listed = readPendingKeys(pendingPath);
+  std::vector<BisectionAgreement> leftOut;
   if (!options.fullModels) charz::prepareModels(options);
   spice::Runner runner(options.runner);
   charz::DeckRunner decks(runner);
@@ -70,10 +85,15 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
     const charz::DeckSetup& setup = setups.back();
     const liberty::Group& group = library.child("cell", cell.name);
     for (const charz::ConstraintSpec& spec : cell.constraints) {
-      // WRITTEN
-      const liberty::Group& timing = checkGroup(group.child("pin", spec.pin), spec);
+      // WRITTEN, or left out and listed
       const char* kind = spec.rise ? "rise_constraint" : "fall_constraint";
-      const liberty::Group& values = timing.child(kind);
+      std::string key = "wwd:charz:" + library.firstArgument() + ":" + cell.name + "/" + spec.name + "/" + kind;
+      const liberty::Group* written = checkTable(group.child("pin", spec.pin), spec, listed.count(key) > 0);
+      if (!written) {
+        leftOut.push_back({cell.name, spec.name, 0, 0, 0, 0, 0, false, true});
+        continue;
+      }
+      const liberty::Group& values = *written;
       liberty::Table table = liberty::readTable(values, header.timeScale, header.timeScale, header.timeScale);
       bool pulse = spec.timingType == "min_pulse_width";
       if (table.oneDimensional() != pulse)
@@ -118,19 +138,27 @@ std::vector<BisectionAgreement> secondBisection(const std::string& libertyPath, 
     }
   }
   if (firstError) std::rethrow_exception(firstError);
+  agreements.insert(agreements.end(), leftOut.begin(), leftOut.end());
   return agreements;
 }
 
-CheckResult checkSecondBisection(const std::string& libertyPath, const charz::CharzOptions& options,
-                                int secondSteps) {
-  std::vector<BisectionAgreement> agreements = secondBisection(libertyPath, options, secondSteps);
+CheckResult checkSecondBisection(const std::string& libertyPath, const std::string& pendingPath,
+                                 const charz::CharzOptions& options, int secondSteps) {
+  std::vector<BisectionAgreement> agreements = secondBisection(libertyPath, pendingPath, options, secondSteps);
   CheckResult result;
-  result.passed = !agreements.empty();
+  std::size_t bisected = 0;
+  for (const BisectionAgreement& agreement : agreements) bisected += agreement.leftOut ? 0 : 1;
+  result.passed = bisected > 0;
   char line[256];
   std::snprintf(line, sizeof line, "timing checks of %s against a second bisection of %d steps:", libertyPath.c_str(),
                 secondSteps);
   result.lines.push_back(line);
   for (const BisectionAgreement& agreement : agreements) {
+    if (agreement.leftOut) {
+      result.lines.push_back("  " + agreement.cell + " " + agreement.name + ": left out of the library and listed in " +
+                             pendingPath + ", not bisected");
+      continue;
+    }
     std::snprintf(line, sizeof line, "  %s %-18s at %.4g and %.4g ns: written %9.3f ps, second %9.3f ps, bound %.3f ps: %s",
                   agreement.cell.c_str(), agreement.name.c_str(), agreement.relatedSlew * 1e9,
                   agreement.constrainedSlew * 1e9, agreement.written * 1e12, agreement.second * 1e12,
@@ -138,7 +166,7 @@ CheckResult checkSecondBisection(const std::string& libertyPath, const charz::Ch
     result.lines.push_back(line);
     if (!agreement.passed) result.passed = false;
   }
-  if (agreements.empty()) result.lines.push_back("  no timing check found: FAIL");
+  if (bisected == 0) result.lines.push_back("  no timing check bisected: FAIL");
   return result;
 }
 

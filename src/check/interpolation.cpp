@@ -67,6 +67,8 @@ WrittenTables readLibertyTables(const std::string& path) {
   return tables;
 }
 
+}  // namespace
+
 std::set<std::string> readPendingKeys(const std::string& path) {
   std::ifstream in = openOrThrow(path);
   std::set<std::string> keys;
@@ -79,8 +81,6 @@ std::set<std::string> readPendingKeys(const std::string& path) {
   }
   return keys;
 }
-
-}  // namespace
 
 CheckResult checkInterpolation(const std::string& reportPath, const std::string& libertyPath,
                                const std::string& pendingPath) {
@@ -148,18 +148,25 @@ CheckResult checkInterpolation(const charz::Report& report, const std::string& l
                              ": FAIL written but not judged at unseen points");
     }
 
-  // TIMING CHECKS, each written with the pass rule the report names for it
+  // TIMING CHECKS, each judged at its own unseen points and written with the
+  // pass rule the report names for it
   std::map<TableKey, std::string> rules;
-  for (const charz::ConstraintRecord& record : report.constraints)
-    rules[{record.cell, record.pin, record.relatedPin + "/" + record.timingType + "/" + record.table}] = record.rule;
-  for (const auto& [key, rule] : rules) {
-    std::string name = std::get<0>(key) + "/" + std::get<1>(key) + "/" + std::get<2>(key);
-    if (tables.constraints.count(key)) {
-      result.lines.push_back(name + " rule " + rule + ": ok");
-    } else {
-      result.passed = false;
-      result.lines.push_back(name + " rule " + rule + ": FAIL in the report but missing from the library");
-    }
+  for (const charz::ConstraintRecord& record : report.constraints) {
+    TableKey key{record.cell, record.pin, record.relatedPin + "/" + record.timingType + "/" + record.table};
+    rules[key] = record.rule;
+    bool inLibrary = tables.constraints.count(key) > 0;
+    std::string pendingKey = "wwd:charz:" + library + ":" + record.cell + "/" + record.name + "/" + record.table;
+    bool meets = record.worstRatio <= 1.0;
+    const char* verdict = "ok";
+    if (meets && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
+    if (!meets && inLibrary) verdict = "FAIL misses its bound but is written";
+    if (!meets && !inLibrary && !pending.count(pendingKey)) verdict = "FAIL left out but not listed as pending";
+    if (!meets && !inLibrary && pending.count(pendingKey)) verdict = "left out and listed";
+    if (verdict[0] == 'F') result.passed = false;
+    std::snprintf(line, sizeof line, "%s/%s/%s (%s) rule %s worst %.3f ps ratio %.3f: %s", record.cell.c_str(),
+                  record.pin.c_str(), std::get<2>(key).c_str(), record.name.c_str(), record.rule.c_str(),
+                  record.worstError * 1e12, record.worstRatio, verdict);
+    result.lines.push_back(line);
   }
   for (const TableKey& key : tables.constraints)
     if (!rules.count(key)) {

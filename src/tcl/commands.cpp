@@ -131,6 +131,7 @@ const std::vector<CommandSpec>& commandSpecs() {
       withDeckOptions({"check_second_bisection",
                        "Bisects every timing check table again at one point with another step count.",
                        {{"-liberty", Kind::File, "written library", "", true},
+                        {"-pending", Kind::File, "list of unmet figures, which names the tables left out", "", true},
                         {"-steps", Kind::Count, "bisection steps, not the library's", "18"},
                         {"-cells", Kind::Cells, "cells to check", "sky130_fd_sc_hd__dfrtp_4"}}}),
       {"read_liberty",
@@ -449,7 +450,8 @@ int checkSecondBisection(ClientData, Tcl_Interp* interp, int objc, Tcl_Obj* cons
     if (steps == settings.bisectionSteps)
       report::error(2143, "check_second_bisection: -steps {} is the library's own step count", steps);
     if (settings.cells.empty()) settings.cells = {"sky130_fd_sc_hd__dfrtp_4"};
-    return verdict(interp, check::checkSecondBisection(given.text("-liberty"), settings, steps));
+    return verdict(interp,
+                   check::checkSecondBisection(given.text("-liberty"), given.text("-pending"), settings, steps));
   });
 }
 

@@ -235,7 +235,9 @@ TEST(SecondBisection, JustPastTheBoundFailsInBothDirections) {
   EXPECT_FALSE(bisectionsAgree(100e-12, 100e-12, std::numeric_limits<double>::infinity()));
 }
 
-// A library without a timing check, or one that does not parse, fails before any bisection runs
+// A library without a timing check that the pending file does not list, or one
+// that does not parse, fails before any bisection runs, and so does one whose
+// checks are all left out
 TEST(SecondBisection, MissingCheckOrGarbledLibraryFails) {
   TempFolder folder;
   std::ifstream in(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
@@ -253,21 +255,46 @@ TEST(SecondBisection, MissingCheckOrGarbledLibraryFails) {
   options.modelDir = (folder.path() / "models").string();
   options.runner.workDir = folder.path() / "runs";
   options.runner.cacheDir = folder.path() / "cache";
-  std::string missing = messageOf([&] {
-    wwd::check::secondBisection(folder.file("no_setup.lib", withoutSetup), options, 18);
-  });
+  std::string pending = folder.file("pending", "");
+  std::string missing =
+      messageOf([&] { wwd::check::secondBisection(folder.file("no_setup.lib", withoutSetup), pending, options, 18); });
   EXPECT_TRUE(contains(missing, "[ERROR WWD-1901] " + (folder.path() / "no_setup.lib").string() + " line "))
       << missing;
   EXPECT_TRUE(contains(missing, "has no setup_rising from CLK")) << missing;
   std::string garbled = messageOf([&] {
-    wwd::check::secondBisection(folder.file("garbled.lib", text.substr(0, text.size() / 2)), options, 18);
+    wwd::check::secondBisection(folder.file("garbled.lib", text.substr(0, text.size() / 2)), pending, options, 18);
   });
   EXPECT_NE(garbled, "no error");
-  EXPECT_NE(messageOf([&] { wwd::check::secondBisection((folder.path() / "none.lib").string(), options, 18); }),
-            "no error");
+  EXPECT_NE(
+      messageOf([&] { wwd::check::secondBisection((folder.path() / "none.lib").string(), pending, options, 18); }),
+      "no error");
+
+  // every table left out: listed, none is bisected, and the check fails
+  std::string none = text;
+  for (const char* type : {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"})
+    for (std::size_t at = none.find(type); at != std::string::npos; at = none.find(type))
+      none.replace(at, std::string(type).size(), "skew_rising");
+  std::string list;
+  for (const char* check :
+       {"D_setup_rise/rise", "D_setup_fall/fall", "D_hold_rise/rise", "D_hold_fall/fall", "RESET_B_recovery/rise",
+        "RESET_B_removal/rise", "CLK_pulse_high/rise", "CLK_pulse_low/fall", "RESET_B_pulse_low/fall"})
+    list += std::string("wwd:charz:wuwiredelay_tt:") + kFlop + "/" + check + "_constraint  left out\n";
+  wwd::check::CheckResult noneBisected = wwd::check::checkSecondBisection(folder.file("none_written.lib", none),
+                                                                          folder.file("all_listed", list), options, 18);
+  EXPECT_FALSE(noneBisected.passed);
+  ASSERT_FALSE(noneBisected.lines.empty());
+  EXPECT_TRUE(contains(noneBisected.lines[1], "left out of the library and listed")) << noneBisected.lines[1];
+  EXPECT_TRUE(contains(noneBisected.lines.back(), "no timing check bisected: FAIL")) << noneBisected.lines.back();
+  // one of them not listed
+  list.erase(0, list.find('\n') + 1);
+  std::string unlisted = messageOf([&] {
+    wwd::check::secondBisection(folder.file("none_written.lib", none), folder.file("one_unlisted", list), options, 18);
+  });
+  EXPECT_TRUE(contains(unlisted, "has no setup_rising from CLK")) << unlisted;
 
   options.cells.clear();
-  std::string noCells = messageOf([&] { wwd::check::secondBisection(folder.file("all.lib", text), options, 18); });
+  std::string noCells =
+      messageOf([&] { wwd::check::secondBisection(folder.file("all.lib", text), pending, options, 18); });
   EXPECT_TRUE(contains(noCells, "[ERROR WWD-1902] second bisection: no cells")) << noCells;
 }
 
@@ -343,3 +370,31 @@ TEST_F(GlitchFlop, SetupWithoutAnOutputEdgeFails) {
 }
 
 }  // namespace
+
+// UNSEEN POINTS OF A TIMING CHECK
+
+TEST(ConstraintUnseen, CrossProductOfBothAxesAndTheFixedPoints) {
+  std::vector<double> slews = {10e-12, 122e-12, 1500e-12};
+  std::vector<ConstraintPoint> points = constraintUnseenPoints(slews, slews);
+  // 4 positions on each axis, then (35 ps, 430 ps) and (430 ps, 35 ps)
+  ASSERT_EQ(points.size(), 18u);
+  EXPECT_NEAR(points.front().relatedSlew, 10e-12 + 0.3 * 112e-12, 1e-24);
+  EXPECT_NEAR(points.front().constrainedSlew, 10e-12 + 0.3 * 112e-12, 1e-24);
+  // the last interval is included on both axes
+  EXPECT_NEAR(points[15].relatedSlew, 122e-12 + 0.7 * 1378e-12, 1e-24);
+  EXPECT_NEAR(points[15].constrainedSlew, 122e-12 + 0.7 * 1378e-12, 1e-24);
+  EXPECT_NEAR(points[16].relatedSlew, 35e-12, 1e-24);
+  EXPECT_NEAR(points[16].constrainedSlew, 430e-12, 1e-24);
+  EXPECT_NEAR(points[17].relatedSlew, 430e-12, 1e-24);
+  EXPECT_NEAR(points[17].constrainedSlew, 35e-12, 1e-24);
+}
+
+TEST(ConstraintUnseen, PulseWidthOnItsOneAxis) {
+  std::vector<ConstraintPoint> points = constraintUnseenPoints({10e-12, 122e-12, 1500e-12}, {});
+  // 4 positions, then 35 ps and 430 ps, each pulsed pin's slew on both of its edges
+  ASSERT_EQ(points.size(), 6u);
+  for (const ConstraintPoint& point : points) EXPECT_EQ(point.relatedSlew, point.constrainedSlew);
+  EXPECT_NEAR(points[3].relatedSlew, 122e-12 + 0.7 * 1378e-12, 1e-24);
+  EXPECT_NEAR(points[4].relatedSlew, 35e-12, 1e-24);
+  EXPECT_NEAR(points[5].relatedSlew, 430e-12, 1e-24);
+}

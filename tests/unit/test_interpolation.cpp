@@ -40,7 +40,9 @@ const char* header =
     "runs 1\ncpu_s 1\nwall_s 1\n"
     "# table cell arc table slews loads slew_insertions load_insertions unseen worst_ps worst_ratio "
     "worst_slew_ns worst_load_pf median_ps median_pct verdict\n"
-    "# constraint cell name pin related_pin timing_type table rule steps points floor_points\n"
+    "# constraint cell name pin related_pin timing_type table rule steps related constrained related_insertions "
+    "constrained_insertions floor_points unseen worst_ps worst_ratio worst_related_ns worst_constrained_ns "
+    "median_ps median_pct verdict\n"
     "# deck name cache_key\n"
     "deck cellx_A_X_000 1111111111111111111111111111111111111111111111111111111111111111\n";
 
@@ -167,8 +169,16 @@ TEST(InterpolationCheck, MissingLibertyOrPendingFileFails) {
 
 namespace {
 
-const char* constraintRecord =
-    "constraint cellx D_setup_rise D A setup_rising rise_constraint push-out 14 9 0\n";
+std::string constraintRow(double ratio) {
+  char line[256];
+  std::snprintf(line, sizeof line,
+                "constraint cellx D_setup_rise D A setup_rising rise_constraint push-out 14 3 3 0 0 0 18 %.3f %.4f "
+                "0.035 0.43 0.5 0.4 %s\n",
+                ratio * 2.0, ratio, ratio <= 1.0 ? "pass" : "miss");
+  return line;
+}
+
+const std::string constraintRecord = constraintRow(0.5);
 
 std::string withCheck(const std::string& timingType) {
   std::string text = liberty(true);
@@ -199,6 +209,38 @@ TEST(InterpolationCheck, TimingCheckNeedsItsRuleInTheReport) {
   // written without any report line
   write(dir / "r.txt", std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5));
   write(dir / "x.lib", withCheck("setup_rising"));
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
+}
+
+TEST(InterpolationCheck, TimingCheckJustPastItsBoundMustBeLeftOutAndListed) {
+  fs::path dir = scratch();
+  const std::string arcs = std::string(header) + row("cell_rise", 0.5) + row("cell_fall", 0.5);
+  const std::string listed = "wwd:charz:wuwiredelay_tt:cellx/D_setup_rise/rise_constraint  misses by 1.2 ps\n";
+
+  // just inside its bound: written, and needs no pending row
+  write(dir / "r.txt", arcs + constraintRow(0.9999));
+  write(dir / "x.lib", withCheck("setup_rising"));
+  write(dir / "pending", "");
+  EXPECT_TRUE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
+
+  // just past it and still written, listed or not
+  write(dir / "r.txt", arcs + constraintRow(1.0001));
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
+  write(dir / "pending", listed);
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
+
+  // left out but not listed, then left out and listed
+  write(dir / "x.lib", liberty(true));
+  write(dir / "pending", "");
+  EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
+  write(dir / "pending", listed);
+  wwd::check::CheckResult result = judge(dir / "r.txt", dir / "x.lib", dir / "pending");
+  EXPECT_TRUE(result.passed);
+  ASSERT_FALSE(result.lines.empty());
+  EXPECT_NE(result.lines.back().find("left out and listed"), std::string::npos) << result.lines.back();
+
+  // a listed table that meets its bound must be written
+  write(dir / "r.txt", arcs + constraintRow(0.9999));
   EXPECT_FALSE(judge(dir / "r.txt", dir / "x.lib", dir / "pending").passed);
 }
 

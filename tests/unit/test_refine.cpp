@@ -107,3 +107,20 @@ TEST(Refinement, GarbledMeasurementsFail) {
   EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {row}), wwd::report::Error);
   EXPECT_THROW(chooseInsertion(grid, {flatTable(grid)}, probes, {}), wwd::report::Error);
 }
+
+TEST(Refinement, OneDimensionalGridProbesItsSlewMidpointsAlone) {
+  Grid grid{{10e-12, 100e-12, 1000e-12}, {}};
+  std::vector<Probe> probes = refinementPoints(grid);
+  ASSERT_EQ(probes.size(), 2u);
+  EXPECT_NEAR(probes[0].slew, std::sqrt(10e-12 * 100e-12), 1e-24);
+  EXPECT_NEAR(probes[1].slew, std::sqrt(100e-12 * 1000e-12), 1e-24);
+  for (const Probe& probe : probes) EXPECT_EQ(probe.loadInterval, -1);
+
+  // a 1-D table refines on its one axis only
+  wwd::liberty::Table table(grid.slews, {});
+  for (double& value : table.values) value = 100e-12;
+  Insertion insertion = chooseInsertion(grid, {table}, probes, {{100e-12, 103e-12}});
+  ASSERT_TRUE(insertion.slew);
+  EXPECT_NEAR(*insertion.slew, std::sqrt(100e-12 * 1000e-12), 1e-24);
+  EXPECT_FALSE(insertion.load);
+}

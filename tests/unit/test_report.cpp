@@ -74,10 +74,35 @@ Report sampleReport() {
 
   report.insertions = {{"sky130_fd_sc_hd__clkbuf_8", "A_X", 1, "slew", 0.31622776601683794e-9},
                        {"sky130_fd_sc_hd__dfrtp_4", "CLK_Q", 2, "load", 1.2345678901234567e-13}};
-  report.constraints = {{"sky130_fd_sc_hd__dfrtp_4", "D_setup_rise", "D", "CLK", "setup_rising", "rise_constraint",
-                         "push-out", 14, 9, 0},
-                        {"sky130_fd_sc_hd__dfrtp_4", "CLK_pulse_low", "CLK", "CLK", "min_pulse_width",
-                         "fall_constraint", "change-then-hold", 14, 3, 2}};
+  ConstraintRecord setup{"sky130_fd_sc_hd__dfrtp_4", "D_setup_rise", "D", "CLK", "setup_rising",
+                         "rise_constraint",          "push-out",     14};
+  setup.related = 5;
+  setup.constrained = 4;
+  setup.relatedInsertions = 2;
+  setup.constrainedInsertions = 1;
+  setup.unseenPoints = 50;
+  setup.worstError = 3.125e-12;
+  setup.worstRatio = 0.7412;
+  setup.worstRelated = 0.43e-9;
+  setup.worstConstrained = 0.035e-9;
+  setup.medianError = 0.812e-12;
+  setup.medianPercent = 1.13;
+  setup.passed = true;
+  // a pulse width just past its bound
+  ConstraintRecord pulse{"sky130_fd_sc_hd__dfrtp_4", "CLK_pulse_low",    "CLK", "CLK", "min_pulse_width",
+                         "fall_constraint",          "change-then-hold", 14};
+  pulse.related = 4;
+  pulse.relatedInsertions = 1;
+  pulse.floorPoints = 2;
+  pulse.unseenPoints = 7;
+  pulse.worstError = 30.5e-12;
+  pulse.worstRatio = 1.00004;
+  pulse.worstRelated = 1.1e-9;
+  pulse.worstConstrained = 1.1e-9;
+  pulse.medianError = 4.5e-12;
+  pulse.medianPercent = 0.9;
+  pulse.passed = false;
+  report.constraints = {setup, pulse};
   report.decks = {{"sky130_fd_sc_hd__clkbuf_8_A_X_000", kKeyA}, {"sky130_fd_sc_hd__dfrtp_4_CLK_Q_001", kKeyB}};
   return report;
 }
@@ -240,8 +265,16 @@ TEST_F(CharzReport, RoundTripKeepsEveryField) {
     EXPECT_EQ(out.table, in.table);
     EXPECT_EQ(out.rule, in.rule);
     EXPECT_EQ(out.steps, in.steps);
-    EXPECT_EQ(out.points, in.points);
-    EXPECT_EQ(out.floorPoints, in.floorPoints);
+    EXPECT_EQ(std::tie(out.related, out.constrained, out.relatedInsertions, out.constrainedInsertions, out.floorPoints,
+                       out.unseenPoints, out.passed),
+              std::tie(in.related, in.constrained, in.relatedInsertions, in.constrainedInsertions, in.floorPoints,
+                       in.unseenPoints, in.passed));
+    EXPECT_NEAR(out.worstError, in.worstError, 1e-16);
+    EXPECT_EQ(out.worstRatio, writtenRatio(in.worstRatio));
+    EXPECT_NEAR(out.worstRelated, in.worstRelated, 1e-13);
+    EXPECT_NEAR(out.worstConstrained, in.worstConstrained, 1e-13);
+    EXPECT_NEAR(out.medianError, in.medianError, 1e-16);
+    EXPECT_NEAR(out.medianPercent, in.medianPercent, 1e-9);
   }
 
   ASSERT_EQ(read.decks.size(), 2u);
@@ -280,10 +313,14 @@ void expectSameReport(const Report& a, const Report& b) {
   for (std::size_t k = 0; k < a.constraints.size(); ++k) {
     const ConstraintRecord& x = a.constraints[k];
     const ConstraintRecord& y = b.constraints[k];
-    EXPECT_EQ(std::tie(x.cell, x.name, x.pin, x.relatedPin, x.timingType, x.table, x.rule, x.steps, x.points,
-                       x.floorPoints),
-              std::tie(y.cell, y.name, y.pin, y.relatedPin, y.timingType, y.table, y.rule, y.steps, y.points,
-                       y.floorPoints));
+    EXPECT_EQ(std::tie(x.cell, x.name, x.pin, x.relatedPin, x.timingType, x.table, x.rule, x.steps, x.related,
+                       x.constrained, x.relatedInsertions, x.constrainedInsertions, x.floorPoints, x.unseenPoints),
+              std::tie(y.cell, y.name, y.pin, y.relatedPin, y.timingType, y.table, y.rule, y.steps, y.related,
+                       y.constrained, y.relatedInsertions, y.constrainedInsertions, y.floorPoints, y.unseenPoints));
+    EXPECT_EQ(std::tie(x.worstError, x.worstRatio, x.worstRelated, x.worstConstrained, x.medianError, x.medianPercent,
+                       x.passed),
+              std::tie(y.worstError, y.worstRatio, y.worstRelated, y.worstConstrained, y.medianError, y.medianPercent,
+                       y.passed));
   }
   ASSERT_EQ(a.decks.size(), b.decks.size());
   for (std::size_t k = 0; k < a.decks.size(); ++k)
@@ -374,12 +411,29 @@ TEST_F(CharzReport, GarbledConstraintLinesAreRefused) {
   };
   expectRefusedAt(replaced(" push-out ", " final-value "), index, "unknown_rule", 1508);
   expectRefusedAt(replaced(" rise_constraint ", " cell_rise "), index, "not_a_constraint_table", 1508);
-  expectRefusedAt(replaced(" 14 9 0", " 14 9"), index, "ten_fields", 1507);
-  expectRefusedAt(replaced(" 14 9 0", " 14 9 10"), index, "more_floors_than_points", 1515);
-  expectRefusedAt(replaced(" 14 9 0", " 1x 9 0"), index, "garbled_steps", 1501);
+  expectRefusedAt(replaced(" 14 5 4 2 1 0 ", " 14 5 4 2 1 "), index, "a_field_short", 1507);
+  expectRefusedAt(replaced(" 14 5 4 2 1 0 ", " 14 5 4 2 1 21 "), index, "more_floors_than_points", 1515);
+  expectRefusedAt(replaced(" 14 5 4 2 1 0 ", " 14 1 4 2 1 0 "), index, "one_related_slew", 1515);
+  expectRefusedAt(replaced(" 14 5 4 2 1 0 ", " 1x 5 4 2 1 0 "), index, "garbled_steps", 1501);
+  expectRefusedAt(replaced(" pass", " miss"), index, "verdict_against_its_ratio", 1530);
+  expectRefusedAt(replaced(" 0.7412 ", " 0.7x12 "), index, "garbled_ratio", 1500);
   std::vector<std::string> twice = lines;
   twice.insert(twice.begin() + long(index) + 1, lines[index]);
   expectRefusedAt(twice, index + 1, "constraint_twice", 1516);
+
+  // a pulse width has no constrained index
+  std::size_t pulse = lineOf("constraint sky130_fd_sc_hd__dfrtp_4 CLK_pulse_low ");
+  std::vector<std::string> text = lines;
+  std::size_t at = text[pulse].find(" 14 4 0 1 0 2 ");
+  ASSERT_NE(at, std::string::npos) << text[pulse];
+  text[pulse].replace(at, 14, " 14 4 3 1 0 2 ");
+  expectRefusedAt(text, pulse, "pulse_with_a_constrained_index", 1515);
+  text = lines;
+  text[pulse].replace(at, 14, " 14 4 0 1 0 2 ");
+  std::size_t unseen = text[pulse].find(" 2 7 ");
+  ASSERT_NE(unseen, std::string::npos) << text[pulse];
+  text[pulse].replace(unseen, 5, " 2 0 ");
+  expectRefusedAt(text, pulse, "no_unseen_points", 1531);
 }
 
 TEST_F(CharzReport, WrittenRatioStaysOnItsSideOfOne) {

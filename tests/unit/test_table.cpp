@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <functional>
 
 #include "charz/table.hpp"
@@ -105,4 +106,76 @@ TEST(Bound, LargerOfPercentAndAbsolute) {
   EXPECT_DOUBLE_EQ(wwd::charz::arcBound(10e-12), 2e-12);
   EXPECT_DOUBLE_EQ(wwd::charz::arcBound(100e-12), 5e-12);
   EXPECT_DOUBLE_EQ(wwd::charz::arcBound(-100e-12), 5e-12);
+}
+
+// UNSEEN VERDICT, on a table whose corners all differ
+
+using wwd::charz::judgeUnseen;
+using wwd::charz::UnseenVerdict;
+
+namespace {
+
+wwd::liberty::Table cornersDiffer() {
+  wwd::liberty::Table table({10e-12, 100e-12}, {10e-12, 1000e-12});
+  table.at(0, 0) = 100e-12;
+  table.at(0, 1) = 300e-12;
+  table.at(1, 0) = 200e-12;
+  table.at(1, 1) = 700e-12;
+  return table;
+}
+
+}  // namespace
+
+TEST(UnseenVerdict, JustPastTheBoundMisses) {
+  wwd::liberty::Table table = cornersDiffer();
+  // off the grid in both axes, halfway on index_1 and a quarter on index_2:
+  // 150 ps on the first row, 325 ps on the second, 237.5 ps between them
+  double x = 55e-12, y = 257.5e-12;
+  double interpolated = table.interpolate(x, y);
+  EXPECT_NEAR(interpolated, 237.5e-12, 1e-18);
+  // the bound at a simulated value s is 5% of s: a miss of s / 20 sits on it
+  double inside = interpolated / (1 + 0.05 * 0.999);
+  double outside = interpolated / (1 + 0.05 * 1.001);
+  EXPECT_TRUE(judgeUnseen(table, {{x, y}}, {inside}).passed);
+  UnseenVerdict miss = judgeUnseen(table, {{x, y}}, {outside});
+  EXPECT_FALSE(miss.passed);
+  EXPECT_NEAR(miss.worstRatio, 1.001, 1e-9);
+  EXPECT_NEAR(miss.worstError, interpolated - outside, 1e-18);
+  // near zero the 2 ps floor holds
+  wwd::liberty::Table flat({10e-12, 100e-12}, {10e-12, 100e-12});
+  EXPECT_TRUE(judgeUnseen(flat, {{50e-12, 50e-12}}, {1.999e-12}).passed);
+  EXPECT_FALSE(judgeUnseen(flat, {{50e-12, 50e-12}}, {-2.001e-12}).passed);
+}
+
+TEST(UnseenVerdict, WorstIsTheLargerRatioInBothOrders) {
+  wwd::liberty::Table table = cornersDiffer();
+  // in the last interval of both axes, where the table is 700 ps at its far corner
+  std::pair<double, double> a{90e-12, 900e-12}, b{30e-12, 700e-12};
+  double at = table.interpolate(a.first, a.second), bt = table.interpolate(b.first, b.second);
+  // a misses by 3% and b by 4% of its value
+  std::vector<double> simulated = {at * 1.03, bt * 1.04};
+  UnseenVerdict forward = judgeUnseen(table, {a, b}, simulated);
+  UnseenVerdict backward = judgeUnseen(table, {b, a}, {simulated[1], simulated[0]});
+  for (const UnseenVerdict& verdict : {forward, backward}) {
+    EXPECT_NEAR(verdict.worstX, b.first, 1e-24);
+    EXPECT_NEAR(verdict.worstY, b.second, 1e-24);
+    EXPECT_NEAR(verdict.worstRatio, 0.04 * bt / (0.05 * bt * 1.04), 1e-9);
+    EXPECT_TRUE(verdict.passed);
+    EXPECT_NEAR(verdict.medianError, 0.5 * (0.03 * at + 0.04 * bt), 1e-18);
+  }
+}
+
+TEST(UnseenVerdict, NoPointsMismatchedOrNonFiniteFails) {
+  wwd::liberty::Table table = cornersDiffer();
+  auto id = [&](auto&& call) {
+    try {
+      call();
+    } catch (const wwd::report::Error& error) {
+      return error.id();
+    }
+    return 0;
+  };
+  EXPECT_EQ(id([&] { judgeUnseen(table, {}, {}); }), 1381);
+  EXPECT_EQ(id([&] { judgeUnseen(table, {{50e-12, 50e-12}}, {}); }), 1382);
+  EXPECT_EQ(id([&] { judgeUnseen(table, {{50e-12, 50e-12}}, {NAN}); }), 1383);
 }
