@@ -33,7 +33,7 @@ sample: build extract
 	$(SHELL_BIN) tcl/second_bisection.tcl -liberty $(SAMPLE) -jobs $(JOBS)
 	tests/map/map_dfrtp.sh $(SAMPLE)
 	WWD_LIBERTY=$(SAMPLE) sta -no_init -no_splash -exit tests/sta/input_slew_limit.tcl
-	WWD_LIBERTY=$(SAMPLE) sta -no_init -no_splash -exit tests/sta/constraint_checks.tcl
+	WWD_LIBERTY=$(SAMPLE) WWD_PENDING=signoff/pending sta -no_init -no_splash -exit tests/sta/constraint_checks.tcl
 	tests/map/sta_models.sh $(BUILD)/verilog
 	tests/cases/verilog/reset_x.sh $(BUILD)/verilog/sky130_fd_sc_hd__dfrtp_4.v
 

@@ -18,10 +18,11 @@ destroy all
 
 * failing bound
 alterparam off_ps = {{fail_ps}}
-reset
-tran {{step}} {{stop}} 0 {{max_step}}
 let off = {{fail_ps}}
-{{measure}}
+{{step_window}}
+reset
+tran {{step}} {{step_stop}} 0 {{max_step}}
+{{step_measure}}
 let ok = 0
 {{decide}}
 let fail_ok = ok
@@ -38,10 +39,11 @@ end
 while n < {{steps}}
   let mid = (pass + fail) / 2
   alterparam off_ps = $&mid
-  reset
-  tran {{step}} {{stop}} 0 {{max_step}}
   let off = mid
-  {{measure}}
+  {{step_window}}
+  reset
+  tran {{step}} {{step_stop}} 0 {{max_step}}
+  {{step_measure}}
   let ok = 0
   {{decide}}
   if ok

@@ -26,6 +26,8 @@ let reference = 0
 let reference_band = 0
 let pass_ok = 0
 let fail_ok = 0
+let short_stop = 0
+let short_forced = 0
 {{points}}
 quit
 .endc

@@ -125,7 +125,7 @@ CharzResult characterise(const CharzOptions& options) {
     plan.slews = logSpaced(options.minSlew, options.maxSlew, options.constraintPoints);
     plan.load = options.constraintLoad;
     plan.steps = options.bisectionSteps;
-    plan.maxInsertions = options.constraintInsertions;
+    plan.maxInsertions = options.maxInsertions;
     plan.pointsPerDeck = options.constraintPointsPerDeck;
     plan.replayInsertions = options.replayInsertions;
     for (const ConstraintSpec& spec : cell.constraints)

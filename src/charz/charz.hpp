@@ -32,7 +32,7 @@ struct CharzOptions {
   double minSlew = 10e-12;
   double maxSlew = 1.5e-9;
   double minLoad = 0.5e-15;
-  int maxInsertions = 4;
+  int maxInsertions = 4;               // per index of a delay or timing check table
   std::size_t pointsPerDeck = 0;       // 0: one deck per side state and batch
   double capacitanceSlew = 50e-12;
   double fixedEdgeSlew = 50e-12;       // every edge that does not take the table slew
@@ -41,7 +41,6 @@ struct CharzOptions {
   double constraintLoad = 5e-15;
   int bisectionSteps = 14;
   std::size_t constraintPointsPerDeck = 4;
-  int constraintInsertions = 0;  // per index of a timing check table
   // Replay: every deck is filled and keyed but none is run, and the grid
   // takes these insertions instead of choosing its own
   bool replay = false;

@@ -182,11 +182,21 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
       {"window_to", util::formatted(stimulus.stop - 1e-12, "%.9g")}};
 
   JudgeLines lines;
+  std::string stop = util::formatted(stimulus.stop, "%.9g");
+  lines.stepStop = stop;
   switch (rule) {
-    case ConstraintRule::PushOut:
+    case ConstraintRule::PushOut: {
       lines.measure = spice::fillTemplate(deckTemplate(setup, "push_out.sp"), values, "push_out.sp");
       lines.decide = spice::fillTemplate(deckTemplate(setup, "push_out_decide.sp"), values, "push_out_decide.sp");
-      break;
+      std::map<std::string, std::string> window = values;
+      window["stop"] = stop;
+      window["margin"] = util::formatted(stepWindowMargin, "%.9g");
+      lines.stepWindow = spice::fillTemplate(deckTemplate(setup, "push_out_window.sp"), window, "push_out_window.sp");
+      window["forced_from"] = "short_forced";
+      lines.stepMeasure = spice::fillTemplate(deckTemplate(setup, "push_out.sp"), window, "push_out.sp");
+      lines.stepStop = "$&short_stop";
+      return lines;
+    }
     case ConstraintRule::Peak:
       if (!(sequence.windowFrom > 0 && sequence.windowFrom < stimulus.stop))
         report::error(1348, "{} {}: the peak window starts outside the run", cell.name, spec.name);
@@ -200,6 +210,7 @@ JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const Constr
       lines.decide = spice::fillTemplate(deckTemplate(setup, "settle_decide.sp"), values, "settle_decide.sp");
       break;
   }
+  lines.stepMeasure = lines.measure;
   return lines;
 }
 
@@ -281,6 +292,9 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
                                  {"stop", util::formatted(sequence.sequence.stop, "%.9g")},
                                  {"max_step", util::formatted(pointMaxStep(setup, cell, load), "%.9g")},
                                  {"measure", trimmed(judge.measure)},
+                                 {"step_window", trimmed(judge.stepWindow)},
+                                 {"step_stop", judge.stepStop},
+                                 {"step_measure", trimmed(judge.stepMeasure)},
                                  {"keep", judge.keep},
                                  {"levels", trimmed(levels)},
                                  {"decide", trimmed(judge.decide)},

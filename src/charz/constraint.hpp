@@ -41,12 +41,22 @@ spice::RunRequest buildConstraintDeck(const DeckSetup& setup, const CellSpec& ce
                                       const std::string& runName, const std::vector<ConstraintPoint>& points,
                                       double load, int steps);
 
+// A push-out step runs past the clock edge by its limit times the reference
+// delay and this much more; Q forced at 5 ps before that end fails the rule
+constexpr double stepWindowMargin = 20e-12;
+
 // The lines that judge one run: measure (sets figure), keep (reference run
-// only) and decide (sets ok)
+// only) and decide (sets ok). The failing bound and the bisection steps run
+// to stepStop after the stepWindow lines and measure with stepMeasure: under
+// the push-out rule a window that ends once the limit has passed, under the
+// other rules the whole run.
 struct JudgeLines {
   std::string measure;
   std::string keep;
   std::string decide;
+  std::string stepWindow;
+  std::string stepStop;
+  std::string stepMeasure;
 };
 JudgeLines judgeLines(const DeckSetup& setup, const CellSpec& cell, const ConstraintSpec& spec,
                       const ConstraintSequence& sequence, ConstraintRule rule);

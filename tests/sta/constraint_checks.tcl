@@ -220,6 +220,49 @@ proc timing_group {library pin type related} {
   return [one $found "$type timing groups on $pin related to $related"]
 }
 
+# whether the library holds the table of a check: a timing group and its table
+proc has_table {library pin type related tableType} {
+  set cell [one [subgroups $library cell sky130_fd_sc_hd__dfrtp_4] "cells sky130_fd_sc_hd__dfrtp_4"]
+  set pinGroup [one [subgroups $cell pin $pin] "pins $pin in sky130_fd_sc_hd__dfrtp_4"]
+  foreach timing [subgroups $pinGroup timing] {
+    if {[attribute $timing timing_type] eq $type && [attribute $timing related_pin] eq $related
+        && [llength [subgroups $timing $tableType]] > 0} {
+      return 1
+    }
+  }
+  return 0
+}
+
+# PENDING LIST
+# A table left out of the library must stand in the list named by WWD_PENDING under
+# wwd:charz:LIBRARY:sky130_fd_sc_hd__dfrtp_4/CHECK/TABLE.
+proc pending_keys {} {
+  if {![info exists ::env(WWD_PENDING)]} {
+    fail "WWD_PENDING must name the list of unmet figures"
+  }
+  if {![file isfile $::env(WWD_PENDING)]} {
+    fail "no file $::env(WWD_PENDING)"
+  }
+  set channel [open $::env(WWD_PENDING)]
+  set keys {}
+  foreach line [split [read $channel] "\n"] {
+    set key [lindex [regexp -inline {^\S+} $line] 0]
+    if {$key ne "" && [string index $key 0] ne "#"} {
+      lappend keys $key
+    }
+  }
+  close $channel
+  return $keys
+}
+
+proc require_listed {library check tableType what} {
+  global pending
+  set key "wwd:charz:[lindex [dict get $library names] 0]:sky130_fd_sc_hd__dfrtp_4/$check/$tableType"
+  if {$key ni $pending} {
+    fail "$what is not in the library and $key is not in $::env(WWD_PENDING)"
+  }
+}
+
 # Bound between a printed time and its table value, well above the rounding of six printed digits and of OpenSTA's single precision.
 set tolerance 1e-4
 
@@ -249,8 +292,8 @@ proc edge_word {edge} {
   return [dict get {rise rising fall falling} $edge]
 }
 
-# library time that OpenSTA prints for one check path, in ns
-proc library_time {kind pathDelay edge pin} {
+# library times that OpenSTA prints for one check path, in ns
+proc library_times {kind pathDelay edge pin} {
   set text [captured {report_checks -path_delay $pathDelay -${edge}_to $pin -digits 6}]
   set times {}
   foreach line [split $text "\n"] {
@@ -266,6 +309,11 @@ proc library_time {kind pathDelay edge pin} {
     }
     lappend times $time
   }
+  return $times
+}
+
+proc library_time {kind pathDelay edge pin} {
+  set times [library_times $kind $pathDelay $edge $pin]
   if {[llength $times] != 1} {
     fail "no $kind check on $pin [edge_word $edge] ([llength $times] library $kind times reported)"
   }
@@ -302,19 +350,31 @@ captured {
   set_propagated_clock [all_clocks]
 }
 set library [read_liberty_file $liberty]
+set pending [pending_keys]
 set clockSlew [pin_slew flop/CLK rise]
+set leftOut 0
 
 # SETUP, HOLD, RECOVERY AND REMOVAL
 # OpenSTA prints setup and recovery as subtracted from the capture edge, hence the sign.
+# A table left out must be listed, and OpenSTA must then report no such check.
 set checks {
-  setup    max D       rise setup_rising    -1
-  setup    max D       fall setup_rising    -1
-  hold     min D       rise hold_rising      1
-  hold     min D       fall hold_rising      1
-  recovery max RESET_B rise recovery_rising -1
-  removal  min RESET_B rise removal_rising   1
+  setup    max D       rise setup_rising    -1 D_setup_rise
+  setup    max D       fall setup_rising    -1 D_setup_fall
+  hold     min D       rise hold_rising      1 D_hold_rise
+  hold     min D       fall hold_rising      1 D_hold_fall
+  recovery max RESET_B rise recovery_rising -1 RESET_B_recovery
+  removal  min RESET_B rise removal_rising   1 RESET_B_removal
 }
-foreach {kind pathDelay pin edge type sign} $checks {
+foreach {kind pathDelay pin edge type sign name} $checks {
+  if {![has_table $library $pin $type CLK ${edge}_constraint]} {
+    require_listed $library $name ${edge}_constraint "$kind of flop/$pin [edge_word $edge]"
+    set times [library_times $kind $pathDelay $edge flop/$pin]
+    if {[llength $times] != 0} {
+      fail "$kind of flop/$pin [edge_word $edge] is left out of the library, yet OpenSTA reports a library $kind time"
+    }
+    incr leftOut
+    continue
+  }
   set time [library_time $kind $pathDelay $edge flop/$pin]
   set axes [dict create related_pin_transition $clockSlew \
                 constrained_pin_transition [pin_slew flop/$pin $edge]]
@@ -330,11 +390,19 @@ captured {
 }
 set widths [pulse_widths]
 set pulses {
-  CLK     high rise
-  CLK     low  fall
-  RESET_B low  fall
+  CLK     high rise CLK_pulse_high
+  CLK     low  fall CLK_pulse_low
+  RESET_B low  fall RESET_B_pulse_low
 }
-foreach {pin sense edge} $pulses {
+foreach {pin sense edge name} $pulses {
+  if {![has_table $library $pin min_pulse_width $pin ${edge}_constraint]} {
+    require_listed $library $name ${edge}_constraint "min pulse width of flop/$pin ($sense)"
+    if {[dict exists $widths [list flop/$pin $sense]]} {
+      fail "min pulse width of flop/$pin ($sense) is left out of the library, yet OpenSTA reports one"
+    }
+    incr leftOut
+    continue
+  }
   if {![dict exists $widths [list flop/$pin $sense]]} {
     fail "no min pulse width check on flop/$pin ($sense)"
   }
@@ -344,6 +412,10 @@ foreach {pin sense edge} $pulses {
   compare [dict get $widths [list flop/$pin $sense]] $table "min pulse width of flop/$pin ($sense)"
 }
 
-puts "constraint_checks: [expr {[llength $checks] / 6}] setup, hold, recovery and removal checks and\
-[expr {[llength $pulses] / 3}] min pulse width checks in OpenSTA match the tables of $liberty"
+set written [expr {[llength $checks] / 7 + [llength $pulses] / 4 - $leftOut}]
+if {$written == 0} {
+  fail "$liberty holds no timing check of sky130_fd_sc_hd__dfrtp_4 to compare"
+}
+puts "constraint_checks: $written timing checks in OpenSTA match the tables of $liberty, and $leftOut left out\
+of it are listed in $::env(WWD_PENDING) and absent from OpenSTA's reports"
 exit 0

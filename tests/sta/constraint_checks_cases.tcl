@@ -146,23 +146,66 @@ proc with_setup_voltage_factor {text factor} {
 
 case_folder wwd_sta_constraint_cases
 
+# the list of unmet figures that the check reads, empty unless a case lists tables
+proc pending {lines} {
+  global folder
+  set channel [open [file join $folder pending] w]
+  foreach line $lines {
+    puts $channel "$line  left out"
+  }
+  close $channel
+}
+proc key {check table} {
+  return "wwd:charz:wuwiredelay_tt:sky130_fd_sc_hd__dfrtp_4/$check/$table"
+}
+set ::env(WWD_PENDING) [file join $folder pending]
+pending {}
 
 # BASE AND MISSING CHECKS
+# A table missing from the library must be listed as left out.
 expect ok [library base $baseText]
-expect "no setup check on flop/D rising" [library no_setup [without_timing $baseText D setup_rising]]
-expect "no setup check on flop/D falling" \
+set unlisted "is not in the library and wwd:charz:wuwiredelay_tt:sky130_fd_sc_hd__dfrtp_4"
+expect "setup of flop/D rising $unlisted/D_setup_rise/rise_constraint is not in" \
+    [library no_setup [without_timing $baseText D setup_rising]]
+expect "setup of flop/D falling $unlisted/D_setup_fall/fall_constraint is not in" \
     [library no_setup_fall [without_table $baseText D setup_rising fall_constraint]]
-expect "no hold check on flop/D rising" [library no_hold [without_timing $baseText D hold_rising]]
-expect "no recovery check on flop/RESET_B rising" \
+expect "hold of flop/D rising $unlisted/D_hold_rise/rise_constraint" \
+    [library no_hold [without_timing $baseText D hold_rising]]
+expect "recovery of flop/RESET_B rising $unlisted/RESET_B_recovery/rise_constraint" \
     [library no_recovery [without_timing $baseText RESET_B recovery_rising]]
-expect "no removal check on flop/RESET_B rising" \
+expect "removal of flop/RESET_B rising $unlisted/RESET_B_removal/rise_constraint" \
     [library no_removal [without_timing $baseText RESET_B removal_rising]]
-expect "no min pulse width check on flop/CLK (high)" \
+expect "min pulse width of flop/CLK (high) $unlisted/CLK_pulse_high/rise_constraint" \
     [library no_clock_width [without_timing $baseText CLK min_pulse_width]]
-expect "no min pulse width check on flop/CLK (low)" \
+expect "min pulse width of flop/CLK (low) $unlisted/CLK_pulse_low/fall_constraint" \
     [library no_clock_low_width [without_table $baseText CLK min_pulse_width fall_constraint]]
-expect "no min pulse width check on flop/RESET_B (low)" \
+expect "min pulse width of flop/RESET_B (low) $unlisted/RESET_B_pulse_low/fall_constraint" \
     [library no_reset_width [without_timing $baseText RESET_B min_pulse_width]]
+
+# left out and listed; one of the two setup tables listed is not enough
+set noSetup [library no_setup_listed [without_timing $baseText D setup_rising]]
+pending [list [key D_setup_rise rise_constraint]]
+expect "setup of flop/D falling $unlisted/D_setup_fall/fall_constraint is not in" $noSetup
+pending [list [key D_setup_rise rise_constraint] [key D_setup_fall fall_constraint]]
+expect ok $noSetup
+# listed under another library's name
+set other [string map {wuwiredelay_tt wuwiredelay_sample_tt} [key D_setup_rise rise_constraint]]
+pending [list $other [key D_setup_fall fall_constraint]]
+expect "setup of flop/D rising $unlisted/D_setup_rise/rise_constraint is not in" $noSetup
+
+# every table left out and listed leaves nothing to compare
+set none $baseText
+foreach {pin type} {D setup_rising D hold_rising RESET_B recovery_rising RESET_B removal_rising
+                    CLK min_pulse_width RESET_B min_pulse_width} {
+  set none [without_timing $none $pin $type]
+}
+pending [list [key D_setup_rise rise_constraint] [key D_setup_fall fall_constraint] \
+             [key D_hold_rise rise_constraint] [key D_hold_fall fall_constraint] \
+             [key RESET_B_recovery rise_constraint] [key RESET_B_removal rise_constraint] \
+             [key CLK_pulse_high rise_constraint] [key CLK_pulse_low fall_constraint] \
+             [key RESET_B_pulse_low fall_constraint]]
+expect "holds no timing check of sky130_fd_sc_hd__dfrtp_4 to compare" [library none_written $none]
+pending {}
 
 # OPENSTA AGAINST THE TABLE
 # With a 0.2 ns setup table, a k_volt of 0.00475 or 0.00525 moves OpenSTA's setup 0.95e-4 or 1.05e-4 ns off the table,
@@ -184,6 +227,11 @@ expect "no setup check on flop/D rising" [library nan_setup [uniform_table $base
 expect "module sky130_fd_sc_hd__dfrtp_4 not found" \
     [library no_flop [string map {sky130_fd_sc_hd__dfrtp_4 sky130_fd_sc_hd__dfrtp_9} $baseText]]
 expect_run "WWD_LIBERTY must name" no_variable [list env -u WWD_LIBERTY sta -no_init -no_splash -exit $check]
+set base_lib [library base_again $baseText]
+expect_run "WWD_PENDING must name" no_pending_variable \
+    [list env -u WWD_PENDING WWD_LIBERTY=$base_lib sta -no_init -no_splash -exit $check]
+expect_run "no file" no_pending_file \
+    [list env WWD_PENDING=[file join $folder none] WWD_LIBERTY=$base_lib sta -no_init -no_splash -exit $check]
 
 # A copy of the check away from tests/cases has no netlist beside it.
 file mkdir [file join $folder sta]

@@ -39,7 +39,7 @@ attempt "characterise_cells -cells $clkbuf -min_slew 2ns"
 attempt "characterise_cells -cells $clkbuf -netlists tests/no_such_folder"
 attempt "check_interpolation -report tests/no_such_report.txt -liberty lib/tt/wuwiredelay_tt.lib -pending signoff/pending"
 attempt "check_library -liberty lib/tt/wuwiredelay_tt.lib -report lib/tt/report.txt"
-attempt "check_second_bisection -liberty lib/tt/wuwiredelay_tt.lib -steps 14"
+attempt "check_second_bisection -liberty lib/tt/wuwiredelay_tt.lib -pending signoff/pending -steps 14"
 
 # POINTS AND CHOICES
 attempt "measure_arc_points -cells $clkbuf"

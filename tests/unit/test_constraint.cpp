@@ -240,7 +240,8 @@ TEST(SecondBisection, JustPastTheBoundFailsInBothDirections) {
 // checks are all left out
 TEST(SecondBisection, MissingCheckOrGarbledLibraryFails) {
   TempFolder folder;
-  std::ifstream in(std::string(WWD_SOURCE_DIR) + "/lib/tt/wuwiredelay_tt.lib");
+  // a library that holds every timing check, the base of the OpenSTA read cases
+  std::ifstream in(std::string(WWD_SOURCE_DIR) + "/tests/cases/sta/every_timing_check.lib");
   std::stringstream buffer;
   buffer << in.rdbuf();
   std::string text = buffer.str();

@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "charz/charz.hpp"
+#include "charz/constraint.hpp"
 
 namespace {
 
@@ -299,3 +300,68 @@ TEST_F(DeckSettings, UnknownDeviceIsNamed) {
 }
 
 }  // namespace
+
+// SHORT STEP WINDOW OF THE PUSH-OUT RULE
+
+// A push-out step ends once its limit has passed. A second simulation of the
+// same points runs every step over the whole window, with Q forced only at
+// its end, and both bisections must end within one step of a 14-step
+// bisection of the bracket (plus the echoed digits): a window that cut a
+// passing Q short, or a limit read from the wrong edge, moves the value by
+// far more. The points are the two where a 3 by 3 grid was optimistic.
+TEST_F(DeckSettings, PushOutStepsOverTheWholeWindowGiveTheSameLimit) {
+  prepareModels(options);
+  auto runner = makeRunner("step_window", 4);
+  DeckRunner decks(*runner);
+  const CellSpec& cell = cellSpec(kFlop);
+  DeckSetup setup = deckSetup(options, cell);
+  struct Case {
+    std::string check;
+    ConstraintPoint point;
+  };
+  for (const Case& item : {Case{"D_setup_rise", {35e-12, 430e-12}}, Case{"D_hold_fall", {430e-12, 35e-12}}}) {
+    const ConstraintSpec* spec = nullptr;
+    for (const ConstraintSpec& candidate : cell.constraints)
+      if (candidate.name == item.check) spec = &candidate;
+    ASSERT_NE(spec, nullptr) << item.check;
+    ConstraintSequence sequence = spec->sequence(*spec, constraintTiming(setup, cell, item.point, 5e-15));
+    ASSERT_EQ(constraintRule(cell, *spec, sequence), ConstraintRule::PushOut);
+
+    wwd::spice::RunRequest shortSteps =
+        buildConstraintDeck(setup, cell, *spec, item.check + "_short", {item.point}, 5e-15, bisectionSteps);
+    ASSERT_NE(shortSteps.deck.find("$&short_stop"), std::string::npos);
+    // the same deck with every step over the whole window
+    wwd::spice::RunRequest wholeSteps = shortSteps;
+    wholeSteps.name = item.check + "_whole";
+    std::string& text = wholeSteps.deck;
+    char stop[32];
+    std::snprintf(stop, sizeof stop, "%.9g", sequence.sequence.stop);
+    char forced[32];
+    std::snprintf(forced, sizeof forced, "%.9g", sequence.sequence.stop - 5e-12);
+    int replaced = 0;
+    for (std::size_t at = text.find("$&short_stop"); at != std::string::npos; at = text.find("$&short_stop")) {
+      text.replace(at, 12, stop);
+      ++replaced;
+    }
+    for (std::size_t at = text.find("time lt short_forced"); at != std::string::npos;
+         at = text.find("time lt short_forced"))
+      text.replace(at, 20, std::string("time lt ") + forced);
+    for (std::size_t at = text.find("time ge short_forced"); at != std::string::npos;
+         at = text.find("time ge short_forced"))
+      text.replace(at, 20, std::string("time ge ") + forced);
+    ASSERT_EQ(replaced, 2) << "the failing bound and the bisection step";
+    ASSERT_EQ(text.find("short_forced)"), std::string::npos) << text;
+
+    std::vector<wwd::spice::RunResult> results = decks.run({shortSteps, wholeSteps});
+    BisectionOutcome fast = decodeBisection(setup, sequence, results[0], 0, item.check + " short");
+    BisectionOutcome whole = decodeBisection(setup, sequence, results[1], 0, item.check + " whole");
+    double span = std::fabs(sequence.passOffset - sequence.failOffset);
+    double bound = span * std::ldexp(1.0, -bisectionSteps) +
+                   2e-5 * std::max(std::fabs(sequence.passOffset), std::fabs(sequence.failOffset));
+    std::printf("%s at %.0f ps / %.0f ps: %.3f ps with short steps, %.3f ps over the whole window (bound %.3f ps)\n",
+                item.check.c_str(), item.point.relatedSlew * 1e12, item.point.constrainedSlew * 1e12, fast.value * 1e12,
+                whole.value * 1e12, bound * 1e12);
+    EXPECT_NEAR(fast.value, whole.value, bound) << item.check;
+    EXPECT_EQ(fast.reference, whole.reference) << item.check;
+  }
+}

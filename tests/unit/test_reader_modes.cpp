@@ -300,11 +300,15 @@ wwd::charz::Report writtenReport(double fallRatio) {
   report.tables = {rise, fall};
   wwd::charz::ConstraintRecord check;
   check.cell = "cellx";
+  check.name = "D_setup_rise";
   check.pin = "D";
   check.relatedPin = "CLK";
   check.timingType = "setup_rising";
   check.table = "rise_constraint";
   check.rule = "push-out";
+  check.worstError = 1.25e-12;
+  check.worstRatio = 0.625;
+  check.passed = true;
   report.constraints = {check};
   return report;
 }
@@ -320,7 +324,8 @@ TEST(WrittenLibraryReaders, GateFindsEveryTable) {
   ASSERT_EQ(result.lines.size(), 3u);
   EXPECT_TRUE(contains(result.lines[0], "cellx/A_X/cell_fall worst")) << result.lines[0];
   EXPECT_TRUE(contains(result.lines[1], "cellx/A_X/cell_rise worst")) << result.lines[1];
-  EXPECT_EQ(result.lines[2], "cellx/D/CLK/setup_rising/rise_constraint rule push-out: ok");
+  EXPECT_EQ(result.lines[2],
+            "cellx/D/CLK/setup_rising/rise_constraint (D_setup_rise) rule push-out worst 1.250 ps ratio 0.625: ok");
 
   // a written table just past its bound is found in the library, so the check fails
   EXPECT_FALSE(wwd::check::checkInterpolation(writtenReport(1.001), path, pending).passed);
