@@ -167,20 +167,6 @@ liberty::Table assemble(const ArcData& data, const std::string& table, const Gri
   return result;
 }
 
-// the insertion that a recorded round made
-Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const CellSpec& cell, const ArcSpec& arc,
-                            int round) {
-  Insertion insertion;
-  for (const InsertionRecord& record : records) {
-    if (record.cell != cell.name || record.arc != arc.name || record.round != round) continue;
-    std::optional<double>& slot = record.axis == "slew" ? insertion.slew : insertion.load;
-    if (slot)
-      report::error(1403, "{} {} round {} inserts twice on the {} axis", cell.name, arc.name, round, record.axis);
-    slot = record.value;
-  }
-  return insertion;
-}
-
 }  // namespace
 
 ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckSetup& setup, DeckRunner& runner,
@@ -201,7 +187,7 @@ ArcOutcome characteriseArc(const CellSpec& cell, const ArcSpec& arc, const DeckS
 
     Insertion insertion;
     if (runner.replaying()) {
-      insertion = recordedInsertion(options.replayInsertions, cell, arc, round);
+      insertion = recordedInsertion(options.replayInsertions, cell.name, arc.name, round, "slew", "load");
     } else {
       std::vector<liberty::Table> tables;
       std::vector<std::vector<double>> measured;

@@ -474,23 +474,6 @@ liberty::Table assemble(const ConstraintData& data, const Grid& grid, bool pulse
   return table;
 }
 
-// the insertion that a recorded round of a timing check made
-Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const CellSpec& cell,
-                            const ConstraintSpec& spec, int round) {
-  Insertion insertion;
-  for (const InsertionRecord& record : records) {
-    if (record.cell != cell.name || record.arc != spec.name || record.round != round) continue;
-    if (record.axis != "related" && record.axis != "constrained")
-      report::error(1364, "{} {} round {}: a timing check inserts on the related or constrained axis, not {}",
-                    cell.name, spec.name, round, record.axis);
-    std::optional<double>& slot = record.axis == "related" ? insertion.slew : insertion.load;
-    if (slot)
-      report::error(1365, "{} {} round {} inserts twice on the {} axis", cell.name, spec.name, round, record.axis);
-    slot = record.value;
-  }
-  return insertion;
-}
-
 }  // namespace
 
 const std::vector<ConstraintPoint>& fixedUnseenPoints() {
@@ -534,7 +517,7 @@ ConstraintOutcome characteriseConstraint(const CellSpec& cell, const ConstraintS
 
     Insertion insertion;
     if (runner.replaying()) {
-      insertion = recordedInsertion(plan.replayInsertions, cell, spec, round);
+      insertion = recordedInsertion(plan.replayInsertions, cell.name, spec.name, round, "related", "constrained");
     } else {
       std::vector<double> measured;
       for (const ConstraintPoint& point : probePoints) measured.push_back(data.at(point).value);

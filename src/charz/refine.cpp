@@ -80,4 +80,20 @@ void insert(Grid& grid, const Insertion& insertion) {
   }
 }
 
+Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const std::string& cell,
+                            const std::string& arc, int round, const std::string& firstAxis,
+                            const std::string& secondAxis) {
+  Insertion insertion;
+  for (const InsertionRecord& record : records) {
+    if (record.cell != cell || record.arc != arc || record.round != round) continue;
+    if (record.axis != firstAxis && record.axis != secondAxis)
+      report::error(1388, "{} {} round {}: an insertion on the {} axis, where only {} and {} are known", cell, arc,
+                    round, record.axis, firstAxis, secondAxis);
+    std::optional<double>& slot = record.axis == firstAxis ? insertion.slew : insertion.load;
+    if (slot) report::error(1389, "{} {} round {} inserts twice on the {} axis", cell, arc, round, record.axis);
+    slot = record.value;
+  }
+  return insertion;
+}
+
 }  // namespace wwd::charz

@@ -1,8 +1,10 @@
 #pragma once
 
 #include <optional>
+#include <string>
 #include <vector>
 
+#include "charz/report.hpp"
 #include "charz/table.hpp"
 
 namespace wwd::charz {
@@ -45,5 +47,12 @@ Insertion chooseInsertion(const Grid& grid, const std::vector<liberty::Table>& t
                           double absolute = 2e-12);
 
 void insert(Grid& grid, const Insertion& insertion);
+
+// The insertion that recorded round of one arc or timing check made: a record
+// on firstAxis adds a slew, one on secondAxis a load. A record of that round
+// on another axis, or two on one axis, is an error.
+Insertion recordedInsertion(const std::vector<InsertionRecord>& records, const std::string& cell,
+                            const std::string& arc, int round, const std::string& firstAxis,
+                            const std::string& secondAxis);
 
 }  // namespace wwd::charz

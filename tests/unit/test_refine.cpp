@@ -124,3 +124,39 @@ TEST(Refinement, OneDimensionalGridProbesItsSlewMidpointsAlone) {
   EXPECT_NEAR(*insertion.slew, std::sqrt(100e-12 * 1000e-12), 1e-24);
   EXPECT_FALSE(insertion.load);
 }
+
+TEST(Refinement, RecordedRoundMapsItsTwoAxes) {
+  std::vector<InsertionRecord> records = {{"cellx", "D_setup_rise", 1, "related", 35e-12},
+                                          {"cellx", "D_setup_rise", 1, "constrained", 430e-12},
+                                          {"cellx", "D_setup_rise", 2, "constrained", 230e-12},
+                                          {"cellx", "A_X", 1, "load", 8e-15}};
+  Insertion first = recordedInsertion(records, "cellx", "D_setup_rise", 1, "related", "constrained");
+  ASSERT_TRUE(first.slew && first.load);
+  EXPECT_EQ(*first.slew, 35e-12);
+  EXPECT_EQ(*first.load, 430e-12);
+  Insertion second = recordedInsertion(records, "cellx", "D_setup_rise", 2, "related", "constrained");
+  EXPECT_FALSE(second.slew);
+  ASSERT_TRUE(second.load);
+  EXPECT_EQ(*second.load, 230e-12);
+  Insertion arc = recordedInsertion(records, "cellx", "A_X", 1, "slew", "load");
+  EXPECT_FALSE(arc.slew);
+  ASSERT_TRUE(arc.load);
+  EXPECT_FALSE(recordedInsertion(records, "cellx", "D_setup_rise", 3, "related", "constrained").any());
+}
+
+TEST(Refinement, RecordedRoundOnAnotherAxisOrTwiceFails) {
+  auto id = [](const std::vector<InsertionRecord>& records, const std::string& first, const std::string& second) {
+    try {
+      recordedInsertion(records, "cellx", "D_setup_rise", 1, first, second);
+    } catch (const wwd::report::Error& error) {
+      return error.id();
+    }
+    return 0;
+  };
+  std::vector<InsertionRecord> slewAxis = {{"cellx", "D_setup_rise", 1, "slew", 35e-12}};
+  EXPECT_EQ(id(slewAxis, "related", "constrained"), 1388);
+  EXPECT_EQ(id(slewAxis, "slew", "load"), 0);
+  std::vector<InsertionRecord> twice = {{"cellx", "D_setup_rise", 1, "constrained", 35e-12},
+                                        {"cellx", "D_setup_rise", 1, "constrained", 430e-12}};
+  EXPECT_EQ(id(twice, "related", "constrained"), 1389);
+}
