@@ -243,22 +243,47 @@ Timing checks
 
 dfrtp_4 has setup and hold of D, recovery and removal of RESET_B, all to the
 rising CLK, and minimum pulse widths of CLK (high and low) and RESET_B (low).
-Each table is 3 by 3 on the related pin's transition (index_1) and the
-constrained pin's (index_2), both at 10 ps, 122 ps and 1.5 ns. Pulse widths
-are 1-D on the pulsed pin's transition. The offset is taken between the 50%
-crossings of the two edges, with the Liberty sign (setup and recovery count
-the constrained edge before the clock, hold and removal after it). Q carries
-5 fF.
+Each table is on the related pin's transition (index_1) and the constrained
+pin's (index_2). Pulse widths are 1-D on the pulsed pin's transition. The
+offset is taken between the 50% crossings of the two edges, with the Liberty
+sign (setup and recovery count the constrained edge before the clock, hold
+and removal after it). Q carries 5 fF.
 
-One ngspice session runs a whole table (decks/charz/constraint.sp and
-bisection.sp). The PWL corners of every edge are parameters, and each step
+Every table starts at 10 ps, 122 ps and 1.5 ns on each axis and is refined
+as the delay tables are (Tables and refinement): the log-midpoints of every
+interval on the grid lines and at the cell centres are bisected, and where
+one misses the bilinear look-up by more than half of max(5%, 2 ps), the
+log-midpoint of the worst interval is added to that index, at most one per
+index a round and four per index in all. A pulse width refines its one axis.
+
+The unseen points of a table are the cross product of the 30% and 70%
+positions of every final interval on both transitions, the last included,
+and two fixed points, 35 ps on the related pin with 430 ps on the
+constrained one and the other way round (35 ps and 430 ps for a pulse
+width), where a 3 by 3 grid was optimistic by up to 46 ps. Each is bisected
+under the table's own rule after the grid is final and takes no part in any
+decision of the fit. A table passes when its worst error there is within
+max(5%, 2 ps). A table past that bound is left out of the written library
+on its own, its timing group keeping the other table where that one passes,
+and is listed in signoff/pending as ``wwd:charz:LIBRARY:CELL/CHECK/TABLE``
+(CHECK as ``D_setup_rise``). The interpolation check fails when a passing
+table is missing, a missed table is written or not listed, or a written
+timing check has no verdict.
+
+One ngspice session runs up to four points of a table (decks/charz/constraint.sp
+and bisection.sp), so that a table's points run side by side. The PWL corners of every edge are parameters, and each step
 sets the offset with ``alterparam`` and runs ``reset`` and a transient inside
 a ``while`` loop. At each point the deck first runs the passing bound, which
 leaves 1 ns between the two ramps and gives the reference figure, then the
 failing bound, which puts the constrained ramp wholly on the wrong side of
 the clock ramp. Both must come out as expected, or the run is an error. The
 14 steps of the bisection then halve the bracket, and the table takes the
-passing side. A bracket of 1.9 ns (122 ps slews) ends within 0.12 ps.
+passing side. A bracket of 1.9 ns (122 ps slews) ends within 0.12 ps. Under
+the push-out rule the failing bound and every step end at the clock edge
+plus 1.1 times the reference delay plus 20 ps, with Q forced 5 ps before
+that end (``push_out_window.sp``): a Q later than the limit fails there as
+it would over the whole window, and the reference run alone keeps the whole
+window and its level checks.
 
 The rule of each table comes from the cell's clear and next_state with the
 pin levels on the clock edge at the passing bound. Where Q must change there,
@@ -309,10 +334,11 @@ the rule is push-out; where it must hold, the peak rule.
   the cell works at the narrowest pulse the table takes that width. At 1.5 ns
   this is the case for every pulse of dfrtp_4.
 
-The report names each table with its rule, its step count and the count of
-points taken at the narrowest pulse (``constraint`` lines), and the
-interpolation check fails on a written timing check that the report does not name, or the other
-way round.
+The report names each table with its rule, its step count, its grid and
+insertions, the count of grid points taken at the narrowest pulse, its
+unseen points with the worst and median error there, and its verdict
+(``constraint`` lines). The interpolation check fails on a written timing
+check that the report does not name.
 
 Removal on dfrtp_4 fails cleanly. At 122 ps slews, released 335.6146181 ps
 after the clock Q rises to the supply, and 1e-8 ps later it stays at 3 mV, so
@@ -325,9 +351,14 @@ at all, while ours must give 200 - 20 ln(1/0.9) = 197.89 ps.
 ``removal_glitch.sh`` runs the case at 150 ps (Q peaks at 1.63 V and ends at
 0 V).
 
-The Verilog models carry ``$setuphold``, ``$recrem`` and ``$width`` with a
-notifier that sets the state to X, at the table entries nearest 0.1 ns on
-both transitions (122 ps, 122 ps), in whole picoseconds. Yosys refuses a
+The Verilog models carry a check for each timing check table in the library,
+with a notifier that sets the state to X, at the table entries nearest
+0.1 ns on both transitions (122 ps, 122 ps), in whole picoseconds: a setup
+and hold pair as ``$setuphold``, a recovery and removal pair as ``$recrem``,
+a half whose partner is left out as ``$setup``, ``$hold``, ``$recovery`` or
+``$removal``, and a pulse width as ``$width``. With the tables of lib/tt
+these are ``$width`` of both CLK levels and of RESET_B low, and
+``$removal`` of RESET_B. Yosys refuses a
 notifier argument and ``$width``, so the checks sit in an ``ifndef YOSYS`` block and
 Yosys reads the delays alone. Icarus parses the checks but does not run
 them, so no simulation here reaches the notifier.
@@ -380,12 +411,19 @@ Timing checks are checked at the point nearest 0.1 ns on both transitions:
    * - Figure
      - Check
      - Result
-   * - each timing check table of dfrtp_4
+   * - each timing check table of dfrtp_4 in the library
      - ``tcl/second_bisection.tcl``: the written entry against a second
        bisection of 18 steps over the same bracket. Both keep the passing
        side, so they agree within the step of the 14-step bisection plus the
-       18-step one and the six digits that ngspice echoes.
+       18-step one and the six digits that ngspice echoes. A table missing
+       from the library fails unless signoff/pending lists it as left out,
+       and the check fails when no table is left to bisect.
      - within that bound (0.13 ps to 0.18 ps)
+   * - the short step window of the push-out rule
+     - ``DeckSettings.PushOutStepsOverTheWholeWindowGiveTheSameLimit``: D
+       setup rise at CLK 35 ps and D 430 ps, and D hold fall at 430 ps and
+       35 ps, with every step over the whole window instead
+     - 164.188 ps and 53.352 ps both ways, within the 14-step bound
    * - the peak rule on a glitch
      - ``GlitchFlop.RemovalLimitIsWhereTheGlitchPassesATenthOfTheSupply``
      - 197.87 ps against 197.89 ps by hand
@@ -433,7 +471,12 @@ The report gives:
      - per table its grid, insertions, unseen points, worst and median
        unseen error and verdict
    * - insertion
-     - each index value added by each refinement round of each arc
+     - each index value added by each refinement round of each arc (axis
+       slew or load) and of each timing check (related or constrained)
+   * - constraint
+     - per timing check its rule, bisection steps, grid, insertions, points
+       at the narrowest pulse, unseen points, worst and median unseen error
+       and verdict
    * - deck
      - the name and cache key of every deck
 
@@ -454,12 +497,12 @@ Results at tt
 =============
 
 The tables below are from lib/tt/report.txt, made by ``make lib CORNER=tt``
-on commit 923d3a6 with an empty cache on the eight-core development machine
-(49 ngspice runs, 2808 CPU s, 540 s wall). The nine decks of timing checks
-took 758 s of it, from 22 s for a pulse width to 134 s for the hold of a
-falling D. The other 40 decks are those of the previous build (commit
-fd11289, 2187 CPU s), and every delay, transition, energy, capacitance and
-leakage value is unchanged.
+on commit c8cd6ee with an empty cache on the eight-core development machine
+(497 ngspice runs, 12,450 CPU s, 1594 s wall). The 457 decks of timing
+checks, four bisections a deck, took 11,039 CPU s of it, from 16 s to 50 s a
+deck. The other 40 decks are those of the previous build, and against the
+library of commit e1bd438 every delay, transition, energy, capacitance and
+leakage value is unchanged; only the timing checks moved.
 
 .. list-table::
    :header-rows: 1
@@ -575,15 +618,134 @@ leakage value is unchanged.
      - 0.57
      - 0.45
 
-Every table passed, so no arc is left out at tt. Against the library of
+Every delay and transition table passed, so no arc is left out at tt. Against the library of
 commit d10f86b every delay and transition is unchanged to the last written
 digit. Leakage fell to 14 pW for clkbuf_8 and 23 pW for dfrtp_4 (46 pW and
 78 pW at ngspice's default gmin), the rise and fall capacitances now differ
 by up to 14% (CLK of dfrtp_4), and the CLK to Q and RESET_B to Q energies no
 longer hold the own energy of the CLK or RESET_B edge.
 
-The timing checks of dfrtp_4 in lib/tt, at 122 ps on both transitions
-and over the whole table:
+The timing checks of dfrtp_4 in lib/tt/report.txt, each at its unseen
+points against its own bisections (grid as related by constrained
+transitions, insertions in the same order):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Check
+     - Table
+     - Grid
+     - Insertions
+     - Unseen points
+     - Worst (ps)
+     - Worst / bound
+     - Median (ps)
+     - Verdict
+   * - D
+     - setup_rising
+     - rise_constraint
+     - 7 x 7
+     - 4, 4
+     - 146
+     - 4.47
+     - 1.76
+     - 1.37
+     - miss, left out
+   * - D
+     - setup_rising
+     - fall_constraint
+     - 7 x 7
+     - 4, 4
+     - 146
+     - 2.44
+     - 1.22
+     - 1.21
+     - miss, left out
+   * - D
+     - hold_rising
+     - rise_constraint
+     - 7 x 7
+     - 4, 4
+     - 146
+     - 3.63
+     - 1.82
+     - 1.05
+     - miss, left out
+   * - D
+     - hold_rising
+     - fall_constraint
+     - 7 x 7
+     - 4, 4
+     - 146
+     - 2.20
+     - 1.10
+     - 1.06
+     - miss, left out
+   * - RESET_B
+     - recovery_rising
+     - rise_constraint
+     - 7 x 7
+     - 4, 4
+     - 146
+     - 4.00
+     - 2.00
+     - 1.76
+     - miss, left out
+   * - RESET_B
+     - removal_rising
+     - rise_constraint
+     - 5 x 5
+     - 2, 2
+     - 66
+     - 7.89
+     - 0.31
+     - 3.90
+     - pass
+   * - CLK
+     - min_pulse_width
+     - rise_constraint (high)
+     - 3
+     - 0
+     - 6
+     - 2.41
+     - 0.24
+     - 1.24
+     - pass
+   * - CLK
+     - min_pulse_width
+     - fall_constraint (low)
+     - 7
+     - 4
+     - 14
+     - 4.58
+     - 0.44
+     - 0.00
+     - pass
+   * - RESET_B
+     - min_pulse_width
+     - fall_constraint (low)
+     - 4
+     - 1
+     - 8
+     - 10.63
+     - 0.43
+     - 3.18
+     - pass
+
+Five of the nine tables miss max(5%, 2 ps) after four insertions per index
+and are left out of lib/tt and lib/sample, each listed in signoff/pending
+with its worst error. Their misses are curvature within an interval, not
+scatter: for D setup rise every related slew from 0.29 ns to 0.74 ns misses
+by 3.7 ps to 4.7 ps at a constrained slew of 214 ps, in the interval from
+122 ps to 429 ps, while the bisections along each grid line change
+smoothly. A trial with up to six insertions per index (9 by 9 grids, 747
+decks, 18,857 CPU s and 2380 s on eight cores) met the bound for D hold
+rise (0.82) and D hold fall (0.71) but not for D setup rise (1.26), D setup
+fall (1.23) or RESET_B recovery (1.01), and costs more than CI can carry.
+
+The timing checks written in lib/tt, at 122 ps on both transitions and over
+the whole table:
 
 .. list-table::
    :header-rows: 1
@@ -594,36 +756,6 @@ and over the whole table:
      - At 122 ps (ps)
      - Least (ps)
      - Greatest (ps)
-   * - D
-     - setup_rising
-     - rise_constraint
-     - 73.0
-     - -6.2
-     - 260.5
-   * - D
-     - setup_rising
-     - fall_constraint
-     - 122.7
-     - -60.4
-     - 663.1
-   * - D
-     - hold_rising
-     - rise_constraint
-     - -48.1
-     - -191.0
-     - 24.5
-   * - D
-     - hold_rising
-     - fall_constraint
-     - -45.0
-     - -484.1
-     - 135.9
-   * - RESET_B
-     - recovery_rising
-     - rise_constraint
-     - -228.2
-     - -449.9
-     - 359.3
    * - RESET_B
      - removal_rising
      - rise_constraint
@@ -649,15 +781,19 @@ and over the whole table:
      - 336.9
      - 2501.0
 
-Sign-off's arcs check simulates one point of each timing check again. In
-the ``.ci/run`` of commit d821ff3 it passed all nine: the cell worked at the
-written value (with its own margin) and was disturbed 30% short of it. Its
-reference check put the constraints 7.9% from the kit's at the median
-(figure ``kit_median_error_tt_constraints_pct``) and judges them no further.
+Sign-off's arcs check simulates one point of each timing check that the
+library holds. In the run ``signoff run signoff/wuwiredelay.toml --only
+liberty,arcs,reference,rebuilt,logic`` on the libraries of commit c8cd6ee it
+passed all four (the removal and the three pulse widths): the cell worked
+at the written value (with its own margin) and was disturbed 30% short of
+it. It noted the setup and hold of D as arcs that the library leaves out.
+Its reference check put the written constraints 4.78% from the kit's at the
+median (figure ``kit_median_error_tt_constraints_pct``) and judges them no
+further.
 
 In the same run sign-off gave a kit median error of 3.62% for delays and
 slews at tt (figure ``kit_median_error_tt_extracted_pct``, bound 10%), its
-arcs check passed all 45 items, with leakage, capacitance and the rise plus
+arcs check passed all 40 items, with leakage, capacitance and the rise plus
 fall energy of every pin, and its rebuilt check all 3. Its leakage items read, for
 example, 5.88 pW at a gmin of 1e-15 S for clkbuf_8 with A high, where the
 library gives 5.85 pW.
@@ -665,41 +801,14 @@ library gives 5.85 pW.
 Cost
 ====
 
-The figures below are from two runs of ``.ci/run`` on fresh clones with an
-empty cache, on the eight-core development machine with the Debian packages
-already installed, side by side on separate cores. One (commit d821ff3) was
-pinned to six cores with ``taskset -c 2-7``, the other (commit 5417f26, the
-same decks) to two with ``taskset -c 0,1``. In both, the sample and the
-Verilog models were built byte for byte equal to the committed ones, the
-cycle energy check, the second bisection, the library check and every read
-by OpenSTA, Yosys and Icarus passed, and the sign-off run ended SIGNOFF OPEN
-with only the ss and ff libraries open.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Six cores
-     - Two cores
-   * - ngspice runs of the sample
-     - 49
-     - 49
-   * - CPU time of those runs
-     - 3289 s
-     - 3100 s
-   * - wall time of the sample
-     - 671 s
-     - 1594 s
-   * - wall time of ``.ci/run``
-     - 13 min 51 s
-     - 31 min 43 s
-
-The nine decks of timing checks are 9 of the 49 runs and took 820 s of CPU
-time on two cores. Each runs its whole table in one session, so the longest
-of them (a hold table, 134 s in the build of lib/tt) sets no limit while the
-four decks of unseen points of the clear arc (324 points each, about 185 s
-each on two cores) are still running. On two cores the sample takes 26 min
-34 s, past the 15 minutes planned for it, and stands in signoff/pending as
-``wwd:budget:sample``. The whole of ``.ci/run`` took 31 min 43 s of its 60.
-The previous build (commit 5d6adf4, 40 runs without the timing checks) took
-1231 s for the sample on two cores.
+The build of lib/tt above is also the cost of the CI sample, which runs the
+same decks for the same two cells: 497 ngspice runs, 12,450 CPU s and
+1594 s wall with eight workers on the eight-core development machine, of
+which the 457 decks of timing checks took 11,039 CPU s. Each table's
+refinement rounds run one after the other, but a round's points go out four
+to a deck and the nine tables run side by side, so the eight workers stay
+busy and the wall time is the CPU time over eight within 3%. On two cores
+the same CPU time would take about 104 minutes for the sample alone; that
+was not run. The nine decks of 3 by 3 grids of the previous build took
+758 CPU s (commit 923d3a6). The sample stands in signoff/pending as
+``wwd:budget:sample`` against the 15 minutes planned for it.

@@ -188,13 +188,12 @@ Review of the first architecture
        15 minute line. A bisection step run as its own deck pays the 5 s
        model load every time.
      - high
-     - Constraint grids are 3 by 3, whole bisections and tables run inside
-       one ngspice session with a stop time per table, and CI rebuilds a
-       fixed sample (clkbuf_8 and dfrtp_4 at tt).
-     - Characterisation decks loop whole tables in one ngspice session, and
-       the CI sample is clkbuf_8 and dfrtp_4 at tt. Constraints are not
-       built yet (3 by 3 grid decided). CI time is recorded in the
-       characterisation notes.
+     - Constraint grids start 3 by 3 and are refined (C14), whole
+       bisections run inside one ngspice session with a stop time per
+       table, and CI rebuilds a fixed sample (clkbuf_8 and dfrtp_4 at tt).
+     - Characterisation decks loop whole bisections in one ngspice session,
+       and the CI sample is clkbuf_8 and dfrtp_4 at tt. CI time is recorded
+       in the characterisation notes.
    * - 12
      - The ss and ff libraries were named as built files, which CI never
        builds.
@@ -705,8 +704,8 @@ Changes to the architecture
 ===========================
 
 Building the characterisation moved the design in ten places (C1 to C10),
-building the MNA stamp in one more (C11), and building AWE in two (C12 and
-C13). Each row gives the case that showed
+building the MNA stamp in one more (C11), building AWE in two (C12 and
+C13), and judging the timing checks between their grid points in one (C14). Each row gives the case that showed
 the need, the change and the test or run that covers it.
 
 .. list-table::
@@ -879,6 +878,13 @@ the need, the change and the test or run that covers it.
        where the sink loads come from (``-judged`` with the Liberty,
        ``-loaded`` with the cases' own ``*L``).
      - The wires bench (doc/wires.rst).
+   * - C14
+     - 3 by 3 timing-check grids were optimistic between points by up to
+       46 ps.
+     - high
+     - Grids refined as delay tables and judged at unseen points; tables
+       still missing are left out and listed.
+     - Interpolation check of ``make sample``.
 
 Review after building AWE
 =========================

@@ -45,9 +45,7 @@ module sky130_fd_sc_hd__dfrtp_4 (Q, CLK, D, RESET_B
 `ifndef YOSYS
     $width(posedge CLK, 207, 0, notifier);
     $width(negedge CLK, 246, 0, notifier);
-    $setuphold(posedge CLK, posedge D, 73, -48, notifier);
-    $setuphold(posedge CLK, negedge D, 123, -45, notifier);
-    $recrem(posedge RESET_B, posedge CLK, -228, 336, notifier);
+    $removal(posedge RESET_B, posedge CLK, 336, notifier);
     $width(negedge RESET_B, 418, 0, notifier);
 `endif
   endspecify

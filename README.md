@@ -57,7 +57,7 @@ In the `wuwiredelay` shell, `help` lists the commands and `COMMAND -help` prints
 | tests/unit | GoogleTest |
 | tests/tcl | command and flow tests with golden `.ok` logs, run by ctest |
 | tests/map, tests/sta, tests/cases/verilog | Yosys, OpenSTA and Icarus reads of the written Liberty and Verilog models |
-| tests/cases | inputs the project writes; tests/cases/nets and tests/cases/wires hold the synthetic nets with their generators, tests/cases/spef hand-written SPEF files |
+| tests/cases | inputs the project writes; tests/cases/nets and tests/cases/wires hold the synthetic nets with their generators, tests/cases/spef hand-written SPEF files, tests/cases/sta a library of an earlier build that holds every timing check, which the OpenSTA read cases edit |
 | tests/faults | deliberate test bug patches that the sign-off run plants in a copy |
 | tests/bench | benchmark trees and programs, and the side-by-side runner against OpenSTA with its cases |
 | tests/ref | converter tests against the generated cases, OpenSTA and ngspice |
