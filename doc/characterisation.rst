@@ -260,9 +260,9 @@ The unseen points of a table are the cross product of the 30% and 70%
 positions of every final interval on both transitions, the last included,
 and two fixed points, 35 ps on the related pin with 430 ps on the
 constrained one and the other way round (35 ps and 430 ps for a pulse
-width), where a 3 by 3 grid was optimistic by up to 46 ps. Each is bisected
-under the table's own rule after the grid is final and takes no part in any
-decision of the fit. A table passes when its worst error there is within
+width), where interpolation across a 3 by 3 grid was first seen to be
+optimistic. Each is bisected under the table's own rule after the grid is
+final and takes no part in any decision of the fit. A table passes when its worst error there is within
 max(5%, 2 ps). A table past that bound is left out of the written library
 on its own, its timing group keeping the other table where that one passes,
 and is listed in signoff/pending as ``wwd:charz:LIBRARY:CELL/CHECK/TABLE``
@@ -270,8 +270,9 @@ and is listed in signoff/pending as ``wwd:charz:LIBRARY:CELL/CHECK/TABLE``
 table is missing, a missed table is written or not listed, or a written
 timing check has no verdict.
 
-One ngspice session runs up to four points of a table (decks/charz/constraint.sp
-and bisection.sp), so that a table's points run side by side. The PWL corners of every edge are parameters, and each step
+One ngspice session runs up to four points of a table
+(decks/charz/constraint.sp and bisection.sp), so that a table's points run
+side by side. The PWL corners of every edge are parameters, and each step
 sets the offset with ``alterparam`` and runs ``reset`` and a transient inside
 a ``while`` loop. At each point the deck first runs the passing bound, which
 leaves 1 ns between the two ramps and gives the reference figure, then the

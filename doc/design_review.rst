@@ -879,11 +879,11 @@ the need, the change and the test or run that covers it.
        ``-loaded`` with the cases' own ``*L``).
      - The wires bench (doc/wires.rst).
    * - C14
-     - 3 by 3 timing-check grids were optimistic between points by up to
-       46 ps.
+     - On 3 by 3 grids seven timing checks missed their unseen points by
+       up to 67 ps.
      - high
-     - Grids refined as delay tables and judged at unseen points; tables
-       still missing are left out and listed.
+     - Grids refined as delay tables and judged at unseen points; failing
+       tables are left out and listed.
      - Interpolation check of ``make sample``.
 
 Review after building AWE
