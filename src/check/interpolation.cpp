@@ -67,6 +67,16 @@ WrittenTables readLibertyTables(const std::string& path) {
   return tables;
 }
 
+// The verdict on one judged table; it fails when it starts with FAIL. A table
+// meeting its bound is written unless another table of its arc misses, and a
+// table past its bound is left out and listed.
+const char* tableVerdict(bool meets, bool inLibrary, bool listed, bool arcMissed) {
+  if (meets && !arcMissed) return inLibrary ? "ok" : "FAIL meets its bound but is missing from the library";
+  if (meets) return inLibrary ? "FAIL written although its arc misses" : "left out with its arc";
+  if (inLibrary) return "FAIL misses its bound but is written";
+  return listed ? "left out and listed" : "FAIL left out but not listed as pending";
+}
+
 }  // namespace
 
 std::set<std::string> readPendingKeys(const std::string& path) {
@@ -128,14 +138,7 @@ CheckResult checkInterpolation(const charz::Report& report, const std::string& l
     bool inLibrary = written.count(key) > 0;
     bool arcMissed = missedArcs.count({cell, arc}) > 0;
     std::string pendingKey = "wwd:charz:" + library + ":" + cell + "/" + arc + "/" + table;
-    bool meets = figure.worstRatio <= 1.0;
-    const char* verdict = "ok";
-    if (meets && !arcMissed && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
-    if (meets && arcMissed && inLibrary) verdict = "FAIL written although its arc misses";
-    if (meets && arcMissed && !inLibrary) verdict = "left out with its arc";
-    if (!meets && inLibrary) verdict = "FAIL misses its bound but is written";
-    if (!meets && !inLibrary && !pending.count(pendingKey)) verdict = "FAIL left out but not listed as pending";
-    if (!meets && !inLibrary && pending.count(pendingKey)) verdict = "left out and listed";
+    const char* verdict = tableVerdict(figure.worstRatio <= 1.0, inLibrary, pending.count(pendingKey) > 0, arcMissed);
     if (verdict[0] == 'F') result.passed = false;
     std::snprintf(line, sizeof line, "%s/%s/%s worst %.3f ps ratio %.3f: %s", cell.c_str(), arc.c_str(),
                   table.c_str(), figure.worstPs, figure.worstRatio, verdict);
@@ -156,12 +159,8 @@ CheckResult checkInterpolation(const charz::Report& report, const std::string& l
     rules[key] = record.rule;
     bool inLibrary = tables.constraints.count(key) > 0;
     std::string pendingKey = "wwd:charz:" + library + ":" + record.cell + "/" + record.name + "/" + record.table;
-    bool meets = record.worstRatio <= 1.0;
-    const char* verdict = "ok";
-    if (meets && !inLibrary) verdict = "FAIL meets its bound but is missing from the library";
-    if (!meets && inLibrary) verdict = "FAIL misses its bound but is written";
-    if (!meets && !inLibrary && !pending.count(pendingKey)) verdict = "FAIL left out but not listed as pending";
-    if (!meets && !inLibrary && pending.count(pendingKey)) verdict = "left out and listed";
+    // a timing check table stands alone: no other table takes it out
+    const char* verdict = tableVerdict(record.worstRatio <= 1.0, inLibrary, pending.count(pendingKey) > 0, false);
     if (verdict[0] == 'F') result.passed = false;
     std::snprintf(line, sizeof line, "%s/%s/%s (%s) rule %s worst %.3f ps ratio %.3f: %s", record.cell.c_str(),
                   record.pin.c_str(), std::get<2>(key).c_str(), record.name.c_str(), record.rule.c_str(),
