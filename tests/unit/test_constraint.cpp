@@ -115,11 +115,59 @@ class Judge : public ::testing::Test {
     return runner->run({request}).front().values.at("ok").front();
   }
 
+  // The step lines of the push-out rule of D setup rise in ngspice: the
+  // short window, the run to its end, the measure with Q forced near that end
+  // and the decide line, on a Q that crosses its 50% level crossing after the
+  // clock edge, with a reference delay of reference
+  struct Step {
+    double ok = 0;
+    double stop = 0;          // where the step ended
+    double edge = 0;          // the clock edge
+    double stopOfWindow = 0;  // the end of the whole window
+  };
+  Step step(double crossing, double reference) {
+    const CellSpec& cell = cellSpec(kFlop);
+    const ConstraintSpec& spec = specOf("D_setup_rise");
+    ConstraintSequence sequence = spec.sequence(spec, someTiming());
+    JudgeLines lines = judgeLines(setup, cell, spec, sequence, constraintRule(cell, spec, sequence));
+    Step result;
+    result.edge = waveOf(sequence.sequence, "CLK").edges.at(std::size_t(sequence.responseEdge)).time;
+    result.stopOfWindow = sequence.sequence.stop;
+    // Q ramps from 0 to 1.8 V over 10 ps, centred on the crossing
+    double at = result.edge + crossing;
+    char values[160];
+    std::snprintf(values, sizeof values, "vq q 0 pwl(0 0 %.9g 0 %.9g 1.8)\n.control\nlet reference = %.9g\n",
+                  at - 5e-12, at + 5e-12, reference);
+    wwd::spice::RunRequest request;
+    request.name = "step_" + std::to_string(count++);
+    request.deck = "* push-out step\n" + std::string(values) +
+                   "let off = 0\nlet short_stop = 0\nlet short_forced = 0\nlet ok = 0\n" + lines.stepWindow +
+                   "\ntran 1p " + lines.stepStop + " 0 5p\n" + lines.stepMeasure + "\n" + lines.decide +
+                   "\necho \"ok = $&ok\"\necho \"stop = $&short_stop\"\nquit\n.endc\n.end\n";
+    request.expected = {"ok", "stop"};
+    wwd::spice::RunResult run = runner->run({request}).front();
+    result.ok = run.values.at("ok").front();
+    result.stop = run.values.at("stop").front();
+    return result;
+  }
+
   TempFolder folder;
   DeckSetup setup;
   std::unique_ptr<wwd::spice::Runner> runner;
   int count = 0;
 };
+
+TEST_F(Judge, ShortStepWindowJustPastThePushOutLimitFails) {
+  // with a 400 ps reference the limit is 440 ps after the edge and the step ends 20 ps past it
+  EXPECT_EQ(step(439e-12, 400e-12).ok, 1);
+  EXPECT_EQ(step(441e-12, 400e-12).ok, 0);
+  EXPECT_NEAR(step(439e-12, 400e-12).stop - step(439e-12, 400e-12).edge, 460e-12, 1e-15);
+  // a Q that moves only after the step ends reads as failing at the forced edge
+  EXPECT_EQ(step(500e-12, 400e-12).ok, 0);
+  // the step never runs past the whole window
+  Step whole = step(439e-12, 1e-6);
+  EXPECT_NEAR(whole.stop, whole.stopOfWindow, 1e-15);
+}
 
 TEST_F(Judge, PushOutJustPastTenPercentFails) {
   EXPECT_EQ(ok("D_setup_rise", "let reference = 400e-12\nlet figure = 439.6e-12"), 1);
