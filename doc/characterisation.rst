@@ -126,9 +126,17 @@ supply current at the start and at the end of its energy window lies within
      - CLK high or low, D high or low
 
 Each table takes its own worst side state, so a delay and its transition can
-come from different states. On the clear arc the delays with CLK high and low
-lie within 1 ps while the transitions differ by up to 30 ps, and a transition
-taken from the slowest-delay state jumps wherever the delays cross.
+come from different states. On the clear arc both the delay and the
+transition depend on the CLK level, most at slow RESET_B edges, and a
+transition taken from the slowest-delay state jumps wherever the delays cross.
+In the clear-arc decks of the ``make lib CORNER=tt`` run that wrote lib/tt,
+the delays with CLK high and low differ by more than 1 ps at 502 of the 685
+points. At 1.5 ns into 158 fF they are 1113.7 ps with CLK high and 1164.2 ps
+with CLK low, and at 1.5 ns into 28 fF the transitions are 79.7 ps with CLK
+high and 130.2 ps with CLK low. The level of D moves the delay by at most
+0.63 ps. The written cell_fall follows the slower state at each point, so a
+min-delay analysis must allow for a clear delay with CLK high up to 50.5 ps
+shorter.
 
 Deck settings
 -------------

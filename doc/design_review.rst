@@ -733,16 +733,18 @@ the need, the change and the test or run that covers it.
      - GoogleTest ``LibertyHeader.SmallHeaderUnitsAndDefaults`` (80 ps with
        derate 0.5 and 10% to 90% thresholds gives a 50 ps ramp).
    * - C2
-     - dfrtp_4 RESET_B to Q with CLK high and low: the delays lie within 1 ps
-       of each other while the transitions are 66 ps and 95 ps (1.48 ns input
-       slew). Taking the transition of the slowest-delay state made the
-       fall_transition table jump where the delays cross, and after four
-       insertions per index it still missed its unseen points by 14.9 ps
-       (ratio 4.47).
+     - dfrtp_4 RESET_B to Q with CLK high and low: at slow RESET_B edges the
+       delays cross as the load grows, while the transitions still differ
+       there. At 1.5 ns into 5 fF the delays are 938.3 ps with CLK high and
+       937.7 ps with CLK low, and the transitions 65.5 ps and 94.5 ps
+       (``make lib CORNER=tt`` run that wrote lib/tt). Taking the transition
+       of the slowest-delay state made the fall_transition table jump where
+       the delays cross, and after four insertions per index it still missed
+       its unseen points by 14.9 ps (ratio 4.47).
      - medium
      - Each table takes its own worst side state, so a written delay and
-       transition may come from different states. Both are bounds for a
-       timer.
+       transition may come from different states. Each is an upper bound
+       over the side states, not a lower one.
      - Interpolation check of ``make sample``: fall_transition of RESET_B to Q
        now passes with ratio 0.27. GoogleTest ``SideState.*``.
    * - C3

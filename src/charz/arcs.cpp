@@ -99,8 +99,8 @@ class ArcData {
 
   // Each table takes its own worst side state. Taking the transition of the
   // slowest-delay state instead makes the table jump wherever two states'
-  // delays cross (dfrtp_4 RESET_B with CLK high and low: delays within 1 ps,
-  // transitions 66 ps against 95 ps), and no index can follow that.
+  // delays cross (dfrtp_4 RESET_B with CLK high and low at slow RESET_B
+  // edges), and no index can follow that.
   double value(const std::string& table, const Point& point) const {
     if (!tables_.count(table)) report::error(1401, "arc {} has no table {}", arc_.name, table);
     std::vector<double> values;
